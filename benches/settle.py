@@ -1,0 +1,171 @@
+#!/usr/bin/env python3
+"""Settling run: behavioural oscillator and divider, every other loop block on transistors"""
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import decks  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+import vco  # noqa: E402
+from loop import T_REF, FIRST_EDGE, band_search  # noqa: E402
+
+START_PS = 15.0
+CYCLES = 160
+LAST = 20
+FIT_TUNES = (0.35, 0.5, 0.65)
+
+
+def fit_oscillator(folder, vdd):
+    """Band as the logic would choose it, then f(vctrl) and the tank's swing at that band on transistors."""
+    code, tune, _ = band_search(folder, vdd)
+    spice.run(folder, "fit", vco.deck([(code, v, vco.SUPPLY) for v in FIT_TUNES], vdd))
+    frequencies, swings, middles = [], [], []
+    for index in range(len(FIT_TUNES)):
+        time, wave = measure.read_wrdata(folder / f"point{index}.dat", ["p", "n", "i"])
+        keep = time >= vco.STOP - vco.WINDOW
+        frequencies.append(vco.frequency(folder / f"point{index}.dat")[0])
+        swings.append((wave["p"][keep].max() - wave["p"][keep].min()) / 2)
+        middles.append((wave["p"][keep].max() + wave["p"][keep].min()) / 2)
+    poly = np.polyfit(np.array(FIT_TUNES) - 0.5, frequencies, 2)
+    roots = [r.real for r in np.roots(poly - np.array([0, 0, decks.F_VCO])) if abs(r.imag) < 1e-9 and abs(r.real) < 0.4]
+    if not roots:
+        raise measure.MeasureError("the fitted oscillator does not reach 6 GHz near 0.5 V")
+    return code, poly, 0.5 + min(roots, key=abs), float(np.mean(swings)), float(np.mean(middles))
+
+
+def fit_divider(folder, vdd):
+    """Delay from the VCO's falling crossing to the divider's rising edge, through cmlbuf B, c2c and div30."""
+    text = decks.preamble("Divider delay", levels=("div30",))
+    text += f"""
+.param vdd={vdd}
+vdd vdd 0 {{vdd}}
+ven en 0 {vdd}
+vp tankp_src 0 sin(0.45 0.45 {decks.F_VCO} 0 0 180)
+vn tankn_src 0 sin(0.45 0.45 {decks.F_VCO} 0 0 0)
+rp tankp_src tankp 50
+rn tankn_src tankn 50
+vsmp smp_src 0 pulse(0 {vdd} 1n 25p 25p 2.475n 5n)
+rsmp smp_src smp 50
+vsmpb smpb_src 0 pulse({vdd} 0 1n 25p 25p 2.475n 5n)
+rsmpb smpb_src smpb 50
+xbias vdd 0 en ib_sscp ib_fll ib_cml vref cgm_bias
+xbufb vdd 0 tankp tankn bufp bufn ib_cml cmlbuf
+xsspd vdd 0 bufp bufn smp smpb hp hn sspd
+xc2c vdd 0 bufp bufn ck c2c
+xdiv vdd 0 ck div_pfd div30
+rload_ib1 ib_sscp 0 50k
+rload_ib2 ib_fll 0 50k
+.save v(tankp) v(tankn) v(div_pfd)
+.control
+tran {decks.steps(50):.4e} 16n 0 {decks.steps(50):.4e}
+wrdata divider.dat v(tankp) v(tankn) v(div_pfd)
+.endc
+.end
+"""
+    spice.run(folder, "divider", text)
+    time, wave = measure.read_wrdata(folder / "divider.dat", ["p", "n", "o"])
+    outputs = measure.crossings(time, wave["o"], vdd / 2, +1)
+    inputs = measure.crossings(time, wave["p"] - wave["n"], 0.0, -1)
+    last = outputs[-1]
+    return last - inputs[inputs < last][-1]
+
+
+def settle_deck(vdd, code, poly, tune, swing, middle, delay, x0, stop, enable_at):
+    text = decks.preamble("mimlock settling with a behavioural oscillator", levels=())
+    text += f".include {decks.ROOT / 'model/spice/vco_behavioural.sp'}\n.include {decks.ROOT / 'model/spice/div30_behavioural.sp'}\n"
+    kv3, kv2, kv1, fa = poly
+    text += f"""
+.param vdd={vdd}
+vdd vdd 0 {{vdd}}
+vref_in ref_src 0 pulse(0 {{vdd}} {FIRST_EDGE - 40e-12:.6e} 80p 80p {T_REF / 2 - 80e-12:.6e} {T_REF:.6e})
+rref_in ref_src ref_in 100
+ven en 0 {vdd}
+vpreset preset 0 0
+ven_fll en_fll 0 0
+ven_ss en_ss 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + 50e-12:.6e} {vdd})
+
+* behavioural oscillator and divider fitted at this corner
+xvco vctrl tankp tankn phase vco_behavioural f0={decks.F_VCO} fa={fa:.6e} vmid=0.5 kv1={kv1:.6e} kv2={kv2:.6e} kv3={kv3:.6e} amp={swing:.4f} vcm={middle:.4f} x0={x0:.8f} rs=20
+xdiv phase div_pfd div30_behavioural f0={decks.F_VCO} x0={x0:.8f} delay={delay:.4e} swing={vdd}
+
+* loop blocks on transistors
+xbias vdd 0 en ib_sscp ib_fll ib_cml vref cgm_bias
+xbufb vdd 0 tankp tankn bufp bufn ib_cml cmlbuf
+xref vdd 0 ref_in smp smpb ref_pfd clk_ctl refbuf
+xsspd vdd 0 bufp bufn smp smpb hp hn sspd
+xpump_on pump_on smp en_ss vdd 0 sg13g2_and2_1
+xsscp vdd 0 hp hn pump_on ib_sscp vctrl sscp
+xlpf vdd 0 vctrl vref preset lpf
+xc2c vdd 0 bufp bufn ck c2c
+cdiv_in ck 0 8f
+xpfd vdd 0 ref_pfd div_pfd up dn near pfd
+xfll vdd 0 up dn en_fll ib_fll vctrl fllcp
+cw_vctrl vctrl 0 30f
+.ic v(vctrl)={tune:.6f}
+.save v(phase) v(vctrl) v(smp) v(hp) v(hn)
+.control
+tran {decks.steps(50):.4e} {stop:.6e} 0 {decks.steps(50):.4e}
+wrdata settle.dat v(phase) v(vctrl) v(smp) v(hp) v(hn)
+.endc
+.end
+"""
+    return text
+
+
+def phases(folder, vdd):
+    time, wave = measure.read_wrdata(folder / "settle.dat", ["phase", "vctrl", "smp", "hp", "hn"])
+    edges = measure.crossings(time, wave["smp"], vdd / 2, +1)
+    return time, wave, edges, measure.sample(time, wave["phase"], edges)
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", decks.ROOT / "build" / "settle"))
+    vdd = decks.corner_vdd()
+    cpu = 0.0
+
+    # fit the behavioural views
+    code, poly, tune, swing, middle = fit_oscillator(folder, vdd)
+    delay = fit_divider(folder, vdd)
+    print(f"settle: band {code}, 6 GHz at vctrl {tune:.4f} V, tank swing {swing:.3f} V about {middle:.3f} V, divider delay {delay * 1e12:.0f} ps", flush=True)
+
+    # find the lock phase with the pump off
+    log, used = spice.run(folder, "open", settle_deck(vdd, code, poly, tune, swing, middle, delay, 0.0, 8 * T_REF, 1.0))
+    cpu += used
+    time, wave, edges, _ = phases(folder, vdd)
+    held = measure.sample(time, wave["hp"] - wave["hn"], edges[2:6] + T_REF / 2 - 0.1e-9)
+    tracking = (time > edges[2] - T_REF / 2 + 0.5e-9) & (time < edges[2] - 0.1e-9)
+    amplitude = (np.ptp((wave["hp"] - wave["hn"])[tracking])) / 4
+    offset = float(np.mean(measure.held_phase_error(held, amplitude, decks.F_VCO)))
+    x0 = (START_PS * 1e-12 - offset) * decks.F_VCO
+    print(f"settle: open loop error {offset * 1e12:.2f} ps, starting the oscillator {x0 / decks.F_VCO * 1e12:.2f} ps ahead", flush=True)
+
+    # settle with the pump on
+    stop = FIRST_EDGE + CYCLES * T_REF + 0.2e-9
+    log, used = spice.run(folder, "settle", settle_deck(vdd, code, poly, tune, swing, middle, delay, x0, stop, FIRST_EDGE + T_REF / 2))
+    cpu += used
+    time, wave, edges, phase = phases(folder, vdd)
+    if len(edges) < CYCLES - 1:
+        raise measure.MeasureError(f"only {len(edges)} reference edges in the settling run")
+    error_ps = (phase + x0) / decks.F_VCO * 1e12
+    final = error_ps[-LAST:]
+    np.savetxt(folder / "settle.csv", np.column_stack([np.arange(len(error_ps)), error_ps - final.mean()]), delimiter=",", header="cycle,error_ps", fmt="%.6g")
+    slope = np.polyfit(edges[-LAST:], phase[-LAST:], 1)[0]
+
+    print(f"lock_code = {code}")
+    print(f"start_error_ps = {abs(error_ps[1] - final.mean()):.3f}")
+    print(f"wander_ps = {np.ptp(final):.4f}")
+    print(f"freq_error_ppm = {abs(slope) / decks.F_VCO * 1e6:.4f}")
+    print(f"vctrl_v = {wave['vctrl'][-1]:.4f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, spice.SpiceError) as error:
+        sys.exit(f"settle: {error}")

@@ -1,0 +1,63 @@
+"""Running ngspice decks from the command benches"""
+
+import os
+import pathlib
+import re
+import resource
+import subprocess
+
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such command|"
+                   r"Unable to open input file|^Too (few|many) parameters|could not find a valid modelname", re.M)
+FAILED_MEASURE = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!|^\s*Error: measure\s+(\S+)", re.M | re.I)
+
+
+class SpiceError(Exception):
+    pass
+
+
+def header():
+    """The corner's header from the sign-off tool, or a hand-run header for the corner named in MIMLOCK_CORNER."""
+    if "SIGNOFF_HEADER" in os.environ:
+        return pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    corner = os.environ.get("MIMLOCK_CORNER", "tt")
+    path = pathlib.Path(__file__).resolve().parent.parent / "build" / "hdr" / f"{corner}.spice"
+    if not path.exists():
+        raise SpiceError(f"no header for corner {corner}: run under signoff or make {path}")
+    return path.read_text()
+
+
+def netlist():
+    """The cells under test: the sign-off tool's netlist, or the project's schematics for hand runs."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        return pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    ip = pathlib.Path(__file__).resolve().parent.parent / "ip"
+    return "\n".join(path.read_text() for path in sorted(ip.glob("*.sp")) if path.stem not in ("mimlock", "div30", "coil"))
+
+
+def run(folder, name, deck):
+    """Run one deck in batch mode and return its log; raise on any ngspice error or failed measure."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.split("\n") if ERROR.search(line)]
+    failed = [match[0] or match[1] for match in FAILED_MEASURE.findall(log)]
+    if done.returncode or errors or failed:
+        detail = (errors + [f"measure {name} failed" for name in failed] + [f"exit {done.returncode}"])[0]
+        raise SpiceError(f"{name}: {detail.strip()} (log {folder / (name + '.log')})")
+    return log, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+
+def values(log):
+    """Every 'name = number' line of a log."""
+    found = {}
+    for name, number in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)", log):
+        try:
+            found[name.lower()] = float(number)
+        except ValueError:
+            continue
+    return found

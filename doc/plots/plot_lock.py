@@ -1,0 +1,29 @@
+#!/usr/bin/env python3
+"""Lock transient plot"""
+
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+
+def main(source, target, label="loop bench, typical corner, schematic transistors"):
+    data = np.loadtxt(source, delimiter=",", ndmin=2)
+    figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
+    axis.plot(data[:, 0], data[:, 1], "o-", color="tab:blue")
+    axis.axhline(0, color="grey", linewidth=0.8)
+    axis.set_xlabel("reference cycles after the pump is enabled")
+    axis.set_ylabel("phase error (ps)")
+    axis.set_title("Phase error from lock with a 10 ps step", fontsize=10)
+    figure.text(0.01, 0.01, f"{label}; made by doc/plots/plot_lock.py", fontsize=7, color="grey")
+    axis.grid(alpha=0.3)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(target)
+    print(f"plot_lock: wrote {target}")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])

@@ -1,0 +1,41 @@
+* mimlock top level
+.subckt mimlock vdd vss ref_in clk_out_p clk_out_n band0 band1 band2 band3 tail0 tail1 tail2
++ en preset en_fll en_ss en_out ldo_ok amp_ok near clk_ctl clk_wd cnt
+
+* bias and supply
+xbias vdd vss en ib_sscp ib_fll ib_cml vref cgm_bias
+xldo vdd vss vref en vddvco ldo_ok ldo
+
+* oscillator
+xvco vddvco vss tankp tankn lp ln vctrl band0 band1 band2 band3 tail0 tail1 tail2 vco_core
+xcoil lp ln vss coil
+xpeak vddvco vss vdd tankp tankn vref amp_ok peakdet
+
+* output path
+xbufa vdd vss tankp tankn outa_p outa_n ib_cml cmlbuf
+xgate vdd vss outa_p outa_n en_out clk_out_p clk_out_n outgate
+
+* sampling loop
+xbufb vdd vss tankp tankn bufp bufn ib_cml cmlbuf
+xref vdd vss ref_in smp smpb ref_pfd clk_ctl refbuf
+xsspd vdd vss bufp bufn smp smpb hp hn sspd
+xpump_on pump_on smp en_ss vdd vss sg13g2_and2_1
+xsscp vdd vss hp hn pump_on ib_sscp vctrl sscp
+xlpf vdd vss vctrl vref preset lpf
+
+* helper loop and dividers
+xc2c vdd vss bufp bufn ck c2c
+xdiv vdd vss ck div_pfd div30
+xdiv4 vdd vss div_pfd clk_wd cnt div4
+xpfd vdd vss ref_pfd div_pfd up dn near pfd
+xfll vdd vss up dn en_fll ib_fll vctrl fllcp
+
+* estimated wire loads
+cw_vctrl vctrl vss 30f
+cw_bufp bufp vss 10f
+cw_bufn bufn vss 10f
+cw_smp smp vss 8f
+cw_smpb smpb vss 8f
+cw_vref vref vss 20f
+cw_div div_pfd vss 10f
+.ends mimlock
