@@ -18,7 +18,8 @@ def preamble(title, levels=("coil", "div30", "mimlock")):
     """Title, the corner's models, the cells under test, the levels above them and the kit's standard cells."""
     lines = [title, spice.header(), spice.netlist()]
     lines += [f".include {ROOT / 'ip' / (level + '.sp')}" for level in levels]
-    lines += [f".include {STDCELLS}", ".options method=trap"]
+    # Gmin stepping fails on the whole deck after minutes; source stepping alone converges in seconds.
+    lines += [f".include {STDCELLS}", ".options method=trap gminsteps=0 noopiter"]
     return "\n".join(lines) + "\n"
 
 
@@ -35,3 +36,4 @@ def bits(prefix, code, width, vdd):
 def steps(per_cycle):
     """Fixed largest time step for a number of steps in one VCO cycle."""
     return 1.0 / (F_VCO * per_cycle)
+

@@ -3,6 +3,7 @@
 
 import os
 import pathlib
+import resource
 import sys
 
 import numpy as np
@@ -20,7 +21,7 @@ ENABLED_EDGE = 3
 CYCLES = 10
 TARGET_PS = 10.0
 TAIL_CODE = 4
-PROBES = ["tankp", "tankn", "bufp", "bufn", "hp", "hn", "smp", "div_pfd", "vctrl"]
+PROBES = ["tankp", "tankn", "bufp", "bufn", "hp", "hn", "xsspd.holdp", "xsspd.holdn", "smp", "div_pfd", "vctrl", "vddvco"]
 
 
 def band_search(folder, vdd):
@@ -43,7 +44,7 @@ def band_search(folder, vdd):
     return candidates[best], tune, gain
 
 
-def top_deck(vdd, code, tune, shift, enable_at, stop):
+def top_deck(vdd, code, tune, shift, enable_at, stop, name):
     text = decks.preamble("mimlock loop on transistors")
     text += f"""
 .param vdd={vdd}
@@ -53,30 +54,32 @@ rref_in ref_src ref_in 100
 {decks.bits("band", code, 4, vdd)}
 {decks.bits("tail", TAIL_CODE, 3, vdd)}
 ven en 0 {vdd}
+ven_div en_div 0 pwl(0 0 20p 0 70p {vdd})
 vpreset preset 0 0
 ven_fll en_fll 0 0
 ven_ss en_ss 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + 50e-12:.6e} {vdd})
 ven_out en_out 0 {vdd}
 xtop vdd 0 ref_in clk_out_p clk_out_n band0 band1 band2 band3 tail0 tail1 tail2
-+ en preset en_fll en_ss en_out ldo_ok amp_ok near clk_ctl clk_wd cnt mimlock
++ en en_div preset en_fll en_ss en_out ldo_ok amp_ok near clk_ctl clk_wd cnt mimlock
 cload_p clk_out_p 0 100f
 cload_n clk_out_n 0 100f
-.ic v(xtop.vctrl)={tune:.6f} v(xtop.xlpf.c1top)={tune:.6f} v(xtop.tankp)=0.6 v(xtop.tankn)=0.3
+.ic v(xtop.vctrl)={tune:.6f} v(xtop.tankp)=0.6 v(xtop.tankn)=0.3
 .save {" ".join(f"v(xtop.{name})" for name in PROBES)} i(vdd)
 .control
 tran {decks.steps(200):.4e} {stop:.6e} 0 {decks.steps(200):.4e}
-wrdata loop.dat {" ".join(f"v(xtop.{name})" for name in PROBES)} i(vdd)
+wrdata {name}.dat {" ".join(f"v(xtop.{name})" for name in PROBES)} i(vdd)
 .endc
 .end
 """
     return text
 
 
-def waves(folder):
-    time, wave = measure.read_wrdata(folder / "loop.dat", PROBES + ["supply"])
+def waves(folder, name):
+    time, wave = measure.read_wrdata(folder / f"{name}.dat", PROBES + ["supply"])
     wave["tank"] = wave["tankp"] - wave["tankn"]
     wave["buffer"] = wave["bufp"] - wave["bufn"]
     wave["held"] = wave["hp"] - wave["hn"]
+    wave["hold"] = wave["xsspd.holdp"] - wave["xsspd.holdn"]
     return time, wave
 
 
@@ -93,7 +96,6 @@ def crossing_error(time, wave, edge):
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", decks.ROOT / "build" / "loop"))
     vdd = decks.corner_vdd()
-    cpu = 0.0
     enabled = FIRST_EDGE + ENABLED_EDGE * T_REF
     enable_at = enabled - T_REF / 2
 
@@ -103,9 +105,8 @@ def main():
 
     # free-running whole deck to trim vctrl and the reference phase
     pre_stop = enabled + 0.5e-9
-    log, used = spice.run(folder, "free", top_deck(vdd, code, tune, 0.0, pre_stop + 1e-9, pre_stop))
-    cpu += used
-    time, wave = waves(folder)
+    spice.run(folder, "free", top_deck(vdd, code, tune, 0.0, pre_stop + 1e-9, pre_stop, "free"))
+    time, wave = waves(folder, "free")
     falling = measure.crossings(time, wave["tank"], 0.0, -1)
     f_free = measure.frequency(falling[falling > enabled - 6e-9])
     edge = sampling_edges(time, wave, vdd)[ENABLED_EDGE]
@@ -116,10 +117,9 @@ def main():
     print(f"loop: free-running {f_free / 1e9:.5f} GHz, crossing error {error * 1e12:.2f} ps; vctrl {tune_lock:.4f} V, reference moved {shift * 1e12:.2f} ps", flush=True)
 
     # ten cycles with the pump on
-    stop = enabled + CYCLES * T_REF + T_REF / 2 - 0.1e-9
-    log, used = spice.run(folder, "locked", top_deck(vdd, code, tune_lock, shift, enable_at, stop))
-    cpu += used
-    time, wave = waves(folder)
+    stop = enabled + CYCLES * T_REF + T_REF / 2 + 0.3e-9
+    spice.run(folder, "locked", top_deck(vdd, code, tune_lock, shift, enable_at, stop, "locked"))
+    time, wave = waves(folder, "locked")
     edges = sampling_edges(time, wave, vdd)
     edges = edges[ENABLED_EDGE:ENABLED_EDGE + CYCLES + 1]
     if len(edges) != CYCLES + 1:
@@ -128,7 +128,7 @@ def main():
     tracking = np.zeros_like(time, dtype=bool)
     for start in edges:
         tracking |= (time > start - T_REF / 2 + 0.5e-9) & (time < start - 0.1e-9)
-    amplitude = (wave["held"][tracking].max() - wave["held"][tracking].min()) / 4
+    amplitude = (wave["hold"][tracking].max() - wave["hold"][tracking].min()) / 4
     errors = measure.held_phase_error(held, amplitude, decks.F_VCO) * 1e12
     for index, value in enumerate(errors):
         print(f"  edge {index:2d}: held {held[index] * 1e3:7.2f} mV, error {value:7.3f} ps", flush=True)
@@ -138,9 +138,15 @@ def main():
     vco_edges = measure.crossings(time, wave["tank"], 0.0, -1)
     ratio = measure.cycles_between(vco_edges, edges[0], edges[-1]) / CYCLES
     divider = measure.crossings(time, wave["div_pfd"], vdd / 2, +1)
-    div_ratio = measure.cycles_between(vco_edges, divider[-2], divider[-1])
+    try:
+        if len(divider) < 2:
+            raise measure.MeasureError(f"div30 gave {len(divider)} output edges")
+        div_ratio = f"{measure.cycles_between(vco_edges, divider[-2], divider[-1]):.4f}"
+    except measure.MeasureError as error:
+        div_ratio = None
+        print(f"loop: no divider ratio: {error}")
     window = time >= edges[0]
-    power = -np.trapz(wave["supply"][window], time[window]) / (time[window][-1] - time[window][0]) * vdd
+    power = -np.trapezoid(wave["supply"][window], time[window]) / (time[window][-1] - time[window][0]) * vdd
 
     print(f"lock_code = {code}")
     print(f"vctrl_v = {tune_lock:.4f}")
@@ -149,9 +155,10 @@ def main():
     print(f"end_error_ps = {errors[-1]:.3f}")
     print(f"correction = {measure.correction(errors):.4f}")
     print(f"ratio = {ratio:.4f}")
-    print(f"div_ratio = {div_ratio:.4f}")
+    if div_ratio:
+        print(f"div_ratio = {div_ratio}")
     print(f"power_mw = {power * 1e3:.3f}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 
 import os
 import pathlib
+import resource
 import sys
 
 import numpy as np
@@ -56,7 +57,8 @@ rsmpb smpb_src smpb 50
 xbias vdd 0 en ib_sscp ib_fll ib_cml vref cgm_bias
 xbufb vdd 0 tankp tankn bufp bufn ib_cml cmlbuf
 xsspd vdd 0 bufp bufn smp smpb hp hn sspd
-xc2c vdd 0 bufp bufn ck c2c
+ven_div en_div 0 pwl(0 0 20p 0 70p {vdd})
+xc2c vdd 0 bufp bufn en_div ck c2c
 xdiv vdd 0 ck div_pfd div30
 rload_ib1 ib_sscp 0 50k
 rload_ib2 ib_fll 0 50k
@@ -70,6 +72,8 @@ wrdata divider.dat v(tankp) v(tankn) v(div_pfd)
     spice.run(folder, "divider", text)
     time, wave = measure.read_wrdata(folder / "divider.dat", ["p", "n", "o"])
     outputs = measure.crossings(time, wave["o"], vdd / 2, +1)
+    if len(outputs) < 2:
+        raise measure.MeasureError("div30 gave no output edges behind c2c, so there is no divider to fit")
     inputs = measure.crossings(time, wave["p"] - wave["n"], 0.0, -1)
     last = outputs[-1]
     return last - inputs[inputs < last][-1]
@@ -78,7 +82,8 @@ wrdata divider.dat v(tankp) v(tankn) v(div_pfd)
 def settle_deck(vdd, code, poly, tune, swing, middle, delay, x0, stop, enable_at):
     text = decks.preamble("mimlock settling with a behavioural oscillator", levels=())
     text += f".include {decks.ROOT / 'model/spice/vco_behavioural.sp'}\n.include {decks.ROOT / 'model/spice/div30_behavioural.sp'}\n"
-    kv3, kv2, kv1, fa = poly
+    kv2, kv1, fa = poly
+    kv3 = 0.0
     text += f"""
 .param vdd={vdd}
 vdd vdd 0 {{vdd}}
@@ -101,16 +106,16 @@ xsspd vdd 0 bufp bufn smp smpb hp hn sspd
 xpump_on pump_on smp en_ss vdd 0 sg13g2_and2_1
 xsscp vdd 0 hp hn pump_on ib_sscp vctrl sscp
 xlpf vdd 0 vctrl vref preset lpf
-xc2c vdd 0 bufp bufn ck c2c
+xc2c vdd 0 bufp bufn vdd ck c2c
 cdiv_in ck 0 8f
 xpfd vdd 0 ref_pfd div_pfd up dn near pfd
 xfll vdd 0 up dn en_fll ib_fll vctrl fllcp
 cw_vctrl vctrl 0 30f
 .ic v(vctrl)={tune:.6f}
-.save v(phase) v(vctrl) v(smp) v(hp) v(hn)
+.save v(phase) v(vctrl) v(smp) v(hp) v(hn) v(xsspd.holdp) v(xsspd.holdn)
 .control
 tran {decks.steps(50):.4e} {stop:.6e} 0 {decks.steps(50):.4e}
-wrdata settle.dat v(phase) v(vctrl) v(smp) v(hp) v(hn)
+wrdata settle.dat v(phase) v(vctrl) v(smp) v(hp) v(hn) v(xsspd.holdp) v(xsspd.holdn)
 .endc
 .end
 """
@@ -118,7 +123,7 @@ wrdata settle.dat v(phase) v(vctrl) v(smp) v(hp) v(hn)
 
 
 def phases(folder, vdd):
-    time, wave = measure.read_wrdata(folder / "settle.dat", ["phase", "vctrl", "smp", "hp", "hn"])
+    time, wave = measure.read_wrdata(folder / "settle.dat", ["phase", "vctrl", "smp", "hp", "hn", "holdp", "holdn"])
     edges = measure.crossings(time, wave["smp"], vdd / 2, +1)
     return time, wave, edges, measure.sample(time, wave["phase"], edges)
 
@@ -126,7 +131,6 @@ def phases(folder, vdd):
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", decks.ROOT / "build" / "settle"))
     vdd = decks.corner_vdd()
-    cpu = 0.0
 
     # fit the behavioural views
     code, poly, tune, swing, middle = fit_oscillator(folder, vdd)
@@ -134,20 +138,18 @@ def main():
     print(f"settle: band {code}, 6 GHz at vctrl {tune:.4f} V, tank swing {swing:.3f} V about {middle:.3f} V, divider delay {delay * 1e12:.0f} ps", flush=True)
 
     # find the lock phase with the pump off
-    log, used = spice.run(folder, "open", settle_deck(vdd, code, poly, tune, swing, middle, delay, 0.0, 8 * T_REF, 1.0))
-    cpu += used
+    spice.run(folder, "open", settle_deck(vdd, code, poly, tune, swing, middle, delay, 0.0, 8 * T_REF, 1.0))
     time, wave, edges, _ = phases(folder, vdd)
     held = measure.sample(time, wave["hp"] - wave["hn"], edges[2:6] + T_REF / 2 - 0.1e-9)
     tracking = (time > edges[2] - T_REF / 2 + 0.5e-9) & (time < edges[2] - 0.1e-9)
-    amplitude = (np.ptp((wave["hp"] - wave["hn"])[tracking])) / 4
+    amplitude = np.ptp((wave["holdp"] - wave["holdn"])[tracking]) / 4
     offset = float(np.mean(measure.held_phase_error(held, amplitude, decks.F_VCO)))
     x0 = (START_PS * 1e-12 - offset) * decks.F_VCO
     print(f"settle: open loop error {offset * 1e12:.2f} ps, starting the oscillator {x0 / decks.F_VCO * 1e12:.2f} ps ahead", flush=True)
 
     # settle with the pump on
     stop = FIRST_EDGE + CYCLES * T_REF + 0.2e-9
-    log, used = spice.run(folder, "settle", settle_deck(vdd, code, poly, tune, swing, middle, delay, x0, stop, FIRST_EDGE + T_REF / 2))
-    cpu += used
+    spice.run(folder, "settle", settle_deck(vdd, code, poly, tune, swing, middle, delay, x0, stop, FIRST_EDGE + T_REF / 2))
     time, wave, edges, phase = phases(folder, vdd)
     if len(edges) < CYCLES - 1:
         raise measure.MeasureError(f"only {len(edges)} reference edges in the settling run")
@@ -161,7 +163,7 @@ def main():
     print(f"wander_ps = {np.ptp(final):.4f}")
     print(f"freq_error_ppm = {abs(slope) / decks.F_VCO * 1e6:.4f}")
     print(f"vctrl_v = {wave['vctrl'][-1]:.4f}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 
 import os
 import pathlib
+import resource
 import sys
 
 import numpy as np
@@ -15,7 +16,7 @@ import spice  # noqa: E402
 CODES = range(16)
 TUNES = (0.2, 0.3, 0.5, 0.7, 0.8)
 SUPPLY = 0.95
-STOP, WINDOW = 10e-9, 5e-9
+STOP, WINDOW = 4e-9, 2.5e-9
 BAND = (5.85e9, 6.15e9)
 
 
@@ -38,29 +39,25 @@ ctune vctrl 0 2p
 rtail0 tail_src tail2 1k
 vtail_low tail0 0 0
 vtail_mid tail1 0 0
-ven en 0 {vdd}
-vsmp smp_src 0 pulse(0 {vdd} 1n 25p 25p 2.475n 5n)
-rsmp smp_src smp 50
-vsmpb smpb_src 0 pulse({vdd} 0 1n 25p 25p 2.475n 5n)
-rsmpb smpb_src smpb 50
 
-* oscillator with its real loads
-xbias vdd 0 en ib_sscp ib_fll ib_cml vref cgm_bias
+* buffer bias line as the bias block makes it
+iref vdd ib_cml 100u
+xmref ib_cml ib_cml 0 0 sg13_lv_nmos w=2u l=0.5u
+vth_src vth_s 0 0.6
+rth vth_s vref 10k
+
+* oscillator with both buffers and the peak detector
 xvco vddvco 0 tankp tankn lp ln vctrl band0 band1 band2 band3 tail0 tail1 tail2 vco_core
 xcoil lp ln 0 coil
 xpeak vddvco 0 vdd tankp tankn vref amp_ok peakdet
 xbufa vdd 0 tankp tankn outa_p outa_n ib_cml cmlbuf
-xgate vdd 0 outa_p outa_n vdd clk_out_p clk_out_n outgate
-cout_p clk_out_p 0 100f
-cout_n clk_out_n 0 100f
 xbufb vdd 0 tankp tankn bufp bufn ib_cml cmlbuf
-xsspd vdd 0 bufp bufn smp smpb hp hn sspd
-xc2c vdd 0 bufp bufn ck c2c
-xdiv vdd 0 ck div_pfd div30
-rsscp_p hp 0 1g
-rsscp_n hn 0 1g
-rload_ib1 ib_sscp 0 50k
-rload_ib2 ib_fll 0 50k
+
+* buffer loads, estimated: output gate inputs on A, samplers and converter on B
+cla_p outa_p 0 70f
+cla_n outa_n 0 70f
+clb_p bufp 0 120f
+clb_n bufn 0 120f
 .ic v(tankp)=0.6 v(tankn)=0.3
 .save v(tankp) v(tankn) i(vsup)
 .control
@@ -101,7 +98,7 @@ def main():
     vdd = decks.corner_vdd()
     points = [(code, tune, SUPPLY) for code in CODES for tune in TUNES]
     print(f"vco: {len(points)} points of code and vctrl", flush=True)
-    log, cpu = spice.run(folder, "sweep", deck(points, vdd))
+    spice.run(folder, "sweep", deck(points, vdd))
 
     # tuning table
     table, rows = {}, []
@@ -117,7 +114,7 @@ def main():
     gains = [(table[lock][b] - table[lock][a]) / (b - a) / 1e6 for a, b in ((0.3, 0.5), (0.5, 0.7))]
     push_points = [(lock, 0.5, SUPPLY - 0.05), (lock, 0.5, SUPPLY + 0.05)]
     print(f"vco: pushing at code {lock}", flush=True)
-    log, cpu_push = spice.run(folder, "push", deck(push_points, vdd))
+    spice.run(folder, "push", deck(push_points, vdd))
     low, high = (frequency(folder / f"point{index}.dat")[0] for index in range(2))
 
     print(f"lock_code = {lock}")
@@ -128,7 +125,7 @@ def main():
     print(f"kvco_low_mhz_v = {min(gains):.1f}")
     print(f"kvco_high_mhz_v = {max(gains):.1f}")
     print(f"pushing_mhz_v = {abs(high - low) / 0.1 / 1e6:.1f}")
-    print(f"cpu_s = {cpu + cpu_push:.1f}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 * mimlock top level
 .subckt mimlock vdd vss ref_in clk_out_p clk_out_n band0 band1 band2 band3 tail0 tail1 tail2
-+ en preset en_fll en_ss en_out ldo_ok amp_ok near clk_ctl clk_wd cnt
++ en en_div preset en_fll en_ss en_out ldo_ok amp_ok near clk_ctl clk_wd cnt
 
 * bias and supply
 xbias vdd vss en ib_sscp ib_fll ib_cml vref cgm_bias
@@ -13,7 +13,7 @@ xpeak vddvco vss vdd tankp tankn vref amp_ok peakdet
 
 * output path
 xbufa vdd vss tankp tankn outa_p outa_n ib_cml cmlbuf
-xgate vdd vss outa_p outa_n en_out clk_out_p clk_out_n outgate
+xgate vdd vss outa_p outa_n en_out clk_out_p clk_out_n ib_cml outgate
 
 * sampling loop
 xbufb vdd vss tankp tankn bufp bufn ib_cml cmlbuf
@@ -24,7 +24,7 @@ xsscp vdd vss hp hn pump_on ib_sscp vctrl sscp
 xlpf vdd vss vctrl vref preset lpf
 
 * helper loop and dividers
-xc2c vdd vss bufp bufn ck c2c
+xc2c vdd vss bufp bufn en_div ck c2c
 xdiv vdd vss ck div_pfd div30
 xdiv4 vdd vss div_pfd clk_wd cnt div4
 xpfd vdd vss ref_pfd div_pfd up dn near pfd

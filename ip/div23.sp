@@ -1,0 +1,49 @@
+* div23: TSPC divide-by-2/3 cell
+.subckt div23 vdd vss ck p mi mo o
+
+* toggle flip-flop, input stage
+xpa1 a_mid a_bar vdd vdd sg13_lv_pmos w=2u l=0.13u   $ 2 um: raises a_latch within the short low phase at 7 GHz
+xpa2 a_latch ck a_mid vdd sg13_lv_pmos w=2u l=0.13u   $ 2 um: same stack as the device above
+xna1 a_latch a_bar vss vss sg13_lv_nmos w=0.6u l=0.13u   $ 0.6 um: lowers a_latch within one period, light load on a_bar
+
+* toggle flip-flop, precharged stage with the swallow branch
+xpa3 a_dyn ck vdd vdd sg13_lv_pmos w=1.5u l=0.13u   $ 1.5 um: precharges a_dyn in the low phase
+xna2 a_dyn a_latch a_foot vss sg13_lv_nmos w=1.2u l=0.13u   $ 1.2 um: discharges a_dyn early in the high phase
+xna3 a_foot ck vss vss sg13_lv_nmos w=1.2u l=0.13u   $ 1.2 um: same stack as the device above
+xna4 a_dyn mo a_swallow vss sg13_lv_nmos w=0.8u l=0.13u   $ 0.8 um: swallow discharge fast enough to keep the a_bar dip short
+xna5 a_swallow p a_foot vss sg13_lv_nmos w=0.8u l=0.13u   $ 0.8 um: same stack as the device above
+
+* toggle flip-flop, output stage
+xpa4 a_bar a_dyn vdd vdd sg13_lv_pmos w=1.5u l=0.13u   $ 1.5 um: raises a_bar within the high phase
+xna6 a_bar ck a_tail vss sg13_lv_nmos w=0.75u l=0.13u   $ 0.75 um: full fall at 6 GHz slow, weak enough to keep the duty near half
+xna7 a_tail a_dyn vss vss sg13_lv_nmos w=0.75u l=0.13u   $ 0.75 um: same stack as the device above
+
+* buffer the output clock
+xpa5 o_first a_bar vdd vdd sg13_lv_pmos w=0.5u l=0.13u   $ 0.5 um: small load on the toggle loop
+xna8 o_first a_bar vss vss sg13_lv_nmos w=0.3u l=0.13u   $ 0.3 um: small load on the toggle loop
+xpa6 o_second o_first vdd vdd sg13_lv_pmos w=1.2u l=0.13u   $ 1.2 um: taper of about 2.5
+xna9 o_second o_first vss vss sg13_lv_nmos w=0.6u l=0.13u   $ 0.6 um: taper of about 2.5
+xpa7 o o_second vdd vdd sg13_lv_pmos w=3u l=0.13u   $ 3 um: drives the next cell's clock input, about 10 fF
+xna10 o o_second vss vss sg13_lv_nmos w=1.5u l=0.13u   $ 1.5 um: drives the next cell's clock input, about 10 fF
+
+* modulus flip-flop, input stage
+xpm1 m_mid o vdd vdd sg13_lv_pmos w=1u l=0.13u   $ 1 um: m_latch must rise in the low phase after mi falls
+xpm2 m_mid mi vdd vdd sg13_lv_pmos w=1u l=0.13u   $ 1 um: m_latch must rise in the low phase after mi falls
+xpm3 m_latch ck m_mid vdd sg13_lv_pmos w=1u l=0.13u   $ 1 um: same stack as the devices above
+xnm1 m_latch mi m_stack vss sg13_lv_nmos w=0.4u l=0.13u   $ 0.4 um: modulus input arrives last, placed at the output
+xnm2 m_stack o vss vss sg13_lv_nmos w=0.4u l=0.13u   $ 0.4 um: same stack as the device above
+
+* modulus flip-flop, precharged stage
+xpm4 m_dyn ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u   $ 0.5 um: small clock load
+xnm3 m_dyn m_latch m_foot vss sg13_lv_nmos w=0.8u l=0.13u   $ 0.8 um: discharges m_dyn before the output stage dips far
+xnm4 m_foot ck vss vss sg13_lv_nmos w=0.8u l=0.13u   $ 0.8 um: same stack as the device above
+
+* modulus flip-flop, output stage
+xpm5 m_bar m_dyn vdd vdd sg13_lv_pmos w=0.8u l=0.13u   $ 0.8 um: restores m_bar quickly, it gates the previous cell's modulus
+xnm5 m_bar ck m_tail vss sg13_lv_nmos w=0.3u l=0.13u   $ 0.3 um: weak, keeps the dip on m_bar under the inverter threshold
+xnm6 m_tail m_dyn vss vss sg13_lv_nmos w=0.3u l=0.13u   $ 0.3 um: same stack as the device above
+
+* buffer the modulus output
+xpm6 mo m_bar vdd vdd sg13_lv_pmos w=0.8u l=0.13u   $ 0.8 um: the last cell drives the pfd and div4 clocks, about 10 fF
+xnm7 mo m_bar vss vss sg13_lv_nmos w=0.8u l=0.13u   $ 0.8 um: as wide as the PMOS, so the threshold sits low and a dip on m_bar stays off mo
+.ends

@@ -1,0 +1,50 @@
+* Helper loop charge pump
+.subckt fllcp vdd vss up dn en ib vctrl
+
+* invert the enable
+xmpeninv enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives one small switch gate
+xmneninv enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives one small switch gate
+
+* mirror the bias input with a low-voltage cascode
+xrnref ib nref vss rppd w=0.5u l=19u b=0 $ 10 kohm gives 100 mV of drain headroom to the reference
+xmncasref nref ib nmid vss sg13_lv_nmos w=4u l=0.5u ng=1 $ cascode unit, wide for low drop
+xmnref nmid nref vss vss sg13_lv_nmos w=2u l=1u ng=1 $ 10 uA unit at low overdrive, long for matching
+
+* gate the nmos bias line
+xmenpass nref en nbias vss sg13_lv_nmos w=1u l=0.13u ng=1 $ passes the gate voltage, no dc current
+xmenoff nbias enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ holds every sink off while disabled
+
+* build the pmos reference
+xmnpsrc pleg nbias vss vss sg13_lv_nmos w=6u l=1u ng=3 $ 3 units, 30 uA for the pmos reference
+xmnpcas pref ib pleg vss sg13_lv_nmos w=12u l=0.5u ng=3 $ cascode of the 3 units
+xrpref pbias pref vss rppd w=0.5u l=10u b=0 $ 5 kohm gives 150 mV of drain headroom to the reference
+xmpcasref pbias pref pmid vdd sg13_lv_pmos w=16u l=0.35u ng=2 $ cascode unit, short for low drop
+xmpref pmid pbias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 $ 30 uA unit at low overdrive
+xmpoff pbias en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ holds every source off while disabled
+
+* steer the up current
+* The dump branches sink into diode loads near mid-range instead of a buffer at vctrl.
+* Each source then keeps its drain within about 0.2 V between states at any vctrl.
+xmpsrc psrc pbias vdd vdd sg13_lv_pmos w=144u l=0.5u ng=18 $ 9 reference units, 270 uA
+xmpcas pcas pref psrc vdd sg13_lv_pmos w=144u l=0.35u ng=18 $ 9 cascode units
+xmpon vctrl upb pcas vdd sg13_lv_pmos w=36u l=0.13u ng=12 $ 60 mV drop at 270 uA at the slow corner
+xmpdump pdump updel pcas vdd sg13_lv_pmos w=36u l=0.13u ng=12 $ matches the output switch
+xmndumpload pdump pdump vss vss sg13_lv_nmos w=8u l=0.5u ng=2 $ holds the dump node near mid-range
+
+* steer the down current
+xmnsrc nsrc nbias vss vss sg13_lv_nmos w=54u l=1u ng=27 $ 27 reference units, 270 uA
+xmncas ncas ib nsrc vss sg13_lv_nmos w=108u l=0.5u ng=27 $ 27 cascode units
+xmnon vctrl dndel ncas vss sg13_lv_nmos w=15u l=0.13u ng=6 $ 30 mV drop at 270 uA at the slow corner
+xmndump ndump dnb ncas vss sg13_lv_nmos w=15u l=0.13u ng=6 $ matches the output switch
+xmpdumpload ndump ndump vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 $ holds the dump node near mid-range
+
+* drive the switches
+xmpupinv upb up vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ drives the 36 um switch and the next gate
+xmnupinv upb up vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives the 36 um switch and the next gate
+xmpupdel updel upb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ dump switch turns off one gate later
+xmnupdel updel upb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ dump switch turns off one gate later
+xmpdninv dnb dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives the 15 um dump switch and the next gate
+xmndninv dnb dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives the 15 um dump switch and the next gate
+xmpdndel dndel dnb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ output switch turns on one gate after the dump
+xmndndel dndel dnb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ output switch turns on one gate after the dump
+.ends fllcp

@@ -1,0 +1,75 @@
+# mimlock
+
+mimlock is a 6.0 GHz integer-N sub-sampling PLL with its own LDO, the clock source of a wide
+stacked-memory PHY on a base die. It is designed in IHP SG13G2 1.2 V CMOS for a 1.2 V ±5 %
+supply from -20 to 105 °C. A 200 MHz reference samples the buffered oscillator on two hold
+capacitors, and a transconductance pump turns the held difference into charge on a passive
+rppd and cap_cmim filter. No divider sits in the locked loop. A frequency-locked helper loop
+of a TSPC divide-by-30, a three-state PFD and a plain pump pulls the oscillator in and then
+hands over to the sampler.
+
+## Block diagram
+
+```
+ ref_in 200M ─► refbuf ─┬─ smp, smpb (track low, hold high) ─────────────┐
+                        ├─ ref_pfd ───────────► pfd ─► fllcp ─┐          │
+                        └─ clk_ctl 100M (logic)         near  │          │
+                                                              ▼          ▼
+ cgm_bias ─► ib_*, vref ─► ldo ─► vddvco 0.95 V      lpf (rppd, cap_cmim) ◄─ sscp ◄─ sspd
+                            │                             │ vctrl                    ▲
+                            ▼                             ▼                          │
+   coil (pi model) ═══ vco_core ◄─ band[3:0], tail[2:0]                              │
+                            │ tank ──► peakdet ─► amp_ok                             │
+                            ├─► cmlbuf A ─► outgate ─► clk_out_p/n 6 GHz             │
+                            └─► cmlbuf B ─┬──────────────────────────────────────────┘
+                                          └─► c2c ─► div30 (4 × div23) ─► 200M ─► pfd
+                                                          └─► div4 ─► clk_wd 100M, cnt 50M
+```
+
+Each leaf block is one hand-written ngspice subcircuit under `ip/`, drawn from kit devices
+only. `ip/div30.sp`, `ip/coil.sp` and `ip/mimlock.sp` are levels above the leaves. The coil is
+an ideal pi model (1.0 nH, Q = 10 at 6 GHz) because the kit has no inductor model.
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 and the sign-off command
+`signoff`, which the project uses as its sign-off tool. Only a run whose last line reads
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending
+list, `signoff/pending`.
+
+Run the typical-corner loop on transistors and draw its lock transient:
+
+    make loop
+
+Run the tests that CI runs (unit tests of the bench measurements, then `signoff run` on
+`signoff/mimlock.toml` at every corner, then the pending list):
+
+    make ci
+
+`.ci/run` installs the packages that these need (Debian's patch, make and python3-venv; numpy,
+scipy, matplotlib and pytest from PyPI into `build/venv`) and then calls `make ci`.
+
+## Benches
+
+| bench | kind | what it runs |
+|---|---|---|
+| vco | command | 16 band codes by vctrl 0.2, 0.3, 0.5, 0.7 and 0.8 V at 50 steps a cycle, loaded by both buffers and the peak detector; range, overlap, K_VCO, pushing |
+| loop | command | band search on the oscillator, a free-running run of the whole deck to set vctrl and the reference phase, then ten reference cycles with the pump on from a 10 ps phase error at 200 steps a cycle |
+| settle | command | behavioural oscillator and divider fitted at the corner, every other loop block on transistors, from a 15 ps phase error for 160 reference cycles at 50 steps a cycle |
+| pdcp_linear | deck | sampler and pump charge per cycle over a held difference of ±0.4 V |
+| divider | deck | div30 through c2c from cmlbuf B with the sampler in place, at 5.5, 6.0, 6.5 and 7.0 GHz |
+| pfd_near | deck | the PFD's near flag at UP/DN skews of 0, ±0.2, ±0.6 and ±1 ns, and the reset delay |
+
+The divider's converter is held off until 20 ps into every run (port `en_div`), because with
+its clock mid-rail the whole deck has no operating point that ngspice finds (see
+`doc/failures/loop-no-operating-point.md`).
+
+## Documents
+
+- `doc/design_review.rst`: the review of the plan, a row per finding and the test that covers it.
+- `doc/failures/`: one note per design failure met, with its cause and fix.
+- `doc/plots/`: the lock transient and the tuning curves, with the scripts that draw them.
