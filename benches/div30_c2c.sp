@@ -34,4 +34,8 @@ rib_fll ib_fll 0 50k
 .tran {tstep} 30n 0 {tstep}
 .meas tran periods trig v(o) val={vdd/2} rise=2 targ v(o) val={vdd/2} rise=5
 .meas tran div_ratio param='periods*fclk/3'
+.control
+run
+rusage totalcputime
+.endc
 .end

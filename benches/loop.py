@@ -88,9 +88,16 @@ def sampling_edges(time, wave, vdd):
 
 
 def crossing_error(time, wave, edge):
-    """Sampling instant less the nearest falling zero crossing of the buffered VCO, in seconds."""
-    falling = measure.crossings(time, wave["buffer"], 0.0, -1)
-    return edge - falling[np.argmin(np.abs(falling - edge))]
+    """Sampling instant less the falling zero crossing of the hold capacitors, carried forward by whole VCO periods.
+
+    The hold nodes lag the buffer by their track bandwidth, so their own crossing, taken while they still track,
+    is where the sampler sees zero.
+    """
+    falling = measure.crossings(time, wave["hold"], 0.0, -1)
+    tracked = falling[(falling > edge - T_REF / 2 + 0.2e-9) & (falling < edge - 0.05e-9)]
+    if not len(tracked):
+        raise measure.MeasureError("the hold capacitors did not track the buffer before the sampling edge")
+    return (edge - tracked[-1] + T_VCO / 2) % T_VCO - T_VCO / 2
 
 
 def main():

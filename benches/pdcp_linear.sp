@@ -144,5 +144,6 @@ vctrl vc vss 0.5
     echo gm_us_at_vctrl_mv$vcmv = $&gmw
     echo offset_mv_at_vctrl_mv$vcmv = $&offw
   end
+  rusage totalcputime
 .endc
 .end

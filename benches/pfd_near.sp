@@ -66,5 +66,6 @@ xlogic nearload near vdd vss sg13g2_inv_1
     end
     echo near_$tag$&magnitude = $&flag
   end
+  rusage totalcputime
 .endc
 .end

@@ -39,12 +39,18 @@ xmndump ndump dnb ncas vss sg13_lv_nmos w=15u l=0.13u ng=6 $ matches the output 
 xmpdumpload ndump ndump vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 $ holds the dump node near mid-range
 
 * drive the switches
+* Gate UP and DN with en ahead of the switches. With only the bias lines cut, a PFD pulse
+* still closed an output switch and shared the cascode node's charge with vctrl.
 xmpupinv upb up vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ drives the 36 um switch and the next gate
-xmnupinv upb up vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives the 36 um switch and the next gate
+xmpupen upb en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ holds the up switch off while disabled
+xmnupinv upb up upn vss sg13_lv_nmos w=4u l=0.13u ng=2 $ twice the inverter's width, in series with the enable device
+xmnupen upn en vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ series enable device of the up nand
 xmpupdel updel upb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ dump switch turns off one gate later
 xmnupdel updel upb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ dump switch turns off one gate later
 xmpdninv dnb dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives the 15 um dump switch and the next gate
-xmndninv dnb dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives the 15 um dump switch and the next gate
+xmpdnen dnb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ holds the down switch off while disabled
+xmndninv dnb dn dnn vss sg13_lv_nmos w=2u l=0.13u ng=1 $ twice the inverter's width, in series with the enable device
+xmndnen dnn en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ series enable device of the down nand
 xmpdndel dndel dnb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ output switch turns on one gate after the dump
 xmndndel dndel dnb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ output switch turns on one gate after the dump
 .ends fllcp
