@@ -15,8 +15,8 @@ import spice  # noqa: E402
 import vco  # noqa: E402
 from loop import T_REF, FIRST_EDGE, band_search  # noqa: E402
 
-START_PS = 15.0
-CYCLES = 160
+START_PS = 12.0
+CYCLES = 100
 LAST = 20
 FIT_TUNES = (0.35, 0.5, 0.65)
 

@@ -59,7 +59,7 @@ scipy, matplotlib and pytest from PyPI into `build/venv`) and then calls `make c
 |---|---|---|
 | vco | command | 16 band codes by vctrl 0.2, 0.3, 0.5, 0.7 and 0.8 V at 50 steps a cycle, loaded by both buffers and the peak detector; range, overlap, K_VCO, pushing |
 | loop | command | band search on the oscillator, a free-running run of the whole deck to set vctrl and the reference phase, then ten reference cycles with the pump on from a 10 ps phase error at 200 steps a cycle |
-| settle | command | behavioural oscillator and divider fitted at the corner, every other loop block on transistors, from a 15 ps phase error for 160 reference cycles at 50 steps a cycle |
+| settle | command | behavioural oscillator and divider fitted at the corner, every other loop block on transistors, from a 12 ps phase error for 100 reference cycles at 50 steps a cycle |
 | pdcp_linear | deck | sampler and pump charge per cycle over a held difference of ±0.4 V |
 | divider | deck | div30 through c2c from cmlbuf B with the sampler in place, at 5.5, 6.0, 6.5 and 7.0 GHz |
 | pfd_near | deck | the PFD's near flag at UP/DN skews of 0, ±0.2, ±0.6 and ±1 ns, and the reset delay |
