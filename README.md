@@ -32,7 +32,61 @@ an ideal pi model (1.0 nH, Q = 10 at 6 GHz) because the kit has no inductor mode
 
 ## Results
 
-RESULTS_TABLE
+| row | bench | limit | worst | unit | corner | status |
+|---|---|---|---|---|---|---|
+| vco_low | vco | at most 5.85 | 5.361 | GHz | tt | met on the schematic |
+| vco_high | vco | at least 6.15 | 6.3457 | GHz | fast | met on the schematic |
+| vco_overlap | vco | at least 25 | 69.5 | % | slow | met on the schematic |
+| loop_bw | model | at least 3, at most 6 |  | MHz |  | not measured |
+| phase_margin | model | at least 50 |  | deg |  | not measured |
+| jitter | model | at most 1.5 |  | ps |  | not measured |
+| jitter_stretch | model | at most 1.1 |  | ps |  | not measured (stretch) |
+| ripple_jitter | model | at most 0.3 |  | ps |  | not measured (stretch) |
+| cold_start | model | at most 20 |  | us |  | not measured |
+| ref_spur | spur | at most -40 |  | dBc |  | not measured |
+| ref_spur_mismatch | spur | at most -40 |  | dBc |  | not measured |
+| output_pulse | outgate | at least 65 |  | ps |  | not measured |
+| output_pulse_mismatch | outgate | at least 65 |  | ps |  | not measured |
+| lock_tt | loop | at least 0.2 | -8.8631 |  | tt | missed on the schematic |
+| ratio_tt | loop | at least 29.9, at most 30.1 | 29.979 |  | tt | met on the schematic |
+| divide_tt | loop | at least 29.99, at most 30.01 | 30.009 |  | tt | met on the schematic |
+| lock_corners | loop | at least 0.2 | -8.8631 |  | tt | missed on the schematic |
+| ratio_corners | loop | at least 29.9, at most 30.1 | 30.029 |  | fast | met on the schematic |
+| divide_corners | loop | at least 29.99, at most 30.01 |  |  |  | not measured |
+| power | loop | at most 35 | 19.513 | mW | tt | met on the schematic |
+| model_agreement | loop | at most 20 |  | % |  | not measured |
+| settle_start | settle | at least 10 |  | ps |  | not measured |
+| settle_wander | settle | at most 1 |  | ps |  | not measured |
+| settle_frequency | settle | at most 10 |  | ppm |  | not measured |
+| logic_bench | logic | at most 0 |  |  |  | not measured |
+| reset_x | logic | at most 0 |  |  |  | not measured |
+| ref_loss_flag | logic | at most 16 |  |  |  | not measured |
+| ref_loss_codes | logic | at most 0 |  |  |  | not measured |
+| ref_loss_pump | logic | at most 0 |  |  |  | not measured |
+| setup_slack | flow | at least 0 |  | ns |  | not measured |
+| hold_slack | flow | at least 0 |  | ns |  | not measured |
+| route_violations | flow | at most 0 |  |  |  | not measured |
+| pd_linear_range | pdcp_linear | at least 0.3 | 0.4 | V | tt | met on the schematic |
+| divider_counts | divider | at least 29.95, at most 30.05 |  |  |  | not measured |
+| pfd_reset_delay | pfd_near | at least 150 | 210.47 | ps | fast | met on the schematic |
+| pfd_near_m1000 | pfd_near | at most 0 | 0 |  | tt | met on the schematic |
+| pfd_near_m600 | pfd_near | at most 0 | 0 |  | tt | met on the schematic |
+| pfd_near_m200 | pfd_near | at least 1 | 1 |  | tt | met on the schematic |
+| pfd_near_0 | pfd_near | at least 1 | 1 |  | tt | met on the schematic |
+| pfd_near_p200 | pfd_near | at least 1 | 1 |  | tt | met on the schematic |
+| pfd_near_p600 | pfd_near | at most 0 | 0 |  | tt | met on the schematic |
+| pfd_near_p1000 | pfd_near | at most 0 | 0 |  | tt | met on the schematic |
+
+Figures from the signoff run of commit d109d93 on a clean clone, which took 46 minutes on 8 cores (all figures from schematic transistor netlists; no row is from the model or an extracted layout yet). Rows without a figure are on the pending list. `doc/results.py` wrote the table from that run's `spec/table.md`.
+
+The settling rows and divider_counts read "not measured" because the slow corner has no
+working divider (divider_counts is 29.997 to 29.998 at tt and fast from 5.5 to 7.0 GHz). At the
+other corners the settle bench gives a start error of 13.96 ps (tt) and 17.93 ps (fast), a
+wander of 0.184 ps and 0.111 ps, and a frequency error of 1.91 ppm and 1.14 ppm, all within
+the rows' limits. The ten-cycle transistor loop does not yet hold its phase: the oscillator
+is still drifting from the start-up transient, and every open item is listed with its
+reason in `signoff/pending`.
+
 
 ## Getting started
 
