@@ -80,7 +80,8 @@ an ideal pi model (1.0 nH, Q = 10 at 6 GHz) because the kit has no inductor mode
 Figures from the signoff run of commit d109d93 on a clean clone, which took 46 minutes on 8 cores (all figures from schematic transistor netlists; no row is from the model or an extracted layout yet). Rows without a figure are on the pending list. `doc/results.py` wrote the table from that run's `spec/table.md`.
 
 The settling rows and divider_counts read "not measured" because the slow corner has no
-working divider (divider_counts is 29.997 to 29.998 at tt and fast from 5.5 to 7.0 GHz). At the
+working divider. Behind c2c, div30 counts 30 at tt only at 5.5 and 6.0 GHz (30.68 at 6.5 GHz
+and 37.09 at 7.0 GHz) and at fast from 5.5 to 7.0 GHz (29.988 to 29.998). At the
 other corners the settle bench gives a start error of 13.96 ps (tt) and 17.93 ps (fast), a
 wander of 0.184 ps and 0.111 ps, and a frequency error of 1.91 ppm and 1.14 ppm, all within
 the rows' limits. The ten-cycle transistor loop does not yet hold its phase: the oscillator
