@@ -10,4 +10,4 @@ that is not enough: in the ten cycles that follow the oscillator is still about 
 tt and 6 MHz at fast, and the phase error grows to 30 ps at every corner (lock_tt and
 lock_corners are open). The fix is at the cause: less supply pushing (see
 `vco_core-supply-pushing.md`), a faster LDO recovery, and a longer pre-roll once a run costs
-less than the present 38 CPU minutes.
+less than the present 40 CPU minutes a corner.
