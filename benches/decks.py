@@ -36,4 +36,3 @@ def bits(prefix, code, width, vdd):
 def steps(per_cycle):
     """Fixed largest time step for a number of steps in one VCO cycle."""
     return 1.0 / (F_VCO * per_cycle)
-

@@ -3,7 +3,6 @@
 
 import os
 import pathlib
-import resource
 import sys
 
 import numpy as np
@@ -165,7 +164,7 @@ def main():
     if div_ratio:
         print(f"div_ratio = {div_ratio}")
     print(f"power_mw = {power * 1e3:.3f}")
-    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 
 import os
 import pathlib
-import resource
 import sys
 
 import numpy as np
@@ -163,7 +162,7 @@ def main():
     print(f"wander_ps = {np.ptp(final):.4f}")
     print(f"freq_error_ppm = {abs(slope) / decks.F_VCO * 1e6:.4f}")
     print(f"vctrl_v = {wave['vctrl'][-1]:.4f}")
-    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

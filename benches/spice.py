@@ -39,9 +39,7 @@ def run(folder, name, deck):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     errors = [line for line in log.split("\n") if ERROR.search(line)]
@@ -49,7 +47,13 @@ def run(folder, name, deck):
     if done.returncode or errors or failed:
         detail = (errors + [f"measure {name} failed" for name in failed] + [f"exit {done.returncode}"])[0]
         raise SpiceError(f"{name}: {detail.strip()} (log {folder / (name + '.log')})")
-    return log, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    return log
+
+
+def cpu_seconds():
+    """CPU time of every simulation this process has run so far."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 def values(log):

@@ -3,7 +3,6 @@
 
 import os
 import pathlib
-import resource
 import sys
 
 import numpy as np
@@ -125,7 +124,7 @@ def main():
     print(f"kvco_low_mhz_v = {min(gains):.1f}")
     print(f"kvco_high_mhz_v = {max(gains):.1f}")
     print(f"pushing_mhz_v = {abs(high - low) / 0.1 / 1e6:.1f}")
-    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
