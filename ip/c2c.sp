@@ -19,18 +19,21 @@ xn2 c bp vss vss sg13_lv_nmos w=3u l=0.13u ng=1   $ 3 um: replica of the first s
 xn2d vss bn vss vss sg13_lv_nmos w=3u l=0.13u ng=1   $ 3 um: gate load equal to the stage above
 xrl2 vdd c vss rppd w=1u l=8u b=0   $ 2.2 kohm: replica load, output bias near 0.7 V
 
-* Hold the second stage low while disabled, so ck rests at 0 V. With ck mid-rail every
-* TSPC stack of the divider conducts and the divider has no operating point to start from.
-xmenp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   $ minimum inverter: en is a static logic level
-xmenn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   $ minimum inverter: en is a static logic level
-xmhold c enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1   $ 1 um: holds c low against the 2.2 kohm load, 1 fF of drain on c when off
-
 * third stage
-xn3 e c vss vss sg13_lv_nmos w=4u l=0.13u ng=1   $ 4 um: pulls e below 0.2 V so the inverter below sees a near rail-to-rail input
-xrl3 vdd e vss rppd w=1u l=7u b=0   $ 1.9 kohm: e centred near the inverter's threshold
+xn3 e c vss vss sg13_lv_nmos w=4u l=0.13u ng=1   $ 4 um: largest swing on e before the coupling capacitor
+xrl3 vdd e vss rppd w=1u l=7u b=0   $ 1.9 kohm: e centred near 0.6 V
 
-* Drive ck through an inverter. The divider cell miscounts with a 0.13 V low level
-* from a resistor-loaded stage, so ck must reach both rails.
-xn4 ck e vss vss sg13_lv_nmos w=2u l=0.13u ng=1   $ 2 um: drives the divider cell's clock input, about 11 fF
-xp4 ck e vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1   $ 4 um: twice the NMOS, duty near 50 % at tt
+* Couple e into a self-biased output inverter. Its own feedback resistor centres its input
+* on its threshold at every corner, so the duty cycle stays near half where the DC-coupled
+* inverter gave 34.5 % at the slow corner.
+xcf e f cap_cmim w=7u l=7u   $ 77 fF: about 0.9 of the swing on e reaches the inverter gate
+xrf ck f vss rppd w=0.5u l=19u b=0   $ 10 kohm: self-bias settles within 1 ns with the capacitor
+
+* Pull f high while disabled, so ck rests at 0 V. With ck mid-rail every TSPC stack of the
+* divider conducts and the divider has no operating point to start from.
+xmhold f en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   $ 0.5 um: holds f against the 10 kohm feedback, 1 fF of drain on f when off
+
+* drive ck
+xn4 ck f vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1   $ 2.5 um: drives the divide-by-2 clock input, about 10 fF, low level under 0.12 V at tt
+xp4 ck f vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1   $ 5 um: twice the NMOS, duty within 49-55 % from slow to fast
 .ends c2c

@@ -1,5 +1,5 @@
 * constant-gm bias and reference
-.subckt cgm_bias vdd vss en ib_sscp ib_fll ib_cml vref
+.subckt cgm_bias vdd vss en ib_sscp ib_fll ib_cml vref vvar
 
 * invert enable
 xmenp en_n en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ logic inverter, drives gates only
@@ -75,4 +75,22 @@ xmps ib_sscp vi_gate vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=2 $ two units: 10 uA,
 xmpf ib_fll vi_gate vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=2 $ two units: 10 uA, 0.34 V headroom at 1.14 V
 xmref ib_cml ib_cml vss vss sg13_lv_nmos w=2u l=0.5u ng=1 $ same unit as the CML tails
 xccml ib_cml vss cap_cmim w=36u l=36u $ 1.9 pF holds the tail gates against kickback
+
+* amplify vref to the varactor bias
+xmg1 gain_mirror gain_sense gain_tail vss sg13_lv_nmos w=4u l=2u ng=1 $ same pair as the bandgap amplifier
+xmg2 gain_gate vref gain_tail vss sg13_lv_nmos w=4u l=2u ng=1 $ same pair as the bandgap amplifier
+xmg3 gain_mirror gain_mirror vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ Vsg near that of the output device
+xmg4 gain_gate gain_mirror vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ Vsg near that of the output device
+xmg5 gain_tail bias_n vss vss sg13_lv_nmos w=4u l=2u ng=1 $ 1:1 copy of the core, 4 uA
+xmg6 gain_out gain_gate vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 $ sources the 4 uA sink and the 6 uA divider
+xmg7 gain_out bias_n vss vss sg13_lv_nmos w=4u l=2u ng=1 $ 4 uA sink keeps the output stage in class A
+xcg gain_gate gain_zero cap_cmim w=30u l=30u $ 1.35 pF Miller compensation
+xrgz gain_zero gain_out vss rppd w=0.5u l=20u b=0 $ 10 kohm moves the right-half-plane zero away
+xrg1 gain_out gain_sense vss rppd w=0.5u l=93.3u b=0 $ 49 kohm: with the lower leg, gain 1.47 gives 0.88 V
+xrg2 gain_sense vss vss rppd w=0.5u l=200u b=0 $ 104 kohm: lower leg of the gain divider
+xmd8 gain_gate en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ switch, gate line only
+
+* filter the varactor bias
+xrf gain_out vvar vss rppd w=0.5u l=400u b=0 $ 208 kohm: corner 140 kHz with the capacitor
+xcf vvar vss cap_cmim w=60u l=60u $ 5.4 pF: ripple on vvar moves the frequency at the full K_VCO
 .ends

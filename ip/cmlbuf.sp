@@ -2,28 +2,35 @@
 .subckt cmlbuf vdd vss inp inn outp outn ib
 
 * couple from the tank
-xcinp inp gp cap_cmim w=7u l=7u   $ 77 fF: with the pair's gate it keeps the tank load near 23 fF
-xcinn inn gn cap_cmim w=7u l=7u   $ 77 fF: matches the other side
-xrgp gp bias vss rppd w=0.5u l=20u b=0   $ 10.5 kohm: input corner near 140 MHz, far below 5.5 GHz
+xcinp inp gp cap_cmim w=9u l=9u   $ 127 fF: passes about 0.7 of the tank swing to the 32 um gate
+xcinn inn gn cap_cmim w=9u l=9u   $ 127 fF: matches the other side
+xrgp gp bias vss rppd w=0.5u l=20u b=0   $ 10.5 kohm: input corner near 120 MHz, far below 5.5 GHz
 xrgn gn bias vss rppd w=0.5u l=20u b=0   $ 10.5 kohm: matches the other side
 
-* Bias the gates from a replica of one pair device, so the tail node sits near 0.3 V
-* over corners and the tail units stay close to saturation.
-xrtop vdd bias vss rppd w=0.5u l=3u b=0   $ 1.7 kohm: about 30 uA through the replica
-xmrep bias bias rs vss sg13_lv_nmos w=0.53u l=0.13u ng=1   $ 1/30 of a pair device: same Vgs and body bias at balance
-xrbot rs vss vss rppd w=0.5u l=22u b=0   $ 11.6 kohm: sets the replica source, hence the tail node
+* Take the gate bias from the output common mode, lifted a quarter of the way to VDD. The
+* gates then follow the load drop over corners, and the tail node stays above 0.14 V.
+xrcp outp bias vss rppd w=0.5u l=40u b=0   $ 20.5 kohm: senses the output common mode
+xrcn outn bias vss rppd w=0.5u l=40u b=0   $ 20.5 kohm: matches the other side
+xrbt vdd bias vss rppd w=0.5u l=60u b=0   $ 30.6 kohm: with the sense pair, lifts the bias 0.25 of the way from the common mode to VDD
 xcbias bias vss cap_cmim w=10u l=10u   $ 157 fF: holds the bias against the tank's common-mode ripple
 
 * switch the tail current
-xmp outn gp tail vss sg13_lv_nmos w=16u l=0.13u ng=8   $ 16 um: best switching for the charge a 25 fF tank load allows
-xmn outp gn tail vss sg13_lv_nmos w=16u l=0.13u ng=8   $ 16 um: matches the other side
+xmp outn gp tail vss sg13_lv_nmos w=32u l=0.13u ng=16   $ 32 um: at 16 um the pair needed 0.82 V of gate-source for 1.5 mA, leaving the tail no headroom
+xmn outp gn tail vss sg13_lv_nmos w=32u l=0.13u ng=16   $ matches the other side
 
 * load resistors
-xrlp vdd outp vss rppd w=4u l=5u b=0   $ 340 ohm: larger values no longer raise the amplitude into the sampler load
-xrln vdd outn vss rppd w=4u l=5u b=0   $ 340 ohm: matches the other side
+xrlp vdd outp vss rppd w=4u l=3.5u b=0   $ 244 ohm: the same material as the bias block's sense resistor, so A follows vref
+xrln vdd outn vss rppd w=4u l=3.5u b=0   $ 244 ohm: matches the other side
 
-* tail units on the ib line
-xmtail tail ib vss vss sg13_lv_nmos w=2u l=0.5u m=30   $ 30 units of 100 uA, matched to the reference diode: 3 mA
+* Copy the ib line into a local diode of W/L 32. The bias block's diode is W/L 4 at 100 uA,
+* and tail units at that current density leave saturation below a 0.3 V tail node.
+xmin pd ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1   $ copy of the bias block's reference diode: 100 uA
+xmpd pd pd vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2   $ 8 um: PMOS diode, 1:1 mirror
+xmpm nd pd vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2   $ 8 um: matches the diode
+xmnd nd nd vss vss sg13_lv_nmos w=16u l=0.5u ng=4   $ W/L 32: one tail unit as a diode
+
+* tail units
+xmtail tail nd vss vss sg13_lv_nmos w=16u l=0.5u ng=4 m=44   $ 44 units of 100 uA: 4.4 mA, saturated down to about 0.1 V
 
 * estimated wire loads
 cwinp inp vss 2f   $ estimated wire load: tank route and plate parasitic

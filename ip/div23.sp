@@ -27,9 +27,9 @@ xpa7 o o_second vdd vdd sg13_lv_pmos w=3u l=0.13u   $ 3 um: drives the next cell
 xna10 o o_second vss vss sg13_lv_nmos w=1.5u l=0.13u   $ 1.5 um: drives the next cell's clock input, about 10 fF
 
 * modulus flip-flop, input stage
-xpm1 m_mid o vdd vdd sg13_lv_pmos w=1u l=0.13u   $ 1 um: m_latch must rise in the low phase after mi falls
-xpm2 m_mid mi vdd vdd sg13_lv_pmos w=1u l=0.13u   $ 1 um: m_latch must rise in the low phase after mi falls
-xpm3 m_latch ck m_mid vdd sg13_lv_pmos w=1u l=0.13u   $ 1 um: same stack as the devices above
+xpm1 m_mid o vdd vdd sg13_lv_pmos w=1.5u l=0.13u   $ 1.5 um: m_latch must rise fully in the low phase after mi falls, else the stronger output stage swallows twice
+xpm2 m_mid mi vdd vdd sg13_lv_pmos w=1.5u l=0.13u   $ 1.5 um: same as the device above
+xpm3 m_latch ck m_mid vdd sg13_lv_pmos w=1.5u l=0.13u   $ 1.5 um: same stack as the devices above
 xnm1 m_latch mi m_stack vss sg13_lv_nmos w=0.4u l=0.13u   $ 0.4 um: modulus input arrives last, placed at the output
 xnm2 m_stack o vss vss sg13_lv_nmos w=0.4u l=0.13u   $ 0.4 um: same stack as the device above
 
@@ -40,8 +40,8 @@ xnm4 m_foot ck vss vss sg13_lv_nmos w=0.8u l=0.13u   $ 0.8 um: same stack as the
 
 * modulus flip-flop, output stage
 xpm5 m_bar m_dyn vdd vdd sg13_lv_pmos w=0.8u l=0.13u   $ 0.8 um: restores m_bar quickly, it gates the previous cell's modulus
-xnm5 m_bar ck m_tail vss sg13_lv_nmos w=0.3u l=0.13u   $ 0.3 um: weak, keeps the dip on m_bar under the inverter threshold
-xnm6 m_tail m_dyn vss vss sg13_lv_nmos w=0.3u l=0.13u   $ 0.3 um: same stack as the device above
+xnm5 m_bar ck m_tail vss sg13_lv_nmos w=0.45u l=0.13u   $ 0.45 um: lowers m_bar within a 3.7 GHz high phase at slow, the dip stays under the inverter threshold
+xnm6 m_tail m_dyn vss vss sg13_lv_nmos w=0.45u l=0.13u   $ 0.45 um: same stack as the device above
 
 * buffer the modulus output
 xpm6 mo m_bar vdd vdd sg13_lv_pmos w=0.8u l=0.13u   $ 0.8 um: the last cell drives the pfd and div4 clocks, about 10 fF

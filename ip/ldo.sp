@@ -6,13 +6,12 @@ xmenp en_n en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ logic inverter, drives ga
 xmenn en_n en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ logic inverter, drives gates only
 
 * filter vref
-* The 1 Mohm filter would take 70 us to settle, so it is bypassed until ldo_ok rises. After that it holds the bandgap noise of vref (about 0.3 uV/rtHz at 1 MHz) 40 dB down.
-xmrs vref en vref_switched vss sg13_lv_nmos w=8u l=0.13u ng=1 $ series switch, no vref current while disabled
-xmrd vref_f en_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ discharges the filter while disabled
-xrf vref_switched vref_f vss rhigh w=0.5u l=368u b=0 $ 1 Mohm: corner 11 kHz with 15 pF
-xmrb vref_switched compare_out_n bypass vss sg13_lv_nmos w=2u l=0.13u ng=1 $ start-up bypass switch
-xrbp bypass vref_f vss rppd w=0.5u l=38u b=0 $ 20 kohm: 0.3 us with 15 pF, and a load that the vref buffer drives without ringing
-xcf vref_f vss cap_cmim w=100u l=100u $ 15 pF
+* The filter is bypassed until the start-up timer runs out, so that vref_f follows vref while the bias block settles. It then holds the
+* bandgap noise and the supply ripple of vref 44 dB down at 1 MHz.
+xrf vref vref_f vss rhigh w=0.5u l=1472u b=0 $ 4 Mohm: corner 6 kHz with 6.6 pF
+xcf vref_f vss cap_cmim w=66.5u l=66.5u $ 6.6 pF: keeps gate coupling from the supply near -50 dB on vref_f
+xmbn1 vref ready_n vref_f vss sg13_lv_nmos w=2u l=0.13u ng=1 $ bypass, NMOS half, 2 um: vref_f follows vref within 0.2 us at ss and -20 C
+xmbp1 vref ready vref_f vref sg13_lv_pmos w=2u l=0.13u ng=1 $ bypass, PMOS half, for the slow corner; well on vref, since a well on vdd couples ripple into vref_f
 
 * bias from vref
 xmbf bias_p vref_f bias_s vss sg13_lv_nmos w=4u l=1u ng=1 $ follower, 8 uA set by the source resistor
@@ -27,8 +26,8 @@ xcbp bias_p vdd cap_cmim w=36u l=36u $ 1.9 pF keeps bias noise off the fold and 
 xcbn bias_n vss cap_cmim w=36u l=36u $ 1.9 pF keeps bias noise off the tails
 
 * amplify the error, folded cascode
-xm1 fold_a vref_f tail vss sg13_lv_nmos w=40u l=2u ng=4 $ 16 uA, large area for low flicker noise
-xm2 fold_b feedback tail vss sg13_lv_nmos w=40u l=2u ng=4 $ 16 uA, large area for low flicker noise
+xm1 fold_a vref_f tail vss sg13_lv_nmos w=20u l=1u ng=2 $ 16 uA, small, so that little supply ripple couples into vref_f
+xm2 fold_b feedback tail vss sg13_lv_nmos w=20u l=1u ng=2 $ matches xm1
 xmt tail bias_n vss vss sg13_lv_nmos w=2u l=2u ng=1 m=4 $ four units: 32 uA tail
 xf1 fold_a bias_p vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=3 $ three units: 24 uA, 8 uA left for the cascode
 xf2 fold_b bias_p vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=3 $ three units: 24 uA, 8 uA left for the cascode
@@ -42,45 +41,64 @@ xrcp vdd cascode_p vss rppd w=0.5u l=168u b=0 $ 87 kohm: cascode gate 0.7 V belo
 * drive the pass device
 * xm6 is the mirror reference of the pass device. xm7 holds its drain near vddvco, so both see the same drain voltage and supply ripple on their drains cancels in the mirror ratio.
 xmbl gate bias_p vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=2 $ 16 uA bleed keeps stage 2 conducting at 0.5 mA load
-xm5 gate stage1 vss vss sg13_lv_nmos w=6u l=2u ng=1 $ 25 to 110 uA over the load range, long for low noise
-xm6 replica gate vdd vdd sg13_lv_pmos w=12.5u l=0.13u ng=2 $ 1/40 of the pass device
+xm5 gate stage1 vss vss sg13_lv_nmos w=24u l=2u ng=4 $ about 110 uA at 3.9 mA; wide, so stage1 sits near 0.47 V and keeps xpc2 saturated
+xm6 replica gate vdd vdd sg13_lv_pmos w=37.5u l=0.13u ng=6 $ 1/40 of the pass device
 xm7 gate replica_bias replica replica sg13_lv_pmos w=40u l=0.13u ng=2 $ holds the replica drain near vddvco
-xm8 replica_sense replica_sense vddvco vddvco sg13_lv_pmos w=2u l=0.13u ng=1 $ sized so the replica drain sits at vddvco
-xmq replica_sense bias_n vss vss sg13_lv_nmos w=2u l=2u ng=1 $ 8 uA from vddvco
+xm8 replica_sense replica_sense vddvco vddvco sg13_lv_pmos w=2.4u l=0.13u ng=1 $ 2.4 um: nulls the mirror's supply error at 1 MHz; 10 % either way costs 3 to 10 dB
+xmq replica_sense stage1 vss vss sg13_lv_nmos w=3u l=2u ng=1 $ 1/8 of xm5, so xm8 carries a share of the replica current and the replica drain tracks vddvco at every load
 xrq replica_sense replica_bias vss rppd w=0.5u l=400u b=0 $ 208 kohm: with 2.4 pF, tracks vddvco only below 0.3 MHz
 xcq replica_bias vss cap_cmim w=40u l=40u $ 2.4 pF
-xmp vddvco gate vdd vdd sg13_lv_pmos w=500u l=0.13u ng=100 $ carries 3.5 mA with 76 mV across it at the slow corner
+xmqb replica_sense ready_n replica_bias vss sg13_lv_nmos w=2u l=0.13u ng=1 $ bypasses the 208 kohm until ready, so the mirror ratio does not lag vddvco at start-up
+xmp vddvco gate vdd vdd sg13_lv_pmos w=1500u l=0.13u ng=300 $ 1500 um: 17 mV dropout at 3.8 mA at the slow corner, near saturation with 140 mV across it
 xmgd gate en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ switch, turns the pass device off
 xmxd stage1 en_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ switch, gate line only
 
 * compensate the loop
-xrc stage1 stage1_zero vss rppd w=1u l=10u b=0 $ 2.6 kohm: zero near 4 MHz
-xcx stage1_zero vss cap_cmim w=100u l=100u $ 15 pF dominant pole
+xrc stage1 stage1_zero vss rppd w=1u l=10u b=0 $ 2.6 kohm: zero near 8 MHz; a larger resistor lifts the gain above the zero and leaves 33 degrees at fast
+xcx stage1_zero vss cap_cmim w=70u l=70u $ 7.3 pF dominant pole, small enough for stage1 to slew in 0.2 us at start-up
 
 * feed back through the divider
-xcfb vddvco feedback cap_cmim w=63u l=63u $ 6 pF shunts the divider noise above 0.8 MHz
-xr1 vddvco ok_tap vss rppd w=0.5u l=53.7u b=0 $ divider top, 10 uA string
-xr2 ok_tap feedback vss rppd w=0.5u l=13.6u b=0 $ sets the 0.85 V ldo_ok threshold
-xr3 feedback vss vss rppd w=0.5u l=115.4u b=0 $ 0.6/0.95 of the string
+xcfb vddvco feedback cap_cmim w=31.5u l=31.5u $ 1.5 pF: phase lead; 6 pF held vddvco low for 1 us at start-up
+xr1 vddvco ok_tap vss rppd w=0.5u l=68.2u b=0 $ divider top, 10 uA string
+xr2 ok_tap feedback vss rppd w=0.5u l=8.7u b=0 $ sets the 0.93 V ldo_ok threshold
+xr3 feedback vss vss rppd w=0.5u l=115.4u b=0 $ 0.6 of the string for 1.0 V
 
 * decouple the oscillator supply
 xco vddvco vss cap_cmim w=129u l=129u m=4 $ 100 pF holds the 12 GHz supply current of the oscillator
 
 * compare the divided output with vref
-xrok ok_tap ok_filtered vss rhigh w=0.5u l=184u b=0 $ 0.5 Mohm: with 0.4 pF, hides the feedforward step that the 6 pF divider capacitor puts on ok_tap during start-up, and does not load the divider
-xcok ok_filtered vss cap_cmim w=16u l=16u $ 0.4 pF
-xmc1 compare_mirror ok_filtered compare_tail vss sg13_lv_nmos w=4u l=1u ng=1 $ slow comparator, offset under 5 mV
-xmc2 compare_out vref_f compare_tail vss sg13_lv_nmos w=4u l=1u ng=1 $ slow comparator, offset under 5 mV
+xmc1 compare_mirror ok_tap compare_tail vss sg13_lv_nmos w=4u l=1u ng=1 $ slow comparator, offset under 5 mV
+xmc2 compare_out vref compare_tail vss sg13_lv_nmos w=4u l=1u ng=1 $ slow comparator, offset under 5 mV
 xmc3 compare_mirror compare_mirror vdd vdd sg13_lv_pmos w=4u l=1u ng=1 $ mirror load
 xmc4 compare_out compare_mirror vdd vdd sg13_lv_pmos w=4u l=1u ng=1 $ mirror load
 xmct compare_tail bias_n vss vss sg13_lv_nmos w=2u l=2u ng=1 m=2 $ two units: 16 uA tail
 xmcw compare_out vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1 $ under 1 uA: holds ldo_ok low while unbiased, 5 mV offset
 
+* time the start-up from vddvco
+xrt vddvco timer vss rppd w=0.5u l=577u b=0 $ 300 kohm: with 2 pF, ready 0.55 us after vddvco is up; rppd, since rhigh runs 10 % slow when cold
+xct timer vss cap_cmim w=36.5u l=36.5u $ 2 pF
+xmtd timer en_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ clears the timer while disabled
+
+* compare the timer with vref
+* vref is a fixed fraction (0.6) of the final vddvco, so the delay is 0.92 RC whatever the supply and the output level.
+xmt1 timer_mirror timer timer_tail vss sg13_lv_nmos w=4u l=1u ng=1 $ as the level comparator
+xmt2 timer_out vref timer_tail vss sg13_lv_nmos w=4u l=1u ng=1 $ as the level comparator
+xmt3 timer_mirror timer_mirror vdd vdd sg13_lv_pmos w=4u l=1u ng=1 $ mirror load
+xmt4 timer_out timer_mirror vdd vdd sg13_lv_pmos w=4u l=1u ng=1 $ mirror load
+xmtt timer_tail bias_n vss vss sg13_lv_nmos w=2u l=2u ng=1 $ 8 uA tail
+xmtw timer_out vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1 $ under 1 uA: holds ready low while unbiased
+
 * shift to logic levels and gate with enable
 xmi1p compare_out_n compare_out vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 $ long, so the slow comparator edge draws little
 xmi1n compare_out_n compare_out vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 $ long, so the slow comparator edge draws little
-xmo1p ok_mid compare_out_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ NOR pull-up, series pair
-xmo2p ldo_ok en_n ok_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ NOR pull-up, series pair
+xmi2p ready_n timer_out vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 $ long, so the slow comparator edge draws little
+xmi2n ready_n timer_out vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 $ long, so the slow comparator edge draws little
+xmi3p ready ready_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ logic inverter, drives the bypass
+xmi3n ready ready_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ logic inverter, drives the bypass
+xmo1p ok_mid compare_out_n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ NOR pull-up, series of three
+xmo2p ok_high ready_n ok_mid vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ NOR pull-up, series of three
+xmo3p ldo_ok en_n ok_high vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ NOR pull-up, series of three
 xmo1n ldo_ok compare_out_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ NOR pull-down
-xmo2n ldo_ok en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ NOR pull-down, low while disabled
+xmo2n ldo_ok ready_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ NOR pull-down
+xmo3n ldo_ok en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ NOR pull-down, low while disabled
 .ends

@@ -9,7 +9,7 @@ xc1c mid vss cap_cmim w=73u l=73u   $ 8 pF, one of four making C1 = 32 pF
 xc1d mid vss cap_cmim w=73u l=73u   $ 8 pF, one of four making C1 = 32 pF
 
 * ripple capacitor
-xc2 vctrl vss cap_cmim w=36.4u l=36.4u   $ 2 pF: pole at 16 MHz
+xc2 vctrl vss cap_cmim w=16.3u l=16.3u   $ 0.4 pF: with the varactors' 1.5-1.8 pF on vctrl, C2 near 2 pF and the pole near 16 MHz
 
 * preset level, five sixths of vref
 xrd1 vref vp vss rhigh w=0.5u l=40.5u b=0   $ 120 kohm unit: six units load vref with 0.83 uA

@@ -3,13 +3,13 @@
 + en en_div preset en_fll en_ss en_out ldo_ok amp_ok near clk_ctl clk_wd cnt
 
 * bias and supply
-xbias vdd vss en ib_sscp ib_fll ib_cml vref cgm_bias
+xbias vdd vss en ib_sscp ib_fll ib_cml vref vvar cgm_bias
 xldo vdd vss vref en vddvco ldo_ok ldo
 
 * oscillator
-xvco vddvco vss tankp tankn lp ln vctrl band0 band1 band2 band3 tail0 tail1 tail2 vco_core
+xvco vddvco_core vss tankp tankn lp ln vctrl vvar band0 band1 band2 band3 tail0 tail1 tail2 vco_core
 xcoil lp ln vss coil
-xpeak vddvco vss vdd tankp tankn vref amp_ok peakdet
+xpeak vddvco_core vss vdd tankp tankn vref amp_ok peakdet
 
 * output path
 xbufa vdd vss tankp tankn outa_p outa_n ib_cml cmlbuf
@@ -38,4 +38,12 @@ cw_smp smp vss 8f
 cw_smpb smpb vss 8f
 cw_vref vref vss 20f
 cw_div div_pfd vss 10f
+cw_hp hp vss 3f
+cw_hn hn vss 3f
+cw_ck ck vss 4f
+cw_vvar vvar vss 10f
+
+* regulator to oscillator route, estimated wire load
+rw_vddvco vddvco vddvco_core 0.2
+cw_vddvco vddvco_core vss 40f
 .ends mimlock
