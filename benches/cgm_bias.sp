@@ -3,14 +3,15 @@ cgm_bias testbench
 .include ../ip/cgm_bias.sp
 .options method=trap
 
-* ramp the supply over 1 us
-vsup vdd 0 pwl(0 0 1u {vdd})
+* ramp the supply over 1 us, with 10 mV of 1 MHz ripple from 25 to 30 us
+vsup vdd_ramp 0 pwl(0 0 1u {vdd})
+bripple vdd vdd_ramp v = (time > 25u && time < 30u) ? 0.01*sin(6.2832e6*(time - 25u)) : 0
 
 * enable follows the supply, drops at 30 us and returns at 46 us
 ven en_source 0 pwl(0 0 1u {vdd} 30u {vdd} 30.2u 0 46u 0 46.2u {vdd})
 ren en_source en 1k
 
-xdut vdd 0 en ib_sscp ib_fll ib_cml vref cgm_bias
+xdut vdd 0 en ib_sscp ib_fll ib_cml vref vvar cgm_bias
 
 * load the pump currents with their receiving diodes
 vsscp ib_sscp sscp_diode 0
@@ -30,6 +31,10 @@ rldo vref ldo_filter 21k
 cldo ldo_filter 0 15p
 cvref vref 0 1p
 
+* load vvar with the eight varactor gate resistors into their coupling capacitors
+rvar vvar var_gates 9.6k
+cvar var_gates 0 1.5p
+
 .control
 tran 5n 60u
 meas tran vref_on find v(vref) at=25u
@@ -40,6 +45,8 @@ meas tran iunit find i(vunit) at=25u
 meas tran vcml find v(ib_cml) at=25u
 meas tran ioff find i(vsup) at=44u
 meas tran vref_off find v(vref) at=44u
+meas tran vvar_on find v(vvar) at=25u
+meas tran vvar_ripple pp v(vvar) from=27u to=30u
 meas tran iunit_off find i(vunit) at=44u
 
 * find the last time vref sits outside 1 % of its final value
@@ -58,6 +65,7 @@ let t_vref_settle_us = t_settle*1e6
 let t_enable_settle_us = t_again*1e6
 let i_off_ua = -ioff*1e6
 let i_cml_unit_off_ua = -iunit_off*1e6
+let vvar_rejection_db = 20*log10(0.02/vvar_ripple)
 echo "vref = $&vref_on"
 echo "i_sscp_ua = $&i_sscp_ua"
 echo "i_fll_ua = $&i_fll_ua"
@@ -71,6 +79,8 @@ echo "t_enable_settle_us = $&t_enable_settle_us"
 echo "i_off_ua = $&i_off_ua"
 echo "vref_off = $&vref_off"
 echo "i_cml_unit_off_ua = $&i_cml_unit_off_ua"
+echo "vvar = $&vvar_on"
+echo "vvar_rejection_db = $&vvar_rejection_db"
 rusage totcputime
 .endc
 .end

@@ -1,8 +1,9 @@
 * cmlbuf B amplitude, common mode, current and tank load
+.include ../ip/cgm_bias.sp
 .include ../ip/cmlbuf.sp
 .include ../ip/sspd.sp
 .include ../ip/c2c.sp
-.include ../ip/div23.sp
+.include ../ip/div2.sp
 
 .param vdd=1.2
 .param fin=6e9
@@ -14,13 +15,11 @@ vdd vdd 0 {vdd}
 vconv vddc 0 {vdd}
 vss vss 0 0
 
-* Feed the reference diode with 0.6 V across an rppd of 6 kohm, as the bias block does,
-* so the tail current follows the load resistors over the corners.
-vref vrefsrc 0 0.6
-xrref vrefsrc vrefr 0 rppd w=1u l=23.08u b=0
-vrefm vrefr 0 0
-fref 0 ib vrefm 1
-xdiode ib ib 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+* bias block on its own supply, so that supply_ma is the buffer's
+vbias vddbias 0 {vdd}
+xbias vddbias vss vddbias ib_sscp ib_fll ib vref vvar cgm_bias
+xrsscp ib_sscp vss vss rppd w=0.5u l=40u b=0
+xrfll ib_fll vss vss rppd w=0.5u l=40u b=0
 
 * tank stand-in: 0.45 V peak about 0.45 V behind 50 ohm and 100 fF
 vtp tanksp 0 sin(0.45 0.45 {fin} 0 0 0)
@@ -41,8 +40,12 @@ rsmpb smpbsrc smpb 50
 * buffer B with the samplers and the converter
 xbuf vdd vss inp inn outp outn ib cmlbuf
 xsspd vdd vss outp outn smp smpb hp hn sspd
-xc2c vddc vss outp outn vddc ck c2c
-xdiv vddc vss ck vddc vddc mo o div23
+* The converter is enabled after the operating point, because a mid-rail ck leaves the
+* divide-by-2 with no DC solution.
+vdivon divonsrc 0 pwl(0 0 0.2n 0 0.25n {vdd})
+rdivon divonsrc divon 1k
+xc2c vddc vss outp outn divon ck c2c
+xdiv vddc vss ck o div2
 
 .tran {tstep} 6.5n 0 {tstep}
 

@@ -1,4 +1,5 @@
 * div30 testbench: divide ratio and supply current
+.include ../ip/div2.sp
 .include ../ip/div23.sp
 .include ../ip/div30.sp
 .include ../ip/div4.sp

@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors, ten reference cycles from lock"""
+"""Closed loop on transistors, a reference phase step from lock"""
 
+import concurrent.futures
+import importlib.util
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -15,40 +18,97 @@ import vco  # noqa: E402
 
 T_REF = 1 / decks.F_REF
 T_VCO = 1 / decks.F_VCO
-FIRST_EDGE = 0.5e-9
-ENABLED_EDGE = 3
+STEPS = 100
+OSC_RUN, OSC_KEEP, OSC_STEPS = 40e-9, 1.5e-9, 40
+PROBE_EDGE, PROBE_RUN = 2e-9, 2.3e-9
+FIRST_EDGE = 4e-9
+PREFIX = 3
 CYCLES = 10
-TARGET_PS = 10.0
+STEP_PS = 10.0
+EDGE = 80e-12
+EXPECTED_CODE = 8
 TAIL_CODE = 4
-PROBES = ["tankp", "tankn", "bufp", "bufn", "hp", "hn", "xsspd.holdp", "xsspd.holdn", "smp", "div_pfd", "vctrl", "vddvco"]
+COIL_H = 1.0e-9
+KICK_TIME = 20e-12
+PROBES = ["tankp", "tankn", "xsspd.holdp", "xsspd.holdn", "smp", "div_pfd", "vctrl", "vddvco"]
+# Nodes whose running averages start the whole deck: the oscillator's blocks and the nets among them, not the tank
+RUNNING_BLOCKS = ("xbias.", "xldo.", "xvco.", "xpeak.", "xbufa.", "xbufb.")
+RUNNING_NETS = ("vddvco", "vddvco_core", "vref", "vvar", "ib_cml", "bufp", "bufn", "outa_p", "outa_n", "vctrl")
 
 
-def band_search(folder, vdd):
-    """Successive approximation over the band code at vctrl 0.5 V, as the logic does, then the gain there."""
-    code = 0
-    for bit in (3, 2, 1, 0):
-        trial = code | (1 << bit)
-        spice.run(folder, f"band{trial}", vco.deck([(trial, 0.5, vco.SUPPLY)], vdd))
-        f = vco.frequency(folder / "point0.dat")[0]
-        print(f"loop: band {trial:2d} at 0.5 V runs at {f / 1e9:.4f} GHz", flush=True)
-        if f <= decks.F_VCO:
-            code = trial
-    candidates = [code, min(code + 1, 15)]
-    spice.run(folder, "bandpick", vco.deck([(c, v, vco.SUPPLY) for c in candidates for v in (0.4, 0.6)], vdd))
-    fits = [[vco.frequency(folder / f"point{2 * index + k}.dat")[0] for k in (0, 1)] for index in range(2)]
-    best = min(range(2), key=lambda index: abs(np.interp(decks.F_VCO, fits[index], (0.4, 0.6)) - 0.5))
-    low, high = fits[best]
-    gain = (high - low) / 0.2
-    tune = 0.4 + (decks.F_VCO - low) / gain
-    return candidates[best], tune, gain
+def pick_band(folder, vdd):
+    """Band whose 6 GHz point lies nearest vctrl 0.5 V, from short runs around the expected code, and its gain."""
+    code = EXPECTED_CODE
+    for _ in range(3):
+        candidates = [c for c in (code - 1, code, code + 1) if 0 <= c <= 15]
+        points = [(c, v, 0.0) for c in candidates for v in (0.4, 0.6)]
+        spice.run(folder, "band", vco.deck(points, vdd))
+        fits = {c: [vco.frequency(folder / f"point{2 * i + k}.dat")[0] for k in (0, 1)] for i, c in enumerate(candidates)}
+        for c, (low, high) in fits.items():
+            print(f"loop: band {c:2d} runs at {low / 1e9:.4f} GHz at 0.4 V and {high / 1e9:.4f} GHz at 0.6 V", flush=True)
+        tunes = {c: 0.4 + (decks.F_VCO - low) / ((high - low) / 0.2) for c, (low, high) in fits.items()}
+        best = min(tunes, key=lambda c: abs(tunes[c] - 0.5))
+        if 0.3 <= tunes[best] <= 0.7:
+            low, high = fits[best]
+            return best, tunes[best], (high - low) / 0.2
+        # A higher code adds bank capacitance and lowers the frequency.
+        code = best + (1 if tunes[best] < 0.3 else -1)
+    raise measure.MeasureError("no band within three searches puts 6 GHz inside vctrl 0.3-0.7 V")
 
 
-def top_deck(vdd, code, tune, shift, enable_at, stop, name):
-    text = decks.preamble("mimlock loop on transistors")
+def oscillator_deck(vdd, code, tune):
+    """Bias, LDO, oscillator and both buffers alone, with the instance names of the top level."""
+    text = decks.preamble("mimlock oscillator start", levels=("coil",))
     text += f"""
 .param vdd={vdd}
 vdd vdd 0 {{vdd}}
-vref_in ref_src 0 pulse(0 {{vdd}} {FIRST_EDGE - 40e-12 + shift:.6e} 80p 80p {T_REF / 2 - 80e-12:.6e} {T_REF:.6e})
+{decks.bits("band", code, 4, vdd)}
+{decks.bits("tail", TAIL_CODE, 3, vdd)}
+ven en 0 {vdd}
+vtune vctrl_src 0 {tune:.6f}
+rtune vctrl_src vctrl 5k
+ctune vctrl 0 2p
+xbias vdd 0 en ib_sscp ib_fll ib_cml vref vvar cgm_bias
+xldo vdd 0 vref en vddvco ldo_ok ldo
+xvco vddvco_core 0 tankp tankn lp ln vctrl vvar band0 band1 band2 band3 tail0 tail1 tail2 vco_core
+xcoil lp ln 0 coil
+xpeak vddvco_core 0 vdd tankp tankn vref amp_ok peakdet
+xbufa vdd 0 tankp tankn outa_p outa_n ib_cml cmlbuf
+xbufb vdd 0 tankp tankn bufp bufn ib_cml cmlbuf
+
+* route and loads as in the top level, estimated: output gate on A, samplers and converter on B
+rw_vddvco vddvco vddvco_core 0.2
+cw_vddvco vddvco_core 0 40f
+cw_vvar vvar 0 10f
+cla_p outa_p 0 70f
+cla_n outa_n 0 70f
+clb_p bufp 0 120f
+clb_n bufn 0 120f
+rib_sscp ib_sscp 0 50k
+rib_fll ib_fll 0 50k
+.ic v(tankp)=0.6 v(tankn)=0.4
+.control
+tran {decks.steps(OSC_STEPS):.4e} {OSC_RUN:.6e} {OSC_RUN - OSC_KEEP:.6e} {decks.steps(OSC_STEPS):.4e}
+set filetype=ascii
+write oscillator.raw
+.endc
+.end
+"""
+    return text
+
+
+def reference(vdd, start):
+    """Reference pulse with 80 ps edges, its first rising edge centred on `start`."""
+    return f"pulse(0 {vdd} {start - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} {T_REF / 2 - EDGE:.6e} {T_REF:.6e})"
+
+
+def top_deck(vdd, code, title, state, kick, start, control):
+    """The whole top level started from `state`; the reference stays low until `start`, so every run is alike up to it."""
+    text = decks.preamble(f"mimlock loop on transistors, {title}")
+    text += f"""
+.param vdd={vdd}
+vdd vdd 0 {{vdd}}
+vref_in ref_src 0 {reference(vdd, start)}
 rref_in ref_src ref_in 100
 {decks.bits("band", code, 4, vdd)}
 {decks.bits("tail", TAIL_CODE, 3, vdd)}
@@ -56,113 +116,219 @@ ven en 0 {vdd}
 ven_div en_div 0 pwl(0 0 20p 0 70p {vdd})
 vpreset preset 0 0
 ven_fll en_fll 0 0
-ven_ss en_ss 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + 50e-12:.6e} {vdd})
+ven_ss en_ss 0 {vdd}
 ven_out en_out 0 {vdd}
 xtop vdd 0 ref_in clk_out_p clk_out_n band0 band1 band2 band3 tail0 tail1 tail2
 + en en_div preset en_fll en_ss en_out ldo_ok amp_ok near clk_ctl clk_wd cnt mimlock
 cload_p clk_out_p 0 100f
 cload_n clk_out_n 0 100f
-.ic v(xtop.vctrl)={tune:.6f} v(xtop.tankp)=0.6 v(xtop.tankn)=0.3
+
+* A 20 ps current pulse across the tank puts it at its running swing, so the regulator sees the running load at once.
+ikick xtop.tankn xtop.tankp pulse(0 {kick / KICK_TIME:.6e} 1p 1p 1p {KICK_TIME:.3e} 1)
+{"".join(f".ic v({node})={value:.9g}{chr(10)}" for node, value in sorted(state.items()))}
+.options rshunt=1e8
 .save {" ".join(f"v(xtop.{name})" for name in PROBES)} i(vdd)
 .control
-tran {decks.steps(200):.4e} {stop:.6e} 0 {decks.steps(200):.4e}
-wrdata {name}.dat {" ".join(f"v(xtop.{name})" for name in PROBES)} i(vdd)
+{control}
 .endc
 .end
 """
     return text
 
 
-def waves(folder, name):
-    time, wave = measure.read_wrdata(folder / f"{name}.dat", PROBES + ["supply"])
+def tuning_nodes(netlist):
+    """Nodes of vco_core that reach vctrl through a resistor, so that their average follows vctrl."""
+    body = re.search(r"(?ims)^\.subckt\s+vco_core\b(.*?)^\.ends", netlist)
+    if not body:
+        raise measure.MeasureError("the netlist has no vco_core")
+    nodes = set()
+    for line in body.group(1).split("\n"):
+        words = line.split("$")[0].split()
+        if len(words) > 4 and words[0].lower().startswith("x") and words[4].lower() in ("rppd", "rsil", "rhigh"):
+            ends = [word.lower() for word in words[1:3]]
+            if "vctrl" in ends:
+                nodes.add(ends[1 - ends.index("vctrl")])
+    if not nodes:
+        raise measure.MeasureError("no resistor of vco_core reaches vctrl")
+    return [f"xtop.xvco.{node}" for node in sorted(nodes)]
+
+
+def set_vctrl(state, value):
+    """Move vctrl, the filter's capacitor node and the varactors' channel nodes together."""
+    shift = value - state["xtop.vctrl"]
+    for node in tuning_nodes(spice.netlist()):
+        state[node] += shift
+    state["xtop.vctrl"] = state["xtop.xlpf.mid"] = value
+
+
+def slow_state(folder, vdd, code, tune, gain):
+    """Average node voltages of the running oscillator, LDO and bias over whole periods, with vctrl trimmed to 6 GHz.
+
+    A run with uic would start every device's internal nodes at zero, which no .ic line can reach, so the whole
+    deck takes these averages as initial conditions of its operating point instead, and the tank starts from a
+    current kick. Averages, not the last values, because the varactor and buffer nodes are AC-coupled to the tank.
+    Also gives the tank's differential swing and common mode.
+    """
+    spice.run(folder, "oscillator", oscillator_deck(vdd, code, tune))
+    wave = spice.read_raw(folder / "oscillator.raw")
+    time, tank = wave["time"], wave["v(tankp)"] - wave["v(tankn)"]
+    falling = measure.crossings(time, tank, 0.0, -1)
+    f_run = measure.frequency(falling)
+    window = (time >= falling[0]) & (time <= falling[-1])
+    print(f"loop: oscillator alone at {f_run / 1e9:.5f} GHz, {np.ptp(tank[window]) / 2:.3f} V differential peak, "
+          f"vddvco {wave['v(vddvco)'][-1]:.4f} V", flush=True)
+    tune_lock = tune + (decks.F_VCO - f_run) / gain
+    state = {}
+    for name, value in wave.items():
+        node = name[2:-1] if name.startswith("v(") else ""
+        if "#" not in node and (node.startswith(RUNNING_BLOCKS) or node in RUNNING_NETS):
+            state[f"xtop.{node}"] = np.trapezoid(value[window], time[window]) / np.ptp(time[window])
+    if not any(node.startswith("xtop.xldo.") for node in state):
+        raise measure.MeasureError("the oscillator run saved no regulator node")
+    set_vctrl(state, tune_lock)
+
+    # charge that brings the tank to its running swing, for the kick at the start of every run
+    amplitude = np.ptp(tank[window]) / 2
+    kick = amplitude / ((2 * np.pi * f_run) ** 2 * COIL_H)
+    middle = np.trapezoid((wave["v(tankp)"] + wave["v(tankn)"])[window], time[window]) / np.ptp(time[window]) / 2
+    return state, tune_lock, f_run, kick, amplitude, middle
+
+
+def waves(path):
+    time, wave = measure.read_wrdata(path, PROBES + ["supply"])
     wave["tank"] = wave["tankp"] - wave["tankn"]
-    wave["buffer"] = wave["bufp"] - wave["bufn"]
-    wave["held"] = wave["hp"] - wave["hn"]
     wave["hold"] = wave["xsspd.holdp"] - wave["xsspd.holdn"]
     return time, wave
 
 
-def sampling_edges(time, wave, vdd):
-    return measure.crossings(time, wave["smp"], vdd / 2, +1)
+def first_edge(folder, vdd, code, state, kick, step, gain):
+    """Reference edge that puts the first sampling instant on a falling crossing of the hold capacitors.
 
-
-def crossing_error(time, wave, edge):
-    """Sampling instant less the falling zero crossing of the hold capacitors, carried forward by whole VCO periods.
-
-    The hold nodes lag the buffer by their track bandwidth, so their own crossing, taken while they still track,
-    is where the sampler sees zero.
+    Short runs of the whole deck, with one early reference edge, give the tracked frequency, the crossings while the
+    sampler tracks and the delay from the reference to smp. The first run trims vctrl to 6 GHz in the whole deck,
+    whose loads differ from the oscillator run's; the second gives the crossing nearest FIRST_EDGE, carried forward
+    at the measured period. state is trimmed in place.
     """
-    falling = measure.crossings(time, wave["hold"], 0.0, -1)
-    tracked = falling[(falling > edge - T_REF / 2 + 0.2e-9) & (falling < edge - 0.05e-9)]
-    if not len(tracked):
-        raise measure.MeasureError("the hold capacitors did not track the buffer before the sampling edge")
-    return (edge - tracked[-1] + T_VCO / 2) % T_VCO - T_VCO / 2
+    probes = " ".join(f"v(xtop.{name})" for name in PROBES) + " i(vdd)"
+    for trial in range(2):
+        name = f"probe{trial}"
+        control = f"tran {step:.4e} {PROBE_RUN:.6e} 0 {step:.4e}\nwrdata {name}.dat {probes}"
+        spice.run(folder, name, top_deck(vdd, code, "start", state, kick, PROBE_EDGE, control))
+        time, wave = waves(folder / f"{name}.dat")
+        falling = measure.crossings(time, wave["hold"], 0.0, -1)
+        falling = falling[(falling > PROBE_EDGE - 1e-9) & (falling < PROBE_EDGE)]
+        period = 1 / measure.frequency(falling)
+        print(f"loop: whole deck at vctrl {state['xtop.vctrl']:.4f} V tracks {1e-9 / period:.5f} GHz", flush=True)
+        if not trial:
+            set_vctrl(state, state["xtop.vctrl"] + (decks.F_VCO - 1 / period) / gain)
+    delay = measure.crossings(time, wave["smp"], vdd / 2, +1)[0] - PROBE_EDGE
+    crossing = falling[-1] + round((FIRST_EDGE + delay - falling[-1]) / period) * period
+    print(f"loop: reference to smp {delay * 1e12:.1f} ps", flush=True)
+    return crossing - delay
+
+
+def stepped_run(folder, name, vdd, code, state, kick, start, step, shift):
+    """Loop closed from the first edge; after PREFIX periods every later reference edge moves by `shift`."""
+    stop = start + (PREFIX + CYCLES + 0.5) * T_REF
+    moved = start + shift - EDGE / 2
+    probes = " ".join(f"v(xtop.{name})" for name in PROBES) + " i(vdd)"
+    control = f"""stop when time = {start + (PREFIX - 0.25) * T_REF:.6e}
+tran {step:.4e} {stop:.6e} 0 {step:.4e}
+alter @vref_in[pulse] = [ 0 {vdd} {moved:.6e} {EDGE:.3e} {EDGE:.3e} {T_REF / 2 - EDGE:.6e} {T_REF:.6e} ]
+resume
+wrdata {name}.dat {probes}"""
+    spice.run(folder, name, top_deck(vdd, code, f"step {shift * 1e12:+.0f} ps", state, kick, start, control))
+    return waves(folder / f"{name}.dat")
+
+
+def model_module(name):
+    """A module of model/, loaded under its own name, because the model's loop.py shares this bench's name."""
+    spec = importlib.util.spec_from_file_location(f"model_{name}", decks.ROOT / "model" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def model_response(folder, vdd, code, vctrl, gain, amplitude, common):
+    """The loop model's step response on this corner's fits of the sampler, pump, filter and varactors."""
+    fits, model = model_module("fits"), model_module("loop")
+    pump_text, f_source = fits.pump_deck(vdd, amplitude, common, vctrl)
+    spice.run(folder / "pump", "pump", pump_text)
+    spice.run(folder / "blocks", "blocks", fits.blocks_deck(vdd, vctrl, code))
+    params = {"f_ref_hz": decks.F_REF, "f_vco_hz": decks.F_VCO, "kvco_hz_v": gain}
+    params.update(fits.pump_fit(folder / "pump" / "pump.dat", vdd, f_source))
+    frequency, admittance = fits.read_ac(folder / "blocks" / "impedance.dat", ["filter", "vco"])
+    params.update(fits.filter_fit(frequency, -admittance["filter"], -admittance["vco"]))
+    params["c2_f"] = params["c2_filter_f"] + params["c_var_f"] + fits.VCTRL_WIRE_F
+    return model.step_response(params, CYCLES, STEP_PS)
 
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", decks.ROOT / "build" / "loop"))
     vdd = decks.corner_vdd()
-    enabled = FIRST_EDGE + ENABLED_EDGE * T_REF
-    enable_at = enabled - T_REF / 2
+    step = decks.steps(STEPS)
 
     # band and vctrl at lock
-    code, tune, gain = band_search(folder, vdd)
+    code, tune, gain = pick_band(folder, vdd)
     print(f"loop: band {code}, vctrl {tune:.4f} V, K_VCO {gain / 1e6:.0f} MHz/V", flush=True)
 
-    # free-running whole deck to trim vctrl and the reference phase
-    pre_stop = enabled + 0.5e-9
-    spice.run(folder, "free", top_deck(vdd, code, tune, 0.0, pre_stop + 1e-9, pre_stop, "free"))
-    time, wave = waves(folder, "free")
-    falling = measure.crossings(time, wave["tank"], 0.0, -1)
-    f_free = measure.frequency(falling[falling > enabled - 6e-9])
-    edge = sampling_edges(time, wave, vdd)[ENABLED_EDGE]
-    error = crossing_error(time, wave, edge)
-    tune_lock = tune + (decks.F_VCO - f_free) / gain
-    error += (decks.F_VCO - f_free) / decks.F_VCO * enabled
-    shift = (TARGET_PS * 1e-12 - error + T_VCO / 2) % T_VCO - T_VCO / 2
-    print(f"loop: free-running {f_free / 1e9:.5f} GHz, crossing error {error * 1e12:.2f} ps; vctrl {tune_lock:.4f} V, reference moved {shift * 1e12:.2f} ps", flush=True)
+    # start near the running state, the first sampling edge on a falling crossing
+    state, tune_lock, f_run, kick, swing, middle = slow_state(folder, vdd, code, tune, gain)
+    start = first_edge(folder, vdd, code, state, kick, step, gain)
+    tune_lock = state["xtop.vctrl"]
+    print(f"loop: vctrl {tune_lock:.4f} V, first sampling edge at {start * 1e9:.4f} ns", flush=True)
 
-    # ten cycles with the pump on
-    stop = enabled + CYCLES * T_REF + T_REF / 2 + 0.3e-9
-    spice.run(folder, "locked", top_deck(vdd, code, tune_lock, shift, enable_at, stop, "locked"))
-    time, wave = waves(folder, "locked")
-    edges = sampling_edges(time, wave, vdd)
-    edges = edges[ENABLED_EDGE:ENABLED_EDGE + CYCLES + 1]
-    if len(edges) != CYCLES + 1:
-        raise measure.MeasureError(f"found {len(edges)} sampling edges after the pump was enabled, not {CYCLES + 1}")
-    held = measure.sample(time, wave["held"], edges + T_REF / 2 - 0.1e-9)
-    tracking = np.zeros_like(time, dtype=bool)
-    for start in edges:
-        tracking |= (time > start - T_REF / 2 + 0.5e-9) & (time < start - 0.1e-9)
-    amplitude = (wave["hold"][tracking].max() - wave["hold"][tracking].min()) / 4
-    errors = measure.held_phase_error(held, amplitude, decks.F_VCO) * 1e12
-    for index, value in enumerate(errors):
-        print(f"  edge {index:2d}: held {held[index] * 1e3:7.2f} mV, error {value:7.3f} ps", flush=True)
-    np.savetxt(folder / "errors.csv", np.column_stack([np.arange(len(errors)), errors]), delimiter=",", header="cycle,error_ps", fmt="%.6g")
+    # two runs, identical up to the step, side by side with the model's fits
+    names = {+1: "plus", -1: "minus"}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        futures = {sign: pool.submit(stepped_run, folder / name, name, vdd, code, state, kick, start, step, sign * STEP_PS * 1e-12)
+                   for sign, name in names.items()}
+        modelled = pool.submit(model_response, folder / "model", vdd, code, tune_lock, gain, swing, middle)
+        results = {sign: future.result() for sign, future in futures.items()}
+        response = modelled.result()
 
-    # counts and power
+    # errors by timing, then their half difference and mean
+    errors, edges = {}, {}
+    for sign, (time, wave) in results.items():
+        sampling = measure.crossings(time, wave["smp"], vdd / 2, +1)[PREFIX:PREFIX + CYCLES + 1]
+        if len(sampling) != CYCLES + 1:
+            raise measure.MeasureError(f"{names[sign]}: {len(sampling)} sampling edges after the step, not {CYCLES + 1}")
+        errors[sign] = measure.checked_errors(measure.sampling_errors(time, wave["hold"], sampling, T_REF, T_VCO), T_VCO) * 1e12
+        edges[sign] = sampling
+    half = (errors[+1] - errors[-1]) / 2
+    mean = (errors[+1] + errors[-1]) / 2
+    for index in range(CYCLES + 1):
+        print(f"  edge {index:2d}: {errors[+1][index]:8.3f} ps and {errors[-1][index]:8.3f} ps, half difference {half[index]:7.3f} ps", flush=True)
+    np.savetxt(folder / "errors.csv", np.column_stack([np.arange(CYCLES + 1), errors[+1], errors[-1], half]),
+               delimiter=",", header="cycle,plus_ps,minus_ps,half_ps", fmt="%.6g")
+
+    # counts, supply and power from the run with the later reference
+    time, wave = results[+1]
+    sampling = edges[+1]
     vco_edges = measure.crossings(time, wave["tank"], 0.0, -1)
-    ratio = measure.cycles_between(vco_edges, edges[0], edges[-1]) / CYCLES
-    divider = measure.crossings(time, wave["div_pfd"], vdd / 2, +1)
+    ratio = measure.cycles_between(vco_edges, sampling[0], sampling[-1]) / CYCLES
+    # A divider that does not count leaves its row without a figure; the loop's own figures still stand.
     try:
-        if len(divider) < 2:
-            raise measure.MeasureError(f"div30 gave {len(divider)} output edges")
-        div_ratio = f"{measure.cycles_between(vco_edges, divider[-2], divider[-1]):.4f}"
+        div_ratio = measure.worst_period(vco_edges, measure.crossings(time, wave["div_pfd"], vdd / 2, +1), 30.0)
     except measure.MeasureError as error:
         div_ratio = None
-        print(f"loop: no divider ratio: {error}")
-    window = time >= edges[0]
-    power = -np.trapezoid(wave["supply"][window], time[window]) / (time[window][-1] - time[window][0]) * vdd
+        print(f"loop: no divider ratio: {error}", flush=True)
+    window = time >= sampling[0]
+    power = -np.trapezoid(wave["supply"][window], time[window]) / np.ptp(time[window]) * vdd
+    vddvco = np.trapezoid(wave["vddvco"][window], time[window]) / np.ptp(time[window])
 
     print(f"lock_code = {code}")
     print(f"vctrl_v = {tune_lock:.4f}")
-    print(f"amplitude_v = {amplitude:.4f}")
-    print(f"start_error_ps = {errors[0]:.3f}")
-    print(f"end_error_ps = {errors[-1]:.3f}")
-    print(f"correction = {measure.correction(errors):.4f}")
+    print(f"free_run_ghz = {f_run / 1e9:.5f}")
+    print(f"start_error_ps = {half[0]:.3f}")
+    print(f"end_error_ps = {half[-1]:.3f}")
+    print(f"correction = {measure.step_correction(half, STEP_PS):.4f}")
+    print(f"drift_ps = {measure.largest_excursion(mean):.3f}")
+    print(f"agreement_pct = {measure.response_agreement(response, half):.2f}")
+    print(f"vddvco_v = {vddvco:.4f}")
     print(f"ratio = {ratio:.4f}")
-    if div_ratio:
-        print(f"div_ratio = {div_ratio}")
+    if div_ratio is not None:
+        print(f"div_ratio = {div_ratio:.4f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
@@ -170,5 +336,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, spice.SpiceError) as error:
+    except (measure.MeasureError, spice.SpiceError, KeyError) as error:
         sys.exit(f"loop: {error}")

@@ -30,7 +30,7 @@ def main():
     errors = (measure.sample(time, wave["phase"], edges) + x0 + F0 * TEDGE - 0.5) / F0 * 1e12
     for index, error in enumerate(errors):
         print(f"edge {index:2d}: {error:7.3f} ps")
-    print(f"correction = {measure.correction(errors):.4f}")
+    print(f"correction = {measure.step_correction(errors, START_PS):.4f}")
     print(f"start_error_ps = {errors[0]:.3f}")
     print(f"end_error_ps = {errors[-1]:.3f}")
 

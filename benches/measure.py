@@ -80,16 +80,110 @@ def held_phase_error(held, amplitude, frequency_hz):
     return np.arcsin(ratio) / (2 * np.pi * frequency_hz)
 
 
-def correction(errors):
-    """Share of the first error removed by the last one."""
-    errors = np.asarray(errors, dtype=float)
-    if len(errors) < 2 or errors[0] == 0:
-        raise MeasureError("needs a nonzero starting error and a later one")
-    return 1 - abs(errors[-1]) / abs(errors[0])
-
-
 def worst(values, pick=max):
     values = list(values)
     if not values:
         raise MeasureError("nothing to take the worst of")
     return pick(values)
+
+
+def checked_errors(errors, period):
+    """Timing errors, refused where one exceeds a quarter period: the loop has slipped or locked on the other crossing."""
+    errors = np.asarray(errors, dtype=float)
+    if not len(errors) or not np.all(np.isfinite(errors)):
+        raise MeasureError("no timing errors, or one that is not a number")
+    if np.any(np.abs(errors) > period / 4):
+        worst = errors[np.argmax(np.abs(errors))]
+        raise MeasureError(f"an error of {worst * 1e12:.2f} ps exceeds a quarter of the {period * 1e12:.1f} ps period")
+    return errors
+
+
+def step_correction(half, step):
+    """Share of a phase step removed by the last cycle, signed: 0 for a dead loop, negative for a growing error.
+
+    The first half difference must match the step in sign and within a quarter in size, and the last one may not
+    have swung past zero by more than half the step, which a ringing or unstable loop does.
+    """
+    half = np.asarray(half, dtype=float)
+    if len(half) < 2 or not np.all(np.isfinite(half)):
+        raise MeasureError("needs a starting error and a later one")
+    if not 0.75 * step <= half[0] <= 1.25 * step:
+        raise MeasureError(f"the starting half difference {half[0]:.3f} does not match the {step:.3f} step")
+    remaining = half[-1] / half[0]
+    if remaining < -0.5:
+        raise MeasureError(f"the error swung from {half[0]:.3f} to {half[-1]:.3f}: the loop rings")
+    return 1 - remaining
+
+
+def largest_excursion(values):
+    """Signed largest departure from the first value."""
+    values = np.asarray(values, dtype=float)
+    if len(values) < 2 or not np.all(np.isfinite(values)):
+        raise MeasureError("needs at least two values")
+    moves = values - values[0]
+    return moves[np.argmax(np.abs(moves))]
+
+
+def worst_period(input_edges, output_edges, expected):
+    """Input cycles in each whole output period; returns the count farthest from the expected one."""
+    output_edges = np.asarray(output_edges, dtype=float)
+    if len(output_edges) < 2:
+        raise MeasureError(f"{len(output_edges)} output edges give no whole period")
+    counts = [cycles_between(input_edges, start, stop) for start, stop in zip(output_edges[:-1], output_edges[1:])]
+    return counts[int(np.argmax(np.abs(np.array(counts) - expected)))]
+
+
+def chain_delay(source_edges, stage_edges):
+    """Delay from a source edge through a chain of stages, each output edge traced back to the last edge before it.
+
+    stage_edges lists the edge times of each stage's output, first stage first; the last stage's last edge is traced.
+    """
+    moment = None
+    for edges in reversed([np.asarray(source_edges, dtype=float)] + [np.asarray(e, dtype=float) for e in stage_edges]):
+        if moment is None:
+            if len(edges) < 1:
+                raise MeasureError("the chain's output has no edge")
+            moment = last = edges[-1]
+            continue
+        earlier = edges[edges < moment]
+        if not len(earlier):
+            raise MeasureError("a stage has no edge before the one it drives")
+        moment = earlier[-1]
+    return last - moment
+
+
+def sampling_errors(time, hold, edges, ref_period, vco_period):
+    """Each sampling edge less the hold capacitors' last falling zero crossing while they track, folded into one VCO period.
+
+    The hold nodes lag the buffer by their track bandwidth, so their own crossing is where the sampler sees zero.
+    """
+    falling = crossings(time, hold, 0.0, -1)
+    errors = []
+    for edge in edges:
+        tracked = falling[(falling > edge - ref_period / 2) & (falling < edge - 0.02e-9)]
+        if not len(tracked):
+            raise MeasureError(f"the hold capacitors did not track before the edge at {edge * 1e9:.3f} ns")
+        errors.append((edge - tracked[-1] + vco_period / 2) % vco_period - vco_period / 2)
+    return np.array(errors)
+
+
+def settling(errors, last):
+    """Start, final and peak-to-peak of a settling trajectory; refused if the first cycles move away from zero."""
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < last + 4 or not np.all(np.isfinite(errors)):
+        raise MeasureError(f"needs at least {last + 4} finite errors, found {len(errors)}")
+    if np.any(np.abs(errors[1:4]) >= abs(errors[0])):
+        raise MeasureError(f"the error grows from {errors[0]:.3f} in the first cycles: the loop does not correct")
+    tail = errors[-last:]
+    return {"start": errors[0], "final": float(np.mean(tail)), "wander": float(np.ptp(tail))}
+
+
+def response_agreement(model, half):
+    """Largest difference between a model's normalised step response and a measured one, in % of the first error."""
+    model = np.asarray(model, dtype=float)
+    half = np.asarray(half, dtype=float)
+    if len(model) != len(half) or len(half) < 2:
+        raise MeasureError(f"the model gives {len(model)} cycles and the run {len(half)}")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(half))) or half[0] == 0:
+        raise MeasureError("a response holds a value that is not a number, or starts at zero")
+    return 100 * float(np.max(np.abs(model - half / half[0])))

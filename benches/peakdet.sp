@@ -6,10 +6,10 @@ Tank amplitude detector threshold and supply hold-off
 .param vcm=0.5
 .options method=trap
 
-* supplies: vddvco drops to 0.5 V, then ramps back through the hold-off level
+* supplies: vddvco drops from 1.0 V to 0.5 V, then ramps back through the hold-off level
 vdd vdd 0 {vdd}
 vss vss 0 0
-vldo vddvco 0 pwl(0 0.95 380n 0.95 385n 0.5 415n 0.5 420n 0.78 470n 0.92)
+vldo vddvco 0 pwl(0 1.0 380n 1.0 385n 0.5 415n 0.5 420n 0.78 470n 0.97)
 
 * reference as the bias block drives it
 vref vrefsrc 0 0.6

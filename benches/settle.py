@@ -12,18 +12,22 @@ import decks  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 import vco  # noqa: E402
-from loop import T_REF, FIRST_EDGE, band_search  # noqa: E402
+from loop import T_REF, pick_band  # noqa: E402
 
 START_PS = 12.0
-CYCLES = 100
+FIRST_EDGE = 0.5e-9
+CYCLES = 50
+OPEN_CYCLES = 4
 LAST = 20
 FIT_TUNES = (0.35, 0.5, 0.65)
+# ck and each stage output, from the first stage to div30's output
+DIVIDER_NODES = ("ck", "xdiv.clk1", "xdiv.clk2", "xdiv.clk3", "div_pfd")
 
 
 def fit_oscillator(folder, vdd):
     """Band as the logic would choose it, then f(vctrl) and the tank's swing at that band on transistors."""
-    code, tune, _ = band_search(folder, vdd)
-    spice.run(folder, "fit", vco.deck([(code, v, vco.SUPPLY) for v in FIT_TUNES], vdd))
+    code, tune, _ = pick_band(folder, vdd)
+    spice.run(folder, "fit", vco.deck([(code, v, 0.0) for v in FIT_TUNES], vdd))
     frequencies, swings, middles = [], [], []
     for index in range(len(FIT_TUNES)):
         time, wave = measure.read_wrdata(folder / f"point{index}.dat", ["p", "n", "i"])
@@ -39,8 +43,8 @@ def fit_oscillator(folder, vdd):
 
 
 def fit_divider(folder, vdd):
-    """Delay from the VCO's falling crossing to the divider's rising edge, through cmlbuf B, c2c and div30."""
-    text = decks.preamble("Divider delay", levels=("div30",))
+    """Delay of the whole path from the VCO's rising crossing through cmlbuf B, c2c and each divider stage to div30's output."""
+    text = decks.preamble("Divider delay", levels=("div30",)) + ".options rshunt=1e8\n"
     text += f"""
 .param vdd={vdd}
 vdd vdd 0 {{vdd}}
@@ -53,33 +57,31 @@ vsmp smp_src 0 pulse(0 {vdd} 1n 25p 25p 2.475n 5n)
 rsmp smp_src smp 50
 vsmpb smpb_src 0 pulse({vdd} 0 1n 25p 25p 2.475n 5n)
 rsmpb smpb_src smpb 50
-xbias vdd 0 en ib_sscp ib_fll ib_cml vref cgm_bias
+xbias vdd 0 en ib_sscp ib_fll ib_cml vref vvar cgm_bias
 xbufb vdd 0 tankp tankn bufp bufn ib_cml cmlbuf
 xsspd vdd 0 bufp bufn smp smpb hp hn sspd
-ven_div en_div 0 pwl(0 0 20p 0 70p {vdd})
+ven_div en_div 0 pwl(0 0 0.2n 0 0.25n {vdd})
 xc2c vdd 0 bufp bufn en_div ck c2c
 xdiv vdd 0 ck div_pfd div30
 rload_ib1 ib_sscp 0 50k
 rload_ib2 ib_fll 0 50k
-.save v(tankp) v(tankn) v(div_pfd)
+.save v(tankp) v(tankn) {" ".join(f"v({node})" for node in DIVIDER_NODES)}
 .control
 tran {decks.steps(50):.4e} 16n 0 {decks.steps(50):.4e}
-wrdata divider.dat v(tankp) v(tankn) v(div_pfd)
+wrdata divider.dat v(tankp) v(tankn) {" ".join(f"v({node})" for node in DIVIDER_NODES)}
 .endc
 .end
 """
     spice.run(folder, "divider", text)
-    time, wave = measure.read_wrdata(folder / "divider.dat", ["p", "n", "o"])
-    outputs = measure.crossings(time, wave["o"], vdd / 2, +1)
-    if len(outputs) < 2:
+    time, wave = measure.read_wrdata(folder / "divider.dat", ["p", "n"] + list(DIVIDER_NODES))
+    stages = [measure.crossings(time, wave[node], vdd / 2, +1) for node in DIVIDER_NODES]
+    if len(stages[-1]) < 2:
         raise measure.MeasureError("div30 gave no output edges behind c2c, so there is no divider to fit")
-    inputs = measure.crossings(time, wave["p"] - wave["n"], 0.0, -1)
-    last = outputs[-1]
-    return last - inputs[inputs < last][-1]
+    return measure.chain_delay(measure.crossings(time, wave["p"] - wave["n"], 0.0, +1), stages)
 
 
 def settle_deck(vdd, code, poly, tune, swing, middle, delay, x0, stop, enable_at):
-    text = decks.preamble("mimlock settling with a behavioural oscillator", levels=())
+    text = decks.preamble("mimlock settling with a behavioural oscillator", levels=()) + ".options rshunt=1e8\n"
     text += f".include {decks.ROOT / 'model/spice/vco_behavioural.sp'}\n.include {decks.ROOT / 'model/spice/div30_behavioural.sp'}\n"
     kv2, kv1, fa = poly
     kv3 = 0.0
@@ -98,14 +100,15 @@ xvco vctrl tankp tankn phase vco_behavioural f0={decks.F_VCO} fa={fa:.6e} vmid=0
 xdiv phase div_pfd div30_behavioural f0={decks.F_VCO} x0={x0:.8f} delay={delay:.4e} swing={vdd}
 
 * loop blocks on transistors
-xbias vdd 0 en ib_sscp ib_fll ib_cml vref cgm_bias
+xbias vdd 0 en ib_sscp ib_fll ib_cml vref vvar cgm_bias
 xbufb vdd 0 tankp tankn bufp bufn ib_cml cmlbuf
 xref vdd 0 ref_in smp smpb ref_pfd clk_ctl refbuf
 xsspd vdd 0 bufp bufn smp smpb hp hn sspd
 xpump_on pump_on smp en_ss vdd 0 sg13g2_and2_1
 xsscp vdd 0 hp hn pump_on ib_sscp vctrl sscp
 xlpf vdd 0 vctrl vref preset lpf
-xc2c vdd 0 bufp bufn vdd ck c2c
+ven_div en_div 0 pwl(0 0 20p 0 70p {vdd})
+xc2c vdd 0 bufp bufn en_div ck c2c
 cdiv_in ck 0 8f
 xpfd vdd 0 ref_pfd div_pfd up dn near pfd
 xfll vdd 0 up dn en_fll ib_fll vctrl fllcp
@@ -136,13 +139,12 @@ def main():
     delay = fit_divider(folder, vdd)
     print(f"settle: band {code}, 6 GHz at vctrl {tune:.4f} V, tank swing {swing:.3f} V about {middle:.3f} V, divider delay {delay * 1e12:.0f} ps", flush=True)
 
-    # find the lock phase with the pump off
-    spice.run(folder, "open", settle_deck(vdd, code, poly, tune, swing, middle, delay, 0.0, 8 * T_REF, 1.0))
-    time, wave, edges, _ = phases(folder, vdd)
-    held = measure.sample(time, wave["hp"] - wave["hn"], edges[2:6] + T_REF / 2 - 0.1e-9)
-    tracking = (time > edges[2] - T_REF / 2 + 0.5e-9) & (time < edges[2] - 0.1e-9)
-    amplitude = np.ptp((wave["holdp"] - wave["holdn"])[tracking]) / 4
-    offset = float(np.mean(measure.held_phase_error(held, amplitude, decks.F_VCO)))
+    # find the sampler's zero with the pump off
+    spice.run(folder, "open", settle_deck(vdd, code, poly, tune, swing, middle, delay, 0.0, OPEN_CYCLES * T_REF, 1.0))
+    time, wave, edges, phase = phases(folder, vdd)
+    hold = wave["holdp"] - wave["holdn"]
+    zero = measure.sampling_errors(time, hold, edges[1:], T_REF, 1 / decks.F_VCO) - phase[1:] / decks.F_VCO
+    offset = float(np.mean(zero))
     x0 = (START_PS * 1e-12 - offset) * decks.F_VCO
     print(f"settle: open loop error {offset * 1e12:.2f} ps, starting the oscillator {x0 / decks.F_VCO * 1e12:.2f} ps ahead", flush=True)
 
@@ -152,14 +154,15 @@ def main():
     time, wave, edges, phase = phases(folder, vdd)
     if len(edges) < CYCLES - 1:
         raise measure.MeasureError(f"only {len(edges)} reference edges in the settling run")
-    error_ps = (phase + x0) / decks.F_VCO * 1e12
-    final = error_ps[-LAST:]
-    np.savetxt(folder / "settle.csv", np.column_stack([np.arange(len(error_ps)), error_ps - final.mean()]), delimiter=",", header="cycle,error_ps", fmt="%.6g")
+    error_ps = (offset + (phase + x0) / decks.F_VCO) * 1e12
+    np.savetxt(folder / "settle.csv", np.column_stack([np.arange(len(error_ps)), error_ps]), delimiter=",", header="cycle,error_ps", fmt="%.6g")
+    figures = measure.settling(error_ps[1:], LAST)
     slope = np.polyfit(edges[-LAST:], phase[-LAST:], 1)[0]
 
     print(f"lock_code = {code}")
-    print(f"start_error_ps = {abs(error_ps[1] - final.mean()):.3f}")
-    print(f"wander_ps = {np.ptp(final):.4f}")
+    print(f"start_error_ps = {figures['start']:.3f}")
+    print(f"final_error_ps = {figures['final']:.3f}")
+    print(f"wander_ps = {figures['wander']:.4f}")
     print(f"freq_error_ppm = {abs(slope) / decks.F_VCO * 1e6:.4f}")
     print(f"vctrl_v = {wave['vctrl'][-1]:.4f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")

@@ -6,6 +6,8 @@ import re
 import resource
 import subprocess
 
+import numpy as np
+
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such command|"
                    r"Unable to open input file|^Too (few|many) parameters|could not find a valid modelname", re.M)
 FAILED_MEASURE = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!|^\s*Error: measure\s+(\S+)", re.M | re.I)
@@ -65,3 +67,20 @@ def values(log):
         except ValueError:
             continue
     return found
+
+
+def read_raw(path):
+    """Every vector of an ASCII rawfile, as {name: array}, names as ngspice writes them (v(node), i(source))."""
+    try:
+        text = pathlib.Path(path).read_text()
+        head, values = text.split("Values:", 1)
+        count = int(re.search(r"No\. Variables:\s*(\d+)", head).group(1))
+        points = int(re.search(r"No\. Points:\s*(\d+)", head).group(1))
+        names = re.findall(r"(?m)^\s+\d+\s+(\S+)\s+\S+\s*$", head.split("Variables:", 1)[1])
+        data = np.array(values.split(), dtype=float)
+    except (OSError, AttributeError, ValueError, IndexError) as error:
+        raise SpiceError(f"cannot read the rawfile {path}: {error}") from None
+    if len(names) != count or data.size != points * (count + 1):
+        raise SpiceError(f"{path}: {len(names)} names and {data.size} numbers for {count} vectors of {points} points")
+    data = data.reshape(points, count + 1)[:, 1:]
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}

@@ -1,32 +1,32 @@
-Sampling detector, held difference and track bandwidth
+Sampling detector from cmlbuf B, held amplitude and track bandwidth
+.include ../ip/cgm_bias.sp
+.include ../ip/cmlbuf.sp
 .include ../ip/sspd.sp
 .include ../ip/sscp.sp
+.include ../ip/c2c.sp
+.include ../ip/div2.sp
 
 .param vdd=1.2
 .param period=5n
 .param edge=25p
 .param fvco=6e9
-.param amp=0.35
 .param phi=0
 * The sampling phase phi is referred to the 50 % point of the first smp rising edge at its source.
 .param tsample={1n + edge/2}
 .param phase0={phi - 360*(fvco*tsample - floor(fvco*tsample))}
 .options method=trap
 
-* supplies and pump bias
+* supplies and bias
 vdd vdd 0 {vdd}
 vss vss 0 0
-ibias vdd ib 10u
+xbias vdd vss vdd ib_sscp ib_fll ib_cml vref vvar cgm_bias
+xrfll ib_fll vss vss rppd w=0.5u l=40u b=0
 
-* buffer outputs: 6 GHz differential sine at vdd-0.35, each behind the 250 ohm load
-vsp srcp vss dc {vdd-0.35} sin({vdd-0.35} {amp} {fvco} 0 0 {phase0}) ac 0.5
-vsn srcn vss dc {vdd-0.35} sin({vdd-0.35} {-amp} {fvco} 0 0 {phase0}) ac 0.5 180
-rbp srcp inp 250
-rbn srcn inn 250
-
-* buffer drain and route capacitance, estimated
-cbp inp vss 15f
-cbn inn vss 15f
+* tank stand-in: 0.45 V peak about 0.45 V behind the tank's resistance
+vtp tanksp vss dc 0.45 sin(0.45 0.45 {fvco} 0 0 {phase0}) ac 0.5
+vtn tanksn vss dc 0.45 sin(0.45 -0.45 {fvco} 0 0 {phase0}) ac 0.5 180
+rtp tanksp tankp 50
+rtn tanksn tankn 50
 
 * reference clocks with 25 ps edges; the pump enable lags smp by one gate
 vsmp smpsrc vss pulse(0 {vdd} 1n {edge} {edge} {period/2-edge} {period})
@@ -36,112 +36,101 @@ rsmp smpsrc smp 100
 rsmpb smpbsrc smpb 100
 ren ensrc en 100
 
-* device under test, loaded by the pump
-xsspd vdd vss inp inn smp smpb hp hn sspd
-xsscp vdd vss hp hn en ib vc sscp
-vctrl vc vss 0.5
+* buffer B and its loads: sampler with dummy, pump, converter and the divide-by-2
+vddbuf vddb 0 {vdd}
+xbuf vddb vss tankp tankn bufp bufn ib_cml cmlbuf
+xsspd vdd vss bufp bufn smp smpb hp hn sspd
+xsscp vdd vss hp hn en ib_sscp vc sscp
+vctrl vcsrc vss 0.5
+* The solver stalls at the sampling edge with a source straight on the pump's drains.
+rvctrl vc vcsrc 10
+* The converter is enabled after the operating point, because a mid-rail ck leaves the
+* divide-by-2 with no DC solution.
+vdivon divonsrc vss pwl(0 0 0.2n 0 0.25n {vdd})
+rdivon divonsrc divon 1k
+xc2c vdd vss bufp bufn divon ck c2c
+xdiv vdd vss ck o div2
+
+* estimated wire loads
+cwbufp bufp vss 10f   $ estimated wire load: route from buffer B to the samplers and c2c
+cwbufn bufn vss 10f   $ estimated wire load: route from buffer B to the samplers and c2c
 
 .control
-  echo sspd: held difference in phase and in quadrature with the sampling edge
+  echo sspd: track bandwidth at the tracking bias
+  ac dec 40 1e8 1e11
+  let hold = v(xsspd.holdp) - v(xsspd.holdn)
+  let out = v(bufp) - v(bufn)
+  let hm = db(hold / out)
+  meas ac track_bw when hm=-3.0103
+  let track_bw_ghz = track_bw / 1e9
+  let hb = abs(hold / (v(tankp) - v(tankn)))
+  meas ac h_low find hb at=1e8
+  let hbn = db(hb / h_low)
+  meas ac chain_bw when hbn=-3.0103
+  let chain_bw_ghz = chain_bw / 1e9
+  echo track_bw_ghz = $&track_bw_ghz
+  echo chain_bw_ghz = $&chain_bw_ghz
+
+  echo sspd: held difference in phase and in quadrature
   alterparam phi = 0
   reset
-  tran 3p 18.6n
+  tran 2p 16.4n 0 1.5p
   let hdiff = v(hp) - v(hn)
-  meas tran held0 avg hdiff from=16.2n to=18.4n
+  meas tran held0 avg hdiff from=11.4n to=13.6n
   set h0 = "$&held0"
   alterparam phi = 90
   reset
-  tran 3p 18.6n
+  tran 2p 16.4n 0 1.5p
   let hdiff = v(hp) - v(hn)
-  meas tran held90 avg hdiff from=16.2n to=18.4n
+  meas tran held90 avg hdiff from=11.4n to=13.6n
+  let bouta = (v(bufp) - v(bufn)) / 2
+  meas tran bmax max bouta from=14n to=16n
+  meas tran bmin min bouta from=14n to=16n
+  let bcm = (v(bufp) + v(bufn)) / 2
+  meas tran bcm_avg avg bcm from=14n to=16n
+  meas tran tail_min min v(xbuf.tail) from=14n to=16n
+  meas tran ibuf avg i(vddbuf) from=14n to=16n
   let h0 = $h0
-  let held_mv_at_0deg = h0 * 1e3
-  let held_mv_at_90deg = held90 * 1e3
   let held_amp_v = sqrt(h0 * h0 + held90 * held90) / 2
-  let held_gain = held_amp_v / 0.35
-  let lag_deg = atan(-h0 / held90) * 180 / 3.14159265
-  let lag_ps = lag_deg / 360 / 6e9 * 1e12
-  echo held_mv_at_0deg = $&held_mv_at_0deg
-  echo held_mv_at_90deg = $&held_mv_at_90deg
+  let buffer_amp_v = (bmax - bmin) / 2
+  let buffer_cm_v = bcm_avg
+  let tail_min_v = tail_min
+  let buffer_ma = -ibuf * 1e3
+  * The falling zero crossing of the held difference is the lock point.
+  let lock_deg = 180 - atan(h0 / held90) * 180 / 3.14159265
+  if held90 < 0
+    let lock_deg = lock_deg + 180
+  end
   echo held_amp_v = $&held_amp_v
-  echo held_gain = $&held_gain
-  echo lag_ps = $&lag_ps
+  echo buffer_amp_v = $&buffer_amp_v
+  echo buffer_cm_v = $&buffer_cm_v
+  echo tail_min_v = $&tail_min_v
+  echo buffer_ma = $&buffer_ma
+  echo lock_deg = $&lock_deg
 
-  echo sspd: gain at the lock point, 10 degrees either side of the held zero
-  let ph_lo = lag_deg - 10
-  let ph_hi = lag_deg + 10
+  echo sspd: slope 10 degrees either side of the lock point
+  let ph_lo = lock_deg - 10
+  let ph_hi = lock_deg + 10
   set phlo = "$&ph_lo"
   set phhi = "$&ph_hi"
-  set phmid = "$&lag_deg"
   alterparam phi = $phlo
   reset
-  tran 3p 18.6n
+  tran 2p 14n 0 1.5p
   let hdiff = v(hp) - v(hn)
-  meas tran heldlo avg hdiff from=16.2n to=18.4n
+  meas tran heldlo avg hdiff from=11.4n to=13.6n
   set hlo = "$&heldlo"
   alterparam phi = $phhi
   reset
-  tran 3p 18.6n
+  tran 2p 14n 0 1.5p
   let hdiff = v(hp) - v(hn)
-  meas tran heldhi avg hdiff from=16.2n to=18.4n
-  set hhi = "$&heldhi"
-  alterparam phi = $phmid
-  reset
-  tran 3p 18.6n
-  let hdiff = v(hp) - v(hn)
-  meas tran heldmid avg hdiff from=16.2n to=18.4n
+  meas tran heldhi avg hdiff from=11.4n to=13.6n
   let hl = $hlo
-  let hh = $hhi
-  let kpd_v_per_rad = (hh - hl) / (20 * 3.14159265 / 180)
-  let held_mv_at_lock = heldmid * 1e3
+  let kpd_v_per_rad = (hl - heldhi) / (20 * 3.14159265 / 180)
+  let kpd_amp_v = kpd_v_per_rad / 2
+  let held_mv_at_lock = (hl + heldhi) / 2 * 1e3
   echo kpd_v_per_rad = $&kpd_v_per_rad
+  echo kpd_amp_v = $&kpd_amp_v
   echo held_mv_at_lock = $&held_mv_at_lock
-
-  echo sspd: kickback and pedestal with a still input
-  alterparam phi = 0
-  alterparam amp = 0
-  reset
-  tran 3p 18.6n
-  let kdiff = v(inp) - v(inn)
-  let kcm = (v(inp) + v(inn)) / 2
-  meas tran kcm_max max kcm from=15.95n to=16.5n
-  meas tran kcm_min min kcm from=15.95n to=16.5n
-  meas tran kcm_0 find kcm at=15.9n
-  meas tran kdiff_pp pp kdiff from=15.95n to=16.5n
-  let hcm = (v(hp) + v(hn)) / 2
-  let hdiff = v(hp) - v(hn)
-  meas tran hcm_hold avg hcm from=16.2n to=18.4n
-  meas tran hdiff_hold avg hdiff from=16.2n to=18.4n
-  let kick_cm_mv = 1e3 * (abs(kcm_max - kcm_0) + abs(kcm_0 - kcm_min) + abs(abs(kcm_max - kcm_0) - abs(kcm_0 - kcm_min))) / 2
-  let kick_diff_mv = kdiff_pp * 1e3
-  let pedestal_mv = (hcm_hold - kcm_0) * 1e3
-  let held_offset_mv = hdiff_hold * 1e3
-  echo kick_cm_mv = $&kick_cm_mv
-  echo kick_diff_mv = $&kick_diff_mv
-  echo pedestal_mv = $&pedestal_mv
-  echo held_offset_mv = $&held_offset_mv
-
-  echo sspd: track bandwidth, small signal while tracking
-  ac dec 40 1e8 1e11
-  let hm = db(v(xsspd.holdp) - v(xsspd.holdn))
-  let hph = cph(v(xsspd.holdp) - v(xsspd.holdn))
-  meas ac track_bw when hm=-3.0103
-  meas ac gain6 find hm at=6e9
-  meas ac ph6 find hph at=6e9
-  let track_bw_ghz = track_bw / 1e9
-  let ac_gain_6ghz = 10^(gain6 / 20)
-  let ac_lag_6ghz_ps = -ph6 / (2 * 3.14159265 * 6e9) * 1e12
-  echo track_bw_ghz = $&track_bw_ghz
-  echo ac_gain_6ghz = $&ac_gain_6ghz
-  echo ac_lag_6ghz_ps = $&ac_lag_6ghz_ps
-
-  echo sspd: switch and hold node alone, buffer resistance removed
-  alter rbp = 1m
-  alter rbn = 1m
-  ac dec 40 1e8 1e12
-  let hm = db(v(xsspd.holdp) - v(xsspd.holdn))
-  meas ac switch_bw when hm=-3.0103
-  let track_bw_switch_ghz = switch_bw / 1e9
-  echo track_bw_switch_ghz = $&track_bw_switch_ghz
+  rusage totalcputime
 .endc
 .end

@@ -8,7 +8,8 @@ VCO core with its coil, buffers and peak detector
 .param band=10
 .param vctrl=0.5
 .param tail=4
-.param vsupply=0.95
+.param vsupply=1.0
+.param vbias=0.9
 .options method=trap
 
 * code bits
@@ -24,6 +25,9 @@ vstep step 0 0
 rldo ldo vddvco 1
 cdec vddvco 0 20p
 vsense vddvco vddcore 0
+
+* varactor gate bias as the bias block makes it
+vvar vvar 0 {vbias}
 
 * control voltage through the loop filter's series resistor and C2
 vtune tune 0 {vctrl}
@@ -47,7 +51,7 @@ rt1 t1src tail1 1k
 rt2 t2src tail2 1k
 
 * device under test
-xvco vddcore vss outp outn lp ln vctrl band0 band1 band2 band3 tail0 tail1 tail2 vco_core
+xvco vddcore vss outp outn lp ln vctrl vvar band0 band1 band2 band3 tail0 tail1 tail2 vco_core
 xcoil lp ln vss coil
 
 * one kick across the tank to start it

@@ -1,4 +1,4 @@
-"""Tests of the band overlap figure on made-up tuning tables"""
+"""Tests of the band overlap and fine range figures on made-up tuning tables"""
 
 import pathlib
 import sys
@@ -35,3 +35,22 @@ def test_gap_outside_the_band_is_ignored():
 def test_missing_bands_fail():
     with pytest.raises(measure.MeasureError):
         vco.overlap(table(0.06e9, start=7e9))
+
+
+def test_fine_range_counts_only_codes_in_the_band():
+    print("a narrow code far below the band is left out")
+    rows = table(0.06e9)
+    rows[0] = {tune: 5.0e9 + 0.1e9 * (tune - 0.2) for tune in vco.TUNES}
+    assert vco.fine_range(rows) == pytest.approx(0.3e9)
+
+
+def test_fine_range_finds_the_narrowest_code_in_the_band():
+    rows = table(0.06e9)
+    code = 8
+    rows[code] = {tune: rows[code][0.2] + 0.2e9 * (tune - 0.2) / 0.6 for tune in vco.TUNES}
+    assert vco.fine_range(rows) == pytest.approx(0.2e9)
+
+
+def test_fine_range_fails_without_codes_in_the_band():
+    with pytest.raises(measure.MeasureError):
+        vco.fine_range(table(0.06e9, start=7e9))

@@ -1,0 +1,29 @@
+// Helper-loop charge pump
+
+`timescale 1ps/1fs
+
+module mimlock_rn_fllcp
+  import mimlock_rn_params::*;
+(
+  input  logic step,
+  input  logic up,
+  input  logic dn,
+  input  logic en,
+  output real  charge
+);
+
+  real total = 0.0, current = 0.0, since = 0.0, now;
+
+  initial charge = 0.0;
+
+  // Integrate the pulse current exactly between its edges
+  always @(up or dn or en or posedge step) begin
+    now = $realtime * 1e-12;
+    total += current * (now - since);
+    since = now;
+    current = en ? (up ? fllcp_a * (1.0 + fllcp_mismatch / 2.0) : 0.0)
+                 - (dn ? fllcp_a * (1.0 - fllcp_mismatch / 2.0) : 0.0) : 0.0;
+    charge = total;
+  end
+
+endmodule
