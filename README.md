@@ -3,98 +3,46 @@
 mimlock is a 6.0 GHz integer-N sub-sampling PLL with its own LDO, the clock source of a wide
 stacked-memory PHY on a base die. It is designed in IHP SG13G2 1.2 V CMOS for a 1.2 V ±5 %
 supply from -20 to 105 °C. A 200 MHz reference samples the buffered oscillator on two hold
-capacitors, and a transconductance pump turns the held difference into charge on a passive
-rppd and cap_cmim filter. No divider sits in the locked loop. A frequency-locked helper loop
-of a TSPC divide-by-30, a three-state PFD and a plain pump pulls the oscillator in and then
-hands over to the sampler.
+nodes, and a degenerated transconductance pump turns the held difference into charge on a
+passive rppd and cap_cmim filter. No divider sits in the locked loop. A frequency-locked helper
+loop of a TSPC divide-by-30, a three-state PFD and a plain pump pulls the oscillator in, and the
+control logic then hands over to the sampler.
 
 ## Block diagram
 
 ```
- ref_in 200M ─► refbuf ─┬─ smp, smpb (track low, hold high) ─────────────┐
-                        ├─ ref_pfd ───────────► pfd ─► fllcp ─┐          │
-                        └─ clk_ctl 100M (logic)         near  │          │
-                                                              ▼          ▼
- cgm_bias ─► ib_*, vref ─► ldo ─► vddvco 0.95 V      lpf (rppd, cap_cmim) ◄─ sscp ◄─ sspd
-                            │                             │ vctrl                    ▲
-                            ▼                             ▼                          │
-   coil (pi model) ═══ vco_core ◄─ band[3:0], tail[2:0]                              │
-                            │ tank ──► peakdet ─► amp_ok                             │
-                            ├─► cmlbuf A ─► outgate ─► clk_out_p/n 6 GHz             │
-                            └─► cmlbuf B ─┬──────────────────────────────────────────┘
-                                          └─► c2c ─► div30 (4 × div23) ─► 200M ─► pfd
-                                                          └─► div4 ─► clk_wd 100M, cnt 50M
+ ref_in 200M ─► refbuf ─┬─ smp, smpb (track low, hold high) ──────────────┐
+                        ├─ ref_pfd ───────────► pfd ─► fllcp ─┐           │
+                        └─ clk_ctl 100M ─► logic (rtl/)  near  │           │
+                                                               ▼           ▼
+ cgm_bias ─► ib_*, vref, vvar ─► ldo ─► vddvco 1.0 V   lpf (rppd, cap_cmim) ◄─ sscp ◄─ sspd
+                                   │                          │ vctrl                  ▲
+                                   ▼                          ▼                        │
+        coil (pi model) ═══ vco_core ◄─ band[3:0], tail[2:0], vvar                     │
+                                   │ tank ──► peakdet ─► amp_ok                        │
+                                   ├─► cmlbuf A ─► outgate ─► clk_out_p/n 6 GHz        │
+                                   └─► cmlbuf B ─┬─────────────────────────────────────┘
+                                                 └─► c2c ─► div30 (div2, 3 × div23) ─► 200M ─► pfd
+                                                                 └─► div4 ─► clk_wd 100M, cnt 50M
 ```
 
 Each leaf block is one hand-written ngspice subcircuit under `ip/`, drawn from kit devices
 only. `ip/div30.sp`, `ip/coil.sp` and `ip/mimlock.sp` are levels above the leaves. The coil is
-an ideal pi model (1.0 nH, Q = 10 at 6 GHz) because the kit has no inductor model.
+an ideal pi model (1.0 nH, Q = 10 at 6 GHz) because the kit has no inductor model. The logic is
+synthesisable SystemVerilog under `rtl/` (see `rtl/README.md` for its ports, states and
+registers), and `model/` holds the loop model, the noise budget and one real-number
+SystemVerilog block per analog block.
 
 ## Results
 
-| row | bench | limit | worst | unit | corner | status |
-|---|---|---|---|---|---|---|
-| vco_low | vco | at most 5.85 | 5.361 | GHz | tt | met on the schematic |
-| vco_high | vco | at least 6.15 | 6.3457 | GHz | fast | met on the schematic |
-| vco_overlap | vco | at least 25 | 69.5 | % | slow | met on the schematic |
-| loop_bw | model | at least 3, at most 6 |  | MHz |  | not measured |
-| phase_margin | model | at least 50 |  | deg |  | not measured |
-| jitter | model | at most 1.5 |  | ps |  | not measured |
-| jitter_stretch | model | at most 1.1 |  | ps |  | not measured (stretch) |
-| ripple_jitter | model | at most 0.3 |  | ps |  | not measured (stretch) |
-| cold_start | model | at most 20 |  | us |  | not measured |
-| ref_spur | spur | at most -40 |  | dBc |  | not measured |
-| ref_spur_mismatch | spur | at most -40 |  | dBc |  | not measured |
-| output_pulse | outgate | at least 65 |  | ps |  | not measured |
-| output_pulse_mismatch | outgate | at least 65 |  | ps |  | not measured |
-| lock_tt | loop | at least 0.2 | -8.8631 |  | tt | missed on the schematic |
-| ratio_tt | loop | at least 29.9, at most 30.1 | 29.979 |  | tt | met on the schematic |
-| divide_tt | loop | at least 29.99, at most 30.01 | 30.009 |  | tt | met on the schematic |
-| lock_corners | loop | at least 0.2 | -8.8631 |  | tt | missed on the schematic |
-| ratio_corners | loop | at least 29.9, at most 30.1 | 30.029 |  | fast | met on the schematic |
-| divide_corners | loop | at least 29.99, at most 30.01 |  |  |  | not measured |
-| power | loop | at most 35 | 19.513 | mW | tt | met on the schematic |
-| model_agreement | loop | at most 20 |  | % |  | not measured |
-| settle_start | settle | at least 10 |  | ps |  | not measured |
-| settle_wander | settle | at most 1 |  | ps |  | not measured |
-| settle_frequency | settle | at most 10 |  | ppm |  | not measured |
-| logic_bench | logic | at most 0 |  |  |  | not measured |
-| reset_x | logic | at most 0 |  |  |  | not measured |
-| ref_loss_flag | logic | at most 16 |  |  |  | not measured |
-| ref_loss_codes | logic | at most 0 |  |  |  | not measured |
-| ref_loss_pump | logic | at most 0 |  |  |  | not measured |
-| setup_slack | flow | at least 0 |  | ns |  | not measured |
-| hold_slack | flow | at least 0 |  | ns |  | not measured |
-| route_violations | flow | at most 0 |  |  |  | not measured |
-| pd_linear_range | pdcp_linear | at least 0.3 | 0.4 | V | tt | met on the schematic |
-| divider_counts | divider | at least 29.95, at most 30.05 |  |  |  | not measured |
-| pfd_reset_delay | pfd_near | at least 150 | 210.47 | ps | fast | met on the schematic |
-| pfd_near_m1000 | pfd_near | at most 0 | 0 |  | tt | met on the schematic |
-| pfd_near_m600 | pfd_near | at most 0 | 0 |  | tt | met on the schematic |
-| pfd_near_m200 | pfd_near | at least 1 | 1 |  | tt | met on the schematic |
-| pfd_near_0 | pfd_near | at least 1 | 1 |  | tt | met on the schematic |
-| pfd_near_p200 | pfd_near | at least 1 | 1 |  | tt | met on the schematic |
-| pfd_near_p600 | pfd_near | at most 0 | 0 |  | tt | met on the schematic |
-| pfd_near_p1000 | pfd_near | at most 0 | 0 |  | tt | met on the schematic |
-
-Figures from the signoff run of commit d109d93 on a clean clone, which took 46 minutes on 8 cores (all figures from schematic transistor netlists; no row is from the model or an extracted layout yet). Rows without a figure are on the pending list. `doc/results.py` wrote the table from that run's `spec/table.md`.
-
-The settling rows and divider_counts read "not measured" because the slow corner has no
-working divider. Behind c2c, div30 counts 30 at tt only at 5.5 and 6.0 GHz (30.68 at 6.5 GHz
-and 37.09 at 7.0 GHz) and at fast from 5.5 to 7.0 GHz (29.988 to 29.998). At the
-other corners the settle bench gives a start error of 13.96 ps (tt) and 17.93 ps (fast), a
-wander of 0.184 ps and 0.111 ps, and a frequency error of 1.91 ppm and 1.14 ppm, all within
-the rows' limits. The ten-cycle transistor loop does not yet hold its phase: the oscillator
-is still drifting from the start-up transient, and every open item is listed with its
-reason in `signoff/pending`.
-
+RESULTS_TABLE
 
 ## Getting started
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 and the sign-off command
-`signoff`, which the project uses as its sign-off tool. Only a run whose last line reads
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending
-list, `signoff/pending`.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Verilator and Icarus Verilog, and
+the sign-off command `signoff`, which the project uses as its sign-off tool. Only a run whose
+last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the
+pending list, `signoff/pending`.
 
 Run the typical-corner loop on transistors and draw its lock transient:
 
@@ -112,19 +60,33 @@ scipy, matplotlib and pytest from PyPI into `build/venv`) and then calls `make c
 
 | bench | kind | what it runs |
 |---|---|---|
-| vco | command | 16 band codes by vctrl 0.2, 0.3, 0.5, 0.7 and 0.8 V at 50 steps a cycle, loaded by both buffers and the peak detector; range, overlap, K_VCO, pushing |
-| loop | command | band search on the oscillator, a free-running run of the whole deck to set vctrl and the reference phase, then ten reference cycles with the pump on from a 10 ps phase error at 200 steps a cycle |
-| settle | command | behavioural oscillator and divider fitted at the corner, every other loop block on transistors, from a 12 ps phase error for 100 reference cycles at 50 steps a cycle |
-| pdcp_linear | deck | sampler and pump charge per cycle over a held difference of ±0.4 V |
-| divider | deck | div30 through c2c from cmlbuf B with the sampler in place, at 5.5, 6.0, 6.5 and 7.0 GHz |
+| vco | command | core fed by ldo and cgm_bias from VDD, both buffers and the peak detector as loads; 16 band codes by vctrl 0.2, 0.3, 0.5, 0.7 and 0.8 V at 50 steps a cycle in parallel workers, then a ±20 mV supply step and a 0.1 V vctrl step at the lock code; range, overlap, fine range, K_VCO, pushing, tuning pole, largest device voltage |
+| loop | command | band from short runs around the expected code; a cheap run of the oscillator, LDO and bias whose averaged node voltages start the whole deck, with a current kick that puts the tank at its running swing; two short runs of the whole deck that trim vctrl and place the first reference edge on a falling crossing; then two runs of the whole deck, identical for three reference periods with the loop closed, after which the reference moves +10 ps or -10 ps, ten cycles at 100 steps a cycle; errors read by timing; correction from the half difference, drift from the mean; the model's step response on fits made alongside (agreement) |
+| settle | command | behavioural oscillator and divider fitted at the corner, every other loop block on transistors, from a 12 ps phase error for 50 reference cycles at 50 steps a cycle; errors against the sampler's zero from an open-loop run |
+| model | command | block fits at the corner, then the loop model (crossover, margin, closed-loop bandwidth, K_VCO and duty spread), the noise budget by source and the cold start of the logic around the real-number model |
+| logic | command, no corners | the logic in Verilator around the real-number model: cold starts, reference stops in every state, a silent, late and untunable VCO, a band tie, a target out of range, a band step, a tail shift, a clk_ctl to clk_wd skew sweep and the register port; then the Icarus reset test |
+| ldo | command | cgm_bias, ldo and vco_core at tail code 7 with the coil; dropout, ldo_ok threshold, PSRR at 1 MHz at the corner's supply and at 1.12 V, output noise over 1-20 MHz, start-up, a load step and the loop gain |
+| pdcp_linear | command | cmlbuf B from a 6 GHz source behind 50 Ω drives the sampler, dummy and c2c; the pump, biased by cgm_bias, into vctrl; sampling phase stepped through ±46° of the falling zero; charge per cycle, Gm, linear range, leakage with the pump disabled |
+| sspd | deck | the same drive; track bandwidth, held amplitude and K_PD about the lock point |
+| divider | deck | div30 through c2c from cmlbuf B with the sampler, dummy, div4 and pfd in place, at 5.5, 6.0, 6.5 and 7.0 GHz; input cycles of every output period in a 60-cycle window, the worst printed |
+| c2c | deck | c2c from cmlbuf B with the sampler and div30 in place at 7 GHz; high level, low level and duty of ck |
 | pfd_near | deck | the PFD's near flag at UP/DN skews of 0, ±0.2, ±0.6 and ±1 ns, and the reset delay |
 
-The divider's converter is held off until 20 ps into every run (port `en_div`), because with
-its clock mid-rail the whole deck has no operating point that ngspice finds (see
-`doc/failures/loop-no-operating-point.md`).
+The clock decks and the loop decks set `rshunt=1e8`, because the whole deck has no operating
+point that ngspice finds without it (see `doc/failures/div30-bench-operating-point.md`). The
+divider's converter is held off for the first 0.2 ns of every run (port `en_div`). The loop
+bench cannot restart a run from a saved state, because the kit's compact models have internal
+nodes that no `.ic` line reaches (see `doc/failures/loop-restart-internal-nodes.md`).
+
+`make crossings` runs each block's shortest bench at the crossings that the specification's
+ranges allow (ss at -20 °C, ff at 105 °C with 1.14 V, and typical transistors with wcs and
+with bcs passives), outside CI, and writes `doc/crossings.md`.
 
 ## Documents
 
-- `doc/design_review.rst`: the review of the plan, a row per finding and the test that covers it.
+- `doc/design_review.rst`: the review of the plan and of the first loop, a row per finding and
+  the test that covers it.
 - `doc/failures/`: one note per design failure met, with its cause and fix.
-- `doc/plots/`: the lock transient and the tuning curves, with the scripts that draw them.
+- `doc/attempts/`: the recorded attempts at rows that are still missed.
+- `doc/plots/`: the lock transient, the tuning curves and the phase noise by source, with the
+  scripts that draw them.

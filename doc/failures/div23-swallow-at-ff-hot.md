@@ -1,0 +1,5 @@
+# div23 never swallowed at ff and 105 C
+
+At ff, 1.14 V and 105 C the divider bench gave 27.956 at 7 GHz, and the three div23 cells alone, from a clean 3.5 GHz clock, counted 14 instead of 15 (hand run). The first cell's mo never rose. Its modulus latch must fall while mi and the cell's own output are both high, and at this crossing the two overlap for only about 70 ps, in which the 0.4 um NMOS stack pulled m_latch down to 0.64 V and no further. The old sizing (0.3 um output pair, 1 um input PMOS) failed in the same way.
+
+Widening that stack to 0.8 um made the chain count 15 at ff and 105 C and at the slow corner up to 3.7 GHz (0.6 um reached 3.5 GHz there), but with either width the chain behind div2 swallowed twice at 6.0 GHz at tt (32 input cycles, hand runs), and a 2 um input PMOS did not cure that. This is not fixed. The corner lies outside the three sign-off corners and is listed with the other crossings.
