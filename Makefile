@@ -44,4 +44,7 @@ ci: unit
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
-	rm -rf build/signoff build/loop build/vco build/settle build/loop_behavioural
+	rm -rf build/signoff build/loop build/vco build/settle build/loop_behavioural build/crossings
+
+# Block benches at the crossing corners, by hand
+include mk/crossings.mk

@@ -175,7 +175,7 @@ class Run:
                     text += (place / log).read_text(errors="replace") + "\n"
         return text
 
-    def execute(self, timeout_s):
+    def execute(self, timeout_s, stopping=None):
         self.folder.mkdir(parents=True, exist_ok=True)
         environment = dict(os.environ, **ENVIRONMENT.get(self.bench["name"], {}))
         output = self.folder.parent / f"{self.corner['name']}.signoff.log"
@@ -189,10 +189,11 @@ class Run:
                 pid, status, usage = os.wait4(process.pid, os.WNOHANG)
                 if pid:
                     break
-                if time.monotonic() - started > timeout_s:
+                late = time.monotonic() - started > timeout_s
+                if late or (stopping is not None and stopping.is_set()):
                     os.killpg(process.pid, signal.SIGTERM)
                     pid, status, usage = os.wait4(process.pid, 0)
-                    self.state = "time-out"
+                    self.state = "time-out" if late else "stopped"
                     break
                 time.sleep(1)
         self.cpu_s = usage.ru_utime + usage.ru_stime
@@ -201,6 +202,8 @@ class Run:
         self.figures = figures(self.logs())
         if self.state == "time-out":
             self.message = f"stopped after {timeout_s / 60:.0f} minutes"
+        elif self.state == "stopped":
+            self.message = "the whole run was stopped while this bench ran"
         elif code != 0:
             self.state = "failed"
             self.message = f"signoff exited with {code}: {signoff_message(text, self.bench['name'], self.corner['name'])}"
@@ -315,7 +318,7 @@ def document(runs, corners, table, command, stamp, revision, config_path, rows_p
         lines.append("A failed run or a missed row stays in this record until the block is mended and the run repeated.")
         if failed:
             lines += ["", "These runs did not finish cleanly. Their figures, as far as they were printed, stay in the tables."]
-            lines += [""] + [f"- {run.name}: {cell(run.state)}, {cell(run.message)}" for run in failed]
+            lines += [""] + [f"- {run.name}: {cell(run.state)}" + (f", {cell(run.message)}" if run.message else "") for run in failed]
         if misses:
             lines += ["", "| Crossing | Bench | Figure | Value | Limit | Row | Reason |", "|---|---|---|---|---|---|---|"]
             for run, name, values, limit, row, status, reason in misses:
@@ -328,9 +331,13 @@ def document(runs, corners, table, command, stamp, revision, config_path, rows_p
         for run in [run for run in runs if run.corner is corner]:
             lines += ["", f"### {run.bench['name']} at {corner['name']}", ""]
             if run.state != "ran":
-                lines += [f"The run {cell(run.state)}: {cell(run.message)}", ""]
+                lines += [f"Run: {cell(run.state)}" + (f", {cell(run.message)}." if run.message else "."), ""]
+            entries = [entry for entry in table if entry[0] is run]
+            if not entries:
+                lines.append("No figure was printed.")
+                continue
             lines += ["| Figure | Value | Limit | Row | Status |", "|---|---|---|---|---|"]
-            for _, name, values, limit, row, status, reason in [entry for entry in table if entry[0] is run]:
+            for _, name, values, limit, row, status, reason in entries:
                 status_text = f"{status} ({reason})" if reason else status
                 lines.append(f"| {name} | {value_text(values)} | {limit or 'no row'} | {row or 'none'} | {cell(status_text)} |")
     return "\n".join(lines) + "\n"
@@ -345,6 +352,14 @@ def revision():
     except (OSError, subprocess.CalledProcessError):
         return "a work tree outside git"
     return f"commit {head}" + (" with changes not yet committed" if dirty else "")
+
+
+def phase(run, corners, long_minutes=20):
+    """Place of a run in the queue: long benches at the first two crossings, short benches, long benches at the rest."""
+    place = corners.index(run.corner)
+    if run.bench.get("minutes", 0) < long_minutes:
+        return (1, place)
+    return (0 if place < 2 else 2, place)
 
 
 def select(items, names, kind):
@@ -374,40 +389,58 @@ def main(argv=None):
     if not corners or not benches:
         raise CrossingsError(f"{arguments.config} holds no crossing or no bench to run")
 
-    # run the benches with the longest first, at most JOBS at once
+    # Start the long benches at the first two crossings, then every short bench, and leave the long
+    # benches at the other crossings to the end, so that a run stopped early still covers every block.
     runs = [Run(bench, corner, arguments.config, ROOT / arguments.runs) for bench in benches for corner in corners]
-    order = sorted(runs, key=lambda run: -run.bench.get("minutes", 0))
+    order = sorted(runs, key=lambda run: phase(run, corners))
     lock = threading.Lock()
-    print(f"crossings: {len(runs)} runs, {len(benches)} benches at {len(corners)} crossings, {arguments.jobs} at once", flush=True)
+    stopping = threading.Event()
+    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    command = " ".join(shlex.quote(word) for word in ["benches/crossings.py"] + (sys.argv[1:] if argv is None else argv))
+    where = revision()
+    path = ROOT / arguments.doc
+    path.parent.mkdir(parents=True, exist_ok=True)
+
+    def write():
+        table = results(runs, rows_config)
+        path.write_text(document(runs, corners, table, command, stamp, where, arguments.config, arguments.rows, arguments.runs))
+        return table
+
+    def stop(number, frame):
+        print("crossings: stopping, the runs under way are ended and the rest are not started", flush=True)
+        stopping.set()
 
     def one(run):
+        if stopping.is_set():
+            run.message = "the whole run was stopped before this bench started"
+            return run
         with lock:
             print(f"crossings: {run.name} started", flush=True)
         try:
-            run.execute(60 * 2 * run.bench.get("minutes", DEFAULT_MINUTES))
+            run.execute(60 * 2 * run.bench.get("minutes", DEFAULT_MINUTES), stopping)
         except (OSError, ValueError) as error:
             run.state, run.message = "failed", f"the runner could not run it: {error}"
         with lock:
             note = f", {run.message}" if run.message else ""
             cpu = f"{run.cpu_s:.0f}" if run.cpu_s is not None else "no"
             print(f"crossings: {run.name} {run.state} in {cpu} CPU s, {len(run.figures)} figures{note}", flush=True)
+            write()
         return run
 
-    with concurrent.futures.ThreadPoolExecutor(max(1, arguments.jobs)) as pool:
-        list(pool.map(one, order))
-
-    # judge and write
-    table = results(runs, rows_config)
-    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    command = " ".join(shlex.quote(word) for word in ["benches/crossings.py"] + (sys.argv[1:] if argv is None else argv))
-    text = document(runs, corners, table, command, stamp, revision(), arguments.config, arguments.rows, arguments.runs)
-    path = ROOT / arguments.doc
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
+    print(f"crossings: {len(runs)} runs, {len(benches)} benches at {len(corners)} crossings, {arguments.jobs} at once", flush=True)
+    handlers = {number: signal.signal(number, stop) for number in (signal.SIGTERM, signal.SIGINT)}
+    try:
+        write()
+        with concurrent.futures.ThreadPoolExecutor(max(1, arguments.jobs)) as pool:
+            list(pool.map(one, order))
+        table = write()
+    finally:
+        for number, handler in handlers.items():
+            signal.signal(number, handler)
 
     missed = [entry for entry in table if entry[5] in ("misses", "missing")]
     failed = [run for run in runs if run.state != "ran"]
-    print(f"crossings: {len(failed)} runs failed, {len(missed)} figures missed or missing; wrote {arguments.doc}")
+    print(f"crossings: {len(failed)} runs did not run cleanly, {len(missed)} figures missed or missing; wrote {arguments.doc}")
     return 1 if failed or missed else 0
 
 

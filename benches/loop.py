@@ -97,18 +97,27 @@ write oscillator.raw
     return text
 
 
-def reference(vdd, start):
-    """Reference pulse with 80 ps edges, its first rising edge centred on `start`."""
-    return f"pulse(0 {vdd} {start - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} {T_REF / 2 - EDGE:.6e} {T_REF:.6e})"
+def reference(vdd, start, shift=0.0, after=0, edges=PREFIX + CYCLES + 2):
+    """Reference with 80 ps edges, the first rising edge centred on `start`; from edge `after` on, every edge moved by `shift`.
+
+    A piecewise-linear source, so that two runs with different steps are the same deck up to the step.
+    """
+    points = [(0.0, 0.0)]
+    for index in range(edges):
+        moved = shift if index >= after else 0.0
+        rise = start + index * T_REF + moved
+        fall = rise + T_REF / 2
+        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
+    return "pwl(" + " ".join(f"{time:.6e} {level:.4g}" for time, level in points) + ")"
 
 
-def top_deck(vdd, code, title, state, kick, start, control):
+def top_deck(vdd, code, title, state, kick, reference_source, control):
     """The whole top level started from `state`; the reference stays low until `start`, so every run is alike up to it."""
     text = decks.preamble(f"mimlock loop on transistors, {title}")
     text += f"""
 .param vdd={vdd}
 vdd vdd 0 {{vdd}}
-vref_in ref_src 0 {reference(vdd, start)}
+vref_in ref_src 0 {reference_source}
 rref_in ref_src ref_in 100
 {decks.bits("band", code, 4, vdd)}
 {decks.bits("tail", TAIL_CODE, 3, vdd)}
@@ -213,7 +222,7 @@ def first_edge(folder, vdd, code, state, kick, step, gain):
     for trial in range(2):
         name = f"probe{trial}"
         control = f"tran {step:.4e} {PROBE_RUN:.6e} 0 {step:.4e}\nwrdata {name}.dat {probes}"
-        spice.run(folder, name, top_deck(vdd, code, "start", state, kick, PROBE_EDGE, control))
+        spice.run(folder, name, top_deck(vdd, code, "start", state, kick, reference(vdd, PROBE_EDGE, edges=1), control))
         time, wave = waves(folder / f"{name}.dat")
         falling = measure.crossings(time, wave["hold"], 0.0, -1)
         falling = falling[(falling > PROBE_EDGE - 1e-9) & (falling < PROBE_EDGE)]
@@ -230,14 +239,10 @@ def first_edge(folder, vdd, code, state, kick, step, gain):
 def stepped_run(folder, name, vdd, code, state, kick, start, step, shift):
     """Loop closed from the first edge; after PREFIX periods every later reference edge moves by `shift`."""
     stop = start + (PREFIX + CYCLES + 0.5) * T_REF
-    moved = start + shift - EDGE / 2
     probes = " ".join(f"v(xtop.{name})" for name in PROBES) + " i(vdd)"
-    control = f"""stop when time = {start + (PREFIX - 0.25) * T_REF:.6e}
-tran {step:.4e} {stop:.6e} 0 {step:.4e}
-alter @vref_in[pulse] = [ 0 {vdd} {moved:.6e} {EDGE:.3e} {EDGE:.3e} {T_REF / 2 - EDGE:.6e} {T_REF:.6e} ]
-resume
-wrdata {name}.dat {probes}"""
-    spice.run(folder, name, top_deck(vdd, code, f"step {shift * 1e12:+.0f} ps", state, kick, start, control))
+    control = f"tran {step:.4e} {stop:.6e} 0 {step:.4e}\nwrdata {name}.dat {probes}"
+    source = reference(vdd, start, shift, PREFIX)
+    spice.run(folder, name, top_deck(vdd, code, f"step {shift * 1e12:+.0f} ps", state, kick, source, control))
     return waves(folder / f"{name}.dat")
 
 
@@ -266,7 +271,9 @@ def model_response(folder, vdd, code, vctrl, gain, amplitude, common):
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", decks.ROOT / "build" / "loop"))
     vdd = decks.corner_vdd()
-    step = decks.steps(STEPS)
+    # The convergence check runs this bench by hand with --steps 200.
+    steps = int(sys.argv[sys.argv.index("--steps") + 1]) if "--steps" in sys.argv else STEPS
+    step = decks.steps(steps)
 
     # band and vctrl at lock
     code, tune, gain = pick_band(folder, vdd)
@@ -285,7 +292,12 @@ def main():
                    for sign, name in names.items()}
         modelled = pool.submit(model_response, folder / "model", vdd, code, tune_lock, gain, swing, middle)
         results = {sign: future.result() for sign, future in futures.items()}
-        response = modelled.result()
+        # A fit that fails leaves model_agreement without a figure, and the transistor figures still stand.
+        try:
+            response = modelled.result()
+        except Exception as error:  # noqa: BLE001
+            response = None
+            print(f"loop: no model response: {type(error).__name__}: {error}", flush=True)
 
     # errors by timing, then their half difference and mean
     errors, edges = {}, {}
@@ -293,7 +305,7 @@ def main():
         sampling = measure.crossings(time, wave["smp"], vdd / 2, +1)[PREFIX:PREFIX + CYCLES + 1]
         if len(sampling) != CYCLES + 1:
             raise measure.MeasureError(f"{names[sign]}: {len(sampling)} sampling edges after the step, not {CYCLES + 1}")
-        errors[sign] = measure.checked_errors(measure.sampling_errors(time, wave["hold"], sampling, T_REF, T_VCO), T_VCO) * 1e12
+        errors[sign] = measure.sampling_errors(time, wave["hold"], sampling, T_REF, T_VCO) * 1e12
         edges[sign] = sampling
     half = (errors[+1] - errors[-1]) / 2
     mean = (errors[+1] + errors[-1]) / 2
@@ -307,29 +319,34 @@ def main():
     sampling = edges[+1]
     vco_edges = measure.crossings(time, wave["tank"], 0.0, -1)
     ratio = measure.cycles_between(vco_edges, sampling[0], sampling[-1]) / CYCLES
-    # A divider that does not count leaves its row without a figure; the loop's own figures still stand.
-    try:
-        div_ratio = measure.worst_period(vco_edges, measure.crossings(time, wave["div_pfd"], vdd / 2, +1), 30.0)
-    except measure.MeasureError as error:
-        div_ratio = None
-        print(f"loop: no divider ratio: {error}", flush=True)
     window = time >= sampling[0]
     power = -np.trapezoid(wave["supply"][window], time[window]) / np.ptp(time[window]) * vdd
     vddvco = np.trapezoid(wave["vddvco"][window], time[window]) / np.ptp(time[window])
-
     print(f"lock_code = {code}")
     print(f"vctrl_v = {tune_lock:.4f}")
     print(f"free_run_ghz = {f_run / 1e9:.5f}")
-    print(f"start_error_ps = {half[0]:.3f}")
-    print(f"end_error_ps = {half[-1]:.3f}")
-    print(f"correction = {measure.step_correction(half, STEP_PS):.4f}")
-    print(f"drift_ps = {measure.largest_excursion(mean):.3f}")
-    print(f"agreement_pct = {measure.response_agreement(response, half):.2f}")
     print(f"vddvco_v = {vddvco:.4f}")
     print(f"ratio = {ratio:.4f}")
-    if div_ratio is not None:
-        print(f"div_ratio = {div_ratio:.4f}")
     print(f"power_mw = {power * 1e3:.3f}")
+
+    # A divider that does not count leaves its row without a figure; the loop's own figures still stand.
+    try:
+        print(f"div_ratio = {measure.worst_period(vco_edges, measure.crossings(time, wave['div_pfd'], vdd / 2, +1), 30.0):.4f}")
+    except measure.MeasureError as error:
+        print(f"loop: no divider ratio: {error}", flush=True)
+
+    # An error past a quarter period means a slip or the other crossing: the lock rows then get no figure.
+    try:
+        for sign in names:
+            measure.checked_errors(errors[sign] * 1e-12, T_VCO)
+        print(f"start_error_ps = {half[0]:.3f}")
+        print(f"end_error_ps = {half[-1]:.3f}")
+        print(f"correction = {measure.step_correction(half, STEP_PS):.4f}")
+        print(f"drift_ps = {measure.largest_excursion(mean):.3f}")
+        if response is not None:
+            print(f"agreement_pct = {measure.response_agreement(response, half):.2f}")
+    except measure.MeasureError as error:
+        print(f"loop: no correction, drift or agreement: {error}", flush=True)
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 

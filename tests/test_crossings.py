@@ -280,6 +280,24 @@ def test_run_past_its_time_is_stopped(fake_signoff, monkeypatch):
     assert run.state == "time-out"
 
 
+def test_stopped_run_is_recorded(fake_signoff, monkeypatch):
+    monkeypatch.setenv("FAKE_SLEEP", "20")
+    stopping = crossings.threading.Event()
+    crossings.threading.Timer(2, stopping.set).start()
+    run = one_run(fake_signoff).execute(60, stopping)
+    assert run.state == "stopped"
+    assert run.figures == {"alpha": [1.5]}
+
+
+def test_long_benches_at_the_extremes_start_first():
+    corners = [SS_COLD, FF_HOT_LOW, {"name": "tt_wcs"}, {"name": "tt_bcs"}]
+    long, short = {"name": "vco", "minutes": 30}, {"name": "pfd_near"}
+    runs = [crossings.Run(bench, corner, "c.toml", "runs") for bench in (short, long) for corner in corners]
+    order = sorted(runs, key=lambda run: crossings.phase(run, corners))
+    assert [run.name for run in order] == ["vco at ss_cold", "vco at ff_hot_low", "pfd_near at ss_cold", "pfd_near at ff_hot_low",
+                                           "pfd_near at tt_wcs", "pfd_near at tt_bcs", "vco at tt_wcs", "vco at tt_bcs"]
+
+
 def test_misses_and_failures_reach_the_document(fake_signoff, monkeypatch, tmp_path):
     rows = {"spec": [row(figure="amp.alpha", min=2, unit="V"), row(name="other", figure="amp.beta", max=1)]}
     good = one_run(fake_signoff).execute(30)

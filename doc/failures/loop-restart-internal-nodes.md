@@ -14,10 +14,12 @@ write and that an `.ic` line cannot reach ("IC on non-existent node"). With `uic
 one-resistor test deck shows the node above an rppd falling from 1.155 V to 0.08 V at the first
 time point.
 
-The bench now gives the running oscillator's slowly settling nodes (bias, LDO, vddvco, vref,
-the pump and buffer bias lines) and the trimmed vctrl as `.ic` lines of the whole deck's
-operating point, without `uic`, so the internal nodes are solved with them. The tank starts
-from a small imbalance and reaches its swing within the first nanoseconds, before the first
-reference edge. The two stepped runs are one deck each, identical up to the end of the prefix,
-where `alter` moves the reference pulse by +10 ps or -10 ps and the run resumes. The prefix is
-therefore computed twice, which costs about three CPU minutes a corner.
+The bench now takes the running oscillator's node voltages averaged over whole periods (bias,
+LDO, vddvco, vref, vvar, the varactor, bank and buffer nodes) and the trimmed vctrl as `.ic`
+lines of the whole deck's operating point, without `uic`, so the internal nodes are solved
+with them. A 20 ps current pulse across the tank then brings it to its running swing at once.
+The two stepped runs are one deck each, identical up to the end of the prefix: a
+piecewise-linear reference moves its later edges by +10 ps or -10 ps. Moving a pulse source
+with `alter` after a `stop` was tried first, and one of the two runs stopped with "Too many
+iterations without convergence" on resuming. The prefix is therefore computed twice, which
+costs about three CPU minutes a corner.
