@@ -51,8 +51,10 @@ def pick_band(folder, vdd):
         if 0.3 <= tunes[best] <= 0.7:
             low, high = fits[best]
             return best, tunes[best], (high - low) / 0.2
-        # A higher code adds bank capacitance and lowers the frequency.
-        code = best + (1 if tunes[best] < 0.3 else -1)
+        # Jump to the code that the candidates' step per code puts nearest 6 GHz at 0.5 V.
+        middles = {c: (low + high) / 2 for c, (low, high) in fits.items()}
+        per_code = np.polyfit(list(middles), list(middles.values()), 1)[0]
+        code = int(np.clip(round(best + (decks.F_VCO - middles[best]) / per_code), 1, 14))
     raise measure.MeasureError("no band within three searches puts 6 GHz inside vctrl 0.3-0.7 V")
 
 
@@ -329,9 +331,14 @@ def main():
     print(f"ratio = {ratio:.4f}")
     print(f"power_mw = {power * 1e3:.3f}")
 
-    # A divider that does not count leaves its row without a figure; the loop's own figures still stand.
+    # Count VCO cycles over the whole divider periods within the ten cycles, after the divider's own start-up, and
+    # let a divider that does not count leave its row without a figure while the loop's own figures stand.
     try:
-        print(f"div_ratio = {measure.worst_period(vco_edges, measure.crossings(time, wave['div_pfd'], vdd / 2, +1), 30.0):.4f}")
+        divider = measure.crossings(time, wave["div_pfd"], vdd / 2, +1)
+        divider = divider[(divider >= sampling[0]) & (divider <= sampling[-1])]
+        if len(divider) < 3:
+            raise measure.MeasureError(f"div30 gave {len(divider)} output edges in the ten cycles")
+        print(f"div_ratio = {measure.cycles_between(vco_edges, divider[0], divider[-1]) / (len(divider) - 1):.4f}")
     except measure.MeasureError as error:
         print(f"loop: no divider ratio: {error}", flush=True)
 

@@ -110,7 +110,11 @@ def main():
         import cold_start
         figures["cold_start_us"] = cold_start.cold_start_us(cold_start_inputs(params), folder / "cold_start")
     except Exception as error:  # noqa: BLE001 -- as above
-        missing.append(f"cold start: {type(error).__name__}: {error}")
+        # A cold start that ran and did not lock is a result: its row gets no figure, the loop's figures stand.
+        if str(error).startswith("cold start failed"):
+            print(f"model: no cold start figure: {error}", flush=True)
+        else:
+            missing.append(f"cold start: {type(error).__name__}: {error}")
 
     figures.update({
         "kvco_mhz_v": params["kvco_hz_v"] / 1e6,

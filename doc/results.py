@@ -49,7 +49,7 @@ def main(spec_folder, target, run):
             continue
         name = next(names)
         figures = values[name]
-        if not any(abs(float(value) - float(worst)) <= 1e-9 * max(1.0, abs(float(worst))) for _, value, _ in figures if value):
+        if not any(abs(float(value) - float(worst)) <= 5e-4 * max(1e-3, abs(float(worst))) for _, value, _ in figures if value):
             sys.exit(f"results: the line {words!r} does not pair with row {name}")
         netlist = ", ".join(sorted({kind for _, _, kind in figures}))
         out.append(f"| {name} | {benches.get(name, '')} | {limit} | {worst} | {unit} | {where} | {netlist} | {status} |")

@@ -35,7 +35,98 @@ SystemVerilog block per analog block.
 
 ## Results
 
-RESULTS_TABLE
+| row | bench | limit | worst | unit | corner | netlist | status |
+|---|---|---|---|---|---|---|---|
+| vco_low | vco | at most 5.85 | 5.5059 | GHz | slow | schematic | met on the schematic |
+| vco_high | vco | at least 6.15 | 6.2167 | GHz | fast | schematic | met on the schematic |
+| vco_overlap | vco | at least 25 | 71.8 | % | slow | schematic | met on the schematic |
+| loop_bw | model | at least 3, at most 6 | 5.2444 | MHz | fast | schematic | met on the schematic |
+| phase_margin | model | at least 50 | 56.938 | deg | slow | schematic | met on the schematic |
+| jitter | model | at most 1.5 | 0.6163 | ps | tt | schematic | met on the schematic |
+| jitter_stretch | model | at most 1.1 | 0.6163 | ps | tt | schematic | met on the schematic (stretch) |
+| (jitter added by 20 mV of 1 MHz supply ripple, peak) |  | at most 0.3 |  | ps |  |  | not measured (stretch) |
+| cold_start | model | at most 20 | 15.14 | us | fast | schematic | met on the schematic |
+| (reference spur, untrimmed) |  | at most -40 |  | dBc |  |  | not measured |
+| (reference spur, untrimmed, mismatch samples) |  | at most -40 |  | dBc |  |  | not measured |
+| (least output high or low time through handover and a reference stop) |  | at least 65 |  | ps |  |  | not measured |
+| (least output high or low time, mismatch samples) |  | at least 65 |  | ps |  |  | not measured |
+| (share of the starting phase error removed after ten reference cycles) |  | at least 0.2 |  |  |  |  | not measured |
+| ratio_tt | loop | at least 29.9, at most 30.1 | 29.966 |  | tt | schematic | met on the schematic |
+| divide_tt | loop | at least 29.99, at most 30.01 | 32.008 |  | tt | schematic | missed on the schematic |
+| (share of the starting phase error removed after ten reference cycles) |  | at least 0.2 |  |  |  |  | not measured |
+| (VCO cycles per reference cycle) |  | at least 29.9, at most 30.1 |  |  |  |  | not measured |
+| (VCO cycles per divider output cycle) |  | at least 29.99, at most 30.01 |  |  |  |  | not measured |
+| power | loop | at most 35 | 22.703 | mW | tt | schematic | met on the schematic |
+| (model against transistors on the phase-step response) |  | at most 20 |  | % |  |  | not measured |
+| (phase error at the start of the settling run) |  | at least 10 |  | ps |  |  | not measured |
+| (peak-to-peak phase error over the last 20 reference cycles) |  | at most 1 |  | ps |  |  | not measured |
+| (VCO frequency error over the last 20 reference cycles) |  | at most 10 |  | ppm |  |  | not measured |
+| logic_bench | logic | at most 0 | 0 |  | tt | configured | met |
+| reset_x | logic | at most 0 | 0 |  | tt | configured | met |
+| ref_loss_flag | logic | at most 16 | 13 |  | tt | configured | met |
+| ref_loss_codes | logic | at most 0 | 0 |  | tt | configured | met |
+| ref_loss_pump | logic | at most 0 | 0 |  | tt | configured | met |
+| (worst setup slack, slow and fast corners, 5 % derate) |  | at least 0 |  | ns |  |  | not measured |
+| (worst hold slack, slow and fast corners, 5 % derate) |  | at least 0 |  | ns |  |  | not measured |
+| (violations after detailed routing) |  | at most 0 |  |  |  |  | not measured |
+| vco_kvco | vco | at least 378, at most 462 | 402.3 | MHz/V | fast | schematic | met on the schematic |
+| vco_kvco_low | vco | at least 378, at most 462 | 384 | MHz/V | fast | schematic | met on the schematic |
+| vco_kvco_high | vco | at least 378, at most 462 | 459.8 | MHz/V | slow | schematic | met on the schematic |
+| vco_fine_range | vco | at least 250 | 214.5 | MHz | fast | schematic | missed on the schematic |
+| vco_tuning_pole | vco | at least 50 | 58 | MHz | slow | schematic | met on the schematic |
+| vco_pushing | vco | at least -150, at most 150 | -945.3 | MHz/V | fast | schematic | missed on the schematic |
+| vco_device_voltage | vco | at most 1.5 | 1.387 | V | tt | schematic | met on the schematic |
+| (largest excursion of the two stepped runs' mean phase error over the ten cycles) |  | at least -5, at most 5 |  | ps |  |  | not measured |
+| (oscillator supply averaged over the stepped run, whole loop on transistors) |  | at least 0.97, at most 1.03 |  | V |  |  | not measured |
+| (mean phase error over the last 20 reference cycles, against the sampler's zero from the open-loop run) |  | at least -2, at most 2 |  | ps |  |  | not measured |
+| loop_bw_kvco_low | model | at least 3, at most 6 | 5.3622 | MHz | fast | schematic | met on the schematic |
+| loop_bw_kvco_high | model | at least 3, at most 6 | 3.3376 | MHz | slow | schematic | met on the schematic |
+| loop_bw_duty45 | model | at least 3, at most 6 | 3.7464 | MHz | slow | schematic | met on the schematic |
+| loop_bw_duty55 | model | at least 3, at most 6 | 5.7048 | MHz | fast | schematic | met on the schematic |
+| phase_margin_spread | model | at least 50 | 55.803 | deg | slow | schematic | met on the schematic |
+| ldo_fm_noise | model | at most 20 | 31.285 | Hz/rtHz | fast | schematic | missed on the schematic |
+| vddvco_ldo | ldo | at least 0.97, at most 1.03 | 1.0071 | V | fast | schematic | met on the schematic |
+| ldo_dropout | ldo | at most 110 | 16.5 | mV | slow | schematic | met on the schematic |
+| ldo_psrr | ldo | at least 40 | 44.8 | dB | slow | schematic | met on the schematic |
+| ldo_psrr_trough | ldo | at least 40 | 38.1 | dB | slow | schematic | missed on the schematic (stretch) |
+| ldo_noise | ldo | at most 50 | 25.6 | nV/rtHz | slow | schematic | met on the schematic |
+| ldo_settle | ldo | at most 1 | 0.189 | mV | slow | schematic | met on the schematic |
+| ldo_ready | ldo | at most 2 | 1.661 | us | slow | schematic | met on the schematic |
+| ldo_ok_threshold | ldo | at least 0.9, at most 0.96 | 0.9246 | V | slow | schematic | met on the schematic |
+| ldo_phase_margin | ldo | at least 45 | 58.4 | deg | fast | schematic | met on the schematic |
+| pd_linear_range | pdcp_linear | at least 0.3 | 0.353 | V | slow | schematic | met on the schematic |
+| pump_gm | pdcp_linear | at least 5.1, at most 7.7 | 7.445 | uS | fast | schematic | met on the schematic |
+| pump_off_leak | pdcp_linear | at most 5000 | 73.8 | pA | slow | schematic | met on the schematic |
+| sspd_amplitude | sspd | at least 0.3325, at most 0.3675 | 0.26439 | V | slow | schematic | missed on the schematic |
+| sspd_track_bw | sspd | at least 15 | 11.947 | GHz | slow | schematic | missed on the schematic |
+| divider_counts | divider | at least 29.95, at most 30.05 | 61 |  | slow fclk=6000000000.0 | schematic | missed on the schematic |
+| c2c_high | c2c | at least 90 | 76.29 | % | slow | schematic | missed on the schematic |
+| c2c_low | c2c | at least -10, at most 10 | 24.3 | % | slow | schematic | missed on the schematic |
+| c2c_duty | c2c | at least 40, at most 60 | 54.48 | % | slow | schematic | met on the schematic |
+| pfd_reset_delay | pfd_near | at least 150 | 210.47 | ps | fast | schematic | met on the schematic |
+| pfd_near_m1000 | pfd_near | at most 0 | 0 |  | tt | schematic | met on the schematic |
+| pfd_near_m600 | pfd_near | at most 0 | 0 |  | tt | schematic | met on the schematic |
+| pfd_near_m200 | pfd_near | at least 1 | 1 |  | tt | schematic | met on the schematic |
+| pfd_near_0 | pfd_near | at least 1 | 1 |  | tt | schematic | met on the schematic |
+| pfd_near_p200 | pfd_near | at least 1 | 1 |  | tt | schematic | met on the schematic |
+| pfd_near_p600 | pfd_near | at most 0 | 0 |  | tt | schematic | met on the schematic |
+| pfd_near_p1000 | pfd_near | at most 0 | 0 |  | tt | schematic | met on the schematic |
+
+Figures from the clean-clone CI run of commit 17d7fc3 (schematic transistor netlists and the model; no extracted layout yet). Rows without a figure are on the pending list; their words stand in brackets.
+
+`doc/results.py` wrote the table from that run's `spec/table.md` and `spec/values.csv`. The run
+ended SIGNOFF FAIL on four items that are not open items, each mended in the next commit and
+checked on that run's own output rather than by a second whole run: divide_tt read 32.008
+because the divider's first period after its start-up was counted (the ten cycles' whole
+periods give 29.9988 on the same waveforms); the loop and settle benches stopped at fast
+because the band choice searched the wrong way (band 13 at 0.461 V from a band-choice run
+at fast), which left ratio_corners, vddvco and the settle rows without a fast figure; and the
+filter fault was not counted because the model bench exited when the faulty loop's cold start
+found no lock, although it had printed a phase margin of 10.6 degrees. The loop bench itself
+runs at every corner but refuses its correction, drift and agreement where the phase error
+folds, as it does at tt and slow (see `doc/failures/loop-frequency-drift-after-start.md`).
+The run took 58 minutes on 8 cores, and its benches that ran to their end summed 229 CPU
+minutes (each bench prints `cpu_s`; deck benches print their ngspice time).
 
 ## Getting started
 
@@ -88,5 +179,7 @@ with bcs passives), outside CI, and writes `doc/crossings.md`.
   the test that covers it.
 - `doc/failures/`: one note per design failure met, with its cause and fix.
 - `doc/attempts/`: the recorded attempts at rows that are still missed.
+- `doc/convergence.md`: the check of the loop bench's 100 steps a cycle against 200.
+- `doc/crossings.md`: the block benches at the crossing corners (generated by `benches/crossings.py`).
 - `doc/plots/`: the lock transient, the tuning curves and the phase noise by source, with the
   scripts that draw them.

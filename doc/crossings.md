@@ -17,70 +17,70 @@ Benches run at one point of their rows' sweeps: divider at fclk=7e9.
 
 ## Runs
 
-The 60 runs took 26.1 CPU minutes, one ngspice a run.
+The 60 runs took 67.9 CPU minutes, one ngspice a run.
 
 | Crossing | Bench | Run | CPU s | Rows held | Rows missed | Figures missing |
 |---|---|---|---|---|---|---|
 | ss_cold | vco | ran | 504 | 8 | 2 | 0 |
 | ff_hot_low | vco | ran | 458 | 8 | 2 | 0 |
-| tt_wcs | vco | not run | none | 0 | 10 | 12 |
-| tt_bcs | vco | not run | none | 0 | 10 | 12 |
+| tt_wcs | vco | not run: the whole run was stopped before this bench started | none | 0 | 10 | 12 |
+| tt_bcs | vco | not run: the whole run was stopped before this bench started | none | 0 | 10 | 12 |
 | ss_cold | pdcp_linear | ran | 551 | 3 | 0 | 0 |
-| ff_hot_low | pdcp_linear | not run | none | 0 | 3 | 6 |
-| tt_wcs | pdcp_linear | not run | none | 0 | 3 | 6 |
-| tt_bcs | pdcp_linear | not run | none | 0 | 3 | 6 |
-| ss_cold | divider | not run | none | 0 | 1 | 1 |
-| ff_hot_low | divider | not run | none | 0 | 1 | 1 |
-| tt_wcs | divider | not run | none | 0 | 1 | 1 |
-| tt_bcs | divider | not run | none | 0 | 1 | 1 |
-| ss_cold | pfd_near | not run | none | 0 | 8 | 8 |
-| ff_hot_low | pfd_near | not run | none | 0 | 8 | 8 |
-| tt_wcs | pfd_near | not run | none | 0 | 8 | 8 |
-| tt_bcs | pfd_near | not run | none | 0 | 8 | 8 |
+| ff_hot_low | pdcp_linear | ran | 483 | 3 | 0 | 0 |
+| tt_wcs | pdcp_linear | not run: the whole run was stopped before this bench started | none | 0 | 3 | 6 |
+| tt_bcs | pdcp_linear | not run: the whole run was stopped before this bench started | none | 0 | 3 | 6 |
+| ss_cold | divider | ran | 48 | 0 | 1 | 0 |
+| ff_hot_low | divider | ran | 91 | 0 | 1 | 0 |
+| tt_wcs | divider | ran | 82 | 1 | 0 | 0 |
+| tt_bcs | divider | ran | 68 | 0 | 1 | 0 |
+| ss_cold | pfd_near | ran | 105 | 8 | 0 | 0 |
+| ff_hot_low | pfd_near | ran | 91 | 8 | 0 | 0 |
+| tt_wcs | pfd_near | ran | 108 | 8 | 0 | 0 |
+| tt_bcs | pfd_near | ran | 101 | 8 | 0 | 0 |
 | ss_cold | ldo | ran | 53 | 7 | 2 | 0 |
-| ff_hot_low | ldo | not run | none | 0 | 9 | 18 |
-| tt_wcs | ldo | not run | none | 0 | 9 | 18 |
-| tt_bcs | ldo | not run | none | 0 | 9 | 18 |
-| ss_cold | c2c | not run | none | 0 | 3 | 3 |
-| ff_hot_low | c2c | not run | none | 0 | 3 | 3 |
-| tt_wcs | c2c | not run | none | 0 | 3 | 3 |
-| tt_bcs | c2c | not run | none | 0 | 3 | 3 |
-| ss_cold | sspd | not run | none | 0 | 2 | 2 |
-| ff_hot_low | sspd | not run | none | 0 | 2 | 2 |
-| tt_wcs | sspd | not run | none | 0 | 2 | 2 |
-| tt_bcs | sspd | not run | none | 0 | 2 | 2 |
-| ss_cold | cmlbuf | not run | none | 0 | 0 | 0 |
-| ff_hot_low | cmlbuf | not run | none | 0 | 0 | 0 |
-| tt_wcs | cmlbuf | not run | none | 0 | 0 | 0 |
-| tt_bcs | cmlbuf | not run | none | 0 | 0 | 0 |
-| ss_cold | cgm_bias | not run | none | 0 | 0 | 0 |
-| ff_hot_low | cgm_bias | not run | none | 0 | 0 | 0 |
-| tt_wcs | cgm_bias | not run | none | 0 | 0 | 0 |
-| tt_bcs | cgm_bias | not run | none | 0 | 0 | 0 |
-| ss_cold | peakdet | not run | none | 0 | 0 | 0 |
-| ff_hot_low | peakdet | not run | none | 0 | 0 | 0 |
-| tt_wcs | peakdet | not run | none | 0 | 0 | 0 |
-| tt_bcs | peakdet | not run | none | 0 | 0 | 0 |
-| ss_cold | refbuf | not run | none | 0 | 0 | 0 |
-| ff_hot_low | refbuf | not run | none | 0 | 0 | 0 |
-| tt_wcs | refbuf | not run | none | 0 | 0 | 0 |
-| tt_bcs | refbuf | not run | none | 0 | 0 | 0 |
-| ss_cold | lpf | not run | none | 0 | 0 | 0 |
-| ff_hot_low | lpf | not run | none | 0 | 0 | 0 |
-| tt_wcs | lpf | not run | none | 0 | 0 | 0 |
-| tt_bcs | lpf | not run | none | 0 | 0 | 0 |
-| ss_cold | fllcp | not run | none | 0 | 0 | 0 |
-| ff_hot_low | fllcp | not run | none | 0 | 0 | 0 |
-| tt_wcs | fllcp | not run | none | 0 | 0 | 0 |
-| tt_bcs | fllcp | not run | none | 0 | 0 | 0 |
-| ss_cold | div4 | not run | none | 0 | 0 | 0 |
-| ff_hot_low | div4 | not run | none | 0 | 0 | 0 |
-| tt_wcs | div4 | not run | none | 0 | 0 | 0 |
-| tt_bcs | div4 | not run | none | 0 | 0 | 0 |
-| ss_cold | outgate | not run | none | 0 | 2 | 2 |
-| ff_hot_low | outgate | not run | none | 0 | 2 | 2 |
-| tt_wcs | outgate | not run | none | 0 | 2 | 2 |
-| tt_bcs | outgate | not run | none | 0 | 2 | 2 |
+| ff_hot_low | ldo | ran | 25 | 8 | 1 | 0 |
+| tt_wcs | ldo | not run: the whole run was stopped before this bench started | none | 0 | 9 | 18 |
+| tt_bcs | ldo | not run: the whole run was stopped before this bench started | none | 0 | 9 | 18 |
+| ss_cold | c2c | ran | 18 | 1 | 2 | 0 |
+| ff_hot_low | c2c | ran | 25 | 3 | 0 | 0 |
+| tt_wcs | c2c | ran | 16 | 3 | 0 | 0 |
+| tt_bcs | c2c | ran | 17 | 3 | 0 | 0 |
+| ss_cold | sspd | ran | 196 | 0 | 2 | 0 |
+| ff_hot_low | sspd | ran | 178 | 2 | 0 | 0 |
+| tt_wcs | sspd | ran | 176 | 1 | 1 | 0 |
+| tt_bcs | sspd | stopped: the whole run was stopped while this bench ran | 1 | 1 | 1 | 5 |
+| ss_cold | cmlbuf | ran | 24 | 0 | 0 | 0 |
+| ff_hot_low | cmlbuf | ran | 14 | 0 | 0 | 0 |
+| tt_wcs | cmlbuf | ran | 20 | 0 | 0 | 0 |
+| tt_bcs | cmlbuf | ran | 23 | 0 | 0 | 0 |
+| ss_cold | cgm_bias | ran | 16 | 0 | 0 | 0 |
+| ff_hot_low | cgm_bias | ran | 10 | 0 | 0 | 0 |
+| tt_wcs | cgm_bias | ran | 11 | 0 | 0 | 0 |
+| tt_bcs | cgm_bias | ran | 15 | 0 | 0 | 0 |
+| ss_cold | peakdet | ran | 84 | 0 | 0 | 0 |
+| ff_hot_low | peakdet | ran | 68 | 0 | 0 | 0 |
+| tt_wcs | peakdet | ran | 73 | 0 | 0 | 0 |
+| tt_bcs | peakdet | ran | 78 | 0 | 0 | 0 |
+| ss_cold | refbuf | ran | 42 | 0 | 0 | 0 |
+| ff_hot_low | refbuf | ran | 34 | 0 | 0 | 0 |
+| tt_wcs | refbuf | ran | 34 | 0 | 0 | 0 |
+| tt_bcs | refbuf | stopped: the whole run was stopped while this bench ran | 1 | 0 | 0 | 17 |
+| ss_cold | lpf | ran | 4 | 0 | 0 | 0 |
+| ff_hot_low | lpf | ran | 4 | 0 | 0 | 0 |
+| tt_wcs | lpf | ran | 4 | 0 | 0 | 0 |
+| tt_bcs | lpf | not run: the whole run was stopped before this bench started | none | 0 | 0 | 23 |
+| ss_cold | fllcp | ran | 3 | 0 | 0 | 0 |
+| ff_hot_low | fllcp | ran | 3 | 0 | 0 | 0 |
+| tt_wcs | fllcp | ran | 2 | 0 | 0 | 0 |
+| tt_bcs | fllcp | not run: the whole run was stopped before this bench started | none | 0 | 0 | 9 |
+| ss_cold | div4 | ran | 3 | 0 | 0 | 0 |
+| ff_hot_low | div4 | ran | 3 | 0 | 0 | 0 |
+| tt_wcs | div4 | ran | 3 | 0 | 0 | 0 |
+| tt_bcs | div4 | not run: the whole run was stopped before this bench started | none | 0 | 0 | 18 |
+| ss_cold | outgate | ran | 38 | 0 | 2 | 0 |
+| ff_hot_low | outgate | ran | 33 | 0 | 2 | 0 |
+| tt_wcs | outgate | ran | 30 | 2 | 0 | 0 |
+| tt_bcs | outgate | not run: the whole run was stopped before this bench started | none | 0 | 2 | 8 |
 
 ## Misses
 
@@ -88,62 +88,18 @@ A failed run or a missed row stays in this record until the block is mended and 
 
 These runs did not finish cleanly. Their figures, as far as they were printed, stay in the tables.
 
-- vco at tt_wcs: not run
-- vco at tt_bcs: not run
-- pdcp_linear at ff_hot_low: not run
-- pdcp_linear at tt_wcs: not run
-- pdcp_linear at tt_bcs: not run
-- divider at ss_cold: not run
-- divider at ff_hot_low: not run
-- divider at tt_wcs: not run
-- divider at tt_bcs: not run
-- pfd_near at ss_cold: not run
-- pfd_near at ff_hot_low: not run
-- pfd_near at tt_wcs: not run
-- pfd_near at tt_bcs: not run
-- ldo at ff_hot_low: not run
-- ldo at tt_wcs: not run
-- ldo at tt_bcs: not run
-- c2c at ss_cold: not run
-- c2c at ff_hot_low: not run
-- c2c at tt_wcs: not run
-- c2c at tt_bcs: not run
-- sspd at ss_cold: not run
-- sspd at ff_hot_low: not run
-- sspd at tt_wcs: not run
-- sspd at tt_bcs: not run
-- cmlbuf at ss_cold: not run
-- cmlbuf at ff_hot_low: not run
-- cmlbuf at tt_wcs: not run
-- cmlbuf at tt_bcs: not run
-- cgm_bias at ss_cold: not run
-- cgm_bias at ff_hot_low: not run
-- cgm_bias at tt_wcs: not run
-- cgm_bias at tt_bcs: not run
-- peakdet at ss_cold: not run
-- peakdet at ff_hot_low: not run
-- peakdet at tt_wcs: not run
-- peakdet at tt_bcs: not run
-- refbuf at ss_cold: not run
-- refbuf at ff_hot_low: not run
-- refbuf at tt_wcs: not run
-- refbuf at tt_bcs: not run
-- lpf at ss_cold: not run
-- lpf at ff_hot_low: not run
-- lpf at tt_wcs: not run
-- lpf at tt_bcs: not run
-- fllcp at ss_cold: not run
-- fllcp at ff_hot_low: not run
-- fllcp at tt_wcs: not run
-- fllcp at tt_bcs: not run
-- div4 at ss_cold: not run
-- div4 at ff_hot_low: not run
-- div4 at tt_wcs: not run
-- div4 at tt_bcs: not run
-- outgate at ss_cold: not run
-- outgate at ff_hot_low: not run
-- outgate at tt_wcs: not run
-- outgate at tt_bcs: not run
+- vco at tt_wcs: not run, the whole run was stopped before this bench started
+- vco at tt_bcs: not run, the whole run was stopped before this bench started
+- pdcp_linear at tt_wcs: not run, the whole run was stopped before this bench started
+- pdcp_linear at tt_bcs: not run, the whole run was stopped before this bench started
+- ldo at tt_wcs: not run, the whole run was stopped before this bench started
+- ldo at tt_bcs: not run, the whole run was stopped before this bench started
+- sspd at tt_bcs: stopped, the whole run was stopped while this bench ran
+- refbuf at tt_bcs: stopped, the whole run was stopped while this bench ran
+- lpf at tt_bcs: not run, the whole run was stopped before this bench started
+- fllcp at tt_bcs: not run, the whole run was stopped before this bench started
+- div4 at tt_bcs: not run, the whole run was stopped before this bench started
+- outgate at tt_bcs: not run, the whole run was stopped before this bench started
 
 | Crossing | Bench | Figure | Value | Limit | Row | Reason |
 |---|---|---|---|---|---|---|
@@ -175,12 +131,6 @@ These runs did not finish cleanly. Their figures, as far as they were printed, s
 | tt_bcs | vco | tuning_pole_mhz | missing | min 50 MHz | vco_tuning_pole | not printed |
 | tt_bcs | vco | device_v_max | missing | max 1.5 V | vco_device_voltage | not printed |
 | tt_bcs | vco | cpu_s | missing | no row | none | not printed |
-| ff_hot_low | pdcp_linear | gm_us | missing | 5.1 to 7.7 uS | pump_gm | not printed |
-| ff_hot_low | pdcp_linear | offset_mv | missing | no row | none | not printed |
-| ff_hot_low | pdcp_linear | linear_range_v | missing | min 0.3 V | pd_linear_range | not printed |
-| ff_hot_low | pdcp_linear | lin_err_0p3_pct | missing | no row | none | not printed |
-| ff_hot_low | pdcp_linear | off_leak_pa | missing | max 5000 pA | pump_off_leak | not printed |
-| ff_hot_low | pdcp_linear | cpu_s | missing | no row | none | not printed |
 | tt_wcs | pdcp_linear | gm_us | missing | 5.1 to 7.7 uS | pump_gm | not printed |
 | tt_wcs | pdcp_linear | offset_mv | missing | no row | none | not printed |
 | tt_wcs | pdcp_linear | linear_range_v | missing | min 0.3 V | pd_linear_range | not printed |
@@ -193,62 +143,12 @@ These runs did not finish cleanly. Their figures, as far as they were printed, s
 | tt_bcs | pdcp_linear | lin_err_0p3_pct | missing | no row | none | not printed |
 | tt_bcs | pdcp_linear | off_leak_pa | missing | max 5000 pA | pump_off_leak | not printed |
 | tt_bcs | pdcp_linear | cpu_s | missing | no row | none | not printed |
-| ss_cold | divider | div_ratio | missing | 29.95 to 30.05 | divider_counts | not printed; row swept over fclk, run at fclk=7e9 |
-| ff_hot_low | divider | div_ratio | missing | 29.95 to 30.05 | divider_counts | not printed; row swept over fclk, run at fclk=7e9 |
-| tt_wcs | divider | div_ratio | missing | 29.95 to 30.05 | divider_counts | not printed; row swept over fclk, run at fclk=7e9 |
-| tt_bcs | divider | div_ratio | missing | 29.95 to 30.05 | divider_counts | not printed; row swept over fclk, run at fclk=7e9 |
-| ss_cold | pfd_near | near_0 | missing | min 1 | pfd_near_0 | not printed |
-| ss_cold | pfd_near | near_m1000 | missing | max 0 | pfd_near_m1000 | not printed |
-| ss_cold | pfd_near | near_m200 | missing | min 1 | pfd_near_m200 | not printed |
-| ss_cold | pfd_near | near_m600 | missing | max 0 | pfd_near_m600 | not printed |
-| ss_cold | pfd_near | near_p1000 | missing | max 0 | pfd_near_p1000 | not printed |
-| ss_cold | pfd_near | near_p200 | missing | min 1 | pfd_near_p200 | not printed |
-| ss_cold | pfd_near | near_p600 | missing | max 0 | pfd_near_p600 | not printed |
-| ss_cold | pfd_near | reset_delay_ps | missing | min 150 ps | pfd_reset_delay | not printed |
-| ff_hot_low | pfd_near | near_0 | missing | min 1 | pfd_near_0 | not printed |
-| ff_hot_low | pfd_near | near_m1000 | missing | max 0 | pfd_near_m1000 | not printed |
-| ff_hot_low | pfd_near | near_m200 | missing | min 1 | pfd_near_m200 | not printed |
-| ff_hot_low | pfd_near | near_m600 | missing | max 0 | pfd_near_m600 | not printed |
-| ff_hot_low | pfd_near | near_p1000 | missing | max 0 | pfd_near_p1000 | not printed |
-| ff_hot_low | pfd_near | near_p200 | missing | min 1 | pfd_near_p200 | not printed |
-| ff_hot_low | pfd_near | near_p600 | missing | max 0 | pfd_near_p600 | not printed |
-| ff_hot_low | pfd_near | reset_delay_ps | missing | min 150 ps | pfd_reset_delay | not printed |
-| tt_wcs | pfd_near | near_0 | missing | min 1 | pfd_near_0 | not printed |
-| tt_wcs | pfd_near | near_m1000 | missing | max 0 | pfd_near_m1000 | not printed |
-| tt_wcs | pfd_near | near_m200 | missing | min 1 | pfd_near_m200 | not printed |
-| tt_wcs | pfd_near | near_m600 | missing | max 0 | pfd_near_m600 | not printed |
-| tt_wcs | pfd_near | near_p1000 | missing | max 0 | pfd_near_p1000 | not printed |
-| tt_wcs | pfd_near | near_p200 | missing | min 1 | pfd_near_p200 | not printed |
-| tt_wcs | pfd_near | near_p600 | missing | max 0 | pfd_near_p600 | not printed |
-| tt_wcs | pfd_near | reset_delay_ps | missing | min 150 ps | pfd_reset_delay | not printed |
-| tt_bcs | pfd_near | near_0 | missing | min 1 | pfd_near_0 | not printed |
-| tt_bcs | pfd_near | near_m1000 | missing | max 0 | pfd_near_m1000 | not printed |
-| tt_bcs | pfd_near | near_m200 | missing | min 1 | pfd_near_m200 | not printed |
-| tt_bcs | pfd_near | near_m600 | missing | max 0 | pfd_near_m600 | not printed |
-| tt_bcs | pfd_near | near_p1000 | missing | max 0 | pfd_near_p1000 | not printed |
-| tt_bcs | pfd_near | near_p200 | missing | min 1 | pfd_near_p200 | not printed |
-| tt_bcs | pfd_near | near_p600 | missing | max 0 | pfd_near_p600 | not printed |
-| tt_bcs | pfd_near | reset_delay_ps | missing | min 150 ps | pfd_reset_delay | not printed |
+| ss_cold | divider | div_ratio | 61 | 29.95 to 30.05 | divider_counts | 61 over 30.05; row swept over fclk, run at fclk=7e9 |
+| ff_hot_low | divider | div_ratio | 27.96 | 29.95 to 30.05 | divider_counts | 27.9563 under 29.95; row swept over fclk, run at fclk=7e9 |
+| tt_bcs | divider | div_ratio | 29.94 | 29.95 to 30.05 | divider_counts | 29.9381 under 29.95; row swept over fclk, run at fclk=7e9 |
 | ss_cold | ldo | psrr_1mhz_db | 38.2 | min 40 dB | ldo_psrr | 38.2 under 40 |
 | ss_cold | ldo | psrr_1mhz_low_db | 30.8 | min 40 dB | ldo_psrr_trough | 30.8 under 40; stretch |
-| ff_hot_low | ldo | vddvco_v | missing | 0.97 to 1.03 V | vddvco_ldo | not printed |
-| ff_hot_low | ldo | oscillator_dc_ma | missing | no row | none | not printed |
-| ff_hot_low | ldo | load_ma | missing | no row | none | not printed |
-| ff_hot_low | ldo | supply_ma | missing | no row | none | not printed |
-| ff_hot_low | ldo | dropout_mv | missing | max 110 mV | ldo_dropout | not printed |
-| ff_hot_low | ldo | dropout_load_ma | missing | no row | none | not printed |
-| ff_hot_low | ldo | ldo_ok_threshold_v | missing | 0.9 to 0.96 V | ldo_ok_threshold | not printed |
-| ff_hot_low | ldo | psrr_1mhz_db | missing | min 40 dB | ldo_psrr | not printed |
-| ff_hot_low | ldo | psrr_1mhz_low_db | missing | min 40 dB | ldo_psrr_trough | not printed; stretch |
-| ff_hot_low | ldo | noise_nv_rthz | missing | max 50 nV/rtHz | ldo_noise | not printed |
-| ff_hot_low | ldo | settle_us | missing | no row | none | not printed |
-| ff_hot_low | ldo | ldo_ok_us | missing | max 2 us | ldo_ready | not printed |
-| ff_hot_low | ldo | ok_error_mv | missing | max 1 mV | ldo_settle | not printed |
-| ff_hot_low | ldo | loop_ugb_mhz | missing | no row | none | not printed |
-| ff_hot_low | ldo | phase_margin_deg | missing | min 45 deg | ldo_phase_margin | not printed |
-| ff_hot_low | ldo | step_dip_mv | missing | no row | none | not printed |
-| ff_hot_low | ldo | step_recovery_ns | missing | no row | none | not printed |
-| ff_hot_low | ldo | cpu_s | missing | no row | none | not printed |
+| ff_hot_low | ldo | psrr_1mhz_low_db | 38.6 | min 40 dB | ldo_psrr_trough | 38.6 under 40; stretch |
 | tt_wcs | ldo | vddvco_v | missing | 0.97 to 1.03 V | vddvco_ldo | not printed |
 | tt_wcs | ldo | oscillator_dc_ma | missing | no row | none | not printed |
 | tt_wcs | ldo | load_ma | missing | no row | none | not printed |
@@ -285,32 +185,93 @@ These runs did not finish cleanly. Their figures, as far as they were printed, s
 | tt_bcs | ldo | step_dip_mv | missing | no row | none | not printed |
 | tt_bcs | ldo | step_recovery_ns | missing | no row | none | not printed |
 | tt_bcs | ldo | cpu_s | missing | no row | none | not printed |
-| ss_cold | c2c | c2c_duty_pct | missing | 40 to 60 % | c2c_duty | not printed |
-| ss_cold | c2c | c2c_high_pct | missing | min 90 % | c2c_high | not printed |
-| ss_cold | c2c | c2c_low_pct | missing | -10 to 10 % | c2c_low | not printed |
-| ff_hot_low | c2c | c2c_duty_pct | missing | 40 to 60 % | c2c_duty | not printed |
-| ff_hot_low | c2c | c2c_high_pct | missing | min 90 % | c2c_high | not printed |
-| ff_hot_low | c2c | c2c_low_pct | missing | -10 to 10 % | c2c_low | not printed |
-| tt_wcs | c2c | c2c_duty_pct | missing | 40 to 60 % | c2c_duty | not printed |
-| tt_wcs | c2c | c2c_high_pct | missing | min 90 % | c2c_high | not printed |
-| tt_wcs | c2c | c2c_low_pct | missing | -10 to 10 % | c2c_low | not printed |
-| tt_bcs | c2c | c2c_duty_pct | missing | 40 to 60 % | c2c_duty | not printed |
-| tt_bcs | c2c | c2c_high_pct | missing | min 90 % | c2c_high | not printed |
-| tt_bcs | c2c | c2c_low_pct | missing | -10 to 10 % | c2c_low | not printed |
-| ss_cold | sspd | kpd_amp_v | missing | 0.3325 to 0.3675 V | sspd_amplitude | not printed |
-| ss_cold | sspd | track_bw_ghz | missing | min 15 GHz | sspd_track_bw | not printed |
-| ff_hot_low | sspd | kpd_amp_v | missing | 0.3325 to 0.3675 V | sspd_amplitude | not printed |
-| ff_hot_low | sspd | track_bw_ghz | missing | min 15 GHz | sspd_track_bw | not printed |
-| tt_wcs | sspd | kpd_amp_v | missing | 0.3325 to 0.3675 V | sspd_amplitude | not printed |
-| tt_wcs | sspd | track_bw_ghz | missing | min 15 GHz | sspd_track_bw | not printed |
+| ss_cold | c2c | c2c_high_pct | 78.27 | min 90 % | c2c_high | 78.27 under 90 |
+| ss_cold | c2c | c2c_low_pct | 21.58 | -10 to 10 % | c2c_low | 21.58 over 10 |
+| ss_cold | sspd | track_bw_ghz | 11.31 | min 15 GHz | sspd_track_bw | 11.3125 under 15 |
+| ss_cold | sspd | kpd_amp_v | 0.2579 | 0.3325 to 0.3675 V | sspd_amplitude | 0.257885 under 0.3325 |
+| tt_wcs | sspd | kpd_amp_v | 0.3263 | 0.3325 to 0.3675 V | sspd_amplitude | 0.326302 under 0.3325 |
+| tt_bcs | sspd | heldhi | missing | no row | none | not printed |
+| tt_bcs | sspd | kpd_v_per_rad | missing | no row | none | not printed |
 | tt_bcs | sspd | kpd_amp_v | missing | 0.3325 to 0.3675 V | sspd_amplitude | not printed |
-| tt_bcs | sspd | track_bw_ghz | missing | min 15 GHz | sspd_track_bw | not printed |
-| ss_cold | outgate | min_pulse_ps | missing | min 65 ps | output_pulse | not printed |
-| ss_cold | outgate | min_pulse_ps | missing | min 65 ps | output_pulse_mismatch | not printed; row takes 5 mismatch samples, run here without mismatch |
-| ff_hot_low | outgate | min_pulse_ps | missing | min 65 ps | output_pulse | not printed |
-| ff_hot_low | outgate | min_pulse_ps | missing | min 65 ps | output_pulse_mismatch | not printed; row takes 5 mismatch samples, run here without mismatch |
-| tt_wcs | outgate | min_pulse_ps | missing | min 65 ps | output_pulse | not printed |
-| tt_wcs | outgate | min_pulse_ps | missing | min 65 ps | output_pulse_mismatch | not printed; row takes 5 mismatch samples, run here without mismatch |
+| tt_bcs | sspd | held_mv_at_lock | missing | no row | none | not printed |
+| tt_bcs | sspd | wall_s | missing | no row | none | not printed |
+| tt_bcs | refbuf | vref | missing | no row | none | not printed |
+| tt_bcs | refbuf | vsup | missing | no row | none | not printed |
+| tt_bcs | refbuf | tin | missing | no row | none | not printed |
+| tt_bcs | refbuf | tsmp | missing | no row | none | not printed |
+| tt_bcs | refbuf | r10 | missing | no row | none | not printed |
+| tt_bcs | refbuf | r90 | missing | no row | none | not printed |
+| tt_bcs | refbuf | tsmpb | missing | no row | none | not printed |
+| tt_bcs | refbuf | tsmpmid | missing | no row | none | not printed |
+| tt_bcs | refbuf | c1 | missing | no row | none | not printed |
+| tt_bcs | refbuf | c2 | missing | no row | none | not printed |
+| tt_bcs | refbuf | smp_rise_ps | missing | no row | none | not printed |
+| tt_bcs | refbuf | skew_ps | missing | no row | none | not printed |
+| tt_bcs | refbuf | delay_ps | missing | no row | none | not printed |
+| tt_bcs | refbuf | clk_ctl_mhz | missing | no row | none | not printed |
+| tt_bcs | refbuf | delay_low_ps | missing | no row | none | not printed |
+| tt_bcs | refbuf | delay_high_ps | missing | no row | none | not printed |
+| tt_bcs | refbuf | delay_per_v | missing | no row | none | not printed |
+| tt_bcs | lpf | z1m | missing | no row | none | not printed |
+| tt_bcs | lpf | z16m | missing | no row | none | not printed |
+| tt_bcs | lpf | z_1mhz_kohm | missing | no row | none | not printed |
+| tt_bcs | lpf | z_16mhz_kohm | missing | no row | none | not printed |
+| tt_bcs | lpf | y1g | missing | no row | none | not printed |
+| tt_bcs | lpf | rfit | missing | no row | none | not printed |
+| tt_bcs | lpf | xfit | missing | no row | none | not printed |
+| tt_bcs | lpf | r_kohm | missing | no row | none | not printed |
+| tt_bcs | lpf | c1_pf | missing | no row | none | not printed |
+| tt_bcs | lpf | c2_pf | missing | no row | none | not printed |
+| tt_bcs | lpf | zero_mhz | missing | no row | none | not printed |
+| tt_bcs | lpf | pole_mhz | missing | no row | none | not printed |
+| tt_bcs | lpf | preset_v | missing | no row | none | not printed |
+| tt_bcs | lpf | preset_high_v | missing | no row | none | not printed |
+| tt_bcs | lpf | vlow_2us | missing | no row | none | not printed |
+| tt_bcs | lpf | vhigh_2us | missing | no row | none | not printed |
+| tt_bcs | lpf | ipreset | missing | no row | none | not printed |
+| tt_bcs | lpf | iref | missing | no row | none | not printed |
+| tt_bcs | lpf | preset_from_top_v | missing | no row | none | not printed |
+| tt_bcs | lpf | preset_err_2us_mv | missing | no row | none | not printed |
+| tt_bcs | lpf | preset_on_ua | missing | no row | none | not printed |
+| tt_bcs | lpf | vref_load_ua | missing | no row | none | not printed |
+| tt_bcs | lpf | preset_leak_pa | missing | no row | none | not printed |
+| tt_bcs | fllcp | iup_300_ua | missing | no row | none | not printed |
+| tt_bcs | fllcp | iup_500_ua | missing | no row | none | not printed |
+| tt_bcs | fllcp | iup_700_ua | missing | no row | none | not printed |
+| tt_bcs | fllcp | idn_300_ua | missing | no row | none | not printed |
+| tt_bcs | fllcp | idn_500_ua | missing | no row | none | not printed |
+| tt_bcs | fllcp | idn_700_ua | missing | no row | none | not printed |
+| tt_bcs | fllcp | mismatch_pct | missing | no row | none | not printed |
+| tt_bcs | fllcp | leak_na | missing | no row | none | not printed |
+| tt_bcs | fllcp | idle_ua | missing | no row | none | not printed |
+| tt_bcs | div4 | vnominal | missing | no row | none | not printed |
+| tt_bcs | div4 | ck_a | missing | no row | none | not printed |
+| tt_bcs | div4 | ck_b | missing | no row | none | not printed |
+| tt_bcs | div4 | wd_a | missing | no row | none | not printed |
+| tt_bcs | div4 | wd_b | missing | no row | none | not printed |
+| tt_bcs | div4 | cnt_a | missing | no row | none | not printed |
+| tt_bcs | div4 | cnt_b | missing | no row | none | not printed |
+| tt_bcs | div4 | idd_avg | missing | no row | none | not printed |
+| tt_bcs | div4 | wd_high | missing | no row | none | not printed |
+| tt_bcs | div4 | wd_low | missing | no row | none | not printed |
+| tt_bcs | div4 | cnt_high | missing | no row | none | not printed |
+| tt_bcs | div4 | cnt_low | missing | no row | none | not printed |
+| tt_bcs | div4 | f_ck_mhz | missing | no row | none | not printed |
+| tt_bcs | div4 | f_clk_wd_mhz | missing | no row | none | not printed |
+| tt_bcs | div4 | f_cnt_mhz | missing | no row | none | not printed |
+| tt_bcs | div4 | idd_div4_ua | missing | no row | none | not printed |
+| tt_bcs | div4 | clk_wd_swing_v | missing | no row | none | not printed |
+| tt_bcs | div4 | cnt_swing_v | missing | no row | none | not printed |
+| ss_cold | outgate | min_pulse_ps | 49.59 | min 65 ps | output_pulse | 49.59 under 65 |
+| ss_cold | outgate | min_pulse_ps | 49.59 | min 65 ps | output_pulse_mismatch | 49.59 under 65; row takes 5 mismatch samples, run here without mismatch |
+| ff_hot_low | outgate | min_pulse_ps | 27.47 | min 65 ps | output_pulse | 27.469 under 65 |
+| ff_hot_low | outgate | min_pulse_ps | 27.47 | min 65 ps | output_pulse_mismatch | 27.469 under 65; row takes 5 mismatch samples, run here without mismatch |
+| tt_bcs | outgate | igate | missing | no row | none | not printed |
+| tt_bcs | outgate | swing | missing | no row | none | not printed |
+| tt_bcs | outgate | supply_ma | missing | no row | none | not printed |
+| tt_bcs | outgate | swing_pp_v | missing | no row | none | not printed |
+| tt_bcs | outgate | crossings | missing | no row | none | not printed |
+| tt_bcs | outgate | tcross | missing | no row | none | not printed |
 | tt_bcs | outgate | min_pulse_ps | missing | min 65 ps | output_pulse | not printed |
 | tt_bcs | outgate | min_pulse_ps | missing | min 65 ps | output_pulse_mismatch | not printed; row takes 5 mismatch samples, run here without mismatch |
 
@@ -346,26 +307,33 @@ These runs did not finish cleanly. Their figures, as far as they were printed, s
 
 ### divider at ss_cold
 
-Run: not run.
-
 | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|
-| div_ratio | missing | 29.95 to 30.05 | divider_counts | misses (not printed; row swept over fclk, run at fclk=7e9) |
+| div_periods | 1 | no row | none | printed |
+| div_ratio | 61 | 29.95 to 30.05 | divider_counts | misses (61 over 30.05; row swept over fclk, run at fclk=7e9) |
+| wall_s | 46.2 | no row | none | printed |
 
 ### pfd_near at ss_cold
 
-Run: not run.
-
 | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|
-| near_0 | missing | min 1 | pfd_near_0 | misses (not printed) |
-| near_m1000 | missing | max 0 | pfd_near_m1000 | misses (not printed) |
-| near_m200 | missing | min 1 | pfd_near_m200 | misses (not printed) |
-| near_m600 | missing | max 0 | pfd_near_m600 | misses (not printed) |
-| near_p1000 | missing | max 0 | pfd_near_p1000 | misses (not printed) |
-| near_p200 | missing | min 1 | pfd_near_p200 | misses (not printed) |
-| near_p600 | missing | max 0 | pfd_near_p600 | misses (not printed) |
-| reset_delay_ps | missing | min 150 ps | pfd_reset_delay | misses (not printed) |
+| vsup | 1.14 | no row | none | printed |
+| nearmin | -0.0004001 to 1.14 (7 values) | no row | none | printed |
+| nearmax | 0.0003954 to 1.141 (7 values) | no row | none | printed |
+| near_m1000 | 0 | max 0 | pfd_near_m1000 | holds |
+| near_m600 | 0 | max 0 | pfd_near_m600 | holds |
+| near_m200 | 1 | min 1 | pfd_near_m200 | holds |
+| uprise | 1.153e-08 | no row | none | printed |
+| upfall | 1.235e-08 | no row | none | printed |
+| rstfall | 1.148e-08 | no row | none | printed |
+| dlyfall | 1.187e-08 | no row | none | printed |
+| pulse_ps | 824.1 | no row | none | printed |
+| reset_delay_ps | 388.4 | min 150 ps | pfd_reset_delay | holds |
+| near_0 | 1 | min 1 | pfd_near_0 | holds |
+| near_p200 | 1 | min 1 | pfd_near_p200 | holds |
+| near_p600 | 0 | max 0 | pfd_near_p600 | holds |
+| near_p1000 | 0 | max 0 | pfd_near_p1000 | holds |
+| wall_s | 104.7 | no row | none | printed |
 
 ### ldo at ss_cold
 
@@ -392,73 +360,215 @@ Run: not run.
 
 ### c2c at ss_cold
 
-Run: not run.
-
 | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|
-| c2c_duty_pct | missing | 40 to 60 % | c2c_duty | misses (not printed) |
-| c2c_high_pct | missing | min 90 % | c2c_high | misses (not printed) |
-| c2c_low_pct | missing | -10 to 10 % | c2c_low | misses (not printed) |
+| c2c_high_v | 0.8922 | no row | none | printed |
+| c2c_high_pct | 78.27 | min 90 % | c2c_high | misses (78.27 under 90) |
+| c2c_low_pct | 21.58 | -10 to 10 % | c2c_low | misses (21.58 over 10) |
+| c2c_duty_pct | 54.78 | 40 to 60 % | c2c_duty | holds |
+| wall_s | 16.4 | no row | none | printed |
 
 ### sspd at ss_cold
 
-Run: not run.
-
 | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|
-| kpd_amp_v | missing | 0.3325 to 0.3675 V | sspd_amplitude | misses (not printed) |
-| track_bw_ghz | missing | min 15 GHz | sspd_track_bw | misses (not printed) |
+| track_bw | 1.131e+10 | no row | none | printed |
+| h_low | 1.362 | no row | none | printed |
+| chain_bw | 6.967e+09 | no row | none | printed |
+| track_bw_ghz | 11.31 | min 15 GHz | sspd_track_bw | misses (11.3125 under 15) |
+| chain_bw_ghz | 6.967 | no row | none | printed |
+| held0 | -0.473 | no row | none | printed |
+| held90 | 0.104 | no row | none | printed |
+| bmax | 0.3275 | no row | none | printed |
+| bmin | -0.3278 | no row | none | printed |
+| bcm_avg | 0.7477 | no row | none | printed |
+| tail_min | 0.1228 | no row | none | printed |
+| ibuf | -0.003127 | no row | none | printed |
+| held_amp_v | 0.2421 | no row | none | printed |
+| buffer_amp_v | 0.3276 | no row | none | printed |
+| buffer_cm_v | 0.7477 | no row | none | printed |
+| tail_min_v | 0.1228 | no row | none | printed |
+| buffer_ma | 3.127 | no row | none | printed |
+| lock_deg | 257.6 | no row | none | printed |
+| heldlo | 0.09483 | no row | none | printed |
+| heldhi | -0.08521 | no row | none | printed |
+| kpd_v_per_rad | 0.5158 | no row | none | printed |
+| kpd_amp_v | 0.2579 | 0.3325 to 0.3675 V | sspd_amplitude | misses (0.257885 under 0.3325) |
+| held_mv_at_lock | 4.807 | no row | none | printed |
+| wall_s | 220.2 | no row | none | printed |
 
 ### cmlbuf at ss_cold
 
-Run: not run.
-
-No figure was printed.
+| Figure | Value | Limit | Row | Status |
+|---|---|---|---|---|
+| ptop | 1.079 to 1.103 (3 values) | no row | none | printed |
+| pbot | 0.3376 to 0.3437 (3 values) | no row | none | printed |
+| ntop | 1.079 to 1.088 (3 values) | no row | none | printed |
+| nbot | 0.3369 to 0.3506 (3 values) | no row | none | printed |
+| pavg | 0.7388 to 0.7435 (3 values) | no row | none | printed |
+| navg | 0.7384 to 0.7408 (3 values) | no row | none | printed |
+| isup | -0.003188 to -0.003177 (3 values) | no row | none | printed |
+| amplitude_v | 0.3677 | no row | none | printed |
+| common_mode_v | 0.7403 | no row | none | printed |
+| supply_ma | 3.182 | no row | none | printed |
+| input_cap_ff | 40.22 | no row | none | printed |
+| amplitude_v_5g5 | 0.3788 | no row | none | printed |
+| amplitude_v_7g0 | 0.3712 | no row | none | printed |
 
 ### cgm_bias at ss_cold
 
-Run: not run.
-
-No figure was printed.
+| Figure | Value | Limit | Row | Status |
+|---|---|---|---|---|
+| vref_on | 0.6004 | no row | none | printed |
+| isup | -0.0001786 | no row | none | printed |
+| isscp | 9.375e-06 | no row | none | printed |
+| ifll | 9.375e-06 | no row | none | printed |
+| iunit | -9.038e-05 | no row | none | printed |
+| vcml | 0.7101 | no row | none | printed |
+| ioff | -2.284e-09 | no row | none | printed |
+| vref_off | 3.508e-10 to 3.508e-10 (2 values) | no row | none | printed |
+| vvar_on | 0.8775 | no row | none | printed |
+| vvar_ripple | 0.001588 | no row | none | printed |
+| iunit_off | -3.073e-12 | no row | none | printed |
+| vref_again | 0.6004 | no row | none | printed |
+| vref_peak | 0.6936 to 0.6936 (2 values) | no row | none | printed |
+| vref | 0.6004 | no row | none | printed |
+| i_sscp_ua | 9.375 | no row | none | printed |
+| i_fll_ua | 9.375 | no row | none | printed |
+| i_cml_unit_ua | 90.38 | no row | none | printed |
+| v_ib_cml | 0.7101 | no row | none | printed |
+| i_supply_ua | 178.6 | no row | none | printed |
+| t_vref_settle_us | 1.427 | no row | none | printed |
+| vref_restart | 0.6004 | no row | none | printed |
+| t_enable_settle_us | 1.188 | no row | none | printed |
+| i_off_ua | 0.002284 | no row | none | printed |
+| i_cml_unit_off_ua | 3.073e-06 | no row | none | printed |
+| vvar | 0.8775 | no row | none | printed |
+| vvar_rejection_db | 22.01 | no row | none | printed |
 
 ### peakdet at ss_cold
 
-Run: not run.
-
-No figure was printed.
+| Figure | Value | Limit | Row | Status |
+|---|---|---|---|---|
+| trise | 8.82e-08 | no row | none | printed |
+| tfall | 2.745e-07 | no row | none | printed |
+| arise | 0.3909 | no row | none | printed |
+| afall | 0.3606 | no row | none | printed |
+| okhigh | 1.14 | no row | none | printed |
+| oklow | 9.781e-08 | no row | none | printed |
+| trelease | 4.459e-07 | no row | none | printed |
+| release | 0.8786 | no row | none | printed |
+| vddlevel | 1.14 | no row | none | printed |
+| ivdd | -4.437e-05 | no row | none | printed |
+| ivco | -1.305e-06 | no row | none | printed |
+| threshold_vpp | 0.7516 | no row | none | printed |
+| ramp_lag_vpp | 0.03029 | no row | none | printed |
+| amp_ok_min_v | 1.14 | no row | none | printed |
+| amp_ok_high | 1 | no row | none | printed |
+| amp_ok_low_supply_v | 9.781e-08 | no row | none | printed |
+| amp_ok_held_low | 1 | no row | none | printed |
+| release_vddvco_v | 0.8786 | no row | none | printed |
+| current_ua | 45.68 | no row | none | printed |
 
 ### refbuf at ss_cold
 
-Run: not run.
-
-No figure was printed.
+| Figure | Value | Limit | Row | Status |
+|---|---|---|---|---|
+| vref | 0.57 | no row | none | printed |
+| vsup | 1.09 to 1.19 (3 values) | no row | none | printed |
+| tin | 6.04e-09 | no row | none | printed |
+| tsmp | 6.118e-09 to 6.119e-09 (3 values) | no row | none | printed |
+| r10 | 6.108e-09 | no row | none | printed |
+| r90 | 6.131e-09 | no row | none | printed |
+| tsmpb | 6.124e-09 | no row | none | printed |
+| tsmpmid | 6.119e-09 | no row | none | printed |
+| c1 | 1.526e-09 | no row | none | printed |
+| c2 | 1.153e-08 | no row | none | printed |
+| smp_rise_ps | 23.23 | no row | none | printed |
+| skew_ps | -4.99 | no row | none | printed |
+| delay_ps | 78.58 | no row | none | printed |
+| clk_ctl_mhz | 99.98 | no row | none | printed |
+| delay_low_ps | 79.26 | no row | none | printed |
+| delay_high_ps | 78.14 | no row | none | printed |
+| delay_per_v | -11.29 | no row | none | printed |
 
 ### lpf at ss_cold
 
-Run: not run.
-
-No figure was printed.
+| Figure | Value | Limit | Row | Status |
+|---|---|---|---|---|
+| z1m | 6984 | no row | none | printed |
+| z16m | 5228 | no row | none | printed |
+| z_1mhz_kohm | 6.984 | no row | none | printed |
+| z_16mhz_kohm | 5.228 | no row | none | printed |
+| y1g | 0.002829 | no row | none | printed |
+| rfit | 5442 | no row | none | printed |
+| xfit | -4519 | no row | none | printed |
+| r_kohm | 5.442 | no row | none | printed |
+| c1_pf | 35.22 | no row | none | printed |
+| c2_pf | 0.4503 | no row | none | printed |
+| zero_mhz | 0.8304 | no row | none | printed |
+| pole_mhz | 65.78 | no row | none | printed |
+| preset_v | 0.4934 to 0.4934 (2 values) | no row | none | printed |
+| preset_high_v | 0.4935 | no row | none | printed |
+| vlow_2us | 0.4903 | no row | none | printed |
+| vhigh_2us | 0.5018 | no row | none | printed |
+| ipreset | -2.646e-05 | no row | none | printed |
+| iref | -5.422e-07 | no row | none | printed |
+| preset_from_top_v | 0.4935 | no row | none | printed |
+| preset_err_2us_mv | 8.308 | no row | none | printed |
+| preset_on_ua | 26.46 | no row | none | printed |
+| vref_load_ua | 0.5422 | no row | none | printed |
+| preset_leak_pa | 0.4276 | no row | none | printed |
 
 ### fllcp at ss_cold
 
-Run: not run.
-
-No figure was printed.
+| Figure | Value | Limit | Row | Status |
+|---|---|---|---|---|
+| iup_300_ua | 268.1 | no row | none | printed |
+| iup_500_ua | 268 | no row | none | printed |
+| iup_700_ua | 267.5 | no row | none | printed |
+| idn_300_ua | 266.8 | no row | none | printed |
+| idn_500_ua | 268.8 | no row | none | printed |
+| idn_700_ua | 269.2 | no row | none | printed |
+| mismatch_pct | 0.6126 | no row | none | printed |
+| leak_na | 0.005587 | no row | none | printed |
+| idle_ua | 565.4 | no row | none | printed |
 
 ### div4 at ss_cold
 
-Run: not run.
-
-No figure was printed.
+| Figure | Value | Limit | Row | Status |
+|---|---|---|---|---|
+| vnominal | 1.14 | no row | none | printed |
+| ck_a | 2.01e-08 | no row | none | printed |
+| ck_b | 1.201e-07 | no row | none | printed |
+| wd_a | 2.03e-08 | no row | none | printed |
+| wd_b | 1.003e-07 | no row | none | printed |
+| cnt_a | 2.05e-08 | no row | none | printed |
+| cnt_b | 1.005e-07 | no row | none | printed |
+| idd_avg | -3.912e-06 | no row | none | printed |
+| wd_high | 1.17 | no row | none | printed |
+| wd_low | -0.02831 | no row | none | printed |
+| cnt_high | 1.146 | no row | none | printed |
+| cnt_low | -0.0568 | no row | none | printed |
+| f_ck_mhz | 200 | no row | none | printed |
+| f_clk_wd_mhz | 100 | no row | none | printed |
+| f_cnt_mhz | 50 | no row | none | printed |
+| idd_div4_ua | 3.912 | no row | none | printed |
+| clk_wd_swing_v | 1.198 | no row | none | printed |
+| cnt_swing_v | 1.202 | no row | none | printed |
 
 ### outgate at ss_cold
 
-Run: not run.
-
 | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|
-| min_pulse_ps | missing | min 65 ps | output_pulse | misses (not printed) |
-| min_pulse_ps | missing | min 65 ps | output_pulse_mismatch | misses (not printed; row takes 5 mismatch samples, run here without mismatch) |
+| igate | -0.005291 | no row | none | printed |
+| swing | 0.4133 | no row | none | printed |
+| supply_ma | 5.291 | no row | none | printed |
+| swing_pp_v | 0.4133 | no row | none | printed |
+| crossings | 136 | no row | none | printed |
+| tcross | 1.718e-09 to 2.346e-08 (136 values) | no row | none | printed |
+| min_pulse_ps | 49.59 | min 65 ps | output_pulse | misses (49.59 under 65) |
+| min_pulse_ps | 49.59 | min 65 ps | output_pulse_mismatch | misses (49.59 under 65; row takes 5 mismatch samples, run here without mismatch) |
 
 ## ff_hot_low
 
@@ -481,140 +591,285 @@ Run: not run.
 
 ### pdcp_linear at ff_hot_low
 
-Run: not run.
-
 | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|
-| gm_us | missing | 5.1 to 7.7 uS | pump_gm | misses (not printed) |
-| offset_mv | missing | no row | none | missing (not printed) |
-| linear_range_v | missing | min 0.3 V | pd_linear_range | misses (not printed) |
-| lin_err_0p3_pct | missing | no row | none | missing (not printed) |
-| off_leak_pa | missing | max 5000 pA | pump_off_leak | misses (not printed) |
-| cpu_s | missing | no row | none | missing (not printed) |
+| gm_us | 6.214 | 5.1 to 7.7 uS | pump_gm | holds |
+| offset_mv | 23.34 | no row | none | printed |
+| linear_range_v | 0.445 | min 0.3 V | pd_linear_range | holds |
+| lin_err_0p3_pct | 4.29 | no row | none | printed |
+| off_leak_pa | 157.3 | max 5000 pA | pump_off_leak | holds |
+| cpu_s | 480.8 | no row | none | printed |
 
 ### divider at ff_hot_low
 
-Run: not run.
-
 | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|
-| div_ratio | missing | 29.95 to 30.05 | divider_counts | misses (not printed; row swept over fclk, run at fclk=7e9) |
+| div_periods | 2 | no row | none | printed |
+| div_ratio | 27.96 | 29.95 to 30.05 | divider_counts | misses (27.9563 under 29.95; row swept over fclk, run at fclk=7e9) |
+| wall_s | 92.9 | no row | none | printed |
 
 ### pfd_near at ff_hot_low
 
-Run: not run.
-
 | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|
-| near_0 | missing | min 1 | pfd_near_0 | misses (not printed) |
-| near_m1000 | missing | max 0 | pfd_near_m1000 | misses (not printed) |
-| near_m200 | missing | min 1 | pfd_near_m200 | misses (not printed) |
-| near_m600 | missing | max 0 | pfd_near_m600 | misses (not printed) |
-| near_p1000 | missing | max 0 | pfd_near_p1000 | misses (not printed) |
-| near_p200 | missing | min 1 | pfd_near_p200 | misses (not printed) |
-| near_p600 | missing | max 0 | pfd_near_p600 | misses (not printed) |
-| reset_delay_ps | missing | min 150 ps | pfd_reset_delay | misses (not printed) |
+| vsup | 1.14 | no row | none | printed |
+| nearmin | -0.0006896 to 1.139 (7 values) | no row | none | printed |
+| nearmax | 0.0006027 to 1.141 (7 values) | no row | none | printed |
+| near_m1000 | 0 | max 0 | pfd_near_m1000 | holds |
+| near_m600 | 0 | max 0 | pfd_near_m600 | holds |
+| near_m200 | 1 | min 1 | pfd_near_m200 | holds |
+| uprise | 1.136e-08 | no row | none | printed |
+| upfall | 1.192e-08 | no row | none | printed |
+| rstfall | 1.133e-08 | no row | none | printed |
+| dlyfall | 1.159e-08 | no row | none | printed |
+| pulse_ps | 555.9 | no row | none | printed |
+| reset_delay_ps | 259.3 | min 150 ps | pfd_reset_delay | holds |
+| near_0 | 1 | min 1 | pfd_near_0 | holds |
+| near_p200 | 1 | min 1 | pfd_near_p200 | holds |
+| near_p600 | 0 | max 0 | pfd_near_p600 | holds |
+| near_p1000 | 0 | max 0 | pfd_near_p1000 | holds |
+| wall_s | 90.2 | no row | none | printed |
 
 ### ldo at ff_hot_low
 
-Run: not run.
-
 | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|
-| vddvco_v | missing | 0.97 to 1.03 V | vddvco_ldo | misses (not printed) |
-| oscillator_dc_ma | missing | no row | none | missing (not printed) |
-| load_ma | missing | no row | none | missing (not printed) |
-| supply_ma | missing | no row | none | missing (not printed) |
-| dropout_mv | missing | max 110 mV | ldo_dropout | misses (not printed) |
-| dropout_load_ma | missing | no row | none | missing (not printed) |
-| ldo_ok_threshold_v | missing | 0.9 to 0.96 V | ldo_ok_threshold | misses (not printed) |
-| psrr_1mhz_db | missing | min 40 dB | ldo_psrr | misses (not printed) |
-| psrr_1mhz_low_db | missing | min 40 dB | ldo_psrr_trough | misses (not printed; stretch) |
-| noise_nv_rthz | missing | max 50 nV/rtHz | ldo_noise | misses (not printed) |
-| settle_us | missing | no row | none | missing (not printed) |
-| ldo_ok_us | missing | max 2 us | ldo_ready | misses (not printed) |
-| ok_error_mv | missing | max 1 mV | ldo_settle | misses (not printed) |
-| loop_ugb_mhz | missing | no row | none | missing (not printed) |
-| phase_margin_deg | missing | min 45 deg | ldo_phase_margin | misses (not printed) |
-| step_dip_mv | missing | no row | none | missing (not printed) |
-| step_recovery_ns | missing | no row | none | missing (not printed) |
-| cpu_s | missing | no row | none | missing (not printed) |
+| vddvco_v | 1.011 | 0.97 to 1.03 V | vddvco_ldo | holds |
+| oscillator_dc_ma | 3.498 | no row | none | printed |
+| load_ma | 3.894 | no row | none | printed |
+| supply_ma | 4.422 | no row | none | printed |
+| dropout_mv | 11.2 | max 110 mV | ldo_dropout | holds |
+| dropout_load_ma | 3.574 | no row | none | printed |
+| ldo_ok_threshold_v | 0.9228 | 0.9 to 0.96 V | ldo_ok_threshold | holds |
+| psrr_1mhz_db | 40.1 | min 40 dB | ldo_psrr | holds |
+| psrr_1mhz_low_db | 38.6 | min 40 dB | ldo_psrr_trough | misses (38.6 under 40; stretch) |
+| noise_nv_rthz | 23.1 | max 50 nV/rtHz | ldo_noise | holds |
+| settle_us | 0.753 | no row | none | printed |
+| ldo_ok_us | 0.939 | max 2 us | ldo_ready | holds |
+| ok_error_mv | 0.331 | max 1 mV | ldo_settle | holds |
+| loop_ugb_mhz | 10.4 | no row | none | printed |
+| phase_margin_deg | 95.9 | min 45 deg | ldo_phase_margin | holds |
+| step_dip_mv | 29.38 | no row | none | printed |
+| step_recovery_ns | 169 | no row | none | printed |
+| cpu_s | 23.1 | no row | none | printed |
 
 ### c2c at ff_hot_low
 
-Run: not run.
-
 | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|
-| c2c_duty_pct | missing | 40 to 60 % | c2c_duty | misses (not printed) |
-| c2c_high_pct | missing | min 90 % | c2c_high | misses (not printed) |
-| c2c_low_pct | missing | -10 to 10 % | c2c_low | misses (not printed) |
+| c2c_high_v | 1.057 | no row | none | printed |
+| c2c_high_pct | 92.75 | min 90 % | c2c_high | holds |
+| c2c_low_pct | 9 | -10 to 10 % | c2c_low | holds |
+| c2c_duty_pct | 53.45 | 40 to 60 % | c2c_duty | holds |
+| wall_s | 23.9 | no row | none | printed |
 
 ### sspd at ff_hot_low
 
-Run: not run.
-
 | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|
-| kpd_amp_v | missing | 0.3325 to 0.3675 V | sspd_amplitude | misses (not printed) |
-| track_bw_ghz | missing | min 15 GHz | sspd_track_bw | misses (not printed) |
+| track_bw | 1.833e+10 | no row | none | printed |
+| h_low | 0.9758 | no row | none | printed |
+| chain_bw | 1.124e+10 | no row | none | printed |
+| track_bw_ghz | 18.33 | min 15 GHz | sspd_track_bw | holds |
+| chain_bw_ghz | 11.24 | no row | none | printed |
+| held0 | -0.5274 | no row | none | printed |
+| held90 | 0.3209 | no row | none | printed |
+| bmax | 0.3273 | no row | none | printed |
+| bmin | -0.3274 | no row | none | printed |
+| bcm_avg | 0.6915 | no row | none | printed |
+| tail_min | 0.1528 | no row | none | printed |
+| ibuf | -0.004232 | no row | none | printed |
+| held_amp_v | 0.3087 | no row | none | printed |
+| buffer_amp_v | 0.3274 | no row | none | printed |
+| buffer_cm_v | 0.6915 | no row | none | printed |
+| tail_min_v | 0.1528 | no row | none | printed |
+| buffer_ma | 4.232 | no row | none | printed |
+| lock_deg | 238.7 | no row | none | printed |
+| heldlo | 0.1255 | no row | none | printed |
+| heldhi | -0.1091 | no row | none | printed |
+| kpd_v_per_rad | 0.672 | no row | none | printed |
+| kpd_amp_v | 0.336 | 0.3325 to 0.3675 V | sspd_amplitude | holds |
+| held_mv_at_lock | 8.16 | no row | none | printed |
+| wall_s | 178.2 | no row | none | printed |
 
 ### cmlbuf at ff_hot_low
 
-Run: not run.
-
-No figure was printed.
+| Figure | Value | Limit | Row | Status |
+|---|---|---|---|---|
+| ptop | 1.032 to 1.055 (3 values) | no row | none | printed |
+| pbot | 0.3541 to 0.3594 (3 values) | no row | none | printed |
+| ntop | 1.032 to 1.041 (3 values) | no row | none | printed |
+| nbot | 0.3473 to 0.3615 (3 values) | no row | none | printed |
+| pavg | 0.6883 to 0.6939 (3 values) | no row | none | printed |
+| navg | 0.6894 to 0.6908 (3 values) | no row | none | printed |
+| isup | -0.004256 to -0.004231 (3 values) | no row | none | printed |
+| amplitude_v | 0.3359 | no row | none | printed |
+| common_mode_v | 0.6905 | no row | none | printed |
+| supply_ma | 4.242 | no row | none | printed |
+| input_cap_ff | 40.61 | no row | none | printed |
+| amplitude_v_5g5 | 0.3486 | no row | none | printed |
+| amplitude_v_7g0 | 0.3393 | no row | none | printed |
 
 ### cgm_bias at ff_hot_low
 
-Run: not run.
-
-No figure was printed.
+| Figure | Value | Limit | Row | Status |
+|---|---|---|---|---|
+| vref_on | 0.6032 | no row | none | printed |
+| isup | -0.0002399 | no row | none | printed |
+| isscp | 1.128e-05 | no row | none | printed |
+| ifll | 1.128e-05 | no row | none | printed |
+| iunit | -0.0001094 | no row | none | printed |
+| vcml | 0.6836 | no row | none | printed |
+| ioff | -4.299e-07 | no row | none | printed |
+| vref_off | 4.23e-06 to 4.23e-06 (2 values) | no row | none | printed |
+| vvar_on | 0.8825 | no row | none | printed |
+| vvar_ripple | 0.001583 | no row | none | printed |
+| iunit_off | -3.578e-08 | no row | none | printed |
+| vref_again | 0.6032 | no row | none | printed |
+| vref_peak | 0.6475 to 0.6475 (2 values) | no row | none | printed |
+| vref | 0.6032 | no row | none | printed |
+| i_sscp_ua | 11.28 | no row | none | printed |
+| i_fll_ua | 11.28 | no row | none | printed |
+| i_cml_unit_ua | 109.4 | no row | none | printed |
+| v_ib_cml | 0.6836 | no row | none | printed |
+| i_supply_ua | 239.9 | no row | none | printed |
+| t_vref_settle_us | 1.143 | no row | none | printed |
+| vref_restart | 0.6032 | no row | none | printed |
+| t_enable_settle_us | 0.4825 | no row | none | printed |
+| i_off_ua | 0.4299 | no row | none | printed |
+| i_cml_unit_off_ua | 0.03578 | no row | none | printed |
+| vvar | 0.8825 | no row | none | printed |
+| vvar_rejection_db | 22.03 | no row | none | printed |
 
 ### peakdet at ff_hot_low
 
-Run: not run.
-
-No figure was printed.
+| Figure | Value | Limit | Row | Status |
+|---|---|---|---|---|
+| trise | 1.216e-07 | no row | none | printed |
+| tfall | 2.349e-07 | no row | none | printed |
+| arise | 0.4355 | no row | none | printed |
+| afall | 0.4134 | no row | none | printed |
+| okhigh | 1.14 | no row | none | printed |
+| oklow | 1.111e-05 | no row | none | printed |
+| trelease | 4.423e-07 | no row | none | printed |
+| release | 0.8646 | no row | none | printed |
+| vddlevel | 1.14 | no row | none | printed |
+| ivdd | -9.432e-05 | no row | none | printed |
+| ivco | -2.902e-06 | no row | none | printed |
+| threshold_vpp | 0.849 | no row | none | printed |
+| ramp_lag_vpp | 0.0221 | no row | none | printed |
+| amp_ok_min_v | 1.14 | no row | none | printed |
+| amp_ok_high | 1 | no row | none | printed |
+| amp_ok_low_supply_v | 1.111e-05 | no row | none | printed |
+| amp_ok_held_low | 1 | no row | none | printed |
+| release_vddvco_v | 0.8646 | no row | none | printed |
+| current_ua | 97.22 | no row | none | printed |
 
 ### refbuf at ff_hot_low
 
-Run: not run.
-
-No figure was printed.
+| Figure | Value | Limit | Row | Status |
+|---|---|---|---|---|
+| vref | 0.57 | no row | none | printed |
+| vsup | 1.09 to 1.19 (3 values) | no row | none | printed |
+| tin | 6.04e-09 | no row | none | printed |
+| tsmp | 6.101e-09 to 6.101e-09 (3 values) | no row | none | printed |
+| r10 | 6.091e-09 | no row | none | printed |
+| r90 | 6.112e-09 | no row | none | printed |
+| tsmpb | 6.101e-09 | no row | none | printed |
+| tsmpmid | 6.101e-09 | no row | none | printed |
+| c1 | 1.356e-09 | no row | none | printed |
+| c2 | 1.136e-08 | no row | none | printed |
+| smp_rise_ps | 20.61 | no row | none | printed |
+| skew_ps | 0.449 | no row | none | printed |
+| delay_ps | 61.06 | no row | none | printed |
+| clk_ctl_mhz | 100 | no row | none | printed |
+| delay_low_ps | 60.94 | no row | none | printed |
+| delay_high_ps | 61.32 | no row | none | printed |
+| delay_per_v | 3.87 | no row | none | printed |
 
 ### lpf at ff_hot_low
 
-Run: not run.
-
-No figure was printed.
+| Figure | Value | Limit | Row | Status |
+|---|---|---|---|---|
+| z1m | 7066 | no row | none | printed |
+| z16m | 4449 | no row | none | printed |
+| z_1mhz_kohm | 7.066 | no row | none | printed |
+| z_16mhz_kohm | 4.449 | no row | none | printed |
+| y1g | 0.002329 | no row | none | printed |
+| rfit | 4557 | no row | none | printed |
+| xfit | -5519 | no row | none | printed |
+| r_kohm | 4.557 | no row | none | printed |
+| c1_pf | 28.84 | no row | none | printed |
+| c2_pf | 0.3706 | no row | none | printed |
+| zero_mhz | 1.211 | no row | none | printed |
+| pole_mhz | 95.45 | no row | none | printed |
+| preset_v | 0.4857 to 0.4857 (2 values) | no row | none | printed |
+| preset_high_v | 0.4857 | no row | none | printed |
+| vlow_2us | 0.4855 | no row | none | printed |
+| vhigh_2us | 0.486 | no row | none | printed |
+| ipreset | -5.71e-05 | no row | none | printed |
+| iref | -1.192e-06 | no row | none | printed |
+| preset_from_top_v | 0.4857 | no row | none | printed |
+| preset_err_2us_mv | 0.2935 | no row | none | printed |
+| preset_on_ua | 57.1 | no row | none | printed |
+| vref_load_ua | 1.192 | no row | none | printed |
+| preset_leak_pa | 1.061e+04 | no row | none | printed |
 
 ### fllcp at ff_hot_low
 
-Run: not run.
-
-No figure was printed.
+| Figure | Value | Limit | Row | Status |
+|---|---|---|---|---|
+| iup_300_ua | 275.4 | no row | none | printed |
+| iup_500_ua | 275.1 | no row | none | printed |
+| iup_700_ua | 273.6 | no row | none | printed |
+| idn_300_ua | 265.1 | no row | none | printed |
+| idn_500_ua | 271.9 | no row | none | printed |
+| idn_700_ua | 273.8 | no row | none | printed |
+| mismatch_pct | 3.814 | no row | none | printed |
+| leak_na | 1.895 | no row | none | printed |
+| idle_ua | 576.6 | no row | none | printed |
 
 ### div4 at ff_hot_low
 
-Run: not run.
-
-No figure was printed.
+| Figure | Value | Limit | Row | Status |
+|---|---|---|---|---|
+| vnominal | 1.14 | no row | none | printed |
+| ck_a | 2.007e-08 | no row | none | printed |
+| ck_b | 1.201e-07 | no row | none | printed |
+| wd_a | 2.021e-08 | no row | none | printed |
+| wd_b | 1.002e-07 | no row | none | printed |
+| cnt_a | 2.033e-08 | no row | none | printed |
+| cnt_b | 1.003e-07 | no row | none | printed |
+| idd_avg | -4.132e-06 | no row | none | printed |
+| wd_high | 1.152 | no row | none | printed |
+| wd_low | -0.03393 | no row | none | printed |
+| cnt_high | 1.155 | no row | none | printed |
+| cnt_low | -0.01283 | no row | none | printed |
+| f_ck_mhz | 200 | no row | none | printed |
+| f_clk_wd_mhz | 100 | no row | none | printed |
+| f_cnt_mhz | 50 | no row | none | printed |
+| idd_div4_ua | 4.132 | no row | none | printed |
+| clk_wd_swing_v | 1.186 | no row | none | printed |
+| cnt_swing_v | 1.168 | no row | none | printed |
 
 ### outgate at ff_hot_low
 
-Run: not run.
-
 | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|
-| min_pulse_ps | missing | min 65 ps | output_pulse | misses (not printed) |
-| min_pulse_ps | missing | min 65 ps | output_pulse_mismatch | misses (not printed; row takes 5 mismatch samples, run here without mismatch) |
+| igate | -0.006554 | no row | none | printed |
+| swing | 0.3945 | no row | none | printed |
+| supply_ma | 6.554 | no row | none | printed |
+| swing_pp_v | 0.3945 | no row | none | printed |
+| crossings | 136 | no row | none | printed |
+| tcross | 1.713e-09 to 2.345e-08 (136 values) | no row | none | printed |
+| min_pulse_ps | 27.47 | min 65 ps | output_pulse | misses (27.469 under 65) |
+| min_pulse_ps | 27.47 | min 65 ps | output_pulse_mismatch | misses (27.469 under 65; row takes 5 mismatch samples, run here without mismatch) |
 
 ## tt_wcs
 
 ### vco at tt_wcs
 
-Run: not run.
+Run: not run, the whole run was stopped before this bench started.
 
 | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|
@@ -633,7 +888,7 @@ Run: not run.
 
 ### pdcp_linear at tt_wcs
 
-Run: not run.
+Run: not run, the whole run was stopped before this bench started.
 
 | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|
@@ -646,30 +901,37 @@ Run: not run.
 
 ### divider at tt_wcs
 
-Run: not run.
-
 | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|
-| div_ratio | missing | 29.95 to 30.05 | divider_counts | misses (not printed; row swept over fclk, run at fclk=7e9) |
+| div_periods | 2 | no row | none | printed |
+| div_ratio | 30.04 | 29.95 to 30.05 | divider_counts | holds (row swept over fclk, run at fclk=7e9) |
+| wall_s | 80.5 | no row | none | printed |
 
 ### pfd_near at tt_wcs
 
-Run: not run.
-
 | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|
-| near_0 | missing | min 1 | pfd_near_0 | misses (not printed) |
-| near_m1000 | missing | max 0 | pfd_near_m1000 | misses (not printed) |
-| near_m200 | missing | min 1 | pfd_near_m200 | misses (not printed) |
-| near_m600 | missing | max 0 | pfd_near_m600 | misses (not printed) |
-| near_p1000 | missing | max 0 | pfd_near_p1000 | misses (not printed) |
-| near_p200 | missing | min 1 | pfd_near_p200 | misses (not printed) |
-| near_p600 | missing | max 0 | pfd_near_p600 | misses (not printed) |
-| reset_delay_ps | missing | min 150 ps | pfd_reset_delay | misses (not printed) |
+| vsup | 1.2 | no row | none | printed |
+| nearmin | -0.0006116 to 1.199 (7 values) | no row | none | printed |
+| nearmax | 0.0006835 to 1.201 (7 values) | no row | none | printed |
+| near_m1000 | 0 | max 0 | pfd_near_m1000 | holds |
+| near_m600 | 0 | max 0 | pfd_near_m600 | holds |
+| near_m200 | 1 | min 1 | pfd_near_m200 | holds |
+| uprise | 1.14e-08 | no row | none | printed |
+| upfall | 1.201e-08 | no row | none | printed |
+| rstfall | 1.136e-08 | no row | none | printed |
+| dlyfall | 1.165e-08 | no row | none | printed |
+| pulse_ps | 604.7 | no row | none | printed |
+| reset_delay_ps | 287.4 | min 150 ps | pfd_reset_delay | holds |
+| near_0 | 1 | min 1 | pfd_near_0 | holds |
+| near_p200 | 1 | min 1 | pfd_near_p200 | holds |
+| near_p600 | 0 | max 0 | pfd_near_p600 | holds |
+| near_p1000 | 0 | max 0 | pfd_near_p1000 | holds |
+| wall_s | 107.1 | no row | none | printed |
 
 ### ldo at tt_wcs
 
-Run: not run.
+Run: not run, the whole run was stopped before this bench started.
 
 | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|
@@ -694,79 +956,221 @@ Run: not run.
 
 ### c2c at tt_wcs
 
-Run: not run.
-
 | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|
-| c2c_duty_pct | missing | 40 to 60 % | c2c_duty | misses (not printed) |
-| c2c_high_pct | missing | min 90 % | c2c_high | misses (not printed) |
-| c2c_low_pct | missing | -10 to 10 % | c2c_low | misses (not printed) |
+| c2c_high_v | 1.09 | no row | none | printed |
+| c2c_high_pct | 90.84 | min 90 % | c2c_high | holds |
+| c2c_low_pct | 5.99 | -10 to 10 % | c2c_low | holds |
+| c2c_duty_pct | 53.4 | 40 to 60 % | c2c_duty | holds |
+| wall_s | 14.9 | no row | none | printed |
 
 ### sspd at tt_wcs
 
-Run: not run.
-
 | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|
-| kpd_amp_v | missing | 0.3325 to 0.3675 V | sspd_amplitude | misses (not printed) |
-| track_bw_ghz | missing | min 15 GHz | sspd_track_bw | misses (not printed) |
+| track_bw | 1.528e+10 | no row | none | printed |
+| h_low | 1.388 | no row | none | printed |
+| chain_bw | 7.86e+09 | no row | none | printed |
+| track_bw_ghz | 15.28 | min 15 GHz | sspd_track_bw | holds |
+| chain_bw_ghz | 7.86 | no row | none | printed |
+| held0 | -0.5938 | no row | none | printed |
+| held90 | 0.2072 | no row | none | printed |
+| bmax | 0.3419 | no row | none | printed |
+| bmin | -0.3423 | no row | none | printed |
+| bcm_avg | 0.7481 | no row | none | printed |
+| tail_min | 0.1682 | no row | none | printed |
+| ibuf | -0.003571 | no row | none | printed |
+| held_amp_v | 0.3145 | no row | none | printed |
+| buffer_amp_v | 0.3421 | no row | none | printed |
+| buffer_cm_v | 0.7481 | no row | none | printed |
+| tail_min_v | 0.1682 | no row | none | printed |
+| buffer_ma | 3.571 | no row | none | printed |
+| lock_deg | 250.8 | no row | none | printed |
+| heldlo | 0.1118 | no row | none | printed |
+| heldhi | -0.116 | no row | none | printed |
+| kpd_v_per_rad | 0.6526 | no row | none | printed |
+| kpd_amp_v | 0.3263 | 0.3325 to 0.3675 V | sspd_amplitude | misses (0.326302 under 0.3325) |
+| held_mv_at_lock | -2.11 | no row | none | printed |
+| wall_s | 175.2 | no row | none | printed |
 
 ### cmlbuf at tt_wcs
 
-Run: not run.
-
-No figure was printed.
+| Figure | Value | Limit | Row | Status |
+|---|---|---|---|---|
+| ptop | 1.108 to 1.138 (3 values) | no row | none | printed |
+| pbot | 0.3607 to 0.3705 (3 values) | no row | none | printed |
+| ntop | 1.108 to 1.119 (3 values) | no row | none | printed |
+| nbot | 0.3576 to 0.3723 (3 values) | no row | none | printed |
+| pavg | 0.7412 to 0.7469 (3 values) | no row | none | printed |
+| navg | 0.7414 to 0.7436 (3 values) | no row | none | printed |
+| isup | -0.003618 to -0.0036 (3 values) | no row | none | printed |
+| amplitude_v | 0.3685 | no row | none | printed |
+| common_mode_v | 0.7431 | no row | none | printed |
+| supply_ma | 3.608 | no row | none | printed |
+| input_cap_ff | 41.55 | no row | none | printed |
+| amplitude_v_5g5 | 0.3836 | no row | none | printed |
+| amplitude_v_7g0 | 0.377 | no row | none | printed |
 
 ### cgm_bias at tt_wcs
 
-Run: not run.
-
-No figure was printed.
+| Figure | Value | Limit | Row | Status |
+|---|---|---|---|---|
+| vref_on | 0.5997 | no row | none | printed |
+| isup | -0.0001858 | no row | none | printed |
+| isscp | 9.313e-06 | no row | none | printed |
+| ifll | 9.313e-06 | no row | none | printed |
+| iunit | -9.091e-05 | no row | none | printed |
+| vcml | 0.6654 | no row | none | printed |
+| ioff | -1.083e-08 | no row | none | printed |
+| vref_off | 4.532e-08 to 4.532e-08 (2 values) | no row | none | printed |
+| vvar_on | 0.877 | no row | none | printed |
+| vvar_ripple | 0.001465 | no row | none | printed |
+| iunit_off | -4.003e-10 | no row | none | printed |
+| vref_again | 0.5997 | no row | none | printed |
+| vref_peak | 0.6922 to 0.6922 (2 values) | no row | none | printed |
+| vref | 0.5997 | no row | none | printed |
+| i_sscp_ua | 9.313 | no row | none | printed |
+| i_fll_ua | 9.313 | no row | none | printed |
+| i_cml_unit_ua | 90.91 | no row | none | printed |
+| v_ib_cml | 0.6654 | no row | none | printed |
+| i_supply_ua | 185.8 | no row | none | printed |
+| t_vref_settle_us | 1.333 | no row | none | printed |
+| vref_restart | 0.5997 | no row | none | printed |
+| t_enable_settle_us | 1.022 | no row | none | printed |
+| i_off_ua | 0.01083 | no row | none | printed |
+| i_cml_unit_off_ua | 0.0004003 | no row | none | printed |
+| vvar | 0.877 | no row | none | printed |
+| vvar_rejection_db | 22.71 | no row | none | printed |
 
 ### peakdet at tt_wcs
 
-Run: not run.
-
-No figure was printed.
+| Figure | Value | Limit | Row | Status |
+|---|---|---|---|---|
+| trise | 9.883e-08 | no row | none | printed |
+| tfall | 2.621e-07 | no row | none | printed |
+| arise | 0.4051 | no row | none | printed |
+| afall | 0.3772 | no row | none | printed |
+| okhigh | 1.2 | no row | none | printed |
+| oklow | 1.718e-07 | no row | none | printed |
+| trelease | 4.436e-07 | no row | none | printed |
+| release | 0.8696 | no row | none | printed |
+| vddlevel | 1.2 | no row | none | printed |
+| ivdd | -5.517e-05 | no row | none | printed |
+| ivco | -1.452e-06 | no row | none | printed |
+| threshold_vpp | 0.7823 | no row | none | printed |
+| ramp_lag_vpp | 0.02789 | no row | none | printed |
+| amp_ok_min_v | 1.2 | no row | none | printed |
+| amp_ok_high | 1 | no row | none | printed |
+| amp_ok_low_supply_v | 1.718e-07 | no row | none | printed |
+| amp_ok_held_low | 1 | no row | none | printed |
+| release_vddvco_v | 0.8696 | no row | none | printed |
+| current_ua | 56.62 | no row | none | printed |
 
 ### refbuf at tt_wcs
 
-Run: not run.
-
-No figure was printed.
+| Figure | Value | Limit | Row | Status |
+|---|---|---|---|---|
+| vref | 0.6 | no row | none | printed |
+| vsup | 1.15 to 1.25 (3 values) | no row | none | printed |
+| tin | 6.04e-09 | no row | none | printed |
+| tsmp | 6.105e-09 to 6.105e-09 (3 values) | no row | none | printed |
+| r10 | 6.095e-09 | no row | none | printed |
+| r90 | 6.116e-09 | no row | none | printed |
+| tsmpb | 6.107e-09 | no row | none | printed |
+| tsmpmid | 6.105e-09 | no row | none | printed |
+| c1 | 1.395e-09 | no row | none | printed |
+| c2 | 1.14e-08 | no row | none | printed |
+| smp_rise_ps | 20.17 | no row | none | printed |
+| skew_ps | -1.787 | no row | none | printed |
+| delay_ps | 64.75 | no row | none | printed |
+| clk_ctl_mhz | 99.99 | no row | none | printed |
+| delay_low_ps | 64.87 | no row | none | printed |
+| delay_high_ps | 64.79 | no row | none | printed |
+| delay_per_v | -0.81 | no row | none | printed |
 
 ### lpf at tt_wcs
 
-Run: not run.
-
-No figure was printed.
+| Figure | Value | Limit | Row | Status |
+|---|---|---|---|---|
+| z1m | 7012 | no row | none | printed |
+| z16m | 5262 | no row | none | printed |
+| z_1mhz_kohm | 7.012 | no row | none | printed |
+| z_16mhz_kohm | 5.262 | no row | none | printed |
+| y1g | 0.002829 | no row | none | printed |
+| rfit | 5479 | no row | none | printed |
+| xfit | -4519 | no row | none | printed |
+| r_kohm | 5.479 | no row | none | printed |
+| c1_pf | 35.22 | no row | none | printed |
+| c2_pf | 0.4502 | no row | none | printed |
+| zero_mhz | 0.8247 | no row | none | printed |
+| pole_mhz | 65.34 | no row | none | printed |
+| preset_v | 0.4916 to 0.4916 (2 values) | no row | none | printed |
+| preset_high_v | 0.4916 | no row | none | printed |
+| vlow_2us | 0.4902 | no row | none | printed |
+| vhigh_2us | 0.494 | no row | none | printed |
+| ipreset | -3.702e-05 | no row | none | printed |
+| iref | -6.027e-07 | no row | none | printed |
+| preset_from_top_v | 0.4916 | no row | none | printed |
+| preset_err_2us_mv | 2.42 | no row | none | printed |
+| preset_on_ua | 37.02 | no row | none | printed |
+| vref_load_ua | 0.6027 | no row | none | printed |
+| preset_leak_pa | 145.6 | no row | none | printed |
 
 ### fllcp at tt_wcs
 
-Run: not run.
-
-No figure was printed.
+| Figure | Value | Limit | Row | Status |
+|---|---|---|---|---|
+| iup_300_ua | 271.3 | no row | none | printed |
+| iup_500_ua | 271.2 | no row | none | printed |
+| iup_700_ua | 270.7 | no row | none | printed |
+| idn_300_ua | 267 | no row | none | printed |
+| idn_500_ua | 270.2 | no row | none | printed |
+| idn_700_ua | 271.2 | no row | none | printed |
+| mismatch_pct | 1.594 | no row | none | printed |
+| leak_na | 0.03575 | no row | none | printed |
+| idle_ua | 571 | no row | none | printed |
 
 ### div4 at tt_wcs
 
-Run: not run.
-
-No figure was printed.
+| Figure | Value | Limit | Row | Status |
+|---|---|---|---|---|
+| vnominal | 1.2 | no row | none | printed |
+| ck_a | 2.008e-08 | no row | none | printed |
+| ck_b | 1.201e-07 | no row | none | printed |
+| wd_a | 2.022e-08 | no row | none | printed |
+| wd_b | 1.002e-07 | no row | none | printed |
+| cnt_a | 2.036e-08 | no row | none | printed |
+| cnt_b | 1.004e-07 | no row | none | printed |
+| idd_avg | -4.168e-06 | no row | none | printed |
+| wd_high | 1.214 | no row | none | printed |
+| wd_low | -0.01657 | no row | none | printed |
+| cnt_high | 1.21 | no row | none | printed |
+| cnt_low | -0.05244 | no row | none | printed |
+| f_ck_mhz | 200 | no row | none | printed |
+| f_clk_wd_mhz | 100 | no row | none | printed |
+| f_cnt_mhz | 50 | no row | none | printed |
+| idd_div4_ua | 4.168 | no row | none | printed |
+| clk_wd_swing_v | 1.23 | no row | none | printed |
+| cnt_swing_v | 1.262 | no row | none | printed |
 
 ### outgate at tt_wcs
 
-Run: not run.
-
 | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|
-| min_pulse_ps | missing | min 65 ps | output_pulse | misses (not printed) |
-| min_pulse_ps | missing | min 65 ps | output_pulse_mismatch | misses (not printed; row takes 5 mismatch samples, run here without mismatch) |
+| igate | -0.005781 | no row | none | printed |
+| swing | 0.4428 | no row | none | printed |
+| supply_ma | 5.781 | no row | none | printed |
+| swing_pp_v | 0.4428 | no row | none | printed |
+| crossings | 134 | no row | none | printed |
+| tcross | 1.714e-09 to 2.346e-08 (134 values) | no row | none | printed |
+| min_pulse_ps | 75.46 | min 65 ps | output_pulse | holds |
+| min_pulse_ps | 75.46 | min 65 ps | output_pulse_mismatch | holds (row takes 5 mismatch samples, run here without mismatch) |
 
 ## tt_bcs
 
 ### vco at tt_bcs
 
-Run: not run.
+Run: not run, the whole run was stopped before this bench started.
 
 | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|
@@ -785,7 +1189,7 @@ Run: not run.
 
 ### pdcp_linear at tt_bcs
 
-Run: not run.
+Run: not run, the whole run was stopped before this bench started.
 
 | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|
@@ -798,30 +1202,37 @@ Run: not run.
 
 ### divider at tt_bcs
 
-Run: not run.
-
 | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|
-| div_ratio | missing | 29.95 to 30.05 | divider_counts | misses (not printed; row swept over fclk, run at fclk=7e9) |
+| div_periods | 2 | no row | none | printed |
+| div_ratio | 29.94 | 29.95 to 30.05 | divider_counts | misses (29.9381 under 29.95; row swept over fclk, run at fclk=7e9) |
+| wall_s | 66.5 | no row | none | printed |
 
 ### pfd_near at tt_bcs
 
-Run: not run.
-
 | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|
-| near_0 | missing | min 1 | pfd_near_0 | misses (not printed) |
-| near_m1000 | missing | max 0 | pfd_near_m1000 | misses (not printed) |
-| near_m200 | missing | min 1 | pfd_near_m200 | misses (not printed) |
-| near_m600 | missing | max 0 | pfd_near_m600 | misses (not printed) |
-| near_p1000 | missing | max 0 | pfd_near_p1000 | misses (not printed) |
-| near_p200 | missing | min 1 | pfd_near_p200 | misses (not printed) |
-| near_p600 | missing | max 0 | pfd_near_p600 | misses (not printed) |
-| reset_delay_ps | missing | min 150 ps | pfd_reset_delay | misses (not printed) |
+| vsup | 1.2 | no row | none | printed |
+| nearmin | -0.0006116 to 1.199 (7 values) | no row | none | printed |
+| nearmax | 0.0006835 to 1.201 (7 values) | no row | none | printed |
+| near_m1000 | 0 | max 0 | pfd_near_m1000 | holds |
+| near_m600 | 0 | max 0 | pfd_near_m600 | holds |
+| near_m200 | 1 | min 1 | pfd_near_m200 | holds |
+| uprise | 1.14e-08 | no row | none | printed |
+| upfall | 1.201e-08 | no row | none | printed |
+| rstfall | 1.136e-08 | no row | none | printed |
+| dlyfall | 1.165e-08 | no row | none | printed |
+| pulse_ps | 604.8 | no row | none | printed |
+| reset_delay_ps | 287.4 | min 150 ps | pfd_reset_delay | holds |
+| near_0 | 1 | min 1 | pfd_near_0 | holds |
+| near_p200 | 1 | min 1 | pfd_near_p200 | holds |
+| near_p600 | 0 | max 0 | pfd_near_p600 | holds |
+| near_p1000 | 0 | max 0 | pfd_near_p1000 | holds |
+| wall_s | 100.4 | no row | none | printed |
 
 ### ldo at tt_bcs
 
-Run: not run.
+Run: not run, the whole run was stopped before this bench started.
 
 | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|
@@ -846,70 +1257,224 @@ Run: not run.
 
 ### c2c at tt_bcs
 
-Run: not run.
-
 | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|
-| c2c_duty_pct | missing | 40 to 60 % | c2c_duty | misses (not printed) |
-| c2c_high_pct | missing | min 90 % | c2c_high | misses (not printed) |
-| c2c_low_pct | missing | -10 to 10 % | c2c_low | misses (not printed) |
+| c2c_high_v | 1.111 | no row | none | printed |
+| c2c_high_pct | 92.61 | min 90 % | c2c_high | holds |
+| c2c_low_pct | 7.62 | -10 to 10 % | c2c_low | holds |
+| c2c_duty_pct | 52.57 | 40 to 60 % | c2c_duty | holds |
+| wall_s | 16.3 | no row | none | printed |
 
 ### sspd at tt_bcs
 
-Run: not run.
+Run: stopped, the whole run was stopped while this bench ran.
 
 | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|
+| track_bw | 1.604e+10 | no row | none | printed |
+| h_low | 1.064 | no row | none | printed |
+| chain_bw | 1.077e+10 | no row | none | printed |
+| track_bw_ghz | 16.04 | min 15 GHz | sspd_track_bw | holds |
+| chain_bw_ghz | 10.77 | no row | none | printed |
+| held0 | -0.5767 | no row | none | printed |
+| held90 | 0.2734 | no row | none | printed |
+| bmax | 0.3482 | no row | none | printed |
+| bmin | -0.3482 | no row | none | printed |
+| bcm_avg | 0.7617 | no row | none | printed |
+| tail_min | 0.1521 | no row | none | printed |
+| ibuf | -0.004178 | no row | none | printed |
+| held_amp_v | 0.3191 | no row | none | printed |
+| buffer_amp_v | 0.3482 | no row | none | printed |
+| buffer_cm_v | 0.7617 | no row | none | printed |
+| tail_min_v | 0.1521 | no row | none | printed |
+| buffer_ma | 4.178 | no row | none | printed |
+| lock_deg | 244.6 | no row | none | printed |
+| heldlo | 0.1147 | no row | none | printed |
+| heldhi | missing | no row | none | missing (not printed) |
+| kpd_v_per_rad | missing | no row | none | missing (not printed) |
 | kpd_amp_v | missing | 0.3325 to 0.3675 V | sspd_amplitude | misses (not printed) |
-| track_bw_ghz | missing | min 15 GHz | sspd_track_bw | misses (not printed) |
+| held_mv_at_lock | missing | no row | none | missing (not printed) |
+| wall_s | missing | no row | none | missing (not printed) |
 
 ### cmlbuf at tt_bcs
 
-Run: not run.
-
-No figure was printed.
+| Figure | Value | Limit | Row | Status |
+|---|---|---|---|---|
+| ptop | 1.118 to 1.142 (3 values) | no row | none | printed |
+| pbot | 0.3751 to 0.383 (3 values) | no row | none | printed |
+| ntop | 1.118 to 1.127 (3 values) | no row | none | printed |
+| nbot | 0.3703 to 0.3852 (3 values) | no row | none | printed |
+| pavg | 0.7574 to 0.7622 (3 values) | no row | none | printed |
+| navg | 0.7572 to 0.7593 (3 values) | no row | none | printed |
+| isup | -0.004211 to -0.004196 (3 values) | no row | none | printed |
+| amplitude_v | 0.367 | no row | none | printed |
+| common_mode_v | 0.7589 | no row | none | printed |
+| supply_ma | 4.203 | no row | none | printed |
+| input_cap_ff | 40.36 | no row | none | printed |
+| amplitude_v_5g5 | 0.3802 | no row | none | printed |
+| amplitude_v_7g0 | 0.3724 | no row | none | printed |
 
 ### cgm_bias at tt_bcs
 
-Run: not run.
-
-No figure was printed.
+| Figure | Value | Limit | Row | Status |
+|---|---|---|---|---|
+| vref_on | 0.6025 | no row | none | printed |
+| isup | -0.0002286 | no row | none | printed |
+| isscp | 1.141e-05 | no row | none | printed |
+| ifll | 1.141e-05 | no row | none | printed |
+| iunit | -0.0001104 | no row | none | printed |
+| vcml | 0.7061 | no row | none | printed |
+| ioff | -9.066e-09 | no row | none | printed |
+| vref_off | 4.645e-08 to 4.645e-08 (2 values) | no row | none | printed |
+| vvar_on | 0.8812 | no row | none | printed |
+| vvar_ripple | 0.001589 | no row | none | printed |
+| iunit_off | -4.003e-10 | no row | none | printed |
+| vref_again | 0.6025 | no row | none | printed |
+| vref_peak | 0.6604 to 0.6604 (2 values) | no row | none | printed |
+| vref | 0.6025 | no row | none | printed |
+| i_sscp_ua | 11.41 | no row | none | printed |
+| i_fll_ua | 11.41 | no row | none | printed |
+| i_cml_unit_ua | 110.4 | no row | none | printed |
+| v_ib_cml | 0.7061 | no row | none | printed |
+| i_supply_ua | 228.6 | no row | none | printed |
+| t_vref_settle_us | 1.157 | no row | none | printed |
+| vref_restart | 0.6025 | no row | none | printed |
+| t_enable_settle_us | 0.6725 | no row | none | printed |
+| i_off_ua | 0.009066 | no row | none | printed |
+| i_cml_unit_off_ua | 0.0004003 | no row | none | printed |
+| vvar | 0.8812 | no row | none | printed |
+| vvar_rejection_db | 22 | no row | none | printed |
 
 ### peakdet at tt_bcs
 
-Run: not run.
-
-No figure was printed.
+| Figure | Value | Limit | Row | Status |
+|---|---|---|---|---|
+| trise | 1.136e-07 | no row | none | printed |
+| tfall | 2.433e-07 | no row | none | printed |
+| arise | 0.4248 | no row | none | printed |
+| afall | 0.4022 | no row | none | printed |
+| okhigh | 1.2 | no row | none | printed |
+| oklow | 2.484e-07 | no row | none | printed |
+| trelease | 4.431e-07 | no row | none | printed |
+| release | 0.8679 | no row | none | printed |
+| vddlevel | 1.2 | no row | none | printed |
+| ivdd | -8.136e-05 | no row | none | printed |
+| ivco | -2.418e-06 | no row | none | printed |
+| threshold_vpp | 0.827 | no row | none | printed |
+| ramp_lag_vpp | 0.02259 | no row | none | printed |
+| amp_ok_min_v | 1.2 | no row | none | printed |
+| amp_ok_high | 1 | no row | none | printed |
+| amp_ok_low_supply_v | 2.484e-07 | no row | none | printed |
+| amp_ok_held_low | 1 | no row | none | printed |
+| release_vddvco_v | 0.8679 | no row | none | printed |
+| current_ua | 83.78 | no row | none | printed |
 
 ### refbuf at tt_bcs
 
-Run: not run.
-
-No figure was printed.
-
-### lpf at tt_bcs
-
-Run: not run.
-
-No figure was printed.
-
-### fllcp at tt_bcs
-
-Run: not run.
-
-No figure was printed.
-
-### div4 at tt_bcs
-
-Run: not run.
-
-No figure was printed.
-
-### outgate at tt_bcs
-
-Run: not run.
+Run: stopped, the whole run was stopped while this bench ran.
 
 | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|
+| vref | missing | no row | none | missing (not printed) |
+| vsup | missing | no row | none | missing (not printed) |
+| tin | missing | no row | none | missing (not printed) |
+| tsmp | missing | no row | none | missing (not printed) |
+| r10 | missing | no row | none | missing (not printed) |
+| r90 | missing | no row | none | missing (not printed) |
+| tsmpb | missing | no row | none | missing (not printed) |
+| tsmpmid | missing | no row | none | missing (not printed) |
+| c1 | missing | no row | none | missing (not printed) |
+| c2 | missing | no row | none | missing (not printed) |
+| smp_rise_ps | missing | no row | none | missing (not printed) |
+| skew_ps | missing | no row | none | missing (not printed) |
+| delay_ps | missing | no row | none | missing (not printed) |
+| clk_ctl_mhz | missing | no row | none | missing (not printed) |
+| delay_low_ps | missing | no row | none | missing (not printed) |
+| delay_high_ps | missing | no row | none | missing (not printed) |
+| delay_per_v | missing | no row | none | missing (not printed) |
+
+### lpf at tt_bcs
+
+Run: not run, the whole run was stopped before this bench started.
+
+| Figure | Value | Limit | Row | Status |
+|---|---|---|---|---|
+| z1m | missing | no row | none | missing (not printed) |
+| z16m | missing | no row | none | missing (not printed) |
+| z_1mhz_kohm | missing | no row | none | missing (not printed) |
+| z_16mhz_kohm | missing | no row | none | missing (not printed) |
+| y1g | missing | no row | none | missing (not printed) |
+| rfit | missing | no row | none | missing (not printed) |
+| xfit | missing | no row | none | missing (not printed) |
+| r_kohm | missing | no row | none | missing (not printed) |
+| c1_pf | missing | no row | none | missing (not printed) |
+| c2_pf | missing | no row | none | missing (not printed) |
+| zero_mhz | missing | no row | none | missing (not printed) |
+| pole_mhz | missing | no row | none | missing (not printed) |
+| preset_v | missing | no row | none | missing (not printed) |
+| preset_high_v | missing | no row | none | missing (not printed) |
+| vlow_2us | missing | no row | none | missing (not printed) |
+| vhigh_2us | missing | no row | none | missing (not printed) |
+| ipreset | missing | no row | none | missing (not printed) |
+| iref | missing | no row | none | missing (not printed) |
+| preset_from_top_v | missing | no row | none | missing (not printed) |
+| preset_err_2us_mv | missing | no row | none | missing (not printed) |
+| preset_on_ua | missing | no row | none | missing (not printed) |
+| vref_load_ua | missing | no row | none | missing (not printed) |
+| preset_leak_pa | missing | no row | none | missing (not printed) |
+
+### fllcp at tt_bcs
+
+Run: not run, the whole run was stopped before this bench started.
+
+| Figure | Value | Limit | Row | Status |
+|---|---|---|---|---|
+| iup_300_ua | missing | no row | none | missing (not printed) |
+| iup_500_ua | missing | no row | none | missing (not printed) |
+| iup_700_ua | missing | no row | none | missing (not printed) |
+| idn_300_ua | missing | no row | none | missing (not printed) |
+| idn_500_ua | missing | no row | none | missing (not printed) |
+| idn_700_ua | missing | no row | none | missing (not printed) |
+| mismatch_pct | missing | no row | none | missing (not printed) |
+| leak_na | missing | no row | none | missing (not printed) |
+| idle_ua | missing | no row | none | missing (not printed) |
+
+### div4 at tt_bcs
+
+Run: not run, the whole run was stopped before this bench started.
+
+| Figure | Value | Limit | Row | Status |
+|---|---|---|---|---|
+| vnominal | missing | no row | none | missing (not printed) |
+| ck_a | missing | no row | none | missing (not printed) |
+| ck_b | missing | no row | none | missing (not printed) |
+| wd_a | missing | no row | none | missing (not printed) |
+| wd_b | missing | no row | none | missing (not printed) |
+| cnt_a | missing | no row | none | missing (not printed) |
+| cnt_b | missing | no row | none | missing (not printed) |
+| idd_avg | missing | no row | none | missing (not printed) |
+| wd_high | missing | no row | none | missing (not printed) |
+| wd_low | missing | no row | none | missing (not printed) |
+| cnt_high | missing | no row | none | missing (not printed) |
+| cnt_low | missing | no row | none | missing (not printed) |
+| f_ck_mhz | missing | no row | none | missing (not printed) |
+| f_clk_wd_mhz | missing | no row | none | missing (not printed) |
+| f_cnt_mhz | missing | no row | none | missing (not printed) |
+| idd_div4_ua | missing | no row | none | missing (not printed) |
+| clk_wd_swing_v | missing | no row | none | missing (not printed) |
+| cnt_swing_v | missing | no row | none | missing (not printed) |
+
+### outgate at tt_bcs
+
+Run: not run, the whole run was stopped before this bench started.
+
+| Figure | Value | Limit | Row | Status |
+|---|---|---|---|---|
+| igate | missing | no row | none | missing (not printed) |
+| swing | missing | no row | none | missing (not printed) |
+| supply_ma | missing | no row | none | missing (not printed) |
+| swing_pp_v | missing | no row | none | missing (not printed) |
+| crossings | missing | no row | none | missing (not printed) |
+| tcross | missing | no row | none | missing (not printed) |
 | min_pulse_ps | missing | min 65 ps | output_pulse | misses (not printed) |
 | min_pulse_ps | missing | min 65 ps | output_pulse_mismatch | misses (not printed; row takes 5 mismatch samples, run here without mismatch) |
