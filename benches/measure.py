@@ -124,15 +124,6 @@ def largest_excursion(values):
     return moves[np.argmax(np.abs(moves))]
 
 
-def worst_period(input_edges, output_edges, expected):
-    """Input cycles in each whole output period; returns the count farthest from the expected one."""
-    output_edges = np.asarray(output_edges, dtype=float)
-    if len(output_edges) < 2:
-        raise MeasureError(f"{len(output_edges)} output edges give no whole period")
-    counts = [cycles_between(input_edges, start, stop) for start, stop in zip(output_edges[:-1], output_edges[1:])]
-    return counts[int(np.argmax(np.abs(np.array(counts) - expected)))]
-
-
 def chain_delay(source_edges, stage_edges):
     """Delay from a source edge through a chain of stages, each output edge traced back to the last edge before it.
 

@@ -102,15 +102,6 @@ def test_sampling_errors_time_a_late_edge():
         measure.sampling_errors(time, np.ones_like(time), edges, 5e-9, period)
 
 
-def test_worst_period_finds_one_miscount():
-    vco = np.arange(0, 400) * 1.0
-    assert measure.worst_period(vco, [10.0, 40.0, 70.0], 30.0) == pytest.approx(30.0)
-    assert measure.worst_period(vco, [10.0, 40.0, 71.0, 101.0], 30.0) == pytest.approx(31.0)
-    assert measure.worst_period(vco, [10.0, 39.0, 69.0, 99.0], 30.0) == pytest.approx(29.0)
-    with pytest.raises(measure.MeasureError):
-        measure.worst_period(vco, [10.0], 30.0)
-
-
 def test_chain_delay_traces_each_stage():
     source = np.arange(0, 100) * 10.0
     first = source + 3.0
