@@ -4,11 +4,13 @@
 import argparse
 import concurrent.futures
 import datetime
+import hashlib
 import math
 import os
 import pathlib
 import re
 import shlex
+import shutil
 import signal
 import subprocess
 import sys
@@ -21,6 +23,7 @@ CONFIG = "benches/crossings.toml"
 ROWS = "signoff/mimlock.toml"
 DOC = "doc/crossings.md"
 RUNS = "build/crossings/runs"
+TREE = "build/crossings/tree"
 JOBS = 2
 
 # The divider's row sweeps 5.5 to 7.0 GHz at the sign-off corners, and the crossings run only its
@@ -28,10 +31,13 @@ JOBS = 2
 AT = {"divider": "fclk=7e9"}
 ENVIRONMENT = {"vco": {"VCO_WORKERS": "1"}}
 LOGS = ("run.log", "post.log", "command.log")
+SOURCES = ("ip", "benches", "signoff", "model", "rtl", "mk", "Makefile")
 DEFAULT_MINUTES = 30
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
 NUMBER = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+UNIT_PREFIX = re.compile(r"ppm|[fpnu\u00b5\u03bcmkMG](?=[sVAWJFHSCb\u03a9]|[Oo]hm)")
+POWERS = {"f": -15, "p": -12, "n": -9, "m": -3, "k": 3, "M": 6, "G": 9}
 
 
 class CrossingsError(Exception):
@@ -107,17 +113,37 @@ def judge(values, row, as_printed=()):
     low, high = row.get("min"), row.get("max")
     if low is None and high is None:
         raise CrossingsError(f"row {row.get('name')} has neither min nor max")
-    figure = row["figure"].partition(".")[2]
     for value in values:
         if low is not None and value < low:
             return "misses", f"{value:g} under {low:g}"
         if high is not None and value > high:
             return "misses", f"{value:g} over {high:g}"
+    figure = row["figure"].partition(".")[2].lower()
+    doubt = "" if figure in [name.lower() for name in as_printed] else misread(values, row)
+    return ("misses", doubt) if doubt else ("holds", "")
 
-        # signoff fails a figure that meets a lone positive max only by its sign
-        if low is None and 0 <= high < -value and figure not in as_printed:
-            return "misses", f"{value:g} meets max {high:g} only by its sign"
-    return "holds", ""
+
+def misread(values, row):
+    """Why signoff would doubt values that hold a one-sided limit: met by their sign alone, or printed without the unit's prefix."""
+    low, high = row.get("min"), row.get("max")
+    if (low is None) == (high is None):
+        return ""
+    unit = row.get("unit") or ""
+    figure = row["figure"].partition(".")[2].lower()
+    if low is None:
+        bar, worst = high, max(abs(value) for value in values)
+        if worst > bar > 0 and "db" not in unit.lower() + figure:
+            return f"{min(values):g} meets max {bar:g} only by its sign"
+    else:
+        bar, worst = low, min(values)
+
+    # a value some orders of magnitude off its limit reads as one printed in the base unit
+    prefix = UNIT_PREFIX.match(unit)
+    power = POWERS.get(prefix[0], -6) if prefix else 0
+    lowest, highest = (power - 1, power / 2) if power < 0 else (power / 2, power + 1)
+    if power and bar > 0 and 10 ** lowest < worst / bar < 10 ** highest:
+        return f"{worst:g} against {limit_text(row)} seems not to be printed in {unit}"
+    return ""
 
 
 def value_text(values):
@@ -145,9 +171,10 @@ def signoff_message(text, bench, corner):
 class Run:
     """One bench at one crossing through signoff sim."""
 
-    def __init__(self, bench, corner, config_path, folder):
+    def __init__(self, bench, corner, config_path, folder, tree=ROOT):
         self.bench = bench
         self.corner = corner
+        self.tree = pathlib.Path(tree)
         self.folder = pathlib.Path(folder) / bench["name"] / corner["name"]
         command = ["signoff", "sim", str(config_path), bench["name"], "--corner", corner["name"],
                    "--out", str(self.folder), "-j", "1"]
@@ -176,12 +203,17 @@ class Run:
         return text
 
     def execute(self, timeout_s, stopping=None):
-        self.folder.mkdir(parents=True, exist_ok=True)
-        environment = dict(os.environ, **ENVIRONMENT.get(self.bench["name"], {}))
+        # Clear the last run's folder first, because signoff empties it only once it has read the
+        # configuration, and a run that fails earlier would be judged on the old logs.
         output = self.folder.parent / f"{self.corner['name']}.signoff.log"
+        if self.folder.exists():
+            shutil.rmtree(self.folder)
+        output.unlink(missing_ok=True)
+        self.folder.mkdir(parents=True)
+        environment = dict(os.environ, **ENVIRONMENT.get(self.bench["name"], {}))
         started = time.monotonic()
         with open(output, "w") as sink:
-            process = subprocess.Popen(self.command, cwd=ROOT, stdout=sink, stderr=subprocess.STDOUT,
+            process = subprocess.Popen(self.command, cwd=self.tree, stdout=sink, stderr=subprocess.STDOUT,
                                        env=environment, start_new_session=True)
 
             # wait on the child itself, so that its CPU time and its simulators' come back with it
@@ -274,7 +306,8 @@ def cell(text):
     return str(text).replace("|", "\\|")
 
 
-def document(runs, corners, table, command, stamp, revision, config_path, rows_path, runs_path=RUNS):
+def document(runs, corners, table, command, stamp, revision, config_path, rows_path, runs_path=RUNS, changed=None,
+             tree_path=TREE):
     """doc/crossings.md from the runs and their judged figures."""
     lines = ["# Crossing corners", "",
              f"Generated by benches/crossings.py (`make crossings`) on {stamp} with `{command}`. Edits by hand are lost at the next run.", "",
@@ -287,9 +320,16 @@ def document(runs, corners, table, command, stamp, revision, config_path, rows_p
              "| Crossing | Transistors | VDD | Temperature | Passives |", "|---|---|---|---|---|"]
     lines += [corner_text(corner) for corner in corners]
     lines += ["", f"The figures below come from the run of {stamp} on {revision}. "
-              f"Each run's deck, logs and figures are kept in `{runs_path}/BENCH/CROSSING` until the next run. "
+              f"Every run read its sources from a copy taken at the start, kept in `{tree_path}`, and its deck, "
+              f"logs and figures are kept in `{runs_path}/BENCH/CROSSING`, both until the next run. "
               "You can repeat one bench at one crossing with "
               f"`signoff sim {config_path} BENCH --corner CROSSING`."]
+    if changed is not None:
+        if changed:
+            lines += ["", "These files of the copy changed while the runs went on, so that the runs do not all come from "
+                      "one set of sources: " + ", ".join(f"`{name}`" for name in changed) + "."]
+        else:
+            lines += ["", "No file of the copy changed between the first run's start and the last write of this record."]
     if AT:
         lines += ["", "Benches run at one point of their rows' sweeps: " +
                   ", ".join(f"{bench} at {setting}" for bench, setting in AT.items()) + "."]
@@ -343,15 +383,56 @@ def document(runs, corners, table, command, stamp, revision, config_path, rows_p
     return "\n".join(lines) + "\n"
 
 
-def revision():
-    """The commit the runs were made on, and whether the work tree held changes."""
+def revision(root=ROOT, sources=SOURCES):
+    """The commit the runs were made on, and the files among the sources that differ from it."""
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True, check=True).stdout.strip()
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=all", "--", *sources], cwd=root,
+                                capture_output=True, text=True, check=True).stdout
     except (OSError, subprocess.CalledProcessError):
         return "a work tree outside git"
-    return f"commit {head}" + (" with changes not yet committed" if dirty else "")
+    changed = sorted({line[3:].split(" -> ")[-1] for line in status.splitlines() if line.strip()})
+    if not changed:
+        return f"commit {head}"
+    return f"commit {head} with changes not yet committed to " + ", ".join(f"`{name}`" for name in changed)
+
+
+def snapshot(root, tree, sources=SOURCES):
+    """A copy of the sources that the benches read, with a link to the project's Python, so that
+    edits made in the work tree while the runs go on reach none of them."""
+    root, tree = pathlib.Path(root), pathlib.Path(tree)
+    if tree.exists():
+        shutil.rmtree(tree)
+    tree.mkdir(parents=True)
+    for source in sources:
+        place = root / source
+        if place.is_dir():
+            shutil.copytree(place, tree / source, ignore=shutil.ignore_patterns("__pycache__"))
+        elif place.is_file():
+            shutil.copy2(place, tree / source)
+        else:
+            raise CrossingsError(f"{place} is missing, so the sources cannot be copied")
+    (tree / "build").mkdir()
+    (tree / "build" / "venv").symlink_to(root / "build" / "venv")
+    return tree
+
+
+def fingerprint(root=ROOT, sources=SOURCES):
+    """A digest of every source file under a root, keyed by its path."""
+    digests = {}
+    for source in sources:
+        place = pathlib.Path(root) / source
+        files = [place] if place.is_file() else sorted(path for path in place.rglob("*") if path.is_file())
+        for path in files:
+            if "__pycache__" in path.parts:
+                continue
+            digests[path.relative_to(root).as_posix()] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return digests
+
+
+def changed_sources(before, after):
+    """Files added, removed or edited between two fingerprints."""
+    return sorted(name for name in set(before) | set(after) if before.get(name) != after.get(name))
 
 
 def phase(run, corners, long_minutes=20):
@@ -380,10 +461,16 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=JOBS, help="runs at once, each one ngspice")
     parser.add_argument("--doc", default=DOC, help="document to write")
     parser.add_argument("--runs", default=RUNS, help="folder for the runs")
+    parser.add_argument("--tree", default=TREE, help="folder for the copy of the sources that the runs read")
     arguments = parser.parse_args(argv)
 
-    config = load(arguments.config)
-    rows_config = load(arguments.rows)
+    # Copy the sources first and read every configuration from the copy, because others may edit
+    # the work tree during a run of an hour or more.
+    where = revision()
+    tree = snapshot(ROOT, ROOT / arguments.tree)
+    start = fingerprint(tree)
+    config = load(tree / arguments.config)
+    rows_config = load(tree / arguments.rows)
     corners = select(config.get("corner", []), arguments.crossing, "crossing")
     benches = select(config.get("bench", []), arguments.bench, "bench")
     if not corners or not benches:
@@ -391,20 +478,21 @@ def main(argv=None):
 
     # Start the long benches at the first two crossings, then every short bench, and leave the long
     # benches at the other crossings to the end, so that a run stopped early still covers every block.
-    runs = [Run(bench, corner, arguments.config, ROOT / arguments.runs) for bench in benches for corner in corners]
+    runs = [Run(bench, corner, arguments.config, ROOT / arguments.runs, tree) for bench in benches for corner in corners]
     order = sorted(runs, key=lambda run: phase(run, corners))
     lock = threading.Lock()
     stopping = threading.Event()
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     command = " ".join(shlex.quote(word) for word in ["benches/crossings.py"] + (sys.argv[1:] if argv is None else argv))
-    where = revision()
     path = ROOT / arguments.doc
     path.parent.mkdir(parents=True, exist_ok=True)
 
     def write():
         table = results(runs, rows_config)
-        path.write_text(document(runs, corners, table, command, stamp, where, arguments.config, arguments.rows, arguments.runs))
-        return table
+        changed = changed_sources(start, fingerprint(tree))
+        path.write_text(document(runs, corners, table, command, stamp, where, arguments.config, arguments.rows, arguments.runs,
+                                 changed, arguments.tree))
+        return table, changed
 
     def stop(number, frame):
         print("crossings: stopping, the runs under way are ended and the rest are not started", flush=True)
@@ -433,7 +521,7 @@ def main(argv=None):
         write()
         with concurrent.futures.ThreadPoolExecutor(max(1, arguments.jobs)) as pool:
             list(pool.map(one, order))
-        table = write()
+        table, changed = write()
     finally:
         for number, handler in handlers.items():
             signal.signal(number, handler)
@@ -441,7 +529,9 @@ def main(argv=None):
     missed = [entry for entry in table if entry[5] in ("misses", "missing")]
     failed = [run for run in runs if run.state != "ran"]
     print(f"crossings: {len(failed)} runs did not run cleanly, {len(missed)} figures missed or missing; wrote {arguments.doc}")
-    return 1 if failed or missed else 0
+    if changed:
+        print(f"crossings: sources changed during the run: {', '.join(changed)}")
+    return 1 if failed or missed or changed else 0
 
 
 if __name__ == "__main__":

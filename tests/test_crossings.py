@@ -36,9 +36,13 @@ bench = arguments[2]
 corner = arguments[arguments.index("--corner") + 1]
 out = pathlib.Path(arguments[arguments.index("--out") + 1])
 at = arguments[arguments.index("--at") + 1] if "--at" in arguments else ""
+if os.environ.get("FAKE_UNREAD"):
+    print("SIGNOFF ERROR: the configuration cannot be read")
+    sys.exit(2)
 place = out / "spec" / bench / (corner + ("_" + at.replace("=", "_") if at else ""))
 corner = corner + (" " + at if at else "")
 place.mkdir(parents=True, exist_ok=True)
+(out / "cwd.txt").write_text(os.getcwd())
 (place / "run.log").write_text(os.environ.get("FAKE_LOG", "alpha = 1.5\\n"))
 if os.environ.get("FAKE_SLEEP"):
     time.sleep(float(os.environ["FAKE_SLEEP"]))
@@ -104,12 +108,36 @@ def test_half_gain_and_inverted_figures_miss():
 
 
 def test_lone_max_met_only_by_sign_misses():
-    assert crossings.judge([-0.5], row(max=0))[0] == "misses"
+    assert crossings.judge([-0.5], row(max=0.2)) == ("misses", "-0.5 meets max 0.2 only by its sign")
+    assert crossings.judge([0.1, -0.5], row(max=0.2))[0] == "misses"
+    assert crossings.judge([-0.5, 0.1], row(max=0.2))[0] == "misses"
     assert crossings.judge([-5.0], row(max=110))[0] == "holds"
-    assert crossings.judge([-0.5], row(max=0), as_printed=["gain"])[0] == "holds"
-    assert crossings.judge([-0.5], row(min=-1, max=0))[0] == "holds"
+    assert crossings.judge([-0.5], row(max=0.2), as_printed=["Gain"])[0] == "holds"
+    assert crossings.judge([-0.5], row(min=-1, max=0.2))[0] == "holds"
+
+
+def test_sign_rule_spares_a_zero_max_and_decibels():
+    assert crossings.judge([-0.5], row(max=0))[0] == "holds"
+    assert crossings.judge([-50.0], row(max=3, unit="dB"))[0] == "holds"
+    assert crossings.judge([-50.0], row(figure="amp.gain_db", max=3))[0] == "holds"
     assert crossings.judge([-45.0], row(max=-40, unit="dBc"))[0] == "holds"
     assert crossings.judge([-35.0], row(max=-40, unit="dBc"))[0] == "misses"
+
+
+def test_figure_printed_without_its_prefix_misses():
+    ready = row(figure="ldo.ldo_ok_us", max=2, unit="us")
+    assert crossings.judge([1.97], ready)[0] == "holds"
+    assert crossings.judge([1.97e-6], ready) == ("misses", "1.97e-06 against max 2 us seems not to be printed in us")
+    assert crossings.judge([1.5e-6, 1.2e-6], ready)[0] == "misses"
+    assert crossings.judge([1.2e-6, 1.5e-6], ready)[0] == "misses"
+    assert crossings.judge([1.97e-6], ready, as_printed=["ldo_ok_us"])[0] == "holds"
+    bandwidth = row(figure="sspd.track_bw_ghz", min=15, unit="GHz")
+    assert crossings.judge([21.6], bandwidth)[0] == "holds"
+    assert crossings.judge([2.16e10], bandwidth)[0] == "misses"
+    leak = row(figure="pdcp_linear.off_leak_pa", max=5000, unit="pA")
+    assert crossings.judge([0.6], leak)[0] == "holds"
+    assert crossings.judge([1e-9], leak)[0] == "misses"
+    assert crossings.judge([40.0], row(min=25, unit="%"))[0] == "holds"
 
 
 def test_missing_or_numberless_figure_misses():
@@ -237,6 +265,25 @@ def one_run(folder, corner=SS_COLD):
     return crossings.Run({"name": "amp", "deck": "amp.sp"}, corner, "crossings.toml", folder / "runs")
 
 
+def test_sources_are_copied_without_caches(tmp_path):
+    root = tmp_path / "root"
+    (root / "ip").mkdir(parents=True)
+    (root / "benches" / "__pycache__").mkdir(parents=True)
+    (root / "build" / "venv").mkdir(parents=True)
+    write(root / "ip", "amp.sp", "* amp\n")
+    write(root / "benches" / "__pycache__", "amp.pyc", "x")
+    write(root, "Makefile", "all:\n")
+    write(tmp_path, "stale", "")
+    tree = crossings.snapshot(root, tmp_path / "tree", ("ip", "benches", "Makefile"))
+    assert (tree / "ip" / "amp.sp").read_text() == "* amp\n"
+    assert (tree / "Makefile").exists() and not (tree / "benches" / "__pycache__").exists()
+    assert (tree / "build" / "venv").resolve() == (root / "build" / "venv").resolve()
+    write(root / "ip", "amp.sp", "* amp, edited later\n")
+    assert (tree / "ip" / "amp.sp").read_text() == "* amp\n"
+    with pytest.raises(crossings.CrossingsError):
+        crossings.snapshot(root, tmp_path / "tree", ("ip", "absent"))
+
+
 def test_clean_run_keeps_its_figures(fake_signoff):
     run = one_run(fake_signoff).execute(30)
     assert run.state == "ran"
@@ -268,6 +315,16 @@ def test_signoff_message_is_its_line_for_the_run():
     assert crossings.signoff_message("", "amp", "ss_cold") == "no output"
 
 
+def test_logs_of_an_earlier_run_are_not_read(fake_signoff, monkeypatch):
+    monkeypatch.setenv("FAKE_LOG", "alpha = 2.5\n")
+    assert one_run(fake_signoff).execute(30).figures == {"alpha": [2.5]}
+    monkeypatch.setenv("FAKE_UNREAD", "1")
+    run = one_run(fake_signoff).execute(30)
+    assert run.state == "failed"
+    assert run.figures == {}
+    assert "cannot be read" in run.message
+
+
 def test_run_without_figures_fails(fake_signoff, monkeypatch):
     monkeypatch.setenv("FAKE_LOG", "nothing here\n")
     run = one_run(fake_signoff).execute(30)
@@ -287,6 +344,37 @@ def test_stopped_run_is_recorded(fake_signoff, monkeypatch):
     run = one_run(fake_signoff).execute(60, stopping)
     assert run.state == "stopped"
     assert run.figures == {"alpha": [1.5]}
+
+
+# sources watched during the run
+
+def test_fingerprint_sees_edits_additions_and_removals(tmp_path):
+    (tmp_path / "ip").mkdir()
+    (tmp_path / "benches" / "__pycache__").mkdir(parents=True)
+    write(tmp_path / "ip", "amp.sp", "* amp\n")
+    write(tmp_path / "benches", "amp.py", "print(1)\n")
+    write(tmp_path / "benches" / "__pycache__", "amp.pyc", "x")
+    write(tmp_path, "rows.toml", "")
+    sources = ("ip", "benches", "rows.toml", "absent")
+    before = crossings.fingerprint(tmp_path, sources)
+    assert sorted(before) == ["benches/amp.py", "ip/amp.sp", "rows.toml"]
+    assert crossings.changed_sources(before, crossings.fingerprint(tmp_path, sources)) == []
+
+    write(tmp_path / "ip", "amp.sp", "* amp, mended\n")
+    write(tmp_path / "ip", "new.sp", "* new\n")
+    (tmp_path / "benches" / "amp.py").unlink()
+    write(tmp_path / "benches" / "__pycache__", "amp.pyc", "y")
+    after = crossings.fingerprint(tmp_path, sources)
+    assert crossings.changed_sources(before, after) == ["benches/amp.py", "ip/amp.sp", "ip/new.sp"]
+    assert crossings.changed_sources(after, before) == ["benches/amp.py", "ip/amp.sp", "ip/new.sp"]
+
+
+def test_document_says_whether_sources_changed():
+    arguments = ([], [SS_COLD], [], "benches/crossings.py", "2026-01-01 00:00 UTC", "commit abc", "c.toml", "rows.toml")
+    assert "changed" not in crossings.document(*arguments).split("## Runs")[0]
+    assert "No file of the copy changed" in crossings.document(*arguments, changed=[])
+    text = crossings.document(*arguments, changed=["ip/amp.sp"])
+    assert "not all come from one set of sources: `ip/amp.sp`." in text
 
 
 def test_long_benches_at_the_extremes_start_first():
@@ -340,9 +428,11 @@ def test_whole_run_writes_the_document_and_fails_on_a_miss(fake_signoff, tmp_pat
         min = 1
         """)
     doc = tmp_path / "crossings.md"
-    common = ["--config", str(config), "--doc", str(doc), "--runs", str(tmp_path / "runs")]
+    common = ["--config", str(config), "--doc", str(doc), "--runs", str(tmp_path / "runs"), "--tree", str(tmp_path / "tree")]
     assert crossings.main(common + ["--rows", str(rows)]) == 0
     assert "| alpha | 1.5 | min 1 | alpha_floor | holds |" in doc.read_text()
+    assert "No file of the copy changed" in doc.read_text()
+    assert (tmp_path / "runs" / "amp" / "ss_cold" / "cwd.txt").read_text() == str(tmp_path / "tree")
     write(tmp_path, "rows.toml", """\
         [[spec]]
         name = "alpha_floor"
@@ -353,3 +443,29 @@ def test_whole_run_writes_the_document_and_fails_on_a_miss(fake_signoff, tmp_pat
     assert "| alpha | 1.5 | min 3 | alpha_floor | misses (1.5 under 3) |" in doc.read_text()
     with pytest.raises(crossings.CrossingsError):
         crossings.main(common + ["--rows", str(rows), "--bench", "nothing"])
+
+
+def test_whole_run_fails_when_sources_change_under_it(fake_signoff, tmp_path, monkeypatch):
+    config = write(tmp_path, "crossings.toml", """\
+        [[corner]]
+        name = "ss_cold"
+        process = "ss"
+        vdd = 1.14
+        temp = -20
+        [[bench]]
+        name = "amp"
+        deck = "amp.sp"
+        """)
+    rows = write(tmp_path, "rows.toml", "")
+    digests = iter([{"ip/amp.sp": "old"}])
+    monkeypatch.setattr(crossings, "fingerprint", lambda tree: next(digests, {"ip/amp.sp": "new"}))
+    doc = tmp_path / "crossings.md"
+    common = ["--config", str(config), "--rows", str(rows), "--doc", str(doc), "--runs", str(tmp_path / "runs"),
+              "--tree", str(tmp_path / "tree")]
+    assert crossings.main(common) == 1
+    assert "one set of sources: `ip/amp.sp`." in doc.read_text()
+
+
+def test_revision_names_the_changed_sources(tmp_path):
+    assert crossings.revision(tmp_path) == "a work tree outside git"
+    assert crossings.revision().startswith("commit ")
