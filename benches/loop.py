@@ -19,8 +19,11 @@ import vco  # noqa: E402
 T_REF = 1 / decks.F_REF
 T_VCO = 1 / decks.F_VCO
 STEPS = 100
-OSC_RUN, OSC_KEEP, OSC_STEPS = 40e-9, 1.5e-9, 40
-PROBE_EDGE, PROBE_RUN = 2e-9, 2.3e-9
+OSC_RUN, OSC_KEEP, OSC_STEPS = 30e-9, 1.5e-9, 40
+START_RUN, START_WINDOW, START_TRIALS = 2e-9, 1e-9, 2
+START_SWING = 0.9
+PRELOAD_V = 1.0
+PROBE_EDGE, PROBE_RUN, PROBE_RUNS, TRIM_HZ = 2e-9, 2.3e-9, 3, 50e3
 FIRST_EDGE = 4e-9
 PREFIX = 3
 CYCLES = 10
@@ -31,9 +34,34 @@ TAIL_CODE = 4
 COIL_H = 1.0e-9
 KICK_TIME = 20e-12
 PROBES = ["tankp", "tankn", "xsspd.holdp", "xsspd.holdn", "smp", "div_pfd", "vctrl", "vddvco"]
-# Nodes whose running averages start the whole deck: the oscillator's blocks and the nets among them, not the tank
-RUNNING_BLOCKS = ("xbias.", "xldo.", "xvco.", "xpeak.", "xbufa.", "xbufb.")
-RUNNING_NETS = ("vddvco", "vddvco_core", "vref", "vvar", "ib_cml", "bufp", "bufn", "outa_p", "outa_n", "vctrl")
+# The divider's, detector's and samplers' nodes, whose dynamic nodes float while their clocks rest, get 100 Mohm to
+# ground for the operating point. A shunt on every node, as rshunt puts it, pulls vvar 55 mV low through its 208 kohm
+# filter and the regulator's reference filter 0.11 V low, and both then drift during the run.
+SHUNTED_BLOCKS = tuple(f"xtop.{name}" for name in ("xdiv", "xc2c.", "xpfd.", "xref.", "xsspd.", "xpump_on."))
+SHUNTED_NETS = tuple(f"xtop.{name}" for name in ("ck", "div_pfd", "ref_pfd", "smp", "smpb", "clk_ctl", "up", "dn", "near",
+                                                 "clk_wd", "cnt", "pump_on", "hp", "hn"))
+# Instances that the oscillator run leaves out, and the nets they drive, held there at their resting levels
+STILL_INSTANCES = ("xref", "xdiv", "xdiv4", "xpfd", "xpump_on")
+STILL_BLOCKS = tuple(f"xtop.{name}." for name in STILL_INSTANCES)
+STILL_NETS = ("smp", "smpb", "pump_on", "up", "dn", "near", "clk_ctl", "clk_wd", "cnt", "div_pfd", "ref_pfd")
+# Inner plates of the kit's capacitors, 55 mohm from their outer plates, which the operating point sets
+CAP_PLATE = re.compile(r"\.xc[^.]*\.1$")
+# Nodes whose running averages start the whole deck: blocks that run in the oscillator run, and the nets among them.
+# The divider, detector and reference buffer stand still there, so the whole deck takes them from its operating point.
+RUNNING_BLOCKS = tuple(f"xtop.{name}." for name in ("xbias", "xldo", "xvco", "xpeak", "xbufa", "xbufb", "xgate", "xsspd", "xsscp", "xlpf", "xc2c", "xfll"))
+RUNNING_NETS = tuple(f"xtop.{name}" for name in ("vddvco", "vddvco_core", "vref", "vvar", "ib_cml", "ib_sscp", "ib_fll", "bufp", "bufn",
+                                                 "outa_p", "outa_n", "vctrl", "hp", "hn"))
+
+
+def run(folder, name, deck):
+    """Run a deck of the top level, and refuse a run whose operating point dropped its initial conditions.
+
+    Where source stepping fails, ngspice finds the operating point by a pseudo-transient that ignores every .ic line.
+    """
+    log = spice.run(folder, name, deck)
+    if "source stepping failed" in log:
+        raise measure.MeasureError(f"{name}: source stepping failed, so the run did not start from its initial conditions")
+    return log
 
 
 def pick_band(folder, vdd):
@@ -58,45 +86,41 @@ def pick_band(folder, vdd):
     raise measure.MeasureError("no band within three searches puts 6 GHz inside vctrl 0.3-0.7 V")
 
 
-def oscillator_deck(vdd, code, tune):
-    """Bias, LDO, oscillator and both buffers alone, with the instance names of the top level."""
-    text = decks.preamble("mimlock oscillator start", levels=("coil",))
-    text += f"""
-.param vdd={vdd}
-vdd vdd 0 {{vdd}}
-{decks.bits("band", code, 4, vdd)}
-{decks.bits("tail", TAIL_CODE, 3, vdd)}
-ven en 0 {vdd}
-vtune vctrl_src 0 {tune:.6f}
-rtune vctrl_src vctrl 5k
-ctune vctrl 0 2p
-xbias vdd 0 en ib_sscp ib_fll ib_cml vref vvar cgm_bias
-xldo vdd 0 vref en vddvco ldo_ok ldo
-xvco vddvco_core 0 tankp tankn lp ln vctrl vvar band0 band1 band2 band3 tail0 tail1 tail2 vco_core
-xcoil lp ln 0 coil
-xpeak vddvco_core 0 vdd tankp tankn vref amp_ok peakdet
-xbufa vdd 0 tankp tankn outa_p outa_n ib_cml cmlbuf
-xbufb vdd 0 tankp tankn bufp bufn ib_cml cmlbuf
+def oscillator_level(rest):
+    """The top level without the reference buffer, divider, detectors and pump gate, their nets held at `rest`.
 
-* route and loads as in the top level, estimated: output gate on A, samplers and converter on B
-rw_vddvco vddvco vddvco_core 0.2
-cw_vddvco vddvco_core 0 40f
-cw_vvar vvar 0 10f
-cla_p outa_p 0 70f
-cla_n outa_n 0 70f
-clb_p bufp 0 120f
-clb_n bufn 0 120f
-rib_sscp ib_sscp 0 50k
-rib_fll ib_fll 0 50k
-.ic v(tankp)=0.6 v(tankn)=0.4
-.control
-tran {decks.steps(OSC_STEPS):.4e} {OSC_RUN:.6e} {OSC_RUN - OSC_KEEP:.6e} {decks.steps(OSC_STEPS):.4e}
-set filetype=ascii
-write oscillator.raw
-.endc
-.end
-"""
-    return text
+    Made from ip/mimlock.sp, so that every block that runs keeps its instance name, loads and wire loads.
+    """
+    lines = (decks.ROOT / "ip" / "mimlock.sp").read_text().split("\n")
+    kept = []
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            line = line.replace(words[1], "mimlock_oscillator", 1)
+        elif words and words[0].lower() in STILL_INSTANCES:
+            continue
+        elif words and words[0].lower() == ".ends":
+            kept += [f"vrest_{net} {net} vss {level:.6f}" for net, level in sorted(rest.items())]
+            line = ".ends mimlock_oscillator"
+        kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
+def oscillator_deck(vdd, code, state, kick, shunts, rest, control, preload=0.0):
+    """The top level with the divider, detector and reference buffer left out and both pumps off, started from `state`.
+
+    Every running block loads vref, vvar, the bias lines and vddvco as it does in the loop, and the tank starts from
+    the same kick as the loop's runs.
+    """
+    enables = {"en_div": "0", "en_ss": "0", "en_fll": "0"}
+    shunts = [node for node in shunts if not node.startswith(STILL_BLOCKS) and node[len("xtop."):] not in rest]
+    text = top_deck(vdd, code, "oscillator alone", state, kick, shunts, "0", control, enables, "all", oscillator_level(rest))
+    # Until the kick, a conductance that draws the running oscillator's extra current puts the regulator at its running
+    # load, so that the run skips the regulator's recovery from the load step, which takes some 60 ns. A conductance,
+    # because a current source breaks the source stepping of the operating point.
+    conductance = preload / PRELOAD_V
+    line = f"bpreload xtop.vddvco_core 0 i=v(xtop.vddvco_core)*{conductance:.6e}*max(0,1-time/{KICK_TIME:.3e})"
+    return text.replace(".control", f"{line}\n.control", 1)
 
 
 def reference(vdd, start, shift=0.0, after=0, edges=PREFIX + CYCLES + 2):
@@ -113,9 +137,15 @@ def reference(vdd, start, shift=0.0, after=0, edges=PREFIX + CYCLES + 2):
     return "pwl(" + " ".join(f"{time:.6e} {level:.4g}" for time, level in points) + ")"
 
 
-def top_deck(vdd, code, title, state, kick, reference_source, control):
-    """The whole top level started from `state`; the reference stays low until `start`, so every run is alike up to it."""
-    text = decks.preamble(f"mimlock loop on transistors, {title}")
+def top_deck(vdd, code, title, state, kick, shunts, reference_source, control, enables=None, save=None, level=None):
+    """The whole top level started from `state`; the reference stays low until `start`, so every run is alike up to it.
+
+    shunts names the nodes that get 100 Mohm to ground; None puts it on every node, for the run that finds them.
+    """
+    sources = {"en_div": f"pwl(0 0 20p 0 70p {vdd})", "preset": "0", "en_fll": "0", "en_ss": f"{vdd}", "en_out": f"{vdd}"}
+    sources.update(enables or {})
+    text = decks.preamble(f"mimlock loop on transistors, {title}", levels=("coil",) if level else ("coil", "div30", "mimlock"))
+    text += level or ""
     text += f"""
 .param vdd={vdd}
 vdd vdd 0 {{vdd}}
@@ -124,21 +154,21 @@ rref_in ref_src ref_in 100
 {decks.bits("band", code, 4, vdd)}
 {decks.bits("tail", TAIL_CODE, 3, vdd)}
 ven en 0 {vdd}
-ven_div en_div 0 pwl(0 0 20p 0 70p {vdd})
-vpreset preset 0 0
-ven_fll en_fll 0 0
-ven_ss en_ss 0 {vdd}
-ven_out en_out 0 {vdd}
+ven_div en_div 0 {sources["en_div"]}
+vpreset preset 0 {sources["preset"]}
+ven_fll en_fll 0 {sources["en_fll"]}
+ven_ss en_ss 0 {sources["en_ss"]}
+ven_out en_out 0 {sources["en_out"]}
 xtop vdd 0 ref_in clk_out_p clk_out_n band0 band1 band2 band3 tail0 tail1 tail2
-+ en en_div preset en_fll en_ss en_out ldo_ok amp_ok near clk_ctl clk_wd cnt mimlock
++ en en_div preset en_fll en_ss en_out ldo_ok amp_ok near clk_ctl clk_wd cnt {"mimlock_oscillator" if level else "mimlock"}
 cload_p clk_out_p 0 100f
 cload_n clk_out_n 0 100f
 
 * A 20 ps current pulse across the tank puts it at its running swing, so the regulator sees the running load at once.
 ikick xtop.tankn xtop.tankp pulse(0 {kick / KICK_TIME:.6e} 1p 1p 1p {KICK_TIME:.3e} 1)
 {"".join(f".ic v({node})={value:.9g}{chr(10)}" for node, value in sorted(state.items()))}
-.options rshunt=1e8
-.save {" ".join(f"v(xtop.{name})" for name in PROBES)} i(vdd)
+{".options rshunt=1e8" if shunts is None else chr(10).join(f"rshunt{index} {node} 0 100meg" for index, node in enumerate(shunts))}
+.save {save or " ".join(f"v(xtop.{name})" for name in PROBES) + " i(vdd)"}
 .control
 {control}
 .endc
@@ -147,8 +177,8 @@ ikick xtop.tankn xtop.tankp pulse(0 {kick / KICK_TIME:.6e} 1p 1p 1p {KICK_TIME:.
     return text
 
 
-def tuning_nodes(netlist):
-    """Nodes of vco_core that reach vctrl through a resistor, so that their average follows vctrl."""
+def resistor_nodes(netlist, net):
+    """Nodes of vco_core that reach `net` through a resistor, so that their average settles on it."""
     body = re.search(r"(?ims)^\.subckt\s+vco_core\b(.*?)^\.ends", netlist)
     if not body:
         raise measure.MeasureError("the netlist has no vco_core")
@@ -157,52 +187,137 @@ def tuning_nodes(netlist):
         words = line.split("$")[0].split()
         if len(words) > 4 and words[0].lower().startswith("x") and words[4].lower() in ("rppd", "rsil", "rhigh"):
             ends = [word.lower() for word in words[1:3]]
-            if "vctrl" in ends:
-                nodes.add(ends[1 - ends.index("vctrl")])
+            if net in ends:
+                nodes.add(ends[1 - ends.index(net)])
     if not nodes:
-        raise measure.MeasureError("no resistor of vco_core reaches vctrl")
+        raise measure.MeasureError(f"no resistor of vco_core reaches {net}")
     return [f"xtop.xvco.{node}" for node in sorted(nodes)]
 
 
+def tuning_nodes(netlist):
+    """Varactor channel nodes, tied to vctrl through their resistors."""
+    return resistor_nodes(netlist, "vctrl")
+
+
 def set_vctrl(state, value):
-    """Move vctrl, the filter's capacitor node and the varactors' channel nodes together."""
-    shift = value - state["xtop.vctrl"]
-    for node in tuning_nodes(spice.netlist()):
+    """Move the filter's capacitor node to `value`, and vctrl and the varactors' channel nodes by as much."""
+    shift = value - state["xtop.xlpf.mid"]
+    for node in tuning_nodes(spice.netlist()) + ["xtop.vctrl", "xtop.xlpf.mid"]:
         state[node] += shift
-    state["xtop.vctrl"] = state["xtop.xlpf.mid"] = value
+
+
+def route_resistance():
+    """The estimated resistance of the route from the regulator to the oscillator, from the top level."""
+    found = re.search(r"(?im)^rw_vddvco\s+vddvco\s+vddvco_core\s+(\S+)", (decks.ROOT / "ip" / "mimlock.sp").read_text())
+    if not found:
+        raise measure.MeasureError("the top level has no route resistor rw_vddvco")
+    return float(found.group(1))
+
+
+def window_average(time, value, start, stop):
+    """Time average of a node over [start, stop]."""
+    keep = (time >= start) & (time <= stop)
+    return np.trapezoid(value[keep], time[keep]) / np.ptp(time[keep])
+
+
+def node_values(wave):
+    """Node voltages of a rawfile under their .ic names, without the devices' internal nodes."""
+    return {name[2:-1]: value for name, value in wave.items() if name.startswith("v(") and "#" not in name}
+
+
+def shunted_nodes(folder, vdd, code, tune):
+    """Nodes of the divider, detector, reference buffer and samplers, and the resting levels of the nets among them.
+
+    From an operating point of the whole top level with a shunt on every node, the reference low and the divider off.
+    """
+    control = "op\nset filetype=ascii\nwrite op.raw"
+    state = {"xtop.vctrl": tune, "xtop.xlpf.mid": tune}
+    spice.run(folder, "nodes", top_deck(vdd, code, "operating point", state, 0.0, None, "0", control, {"en_div": "0", "en_ss": "0"}, "all"))
+    nodes = node_values(spice.read_raw(folder / "op.raw"))
+    shunts = sorted(node for node in nodes if node.startswith(SHUNTED_BLOCKS) or node in SHUNTED_NETS)
+    if not any(node.startswith("xtop.xdiv.") for node in shunts):
+        raise measure.MeasureError("the operating point named no divider node")
+    # Ports of the top level keep their own names, and the other nets are inside xtop
+    rest = {net: float((nodes[f"xtop.{net}"] if f"xtop.{net}" in nodes else nodes[net])[0]) for net in STILL_NETS}
+    return shunts, rest
 
 
 def slow_state(folder, vdd, code, tune, gain):
-    """Average node voltages of the running oscillator, LDO and bias over whole periods, with vctrl trimmed to 6 GHz.
+    """Node voltages that start the whole deck in its running state, with vctrl trimmed to 6 GHz.
 
-    A run with uic would start every device's internal nodes at zero, which no .ic line can reach, so the whole
-    deck takes these averages as initial conditions of its operating point instead, and the tank starts from a
-    current kick. Averages, not the last values, because the varactor and buffer nodes are AC-coupled to the tank.
-    Also gives the tank's differential swing and common mode.
+    A run with uic would start every device's internal nodes at zero, which no .ic line can reach, so the whole deck
+    takes these as initial conditions of its operating point instead, and the tank starts from a current kick. The
+    running blocks take their averages over whole periods at the end of a long oscillator run, because the varactor
+    and buffer nodes are AC-coupled to the tank.
+
+    The kick puts the tank at full swing within one cycle, and the varactors rectify it: their gate and channel nodes
+    jump by tens of millivolts and drain back through 77 kohm and 7.8 kohm over tens of nanoseconds, which moves the
+    frequency by megahertz after the start. Short runs from the same kick measure how far those nodes and vctrl land
+    from where they settle (the filter's capacitor node and vvar), and each start moves them back by that much.
+    Also gives the tank's swing and common mode.
     """
-    spice.run(folder, "oscillator", oscillator_deck(vdd, code, tune))
-    wave = spice.read_raw(folder / "oscillator.raw")
-    time, tank = wave["time"], wave["v(tankp)"] - wave["v(tankn)"]
+    shunts, rest = shunted_nodes(folder / "nodes", vdd, code, tune)
+    kick = START_SWING / ((2 * np.pi * decks.F_VCO) ** 2 * COIL_H)
+    step = decks.steps(OSC_STEPS)
+
+    groups = {"xtop.xlpf.mid": resistor_nodes(spice.netlist(), "vctrl") + ["xtop.vctrl"], "xtop.vvar": resistor_nodes(spice.netlist(), "vvar")}
+    route = route_resistance()
+
+    def started(name, state, preload):
+        """A short run from the kick: the varactor nodes' and vctrl's distance from where they settle, and the extra
+        current that the running oscillator draws over that at the operating point."""
+        control = f"tran {step:.4e} {START_RUN:.6e} 0 {step:.4e}\nset filetype=ascii\nwrite start.raw"
+        run(folder / name, "start", oscillator_deck(vdd, code, state, kick, shunts, rest, control, preload))
+        wave = spice.read_raw(folder / name / "start.raw")
+        early = {node: window_average(wave["time"], value, START_RUN - START_WINDOW, START_RUN) for node, value in node_values(wave).items()}
+        misses = {node: early[node] - early[target] for target, nodes in groups.items() for node in nodes}
+        current = (wave["v(xtop.vddvco)"] - wave["v(xtop.vddvco_core)"]) / route
+        extra = window_average(wave["time"], current, START_RUN - START_WINDOW, START_RUN) - current[0] + preload
+        print(f"loop: {name}: channel nodes and vctrl land {np.mean([misses[node] for node in groups['xtop.xlpf.mid']]) * 1e3:+.2f} mV "
+              f"and gate nodes {np.mean([misses[node] for node in groups['xtop.vvar']]) * 1e3:+.2f} mV away, "
+              f"the oscillator draws {extra * 1e3:+.3f} mA over its operating point", flush=True)
+        return misses, extra, {target: value[0] for target, value in node_values(wave).items() if target in groups}
+
+    def place(state, offsets):
+        for target, nodes in groups.items():
+            for node in nodes:
+                state[node] = state[target] + offsets.get(node, 0.0)
+
+    # From the operating point: the landing of the varactor nodes, and the running load
+    tuned = {"xtop.vctrl": tune, "xtop.xlpf.mid": tune}
+    misses, preload, levels = started("start_op", dict(tuned), 0.0)
+
+    # the oscillator run, its averages over whole periods at the end
+    state = dict(tuned)
+    for target, nodes in groups.items():
+        state.update({node: levels[target] - misses[node] for node in nodes if node != "xtop.vctrl"})
+    control = f"tran {step:.4e} {OSC_RUN:.6e} {OSC_RUN - OSC_KEEP:.6e} {step:.4e}\nset filetype=ascii\nwrite oscillator.raw"
+    run(folder / "oscillator", "oscillator", oscillator_deck(vdd, code, state, kick, shunts, rest, control, preload))
+    wave = spice.read_raw(folder / "oscillator" / "oscillator.raw")
+    time, tank = wave["time"], wave["v(xtop.tankp)"] - wave["v(xtop.tankn)"]
     falling = measure.crossings(time, tank, 0.0, -1)
     f_run = measure.frequency(falling)
-    window = (time >= falling[0]) & (time <= falling[-1])
-    print(f"loop: oscillator alone at {f_run / 1e9:.5f} GHz, {np.ptp(tank[window]) / 2:.3f} V differential peak, "
-          f"vddvco {wave['v(vddvco)'][-1]:.4f} V", flush=True)
-    tune_lock = tune + (decks.F_VCO - f_run) / gain
-    state = {}
-    for name, value in wave.items():
-        node = name[2:-1] if name.startswith("v(") else ""
-        if "#" not in node and (node.startswith(RUNNING_BLOCKS) or node in RUNNING_NETS):
-            state[f"xtop.{node}"] = np.trapezoid(value[window], time[window]) / np.ptp(time[window])
+    state = {node: window_average(time, value, falling[0], falling[-1]) for node, value in node_values(wave).items()
+             if (node.startswith(RUNNING_BLOCKS) or node in RUNNING_NETS) and not CAP_PLATE.search(node)}
     if not any(node.startswith("xtop.xldo.") for node in state):
         raise measure.MeasureError("the oscillator run saved no regulator node")
-    set_vctrl(state, tune_lock)
+    amplitude = np.ptp(tank[(time >= falling[0]) & (time <= falling[-1])]) / 2
+    middle = window_average(time, (wave["v(xtop.tankp)"] + wave["v(xtop.tankn)"]) / 2, falling[0], falling[-1])
+    print(f"loop: oscillator alone at {f_run / 1e9:.5f} GHz, {amplitude:.3f} V differential peak, "
+          f"vddvco {state['xtop.vddvco']:.4f} V, vctrl {state['xtop.vctrl']:.4f} V", flush=True)
 
-    # charge that brings the tank to its running swing, for the kick at the start of every run
-    amplitude = np.ptp(tank[window]) / 2
-    kick = amplitude / ((2 * np.pi * f_run) ** 2 * COIL_H)
-    middle = np.trapezoid((wave["v(tankp)"] + wave["v(tankn)"])[window], time[window]) / np.ptp(time[window]) / 2
-    return state, tune_lock, f_run, kick, amplitude, middle
+    # From those averages, as the whole deck starts: move the varactor nodes back by as far as they land away
+    offsets = {}
+    for trial in range(START_TRIALS):
+        place(state, offsets)
+        misses, _, _ = started(f"start{trial}", state, 0.0)
+        offsets = {node: offsets.get(node, 0.0) - miss for node, miss in misses.items()}
+    place(state, offsets)
+
+    # move vctrl, the filter and the channel nodes together to the lock point
+    tune_lock = state["xtop.xlpf.mid"] + (decks.F_VCO - f_run) / gain
+    set_vctrl(state, tune_lock)
+    return state, shunts, tune_lock, f_run, kick, amplitude, middle
 
 
 def waves(path):
@@ -212,39 +327,40 @@ def waves(path):
     return time, wave
 
 
-def first_edge(folder, vdd, code, state, kick, step, gain):
+def first_edge(folder, vdd, code, state, shunts, kick, step, gain):
     """Reference edge that puts the first sampling instant on a falling crossing of the hold capacitors.
 
     Short runs of the whole deck, with one early reference edge, give the tracked frequency, the crossings while the
-    sampler tracks and the delay from the reference to smp. The first run trims vctrl to 6 GHz in the whole deck,
-    whose loads differ from the oscillator run's; the second gives the crossing nearest FIRST_EDGE, carried forward
-    at the measured period. state is trimmed in place.
+    sampler tracks and the delay from the reference to smp. Each run but the last trims vctrl to 6 GHz in the whole
+    deck, whose loads differ from the oscillator run's, until the frequency is within TRIM_HZ; the last gives the
+    crossing nearest FIRST_EDGE, carried forward at the measured period. state is trimmed in place.
     """
     probes = " ".join(f"v(xtop.{name})" for name in PROBES) + " i(vdd)"
-    for trial in range(2):
+    for trial in range(PROBE_RUNS):
         name = f"probe{trial}"
         control = f"tran {step:.4e} {PROBE_RUN:.6e} 0 {step:.4e}\nwrdata {name}.dat {probes}"
-        spice.run(folder, name, top_deck(vdd, code, "start", state, kick, reference(vdd, PROBE_EDGE, edges=1), control))
+        run(folder, name, top_deck(vdd, code, "start", state, kick, shunts, reference(vdd, PROBE_EDGE, edges=1), control))
         time, wave = waves(folder / f"{name}.dat")
         falling = measure.crossings(time, wave["hold"], 0.0, -1)
         falling = falling[(falling > PROBE_EDGE - 1e-9) & (falling < PROBE_EDGE)]
         period = 1 / measure.frequency(falling)
-        print(f"loop: whole deck at vctrl {state['xtop.vctrl']:.4f} V tracks {1e-9 / period:.5f} GHz", flush=True)
-        if not trial:
-            set_vctrl(state, state["xtop.vctrl"] + (decks.F_VCO - 1 / period) / gain)
+        print(f"loop: whole deck at vctrl {state['xtop.xlpf.mid']:.4f} V tracks {1e-9 / period:.5f} GHz", flush=True)
+        if abs(decks.F_VCO - 1 / period) < TRIM_HZ or trial == PROBE_RUNS - 1:
+            break
+        set_vctrl(state, state["xtop.xlpf.mid"] + (decks.F_VCO - 1 / period) / gain)
     delay = measure.crossings(time, wave["smp"], vdd / 2, +1)[0] - PROBE_EDGE
     crossing = falling[-1] + round((FIRST_EDGE + delay - falling[-1]) / period) * period
     print(f"loop: reference to smp {delay * 1e12:.1f} ps", flush=True)
     return crossing - delay
 
 
-def stepped_run(folder, name, vdd, code, state, kick, start, step, shift):
+def stepped_run(folder, name, vdd, code, state, shunts, kick, start, step, shift):
     """Loop closed from the first edge; after PREFIX periods every later reference edge moves by `shift`."""
     stop = start + (PREFIX + CYCLES + 0.5) * T_REF
     probes = " ".join(f"v(xtop.{name})" for name in PROBES) + " i(vdd)"
     control = f"tran {step:.4e} {stop:.6e} 0 {step:.4e}\nwrdata {name}.dat {probes}"
     source = reference(vdd, start, shift, PREFIX)
-    spice.run(folder, name, top_deck(vdd, code, f"step {shift * 1e12:+.0f} ps", state, kick, source, control))
+    run(folder, name, top_deck(vdd, code, f"step {shift * 1e12:+.0f} ps", state, kick, shunts, source, control))
     return waves(folder / f"{name}.dat")
 
 
@@ -282,15 +398,15 @@ def main():
     print(f"loop: band {code}, vctrl {tune:.4f} V, K_VCO {gain / 1e6:.0f} MHz/V", flush=True)
 
     # start near the running state, the first sampling edge on a falling crossing
-    state, tune_lock, f_run, kick, swing, middle = slow_state(folder, vdd, code, tune, gain)
-    start = first_edge(folder, vdd, code, state, kick, step, gain)
-    tune_lock = state["xtop.vctrl"]
+    state, shunts, tune_lock, f_run, kick, swing, middle = slow_state(folder, vdd, code, tune, gain)
+    start = first_edge(folder, vdd, code, state, shunts, kick, step, gain)
+    tune_lock = state["xtop.xlpf.mid"]
     print(f"loop: vctrl {tune_lock:.4f} V, first sampling edge at {start * 1e9:.4f} ns", flush=True)
 
     # two runs, identical up to the step, side by side with the model's fits
     names = {+1: "plus", -1: "minus"}
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        futures = {sign: pool.submit(stepped_run, folder / name, name, vdd, code, state, kick, start, step, sign * STEP_PS * 1e-12)
+        futures = {sign: pool.submit(stepped_run, folder / name, name, vdd, code, state, shunts, kick, start, step, sign * STEP_PS * 1e-12)
                    for sign, name in names.items()}
         modelled = pool.submit(model_response, folder / "model", vdd, code, tune_lock, gain, swing, middle)
         results = {sign: future.result() for sign, future in futures.items()}

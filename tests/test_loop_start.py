@@ -1,0 +1,86 @@
+"""Loop bench's start from the oscillator run"""
+
+import importlib.util
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
+CORE = """.subckt vco_core vddvco vss outp outn lp ln vctrl vvar
+xrbp0 gp0 vvar vss rppd w=0.5u l=150u b=0 $ gate bias
+xrsp0 sdp0 vctrl vss rppd w=0.5u l=15u b=0 $ channel
+xrsn0 vctrl sdn0 vss rppd w=0.5u l=15u b=0 $ channel, other way round
+xrt tail vss vss rppd w=2.5u l=1u b=0 $ tail
+xmvp0 sdp0 gp0 sdp0 vss sg13_lv_nmos w=5u l=0.3u ng=6
+.ends
+.subckt lpf vdd vss vctrl vref preset
+xrz vctrl mid vss rppd w=2u l=38.3u b=0
+.ends
+"""
+
+
+def bench():
+    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_resistor_nodes_find_both_orders_and_stay_inside_the_core():
+    print("varactor nodes on vctrl and vvar, whichever end the resistor names first")
+    loop = bench()
+    assert loop.resistor_nodes(CORE, "vctrl") == ["xtop.xvco.sdn0", "xtop.xvco.sdp0"]
+    assert loop.resistor_nodes(CORE, "vvar") == ["xtop.xvco.gp0"]
+
+
+def test_resistor_nodes_fail_without_the_core_or_the_net():
+    loop = bench()
+    with pytest.raises(measure.MeasureError, match="no vco_core"):
+        loop.resistor_nodes(CORE.replace("vco_core", "other"), "vctrl")
+    with pytest.raises(measure.MeasureError, match="reaches vbias"):
+        loop.resistor_nodes(CORE, "vbias")
+
+
+def test_window_average_of_a_sine_is_its_offset_over_whole_periods():
+    print("a 6 GHz sine about 0.5 V averages to 0.5 V over ten periods, not over a period and a half")
+    loop = bench()
+    time = np.linspace(0, 2e-9, 20001)
+    value = 0.5 + 0.3 * np.sin(2 * np.pi * 6e9 * time)
+    assert loop.window_average(time, value, 0.0, 10 / 6e9) == pytest.approx(0.5, abs=1e-5)
+    assert abs(loop.window_average(time, value, 0.0, 1.5 / 6e9) - 0.5) > 0.05
+
+
+def test_oscillator_level_leaves_out_the_still_blocks_and_holds_their_nets():
+    print("oscillator run's top level: no divider, detector or reference buffer; their nets held; every other line kept")
+    loop = bench()
+    text = loop.oscillator_level({"smp": 0.0, "smpb": 1.2, "near": 0.0})
+    source = (ROOT / "ip" / "mimlock.sp").read_text()
+    assert ".subckt mimlock_oscillator vdd vss ref_in" in text
+    assert text.count(".ends") == 1 and ".ends mimlock_oscillator" in text
+    words = [line.split()[0] for line in text.split("\n") if line.split()]
+    for instance in loop.STILL_INSTANCES:
+        assert instance not in words
+    for instance in ("xbias", "xldo", "xvco", "xcoil", "xpeak", "xbufa", "xgate", "xbufb", "xsspd", "xsscp", "xlpf", "xc2c", "xfll"):
+        assert instance in words, instance
+    assert "vrest_smpb smpb vss 1.200000" in text
+    assert "cw_vvar vvar vss 10f" in text and "cw_vvar vvar vss 10f" in source
+
+
+def test_a_run_whose_operating_point_dropped_its_initial_conditions_is_refused(monkeypatch, tmp_path):
+    print("source stepping that fails falls back to a pseudo-transient without the .ic lines: refused")
+    loop = bench()
+    monkeypatch.setattr(loop.spice, "run", lambda folder, name, deck: "Note: Starting source stepping\nWarning: source stepping failed\n")
+    with pytest.raises(measure.MeasureError, match="did not start from its initial conditions"):
+        loop.run(tmp_path, "start", "deck")
+    monkeypatch.setattr(loop.spice, "run", lambda folder, name, deck: "Note: Starting source stepping\nNote: Source stepping completed\n")
+    assert "completed" in loop.run(tmp_path, "start", "deck")
+
+
+def test_route_resistance_comes_from_the_top_level():
+    loop = bench()
+    assert 0 < loop.route_resistance() < 10

@@ -152,7 +152,7 @@ scipy, matplotlib and pytest from PyPI into `build/venv`) and then calls `make c
 | bench | kind | what it runs |
 |---|---|---|
 | vco | command | core fed by ldo and cgm_bias from VDD, both buffers and the peak detector as loads; 16 band codes by vctrl 0.2, 0.3, 0.5, 0.7 and 0.8 V at 50 steps a cycle in parallel workers, then a ±20 mV supply step and a 0.1 V vctrl step at the lock code; range, overlap, fine range, K_VCO, pushing, tuning pole, largest device voltage |
-| loop | command | band from short runs around the expected code; a cheap run of the oscillator, LDO and bias whose averaged node voltages start the whole deck, with a current kick that puts the tank at its running swing; two short runs of the whole deck that trim vctrl and place the first reference edge on a falling crossing; then two runs of the whole deck, identical for three reference periods with the loop closed, after which the reference moves +10 ps or -10 ps, ten cycles at 100 steps a cycle; errors read by timing; correction from the half difference, drift from the mean; the model's step response on fits made alongside (agreement) |
+| loop | command | band from short runs around the expected code; a cheaper run of the top level without its divider, detectors and reference buffer, whose averaged node voltages start the whole deck, with a current kick that puts the tank at its running swing and short runs that start the varactor nodes where the kick leaves them settled; two short runs of the whole deck that trim vctrl and place the first reference edge on a falling crossing; then two runs of the whole deck, identical for three reference periods with the loop closed, after which the reference moves +10 ps or -10 ps, ten cycles at 100 steps a cycle; errors read by timing; correction from the half difference, drift from the mean; the model's step response on fits made alongside (agreement) |
 | settle | command | behavioural oscillator and divider fitted at the corner, every other loop block on transistors, from a 12 ps phase error for 50 reference cycles at 50 steps a cycle; errors against the sampler's zero from an open-loop run |
 | model | command | block fits at the corner, then the loop model (crossover, margin, closed-loop bandwidth, K_VCO and duty spread), the noise budget by source and the cold start of the logic around the real-number model |
 | logic | command, no corners | the logic in Verilator around the real-number model: cold starts, reference stops in every state, a silent, late and untunable VCO, a band tie, a target out of range, a band step, a tail shift, a clk_ctl to clk_wd skew sweep and the register port; then the Icarus reset test |
@@ -163,11 +163,14 @@ scipy, matplotlib and pytest from PyPI into `build/venv`) and then calls `make c
 | c2c | deck | c2c from cmlbuf B with the sampler and div30 in place at 7 GHz; high level, low level and duty of ck |
 | pfd_near | deck | the PFD's near flag at UP/DN skews of 0, ±0.2, ±0.6 and ±1 ns, and the reset delay |
 
-The clock decks and the loop decks set `rshunt=1e8`, because the whole deck has no operating
-point that ngspice finds without it (see `doc/failures/div30-bench-operating-point.md`). The
-divider's converter is held off for the first 0.2 ns of every run (port `en_div`). The loop
-bench cannot restart a run from a saved state, because the kit's compact models have internal
-nodes that no `.ic` line reaches (see `doc/failures/loop-restart-internal-nodes.md`).
+The clock decks set `rshunt=1e8`, because a deck with the divider has no operating point that
+ngspice finds without it (see `doc/failures/div30-bench-operating-point.md`). The loop decks
+put 100 MΩ only on the divider's, detector's, reference buffer's and samplers' nodes, because a
+shunt on every node pulls vvar and the regulator's reference filter low (see
+`doc/failures/loop-frequency-drift-after-start.md`). The divider's converter is held off for
+the first 0.2 ns of every run (port `en_div`). The loop bench cannot restart a run from a saved
+state, because the kit's compact models have internal nodes that no `.ic` line reaches (see
+`doc/failures/loop-restart-internal-nodes.md`).
 
 `make crossings` runs each block's shortest bench at the crossings that the specification's
 ranges allow (ss at -20 °C, ff at 105 °C with 1.14 V, and typical transistors with wcs and
