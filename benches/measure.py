@@ -178,3 +178,49 @@ def response_agreement(model, half):
     if not (np.all(np.isfinite(model)) and np.all(np.isfinite(half))) or half[0] == 0:
         raise MeasureError("a response holds a value that is not a number, or starts at zero")
     return 100 * float(np.max(np.abs(model - half / half[0])))
+
+
+def charge_zero(phases, charges, sign, floor):
+    """Phase at which a pump's charge per cycle crosses zero, between the two phases around it.
+
+    sign is the slope the loop needs (+1 or -1, charge against phase). A slope under floor is a dead pump,
+    one of the other sign an inverted pump, and neither is interpolated.
+    """
+    phases = np.asarray(phases, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if sign not in (-1, 1):
+        raise MeasureError(f"the slope the loop needs must be +1 or -1, not {sign}")
+    if len(phases) != len(charges) or len(phases) < 2:
+        raise MeasureError(f"{len(phases)} phases and {len(charges)} charges: needs two or more of each")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(charges))):
+        raise MeasureError("a phase or a charge is not a number")
+    order = np.argsort(phases)
+    phases, charges = phases[order], charges[order]
+    if np.any(np.diff(phases) <= 0):
+        raise MeasureError("two runs share a phase")
+    listed = ", ".join(f"{q:.4g} C at {p:.4g} s" for p, q in zip(phases, charges))
+
+    # check the pump before interpolating
+    slope = (charges[-1] - charges[0]) / (phases[-1] - phases[0])
+    if abs(slope) < floor:
+        raise MeasureError(f"the charge barely moves with the phase ({slope:.3g} C/s against a floor of {floor:.3g}): a dead pump ({listed})")
+    if slope * sign < 0:
+        raise MeasureError(f"the charge moves the wrong way with the phase ({slope:.3g} C/s): an inverted pump ({listed})")
+    if np.any(np.diff(charges) * sign <= 0):
+        raise MeasureError(f"the charge does not move steadily with the phase ({listed})")
+    inside = np.nonzero(charges[:-1] * charges[1:] <= 0)[0]
+    if not len(inside):
+        raise MeasureError(f"the charge keeps its sign over every phase, so its zero lies outside them ({listed})")
+
+    # interpolate across the sign change
+    k = inside[0]
+    straight = phases[k] - charges[k] * (phases[k + 1] - phases[k]) / (charges[k + 1] - charges[k])
+    # Pass a cubic through up to four runs about the sign change, because a pump's charge
+    # bends enough over 8 ps that a straight line misses its zero by about 0.3 ps.
+    first = int(np.clip(k - 1, 0, max(0, len(phases) - 4)))
+    near = slice(first, first + 4)
+    curve = np.polynomial.Polynomial.fit(phases[near], charges[near], len(phases[near]) - 1)
+    roots = [r.real for r in curve.roots() if abs(r.imag) < 1e-9 * np.ptp(phases) and phases[k] <= r.real <= phases[k + 1]]
+    if not roots:
+        raise MeasureError(f"no zero of the interpolated charge between {phases[k]:.4g} and {phases[k + 1]:.4g} s ({listed})")
+    return float(min(roots, key=lambda root: abs(root - straight)))

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Settling run: behavioural oscillator and divider, every other loop block on transistors"""
 
+import concurrent.futures
 import os
 import pathlib
 import sys
@@ -10,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import decks  # noqa: E402
 import measure  # noqa: E402
+import pdcp  # noqa: E402
 import spice  # noqa: E402
 import vco  # noqa: E402
 from loop import T_REF, pick_band  # noqa: E402
@@ -19,6 +21,15 @@ FIRST_EDGE = 0.5e-9
 CYCLES = 50
 OPEN_CYCLES = 4
 LAST = 20
+# Oscillator phases of the held-charge runs, about the timed zero
+PROBE_PS = (-12.0, -4.0, 4.0, 12.0)
+CHARGE_CYCLES = 6
+CHARGE_LAST = 3
+WORKERS = 2
+# A pump whose charge moves less than this per ps of phase counts as dead (a working one gives 0.45-0.6 fC/ps).
+CHARGE_FLOOR = 0.02e-15 / 1e-12
+NODES = ("phase", "vctrl", "smp", "hp", "hn", "xsspd.holdp", "xsspd.holdn")
+VECTORS = ("phase", "vctrl", "smp", "hp", "hn", "holdp", "holdn")
 FIT_TUNES = (0.35, 0.5, 0.65)
 # ck and each stage output, from the first stage to div30's output
 DIVIDER_NODES = ("ck", "xdiv.clk1", "xdiv.clk2", "xdiv.clk3", "div_pfd")
@@ -80,11 +91,19 @@ wrdata divider.dat v(tankp) v(tankn) {" ".join(f"v({node})" for node in DIVIDER_
     return measure.chain_delay(measure.crossings(time, wave["p"] - wave["n"], 0.0, +1), stages)
 
 
-def settle_deck(vdd, code, poly, tune, swing, middle, delay, x0, stop, enable_at):
+def settle_deck(vdd, code, poly, tune, swing, middle, delay, x0, stop, enable_at, name="settle", hold=False):
+    """The loop around the behavioural views; with hold, vctrl sits at the lock value behind a probe source."""
     text = decks.preamble("mimlock settling with a behavioural oscillator", levels=()) + ".options rshunt=1e8\n"
     text += f".include {decks.ROOT / 'model/spice/vco_behavioural.sp'}\n.include {decks.ROOT / 'model/spice/div30_behavioural.sp'}\n"
     kv2, kv1, fa = poly
     kv3 = 0.0
+    saved = " ".join(f"v({node})" for node in NODES)
+    if hold:
+        # Hold vctrl through 10 ohm, because the solver stalls at a sampling edge with a source straight on the pump's drains.
+        held = f"vprobe probe_src 0 {tune:.6f}\nrprobe vctrl probe_src 10"
+        saved += " i(vprobe)"
+    else:
+        held = f".ic v(vctrl)={tune:.6f}"
     text += f"""
 .param vdd={vdd}
 vdd vdd 0 {{vdd}}
@@ -113,21 +132,50 @@ cdiv_in ck 0 8f
 xpfd vdd 0 ref_pfd div_pfd up dn near pfd
 xfll vdd 0 up dn en_fll ib_fll vctrl fllcp
 cw_vctrl vctrl 0 30f
-.ic v(vctrl)={tune:.6f}
-.save v(phase) v(vctrl) v(smp) v(hp) v(hn) v(xsspd.holdp) v(xsspd.holdn)
+{held}
+.save {saved}
 .control
 tran {decks.steps(50):.4e} {stop:.6e} 0 {decks.steps(50):.4e}
-wrdata settle.dat v(phase) v(vctrl) v(smp) v(hp) v(hn) v(xsspd.holdp) v(xsspd.holdn)
+wrdata {name}.dat {saved}
 .endc
 .end
 """
     return text
 
 
-def phases(folder, vdd):
-    time, wave = measure.read_wrdata(folder / "settle.dat", ["phase", "vctrl", "smp", "hp", "hn", "holdp", "holdn"])
+def phases(folder, vdd, name="settle", hold=False):
+    time, wave = measure.read_wrdata(folder / f"{name}.dat", list(VECTORS) + (["probe"] if hold else []))
     edges = measure.crossings(time, wave["smp"], vdd / 2, +1)
     return time, wave, edges, measure.sample(time, wave["phase"], edges)
+
+
+def held_charge(folder, vdd, fits, index, lead):
+    """Pump charge per reference cycle into vctrl held at the lock value, the oscillator lead seconds ahead.
+
+    Pump current into vctrl leaves through the probe source's positive node, so it counts positive.
+    """
+    name = f"charge{index}"
+    stop = FIRST_EDGE + CHARGE_CYCLES * T_REF + 0.2e-9
+    spice.run(folder, name, settle_deck(vdd, *fits, lead * decks.F_VCO, stop, FIRST_EDGE + T_REF / 2, name=name, hold=True))
+    return read_charge(folder, vdd, name, lead)
+
+
+def read_charge(folder, vdd, name, lead):
+    """Oscillator lead, and the charge and held difference of the last cycles, from one held-charge run."""
+    time, wave, edges, phase = phases(folder, vdd, name, hold=True)
+    held, charge, _ = pdcp.per_cycle(time, wave["hp"], wave["hn"], wave["probe"], wave["smp"], vdd)
+    if len(charge) < CHARGE_LAST + 2:
+        raise measure.MeasureError(f"{name}: only {len(charge)} whole reference cycles with the pump on")
+    lead_s = lead + float(np.mean(phase[-CHARGE_LAST:])) / decks.F_VCO
+    return lead_s, charge[-CHARGE_LAST:], held[-CHARGE_LAST:]
+
+
+def charge_zero(runs, gain):
+    """Oscillator lead at which the held charge per cycle is zero, from (lead, charges, held) runs and the gain in Hz/V."""
+    # Correct a lead by moving vctrl against the oscillator's gain: with a positive gain the charge must fall as the lead grows.
+    if not gain or not np.isfinite(gain):
+        raise measure.MeasureError(f"the fitted oscillator gain at the lock value is {gain} Hz/V")
+    return measure.charge_zero([run[0] for run in runs], [np.mean(run[1]) for run in runs], -int(np.sign(gain)), CHARGE_FLOOR)
 
 
 def main():
@@ -139,27 +187,40 @@ def main():
     delay = fit_divider(folder, vdd)
     print(f"settle: band {code}, 6 GHz at vctrl {tune:.4f} V, tank swing {swing:.3f} V about {middle:.3f} V, divider delay {delay * 1e12:.0f} ps", flush=True)
 
-    # find the sampler's zero with the pump off
-    spice.run(folder, "open", settle_deck(vdd, code, poly, tune, swing, middle, delay, 0.0, OPEN_CYCLES * T_REF, 1.0))
+    # time the sampler's zero with the pump off
+    fits = (code, poly, tune, swing, middle, delay)
+    spice.run(folder, "open", settle_deck(vdd, *fits, 0.0, OPEN_CYCLES * T_REF, 1.0))
     time, wave, edges, phase = phases(folder, vdd)
     hold = wave["holdp"] - wave["holdn"]
-    zero = measure.sampling_errors(time, hold, edges[1:], T_REF, 1 / decks.F_VCO) - phase[1:] / decks.F_VCO
-    offset = float(np.mean(zero))
-    x0 = (START_PS * 1e-12 - offset) * decks.F_VCO
-    print(f"settle: open loop error {offset * 1e12:.2f} ps, starting the oscillator {x0 / decks.F_VCO * 1e12:.2f} ps ahead", flush=True)
+    timed = -float(np.mean(measure.sampling_errors(time, hold, edges[1:], T_REF, 1 / decks.F_VCO) - phase[1:] / decks.F_VCO))
+    print(f"settle: the hold capacitors' crossing puts the zero at an oscillator lead of {timed * 1e12:.2f} ps", flush=True)
 
-    # settle with the pump on
+    # find where the held charge per cycle is zero, the runs side by side
+    leads = [timed + offset * 1e-12 for offset in PROBE_PS]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = list(pool.map(lambda pair: held_charge(folder, vdd, fits, *pair), enumerate(leads)))
+    for lead, charges, held in runs:
+        print(f"settle: lead {lead * 1e12:7.2f} ps, held {np.mean(held) * 1e3:7.2f} mV, charge per cycle "
+              + ", ".join(f"{q * 1e15:.4f}" for q in charges) + " fC", flush=True)
+    zero = charge_zero(runs, np.polyval(np.polyder(poly), tune - 0.5))
+    print(f"settle: the held charge is zero at a lead of {zero * 1e12:.2f} ps, {(zero - timed) * 1e12:+.2f} ps from the timed zero", flush=True)
+
+    # settle with the pump on, starting START_PS from the charge's zero
+    x0 = (zero + START_PS * 1e-12) * decks.F_VCO
     stop = FIRST_EDGE + CYCLES * T_REF + 0.2e-9
-    spice.run(folder, "settle", settle_deck(vdd, code, poly, tune, swing, middle, delay, x0, stop, FIRST_EDGE + T_REF / 2))
+    spice.run(folder, "settle", settle_deck(vdd, *fits, x0, stop, FIRST_EDGE + T_REF / 2))
     time, wave, edges, phase = phases(folder, vdd)
     if len(edges) < CYCLES - 1:
         raise measure.MeasureError(f"only {len(edges)} reference edges in the settling run")
-    error_ps = (offset + (phase + x0) / decks.F_VCO) * 1e12
-    np.savetxt(folder / "settle.csv", np.column_stack([np.arange(len(error_ps)), error_ps]), delimiter=",", header="cycle,error_ps", fmt="%.6g")
+    error_ps = ((phase + x0) / decks.F_VCO - zero) * 1e12
+    np.savetxt(folder / "settle.csv", np.column_stack([np.arange(len(error_ps)), error_ps, error_ps + (zero - timed) * 1e12]),
+               delimiter=",", header="cycle,error_ps,error_from_timed_zero_ps", fmt="%.6g")
     figures = measure.settling(error_ps[1:], LAST)
     slope = np.polyfit(edges[-LAST:], phase[-LAST:], 1)[0]
 
     print(f"lock_code = {code}")
+    print(f"timed_zero_ps = {timed * 1e12:.3f}")
+    print(f"charge_zero_ps = {zero * 1e12:.3f}")
     print(f"start_error_ps = {figures['start']:.3f}")
     print(f"final_error_ps = {figures['final']:.3f}")
     print(f"wander_ps = {figures['wander']:.4f}")

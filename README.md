@@ -153,7 +153,7 @@ scipy, matplotlib and pytest from PyPI into `build/venv`) and then calls `make c
 |---|---|---|
 | vco | command | core fed by ldo and cgm_bias from VDD, both buffers and the peak detector as loads; 16 band codes by vctrl 0.2, 0.3, 0.5, 0.7 and 0.8 V at 50 steps a cycle in parallel workers, then a ±20 mV supply step and a 0.1 V vctrl step at the lock code; range, overlap, fine range, K_VCO, pushing, tuning pole, largest device voltage |
 | loop | command | band from short runs around the expected code; a cheaper run of the top level without its divider, detectors and reference buffer, whose averaged node voltages start the whole deck, with a current kick that puts the tank at its running swing and short runs that start the varactor nodes where the kick leaves them settled; two short runs of the whole deck that trim vctrl and place the first reference edge on a falling crossing; then two runs of the whole deck, identical for three reference periods with the loop closed, after which the reference moves +10 ps or -10 ps, ten cycles at 100 steps a cycle; errors read by timing; correction from the half difference, drift from the mean; the model's step response on fits made alongside (agreement) |
-| settle | command | behavioural oscillator and divider fitted at the corner, every other loop block on transistors, from a 12 ps phase error for 50 reference cycles at 50 steps a cycle; errors against the sampler's zero from an open-loop run |
+| settle | command | behavioural oscillator and divider fitted at the corner, every other loop block on transistors; the sampler's zero timed with the pump off, then four six-cycle open-loop runs with vctrl held behind a probe source, two at a time, give the oscillator phase where the pump's charge per cycle is zero; from 12 ps off that zero for 50 reference cycles at 50 steps a cycle; errors against the charge zero, a dead or inverted pump refused |
 | model | command | block fits at the corner, then the loop model (crossover, margin, closed-loop bandwidth, K_VCO and duty spread), the noise budget by source and the cold start of the logic around the real-number model |
 | logic | command, no corners | the logic in Verilator around the real-number model: cold starts, reference stops in every state, a silent, late and untunable VCO, a band tie, a target out of range, a band step, a tail shift, a clk_ctl to clk_wd skew sweep and the register port; then the Icarus reset test |
 | ldo | command | cgm_bias, ldo and vco_core at tail code 7 with the coil; dropout, ldo_ok threshold, PSRR at 1 MHz at the corner's supply and at 1.12 V, output noise over 1-20 MHz, start-up, a load step and the loop gain |
