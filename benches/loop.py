@@ -45,6 +45,7 @@ STILL_INSTANCES = ("xref", "xdiv", "xdiv4", "xpfd", "xpump_on")
 STILL_BLOCKS = tuple(f"xtop.{name}." for name in STILL_INSTANCES)
 STILL_NETS = ("smp", "smpb", "pump_on", "up", "dn", "near", "clk_ctl", "clk_wd", "cnt", "div_pfd", "ref_pfd")
 # Inner plates of the kit's capacitors, 55 mohm from their outer plates, which the operating point sets
+DROPPED_IC = "Transient op started"
 CAP_PLATE = re.compile(r"\.xc[^.]*\.1$")
 # Nodes whose running averages start the whole deck: blocks that run in the oscillator run, and the nets among them.
 # The divider, detector and reference buffer stand still there, so the whole deck takes them from its operating point.
@@ -56,11 +57,15 @@ RUNNING_NETS = tuple(f"xtop.{name}" for name in ("vddvco", "vddvco_core", "vref"
 def run(folder, name, deck):
     """Run a deck of the top level, and refuse a run whose operating point dropped its initial conditions.
 
-    Where source stepping fails, ngspice finds the operating point by a pseudo-transient that ignores every .ic line.
+    Where source stepping fails, ngspice finds the operating point by a pseudo-transient that ignores every .ic line,
+    so the deck runs again with gmin stepping allowed, which is slower but keeps them.
     """
     log = spice.run(folder, name, deck)
-    if "source stepping failed" in log:
-        raise measure.MeasureError(f"{name}: source stepping failed, so the run did not start from its initial conditions")
+    if DROPPED_IC in log:
+        print(f"loop: {name}: source stepping failed, running again with gmin stepping", flush=True)
+        log = spice.run(folder, name, deck.replace(" gminsteps=0 ", " "))
+    if DROPPED_IC in log:
+        raise measure.MeasureError(f"{name}: the operating point was found without its initial conditions")
     return log
 
 

@@ -71,14 +71,23 @@ def test_oscillator_level_leaves_out_the_still_blocks_and_holds_their_nets():
     assert "cw_vvar vvar vss 10f" in text and "cw_vvar vvar vss 10f" in source
 
 
-def test_a_run_whose_operating_point_dropped_its_initial_conditions_is_refused(monkeypatch, tmp_path):
-    print("source stepping that fails falls back to a pseudo-transient without the .ic lines: refused")
+def test_a_run_whose_operating_point_dropped_its_initial_conditions_runs_again_with_gmin_stepping(monkeypatch, tmp_path):
+    print("source stepping that fails falls back to a pseudo-transient without the .ic lines: run again, else refused")
     loop = bench()
-    monkeypatch.setattr(loop.spice, "run", lambda folder, name, deck: "Note: Starting source stepping\nWarning: source stepping failed\n")
-    with pytest.raises(measure.MeasureError, match="did not start from its initial conditions"):
-        loop.run(tmp_path, "start", "deck")
-    monkeypatch.setattr(loop.spice, "run", lambda folder, name, deck: "Note: Starting source stepping\nNote: Source stepping completed\n")
-    assert "completed" in loop.run(tmp_path, "start", "deck")
+    dropped = "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+    decks = []
+
+    def fake(folder, name, deck):
+        decks.append(deck)
+        return dropped if "gminsteps=0" in deck else "Note: Starting gmin stepping\n"
+
+    monkeypatch.setattr(loop.spice, "run", fake)
+    assert "gmin" in loop.run(tmp_path, "start", ".options method=trap gminsteps=0 noopiter\n")
+    assert len(decks) == 2 and "gminsteps" not in decks[1] and "noopiter" in decks[1]
+
+    monkeypatch.setattr(loop.spice, "run", lambda folder, name, deck: dropped)
+    with pytest.raises(measure.MeasureError, match="without its initial conditions"):
+        loop.run(tmp_path, "start", ".options method=trap gminsteps=0 noopiter\n")
 
 
 def test_route_resistance_comes_from_the_top_level():

@@ -40,3 +40,10 @@ operating point drops its initial conditions (source stepping failed) is refused
 
 With these, the same 40 ns run of the whole deck with the pump off holds its frequency within
 0.4 MHz, vctrl within 0.15 mV and vddvco within 0.4 mV (hand run at tt).
+
+At the slow corner the oscillator run's operating point then failed source stepping, with the
+regulator's preload and the varactor nodes' offsets, and ngspice fell back to a pseudo-transient
+that ignores every `.ic` line (vctrl 0.24 V instead of 0.45 V). The bench runs such a deck again
+with gmin stepping allowed, which kept the initial conditions at slow (vctrl 0.4549 V, vddvco
+0.9951 V in a hand check of the same deck), and refuses a run whose operating point still drops
+them.
