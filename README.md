@@ -122,9 +122,12 @@ periods give 29.9988 on the same waveforms); the loop and settle benches stopped
 because the band choice searched the wrong way (band 13 at 0.461 V from a band-choice run
 at fast), which left ratio_corners, vddvco and the settle rows without a fast figure; and the
 filter fault was not counted because the model bench exited when the faulty loop's cold start
-found no lock, although it had printed a phase margin of 10.6 degrees. The loop bench itself
-runs at every corner but refuses its correction, drift and agreement where the phase error
-folds, as it does at tt and slow (see `doc/failures/loop-frequency-drift-after-start.md`).
+found no lock, although it had printed a phase margin of 10.6 degrees. In that run the loop
+bench refused its correction, drift and agreement at tt and slow, because the phase error
+folded after a start that drifted by megahertz. The start was mended afterwards (see
+`doc/failures/loop-frequency-drift-after-start.md`), and hand runs of the loop bench on
+2026-12-21 then gave correction 0.923, 0.705 and 1.042, drift 4.36, 0.16 and 4.11 ps and
+agreement 3.6, 4.0 and 4.6 % at tt, slow and fast.
 The run took 58 minutes on 8 cores, and its benches that ran to their end summed 229 CPU
 minutes (each bench prints `cpu_s`; deck benches print their ngspice time).
 
