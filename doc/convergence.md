@@ -21,3 +21,6 @@ made on the errors at every sampling edge rather than on the correction.
 The error drifts apart by 0.27 ps over 13 reference periods, which is a 37 kHz difference in
 the oscillator's frequency, and the half difference, which the correction is taken from, moves
 by at most 0.03 ps. Each 200-step run took roughly twice the 100-step run's time.
+
+The check was made before the start of the whole deck was mended, and it was not repeated
+after. The blocks and the time step are the same, and only the initial conditions differ.
