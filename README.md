@@ -50,14 +50,14 @@ SystemVerilog block per analog block.
 | (reference spur, untrimmed, mismatch samples) |  | at most -40 |  | dBc |  |  | not measured |
 | (least output high or low time through handover and a reference stop) |  | at least 65 |  | ps |  |  | not measured |
 | (least output high or low time, mismatch samples) |  | at least 65 |  | ps |  |  | not measured |
-| (share of the starting phase error removed after ten reference cycles) |  | at least 0.2 |  |  |  |  | not measured |
-| ratio_tt | loop | at least 29.9, at most 30.1 | 29.966 |  | tt | schematic | met on the schematic |
-| divide_tt | loop | at least 29.99, at most 30.01 | 32.008 |  | tt | schematic | missed on the schematic |
-| (share of the starting phase error removed after ten reference cycles) |  | at least 0.2 |  |  |  |  | not measured |
-| (VCO cycles per reference cycle) |  | at least 29.9, at most 30.1 |  |  |  |  | not measured |
-| (VCO cycles per divider output cycle) |  | at least 29.99, at most 30.01 |  |  |  |  | not measured |
+| lock_tt | loop | at least 0.2 | 0.92 |  | tt | schematic | met on the schematic |
+| ratio_tt | loop | at least 29.9, at most 30.1 | 29.996 |  | tt | schematic | met on the schematic |
+| divide_tt | loop | at least 29.99, at most 30.01 | 30.215 |  | tt | schematic | missed on the schematic |
+| lock_corners | loop | at least 0.2 | 0.7053 |  | slow | schematic | met on the schematic |
+| ratio_corners | loop | at least 29.9, at most 30.1 | 29.996 |  | slow | schematic | met on the schematic |
+| divide_corners | loop | at least 29.99, at most 30.01 | 75.5 |  | slow | schematic | missed on the schematic |
 | power | loop | at most 35 | 22.703 | mW | tt | schematic | met on the schematic |
-| (model against transistors on the phase-step response) |  | at most 20 |  | % |  |  | not measured |
+| model_agreement | loop | at most 20 | 4.57 | % | fast | schematic | met on the schematic |
 | (phase error at the start of the settling run) |  | at least 10 |  | ps |  |  | not measured |
 | (peak-to-peak phase error over the last 20 reference cycles) |  | at most 1 |  | ps |  |  | not measured |
 | (VCO frequency error over the last 20 reference cycles) |  | at most 10 |  | ppm |  |  | not measured |
@@ -76,9 +76,9 @@ SystemVerilog block per analog block.
 | vco_tuning_pole | vco | at least 50 | 58 | MHz | slow | schematic | met on the schematic |
 | vco_pushing | vco | at least -150, at most 150 | -945.3 | MHz/V | fast | schematic | missed on the schematic |
 | vco_device_voltage | vco | at most 1.5 | 1.387 | V | tt | schematic | met on the schematic |
-| (largest excursion of the two stepped runs' mean phase error over the ten cycles) |  | at least -5, at most 5 |  | ps |  |  | not measured |
-| (oscillator supply averaged over the stepped run, whole loop on transistors) |  | at least 0.97, at most 1.03 |  | V |  |  | not measured |
-| (mean phase error over the last 20 reference cycles, against the sampler's zero from the open-loop run) |  | at least -2, at most 2 |  | ps |  |  | not measured |
+| lock_drift | loop | at least -5, at most 5 | 4.112 | ps | fast | schematic | met on the schematic |
+| vddvco | loop | at least 0.97, at most 1.03 | 1.0074 | V | fast | schematic | met on the schematic |
+| (mean phase error over the last 20 reference cycles, against the phase where the held pump charge per cycle is zero in open-loop runs with vctrl held) |  | at least -2, at most 2 |  | ps |  |  | not measured |
 | loop_bw_kvco_low | model | at least 3, at most 6 | 5.3622 | MHz | fast | schematic | met on the schematic |
 | loop_bw_kvco_high | model | at least 3, at most 6 | 3.3376 | MHz | slow | schematic | met on the schematic |
 | loop_bw_duty45 | model | at least 3, at most 6 | 3.7464 | MHz | slow | schematic | met on the schematic |
@@ -112,24 +112,22 @@ SystemVerilog block per analog block.
 | pfd_near_p600 | pfd_near | at most 0 | 0 |  | tt | schematic | met on the schematic |
 | pfd_near_p1000 | pfd_near | at most 0 | 0 |  | tt | schematic | met on the schematic |
 
-Figures from the clean-clone CI run of commit 17d7fc3 (schematic transistor netlists and the model; no extracted layout yet). Rows without a figure are on the pending list; their words stand in brackets.
+Figures from the clean-clone CI run of commit 76d82d6 (schematic transistor netlists and the model; no extracted layout yet). Rows without a figure are on the pending list; their words stand in brackets.
 
 `doc/results.py` wrote the table from that run's `spec/table.md` and `spec/values.csv`. The run
-ended SIGNOFF FAIL on four items that are not open items, each mended in the next commit and
-checked on that run's own output rather than by a second whole run: divide_tt read 32.008
-because the divider's first period after its start-up was counted (the ten cycles' whole
-periods give 29.9988 on the same waveforms); the loop and settle benches stopped at fast
-because the band choice searched the wrong way (band 13 at 0.461 V from a band-choice run
-at fast), which left ratio_corners, vddvco and the settle rows without a fast figure; and the
-filter fault was not counted because the model bench exited when the faulty loop's cold start
-found no lock, although it had printed a phase margin of 10.6 degrees. In that run the loop
-bench refused its correction, drift and agreement at tt and slow, because the phase error
-folded after a start that drifted by megahertz. The start was mended afterwards (see
-`doc/failures/loop-frequency-drift-after-start.md`), and hand runs of the loop bench on
-2026-12-21 then gave correction 0.923, 0.705 and 1.042, drift 4.36, 0.16 and 4.11 ps and
-agreement 3.6, 4.0 and 4.6 % at tt, slow and fast.
-The run took 58 minutes on 8 cores, and its benches that ran to their end summed 229 CPU
-minutes (each bench prints `cpu_s`; deck benches print their ngspice time).
+ended SIGNOFF FAIL on one item that was not yet an open item: divide_tt read 30.215, because
+div30 counted 32 VCO cycles in some of its periods in the whole loop deck (see
+`doc/failures/div30-extra-count-in-loop.md`). The next commit lists it in `signoff/pending`;
+no second whole run was made after that. Every other failing item was on the pending list, and
+all five planted faults were caught. The loop rows were met at every corner: correction 0.920,
+0.705 and 1.042, drift 3.25, 0.16 and 4.11 ps, and model agreement 3.3, 4.0 and 4.6 % at tt,
+slow and fast.
+
+The run took 60 minutes on 8 cores, from its start to its verdict. Its benches summed 265 CPU
+minutes: 236 from the command benches' `cpu_s` (loop 122, settle 49, pdcp_linear 23, model
+22, vco 18, logic and ldo 2) and 29 from the deck benches' ngspice time. The slow settle run,
+which stopped at its divider fit, printed no `cpu_s` and is not in the sum. That is above the
+3 CPU-hour aim (pending item `ci_cpu`).
 
 ## Getting started
 
