@@ -155,6 +155,19 @@ def test_limit_text():
 
 # configurations
 
+# One crossing and one deck bench, for the whole-run tests
+COLD_AMP = """\
+[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 1.14
+temp = -20
+[[bench]]
+name = "amp"
+deck = "amp.sp"
+"""
+
+
 def write(folder, name, text):
     path = folder / name
     path.write_text(textwrap.dedent(text))
@@ -410,17 +423,7 @@ def test_misses_and_failures_reach_the_document(fake_signoff, monkeypatch, tmp_p
 
 
 def test_whole_run_writes_the_document_and_fails_on_a_miss(fake_signoff, tmp_path):
-    config = write(tmp_path, "crossings.toml", """\
-        kind = "models"
-        [[corner]]
-        name = "ss_cold"
-        process = "ss"
-        vdd = 1.14
-        temp = -20
-        [[bench]]
-        name = "amp"
-        deck = "amp.sp"
-        """)
+    config = write(tmp_path, "crossings.toml", 'kind = "models"\n' + COLD_AMP)
     rows = write(tmp_path, "rows.toml", """\
         [[spec]]
         name = "alpha_floor"
@@ -446,16 +449,7 @@ def test_whole_run_writes_the_document_and_fails_on_a_miss(fake_signoff, tmp_pat
 
 
 def test_whole_run_fails_when_sources_change_under_it(fake_signoff, tmp_path, monkeypatch):
-    config = write(tmp_path, "crossings.toml", """\
-        [[corner]]
-        name = "ss_cold"
-        process = "ss"
-        vdd = 1.14
-        temp = -20
-        [[bench]]
-        name = "amp"
-        deck = "amp.sp"
-        """)
+    config = write(tmp_path, "crossings.toml", COLD_AMP)
     rows = write(tmp_path, "rows.toml", "")
     digests = iter([{"ip/amp.sp": "old"}])
     monkeypatch.setattr(crossings, "fingerprint", lambda tree: next(digests, {"ip/amp.sp": "new"}))
