@@ -16,8 +16,11 @@ run of the loop bench at tt with one vctrl trim fewer (vctrl 0.5512 V against 0.
 29.9989. The two stepped runs are the same deck up to the reference step, so what differs at the
 extra counts is the timing of the sampling edges against the divider's own edges.
 
-The likely cause is the samplers' kickback on cmlbuf B's outputs, which c2c shares, reaching the
-converter's output when a sampling edge falls near a ck edge, so that a TSPC stage takes a runt
-pulse. Neither that nor a fault in a div23 cell's swallow has been shown by a run yet. The next
-step is a divider deck driven from the loop's own tank and sampling waveforms, with ck and each
-stage's output saved, and then a fix in c2c or the first stage.
+The -10 ps run of that CI deck was run again by hand with ck and every stage's output saved,
+and gave the same periods. ck held one VCO cycle a period and clk1, div2's output, two, with
+no odd period over the whole run, so c2c and div2 count right, and the sampler's kickback does
+not make them miscount. The extra two cycles come from the div23 chain, which divided clk1 by 16 instead
+of 15 in each of the last four output periods, so one cell added a cycle that its modulus input
+did not ask for. Which cell, and why only in the whole deck, has not been found yet. The next
+step is the same deck with every div23 cell's modulus nodes saved, then a fix in the cell and a
+divider bench case that reproduces it.
