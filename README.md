@@ -117,7 +117,7 @@ Figures from the clean-clone CI run of commit 76d82d6 (schematic transistor netl
 `doc/results.py` wrote the table from that run's `spec/table.md` and `spec/values.csv`. The run
 ended SIGNOFF FAIL on one item that was not yet an open item: divide_tt read 30.215, because
 div30 counted 32 VCO cycles in some of its periods in the whole loop deck (see
-`doc/failures/div30-extra-count-in-loop.md`). The next commit lists it in `signoff/pending`;
+`doc/failures/div30-extra-count-in-loop.md`). A later commit lists it in `signoff/pending`;
 no second whole run was made after that. Every other failing item was on the pending list, and
 all five planted faults were caught. The loop rows were met at every corner: correction 0.920,
 0.705 and 1.042, drift 3.25, 0.16 and 4.11 ps, and model agreement 3.3, 4.0 and 4.6 % at tt,
