@@ -44,8 +44,9 @@ SHUNTED_NETS = tuple(f"xtop.{name}" for name in ("ck", "div_pfd", "ref_pfd", "sm
 STILL_INSTANCES = ("xref", "xdiv", "xdiv4", "xpfd", "xpump_on")
 STILL_BLOCKS = tuple(f"xtop.{name}." for name in STILL_INSTANCES)
 STILL_NETS = ("smp", "smpb", "pump_on", "up", "dn", "near", "clk_ctl", "clk_wd", "cnt", "div_pfd", "ref_pfd")
-# Inner plates of the kit's capacitors, 55 mohm from their outer plates, which the operating point sets
+# ngspice's note where source stepping failed and the operating point was found without the .ic lines
 DROPPED_IC = "Transient op started"
+# Inner plates of the kit's capacitors, 55 mohm from their outer plates, which the operating point sets
 CAP_PLATE = re.compile(r"\.xc[^.]*\.1$")
 # Nodes whose running averages start the whole deck: blocks that run in the oscillator run, and the nets among them.
 # The divider, detector and reference buffer stand still there, so the whole deck takes them from its operating point.
