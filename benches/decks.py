@@ -1,5 +1,6 @@
 """Deck pieces shared by the command benches"""
 
+import importlib.util
 import os
 import pathlib
 
@@ -36,3 +37,11 @@ def bits(prefix, code, width, vdd):
 def steps(per_cycle):
     """Fixed largest time step for a number of steps in one VCO cycle."""
     return 1.0 / (F_VCO * per_cycle)
+
+
+def module(path, name):
+    """A Python file loaded under `name`, for files whose own names clash (the model's loop.py and the loop bench)."""
+    spec = importlib.util.spec_from_file_location(name, path)
+    loaded = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(loaded)
+    return loaded

@@ -2,7 +2,6 @@
 """Closed loop on transistors, a reference phase step from lock"""
 
 import concurrent.futures
-import importlib.util
 import os
 import pathlib
 import re
@@ -372,10 +371,7 @@ def stepped_run(folder, name, vdd, code, state, shunts, kick, start, step, shift
 
 def model_module(name):
     """A module of model/, loaded under its own name, because the model's loop.py shares this bench's name."""
-    spec = importlib.util.spec_from_file_location(f"model_{name}", decks.ROOT / "model" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return decks.module(decks.ROOT / "model" / f"{name}.py", f"model_{name}")
 
 
 def model_response(folder, vdd, code, vctrl, gain, amplitude, common):

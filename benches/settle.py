@@ -2,7 +2,6 @@
 """Settling run: behavioural oscillator and divider, every other loop block on transistors"""
 
 import concurrent.futures
-import importlib.util
 import os
 import pathlib
 import sys
@@ -17,9 +16,7 @@ import spice  # noqa: E402
 import vco  # noqa: E402
 
 # The loop bench by its path, because the model's loop.py shares its name
-_spec = importlib.util.spec_from_file_location("loop_bench", pathlib.Path(__file__).resolve().parent / "loop.py")
-loop_bench = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(loop_bench)
+loop_bench = decks.module(decks.ROOT / "benches" / "loop.py", "loop_bench")
 T_REF, pick_band = loop_bench.T_REF, loop_bench.pick_band
 
 START_PS = 12.0
