@@ -17,7 +17,7 @@ import vco  # noqa: E402
 
 T_REF = 1 / decks.F_REF
 T_VCO = 1 / decks.F_VCO
-STEPS = 100
+STEPS = 50
 OSC_RUN, OSC_KEEP, OSC_STEPS = 30e-9, 1.5e-9, 40
 START_RUN, START_WINDOW, START_TRIALS = 2e-9, 1e-9, 2
 START_SWING = 0.9
@@ -55,15 +55,13 @@ RUNNING_NETS = tuple(f"xtop.{name}" for name in ("vddvco", "vddvco_core", "vref"
 
 
 def run(folder, name, deck):
-    """Run a deck of the top level, and refuse a run whose operating point dropped its initial conditions.
+    """Run a deck of the top level with initial conditions, and refuse a run whose operating point dropped them.
 
-    Where source stepping fails, ngspice finds the operating point by a pseudo-transient that ignores every .ic line,
-    so the deck runs again with gmin stepping allowed, which is slower but keeps them.
+    With most nodes held by .ic lines, gmin stepping finds the operating point in less than half the time that source
+    stepping takes (25 s against 60 s for the whole deck at tt), and ngspice goes on to source stepping where it fails.
+    Where both fail, ngspice finds the operating point by a pseudo-transient that ignores every .ic line.
     """
-    log = spice.run(folder, name, deck)
-    if DROPPED_IC in log:
-        print(f"loop: {name}: source stepping failed, running again with gmin stepping", flush=True)
-        log = spice.run(folder, name, deck.replace(" gminsteps=0 ", " "))
+    log = spice.run(folder, name, deck.replace(" gminsteps=0 ", " "))
     if DROPPED_IC in log:
         raise measure.MeasureError(f"{name}: the operating point was found without its initial conditions")
     return log

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Sampler and pump transfer from cmlbuf B"""
 
+import concurrent.futures
 import os
 import pathlib
 import sys
@@ -15,13 +16,18 @@ F_VCO, T_REF = 6.0e9, 5e-9
 EDGE = 25e-12
 FIRST_EDGE = 1e-9
 STEP = 2e-12
-# A largest step of 2 ps stalled the solver at a sampling edge; runs use 1.5 ps.
-MAX_STEP = 1.5e-12
+# 50 steps a VCO cycle (3.3 ps). Against 1.5 ps they moved no held difference by more than 0.3 mV
+# and no charge by more than 0.1 % (hand runs at tt). An earlier deck stalled at a sampling edge with 2 ps.
+MAX_STEP = 1 / (F_VCO * 50)
 
 # Reference period in the ramp run: 4 degrees of VCO phase later at every sample.
 RAMP_DEG = 4.0
 RAMP_SPAN_DEG = 46.0
-RAMP_LEAD = 2
+# The sweep is split into parts run side by side, each with its own lead periods. The first point of a
+# part that starts near the zero read its held difference 8 mV off the whole sweep's after two lead
+# periods and 1 mV off after three (hand runs at tt), so each part leads by four.
+RAMP_LEAD = 4
+RAMP_PARTS = 2
 
 # Pump transconductance: positive when a positive hp - hn drives current into vctrl, which
 # raises the VCO frequency and so corrects a late VCO.
@@ -178,7 +184,11 @@ def quadrature_control():
     for name, phi in (("held0", 0.0), ("held90", 90.0)):
         lines += [f"alterparam phase0 = {phase_of(phi):.6f}", "reset", f"tran {STEP:.3e} 12n 0 {MAX_STEP:.3e}",
                   "let hdiff = v(hp) - v(hn)", f"meas tran {name} avg hdiff from=6.2n to=8.5n"]
-    lines += ["alterparam enon = 0"]
+    return "\n".join(lines)
+
+
+def leak_control():
+    lines = ["alterparam enon = 0"]
     for vc in (0.3, 0.7):
         tag = int(vc * 10)
         lines += [f"alterparam vc = {vc}", "reset", f"tran {STEP:.3e} 12n 0 {MAX_STEP:.3e}",
@@ -186,37 +196,65 @@ def quadrature_control():
     return "\n".join(lines)
 
 
-def ramp_control(lock_deg, periods):
-    stop = FIRST_EDGE + (periods + 0.3) * (T_REF + RAMP_DEG / 360 / F_VCO)
-    start_deg = lock_deg - RAMP_SPAN_DEG - RAMP_LEAD * RAMP_DEG
+def ramp_control(lock_deg, first, count, name):
+    """Sampling phase stepped RAMP_DEG a period over count points from the first-th point of the whole sweep."""
+    stop = FIRST_EDGE + (RAMP_LEAD + count + 0.3) * (T_REF + RAMP_DEG / 360 / F_VCO)
+    start_deg = lock_deg - RAMP_SPAN_DEG + (first - RAMP_LEAD) * RAMP_DEG
     return "\n".join([
         f"alterparam tref = {T_REF + RAMP_DEG / 360 / F_VCO:.6e}",
         f"alterparam phase0 = {phase_of(start_deg):.6f}",
         "reset",
         f"tran {STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
-        "wrdata ramp.dat v(hp) v(hn) i(vctrl) v(smp)",
+        f"wrdata {name}.dat v(hp) v(hn) i(vctrl) v(smp)",
     ])
 
 
+def sweep_parts(points, parts=RAMP_PARTS):
+    """(first, count) of each part of a sweep of points, in order and without a gap."""
+    size = -(-points // parts)
+    return [(first, min(size, points - first)) for first in range(0, points, size)]
+
+
+def ramp_part(folder, vdd, lock_deg, first, count, index):
+    """Held difference and charge of one part of the sweep, its lead periods dropped."""
+    name = f"ramp{index}"
+    spice.run(folder, name, deck(vdd, ramp_control(lock_deg, first, count, name)))
+    time, wave = measure.read_wrdata(folder / f"{name}.dat", ["hp", "hn", "i", "smp"])
+    held, charge, _ = per_cycle(time, wave["hp"], wave["hn"], wave["i"], wave["smp"], vdd)
+    if len(held) != RAMP_LEAD + count:
+        raise measure.MeasureError(f"{name}: {len(held)} whole periods, not {RAMP_LEAD + count}")
+    return held[RAMP_LEAD:], charge[RAMP_LEAD:]
+
+
 def main():
+    global MAX_STEP
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", pathlib.Path(__file__).resolve().parent.parent / "build" / "pdcp"))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    # A convergence check runs this bench by hand with other steps a VCO cycle.
+    if "--steps" in sys.argv:
+        MAX_STEP = 1 / (F_VCO * int(sys.argv[sys.argv.index("--steps") + 1]))
 
-    print("pdcp: held difference at two phases and leakage while disabled", flush=True)
-    figures = spice.values(spice.run(folder, "quadrature", deck(vdd, quadrature_control())))
-    for name in ("held0", "held90", "leak3", "leak7"):
+    print("pdcp: held difference at two phases, and leakage while disabled beside the sweep", flush=True)
+    points = int(round(2 * RAMP_SPAN_DEG / RAMP_DEG)) + 1
+    with concurrent.futures.ThreadPoolExecutor(max_workers=RAMP_PARTS + 1) as pool:
+        leak = pool.submit(spice.run, folder, "leak", deck(vdd, leak_control()))
+        figures = spice.values(spice.run(folder, "quadrature", deck(vdd, quadrature_control())))
+        for name in ("held0", "held90"):
+            if name not in figures:
+                raise measure.MeasureError(f"the quadrature run printed no {name}")
+        held0, held90 = figures["held0"], figures["held90"]
+        lock_deg = falling_zero(held0, held90)
+        print(f"  held {held0:.4f} V at 0 deg, {held90:.4f} V at 90 deg; falling zero at {lock_deg:.1f} deg", flush=True)
+
+        print(f"pdcp: sweep of the sampling phase through the falling zero, {points} points in {RAMP_PARTS} runs", flush=True)
+        parts = [pool.submit(ramp_part, folder, vdd, lock_deg, first, count, index)
+                 for index, (first, count) in enumerate(sweep_parts(points))]
+        held = np.concatenate([part.result()[0] for part in parts])
+        charge = np.concatenate([part.result()[1] for part in parts])
+        figures.update(spice.values(leak.result()))
+    for name in ("leak3", "leak7"):
         if name not in figures:
-            raise measure.MeasureError(f"the quadrature run printed no {name}")
-    held0, held90 = figures["held0"], figures["held90"]
-    lock_deg = falling_zero(held0, held90)
-    print(f"  held {held0:.4f} V at 0 deg, {held90:.4f} V at 90 deg; falling zero at {lock_deg:.1f} deg", flush=True)
-
-    print("pdcp: sweep of the sampling phase through the falling zero", flush=True)
-    periods = RAMP_LEAD + int(round(2 * RAMP_SPAN_DEG / RAMP_DEG)) + 1
-    spice.run(folder, "ramp", deck(vdd, ramp_control(lock_deg, periods)))
-    time, wave = measure.read_wrdata(folder / "ramp.dat", ["hp", "hn", "i", "smp"])
-    held, charge, _ = per_cycle(time, wave["hp"], wave["hn"], wave["i"], wave["smp"], vdd)
-    held, charge = held[RAMP_LEAD:], charge[RAMP_LEAD:]
+            raise measure.MeasureError(f"the leakage run printed no {name}")
     half = T_REF / 2
     for h, q in zip(held, charge):
         print(f"  held {h * 1e3:8.1f} mV  charge {q * 1e15:9.3f} fC", flush=True)

@@ -19,16 +19,25 @@ import vco  # noqa: E402
 loop_bench = decks.module(decks.ROOT / "benches" / "loop.py", "loop_bench")
 T_REF, pick_band = loop_bench.T_REF, loop_bench.pick_band
 
+# 25 steps a VCO cycle. Against 50 they moved no cycle's error by more than 0.05 ps and the charge's zero
+# by 0.01 ps at tt (hand run; see the convergence record).
+STEPS = 25
 START_PS = 12.0
 FIRST_EDGE = 0.5e-9
+# The error is within 1.6 ps of the zero after 12 cycles, but its slow tail still moves about 0.04 ps
+# a cycle at fast, which the frequency figure reads: the last 20 of 40 cycles gave 8.1 ppm there (hand
+# run at 25 steps) and the last 20 of 50 gave 7.2 ppm (CI run of commit 76d82d6).
 CYCLES = 50
 OPEN_CYCLES = 4
 LAST = 20
 # Oscillator phases of the held-charge runs, about the timed zero
 PROBE_PS = (-12.0, -4.0, 4.0, 12.0)
-CHARGE_CYCLES = 6
-CHARGE_LAST = 3
-WORKERS = 2
+# From the third cycle with the pump on, the charge per cycle lies within 0.15 % of its value three
+# cycles later (hand run at tt).
+CHARGE_CYCLES = 5
+CHARGE_LAST = 2
+# The four held-charge runs side by side
+WORKERS = 4
 # A pump whose charge moves less than this per ps of phase counts as dead (a working one gives 0.45-0.6 fC/ps).
 CHARGE_FLOOR = 0.02e-15 / 1e-12
 NODES = ("phase", "vctrl", "smp", "hp", "hn", "xsspd.holdp", "xsspd.holdn")
@@ -138,7 +147,7 @@ cw_vctrl vctrl 0 30f
 {held}
 .save {saved}
 .control
-tran {decks.steps(50):.4e} {stop:.6e} 0 {decks.steps(50):.4e}
+tran {decks.steps(STEPS):.4e} {stop:.6e} 0 {decks.steps(STEPS):.4e}
 wrdata {name}.dat {saved}
 .endc
 .end
@@ -182,8 +191,12 @@ def charge_zero(runs, gain):
 
 
 def main():
+    global STEPS
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", decks.ROOT / "build" / "settle"))
     vdd = decks.corner_vdd()
+    # A convergence check runs this bench by hand with other steps a cycle.
+    if "--steps" in sys.argv:
+        STEPS = int(sys.argv[sys.argv.index("--steps") + 1])
 
     # fit the behavioural views
     code, poly, tune, swing, middle = fit_oscillator(folder, vdd)

@@ -71,16 +71,18 @@ cwbufn bufn vss 10f   $ estimated wire load: route from buffer B to the samplers
   echo track_bw_ghz = $&track_bw_ghz
   echo chain_bw_ghz = $&chain_bw_ghz
 
+  * Runs take 50 steps a VCO cycle (3.3 ps). Against 1.5 ps the slope's amplitude moved by 0.1 %
+  * and the held amplitude by 0.04 % at tt (hand runs).
   echo sspd: held difference in phase and in quadrature
   alterparam phi = 0
   reset
-  tran 2p 16.4n 0 1.5p
+  tran 2p 16.4n 0 3.333p
   let hdiff = v(hp) - v(hn)
   meas tran held0 avg hdiff from=11.4n to=13.6n
   set h0 = "$&held0"
   alterparam phi = 90
   reset
-  tran 2p 16.4n 0 1.5p
+  tran 2p 16.4n 0 3.333p
   let hdiff = v(hp) - v(hn)
   meas tran held90 avg hdiff from=11.4n to=13.6n
   let bouta = (v(bufp) - v(bufn)) / 2
@@ -115,13 +117,13 @@ cwbufn bufn vss 10f   $ estimated wire load: route from buffer B to the samplers
   set phhi = "$&ph_hi"
   alterparam phi = $phlo
   reset
-  tran 2p 14n 0 1.5p
+  tran 2p 14n 0 3.333p
   let hdiff = v(hp) - v(hn)
   meas tran heldlo avg hdiff from=11.4n to=13.6n
   set hlo = "$&heldlo"
   alterparam phi = $phhi
   reset
-  tran 2p 14n 0 1.5p
+  tran 2p 14n 0 3.333p
   let hdiff = v(hp) - v(hn)
   meas tran heldhi avg hdiff from=11.4n to=13.6n
   let hl = $hlo

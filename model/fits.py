@@ -19,7 +19,8 @@ import spice  # noqa: E402
 
 F_REF, F_VCO = decks.F_REF, decks.F_VCO
 T_REF = 1 / F_REF
-WORKERS = 2
+# Runs at once: the band table in three parts, then the other fits, longest first.
+WORKERS = 3
 
 # oscillator runs
 CODES = range(16)
@@ -678,13 +679,13 @@ def fit(folder, vdd=None, workers=WORKERS, log=print):
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         # band table first: every other run needs the lock band
         log(f"fits: band table, {len(CODES)} codes at vctrl {PRESET_V} V")
-        halves = [[(code, LOCK_TAIL, PRESET_V, 0.0) for code in CODES[part::2]] for part in (0, 1)]
-        jobs = [pool.submit(run_vco, folder / f"band{part}", halves[part], vdd) for part in (0, 1)]
+        parts = [[(code, LOCK_TAIL, PRESET_V, 0.0) for code in CODES[part::workers]] for part in range(workers)]
+        jobs = [pool.submit(run_vco, folder / f"band{part}", parts[part], vdd) for part in range(workers)]
         duty_job = pool.submit(spice.run, folder / "duty", "duty", duty_deck(vdd))
         near_text, skews, ref_edges = near_deck(vdd)
         near_job = pool.submit(spice.run, folder / "near", "near", near_text)
-        even, odd = (job.result() for job in jobs)
-        points = [even[code // 2] if code % 2 == 0 else odd[code // 2] for code in CODES]
+        results = [job.result() for job in jobs]
+        points = [results[index % workers][index // workers] for index in range(len(CODES))]
         table = [point["f_hz"] for point in points]
         band = lock_band(table)
         centre = points[band]

@@ -71,19 +71,19 @@ def test_oscillator_level_leaves_out_the_still_blocks_and_holds_their_nets():
     assert "cw_vvar vvar vss 10f" in text and "cw_vvar vvar vss 10f" in source
 
 
-def test_a_run_whose_operating_point_dropped_its_initial_conditions_runs_again_with_gmin_stepping(monkeypatch, tmp_path):
-    print("source stepping that fails falls back to a pseudo-transient without the .ic lines: run again, else refused")
+def test_a_run_with_initial_conditions_allows_gmin_stepping_and_is_refused_if_it_drops_them(monkeypatch, tmp_path):
+    print("a whole-deck run tries gmin stepping before source stepping; a pseudo-transient without the .ic lines is refused")
     loop = bench()
     dropped = "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
     decks = []
 
     def fake(folder, name, deck):
         decks.append(deck)
-        return dropped if "gminsteps=0" in deck else "Note: Starting gmin stepping\n"
+        return dropped if "gminsteps=0" in deck else "Note: Starting dynamic gmin stepping\n"
 
     monkeypatch.setattr(loop.spice, "run", fake)
     assert "gmin" in loop.run(tmp_path, "start", ".options method=trap gminsteps=0 noopiter\n")
-    assert len(decks) == 2 and "gminsteps" not in decks[1] and "noopiter" in decks[1]
+    assert len(decks) == 1 and "gminsteps" not in decks[0] and "noopiter" in decks[0]
 
     monkeypatch.setattr(loop.spice, "run", lambda folder, name, deck: dropped)
     with pytest.raises(measure.MeasureError, match="without its initial conditions"):

@@ -133,3 +133,21 @@ def test_falling_zero_of_a_known_lag():
 def test_falling_zero_fails_without_signal():
     with pytest.raises(measure.MeasureError):
         pdcp.falling_zero(0.0, 0.0)
+
+
+def test_sweep_parts_cover_every_point_once_in_order():
+    print("the phase sweep's parts cover every point once, in order")
+    for points, parts in ((24, 2), (25, 2), (24, 3), (5, 2), (3, 4)):
+        covered = [first + k for first, count in pdcp.sweep_parts(points, parts) for k in range(count)]
+        assert covered == list(range(points))
+
+
+def test_each_part_starts_its_lead_periods_before_its_first_point():
+    print("a part of the sweep starts RAMP_LEAD steps before its first point")
+    lock = 250.0
+    for first in (0, 12):
+        text = pdcp.ramp_control(lock, first, 12, "ramp")
+        start = lock - pdcp.RAMP_SPAN_DEG + (first - pdcp.RAMP_LEAD) * pdcp.RAMP_DEG
+        assert f"alterparam phase0 = {pdcp.phase_of(start):.6f}" in text
+        stop = pdcp.FIRST_EDGE + (pdcp.RAMP_LEAD + 12 + 0.3) * (pdcp.T_REF + pdcp.RAMP_DEG / 360 / pdcp.F_VCO)
+        assert f"{stop:.4e}" in text and "wrdata ramp.dat" in text

@@ -1,26 +1,74 @@
-# Loop bench time step
+# Time steps of the benches
 
-The loop bench runs the whole transistor deck at 100 time steps a VCO cycle. The choice rests on
-one check at the typical corner: the same deck, netlist and start, run with `benches/loop.py
---steps 200` against the bench's own 100 steps, on 2026-12-21 with the schematic netlist in
-which the filter's own C2 is 0.4 pF. Both pairs of runs fold past a quarter period eight cycles
-after the step (see `doc/failures/loop-frequency-drift-after-start.md`), so the comparison is
-made on the errors at every sampling edge rather than on the correction.
+Each transient bench takes a fixed largest time step, given in steps of one 6 GHz VCO cycle. The
+steps were chosen by running the same deck at two steps and comparing the figures that the bench
+prints. The runs below were made by hand with `signoff sim` at the typical corner on 2026-12-21.
 
-| figure | 100 steps | 200 steps |
+| bench | steps a VCO cycle | checked against | largest change seen |
+|---|---|---|---|
+| loop (whole transistor deck) | 50 | 100 | 0.08 ps in the half difference, 1.1 ps in the mean |
+| settle (behavioural VCO and divider) | 25 | 50 | 0.05 ps in any cycle's error |
+| pdcp_linear (sampler and pump) | 50 | 111 (1.5 ps) | 0.3 mV held, 0.1 % charge |
+| sspd (sampler deck) | 50 | 111 (1.5 ps) | 0.1 % in the slope, 0.04 % in the held amplitude |
+| vco, model oscillator runs | 50 and 40 | not checked again | |
+
+## Loop bench
+
+The 100-step figures are those of the clean-clone CI run of commit 76d82d6 at tt. The 50-step
+run is a hand run of the same bench on commit 02d443b, whose loop bench differs from 76d82d6's
+only in comments and in how it loads the model, with `--steps 50`.
+
+| figure | 100 steps | 50 steps |
 |---|---|---|
-| error at the first edge (ps) | -0.25 | -0.25 |
-| error at the step, +10 ps run (ps) | 0.48 | 0.45 |
-| error 13 edges in, +10 ps run (ps) | -56.45 | -56.72 |
-| half difference at the step (ps) | 10.106 | 10.106 |
-| half difference 10 edges after the step (ps) | 9.109 | 9.137 |
-| largest change of the half difference (ps) | | 0.028 |
-| frequency at the end (MHz) | 5993.213 | 5993.176 |
-| vddvco at the end (V) | 1.00443 | 1.00443 |
+| vctrl after the trim (V) | 0.5504 | 0.5648 |
+| half difference at the step (ps) | 9.927 | 9.923 |
+| half difference 10 cycles later (ps) | 0.795 | 0.757 |
+| largest change of the half difference over the ten cycles (ps) | | 0.078 |
+| correction | 0.9200 | 0.9237 |
+| drift (ps) | 3.251 | 4.069 |
+| model agreement (%) | 3.28 | 3.61 |
+| ratio | 29.9964 | 29.9969 |
+| vddvco (V) | 1.0041 | 1.0041 |
+| power (mW) | 22.703 | 22.700 |
+| CPU (s) | 2405 | 1678 |
 
-The error drifts apart by 0.27 ps over 13 reference periods, which is a 37 kHz difference in
-the oscillator's frequency, and the half difference, which the correction is taken from, moves
-by at most 0.03 ps. Each 200-step run took roughly twice the 100-step run's time.
+The coarser step lowers the oscillator's frequency in the simulation by about 6 MHz, which the
+bench's trim of vctrl takes out (0.5648 V against 0.5504 V). The half difference, which the
+correction and the model agreement are taken from, moves by less than 0.1 ps. The mean of the
+two runs, which the drift is taken from, moves by up to 1.1 ps. It climbs from the timed start
+towards the loop's own zero, and an estimate from its approach puts that zero about 1 ps farther
+from the timed start at 50 steps than at 100. In the hand runs of the 50-step bench the drift was 4.07, -0.43 and 3.74 ps at tt, slow and
+fast, against its 5 ps row.
 
-The check was made before the start of the whole deck was mended, and it was not repeated
-after. The blocks and the time step are the same, and only the initial conditions differ.
+The same bench then found its whole-deck operating points by gmin stepping before source
+stepping. At tt that gave the same figures to the last printed digit and took the bench from
+1678 to 1592 CPU seconds.
+
+An earlier check of 100 against 200 steps, made before the whole deck's start was mended, moved
+the half difference by at most 0.03 ps and the oscillator by 37 kHz.
+
+## Settling bench
+
+The 50-step figures are those of the clean-clone CI run of commit 76d82d6 at tt (50 cycles). The
+25-step run is a hand run of 40 cycles on the working tree of 2026-12-21, in which the div23 cell
+was being revised; that moved the fitted divider delay from 652 to 728 ps, and the divider drives
+only the PFD in this deck.
+
+| figure | 50 steps | 25 steps |
+|---|---|---|
+| timed zero (ps) | 42.11 | 42.16 |
+| charge zero (ps) | 48.929 | 48.925 |
+| error at cycles 1, 10, 20, 30, 40 (ps) | 11.94, 2.30, -1.11, -1.37, -1.04 | 11.94, 2.25, -1.10, -1.34, -1.01 |
+| CPU (s) | 1402 (50 cycles) | 999 (40 cycles) |
+
+The bench runs 50 cycles at 25 steps. A 40-cycle run at fast read 8.1 ppm over its last 20
+cycles against 7.2 ppm over the last 20 of 50, because the error's slow tail is steeper earlier.
+
+## Sampler and pump benches
+
+The pdcp_linear bench at 50 steps gave Gm 6.479 uS, a linear range of 0.459 V and 2.7 % error at
+0.3 V at tt, the same as at 1.5 ps, and 5.449 uS and 0.352 V at slow against 5.445 uS and 0.353 V
+in the CI run of commit 76d82d6. Its phase sweep now runs in two parts side by side, each with
+four lead periods; against the single sweep of that CI run, Gm moved from 6.468 to 6.479 uS and
+the error at 0.3 V from 2.42 to 2.70 % at tt, both at 1.5 ps. The sspd deck at 50 steps gave a slope amplitude of 0.3366 V and
+a held amplitude of 0.3182 V at tt, against 0.3363 V and 0.3181 V at 1.5 ps.
