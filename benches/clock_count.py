@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Divider ratio and converter clock levels"""
+"""Divider ratio, the first div23 cell's timing margin and converter clock levels"""
 
 import argparse
 import os
@@ -13,6 +13,14 @@ import wall_time
 
 NOMINAL_RATIO = 30
 WINDOW_CYCLES = 60
+CELL_NODES = ["a_bar", "a_dyn", "m_latch", "m_bar", "mo"]
+# The divider is enabled at 0.25 ns, and its first output edge comes 36 to 47 input cycles later at tt,
+# after the cells leave the state that the operating point gave them. Open its window after two
+# nominal periods at the lowest frequency, 5.5 GHz, so that start-up is not counted as a period.
+DIVIDER_START = 12e-9
+LEVELS_START = 2e-9
+MID_LOW = 0.25
+MID_HIGH = 0.75
 
 
 def rising_edges(time, value, level):
@@ -71,6 +79,80 @@ def worst_ratio(ratios, nominal=NOMINAL_RATIO):
     return measure.worst(ratios, lambda values: max(values, key=lambda ratio: abs(ratio - nominal)))
 
 
+def longest_mid_level(time, value, supply, start):
+    """Longest stretch after start that a node spends between a quarter and three quarters of supply."""
+    after = time >= start
+    time, value = time[after], value[after]
+    if len(time) < 4:
+        raise measure.MeasureError(f"the run ends before {start:g} s")
+    low, high = MID_LOW * supply, MID_HIGH * supply
+    inside = (value > low) & (value < high)
+    steps = np.diff(inside.astype(int))
+    firsts = list(np.nonzero(steps == 1)[0] + 1)
+    lasts = list(np.nonzero(steps == -1)[0])
+    if inside[0]:
+        firsts.insert(0, 0)
+    if inside[-1]:
+        lasts.append(len(time) - 1)
+
+    # bound each stretch by the interpolated crossing on either side
+    def crossing(outer, inner):
+        level = low if value[outer] <= low else high
+        return time[outer] + (level - value[outer]) / (value[inner] - value[outer]) * (time[inner] - time[outer])
+
+    longest = 0.0
+    for first, last in zip(firsts, lasts):
+        begin = crossing(first - 1, first) if first > 0 else time[0]
+        end = crossing(last + 1, last) if last < len(time) - 1 else time[-1]
+        longest = max(longest, end - begin)
+    return longest
+
+
+def decision_edges(clock_edges, toggle, time, supply, period):
+    """Clock edges at which the cell samples its modulus input: a_bar is low at the edge and rises within half a period.
+
+    The swallow edge, after which a_bar only dips, is not one of them."""
+    rises = measure.crossings(time, toggle, supply / 2, +1)
+    low = np.interp(clock_edges, time, toggle) < supply / 2
+    picked = [edge for edge, was_low in zip(clock_edges, low) if was_low and np.any((rises > edge) & (rises < edge + period / 2))]
+    return np.array(picked)
+
+
+def modulus_slack(time, clock, modulus, toggle, supply, start, period):
+    """Shortest time, in clock periods, between a change of the modulus input and a decision edge.
+
+    A modulus input that never changes after start, or a cell that never decides, has no slack."""
+    after = time >= start
+    time, clock, modulus, toggle = time[after], clock[after], modulus[after], toggle[after]
+    if len(time) < 4:
+        raise measure.MeasureError(f"the run ends before {start:g} s")
+    clock_edges = rising_edges(time, clock, supply / 2)
+    changes = measure.crossings(time, modulus, supply / 2)
+    edges = decision_edges(clock_edges, toggle, time, supply, period)
+    if not len(changes) or not len(edges):
+        return 0.0
+    distance = np.abs(changes[:, None] - edges[None, :]).min()
+    return float(distance / period)
+
+
+def cell_margin(time, data, supply, start, period):
+    """Worst mid-level stretch of the first div23 cell's nodes and its modulus slack, both in periods of its clock.
+
+    period is the clock's nominal period, two input cycles, so that a dead or slow clock is judged against
+    the rate it should have."""
+    if period <= 0:
+        raise measure.MeasureError("the clock period must be positive")
+    stretches = {name: longest_mid_level(time, data[name], supply, start) / period for name in CELL_NODES}
+
+    # A cell whose a_bar stops toggling has decided nothing, so count the whole window against it.
+    after = time >= start
+    if len(measure.crossings(time[after], data["a_bar"][after], supply / 2, +1)) < 2:
+        stretches["a_bar"] = (time[-1] - start) / period
+    worst_node = max(stretches, key=stretches.get)
+    slack = modulus_slack(time, data["clk1"], data["mi"], data["a_bar"], supply, start, period)
+    return stretches[worst_node], worst_node, slack
+
+
 def clock_levels(time, clock, supply, start):
     """Worst high level, worst low level and worst duty cycle over whole clock cycles from start.
 
@@ -115,6 +197,16 @@ def report_divider(start):
     ratios = divide_ratios(input_edges, output_edges, start)
     print(f"div_periods = {len(ratios)}")
     print(f"div_ratio = {worst_ratio(ratios):.4f}")
+
+    # the first div23 cell, from the first output edge of the window
+    _, time, data = read("margin.txt", ["vdd", "clk1", "mi"] + CELL_NODES)
+    later = output_edges[output_edges >= start]
+    opening = later[0] if len(later) else start
+    clock_period = 2 * float(np.median(np.diff(input_edges)))
+    stretch, node, slack = cell_margin(time, data, supply, opening, clock_period)
+    print(f"first div23 cell: longest mid level on {node}")
+    print(f"div_mid_level_pct = {100 * stretch:.1f}")
+    print(f"div_modulus_slack_pct = {100 * slack:.1f}")
     return folder
 
 
@@ -132,13 +224,13 @@ def report_levels(start):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("kind", choices=["divider", "levels"])
-    parser.add_argument("--start", type=float, default=2e-9, help="start of the measured window, s")
+    parser.add_argument("--start", type=float, help="start of the measured window, s")
     arguments = parser.parse_args()
     try:
         if arguments.kind == "divider":
-            folder = report_divider(arguments.start)
+            folder = report_divider(DIVIDER_START if arguments.start is None else arguments.start)
         else:
-            folder = report_levels(arguments.start)
+            folder = report_levels(LEVELS_START if arguments.start is None else arguments.start)
         print(f"wall_s = {wall_time.wall_seconds((folder / 'run.log').read_text()):.1f}")
     except (OSError, ValueError, measure.MeasureError) as error:
         sys.exit(f"clock_count: {error}")

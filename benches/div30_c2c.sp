@@ -2,7 +2,8 @@ Divide-by-30 through c2c from cmlbuf B
 .include ../ip/div30.sp
 .param vdd=1.2 fclk=7e9
 .param tstep={1/(fclk*50)}
-.param tstop={2n+94/fclk}
+* run two nominal periods of start-up ahead of the counted window
+.param tstop={12n+94/fclk}
 
 * supplies and enables
 vdd vdd 0 {vdd}
@@ -46,8 +47,11 @@ cvvar vvar 0 250f
 
 .control
 run
-linearize v(tank_srcp) v(vdd) v(o)
+linearize v(tank_srcp) v(vdd) v(o) v(xdiv.clk1) v(xdiv.mod2) v(xdiv.x2.a_bar) v(xdiv.x2.a_dyn) v(xdiv.x2.m_latch) v(xdiv.x2.m_bar) v(xdiv.mod1)
 wrdata divider.txt v(tank_srcp) v(vdd) v(o)
+
+* nodes of the first div23 cell, for its timing margin
+wrdata margin.txt v(vdd) v(xdiv.clk1) v(xdiv.mod2) v(xdiv.x2.a_bar) v(xdiv.x2.a_dyn) v(xdiv.x2.m_latch) v(xdiv.x2.m_bar) v(xdiv.mod1)
 rusage totalcputime
 .endc
 .end

@@ -10,30 +10,39 @@ xna1 a_latch a_bar vss vss sg13_lv_nmos w=0.6u l=0.13u   $ 0.6 um: lowers a_latc
 xpa3 a_dyn ck vdd vdd sg13_lv_pmos w=1.5u l=0.13u   $ 1.5 um: precharges a_dyn in the low phase
 xna2 a_dyn a_latch a_foot vss sg13_lv_nmos w=1.2u l=0.13u   $ 1.2 um: discharges a_dyn early in the high phase
 xna3 a_foot ck vss vss sg13_lv_nmos w=1.2u l=0.13u   $ 1.2 um: same stack as the device above
-xna4 a_dyn mo a_swallow vss sg13_lv_nmos w=0.8u l=0.13u   $ 0.8 um: swallow discharge fast enough to keep the a_bar dip short
-xna5 a_swallow p a_foot vss sg13_lv_nmos w=0.8u l=0.13u   $ 0.8 um: same stack as the device above
+xna4 a_dyn mo a_swallow vss sg13_lv_nmos w=1.2u l=0.13u   $ 1.2 um: as strong as the toggle branch, which keeps the a_bar dip at a swallow short
+xna5 a_swallow p a_foot vss sg13_lv_nmos w=1.2u l=0.13u   $ 1.2 um: same stack as the device above
 
 * toggle flip-flop, output stage
 xpa4 a_bar a_dyn vdd vdd sg13_lv_pmos w=1.5u l=0.13u   $ 1.5 um: raises a_bar within the high phase
 xna6 a_bar ck a_tail vss sg13_lv_nmos w=0.75u l=0.13u   $ 0.75 um: full fall at 6 GHz slow, weak enough to keep the duty near half
 xna7 a_tail a_dyn vss vss sg13_lv_nmos w=0.75u l=0.13u   $ 0.75 um: same stack as the device above
 
-* buffer the output clock
+* Buffer the output clock through four inverters, so that o rises with a_bar, on the edge where
+* this cell samples mi. The next cell's modulus output then changes about one clock period
+* later, half way to the next sampling edge. With three inverters it changed within 10 ps of
+* the sampling edge at 7 GHz, and the swallow was decided at mid levels.
 xpa5 o_first a_bar vdd vdd sg13_lv_pmos w=0.5u l=0.13u   $ 0.5 um: small load on the toggle loop
 xna8 o_first a_bar vss vss sg13_lv_nmos w=0.3u l=0.13u   $ 0.3 um: small load on the toggle loop
 xpa6 o_second o_first vdd vdd sg13_lv_pmos w=1.2u l=0.13u   $ 1.2 um: taper of about 2.5
 xna9 o_second o_first vss vss sg13_lv_nmos w=0.6u l=0.13u   $ 0.6 um: taper of about 2.5
-xpa7 o o_second vdd vdd sg13_lv_pmos w=3u l=0.13u   $ 3 um: drives the next cell's clock input, about 10 fF
-xna10 o o_second vss vss sg13_lv_nmos w=1.5u l=0.13u   $ 1.5 um: drives the next cell's clock input, about 10 fF
+xpa7 o_third o_second vdd vdd sg13_lv_pmos w=2u l=0.13u   $ 2 um: taper of about 2 into the last inverter
+xna10 o_third o_second vss vss sg13_lv_nmos w=1u l=0.13u   $ 1 um: same load as the PMOS
+xpa8 o o_third vdd vdd sg13_lv_pmos w=4u l=0.13u   $ 4 um: drives the next cell's clock input, about 15 fF
+xna11 o o_third vss vss sg13_lv_nmos w=2u l=0.13u   $ 2 um: drives the next cell's clock input, about 15 fF
 
-* modulus flip-flop, input stage
-xpm1 m_mid o vdd vdd sg13_lv_pmos w=1.5u l=0.13u   $ 1.5 um: m_latch must rise fully in the low phase after mi falls, else the stronger output stage swallows twice
-xpm2 m_mid mi vdd vdd sg13_lv_pmos w=1.5u l=0.13u   $ 1.5 um: same as the device above
+* Gate the modulus flip-flop with a_latch, which is high only in the low phase before a_bar
+* rises. The output buffer did this before, but it follows the dip on a_bar at a swallow.
+xpm1 m_mid a_latch vdd vdd sg13_lv_pmos w=1u l=0.13u   $ 1 um: raises m_latch in the low phase, light load on a_latch
+xpm2 m_mid mi vdd vdd sg13_lv_pmos w=1u l=0.13u   $ 1 um: same as the device above
 xpm3 m_latch ck m_mid vdd sg13_lv_pmos w=1.5u l=0.13u   $ 1.5 um: same stack as the devices above
-xnm1 m_latch mi m_stack vss sg13_lv_nmos w=0.4u l=0.13u   $ 0.4 um: modulus input arrives last, placed at the output
-xnm2 m_stack o vss vss sg13_lv_nmos w=0.4u l=0.13u   $ 0.4 um: same stack as the device above
+xnm1 m_latch a_latch m_stack vss sg13_lv_nmos w=0.5u l=0.13u   $ 0.5 um: lowers m_latch within the low phase after a_latch rises, light load on a_latch
+xnm2 m_stack mi vss vss sg13_lv_nmos w=0.8u l=0.13u   $ 0.8 um: mi settles early, so the late a_latch device sits at the output
 
 * modulus flip-flop, precharged stage
+* Hold m_latch high while m_dyn is low. Without the keeper m_latch floated in the high phase
+* and sagged to 0.87 V at fast and 7 GHz while m_dyn discharged.
+xpm7 m_latch m_dyn vdd vdd sg13_lv_pmos w=0.3u l=0.13u   $ 0.3 um: keeper, weak against the modulus stack in the low phase
 xpm4 m_dyn ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u   $ 0.5 um: small clock load
 xnm3 m_dyn m_latch m_foot vss sg13_lv_nmos w=0.8u l=0.13u   $ 0.8 um: discharges m_dyn before the output stage dips far
 xnm4 m_foot ck vss vss sg13_lv_nmos w=0.8u l=0.13u   $ 0.8 um: same stack as the device above

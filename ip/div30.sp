@@ -2,7 +2,10 @@
 .subckt div30 vdd vss ck o
 
 * The first stage divides by 2 and the div23 chain by 15 (P = 111), so N = 2 x 15 = 30.
-* The output is the last cell's modulus output, high for 7 of the 15 cycles of clk1.
+* The output is the last cell's modulus output, high for 4 of the 15 cycles of clk1.
+* Each cell is clocked from the previous cell's a_bar, which rises on the edge where that cell
+* samples its modulus input. The modulus input then changes about one clock period later, half
+* way between two sampling edges.
 x1 vdd vss ck clk1 div2   $ the only stage at the VCO frequency
 x2 vdd vss clk1 vdd mod2 mod1 clk2 div23   $ p = 1: adds 1 cycle of clk1, mod1 is left open
 x3 vdd vss clk2 vdd o mod2 clk3 div23   $ p = 1: adds 2 cycles of clk1

@@ -338,8 +338,8 @@ def refbuf_deck(vdd):
 
 # runs
 
-def run_all(folder, jobs, workers=2):
-    """Run (name, deck) pairs, at most two ngspice processes at once."""
+def run_all(folder, jobs, workers=3):
+    """Run (name, deck) pairs, a few ngspice processes at once."""
     with futures.ThreadPoolExecutor(max_workers=workers) as pool:
         done = [pool.submit(spice.run, folder, name, deck) for name, deck in jobs]
         for job in done:

@@ -131,11 +131,12 @@ def run_script(folder, kind):
 
 
 def test_script_prints_the_ratio_once(tmp_path):
-    time = np.arange(0, 14e-9, PERIOD / 50)
+    time = np.arange(0, 24e-9, PERIOD / 50)
     source = 0.45 + 0.45 * np.sin(2 * np.pi * time / PERIOD)
     output = 0.6 + 0.6 * np.tanh(5 * np.sin(2 * np.pi * time / (30 * PERIOD) - 1))
     columns = np.column_stack([time, source, time, np.full_like(time, 1.2), time, output])
     np.savetxt(tmp_path / "divider.txt", columns)
+    write_margin(tmp_path)
     (tmp_path / "run.log").write_text("Total elapsed time (seconds) = 12.5\n")
     done = run_script(tmp_path, "divider")
     print(done.stdout)
@@ -143,6 +144,31 @@ def test_script_prints_the_ratio_once(tmp_path):
     assert done.stdout.count("div_ratio = ") == 1
     ratio = float(done.stdout.split("div_ratio = ")[1].split()[0])
     assert ratio == pytest.approx(30, abs=0.01)
+    assert done.stdout.count("div_mid_level_pct = ") == 1
+    assert float(done.stdout.split("div_modulus_slack_pct = ")[1].split()[0]) == pytest.approx(100, abs=2)
+
+
+def write_margin(folder, drop=None):
+    time, data = cell_waves(cycles=90)
+    names = ["vdd", "clk1", "mi"] + clock_count.CELL_NODES
+    if drop:
+        names.remove(drop)
+    np.savetxt(folder / "margin.txt", np.column_stack([column for name in names for column in (time, data[name])]))
+
+
+def test_script_fails_without_the_cell_nodes(tmp_path):
+    time = np.arange(0, 24e-9, PERIOD / 50)
+    source = 0.45 + 0.45 * np.sin(2 * np.pi * time / PERIOD)
+    output = 0.6 + 0.6 * np.tanh(5 * np.sin(2 * np.pi * time / (30 * PERIOD) - 1))
+    np.savetxt(tmp_path / "divider.txt", np.column_stack([time, source, time, np.full_like(time, 1.2), time, output]))
+    (tmp_path / "run.log").write_text("Total elapsed time (seconds) = 12.5\n")
+    done = run_script(tmp_path, "divider")
+    assert done.returncode != 0
+    assert "margin.txt" in done.stderr
+    write_margin(tmp_path, drop="m_bar")
+    done = run_script(tmp_path, "divider")
+    assert done.returncode != 0
+    assert "margin.txt" in done.stderr
 
 
 def test_script_fails_without_data(tmp_path):
@@ -155,3 +181,154 @@ def test_script_fails_on_garbled_data(tmp_path):
     (tmp_path / "c2c.txt").write_text("0 1.2 0 0.1\n1e-12 nan 1e-12 0.2\n")
     (tmp_path / "run.log").write_text("Total elapsed time (seconds) = 12.5\n")
     assert run_script(tmp_path, "levels").returncode != 0
+
+
+CELL_PERIOD = 2 * PERIOD
+SUPPLY = 1.2
+
+
+def logic_wave(time, changes, edge=0.06 * CELL_PERIOD, first=0.0):
+    """A full-swing logic waveform that starts at first and toggles at each instant in changes."""
+    value = np.full_like(time, first)
+    level = first
+    for change in changes:
+        target = SUPPLY - level
+        step = 0.5 * (1 + np.tanh((time - change) / (edge / 4)))
+        value = value + (target - level) * step
+        level = target
+    return value
+
+
+def cell_waves(cycles=24, mi_offset=1.0, steps=100):
+    """First-cell waveforms: a_bar rises 0.1 period after every other clock edge, and the modulus
+    input changes mi_offset periods after such a decision edge, once every six periods."""
+    time = np.arange(cycles * steps) * CELL_PERIOD / steps
+    clock = logic_wave(time, np.arange(1, 2 * cycles) * CELL_PERIOD / 2, first=SUPPLY)
+    toggle = logic_wave(time, np.arange(1, cycles) * CELL_PERIOD + 0.1 * CELL_PERIOD)
+    modulus = logic_wave(time, (np.arange(1, cycles, 6) + mi_offset) * CELL_PERIOD)
+    data = {"vdd": np.full_like(time, SUPPLY), "clk1": clock, "mi": modulus, "a_bar": toggle}
+    for name in clock_count.CELL_NODES[1:]:
+        data[name] = SUPPLY - toggle
+    return time, data
+
+
+def test_clean_edges_give_a_short_mid_level():
+    time, data = cell_waves()
+    stretch, _, _ = clock_count.cell_margin(time, data, SUPPLY, 2 * CELL_PERIOD, CELL_PERIOD)
+    assert stretch < 0.05
+
+
+def test_known_mid_level_stretch():
+    time = np.linspace(0, 10e-9, 10001)
+    value = np.interp(time, [0, 2e-9, 3e-9, 5e-9, 6e-9, 10e-9], [0, 0, 0.6, 0.6, 1.2, 1.2])
+    # 0.3 V to 0.9 V: from 2.5 ns to 5.5 ns
+    assert clock_count.longest_mid_level(time, value, SUPPLY, 0) == pytest.approx(3e-9, rel=1e-3)
+    assert clock_count.longest_mid_level(time, SUPPLY - value, SUPPLY, 0) == pytest.approx(3e-9, rel=1e-3)
+
+
+def test_node_parked_at_mid_level_fails():
+    time, data = cell_waves()
+    parked = (time > 8 * CELL_PERIOD) & (time < 10 * CELL_PERIOD)
+    data["a_bar"] = np.where(parked, 0.5, data["a_bar"])
+    stretch, node, _ = clock_count.cell_margin(time, data, SUPPLY, 2 * CELL_PERIOD, CELL_PERIOD)
+    assert node == "a_bar"
+    assert stretch == pytest.approx(2, abs=0.1)
+
+
+def test_longest_of_two_parked_stretches_in_both_orders():
+    time, data = cell_waves()
+    for first, second in ((0.5, 1.5), (1.5, 0.5)):
+        parked = data["m_latch"].copy()
+        parked[(time > 5 * CELL_PERIOD) & (time < (5 + first) * CELL_PERIOD)] = 0.6
+        parked[(time > 12 * CELL_PERIOD) & (time < (12 + second) * CELL_PERIOD)] = 0.6
+        trial = dict(data, m_latch=parked)
+        stretch, node, _ = clock_count.cell_margin(time, trial, SUPPLY, 2 * CELL_PERIOD, CELL_PERIOD)
+        assert node == "m_latch"
+        assert stretch == pytest.approx(1.5, abs=0.05)
+
+
+def test_modulus_slack_halfway_between_decisions():
+    time, data = cell_waves(mi_offset=1.0)
+    _, _, slack = clock_count.cell_margin(time, data, SUPPLY, 2 * CELL_PERIOD, CELL_PERIOD)
+    assert slack == pytest.approx(1.0, abs=0.02)
+
+
+def test_modulus_change_near_a_decision_edge_has_little_slack():
+    for offset, expected in ((1.8, 0.2), (0.1, 0.1), (-0.1, 0.1)):
+        time, data = cell_waves(mi_offset=offset)
+        _, _, slack = clock_count.cell_margin(time, data, SUPPLY, 2 * CELL_PERIOD, CELL_PERIOD)
+        assert slack == pytest.approx(expected, abs=0.02), offset
+
+
+def test_modulus_change_near_an_other_edge_is_harmless():
+    # the clock edge one period after a decision edge does not sample the modulus input
+    time, data = cell_waves(mi_offset=1.05)
+    _, _, slack = clock_count.cell_margin(time, data, SUPPLY, 2 * CELL_PERIOD, CELL_PERIOD)
+    assert slack == pytest.approx(0.95, abs=0.02)
+
+
+def test_modulus_slack_takes_the_worst_change_in_both_orders():
+    time, data = cell_waves()
+    for early, late in ((0.3, 0.7), (0.7, 0.3)):
+        changes = [(5 + early) * CELL_PERIOD, (15 + late) * CELL_PERIOD]
+        trial = dict(data, mi=logic_wave(time, changes))
+        slack = clock_count.modulus_slack(time, trial["clk1"], trial["mi"], trial["a_bar"], SUPPLY, 2 * CELL_PERIOD, CELL_PERIOD)
+        assert slack == pytest.approx(0.3, abs=0.02)
+
+
+def test_still_modulus_input_or_dead_cell_has_no_slack():
+    time, data = cell_waves()
+    still = np.full_like(time, SUPPLY)
+    assert clock_count.modulus_slack(time, data["clk1"], still, data["a_bar"], SUPPLY, 2 * CELL_PERIOD, CELL_PERIOD) == 0
+    dead = np.zeros_like(time)
+    assert clock_count.modulus_slack(time, data["clk1"], data["mi"], dead, SUPPLY, 2 * CELL_PERIOD, CELL_PERIOD) == 0
+
+
+def test_dead_cell_clock_has_no_slack_and_a_parked_level():
+    time, data = cell_waves()
+    data["clk1"] = np.zeros_like(time)
+    data["a_bar"] = np.full_like(time, 0.6)
+    stretch, node, slack = clock_count.cell_margin(time, data, SUPPLY, 2 * CELL_PERIOD, CELL_PERIOD)
+    assert slack == 0
+    assert node == "a_bar"
+    assert stretch == pytest.approx(22, abs=0.1)
+
+
+def test_clock_at_half_its_rate_is_judged_against_the_nominal_period():
+    # the same waveforms read against a period half as long give twice the stretch and slack
+    time, data = cell_waves(mi_offset=0.3)
+    data["a_bar"] = np.where((time > 8 * CELL_PERIOD) & (time < 9 * CELL_PERIOD), 0.6, data["a_bar"])
+    stretch, _, slack = clock_count.cell_margin(time, data, SUPPLY, 2 * CELL_PERIOD, CELL_PERIOD)
+    half_stretch, _, half_slack = clock_count.cell_margin(time, data, SUPPLY, 2 * CELL_PERIOD, CELL_PERIOD / 2)
+    assert half_stretch == pytest.approx(2 * stretch)
+    assert slack == pytest.approx(0.3, abs=0.02)
+    assert half_slack == pytest.approx(0.6, abs=0.04)
+
+
+def test_stopped_cell_counts_as_undecided_for_the_whole_window():
+    time, data = cell_waves()
+    for level in (0.0, SUPPLY):
+        trial = dict(data, a_bar=np.full_like(time, level))
+        stretch, node, slack = clock_count.cell_margin(time, trial, SUPPLY, 2 * CELL_PERIOD, CELL_PERIOD)
+        assert node == "a_bar"
+        assert stretch == pytest.approx((time[-1] - 2 * CELL_PERIOD) / CELL_PERIOD)
+        assert slack == 0
+
+
+def test_run_ending_before_the_margin_window_fails():
+    time, data = cell_waves()
+    with pytest.raises(measure.MeasureError):
+        clock_count.cell_margin(time, data, SUPPLY, time[-1] + CELL_PERIOD, CELL_PERIOD)
+    with pytest.raises(measure.MeasureError):
+        clock_count.cell_margin(time, data, SUPPLY, 2 * CELL_PERIOD, 0)
+
+
+def test_swallow_dip_on_a_bar_is_not_a_decision_edge():
+    # a_bar stays high through the edge at 8 periods, dipping after it as at a swallow
+    time, data = cell_waves()
+    toggles = [(k + 0.1) * CELL_PERIOD for k in range(1, 24) if k != 8]
+    dip = np.exp(-(((time - 8.08 * CELL_PERIOD) / (0.03 * CELL_PERIOD)) ** 2))
+    toggle = logic_wave(time, toggles) - 0.7 * dip
+    modulus = logic_wave(time, [8.05 * CELL_PERIOD, 15.0 * CELL_PERIOD])
+    slack = clock_count.modulus_slack(time, data["clk1"], modulus, toggle, SUPPLY, 2 * CELL_PERIOD, CELL_PERIOD)
+    assert slack == pytest.approx(1.0, abs=0.02)

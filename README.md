@@ -153,14 +153,14 @@ scipy, matplotlib and pytest from PyPI into `build/venv`) and then calls `make c
 | bench | kind | what it runs |
 |---|---|---|
 | vco | command | core fed by ldo and cgm_bias from VDD, both buffers and the peak detector as loads; 16 band codes by vctrl 0.2, 0.3, 0.5, 0.7 and 0.8 V at 50 steps a cycle in parallel workers, then a ±20 mV supply step and a 0.1 V vctrl step at the lock code; range, overlap, fine range, K_VCO, pushing, tuning pole, largest device voltage |
-| loop | command | band from short runs around the expected code; a cheaper run of the top level without its divider, detectors and reference buffer, whose averaged node voltages start the whole deck, with a current kick that puts the tank at its running swing and short runs that start the varactor nodes where the kick leaves them settled; two short runs of the whole deck that trim vctrl and place the first reference edge on a falling crossing; then two runs of the whole deck, identical for three reference periods with the loop closed, after which the reference moves +10 ps or -10 ps, ten cycles at 100 steps a cycle; errors read by timing; correction from the half difference, drift from the mean; the model's step response on fits made alongside (agreement) |
-| settle | command | behavioural oscillator and divider fitted at the corner, every other loop block on transistors; the sampler's zero timed with the pump off, then four six-cycle open-loop runs with vctrl held behind a probe source, two at a time, give the oscillator phase where the pump's charge per cycle is zero; from 12 ps off that zero for 50 reference cycles at 50 steps a cycle; errors against the charge zero, a dead or inverted pump refused |
+| loop | command | band from short runs around the expected code; a cheaper run of the top level without its divider, detectors and reference buffer, whose averaged node voltages start the whole deck, with a current kick that puts the tank at its running swing and short runs that start the varactor nodes where the kick leaves them settled; two short runs of the whole deck that trim vctrl and place the first reference edge on a falling crossing; then two runs of the whole deck, identical for three reference periods with the loop closed, after which the reference moves +10 ps or -10 ps, ten cycles at 50 steps a cycle, side by side; operating points by gmin stepping before source stepping; errors read by timing; correction from the half difference, drift from the mean; the model's step response on fits made alongside (agreement) |
+| settle | command | behavioural oscillator and divider fitted at the corner, every other loop block on transistors; the sampler's zero timed with the pump off, then four five-cycle open-loop runs with vctrl held behind a probe source, side by side, give the oscillator phase where the pump's charge per cycle is zero; from 12 ps off that zero for 50 reference cycles at 25 steps a cycle; errors against the charge zero, a dead or inverted pump refused |
 | model | command | block fits at the corner, then the loop model (crossover, margin, closed-loop bandwidth, K_VCO and duty spread), the noise budget by source and the cold start of the logic around the real-number model |
 | logic | command, no corners | the logic in Verilator around the real-number model: cold starts, reference stops in every state, a silent, late and untunable VCO, a band tie, a target out of range, a band step, a tail shift, a clk_ctl to clk_wd skew sweep and the register port; then the Icarus reset test |
 | ldo | command | cgm_bias, ldo and vco_core at tail code 7 with the coil; dropout, ldo_ok threshold, PSRR at 1 MHz at the corner's supply and at 1.12 V, output noise over 1-20 MHz, start-up, a load step and the loop gain |
-| pdcp_linear | command | cmlbuf B from a 6 GHz source behind 50 Ω drives the sampler, dummy and c2c; the pump, biased by cgm_bias, into vctrl; sampling phase stepped through ±46° of the falling zero; charge per cycle, Gm, linear range, leakage with the pump disabled |
-| sspd | deck | the same drive; track bandwidth, held amplitude and K_PD about the lock point |
-| divider | deck | div30 through c2c from cmlbuf B with the sampler, dummy, div4 and pfd in place, at 5.5, 6.0, 6.5 and 7.0 GHz; input cycles of every output period in a 60-cycle window, the worst printed |
+| pdcp_linear | command | cmlbuf B from a 6 GHz source behind 50 Ω drives the sampler, dummy and c2c; the pump, biased by cgm_bias, into vctrl; sampling phase stepped through ±46° of the falling zero in two runs side by side at 50 steps a cycle; charge per cycle, Gm, linear range, leakage with the pump disabled |
+| sspd | deck | the same drive at 50 steps a cycle; track bandwidth, held amplitude and K_PD about the lock point |
+| divider | deck | div30 through c2c from cmlbuf B with the sampler, dummy, div4 and pfd in place, at 5.5, 6.0, 6.5 and 7.0 GHz; 12 ns of start-up, then input cycles of every output period in a 60-cycle window, the worst printed; the first div23 cell's modulus slack and its longest mid level |
 | c2c | deck | c2c from cmlbuf B with the sampler and div30 in place at 7 GHz; high level, low level and duty of ck |
 | pfd_near | deck | the PFD's near flag at UP/DN skews of 0, ±0.2, ±0.6 and ±1 ns, and the reset delay |
 
@@ -183,7 +183,7 @@ with bcs passives), outside CI, and writes `doc/crossings.md`.
   the test that covers it.
 - `doc/failures/`: one note per design failure met, with its cause and fix.
 - `doc/attempts/`: the recorded attempts at rows that are still missed.
-- `doc/convergence.md`: the check of the loop bench's 100 steps a cycle against 200.
+- `doc/convergence.md`: the checks behind each bench's time step.
 - `doc/crossings.md`: the block benches at the crossing corners (generated by `benches/crossings.py`).
 - `doc/plots/`: the lock transient, the tuning curves and the phase noise by source, with the
   scripts that draw them.

@@ -1,26 +1,72 @@
 # div30 counts 32 in some periods of the whole loop deck
 
 In the clean-clone CI run of commit 76d82d6 the loop bench at tt gave a divider count of
-30.215 over the ten cycles' whole periods (row divide_tt, 29.99 to 30.01). Read from the two
-stepped runs' waveforms, div30's output periods held these VCO cycles:
+30.215 over the ten cycles' whole periods (row divide_tt, 29.99 to 30.01). A hand rerun of the
+-10 ps deck with every stage saved showed that ck and clk1 counted right, and that the first
+div23 cell (x2) swallowed twice in some clk2 periods, so the chain divided clk1 by 16.
 
-| run | periods from the divider's start |
-|---|---|
-| +10 ps | 32.01, 29.99, 30.01, 31.93, 30.01, 29.99, 30.01, 29.99, 30.01, 29.99, 30.01, 29.99 |
-| -10 ps | 32.01, 29.99, 30.01, 29.99, 30.01, 29.99, 30.01, 29.99, 31.96, 32.05, 32.01, 31.99 |
+## Cause
 
-The first period is the divider's start-up and lies before the counted window. The others are
-real output periods of 5.32 ns, two VCO cycles long. The divider bench, with the same cmlbuf B,
-sampler, dummy, c2c and div30 but a clean tank source, counts 29.985 to 30.012 at tt, and a hand
-run of the loop bench at tt with one vctrl trim fewer (vctrl 0.5512 V against 0.5504 V) counted
-29.9989. The two stepped runs are the same deck up to the reference step, so what differs at the
-extra counts is the timing of the sampling edges against the divider's own edges.
+The first cell samples its modulus input mi (mod2, from x3) on the clk1 edge after the one on
+which its own output rises. mod2 changes after that output edge, x3's clock-to-mo delay and the
+three-inverter output buffer, about 285 ps in all at tt, against a clk1 period of 286 to 364 ps
+from 7.0 to 5.5 GHz, so mi fell just ahead of the sampling edge. m_latch was left between 0.2 and
+0.6 V, m_dyn and m_bar followed at mid levels, mo came out as a runt, and a_bar sat near 0.5 V for
+up to two clk1 cycles before it resolved one way or the other. Which way depended on the few
+picoseconds by which the sampling clock's kickback moved the edges, so the deck counted 16 in
+some periods and 15 in others. The divider bench showed the same hazard at tt. There mi changed
+3.0 % (7 GHz) and 7.9 % (6 GHz) of a clk1 period from the sampling edge, and a node of the cell
+spent up to 95 % of a period between 25 and 75 % of VDD.
 
-The -10 ps run of that CI deck was run again by hand with ck and every stage's output saved,
-and gave the same periods. ck held one VCO cycle a period and clk1, div2's output, two, with
-no odd period over the whole run, so c2c and div2 count right, and the sampler's kickback does
-not make them miscount. The extra two cycles come from the div23 chain, which divided clk1 by 16 instead
-of 15 in each of the last four output periods, so one cell added a cycle that its modulus input
-did not ask for. Which cell, and why only in the whole deck, has not been found yet. The next
-step is the same deck with every div23 cell's modulus nodes saved, then a fix in the cell and a
-divider bench case that reproduces it.
+## Fix
+
+Each div23 cell now drives the next cell's clock from a four-inverter buffer, so that o rises with
+a_bar. The next cell then steps on the edge where this cell samples mi, and its modulus output
+changes about one clk1 period later, half way between two sampling edges. This adds one clk2
+period of latency to the modulus path and leaves the ratio at 15, because each cell still sees mi
+high on exactly one sampling edge per output period. The output of div30 is now high for 4 of
+the 15 clk1 cycles instead of 7.
+
+Two more changes were needed on the way. The buffered output, which gated the modulus
+flip-flop, follows the dip on a_bar at a swallow and pulled m_latch half way down, so the gate is
+now a_latch, which is high only in the low phase before a sampling edge. At fast and 7 GHz
+m_latch then sagged to 0.87 V in the high phase while m_dyn discharged, so a 0.3 um keeper
+driven by m_dyn now holds it high.
+
+## Margin and counts
+
+The divider bench also prints the first cell's margin: the shortest time from a change of mi to a
+sampling edge (div_modulus_slack_pct) and the longest time any of a_bar, a_dyn, m_latch, m_bar and
+mo spends between 25 and 75 % of VDD (div_mid_level_pct), both in nominal clk1 periods of two
+input cycles. A cell whose a_bar stops toggling counts as undecided for the whole window. The
+window opens at 12 ns, because the new chain gives its first output edge 42 to
+47 input cycles after the enable, which the old 2 ns opening counted as a long period. The table
+gives the worst period, slack and mid level (%) from hand runs of the divider bench on
+2026-12-21 (signoff sim, 09:28 UTC for the old cell with the 2 ns opening, 09:59 to 10:30 UTC for
+the new one).
+
+| corner | 5.5 GHz | 6.0 GHz | 6.5 GHz | 7.0 GHz |
+|---|---|---|---|---|
+| tt, old cell | | 30.0096, 7.9, 95.4 | | 30.0123, 3.0, 71.8 |
+| tt | 30.0084, 92.0, 13.6 | 30.0091, 98.6, 14.8 | 30.0095, 90.3, 15.8 | 29.9764, 81.9, 16.9 |
+| fast | 29.9929, 67.5, 10.4 | 30.0078, 73.7, 11.2 | 30.0080, 79.8, 12.1 | 30.0172, 85.9, 13.0 |
+| slow | 44.946, 129.6, 19.7 | 58.327, 0, 146.4 | 61.0, 0, 902.1 | 61.0, 0, 1485.7 |
+
+The longest mid level left at tt and fast is the dip on a_bar at a swallow. At the slow corner
+and 5.5 GHz div2 divides by 3 behind c2c (2.9 to 3.1 input cycles a clk1 cycle), and the chain
+counts 15 clk1 cycles a period with either cell, so both give 45 input cycles a period. The old
+cell prints 40.011 there in the same bench, a span from the window's opening to its first edge.
+Above 5.5 GHz div2 gives no usable clk1 at slow, and the slow rows stay listed misses. The c2c
+bench is unchanged at tt and fast (92.6 and 99.0 % high level), because div23 does not load ck.
+
+At the ff_hot_low and tt_wcs crossings at 7 GHz every period counted 30, and the worst was 30.050
+and 30.045 (slack 90.6 and 81.6 %, mid level 16.4 and 16.9 %). In both runs one output edge came
+7 ps late and the next period was short by as much. That is close to the row's 0.05 limit, and
+the cause of that edge shift has not been found. The old cell did not swallow at all at
+ff_hot_low (see "div23 never swallowed at ff and 105 C").
+
+A hand rerun of the loop bench's -10 ps deck at tt (the CI deck of commit 76d82d6, 10:00 UTC) with the new cells counted 15 clk1 cycles in
+each of its six output periods, 29.990 to 30.010 VCO cycles a period and 29.9997 over the whole
+periods, with a slack of 98.7 % and a mid level of 14.7 % (a_bar). The same deck with the old
+cell gave 15, 15, 16, 16, 16 and 16 clk1 cycles (31.334), a slack of 7.7 % and a mid level of
+101.5 %. The +10 ps deck was not rerun.
