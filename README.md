@@ -50,14 +50,14 @@ SystemVerilog block per analog block.
 | (reference spur, untrimmed, mismatch samples) |  | at most -40 |  | dBc |  |  | not measured |
 | (least output high or low time through handover and a reference stop) |  | at least 65 |  | ps |  |  | not measured |
 | (least output high or low time, mismatch samples) |  | at least 65 |  | ps |  |  | not measured |
-| lock_tt | loop | at least 0.2 | 0.92 |  | tt | schematic | met on the schematic |
-| ratio_tt | loop | at least 29.9, at most 30.1 | 29.996 |  | tt | schematic | met on the schematic |
-| divide_tt | loop | at least 29.99, at most 30.01 | 30.215 |  | tt | schematic | missed on the schematic |
-| lock_corners | loop | at least 0.2 | 0.7053 |  | slow | schematic | met on the schematic |
+| lock_tt | loop | at least 0.2 | 0.9236 |  | tt | schematic | met on the schematic |
+| ratio_tt | loop | at least 29.9, at most 30.1 | 29.997 |  | tt | schematic | met on the schematic |
+| divide_tt | loop | at least 29.99, at most 30.01 | 29.999 |  | tt | schematic | met on the schematic |
+| lock_corners | loop | at least 0.2 | 0.6984 |  | slow | schematic | met on the schematic |
 | ratio_corners | loop | at least 29.9, at most 30.1 | 29.996 |  | slow | schematic | met on the schematic |
-| divide_corners | loop | at least 29.99, at most 30.01 | 75.5 |  | slow | schematic | missed on the schematic |
-| power | loop | at most 35 | 22.703 | mW | tt | schematic | met on the schematic |
-| model_agreement | loop | at most 20 | 4.57 | % | fast | schematic | met on the schematic |
+| divide_corners | loop | at least 29.99, at most 30.01 | 100.01 |  | slow | schematic | missed on the schematic |
+| power | loop | at most 35 | 22.752 | mW | tt | schematic | met on the schematic |
+| model_agreement | loop | at most 20 | 4.56 | % | slow | schematic | met on the schematic |
 | (phase error at the start of the settling run) |  | at least 10 |  | ps |  |  | not measured |
 | (peak-to-peak phase error over the last 20 reference cycles) |  | at most 1 |  | ps |  |  | not measured |
 | (VCO frequency error over the last 20 reference cycles) |  | at most 10 |  | ppm |  |  | not measured |
@@ -76,7 +76,7 @@ SystemVerilog block per analog block.
 | vco_tuning_pole | vco | at least 50 | 58 | MHz | slow | schematic | met on the schematic |
 | vco_pushing | vco | at least -150, at most 150 | -945.3 | MHz/V | fast | schematic | missed on the schematic |
 | vco_device_voltage | vco | at most 1.5 | 1.387 | V | tt | schematic | met on the schematic |
-| lock_drift | loop | at least -5, at most 5 | 4.112 | ps | fast | schematic | met on the schematic |
+| lock_drift | loop | at least -5, at most 5 | 4.069 | ps | tt | schematic | met on the schematic |
 | vddvco | loop | at least 0.97, at most 1.03 | 1.0074 | V | fast | schematic | met on the schematic |
 | (mean phase error over the last 20 reference cycles, against the phase where the held pump charge per cycle is zero in open-loop runs with vctrl held) |  | at least -2, at most 2 |  | ps |  |  | not measured |
 | loop_bw_kvco_low | model | at least 3, at most 6 | 5.3622 | MHz | fast | schematic | met on the schematic |
@@ -94,13 +94,15 @@ SystemVerilog block per analog block.
 | ldo_ready | ldo | at most 2 | 1.661 | us | slow | schematic | met on the schematic |
 | ldo_ok_threshold | ldo | at least 0.9, at most 0.96 | 0.9246 | V | slow | schematic | met on the schematic |
 | ldo_phase_margin | ldo | at least 45 | 58.4 | deg | fast | schematic | met on the schematic |
-| pd_linear_range | pdcp_linear | at least 0.3 | 0.353 | V | slow | schematic | met on the schematic |
-| pump_gm | pdcp_linear | at least 5.1, at most 7.7 | 7.445 | uS | fast | schematic | met on the schematic |
-| pump_off_leak | pdcp_linear | at most 5000 | 73.8 | pA | slow | schematic | met on the schematic |
-| sspd_amplitude | sspd | at least 0.3325, at most 0.3675 | 0.26439 | V | slow | schematic | missed on the schematic |
+| pd_linear_range | pdcp_linear | at least 0.3 | 0.352 | V | slow | schematic | met on the schematic |
+| pump_gm | pdcp_linear | at least 5.1, at most 7.7 | 7.444 | uS | fast | schematic | met on the schematic |
+| pump_off_leak | pdcp_linear | at most 5000 | 74.1 | pA | slow | schematic | met on the schematic |
+| sspd_amplitude | sspd | at least 0.3325, at most 0.3675 | 0.26455 | V | slow | schematic | missed on the schematic |
 | sspd_track_bw | sspd | at least 15 | 11.947 | GHz | slow | schematic | missed on the schematic |
-| divider_counts | divider | at least 29.95, at most 30.05 | 61 |  | slow fclk=6000000000.0 | schematic | missed on the schematic |
-| c2c_high | c2c | at least 90 | 76.29 | % | slow | schematic | missed on the schematic |
+| divider_counts | divider | at least 29.95, at most 30.05 | 61 |  | slow fclk=6500000000.0 | schematic | missed on the schematic |
+| divider_mid_level | divider | at most 25 | 1485.7 | % | slow fclk=7000000000.0 | schematic | missed on the schematic |
+| divider_modulus_slack | divider | at least 25 | 0 | % | slow fclk=6000000000.0 | schematic | missed on the schematic |
+| c2c_high | c2c | at least 90 | 76.28 | % | slow | schematic | missed on the schematic |
 | c2c_low | c2c | at least -10, at most 10 | 24.3 | % | slow | schematic | missed on the schematic |
 | c2c_duty | c2c | at least 40, at most 60 | 54.48 | % | slow | schematic | met on the schematic |
 | pfd_reset_delay | pfd_near | at least 150 | 210.47 | ps | fast | schematic | met on the schematic |
@@ -112,22 +114,27 @@ SystemVerilog block per analog block.
 | pfd_near_p600 | pfd_near | at most 0 | 0 |  | tt | schematic | met on the schematic |
 | pfd_near_p1000 | pfd_near | at most 0 | 0 |  | tt | schematic | met on the schematic |
 
-Figures from the clean-clone CI run of commit 76d82d6 (schematic transistor netlists and the model; no extracted layout yet). Rows without a figure are on the pending list; their words stand in brackets.
+Figures from the clean-clone CI run of commit 84d67cd (schematic transistor netlists and the model; no extracted layout yet). Rows without a figure are on the pending list; their words stand in brackets.
 
-`doc/results.py` wrote the table from that run's `spec/table.md` and `spec/values.csv`. The run
-ended SIGNOFF FAIL on one item that was not yet an open item: divide_tt read 30.215, because
-div30 counted 32 VCO cycles in some of its periods in the whole loop deck (see
-`doc/failures/div30-extra-count-in-loop.md`). A later commit lists it in `signoff/pending`;
-no second whole run was made after that. Every other failing item was on the pending list, and
-all five planted faults were caught. The loop rows were met at every corner: correction 0.920,
-0.705 and 1.042, drift 3.25, 0.16 and 4.11 ps, and model agreement 3.3, 4.0 and 4.6 % at tt,
-slow and fast.
+`doc/results.py` wrote the table from that run's `spec/table.md` and `spec/values.csv`. The run's
+spec check ended open, with every failing row on the pending list. Five of its six planted
+faults were caught. The sixth, a slip in the div23 cell's output buffer aimed at the modulus
+slack row, could not count as caught, because that row already fails at the slow corner. The
+run ended SIGNOFF FAIL on it. That fault has since been taken out of CI, and no whole run was
+made after that. The loop rows were met at every corner: correction 0.924, 0.698 and 1.036, drift 4.07,
+-0.43 and 3.75 ps, and model agreement 3.6, 4.6 and 4.0 % at tt, slow and fast. The divider
+counted 29.999 over the ten cycles at tt and fast. The settling rows show no figure, because the
+slow corner's run stopped at its divider fit. At tt and fast the settling run started 11.94 and
+11.95 ps off the zero and ended with a final error of -1.00 and -0.78 ps, a wander of 0.64 and
+0.66 ps and a frequency error of 6.9 and 7.0 ppm.
 
-The run took 60 minutes on 8 cores, from its start to its verdict. Its benches summed 265 CPU
-minutes: 236 from the command benches' `cpu_s` (loop 122, settle 49, pdcp_linear 23, model
-22, vco 18, logic and ldo 2) and 29 from the deck benches' ngspice time. The slow settle run,
-which stopped at its divider fit, printed no `cpu_s` and is not in the sum. That is above the
-3 CPU-hour aim (pending item `ci_cpu`).
+The run took 56 minutes on 8 cores, from its start to its verdict; the other faults had ended 12
+minutes before the divider fault's runs did. Its command benches' `cpu_s` summed 219 CPU minutes
+(loop 98, settle 42, model 33, vco 27, pdcp_linear 16, ldo and logic 3), and the deck benches
+took 53 minutes of ngspice elapsed time, which is not CPU time and overstates it on a loaded
+machine. The slow settle run, which stopped at its divider fit, printed no `cpu_s` and is not in
+the sum. Both figures are above the 3 CPU-hour and 45-minute aims (pending item `ci_cpu`, see
+`doc/attempts/ci_cpu.md`).
 
 ## Getting started
 

@@ -70,3 +70,12 @@ each of its six output periods, 29.990 to 30.010 VCO cycles a period and 29.9997
 periods, with a slack of 98.7 % and a mid level of 14.7 % (a_bar). The same deck with the old
 cell gave 15, 15, 16, 16, 16 and 16 clk1 cycles (31.334), a slack of 7.7 % and a mid level of
 101.5 %. The +10 ps deck was not rerun.
+
+## The margin rows and a planted slip
+
+The modulus slack row catches a cell whose modulus input lands near its sampling edge, which
+the count row misses. With the last output inverter fed from o_second instead of o_third (a one-name
+slip that inverts o), a hand run of the divider bench at tt read a modulus slack of 0.4 % at
+6 GHz and 10.1 % at 7 GHz, while divider_counts still read 29.991 and 29.988. The slip is not a
+planted fault in CI: the slack row already fails at the slow corner, where div2 gives the cell
+no usable clock, so sign-off cannot count it as caught.

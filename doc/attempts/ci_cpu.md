@@ -1,0 +1,47 @@
+# CI's CPU and wall time
+
+CI runs `signoff run` with eight benches at once. Its whole CPU is taken as the sum of the
+command benches' `cpu_s` over the corners, with the deck benches' ngspice elapsed time beside
+it, because a deck cannot read its own CPU time (ngspice's analysis time is wall time too).
+The aim is 3 CPU hours and 45 minutes of wall time on 8 cores.
+
+| run | command benches' cpu_s | deck benches' elapsed | wall |
+|---|---|---|---|
+| clean-clone CI run of commit 76d82d6 | 236 min | 29 min | 60 min |
+| clean-clone CI run of commit 84d67cd | 219 min | 53 min | 56 min |
+
+## Attempt 1 (commit 76d82d6)
+
+The loop bench started the whole deck from a cheaper run of the oscillator, LDO and bias, with
+no settling pre-roll, and ran its two stepped runs side by side at 100 steps a cycle. The loop
+bench took 122 CPU minutes over the three corners and the settling bench 49.
+
+## Attempt 2 (commit 84d67cd)
+
+Each bench's step was checked against a finer one (see `doc/convergence.md`) and coarsened:
+the loop's stepped and probe runs to 50 steps a cycle, the settling bench to 25, the sampler
+and pump sweep and the sspd deck from 1.5 ps to 50 steps a cycle. The loop's whole-deck
+operating points took gmin stepping before source stepping. Runs that were independent were
+put side by side: the four held-charge runs, the two halves of the pump sweep, three model fits
+at a time.
+
+By hand these cut the loop bench at tt from 2405 to 1592 CPU seconds, the settling bench at tt
+from 1402 to 999 and the pump sweep from 467 to 301. In CI the loop bench took 2047 CPU seconds
+at tt, the vco bench 542 against 372, and the model bench 647 against 426, although neither of
+the last two changed its runs. The sum fell only from 236 to 219 minutes. Every bench's own
+workers add ngspice processes to signoff's eight, so the load average stood at 11 to 12 on 8
+cores half way through the run, and each run took more CPU time for the same work than on a
+quieter machine.
+
+The wall time fell from 60 to 56 minutes. The last 12 of them were a planted divider fault's
+twelve runs, two at a time, after every other fault had ended; that fault is not in CI now
+(see `doc/failures/div30-extra-count-in-loop.md`). The divider deck also runs 10 ns longer now,
+because the re-timed div23 chain gives its first output edge later, and its twelve runs took
+40 minutes of elapsed time against 14.
+
+## Next
+
+Keep the number of ngspice processes near the number of cores: one worker a bench where the
+bench is not on the critical path (vco, model, pdcp_linear, the held-charge runs), and measure
+the sum again in one whole run. Shorten the divider deck's start-up to what its slowest corner
+needs.
