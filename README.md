@@ -133,7 +133,8 @@ minutes before the divider fault's runs did. Its command benches' `cpu_s` summed
 (loop 98, settle 42, model 33, vco 27, pdcp_linear 16, ldo and logic 3), and the deck benches
 took 53 minutes of ngspice elapsed time, which is not CPU time and overstates it on a loaded
 machine. The slow settle run, which stopped at its divider fit, printed no `cpu_s` and is not in
-the sum. Both figures are above the 3 CPU-hour and 45-minute aims (pending item `ci_cpu`, see
+the sum. Both figures are above the 3 CPU-hour and 45-minute aims (pending item `ci_cpu`). The
+same runs' CPU time spreads by up to a fifth from one run to another on this machine (see
 `doc/attempts/ci_cpu.md`).
 
 ## Getting started

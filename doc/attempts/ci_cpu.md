@@ -27,11 +27,15 @@ at a time.
 
 By hand these cut the loop bench at tt from 2405 to 1592 CPU seconds, the settling bench at tt
 from 1402 to 999 and the pump sweep from 467 to 301. In CI the loop bench took 2047 CPU seconds
-at tt, the vco bench 542 against 372, and the model bench 647 against 426, although neither of
-the last two changed its runs. The sum fell only from 236 to 219 minutes. Every bench's own
-workers add ngspice processes to signoff's eight, so the load average stood at 11 to 12 on 8
-cores half way through the run, and each run took more CPU time for the same work than on a
-quieter machine.
+at tt, and the sum fell only from 236 to 219 minutes.
+
+The same runs take quite different CPU times on this machine. The vco bench, whose runs did not
+change, took 372 CPU seconds at tt in the first CI run above, 542 in the second, and 466 alone on
+an idle machine afterwards (hand run, 2026-12-21 12:05 UTC), with the same figures printed each
+time. So one bench's CPU time moved by up to a fifth from run to run, and the figures above do not show how
+much of the loop bench's rise from 1592 to 2047 came from its load in CI. The load average stood
+at 11 to 12 on 8 cores half way through the second run, because every bench's own workers add
+ngspice processes to signoff's eight.
 
 The wall time fell from 60 to 56 minutes. The last 12 of them were a planted divider fault's
 twelve runs, two at a time, after every other fault had ended; that fault is not in CI now
@@ -41,7 +45,7 @@ because the re-timed div23 chain gives its first output edge later, and its twel
 
 ## Next
 
-Keep the number of ngspice processes near the number of cores: one worker a bench where the
-bench is not on the critical path (vco, model, pdcp_linear, the held-charge runs), and measure
-the sum again in one whole run. Shorten the divider deck's start-up to what its slowest corner
-needs.
+Measure the spread of the sum over more than one whole run before changing the benches for it.
+Try fewer workers in the benches that are not on the critical path (vco, model, pdcp_linear),
+so that the number of ngspice processes stays near the number of cores. Shorten the divider
+deck's start-up to what its slowest corner needs.
