@@ -3,6 +3,7 @@
 import importlib.util
 import os
 import pathlib
+import sys
 
 import spice
 
@@ -37,6 +38,11 @@ def bits(prefix, code, width, vdd):
 def steps(per_cycle):
     """Fixed largest time step for a number of steps in one VCO cycle."""
     return 1.0 / (F_VCO * per_cycle)
+
+
+def steps_asked(default):
+    """Steps a VCO cycle from a --steps argument, which a convergence check gives by hand, else default."""
+    return int(sys.argv[sys.argv.index("--steps") + 1]) if "--steps" in sys.argv else default
 
 
 def module(path, name):

@@ -389,9 +389,7 @@ def model_response(folder, vdd, code, vctrl, gain, amplitude, common):
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", decks.ROOT / "build" / "loop"))
     vdd = decks.corner_vdd()
-    # The convergence check runs this bench by hand with --steps 200.
-    steps = int(sys.argv[sys.argv.index("--steps") + 1]) if "--steps" in sys.argv else STEPS
-    step = decks.steps(steps)
+    step = decks.steps(decks.steps_asked(STEPS))
 
     # band and vctrl at lock
     code, tune, gain = pick_band(folder, vdd)

@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import decks  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
@@ -18,7 +19,8 @@ FIRST_EDGE = 1e-9
 STEP = 2e-12
 # 50 steps a VCO cycle (3.3 ps). Against 1.5 ps they moved no held difference by more than 0.3 mV
 # and no charge by more than 0.1 % (hand runs at tt). An earlier deck stalled at a sampling edge with 2 ps.
-MAX_STEP = 1 / (F_VCO * 50)
+STEPS = 50
+MAX_STEP = decks.steps(STEPS)
 
 # Reference period in the ramp run: 4 degrees of VCO phase later at every sample.
 RAMP_DEG = 4.0
@@ -230,9 +232,7 @@ def main():
     global MAX_STEP
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", pathlib.Path(__file__).resolve().parent.parent / "build" / "pdcp"))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    # A convergence check runs this bench by hand with other steps a VCO cycle.
-    if "--steps" in sys.argv:
-        MAX_STEP = 1 / (F_VCO * int(sys.argv[sys.argv.index("--steps") + 1]))
+    MAX_STEP = decks.steps(decks.steps_asked(STEPS))
 
     print("pdcp: held difference at two phases, and leakage while disabled beside the sweep", flush=True)
     points = int(round(2 * RAMP_SPAN_DEG / RAMP_DEG)) + 1

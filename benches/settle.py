@@ -194,9 +194,7 @@ def main():
     global STEPS
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", decks.ROOT / "build" / "settle"))
     vdd = decks.corner_vdd()
-    # A convergence check runs this bench by hand with other steps a cycle.
-    if "--steps" in sys.argv:
-        STEPS = int(sys.argv[sys.argv.index("--steps") + 1])
+    STEPS = decks.steps_asked(STEPS)
 
     # fit the behavioural views
     code, poly, tune, swing, middle = fit_oscillator(folder, vdd)

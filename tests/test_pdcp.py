@@ -151,3 +151,12 @@ def test_each_part_starts_its_lead_periods_before_its_first_point():
         assert f"alterparam phase0 = {pdcp.phase_of(start):.6f}" in text
         stop = pdcp.FIRST_EDGE + (pdcp.RAMP_LEAD + 12 + 0.3) * (pdcp.T_REF + pdcp.RAMP_DEG / 360 / pdcp.F_VCO)
         assert f"{stop:.4e}" in text and "wrdata ramp.dat" in text
+
+
+def test_a_steps_argument_sets_the_steps_a_cycle_else_the_default(monkeypatch):
+    print("--steps N, given by hand for a convergence check, sets the steps a VCO cycle")
+    monkeypatch.setattr(sys, "argv", ["pdcp.py", "--steps", "111"])
+    assert pdcp.decks.steps_asked(50) == 111
+    monkeypatch.setattr(sys, "argv", ["pdcp.py"])
+    assert pdcp.decks.steps_asked(50) == 50
+    assert pdcp.MAX_STEP == pytest.approx(1 / (6.0e9 * 50))
