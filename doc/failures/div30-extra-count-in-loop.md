@@ -52,6 +52,9 @@ the new one).
 | fast | 29.9929, 67.5, 10.4 | 30.0078, 73.7, 11.2 | 30.0080, 79.8, 12.1 | 30.0172, 85.9, 13.0 |
 | slow | 44.946, 129.6, 19.7 | 58.327, 0, 146.4 | 61.0, 0, 902.1 | 61.0, 0, 1485.7 |
 
+The clean-clone CI run of commit 84d67cd gave the same figures for the new cell at every corner
+and frequency.
+
 The longest mid level left at tt and fast is the dip on a_bar at a swallow. At the slow corner
 and 5.5 GHz div2 divides by 3 behind c2c (2.9 to 3.1 input cycles a clk1 cycle), and the chain
 counts 15 clk1 cycles a period with either cell, so both give 45 input cycles a period. The old
@@ -69,7 +72,8 @@ A hand rerun of the loop bench's -10 ps deck at tt (the CI deck of commit 76d82d
 each of its six output periods, 29.990 to 30.010 VCO cycles a period and 29.9997 over the whole
 periods, with a slack of 98.7 % and a mid level of 14.7 % (a_bar). The same deck with the old
 cell gave 15, 15, 16, 16, 16 and 16 clk1 cycles (31.334), a slack of 7.7 % and a mid level of
-101.5 %. The +10 ps deck was not rerun.
+101.5 %. The +10 ps deck was not rerun by hand. In the clean-clone CI run of commit 84d67cd the
+loop bench counted 29.9988 at tt and 29.9991 at fast over the ten cycles' whole periods.
 
 ## The margin rows and a planted slip
 
