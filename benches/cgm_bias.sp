@@ -11,7 +11,7 @@ bripple vdd vdd_ramp v = (time > 25u && time < 30u) ? 0.01*sin(6.2832e6*(time - 
 ven en_source 0 pwl(0 0 1u {vdd} 30u {vdd} 30.2u 0 46u 0 46.2u {vdd})
 ren en_source en 1k
 
-xdut vdd 0 en ib_sscp ib_fll ib_cml vref vvar cgm_bias
+xdut vdd 0 en ib_sscp ib_fll ib_cml vref vvar vbn cgm_bias
 
 * load the pump currents with their receiving diodes
 vsscp ib_sscp sscp_diode 0

@@ -17,7 +17,7 @@ vss vss 0 0
 
 * bias block on its own supply, so that supply_ma is the buffer's
 vbias vddbias 0 {vdd}
-xbias vddbias vss vddbias ib_sscp ib_fll ib vref vvar cgm_bias
+xbias vddbias vss vddbias ib_sscp ib_fll ib vref vvar vbn cgm_bias
 xrsscp ib_sscp vss vss rppd w=0.5u l=40u b=0
 xrfll ib_fll vss vss rppd w=0.5u l=40u b=0
 

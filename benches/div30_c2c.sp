@@ -24,7 +24,7 @@ vsmpb smpb_src 0 pulse({vdd} 0 1n 25p 25p 2.475n 5n)
 rsmpb smpb_src smpb 50
 
 * bias, buffer B with the sampler and its dummy, converter, divider and its loads
-xbias vdd 0 en ib_sscp ib_fll ib_cml vref vvar cgm_bias
+xbias vdd 0 en ib_sscp ib_fll ib_cml vref vvar vbn cgm_bias
 xbufb vdd 0 tankp tankn bufp bufn ib_cml cmlbuf
 xsspd vdd 0 bufp bufn smp smpb hp hn sspd
 xc2c vdd 0 bufp bufn en_div ck c2c

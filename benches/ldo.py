@@ -35,7 +35,7 @@ ven en_src 0 dc {{vdd}} pwl(0 0 {ENABLE_AT * 1e9:.3f}n 0 {ENABLE_AT * 1e9 + 0.05
 ren en_src en 1k
 
 * bias, its pump outputs on their receiving diodes
-xbias vdd 0 en ib_sscp ib_fll ib_cml vref vvar cgm_bias
+xbias vdd 0 en ib_sscp ib_fll ib_cml vref vvar vbn cgm_bias
 xsscp_load ib_sscp ib_sscp 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xfll_load ib_fll ib_fll 0 0 sg13_lv_nmos w=2u l=1u ng=1
 
@@ -48,7 +48,7 @@ rroute vddvco_out vddvco {WIRE}
 croute vddvco 0 50f
 
 * oscillator at its highest tail code, coil outside
-xvco vddvco 0 outp outn lp ln vctrl vvar band0 band1 band2 band3 tail0 tail1 tail2 vco_core
+xvco vddvco 0 outp outn lp ln vctrl vvar vbn band0 band1 band2 band3 tail0 tail1 tail2 vco_core
 xcoil lp ln 0 coil
 * 50 ohm across the tank stops it oscillating at the regulator's time step. The coil shorts lp to
 * ln at DC already, so the resistor leaves the oscillator's DC point and supply current unchanged.

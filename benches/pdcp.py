@@ -131,7 +131,7 @@ def deck(vdd, control):
 * supplies and bias
 vdd vdd 0 {{vdd}}
 vss vss 0 0
-xbias vdd vss vdd ib_sscp ib_fll ib_cml vref vvar cgm_bias
+xbias vdd vss vdd ib_sscp ib_fll ib_cml vref vvar vbn cgm_bias
 xrfll ib_fll vss vss rppd w=0.5u l=40u b=0
 
 * tank stand-in: 0.45 V peak about 0.45 V behind the tank's resistance

@@ -80,7 +80,7 @@ vsmp smp_src 0 pulse(0 {vdd} 1n 25p 25p 2.475n 5n)
 rsmp smp_src smp 50
 vsmpb smpb_src 0 pulse({vdd} 0 1n 25p 25p 2.475n 5n)
 rsmpb smpb_src smpb 50
-xbias vdd 0 en ib_sscp ib_fll ib_cml vref vvar cgm_bias
+xbias vdd 0 en ib_sscp ib_fll ib_cml vref vvar vbn cgm_bias
 xbufb vdd 0 tankp tankn bufp bufn ib_cml cmlbuf
 xsspd vdd 0 bufp bufn smp smpb hp hn sspd
 ven_div en_div 0 pwl(0 0 0.2n 0 0.25n {vdd})
@@ -131,7 +131,7 @@ xvco vctrl tankp tankn phase vco_behavioural f0={decks.F_VCO} fa={fa:.6e} vmid=0
 xdiv phase div_pfd div30_behavioural f0={decks.F_VCO} x0={x0:.8f} delay={delay:.4e} swing={vdd}
 
 * loop blocks on transistors
-xbias vdd 0 en ib_sscp ib_fll ib_cml vref vvar cgm_bias
+xbias vdd 0 en ib_sscp ib_fll ib_cml vref vvar vbn cgm_bias
 xbufb vdd 0 tankp tankn bufp bufn ib_cml cmlbuf
 xref vdd 0 ref_in smp smpb ref_pfd clk_ctl refbuf
 xsspd vdd 0 bufp bufn smp smpb hp hn sspd

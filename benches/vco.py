@@ -26,7 +26,7 @@ POLE_TUNES = (0.45, 0.55)
 POLE_EDGE, POLE_STOP = 2e-9, 13e-9
 WORKERS = int(os.environ.get("VCO_WORKERS", "4"))
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-CORE_PORTS = "vddvco vss tankp tankn lp ln vctrl vvar band0 band1 band2 band3 tail0 tail1 tail2".split()
+CORE_PORTS = "vddvco vss tankp tankn lp ln vctrl vvar vbn band0 band1 band2 band3 tail0 tail1 tail2".split()
 
 
 def preamble(title):
@@ -46,7 +46,7 @@ vss vss 0 0
 ven en 0 {{vdd}}
 
 * bias block and regulator on VDD
-xbias vdd vss en ib_sscp ib_fll ib_cml vref vvar cgm_bias
+xbias vdd vss en ib_sscp ib_fll ib_cml vref vvar vbn cgm_bias
 xmsscp ib_sscp ib_sscp vss vss sg13_lv_nmos w=2u l=2u
 xmfll ib_fll ib_fll vss vss sg13_lv_nmos w=2u l=2u
 xldo vdd vss vref en ldo_out ldo_ok ldo

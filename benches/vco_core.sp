@@ -51,7 +51,7 @@ rt1 t1src tail1 1k
 rt2 t2src tail2 1k
 
 * device under test
-xvco vddcore vss outp outn lp ln vctrl vvar band0 band1 band2 band3 tail0 tail1 tail2 vco_core
+xvco vddcore vss outp outn lp ln vctrl vvar vbn band0 band1 band2 band3 tail0 tail1 tail2 vco_core
 xcoil lp ln vss coil
 
 * one kick across the tank to start it

@@ -1,5 +1,5 @@
 * constant-gm bias and reference
-.subckt cgm_bias vdd vss en ib_sscp ib_fll ib_cml vref vvar
+.subckt cgm_bias vdd vss en ib_sscp ib_fll ib_cml vref vvar vbn
 
 * invert enable
 xmenp en_n en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ logic inverter, drives gates only
@@ -93,4 +93,13 @@ xmd8 gain_gate en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ switch, gate line o
 * filter the varactor bias
 xrf gain_out vvar vss rppd w=0.5u l=400u b=0 $ 208 kohm: corner 140 kHz with the capacitor
 xcf vvar vss cap_cmim w=60u l=60u $ 5.4 pF: ripple on vvar moves the frequency at the full K_VCO
+
+* core NMOS gate bias
+* vbn follows the NMOS threshold, so the AC-coupled pair keeps its overdrive at every corner. It is
+* made on VDD and filtered hard, because the frequency moves about 1 GHz/V with it.
+xmpn vbn_raw vi_gate vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ one unit: 5 uA into the diode
+xmnd vbn_raw vbn_raw vss vss sg13_lv_nmos w=1u l=0.25u ng=1 $ 0.25 um diode like the core pair, near 0.6 V at 5 uA
+xrnf vbn_raw vbn vss rppd w=0.5u l=400u b=0 $ 208 kohm: with the capacitor, a 140 kHz corner
+xcnf vbn vss cap_cmim w=60u l=60u $ 5.4 pF: ripple on vbn moves the frequency
+xmd9 vbn_raw en_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ discharges vbn while disabled
 .ends

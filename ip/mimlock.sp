@@ -3,11 +3,11 @@
 + en en_div preset en_fll en_ss en_out ldo_ok amp_ok near clk_ctl clk_wd cnt
 
 * bias and supply
-xbias vdd vss en ib_sscp ib_fll ib_cml vref vvar cgm_bias
+xbias vdd vss en ib_sscp ib_fll ib_cml vref vvar vbn cgm_bias
 xldo vdd vss vref en vddvco ldo_ok ldo
 
 * oscillator
-xvco vddvco_core vss tankp tankn lp ln vctrl vvar band0 band1 band2 band3 tail0 tail1 tail2 vco_core
+xvco vddvco_core vss tankp tankn lp ln vctrl vvar vbn band0 band1 band2 band3 tail0 tail1 tail2 vco_core
 xcoil lp ln vss coil
 xpeak vddvco_core vss vdd tankp tankn vref amp_ok peakdet
 

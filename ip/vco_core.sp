@@ -1,5 +1,5 @@
 * lc vco core
-.subckt vco_core vddvco vss outp outn lp ln vctrl vvar band0 band1 band2 band3 tail0 tail1 tail2
+.subckt vco_core vddvco vss outp outn lp ln vctrl vvar vbn band0 band1 band2 band3 tail0 tail1 tail2
 
 * cross-coupled pairs
 * The NMOS pair uses 0.25 um, where the kit's threshold is about 0.1 V below that at 0.13 um, to leave

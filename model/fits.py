@@ -63,7 +63,7 @@ def bias_lines():
     """Bias block on VDD, enabled through a logic driver's 1 kohm."""
     return """ven en_src 0 {vdd}
 ren en_src en 1k
-xbias vdd 0 en ib_sscp ib_fll ib_cml vref vvar cgm_bias
+xbias vdd 0 en ib_sscp ib_fll ib_cml vref vvar vbn cgm_bias
 """
 
 
@@ -90,7 +90,7 @@ cw_vddvco vddvco 0 40f
 cw_vvar vvar 0 10f
 
 * core and coil, vctrl through the filter's resistor and ripple capacitor
-xvco vddvco 0 tankp tankn lp ln vctrl vvar band0 band1 band2 band3 tail0 tail1 tail2 vco_core
+xvco vddvco 0 tankp tankn lp ln vctrl vvar vbn band0 band1 band2 band3 tail0 tail1 tail2 vco_core
 xcoil lp ln 0 coil
 vtune tune_src 0 {vtune}
 rtune tune_src vctrl 5k
@@ -442,7 +442,7 @@ xlpf vdd 0 vfilter vref 0 lpf
 
 * oscillator's vctrl port at its operating point
 xldo vdd 0 vref en vddvco ldo_ok ldo
-xvco vddvco 0 tankp tankn lp ln vvco vvar band0 band1 band2 band3 tail0 tail1 tail2 vco_core
+xvco vddvco 0 tankp tankn lp ln vvco vvar vbn band0 band1 band2 band3 tail0 tail1 tail2 vco_core
 xcoil lp ln 0 coil
 vvco vvco 0 dc {vctrl:.4f} ac 1
 {code_sources("band", 4)}{code_sources("tail", 3)}
@@ -581,7 +581,7 @@ def ldo_deck(vdd, band, running_current):
 vdd vdd 0 {{vdd}}
 ven en_src 0 dc {{vdd}} pwl(0 0 {LDO_ENABLE:.4e} 0 {LDO_ENABLE + 50e-12:.4e} {{vdd}})
 ren en_src en 1k
-xbias vdd 0 en ib_sscp ib_fll ib_cml vref vvar cgm_bias
+xbias vdd 0 en ib_sscp ib_fll ib_cml vref vvar vbn cgm_bias
 xload_sscp ib_sscp ib_sscp 0 0 sg13_lv_nmos w=2u l=4u ng=2
 xload_fll ib_fll ib_fll 0 0 sg13_lv_nmos w=2u l=4u ng=2
 xldo vdd 0 vref en vddvco_ldo ldo_ok ldo
@@ -589,7 +589,7 @@ xok ok_load ldo_ok vdd 0 sg13g2_inv_1
 vsense vddvco_ldo vddvco_route 0
 rw_vddvco vddvco_route vddvco 0.2
 cw_vddvco vddvco 0 40f
-xvco vddvco 0 tankp tankn lp ln vctrl vvar band0 band1 band2 band3 tail0 tail1 tail2 vco_core
+xvco vddvco 0 tankp tankn lp ln vctrl vvar vbn band0 band1 band2 band3 tail0 tail1 tail2 vco_core
 xcoil lp ln 0 coil
 vtune tune_src 0 {{vtune}}
 rtune tune_src vctrl 5k

@@ -108,7 +108,7 @@ def test_device_voltage_fails_without_devices():
 # core netlist
 
 SMALL_CORE = """* test core
-.subckt vco_core vdd gnd op on p n ctl bias b0 b1 b2 b3 t0 t1 t2
+.subckt vco_core vdd gnd op on p n ctl bias nbias b0 b1 b2 b3 t0 t1 t2
 xm1 p n tail gnd sg13_lv_nmos w=1u l=0.13u
 xm2 n p tail
 + gnd sg13_lv_nmos w=1u l=0.13u

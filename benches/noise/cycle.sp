@@ -5,12 +5,12 @@
 * again through pushing, K_VCO and the filter path, is included here too.
 vdd vdd 0 dc @vdd@ ac 1
 @codes@
-xbias vdd 0 vdd ib_sscp ib_fll ib_cml vref vvar cgm_bias
+xbias vdd 0 vdd ib_sscp ib_fll ib_cml vref vvar vbn cgm_bias
 xldo vdd 0 vref vdd vddvco ldo_ok ldo
 xlpf vdd 0 vctrl vref 0 lpf
 rhold vctrl hold 100k noisy=0
 vhold hold 0 @vctrl@
-xvco vddvco 0 tankp tankn lp ln vctrl vvar band0 band1 band2 band3 tail0 tail1 tail2 vco_core
+xvco vddvco 0 tankp tankn lp ln vctrl vvar vbn band0 band1 band2 band3 tail0 tail1 tail2 vco_core
 xpeak vddvco 0 vdd tankp tankn vref amp_ok peakdet
 xbufa vdd 0 tankp tankn outa_p outa_n ib_cml cmlbuf
 xbufb vdd 0 tankp tankn bufp bufn ib_cml cmlbuf

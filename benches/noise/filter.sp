@@ -1,7 +1,7 @@
 * loop filter out of preset, and the coil alone
 
 vdd vdd 0 dc @vdd@ ac 1
-xbias vdd 0 vdd ib_sscp ib_fll ib_cml vref vvar cgm_bias
+xbias vdd 0 vdd ib_sscp ib_fll ib_cml vref vvar vbn cgm_bias
 
 * vctrl held through 1 Gohm, noiseless
 xlpf vdd 0 vctrl vref 0 lpf

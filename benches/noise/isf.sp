@@ -3,7 +3,7 @@
 * supply, bias and regulator
 vdd vdd 0 @vdd@
 ven en 0 @vdd@
-xbias vdd 0 en ib_sscp ib_fll ib_cml vref vvar cgm_bias
+xbias vdd 0 en ib_sscp ib_fll ib_cml vref vvar vbn cgm_bias
 xldo vdd 0 vref en vddvco ldo_ok ldo
 
 * Raise the core's supply above the regulator output for the pushing run only.
@@ -20,7 +20,7 @@ vhold hold 0 @vctrl@
 @codes@
 
 * oscillator, coil and the blocks on the tank
-xvco vddcore 0 tankp tankn lp ln vctrl vvar band0 band1 band2 band3 tail0 tail1 tail2 vco_core
+xvco vddcore 0 tankp tankn lp ln vctrl vvar vbn band0 band1 band2 band3 tail0 tail1 tail2 vco_core
 xcoil lp ln 0 coil
 xpeak vddcore 0 vdd tankp tankn vref amp_ok peakdet
 xbufa vdd 0 tankp tankn outa_p outa_n ib_cml cmlbuf

@@ -2,10 +2,10 @@
 
 vdd vdd 0 dc @vdd@ ac 1
 @codes@
-xbias vdd 0 vdd ib_sscp ib_fll ib_cml vref vvar cgm_bias
+xbias vdd 0 vdd ib_sscp ib_fll ib_cml vref vvar vbn cgm_bias
 xldo vdd 0 vref vdd vddvco ldo_ok ldo
 xlpf vdd 0 vctrl vref vdd lpf
-xvco vddvco 0 tankp tankn lp ln vctrl vvar band0 band1 band2 band3 tail0 tail1 tail2 vco_core
+xvco vddvco 0 tankp tankn lp ln vctrl vvar vbn band0 band1 band2 band3 tail0 tail1 tail2 vco_core
 xcoil lp ln 0 coil
 xpeak vddvco 0 vdd tankp tankn vref amp_ok peakdet
 xbufa vdd 0 tankp tankn outa_p outa_n ib_cml cmlbuf

@@ -1,8 +1,8 @@
 * buffer B, tracking samplers and the pump
 
 vdd vdd 0 dc @vdd@ ac 1
-xbias vdd 0 vdd ib_sscp ib_fll ib_cml vref vvar cgm_bias
-xbias_off vdd 0 vdd ib_sscp_off ib_fll_off ib_cml_off vref_off vvar_off cgm_bias
+xbias vdd 0 vdd ib_sscp ib_fll ib_cml vref vvar vbn cgm_bias
+xbias_off vdd 0 vdd ib_sscp_off ib_fll_off ib_cml_off vref_off vvar_off vbn_off cgm_bias
 
 * The buffers' inputs are AC-coupled, so any tank level serves.
 vtank tank 0 dc @vtank@
