@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/mimlock.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv loop plots behavioural unit signoff ci clean
+.PHONY: all venv loop plots noise-plot behavioural unit signoff ci clean
 
 all: loop
 
@@ -18,15 +18,28 @@ $(VENV)/done: requirements.txt
 
 venv: $(VENV)/done
 
-# Typical-corner loop on transistors, and its plot
+# Plots go under build/ unless PLOTS=doc/plots asks to refresh the committed ones
+PLOTS ?= build/plots
+SIM := build/signoff/mimlock.sim
+
+# Typical-corner loop on transistors with its progress as it runs, and its plot
 loop: venv
-	signoff sim $(CONFIG) loop --corner tt
-	$(PY) doc/plots/plot_lock.py build/signoff/mimlock.sim.loop/spec/loop/tt/errors.csv doc/plots/lock_tt.png
+	mkdir -p $(PLOTS)
+	mk/follow.sh $(SIM).loop/spec/loop/tt/command.log signoff sim $(CONFIG) loop --corner tt
+	$(PY) doc/plots/plot_lock.py $(SIM).loop/spec/loop/tt/errors.csv $(PLOTS)/lock_tt.png \
+	  "loop bench, typical corner, schematic transistors, make loop on commit $$(git rev-parse --short HEAD)"
 
 # Tuning curves from the typical vco bench
 plots: venv
-	signoff sim $(CONFIG) vco --corner tt
-	$(PY) doc/plots/plot_tuning.py build/signoff/mimlock.sim.vco/spec/vco/tt/tuning.csv doc/plots/tuning_tt.png
+	mkdir -p $(PLOTS)
+	mk/follow.sh $(SIM).vco/spec/vco/tt/command.log signoff sim $(CONFIG) vco --corner tt
+	$(PY) doc/plots/plot_tuning.py $(SIM).vco/spec/vco/tt/tuning.csv $(PLOTS)/tuning_tt.png
+
+# Phase noise by source from the model bench of a whole run at tt (RUN is its output folder)
+RUN ?= build/signoff/mimlock
+noise-plot: venv
+	mkdir -p $(PLOTS)
+	$(PY) doc/plots/plot_noise.py $(RUN) $(PLOTS)/phase_noise_tt.png "$(RUN_NAME)"
 
 # Loop on ideal views at the plan's numbers
 behavioural: venv

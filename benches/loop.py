@@ -11,38 +11,29 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import decks  # noqa: E402
+import lock_point  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
-import vco  # noqa: E402
 
-T_REF = 1 / decks.F_REF
-T_VCO = 1 / decks.F_VCO
+T_REF, T_VCO = lock_point.T_REF, lock_point.T_VCO
 STEPS = 50
 OSC_RUN, OSC_KEEP, OSC_STEPS = 30e-9, 1.5e-9, 40
 START_RUN, START_WINDOW, START_TRIALS = 2e-9, 1e-9, 2
-START_SWING = 0.9
-PRELOAD_V = 1.0
 PROBE_EDGE, PROBE_RUN, PROBE_RUNS, TRIM_HZ = 2e-9, 2.3e-9, 3, 50e3
 FIRST_EDGE = 4e-9
 PREFIX = 3
 CYCLES = 10
 STEP_PS = 10.0
-EDGE = 80e-12
-EXPECTED_CODE = 8
-TAIL_CODE = 4
-COIL_H = 1.0e-9
-KICK_TIME = 20e-12
-PROBES = ["tankp", "tankn", "xsspd.holdp", "xsspd.holdn", "smp", "div_pfd", "vctrl", "vddvco"]
+# vctrl of the second tuning point, on the side of the preset where 6 GHz lies
+GAIN_STEP_V = 0.1
+PROBES = lock_point.PROBES
 # The divider's, detector's and samplers' nodes, whose dynamic nodes float while their clocks rest, get 100 Mohm to
 # ground for the operating point. A shunt on every node, as rshunt puts it, pulls vvar 55 mV low through its 208 kohm
 # filter and the regulator's reference filter 0.11 V low, and both then drift during the run.
 SHUNTED_BLOCKS = tuple(f"xtop.{name}" for name in ("xdiv", "xc2c.", "xpfd.", "xref.", "xsspd.", "xpump_on."))
 SHUNTED_NETS = tuple(f"xtop.{name}" for name in ("ck", "div_pfd", "ref_pfd", "smp", "smpb", "clk_ctl", "up", "dn", "near",
                                                  "clk_wd", "cnt", "pump_on", "hp", "hn"))
-# Instances that the oscillator run leaves out, and the nets they drive, held there at their resting levels
-STILL_INSTANCES = ("xref", "xdiv", "xdiv4", "xpfd", "xpump_on")
-STILL_BLOCKS = tuple(f"xtop.{name}." for name in STILL_INSTANCES)
-STILL_NETS = ("smp", "smpb", "pump_on", "up", "dn", "near", "clk_ctl", "clk_wd", "cnt", "div_pfd", "ref_pfd")
+STILL_BLOCKS, STILL_NETS = lock_point.STILL_BLOCKS, lock_point.STILL_NETS
 # ngspice's note where source stepping failed and the operating point was found without the .ic lines
 DROPPED_IC = "Transient op started"
 # Inner plates of the kit's capacitors, 55 mohm from their outer plates, which the operating point sets
@@ -65,119 +56,6 @@ def run(folder, name, deck):
     if DROPPED_IC in log:
         raise measure.MeasureError(f"{name}: the operating point was found without its initial conditions")
     return log
-
-
-def pick_band(folder, vdd):
-    """Band whose 6 GHz point lies nearest vctrl 0.5 V, from short runs around the expected code, and its gain."""
-    code = EXPECTED_CODE
-    for _ in range(3):
-        candidates = [c for c in (code - 1, code, code + 1) if 0 <= c <= 15]
-        points = [(c, v, 0.0) for c in candidates for v in (0.4, 0.6)]
-        spice.run(folder, "band", vco.deck(points, vdd))
-        fits = {c: [vco.frequency(folder / f"point{2 * i + k}.dat")[0] for k in (0, 1)] for i, c in enumerate(candidates)}
-        for c, (low, high) in fits.items():
-            print(f"loop: band {c:2d} runs at {low / 1e9:.4f} GHz at 0.4 V and {high / 1e9:.4f} GHz at 0.6 V", flush=True)
-        tunes = {c: 0.4 + (decks.F_VCO - low) / ((high - low) / 0.2) for c, (low, high) in fits.items()}
-        best = min(tunes, key=lambda c: abs(tunes[c] - 0.5))
-        if 0.3 <= tunes[best] <= 0.7:
-            low, high = fits[best]
-            return best, tunes[best], (high - low) / 0.2
-        # Jump to the code that the candidates' step per code puts nearest 6 GHz at 0.5 V.
-        middles = {c: (low + high) / 2 for c, (low, high) in fits.items()}
-        per_code = np.polyfit(list(middles), list(middles.values()), 1)[0]
-        code = int(np.clip(round(best + (decks.F_VCO - middles[best]) / per_code), 1, 14))
-    raise measure.MeasureError("no band within three searches puts 6 GHz inside vctrl 0.3-0.7 V")
-
-
-def oscillator_level(rest):
-    """The top level without the reference buffer, divider, detectors and pump gate, their nets held at `rest`.
-
-    Made from ip/mimlock.sp, so that every block that runs keeps its instance name, loads and wire loads.
-    """
-    lines = (decks.ROOT / "ip" / "mimlock.sp").read_text().split("\n")
-    kept = []
-    for line in lines:
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            line = line.replace(words[1], "mimlock_oscillator", 1)
-        elif words and words[0].lower() in STILL_INSTANCES:
-            continue
-        elif words and words[0].lower() == ".ends":
-            kept += [f"vrest_{net} {net} vss {level:.6f}" for net, level in sorted(rest.items())]
-            line = ".ends mimlock_oscillator"
-        kept.append(line)
-    return "\n".join(kept) + "\n"
-
-
-def oscillator_deck(vdd, code, state, kick, shunts, rest, control, preload=0.0):
-    """The top level with the divider, detector and reference buffer left out and both pumps off, started from `state`.
-
-    Every running block loads vref, vvar, the bias lines and vddvco as it does in the loop, and the tank starts from
-    the same kick as the loop's runs.
-    """
-    enables = {"en_div": "0", "en_ss": "0", "en_fll": "0"}
-    shunts = [node for node in shunts if not node.startswith(STILL_BLOCKS) and node[len("xtop."):] not in rest]
-    text = top_deck(vdd, code, "oscillator alone", state, kick, shunts, "0", control, enables, "all", oscillator_level(rest))
-    # Until the kick, a conductance that draws the running oscillator's extra current puts the regulator at its running
-    # load, so that the run skips the regulator's recovery from the load step, which takes some 60 ns. A conductance,
-    # because a current source breaks the source stepping of the operating point.
-    conductance = preload / PRELOAD_V
-    line = f"bpreload xtop.vddvco_core 0 i=v(xtop.vddvco_core)*{conductance:.6e}*max(0,1-time/{KICK_TIME:.3e})"
-    return text.replace(".control", f"{line}\n.control", 1)
-
-
-def reference(vdd, start, shift=0.0, after=0, edges=PREFIX + CYCLES + 2):
-    """Reference with 80 ps edges, the first rising edge centred on `start`; from edge `after` on, every edge moved by `shift`.
-
-    A piecewise-linear source, so that two runs with different steps are the same deck up to the step.
-    """
-    points = [(0.0, 0.0)]
-    for index in range(edges):
-        moved = shift if index >= after else 0.0
-        rise = start + index * T_REF + moved
-        fall = rise + T_REF / 2
-        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
-    return "pwl(" + " ".join(f"{time:.6e} {level:.4g}" for time, level in points) + ")"
-
-
-def top_deck(vdd, code, title, state, kick, shunts, reference_source, control, enables=None, save=None, level=None):
-    """The whole top level started from `state`; the reference stays low until `start`, so every run is alike up to it.
-
-    shunts names the nodes that get 100 Mohm to ground; None puts it on every node, for the run that finds them.
-    """
-    sources = {"en_div": f"pwl(0 0 20p 0 70p {vdd})", "preset": "0", "en_fll": "0", "en_ss": f"{vdd}", "en_out": f"{vdd}"}
-    sources.update(enables or {})
-    text = decks.preamble(f"mimlock loop on transistors, {title}", levels=("coil",) if level else ("coil", "div30", "mimlock"))
-    text += level or ""
-    text += f"""
-.param vdd={vdd}
-vdd vdd 0 {{vdd}}
-vref_in ref_src 0 {reference_source}
-rref_in ref_src ref_in 100
-{decks.bits("band", code, 4, vdd)}
-{decks.bits("tail", TAIL_CODE, 3, vdd)}
-ven en 0 {vdd}
-ven_div en_div 0 {sources["en_div"]}
-vpreset preset 0 {sources["preset"]}
-ven_fll en_fll 0 {sources["en_fll"]}
-ven_ss en_ss 0 {sources["en_ss"]}
-ven_out en_out 0 {sources["en_out"]}
-xtop vdd 0 ref_in clk_out_p clk_out_n band0 band1 band2 band3 tail0 tail1 tail2
-+ en en_div preset en_fll en_ss en_out ldo_ok amp_ok near clk_ctl clk_wd cnt {"mimlock_oscillator" if level else "mimlock"}
-cload_p clk_out_p 0 100f
-cload_n clk_out_n 0 100f
-
-* A 20 ps current pulse across the tank puts it at its running swing, so the regulator sees the running load at once.
-ikick xtop.tankn xtop.tankp pulse(0 {kick / KICK_TIME:.6e} 1p 1p 1p {KICK_TIME:.3e} 1)
-{"".join(f".ic v({node})={value:.9g}{chr(10)}" for node, value in sorted(state.items()))}
-{".options rshunt=1e8" if shunts is None else chr(10).join(f"rshunt{index} {node} 0 100meg" for index, node in enumerate(shunts))}
-.save {save or " ".join(f"v(xtop.{name})" for name in PROBES) + " i(vdd)"}
-.control
-{control}
-.endc
-.end
-"""
-    return text
 
 
 def resistor_nodes(netlist, net):
@@ -209,14 +87,6 @@ def set_vctrl(state, value):
         state[node] += shift
 
 
-def route_resistance():
-    """The estimated resistance of the route from the regulator to the oscillator, from the top level."""
-    found = re.search(r"(?im)^rw_vddvco\s+vddvco\s+vddvco_core\s+(\S+)", (decks.ROOT / "ip" / "mimlock.sp").read_text())
-    if not found:
-        raise measure.MeasureError("the top level has no route resistor rw_vddvco")
-    return float(found.group(1))
-
-
 def window_average(time, value, start, stop):
     """Time average of a node over [start, stop]."""
     keep = (time >= start) & (time <= stop)
@@ -228,14 +98,14 @@ def node_values(wave):
     return {name[2:-1]: value for name, value in wave.items() if name.startswith("v(") and "#" not in name}
 
 
-def shunted_nodes(folder, vdd, code, tune):
+def shunted_nodes(folder, vdd, point, tune):
     """Nodes of the divider, detector, reference buffer and samplers, and the resting levels of the nets among them.
 
     From an operating point of the whole top level with a shunt on every node, the reference low and the divider off.
     """
     control = "op\nset filetype=ascii\nwrite op.raw"
     state = {"xtop.vctrl": tune, "xtop.xlpf.mid": tune}
-    spice.run(folder, "nodes", top_deck(vdd, code, "operating point", state, 0.0, None, "0", control, {"en_div": "0", "en_ss": "0"}, "all"))
+    spice.run(folder, "nodes", lock_point.top_deck(vdd, *point, "operating point", state, 0.0, None, "0", control, {"en_div": "0", "en_ss": "0"}, "all"))
     nodes = node_values(spice.read_raw(folder / "op.raw"))
     shunts = sorted(node for node in nodes if node.startswith(SHUNTED_BLOCKS) or node in SHUNTED_NETS)
     if not any(node.startswith("xtop.xdiv.") for node in shunts):
@@ -245,7 +115,7 @@ def shunted_nodes(folder, vdd, code, tune):
     return shunts, rest
 
 
-def slow_state(folder, vdd, code, tune, gain):
+def slow_state(folder, vdd, point, tune, gain):
     """Node voltages that start the whole deck in its running state, with vctrl trimmed to 6 GHz.
 
     A run with uic would start every device's internal nodes at zero, which no .ic line can reach, so the whole deck
@@ -259,18 +129,18 @@ def slow_state(folder, vdd, code, tune, gain):
     from where they settle (the filter's capacitor node and vvar), and each start moves them back by that much.
     Also gives the tank's swing and common mode.
     """
-    shunts, rest = shunted_nodes(folder / "nodes", vdd, code, tune)
-    kick = START_SWING / ((2 * np.pi * decks.F_VCO) ** 2 * COIL_H)
+    shunts, rest = shunted_nodes(folder / "nodes", vdd, point, tune)
+    kick = lock_point.kick_charge()
     step = decks.steps(OSC_STEPS)
 
     groups = {"xtop.xlpf.mid": resistor_nodes(spice.netlist(), "vctrl") + ["xtop.vctrl"], "xtop.vvar": resistor_nodes(spice.netlist(), "vvar")}
-    route = route_resistance()
+    route = lock_point.route_resistance()
 
     def started(name, state, preload):
         """A short run from the kick: the varactor nodes' and vctrl's distance from where they settle, and the extra
         current that the running oscillator draws over that at the operating point."""
         control = f"tran {step:.4e} {START_RUN:.6e} 0 {step:.4e}\nset filetype=ascii\nwrite start.raw"
-        run(folder / name, "start", oscillator_deck(vdd, code, state, kick, shunts, rest, control, preload))
+        run(folder / name, "start", lock_point.oscillator_deck(vdd, *point, state, kick, shunts, rest, control, preload))
         wave = spice.read_raw(folder / name / "start.raw")
         early = {node: window_average(wave["time"], value, START_RUN - START_WINDOW, START_RUN) for node, value in node_values(wave).items()}
         misses = {node: early[node] - early[target] for target, nodes in groups.items() for node in nodes}
@@ -295,7 +165,7 @@ def slow_state(folder, vdd, code, tune, gain):
     for target, nodes in groups.items():
         state.update({node: levels[target] - misses[node] for node in nodes if node != "xtop.vctrl"})
     control = f"tran {step:.4e} {OSC_RUN:.6e} {OSC_RUN - OSC_KEEP:.6e} {step:.4e}\nset filetype=ascii\nwrite oscillator.raw"
-    run(folder / "oscillator", "oscillator", oscillator_deck(vdd, code, state, kick, shunts, rest, control, preload))
+    run(folder / "oscillator", "oscillator", lock_point.oscillator_deck(vdd, *point, state, kick, shunts, rest, control, preload))
     wave = spice.read_raw(folder / "oscillator" / "oscillator.raw")
     time, tank = wave["time"], wave["v(xtop.tankp)"] - wave["v(xtop.tankn)"]
     falling = measure.crossings(time, tank, 0.0, -1)
@@ -330,7 +200,7 @@ def waves(path):
     return time, wave
 
 
-def first_edge(folder, vdd, code, state, shunts, kick, step, gain):
+def first_edge(folder, vdd, point, state, shunts, kick, step, gain):
     """Reference edge that puts the first sampling instant on a falling crossing of the hold capacitors.
 
     Short runs of the whole deck, with one early reference edge, give the tracked frequency, the crossings while the
@@ -342,7 +212,7 @@ def first_edge(folder, vdd, code, state, shunts, kick, step, gain):
     for trial in range(PROBE_RUNS):
         name = f"probe{trial}"
         control = f"tran {step:.4e} {PROBE_RUN:.6e} 0 {step:.4e}\nwrdata {name}.dat {probes}"
-        run(folder, name, top_deck(vdd, code, "start", state, kick, shunts, reference(vdd, PROBE_EDGE, edges=1), control))
+        run(folder, name, lock_point.top_deck(vdd, *point, "start", state, kick, shunts, lock_point.reference(vdd, PROBE_EDGE, edges=1), control))
         time, wave = waves(folder / f"{name}.dat")
         falling = measure.crossings(time, wave["hold"], 0.0, -1)
         falling = falling[(falling > PROBE_EDGE - 1e-9) & (falling < PROBE_EDGE)]
@@ -357,13 +227,13 @@ def first_edge(folder, vdd, code, state, shunts, kick, step, gain):
     return crossing - delay
 
 
-def stepped_run(folder, name, vdd, code, state, shunts, kick, start, step, shift):
+def stepped_run(folder, name, vdd, point, state, shunts, kick, start, step, shift):
     """Loop closed from the first edge; after PREFIX periods every later reference edge moves by `shift`."""
     stop = start + (PREFIX + CYCLES + 0.5) * T_REF
     probes = " ".join(f"v(xtop.{name})" for name in PROBES) + " i(vdd)"
     control = f"tran {step:.4e} {stop:.6e} 0 {step:.4e}\nwrdata {name}.dat {probes}"
-    source = reference(vdd, start, shift, PREFIX)
-    run(folder, name, top_deck(vdd, code, f"step {shift * 1e12:+.0f} ps", state, kick, shunts, source, control))
+    source = lock_point.reference(vdd, start, shift, PREFIX, PREFIX + CYCLES + 2)
+    run(folder, name, lock_point.top_deck(vdd, *point, f"step {shift * 1e12:+.0f} ps", state, kick, shunts, source, control))
     return waves(folder / f"{name}.dat")
 
 
@@ -372,12 +242,12 @@ def model_module(name):
     return decks.module(decks.ROOT / "model" / f"{name}.py", f"model_{name}")
 
 
-def model_response(folder, vdd, code, vctrl, gain, amplitude, common):
+def model_response(folder, vdd, point, vctrl, gain, amplitude, common):
     """The loop model's step response on this corner's fits of the sampler, pump, filter and varactors."""
     fits, model = model_module("fits"), model_module("loop")
     pump_text, f_source = fits.pump_deck(vdd, amplitude, common, vctrl)
     spice.run(folder / "pump", "pump", pump_text)
-    spice.run(folder / "blocks", "blocks", fits.blocks_deck(vdd, vctrl, code))
+    spice.run(folder / "blocks", "blocks", lock_point.vctrl_load_deck(vdd, vctrl, *point))
     params = {"f_ref_hz": decks.F_REF, "f_vco_hz": decks.F_VCO, "kvco_hz_v": gain}
     params.update(fits.pump_fit(folder / "pump" / "pump.dat", vdd, f_source))
     frequency, admittance = fits.read_ac(folder / "blocks" / "impedance.dat", ["filter", "vco"])
@@ -391,22 +261,22 @@ def main():
     vdd = decks.corner_vdd()
     step = decks.steps(decks.steps_asked(STEPS))
 
-    # band and vctrl at lock
-    code, tune, gain = pick_band(folder, vdd)
-    print(f"loop: band {code}, vctrl {tune:.4f} V, K_VCO {gain / 1e6:.0f} MHz/V", flush=True)
+    # codes as the sequencer picks them, and vctrl at lock
+    picked, tune, gain, _ = lock_point.lock_tuning(folder / "codes", vdd, lambda text: print(text, flush=True), "loop")
+    point = (picked.band, picked.tail)
 
     # start near the running state, the first sampling edge on a falling crossing
-    state, shunts, tune_lock, f_run, kick, swing, middle = slow_state(folder, vdd, code, tune, gain)
-    start = first_edge(folder, vdd, code, state, shunts, kick, step, gain)
+    state, shunts, tune_lock, f_run, kick, swing, middle = slow_state(folder, vdd, point, tune, gain)
+    start = first_edge(folder, vdd, point, state, shunts, kick, step, gain)
     tune_lock = state["xtop.xlpf.mid"]
     print(f"loop: vctrl {tune_lock:.4f} V, first sampling edge at {start * 1e9:.4f} ns", flush=True)
 
     # two runs, identical up to the step, side by side with the model's fits
     names = {+1: "plus", -1: "minus"}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        futures = {sign: pool.submit(stepped_run, folder / name, name, vdd, code, state, shunts, kick, start, step, sign * STEP_PS * 1e-12)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=lock_point.worker_count(3)) as pool:
+        futures = {sign: pool.submit(stepped_run, folder / name, name, vdd, point, state, shunts, kick, start, step, sign * STEP_PS * 1e-12)
                    for sign, name in names.items()}
-        modelled = pool.submit(model_response, folder / "model", vdd, code, tune_lock, gain, swing, middle)
+        modelled = pool.submit(model_response, folder / "model", vdd, point, tune_lock, gain, swing, middle)
         results = {sign: future.result() for sign, future in futures.items()}
         # A fit that fails leaves model_agreement without a figure, and the transistor figures still stand.
         try:
@@ -438,7 +308,8 @@ def main():
     window = time >= sampling[0]
     power = -np.trapezoid(wave["supply"][window], time[window]) / np.ptp(time[window]) * vdd
     vddvco = np.trapezoid(wave["vddvco"][window], time[window]) / np.ptp(time[window])
-    print(f"lock_code = {code}")
+    print(f"lock_code = {picked.band}")
+    print(f"tail_code = {picked.tail}")
     print(f"vctrl_v = {tune_lock:.4f}")
     print(f"free_run_ghz = {f_run / 1e9:.5f}")
     print(f"vddvco_v = {vddvco:.4f}")

@@ -10,14 +10,14 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import decks  # noqa: E402
+import lock_point  # noqa: E402
 import measure  # noqa: E402
 import pdcp  # noqa: E402
 import spice  # noqa: E402
-import vco  # noqa: E402
 
-# The loop bench by its path, because the model's loop.py shares its name
-loop_bench = decks.module(decks.ROOT / "benches" / "loop.py", "loop_bench")
-T_REF, pick_band = loop_bench.T_REF, loop_bench.pick_band
+# The model's fits by their path, because the model's loop.py shares the loop bench's name
+model_fits = decks.module(decks.ROOT / "model" / "fits.py", "model_fits")
+T_REF = lock_point.T_REF
 
 # 25 steps a VCO cycle. Against 50 they moved no cycle's error by more than 0.05 ps and the charge's zero
 # by 0.01 ps at tt (hand run; see the convergence record).
@@ -42,27 +42,37 @@ WORKERS = 4
 CHARGE_FLOOR = 0.02e-15 / 1e-12
 NODES = ("phase", "vctrl", "smp", "hp", "hn", "xsspd.holdp", "xsspd.holdn")
 VECTORS = ("phase", "vctrl", "smp", "hp", "hn", "holdp", "holdn")
-FIT_TUNES = (0.35, 0.5, 0.65)
+# vctrl of the oscillator runs for the fitted tuning curve, besides the preset and lock-gain runs
+FIT_TUNES = (0.35, 0.65)
 # ck and each stage output, from the first stage to div30's output
 DIVIDER_NODES = ("ck", "xdiv.clk1", "xdiv.clk2", "xdiv.clk3", "div_pfd")
 
 
 def fit_oscillator(folder, vdd):
-    """Band as the logic would choose it, then f(vctrl) and the tank's swing at that band on transistors."""
-    code, tune, _ = pick_band(folder, vdd)
-    spice.run(folder, "fit", vco.deck([(code, v, 0.0) for v in FIT_TUNES], vdd))
-    frequencies, swings, middles = [], [], []
-    for index in range(len(FIT_TUNES)):
-        time, wave = measure.read_wrdata(folder / f"point{index}.dat", ["p", "n", "i"])
-        keep = time >= vco.STOP - vco.WINDOW
-        frequencies.append(vco.frequency(folder / f"point{index}.dat")[0])
-        swings.append((wave["p"][keep].max() - wave["p"][keep].min()) / 2)
-        middles.append((wave["p"][keep].max() + wave["p"][keep].min()) / 2)
-    poly = np.polyfit(np.array(FIT_TUNES) - 0.5, frequencies, 2)
+    """Codes as the sequencer picks them, then f(vctrl) and the tank's swing at those codes on transistors."""
+    picked, tune, _, trials = lock_point.lock_tuning(folder / "codes", vdd, lambda text: print(text, flush=True), "settle")
+    workers = lock_point.worker_count(len(FIT_TUNES))
+    lock_point.tuning_points(trials, picked.band, picked.tail, FIT_TUNES, workers)
+    runs = [result for (band, tail, _), result in trials.found.items() if (band, tail) == (picked.band, picked.tail)]
+    tunes = np.array([run["vctrl_v"] for run in runs])
+    frequencies = np.array([run["f_hz"] for run in runs])
+    if len(runs) < 3 or not np.all(frequencies > 0):
+        raise measure.MeasureError(f"{len(runs)} oscillator runs at band {picked.band}, tail {picked.tail} for a quadratic fit")
+    poly = np.polyfit(tunes - 0.5, frequencies, 2)
     roots = [r.real for r in np.roots(poly - np.array([0, 0, decks.F_VCO])) if abs(r.imag) < 1e-9 and abs(r.real) < 0.4]
     if not roots:
         raise measure.MeasureError("the fitted oscillator does not reach 6 GHz near 0.5 V")
-    return code, poly, 0.5 + min(roots, key=abs), float(np.mean(swings)), float(np.mean(middles))
+    preset = trials.run(picked.band, picked.tail)
+    # the behavioural tank's single-ended swing, half the differential peak
+    return picked, poly, 0.5 + min(roots, key=abs), preset["swing_v"] / 2, preset["common_v"]
+
+
+def fit_vctrl_load(folder, vdd, picked, tune):
+    """Varactor capacitance on vctrl and the tuning pole behind it, by the model's own filter fit."""
+    spice.run(folder, "load", lock_point.vctrl_load_deck(vdd, tune, picked.band, picked.tail))
+    frequency, admittance = model_fits.read_ac(folder / "impedance.dat", ["filter", "vco"])
+    found = model_fits.filter_fit(frequency, -admittance["filter"], -admittance["vco"])
+    return found["c_var_f"], found["tuning_pole_hz"]
 
 
 def fit_divider(folder, vdd):
@@ -103,11 +113,17 @@ wrdata divider.dat v(tankp) v(tankn) {" ".join(f"v({node})" for node in DIVIDER_
     return measure.chain_delay(measure.crossings(time, wave["p"] - wave["n"], 0.0, +1), stages)
 
 
-def settle_deck(vdd, code, poly, tune, swing, middle, delay, x0, stop, enable_at, name="settle", hold=False):
-    """The loop around the behavioural views; with hold, vctrl sits at the lock value behind a probe source."""
+def settle_deck(vdd, views, x0, stop, enable_at, name="settle", hold=False):
+    """The loop around the behavioural views; with hold, vctrl sits at the lock value behind a probe source.
+
+    views holds the fitted tuning polynomial, the lock vctrl, the tank's swing and common mode, the divider's
+    delay, and the varactor capacitance and tuning pole on vctrl.
+    """
+    tune = views["tune"]
+    rvar = 1 / (2 * np.pi * views["pole_hz"] * views["cvar_f"])
     text = decks.preamble("mimlock settling with a behavioural oscillator", levels=()) + ".options rshunt=1e8\n"
     text += f".include {decks.ROOT / 'model/spice/vco_behavioural.sp'}\n.include {decks.ROOT / 'model/spice/div30_behavioural.sp'}\n"
-    kv2, kv1, fa = poly
+    kv2, kv1, fa = views["poly"]
     kv3 = 0.0
     saved = " ".join(f"v({node})" for node in NODES)
     if hold:
@@ -127,8 +143,9 @@ ven_fll en_fll 0 0
 ven_ss en_ss 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + 50e-12:.6e} {vdd})
 
 * behavioural oscillator and divider fitted at this corner
-xvco vctrl tankp tankn phase vco_behavioural f0={decks.F_VCO} fa={fa:.6e} vmid=0.5 kv1={kv1:.6e} kv2={kv2:.6e} kv3={kv3:.6e} amp={swing:.4f} vcm={middle:.4f} x0={x0:.8f} rs=20
-xdiv phase div_pfd div30_behavioural f0={decks.F_VCO} x0={x0:.8f} delay={delay:.4e} swing={vdd}
+xvco vctrl tankp tankn phase vco_behavioural f0={decks.F_VCO} fa={fa:.6e} vmid=0.5 kv1={kv1:.6e} kv2={kv2:.6e} kv3={kv3:.6e} amp={views["swing"]:.4f} vcm={views["middle"]:.4f} x0={x0:.8f} rs=20
++ cvar={views["cvar_f"]:.6e} rvar={rvar:.6e}
+xdiv phase div_pfd div30_behavioural f0={decks.F_VCO} x0={x0:.8f} delay={views["delay"]:.4e} swing={vdd}
 
 * loop blocks on transistors
 xbias vdd 0 en ib_sscp ib_fll ib_cml vref vvar vbn cgm_bias
@@ -161,14 +178,14 @@ def phases(folder, vdd, name="settle", hold=False):
     return time, wave, edges, measure.sample(time, wave["phase"], edges)
 
 
-def held_charge(folder, vdd, fits, index, lead):
+def held_charge(folder, vdd, views, index, lead):
     """Pump charge per reference cycle into vctrl held at the lock value, the oscillator lead seconds ahead.
 
     Pump current into vctrl leaves through the probe source's positive node, so it counts positive.
     """
     name = f"charge{index}"
     stop = FIRST_EDGE + CHARGE_CYCLES * T_REF + 0.2e-9
-    spice.run(folder, name, settle_deck(vdd, *fits, lead * decks.F_VCO, stop, FIRST_EDGE + T_REF / 2, name=name, hold=True))
+    spice.run(folder, name, settle_deck(vdd, views, lead * decks.F_VCO, stop, FIRST_EDGE + T_REF / 2, name=name, hold=True))
     return read_charge(folder, vdd, name, lead)
 
 
@@ -197,13 +214,15 @@ def main():
     STEPS = decks.steps_asked(STEPS)
 
     # fit the behavioural views
-    code, poly, tune, swing, middle = fit_oscillator(folder, vdd)
+    picked, poly, tune, swing, middle = fit_oscillator(folder, vdd)
+    cvar, pole = fit_vctrl_load(folder / "load", vdd, picked, tune)
     delay = fit_divider(folder, vdd)
-    print(f"settle: band {code}, 6 GHz at vctrl {tune:.4f} V, tank swing {swing:.3f} V about {middle:.3f} V, divider delay {delay * 1e12:.0f} ps", flush=True)
+    views = {"poly": poly, "tune": tune, "swing": swing, "middle": middle, "delay": delay, "cvar_f": cvar, "pole_hz": pole}
+    print(f"settle: band {picked.band}, tail {picked.tail}, 6 GHz at vctrl {tune:.4f} V, tank swing {swing:.3f} V about {middle:.3f} V, "
+          f"varactors {cvar * 1e12:.3f} pF behind a {pole / 1e6:.1f} MHz pole, divider delay {delay * 1e12:.0f} ps", flush=True)
 
     # time the sampler's zero with the pump off
-    fits = (code, poly, tune, swing, middle, delay)
-    spice.run(folder, "open", settle_deck(vdd, *fits, 0.0, OPEN_CYCLES * T_REF, 1.0))
+    spice.run(folder, "open", settle_deck(vdd, views, 0.0, OPEN_CYCLES * T_REF, 1.0))
     time, wave, edges, phase = phases(folder, vdd)
     hold = wave["holdp"] - wave["holdn"]
     timed = -float(np.mean(measure.sampling_errors(time, hold, edges[1:], T_REF, 1 / decks.F_VCO) - phase[1:] / decks.F_VCO))
@@ -211,8 +230,8 @@ def main():
 
     # find where the held charge per cycle is zero, the runs side by side
     leads = [timed + offset * 1e-12 for offset in PROBE_PS]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        runs = list(pool.map(lambda pair: held_charge(folder, vdd, fits, *pair), enumerate(leads)))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=lock_point.worker_count(WORKERS)) as pool:
+        runs = list(pool.map(lambda pair: held_charge(folder, vdd, views, *pair), enumerate(leads)))
     for lead, charges, held in runs:
         print(f"settle: lead {lead * 1e12:7.2f} ps, held {np.mean(held) * 1e3:7.2f} mV, charge per cycle "
               + ", ".join(f"{q * 1e15:.4f}" for q in charges) + " fC", flush=True)
@@ -222,7 +241,7 @@ def main():
     # settle with the pump on, starting START_PS from the charge's zero
     x0 = (zero + START_PS * 1e-12) * decks.F_VCO
     stop = FIRST_EDGE + CYCLES * T_REF + 0.2e-9
-    spice.run(folder, "settle", settle_deck(vdd, *fits, x0, stop, FIRST_EDGE + T_REF / 2))
+    spice.run(folder, "settle", settle_deck(vdd, views, x0, stop, FIRST_EDGE + T_REF / 2))
     time, wave, edges, phase = phases(folder, vdd)
     if len(edges) < CYCLES - 1:
         raise measure.MeasureError(f"only {len(edges)} reference edges in the settling run")
@@ -232,7 +251,10 @@ def main():
     figures = measure.settling(error_ps[1:], LAST)
     slope = np.polyfit(edges[-LAST:], phase[-LAST:], 1)[0]
 
-    print(f"lock_code = {code}")
+    print(f"lock_code = {picked.band}")
+    print(f"tail_code = {picked.tail}")
+    print(f"cvar_pf = {cvar * 1e12:.4f}")
+    print(f"tuning_pole_mhz = {pole / 1e6:.2f}")
     print(f"timed_zero_ps = {timed * 1e12:.3f}")
     print(f"charge_zero_ps = {zero * 1e12:.3f}")
     print(f"start_error_ps = {figures['start']:.3f}")

@@ -9,6 +9,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import lock_point  # noqa: E402
 import measure  # noqa: E402
 
 CORE = """.subckt vco_core vddvco vss outp outn lp ln vctrl vvar
@@ -57,13 +58,12 @@ def test_window_average_of_a_sine_is_its_offset_over_whole_periods():
 
 def test_oscillator_level_leaves_out_the_still_blocks_and_holds_their_nets():
     print("oscillator run's top level: no divider, detector or reference buffer; their nets held; every other line kept")
-    loop = bench()
-    text = loop.oscillator_level({"smp": 0.0, "smpb": 1.2, "near": 0.0})
+    text = lock_point.oscillator_level({"smp": 0.0, "smpb": 1.2, "near": 0.0})
     source = (ROOT / "ip" / "mimlock.sp").read_text()
     assert ".subckt mimlock_oscillator vdd vss ref_in" in text
     assert text.count(".ends") == 1 and ".ends mimlock_oscillator" in text
     words = [line.split()[0] for line in text.split("\n") if line.split()]
-    for instance in loop.STILL_INSTANCES:
+    for instance in lock_point.STILL_INSTANCES:
         assert instance not in words
     for instance in ("xbias", "xldo", "xvco", "xcoil", "xpeak", "xbufa", "xgate", "xbufb", "xsspd", "xsscp", "xlpf", "xc2c", "xfll"):
         assert instance in words, instance
@@ -91,5 +91,4 @@ def test_a_run_with_initial_conditions_allows_gmin_stepping_and_is_refused_if_it
 
 
 def test_route_resistance_comes_from_the_top_level():
-    loop = bench()
-    assert 0 < loop.route_resistance() < 10
+    assert 0 < lock_point.route_resistance() < 10

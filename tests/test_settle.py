@@ -92,9 +92,27 @@ def test_held_deck_probes_vctrl(tmp_path, monkeypatch):
     (tmp_path / "cells.spice").write_text("* cells\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    fits = (9, np.array([-1e8, 4e8, 6.01e9]), 0.4751, 0.45, 0.55, 600e-12)
-    free = settle.settle_deck(VDD, *fits, 0.1, 20e-9, 3e-9)
-    held = settle.settle_deck(VDD, *fits, 0.1, 20e-9, 3e-9, name="charge0", hold=True)
+    views = {"poly": np.array([-1e8, 4e8, 6.01e9]), "tune": 0.4751, "swing": 0.45, "middle": 0.55, "delay": 600e-12,
+             "cvar_f": 1.6e-12, "pole_hz": 60e6}
+    free = settle.settle_deck(VDD, views, 0.1, 20e-9, 3e-9)
+    held = settle.settle_deck(VDD, views, 0.1, 20e-9, 3e-9, name="charge0", hold=True)
     assert ".ic v(vctrl)=0.475100" in free and "vprobe" not in free
     assert "vprobe probe_src 0 0.475100" in held and "rprobe vctrl probe_src 10" in held and ".ic v(vctrl)" not in held
     assert "wrdata charge0.dat" in held and held.split("wrdata charge0.dat")[1].split("\n")[0].split()[-1] == "i(vprobe)"
+
+
+def test_behavioural_oscillator_carries_the_fitted_varactor_load(tmp_path, monkeypatch):
+    print("1.6 pF of varactors behind a 60 MHz pole: 1.658 kohm in front of them, on the oscillator's vctrl port")
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    views = {"poly": np.array([-1e8, 4e8, 6.01e9]), "tune": 0.4751, "swing": 0.45, "middle": 0.55, "delay": 600e-12,
+             "cvar_f": 1.6e-12, "pole_hz": 60e6}
+    text = settle.settle_deck(VDD, views, 0.1, 20e-9, 3e-9)
+    load = text.split("xvco vctrl")[1].split("xdiv ")[0]
+    assert "cvar=1.600000e-12" in load
+    rvar = float(load.split("rvar=")[1].split()[0])
+    assert rvar == pytest.approx(1 / (2 * np.pi * 60e6 * 1.6e-12), rel=1e-5)
+    model = (settle.decks.ROOT / "model" / "spice" / "vco_behavioural.sp").read_text()
+    assert "rvar vctrl tune {rvar}" in model and "cvar tune 0 {cvar}" in model and "v(tune)-vmid" in model

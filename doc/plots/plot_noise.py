@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Phase noise by source plot"""
 
+import pathlib
 import sys
 
 import matplotlib
@@ -13,7 +14,17 @@ LABELS = {"vco": "oscillator", "ldo": "LDO by pushing", "bias": "varactor bias",
           "pump": "pump", "hold": "hold capacitors", "refbuf": "sampling edge", "reference": "reference (assumed)"}
 
 
-def main(source, target, label="noise budget, typical corner, schematic transistors"):
+BUDGET = pathlib.Path("spec/model/tt/noise/phase_noise.csv")
+
+
+def main(run_folder, target, run_name=""):
+    # The model bench of a whole run at tt writes the budget there, with the loop fitted at that corner
+    source = pathlib.Path(run_folder) / BUDGET
+    if not source.is_file():
+        sys.exit(f"plot_noise: {source} is missing: give the output folder of a run whose model bench ran at tt")
+    if not run_name.strip():
+        sys.exit("plot_noise: name the run that made the budget (RUN_NAME)")
+    label = f"model bench at tt with the fitted loop, {run_name.strip()}"
     with open(source) as handle:
         handle.readline()
         names = handle.readline().lstrip("# ").strip().split(",")
@@ -30,8 +41,9 @@ def main(source, target, label="noise budget, typical corner, schematic transist
 
     # draw each source at the output, then the total and the free-running oscillator
     figure, axis = plt.subplots(figsize=(7, 4.5), dpi=100)
-    for name, text in LABELS.items():
-        axis.semilogx(f, columns[f"{name}_dbc"], linewidth=1, label=text)
+    sources = [name[:-len("_dbc")] for name in names[1:] if name not in ("total_dbc", "vco_free_dbc")]
+    for name in sources:
+        axis.semilogx(f, columns[f"{name}_dbc"], linewidth=1, label=LABELS.get(name, name))
     axis.semilogx(f, columns["total_dbc"], "k", linewidth=2, label="total")
     axis.semilogx(f, columns["vco_free_dbc"], "k:", linewidth=1, label="oscillator, free-running")
     axis.axvspan(1e4, 1e8, color="tab:green", alpha=0.06)
