@@ -95,10 +95,12 @@ xrf gain_out vvar vss rppd w=0.5u l=400u b=0 $ 208 kohm: corner 140 kHz with the
 xcf vvar vss cap_cmim w=60u l=60u $ 5.4 pF: ripple on vvar moves the frequency at the full K_VCO
 
 * core NMOS gate bias
-* vbn follows the NMOS threshold, so the AC-coupled pair keeps its overdrive at every corner. It is
-* made on VDD and filtered hard, because the frequency moves about 1 GHz/V with it.
-xmpn vbn_raw vi_gate vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ one unit: 5 uA into the diode
-xmnd vbn_raw vbn_raw vss vss sg13_lv_nmos w=1u l=0.25u ng=1 $ 0.25 um diode like the core pair, near 0.6 V at 5 uA
+* vbn comes from a scaled replica of one core NMOS with its share of the tail resistor at tail code 4,
+* so the core's DC current is 250 times the replica's at every corner and the NMOS threshold is
+* tracked. It is made on VDD and filtered hard, because the frequency moves about 1 GHz/V with it.
+xmpn vbn_raw vi_gate vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=3 $ three units: 15 uA into the replica
+xmnd vbn_raw vbn_raw vbn_s vss sg13_lv_nmos w=1u l=0.25u ng=1 $ one finger of a core device
+xrnd vbn_s vss vss rppd w=0.5u l=13u b=0 $ 6.8 kohm: sets the core near 2 mA at tail code 0
 xrnf vbn_raw vbn vss rppd w=0.5u l=400u b=0 $ 208 kohm: with the capacitor, a 140 kHz corner
 xcnf vbn vss cap_cmim w=60u l=60u $ 5.4 pF: ripple on vbn moves the frequency
 xmd9 vbn_raw en_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ discharges vbn while disabled

@@ -2,18 +2,42 @@
 .subckt vco_core vddvco vss outp outn lp ln vctrl vvar vbn band0 band1 band2 band3 tail0 tail1 tail2
 
 * cross-coupled pairs
-* The NMOS pair uses 0.25 um, where the kit's threshold is about 0.1 V below that at 0.13 um, to leave
-* the PMOS pair more of the 0.97 V stack at the slow corners.
-xmn1 lp ln tail vss sg13_lv_nmos w=64u l=0.25u ng=32   $ 64 um: start-up margin 1.3 at ss and 105 C, band 0, vctrl 0.2 V
-xmn2 ln lp tail vss sg13_lv_nmos w=64u l=0.25u ng=32   $ 64 um: matches the other side
-xmp1 lp ln vddvco vddvco sg13_lv_pmos w=190u l=0.13u ng=95   $ 190 um: the weaker device of the stack near threshold
-xmp2 ln lp vddvco vddvco sg13_lv_pmos w=190u l=0.13u ng=95   $ 190 um: matches the other side
+* Both pairs are AC-coupled, so that each takes its own gate bias: on 0.97 V a DC-coupled stack
+* leaves about 33 mV above the two thresholds at ss and -20 C.
+xmn1 lp ngate1 tail vss sg13_lv_nmos w=64u l=0.25u ng=64   $ 64 um in 1 um fingers, as the replica in the bias block
+xmn2 ln ngate2 tail vss sg13_lv_nmos w=64u l=0.25u ng=64   $ matches the other side
+xmp1 lp pgate1 vddvco vddvco sg13_lv_pmos w=128u l=0.25u ng=64   $ 128 um: about the NMOS transconductance at the same current
+xmp2 ln pgate2 vddvco vddvco sg13_lv_pmos w=128u l=0.25u ng=64   $ matches the other side
 
-* tail resistors, code 4 near 2.5 mA
-xrt tail vss vss rppd w=2.5u l=1u b=0   $ 130 ohm: 1.3 mA at code 0
-xrt0 tail st0 vss rppd w=3u l=1u b=0   $ 110 ohm: one conductance step
-xrt1 tail st1 vss rppd w=6u l=1u b=0   $ 55 ohm: two steps
-xrt2 tail st2 vss rppd w=12u l=1u b=0   $ 28 ohm: four steps
+* couple the gates across
+xcn1 ln ngate1 cap_cmim w=20u l=20u   $ 0.6 pF: about four times the gate, so most of the swing reaches it
+xcn2 lp ngate2 cap_cmim w=20u l=20u   $ matches the other side
+xcp1 ln pgate1 cap_cmim w=24u l=24u   $ 0.87 pF: about four times the PMOS gate
+xcp2 lp pgate2 cap_cmim w=24u l=24u   $ matches the other side
+xrn1 ngate1 vbn vss rppd w=0.5u l=20u b=0   $ 10 kohm: corner near 25 MHz, 13 nV/rtHz below it
+xrn2 ngate2 vbn vss rppd w=0.5u l=20u b=0   $ matches the other side
+xrp1 pgate1 vbp vss rppd w=0.5u l=20u b=0   $ 10 kohm: as the NMOS gates
+xrp2 pgate2 vbp vss rppd w=0.5u l=20u b=0   $ matches the other side
+
+* hold the tank common mode
+* The loop drives the PMOS gates so that the sensed level, lifted by a small current in the sense
+* resistors, equals vbn. The tank then sits near 0.5 V whatever vddvco does.
+xrcm1 lp cm vss rppd w=0.5u l=80u b=0   $ 42 kohm: senses the tank, 1 % of its loss
+xrcm2 ln cm vss rppd w=0.5u l=80u b=0   $ matches the other side
+xccm cm vss cap_cmim w=8u l=8u   $ 97 fF: filters the second harmonic
+xma1 da cm ct vss sg13_lv_nmos w=8u l=0.5u ng=2   $ 8 um: pair in moderate inversion
+xma2 vbp vbn ct vss sg13_lv_nmos w=8u l=0.5u ng=2   $ matches the other input
+xma3 da da vddvco vddvco sg13_lv_pmos w=16u l=0.5u ng=4   $ 16 um: low source-gate voltage keeps the pair in saturation at ss and -20 C
+xma4 vbp da vddvco vddvco sg13_lv_pmos w=16u l=0.5u ng=4   $ matches the diode
+xmsh cm da vddvco vddvco sg13_lv_pmos w=3u l=0.5u   $ 3 um: about 5 uA, lifts the sensed level about 0.1 V
+xmat ct vbn vss vss sg13_lv_nmos w=2u l=0.5u   $ 2 um: tail from vbn
+xcomp vbp vddvco cap_cmim w=36u l=36u   $ 1.9 pF: dominant pole of the loop, to vddvco so the PMOS gates follow it fast
+
+* tail resistors, code 0 near 2 mA
+xrt tail vss vss rppd w=6.5u l=1u b=0   $ 40 ohm: code 0
+xrt0 tail st0 vss rppd w=1.6u l=1u b=0   $ 160 ohm: one step, about 0.2 mA
+xrt1 tail st1 vss rppd w=3.2u l=1u b=0   $ 80 ohm: two steps
+xrt2 tail st2 vss rppd w=6.4u l=1u b=0   $ 40 ohm: four steps
 xst0 st0 tail0 vss vss sg13_lv_nmos w=20u l=0.13u ng=10   $ 20 um: on-resistance under a fifth of its leg
 xst1 st1 tail1 vss vss sg13_lv_nmos w=40u l=0.13u ng=20   $ 40 um: scaled with its leg
 xst2 st2 tail2 vss vss sg13_lv_nmos w=80u l=0.13u ng=40   $ 80 um: scaled with its leg
