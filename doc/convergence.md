@@ -11,6 +11,7 @@ prints. The runs below were made by hand with `signoff sim` at the typical corne
 | pdcp_linear (sampler and pump) | 50 | 111 (1.5 ps) | 0.3 mV held, 0.1 % charge |
 | sspd (sampler deck) | 50 | 111 (1.5 ps) | 0.1 % in the slope, 0.04 % in the held amplitude |
 | vco, model oscillator runs | 50 and 40 | not checked again | |
+| code choice (oscillator runs of the top level in the loop and settling benches) | 32 | 40 | 5.4 MHz, a tenth of a count |
 
 ## Loop bench
 
@@ -72,3 +73,13 @@ in the CI run of commit 76d82d6. Its phase sweep now runs in two parts side by s
 four lead periods; against the single sweep of that CI run, Gm moved from 6.468 to 6.479 uS and
 the error at 0.3 V from 2.42 to 2.70 % at tt, both at 1.5 ps. The sspd deck at 50 steps gave a slope amplitude of 0.3366 V and
 a held amplitude of 0.3182 V at tt, against 0.3363 V and 0.3181 V at 1.5 ps.
+
+## Code choice
+
+The loop and settling benches choose their codes from 3 ns oscillator runs of the top level,
+vctrl at the filter's preset, read over their last 1.2 ns. One run at band 8, tail 0 at tt, with
+the regulator preloaded by 1.1 mA, gave 6.0701 GHz at 40 steps a cycle over 3.5 ns and 6.0647 GHz
+at 32 steps over 3 ns (hand runs on the working tree of 2026-12-21, before the AC-coupled core). A
+count of the band counter is 46.9 MHz, so the coarser step moves a count by about a tenth. At 25
+steps the run stopped with a time step too small. amp_ok rose 1.5 ns after the kick at tail 7 in
+a 5 ns run.
