@@ -2,6 +2,7 @@
 """Oscillator tuning bench"""
 
 import concurrent.futures
+import dataclasses
 import os
 import pathlib
 import re
@@ -15,18 +16,39 @@ import decks  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
+codes = decks.module(decks.ROOT / "model" / "codes.py", "codes")
+
 CODES = range(16)
+TAILS = range(8)
 TUNES = (0.2, 0.3, 0.5, 0.7, 0.8)
-TAIL_CODE = 4
+PRESET = 0.5
 STOP, WINDOW = 2.2e-9, 1.7e-9
 KICK_A = 0.03
 BAND = (5.85e9, 6.15e9)
 PUSH_STEP = 0.02
+VBN_STEP = 0.01
 POLE_TUNES = (0.45, 0.55)
 POLE_EDGE, POLE_STOP = 2e-9, 13e-9
-WORKERS = int(os.environ.get("VCO_WORKERS", "4"))
+THRESHOLD_AMPLITUDES = (0.2, 0.8)
+THRESHOLD_RAMP = 60e-9
+THRESHOLD_STEPS = 20
+WORKERS = int(os.environ.get("VCO_WORKERS", "3"))
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 CORE_PORTS = "vddvco vss tankp tankn lp ln vctrl vvar vbn band0 band1 band2 band3 tail0 tail1 tail2".split()
+
+
+@dataclasses.dataclass(frozen=True)
+class Point:
+    band: int
+    tail: int
+    tune: float
+    offset: float = 0.0
+    vbn_offset: float = 0.0
+
+    def label(self):
+        extra = f", vddvco {self.offset * 1e3:+.0f} mV" if self.offset else ""
+        extra += f", vbn {self.vbn_offset * 1e3:+.0f} mV" if self.vbn_offset else ""
+        return f"band {self.band:2d} tail {self.tail} vctrl {self.tune:.2f}{extra}"
 
 
 def preamble(title):
@@ -35,52 +57,66 @@ def preamble(title):
     return "\n".join(lines) + "\n"
 
 
-def circuit(vdd, tune_source):
-    """Core on the LDO and the bias block, with both buffers and the peak detector as loads."""
-    bits = "".join(f"vband{bit} band{bit}_src 0 {{vdd*(floor(code/{2 ** bit}) - 2*floor(code/{2 ** (bit + 1)}))}}\n"
-                   f"rband{bit} band{bit}_src band{bit} 1k\n" for bit in range(4))
+def code_sources(prefix, width):
+    """Sources for a binary code taken from a parameter of the same name, through 1 kohm as a logic driver would."""
+    return "".join(f"v{prefix}{bit} {prefix}{bit}_src 0 {{vdd*(floor({prefix}/{2 ** bit}) - 2*floor({prefix}/{2 ** (bit + 1)}))}}\n"
+                   f"r{prefix}{bit} {prefix}{bit}_src {prefix}{bit} 1k\n" for bit in range(width))
+
+
+def circuit(vdd, tune_source, hold=True, kick=KICK_A):
+    """Core on the LDO and the bias block, with the three buffers and the peak detector as loads.
+
+    With hold, 10 nF holds the core's supply at the regulator's DC output; without it the regulator feeds the core alone.
+    """
+    if hold:
+        supply = """* The run lasts nanoseconds and the regulator settles in microseconds, so 10 nF holds the core's supply
+* at the regulator's DC output, as the settled loop would. The series sources step the supply and vbn.
+vpush hold ldo_out {offset}
+chold hold vss 10n
+vcore hold vddvco_route 0"""
+    else:
+        supply = "vcore ldo_out vddvco_route 0"
     return f"""
-.param code=0 vtune=0.5 offset=0 vdd={vdd}
+.param band=8 tail=7 vtune={PRESET} offset=0 vbnoff=0 vdd={vdd}
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 ven en 0 {{vdd}}
 
 * bias block and regulator on VDD
-xbias vdd vss en ib_sscp ib_fll ib_cml vref vvar vbn cgm_bias
+xbias vdd vss en ib_sscp ib_fll ib_cml vref vvar vbn_bias cgm_bias
 xmsscp ib_sscp ib_sscp vss vss sg13_lv_nmos w=2u l=2u
 xmfll ib_fll ib_fll vss vss sg13_lv_nmos w=2u l=2u
 xldo vdd vss vref en ldo_out ldo_ok ldo
 cok ldo_ok vss 5f
 
-* The run lasts nanoseconds and the regulator settles in microseconds, so 10 nF holds the core's supply
-* at the regulator's DC output, as the settled loop would. The series source steps it for the pushing.
-vpush hold ldo_out {{offset}}
-chold hold vss 10n
-vcore hold vddvco_route 0
+{supply}
 rroute vddvco_route vddvco 0.5
 croute vddvco vss 50f
+vbnstep vbn_bias vbn {{vbnoff}}
 
 * control voltage and codes
 {tune_source}
-{bits}{decks.bits("tail", TAIL_CODE, 3, vdd)}
-
-* oscillator with both buffers and the peak detector
+{code_sources("band", 4)}{code_sources("tail", 3)}
+* oscillator with its three buffers and the peak detector
 xvco {" ".join(CORE_PORTS)} vco_core
 xcoil lp ln vss coil
 xpeak vddvco vss vdd tankp tankn vref amp_ok peakdet
 xbufa vdd vss tankp tankn outa_p outa_n ib_cml cmlbuf
 xbufb vdd vss tankp tankn bufp bufn ib_cml cmlbuf
+xbufc vdd vss tankp tankn outc_p outc_n ib_cml cmlbuf
 camp amp_ok vss 5f
 
-* buffer loads, estimated: output gate inputs on A, samplers and converter on B
+* buffer loads, estimated: output gate inputs on A, samplers on B, the divide-by-2 on C
 cla_p outa_p vss 70f
 cla_n outa_n vss 70f
 clb_p bufp vss 120f
 clb_n bufn vss 120f
+clc_p outc_p vss 40f
+clc_n outc_n vss 40f
 
-* Kick the tank from its balanced DC point to near full swing. Starting from the balanced point leaves
-* no offset on the AC-coupled varactor and plate nodes, which would settle through the tuning path.
-ikick ln lp pwl(0 0 5p {KICK_A} 20p {KICK_A} 25p 0)
+* Kick the tank from its balanced DC point. Starting from the balanced point leaves no offset on the
+* AC-coupled varactor and plate nodes, which would settle through the tuning path.
+ikick ln lp pwl(0 0 5p {kick} 20p {kick} 25p 0)
 """
 
 
@@ -134,7 +170,7 @@ def saved_nodes(devices):
 
 
 def deck(points, vdd, nodeset=None):
-    """One ngspice session that runs every (code, vctrl, supply offset) point in turn, from nodesets if given."""
+    """One ngspice session that runs every point in turn, from nodesets if given."""
     devices = core_devices(spice.netlist())
     nodes = " ".join(f"v({node})" for node in saved_nodes(devices))
     text = preamble("Oscillator tuning sweep")
@@ -143,20 +179,21 @@ def deck(points, vdd, nodeset=None):
         text += f".include {nodeset}\n"
     text += ".control\n"
     step = decks.steps(50)
-    for index, (code, tune, offset) in enumerate(points):
-        text += f"alterparam code={code}\nalterparam vtune={tune}\nalterparam offset={offset}\nreset\n"
+    for index, point in enumerate(points):
+        text += (f"alterparam band={point.band}\nalterparam tail={point.tail}\nalterparam vtune={point.tune}\n"
+                 f"alterparam offset={point.offset}\nalterparam vbnoff={point.vbn_offset}\nreset\n")
         text += f"tran {step:.4e} {STOP:.4e} 0 {step:.4e}\n"
         text += f"wrdata point{index}.dat v(tankp) v(tankn) i(vcore)\n"
         text += f"set wr_singlescale\nwrdata nodes{index}.dat {nodes}\nunset wr_singlescale\ndestroy all\n"
     return text + ".endc\n.end\n"
 
 
-def pole_deck(code, vdd, nodeset=None):
-    """One run at a code with a small vctrl step, for the tuning path's time constant."""
+def pole_deck(point, vdd, nodeset=None):
+    """One run at a point's codes with a small vctrl step, for the tuning path's time constant."""
     low, high = POLE_TUNES
     text = preamble("Oscillator tuning path step")
     source = f"vtune vctrl_src 0 pwl(0 {low} {POLE_EDGE:.4e} {low} {POLE_EDGE + 20e-12:.4e} {high})\nrtune vctrl_src vctrl 100\n"
-    text += circuit(vdd, source).replace(".param code=0", f".param code={code}")
+    text += circuit(vdd, source).replace(".param band=8 tail=7", f".param band={point.band} tail={point.tail}")
     if nodeset:
         text += f".include {nodeset}\n"
     step = decks.steps(50)
@@ -165,10 +202,55 @@ def pole_deck(code, vdd, nodeset=None):
 
 
 def start_deck(vdd):
-    """DC point at a middle code, written out for the nodesets of the other runs."""
+    """DC point at the first band-search code, written out for the nodesets of the other runs."""
     text = preamble("Oscillator operating point")
-    text += circuit(vdd, "vtune vctrl_src 0 0.5\nrtune vctrl_src vctrl 100\n").replace(".param code=0", f".param code={len(CODES) // 2}")
+    text += circuit(vdd, f"vtune vctrl_src 0 {PRESET}\nrtune vctrl_src vctrl 100\n")
     return text + ".control\nop\nwrnodev start.ic\n.endc\n.end\n"
+
+
+def threshold_deck(vdd):
+    """Peak detector on the regulator and bias block, its inputs ramped up and down through the buffers' source impedance."""
+    low, high = THRESHOLD_AMPLITUDES
+    step = 1.0 / (decks.F_VCO * THRESHOLD_STEPS)
+    ramp = THRESHOLD_RAMP
+    return preamble("Peak detector threshold") + f"""
+vdd vdd 0 {vdd}
+vss vss 0 0
+ven en 0 {vdd}
+xbias vdd vss en ib_sscp ib_fll ib_cml vref vvar vbn cgm_bias
+xmsscp ib_sscp ib_sscp vss vss sg13_lv_nmos w=2u l=2u
+xmfll ib_fll ib_fll vss vss sg13_lv_nmos w=2u l=2u
+xmcml ib_cml ib_cml vss vss sg13_lv_nmos w=2u l=0.5u
+xldo vdd vss vref en ldo_out ldo_ok ldo
+chold ldo_out vss 10n
+cok ldo_ok vss 5f
+
+* differential peak amplitude ramps up, then down, about the tank's common mode
+vamp amp 0 pwl(0 {low} 10n {low} {10e-9 + ramp:.4e} {high} {10e-9 + 2 * ramp:.4e} {low})
+bsrcp srcp 0 v = 0.5 + v(amp) / 2 * sin(2 * pi * {decks.F_VCO} * time)
+bsrcn srcn 0 v = 0.5 - v(amp) / 2 * sin(2 * pi * {decks.F_VCO} * time)
+rsrcp srcp tankp 20
+rsrcn srcn tankn 20
+xpeak ldo_out vss vdd tankp tankn vref amp_ok peakdet
+camp amp_ok vss 5f
+.control
+tran {step:.4e} {10e-9 + 2 * ramp:.4e} 0 {step:.4e}
+wrdata threshold.dat v(amp) v(amp_ok) v(vdd)
+.endc
+.end
+"""
+
+
+def threshold(path):
+    """Detector threshold in differential peak volts: the mean of the amplitudes at which amp_ok rises and falls through VDD/2."""
+    time, wave = measure.read_wrdata(path, ["amp", "ok", "vdd"])
+    half = wave["vdd"].mean() / 2
+    rises = measure.crossings(time, wave["ok"], half, +1)
+    falls = measure.crossings(time, wave["ok"], half, -1)
+    if len(rises) != 1 or len(falls) != 1 or not rises[0] < falls[0]:
+        raise measure.MeasureError(f"amp_ok should rise once and then fall once as the swing ramps, it rose {len(rises)} and fell {len(falls)} times")
+    at_rise, at_fall = measure.sample(time, wave["amp"], [rises[0], falls[0]])
+    return (at_rise + at_fall) / 2
 
 
 def nodesets(source, target):
@@ -290,67 +372,149 @@ def run_workers(folder, jobs):
         return list(pool.map(one, jobs))
 
 
+def vbn_gain(low, high):
+    """Signed frequency change per volt of vbn from two (frequency, vbn offset) points."""
+    (f_low, v_low), (f_high, v_high) = low, high
+    if abs(v_high - v_low) < 1e-3:
+        raise measure.MeasureError("vbn moved less than 1 mV between the two runs")
+    return (f_high - f_low) / (v_high - v_low)
+
+
+class Runner:
+    """Runs points in ngspice sessions on a few workers and keeps every result, so the sequencer's rules can ask for any code."""
+
+    def __init__(self, folder, vdd, nodeset, devices):
+        self.folder, self.vdd, self.nodeset, self.devices = folder, vdd, nodeset, devices
+        self.results = {}
+        self.sessions = 0
+        self.worst = (-1.0, "", "", None)
+
+    def jobs(self, points):
+        """Deck jobs for the points not yet run, split over the workers, with the points of each job."""
+        todo = [point for point in dict.fromkeys(points) if point not in self.results]
+        shares = [share for share in np.array_split(np.arange(len(todo)), max(1, min(WORKERS, len(todo)))) if len(share)]
+        jobs, groups = [], []
+        for share in shares:
+            group = [todo[index] for index in share]
+            jobs.append((f"run{self.sessions}", deck(group, self.vdd, self.nodeset)))
+            groups.append(group)
+            self.sessions += 1
+        return jobs, groups
+
+    def read(self, place, group):
+        for local, point in enumerate(group):
+            try:
+                result = frequency(place / f"point{local}.dat")
+            except measure.MeasureError as error:
+                self.results[point] = error
+                print(f"  {point.label()}: {error}", flush=True)
+                continue
+            volts, name, pair = device_voltage(self.devices, node_waves(place / f"nodes{local}.dat", self.devices))
+            supply = node_waves(place / f"nodes{local}.dat", self.devices)["vddvco"].mean()
+            self.results[point] = result + (supply,)
+            if volts > self.worst[0]:
+                self.worst = (volts, name, pair, point)
+            f, amplitude, current = result
+            print(f"  {point.label()}: {f / 1e9:.4f} GHz, {amplitude:.3f} V, {current * 1e3:.2f} mA, {volts:.3f} V at {name} {pair}", flush=True)
+
+    def run(self, points, extra=()):
+        """Run the points and any extra (name, deck) jobs side by side; return the extra jobs' folders."""
+        jobs, groups = self.jobs(points)
+        places = run_workers(self.folder, list(extra) + jobs)
+        for place, group in zip(places[len(extra):], groups):
+            self.read(place, group)
+        return places[:len(extra)]
+
+    def get(self, point):
+        result = self.results[point]
+        if isinstance(result, measure.MeasureError):
+            raise result
+        return result
+
+    def frequency_of(self, band, tail):
+        """Frequency at the preset vctrl as the band counter sees it, 0 where the core does not oscillate."""
+        point = Point(band, tail, PRESET)
+        self.run([point])
+        result = self.results[point]
+        return 0.0 if isinstance(result, measure.MeasureError) else result[0]
+
+    def amplitude_of(self, band, tail):
+        """Steady differential amplitude at the preset vctrl, every tail code of the band run at once; 0 where the core does not oscillate."""
+        self.run([Point(band, code, PRESET) for code in TAILS])
+        result = self.results[Point(band, tail, PRESET)]
+        return 0.0 if isinstance(result, measure.MeasureError) else result[1]
+
+
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", decks.ROOT / "build" / "vco"))
     vdd = decks.corner_vdd()
     devices = core_devices(spice.netlist())
     spice.run(folder / "start", "start", start_deck(vdd))
     start = nodesets(folder / "start" / "start.ic", folder / "start" / "nodeset.sp")
-    points = [(code, tune, 0.0) for code in CODES for tune in TUNES]
-    shares = np.array_split(np.arange(len(points)), max(1, WORKERS))
-    print(f"vco: {len(points)} points of code and vctrl in {len(shares)} workers", flush=True)
-    places = run_workers(folder, [(f"sweep{k}", deck([points[i] for i in share], vdd, start)) for k, share in enumerate(shares)])
+    runner = Runner(folder, vdd, start, devices)
 
-    # tuning table and device voltage
-    table, rows, worst, failed = {}, [], (-1.0, "", "", None), []
-    for place, share in zip(places, shares):
-        for local, index in enumerate(share):
-            code, tune, _ = points[index]
-            try:
-                f, amplitude, current = frequency(place / f"point{local}.dat")
-            except measure.MeasureError as error:
-                failed.append(f"code {code} vctrl {tune}")
-                print(f"  code {code:2d} vctrl {tune:.1f}: {error}", flush=True)
-                continue
-            table.setdefault(code, {})[tune] = f
-            rows.append((code, tune, f / 1e9, amplitude, current * 1e3))
-            volts, name, pair = device_voltage(devices, node_waves(place / f"nodes{local}.dat", devices))
-            if volts > worst[0]:
-                worst = (volts, name, pair, (code, tune))
-            print(f"  code {code:2d} vctrl {tune:.1f}: {f / 1e9:.4f} GHz, {amplitude:.3f} V, {current * 1e3:.2f} mA, "
-                  f"{volts:.3f} V at {name} {pair}", flush=True)
+    # detector threshold beside the first band-search trial
+    print("vco: detector threshold and band search at the top tail code", flush=True)
+    (place,) = runner.run([Point(codes.FIRST_BAND, codes.TOP_TAIL, PRESET)], [("threshold", threshold_deck(vdd))])
+    limit = threshold(place / "threshold.dat")
+    print(f"vco: amp_ok threshold {limit:.3f} V differential peak", flush=True)
+
+    # codes as the sequencer picks them from this corner's own runs
+    try:
+        chosen = codes.pick(runner.frequency_of, lambda band, tail: runner.amplitude_of(band, tail) >= limit)
+    except codes.CodeError as error:
+        raise measure.MeasureError(f"the sequencer's rules find no codes: {error}") from None
+    band, tail = chosen.band, chosen.tail
+    print(f"vco: codes {chosen.describe()}", flush=True)
+    amplitudes = {code: runner.amplitude_of(band, code) for code in TAILS}
+    print(f"vco: amplitude by tail code at band {band}, vctrl {PRESET} V: "
+          + ", ".join(f"{code}: {amplitudes[code]:.3f}" for code in TAILS) + f" V against {limit:.3f} V", flush=True)
+
+    # sweep at the chosen codes, with the tuning step beside it
+    print(f"vco: sweep at tail {tail}, lock band {band}", flush=True)
+    sweep = [Point(code, tail, tune) for code in CODES for tune in (TUNES[0], TUNES[-1])]
+    sweep += [Point(band, tail, tune) for tune in TUNES[1:-1]]
+    pushes = [Point(band, tail, PRESET, offset=step) for step in (-PUSH_STEP, PUSH_STEP)]
+    biases = [Point(band, tail, PRESET, vbn_offset=step) for step in (-VBN_STEP, VBN_STEP)]
+    # The varactors see the most voltage at the ends of vctrl's reach and at the largest swing.
+    reach = [Point(code, codes.TOP_TAIL, tune) for code in (CODES[0], CODES[-1]) for tune in (0.0, vdd)]
+    (pole_place,) = runner.run(sweep + pushes + biases + reach, [("pole", pole_deck(Point(band, tail, PRESET), vdd, start))])
+    failed = [point.label() for point in sweep + pushes + biases + reach if isinstance(runner.results[point], measure.MeasureError)]
     if failed:
-        raise measure.MeasureError(f"{len(failed)} of {len(points)} points failed, from {failed[0]} to {failed[-1]}")
-    np.savetxt(folder / "tuning.csv", rows, delimiter=",", header="code,vctrl,f_ghz,amplitude_v,current_ma", fmt="%.6g")
-    print(f"vco: largest terminal voltage {worst[0]:.3f} V at {worst[1]} ({worst[2]}), code {worst[3][0]}, vctrl {worst[3][1]}")
+        raise measure.MeasureError(f"{len(failed)} points did not oscillate steadily: {'; '.join(failed)}")
 
-    # lock code, then pushing and the tuning pole there
-    lock = min(CODES, key=lambda code: abs(table[code][0.5] - decks.F_VCO))
-    print(f"vco: pushing and tuning step at code {lock}", flush=True)
-    push_points = [(lock, 0.5, -PUSH_STEP), (lock, 0.5, PUSH_STEP)]
-    push_place, pole_place = run_workers(folder, [("push", deck(push_points, vdd, start)), ("pole", pole_deck(lock, vdd, start))])
-    supplies = []
-    for index in range(2):
-        f = frequency(push_place / f"point{index}.dat")[0]
-        supply = node_waves(push_place / f"nodes{index}.dat", devices)["vddvco"].mean()
-        supplies.append((f, supply))
+    table = {}
+    for point in sweep:
+        table.setdefault(point.band, {})[point.tune] = runner.get(point)[0]
+    rows = [(point.band, point.tail, point.tune, result[0] / 1e9, result[1], result[2] * 1e3)
+            for point, result in runner.results.items() if not isinstance(result, measure.MeasureError)]
+    np.savetxt(folder / "tuning.csv", sorted(rows), delimiter=",", header="band,tail,vctrl,f_ghz,amplitude_v,current_ma", fmt="%.6g")
+    volts, name, pair, where = runner.worst
+    print(f"vco: largest terminal voltage {volts:.3f} V at {name} ({pair}), {where.label()}")
+
+    supplies = [(runner.get(point)[0], runner.get(point)[3]) for point in pushes]
+    for f, supply in supplies:
         print(f"  vddvco {supply:.4f} V: {f / 1e9:.4f} GHz", flush=True)
+    gain = vbn_gain(*[(runner.get(point)[0], point.vbn_offset) for point in biases])
     time, wave = measure.read_wrdata(pole_place / "pole.dat", ["p", "n", "c"])
     edges = measure.crossings(time, wave["p"] - wave["n"], 0.0, +1)
     pole = tuning_pole(edges[edges > 0.5e-9], POLE_EDGE)
 
-    whole, low_gain, high_gain = gains(table[lock])
-    print(f"lock_code = {lock}")
-    print(f"f_low_ghz = {min(min(row.values()) for row in table.values()) / 1e9:.4f}")
-    print(f"f_high_ghz = {max(max(row.values()) for row in table.values()) / 1e9:.4f}")
+    whole, low_gain, high_gain = gains(table[band])
+    print(f"lock_code = {band}")
+    print(f"tail_code = {tail}")
+    print(f"amp_ok_threshold_v = {limit:.4f}")
+    print(f"f_low_ghz = {min(row[TUNES[0]] for row in table.values()) / 1e9:.4f}")
+    print(f"f_high_ghz = {max(row[TUNES[-1]] for row in table.values()) / 1e9:.4f}")
     print(f"overlap_pct = {overlap(table):.1f}")
     print(f"fine_min_mhz = {fine_range(table) / 1e6:.1f}")
     print(f"kvco_mhz_v = {whole / 1e6:.1f}")
     print(f"kvco_low_mhz_v = {low_gain / 1e6:.1f}")
     print(f"kvco_high_mhz_v = {high_gain / 1e6:.1f}")
     print(f"pushing_mhz_v = {pushing(*supplies) / 1e6:.1f}")
+    print(f"vbn_gain_mhz_v = {gain / 1e6:.1f}")
     print(f"tuning_pole_mhz = {pole / 1e6:.1f}")
-    print(f"device_v_max = {worst[0]:.3f}")
+    print(f"device_v_max = {volts:.3f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 

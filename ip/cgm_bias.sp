@@ -95,13 +95,16 @@ xrf gain_out vvar vss rppd w=0.5u l=400u b=0 $ 208 kohm: corner 140 kHz with the
 xcf vvar vss cap_cmim w=60u l=60u $ 5.4 pF: ripple on vvar moves the frequency at the full K_VCO
 
 * core NMOS gate bias
-* vbn comes from a scaled replica of one core NMOS with its share of the tail resistor at tail code 4,
-* so the core's DC current is 250 times the replica's at every corner and the NMOS threshold is
-* tracked. It is made on VDD and filtered hard, because the frequency moves about 1 GHz/V with it.
+* vbn comes from a replica of one 1 um finger of a core NMOS over a scaled share of the tail
+* resistor, so the core current follows the replica's at every corner and the NMOS threshold is
+* tracked. vbn is made on VDD and filtered in two stages, because the frequency moves about
+* 1.1 GHz/V with it; two short stages reject more at 1 MHz than one long one and settle sooner.
 xmpn vbn_raw vi_gate vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=3 $ three units: 15 uA into the replica
 xmnd vbn_raw vbn_raw vbn_s vss sg13_lv_nmos w=1u l=0.25u ng=1 $ one finger of a core device
-xrnd vbn_s vss vss rppd w=0.5u l=13u b=0 $ 6.8 kohm: sets the core near 2 mA at tail code 0
-xrnf vbn_raw vbn vss rppd w=0.5u l=400u b=0 $ 208 kohm: with the capacitor, a 140 kHz corner
-xcnf vbn vss cap_cmim w=60u l=60u $ 5.4 pF: ripple on vbn moves the frequency
+xrnd vbn_s vss vss rppd w=0.5u l=17u b=0 $ 8.9 kohm: sets the core near 3.2 mA at tail code 0
+xrnf vbn_raw vbn_mid vss rppd w=0.5u l=200u b=0 $ 104 kohm: first stage
+xcnm vbn_mid vss cap_cmim w=60u l=60u $ 5.4 pF
+xrnf2 vbn_mid vbn vss rppd w=0.5u l=200u b=0 $ 104 kohm: second stage
+xcnf vbn vss cap_cmim w=60u l=60u $ 5.4 pF: also holds vbn against the core gates' coupling
 xmd9 vbn_raw en_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ discharges vbn while disabled
 .ends

@@ -10,14 +10,14 @@ xmp1 lp pgate1 vddvco vddvco sg13_lv_pmos w=128u l=0.25u ng=64   $ 128 um: about
 xmp2 ln pgate2 vddvco vddvco sg13_lv_pmos w=128u l=0.25u ng=64   $ matches the other side
 
 * couple the gates across
-xcn1 ln ngate1 cap_cmim w=20u l=20u   $ 0.6 pF: about four times the gate, so most of the swing reaches it
-xcn2 lp ngate2 cap_cmim w=20u l=20u   $ matches the other side
-xcp1 ln pgate1 cap_cmim w=24u l=24u   $ 0.87 pF: about four times the PMOS gate
-xcp2 lp pgate2 cap_cmim w=24u l=24u   $ matches the other side
-xrn1 ngate1 vbn vss rppd w=0.5u l=20u b=0   $ 10 kohm: corner near 25 MHz, 13 nV/rtHz below it
-xrn2 ngate2 vbn vss rppd w=0.5u l=20u b=0   $ matches the other side
-xrp1 pgate1 vbp vss rppd w=0.5u l=20u b=0   $ 10 kohm: as the NMOS gates
-xrp2 pgate2 vbp vss rppd w=0.5u l=20u b=0   $ matches the other side
+xcn1 ln ngate1 cap_cmim w=26u l=26u   $ 1.0 pF: about six times the gate, so most of the swing reaches it
+xcn2 lp ngate2 cap_cmim w=26u l=26u   $ matches the other side
+xcp1 ln pgate1 cap_cmim w=30u l=30u   $ 1.35 pF: about six times the PMOS gate
+xcp2 lp pgate2 cap_cmim w=30u l=30u   $ matches the other side
+xrn1 ngate1 vbn vss rppd w=0.5u l=10u b=0   $ 5 kohm: its noise reaches the gate below the 30 MHz corner
+xrn2 ngate2 vbn vss rppd w=0.5u l=10u b=0   $ matches the other side
+xrp1 pgate1 vbp vss rppd w=0.5u l=10u b=0   $ 5 kohm: as the NMOS gates
+xrp2 pgate2 vbp vss rppd w=0.5u l=10u b=0   $ matches the other side
 
 * hold the tank common mode
 * The loop drives the PMOS gates so that the sensed level, lifted by a small current in the sense
@@ -33,11 +33,13 @@ xmsh cm da vddvco vddvco sg13_lv_pmos w=3u l=0.5u   $ 3 um: about 5 uA, lifts th
 xmat ct vbn vss vss sg13_lv_nmos w=2u l=0.5u   $ 2 um: tail from vbn
 xcomp vbp vddvco cap_cmim w=36u l=36u   $ 1.9 pF: dominant pole of the loop, to vddvco so the PMOS gates follow it fast
 
-* tail resistors, code 0 near 2 mA
-xrt tail vss vss rppd w=6.5u l=1u b=0   $ 40 ohm: code 0
-xrt0 tail st0 vss rppd w=1.6u l=1u b=0   $ 160 ohm: one step, about 0.2 mA
-xrt1 tail st1 vss rppd w=3.2u l=1u b=0   $ 80 ohm: two steps
-xrt2 tail st2 vss rppd w=6.4u l=1u b=0   $ 40 ohm: four steps
+* tail resistors, code 0 near 3.1 mA
+* Code 0 carries most of the current, because the swing is voltage-limited and every code the trim
+* can pick must start at ss and 105 C on 0.97 V. The codes add about 55 uA each.
+xrt tail vss vss rppd w=13u l=1u b=0   $ 20 ohm: code 0
+xrt0 tail st0 vss rppd w=0.7u l=1u b=0   $ 370 ohm: one step
+xrt1 tail st1 vss rppd w=1.4u l=1u b=0   $ 185 ohm: two steps
+xrt2 tail st2 vss rppd w=2.8u l=1u b=0   $ 93 ohm: four steps
 xst0 st0 tail0 vss vss sg13_lv_nmos w=20u l=0.13u ng=10   $ 20 um: on-resistance under a fifth of its leg
 xst1 st1 tail1 vss vss sg13_lv_nmos w=40u l=0.13u ng=20   $ 40 um: scaled with its leg
 xst2 st2 tail2 vss vss sg13_lv_nmos w=80u l=0.13u ng=40   $ 80 um: scaled with its leg
@@ -50,44 +52,44 @@ xct tail vss cap_cmim w=30u l=30u   $ 1.35 pF: grounds the tail at the second ha
 * varactor slices, gate on the positive side
 xccp0 lp gp0 cap_cmim w=11u l=11u   $ 183 fF: eight times the varactor, 0.85 of the swing reaches it
 xrbp0 gp0 vvar vss rppd w=0.5u l=150u b=0   $ 77 kohm: gate bias, little tank loss
-xmvp0 sdp0 gp0 sdp0 vss sg13_lv_nmos w=5.24u l=0.3u ng=6 rfmode=1   $ 5.24 um: eight slices give 420 MHz/V near 6 GHz
+xmvp0 sdp0 gp0 sdp0 vss sg13_lv_nmos w=4.7u l=0.3u ng=6 rfmode=1   $ 4.7 um: eight slices give about 430 MHz/V near 6 GHz
 xcsp0 ln sdp0 cap_cmim w=11u l=11u   $ 183 fF: as the gate coupling
 xrsp0 sdp0 vctrl vss rppd w=0.5u l=15u b=0   $ 7.8 kohm: with the node's capacitance, the tuning pole near 70 MHz
 xccp1 lp gp1 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrbp1 gp1 vvar vss rppd w=0.5u l=150u b=0   $ 77 kohm: as slice p0
-xmvp1 sdp1 gp1 sdp1 vss sg13_lv_nmos w=5.24u l=0.3u ng=6 rfmode=1   $ 5.24 um: as slice p0
+xmvp1 sdp1 gp1 sdp1 vss sg13_lv_nmos w=4.7u l=0.3u ng=6 rfmode=1   $ as slice p0
 xcsp1 ln sdp1 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrsp1 sdp1 vctrl vss rppd w=0.5u l=15u b=0   $ 7.8 kohm: as slice p0
 xccp2 lp gp2 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrbp2 gp2 vvar vss rppd w=0.5u l=150u b=0   $ 77 kohm: as slice p0
-xmvp2 sdp2 gp2 sdp2 vss sg13_lv_nmos w=5.24u l=0.3u ng=6 rfmode=1   $ 5.24 um: as slice p0
+xmvp2 sdp2 gp2 sdp2 vss sg13_lv_nmos w=4.7u l=0.3u ng=6 rfmode=1   $ as slice p0
 xcsp2 ln sdp2 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrsp2 sdp2 vctrl vss rppd w=0.5u l=15u b=0   $ 7.8 kohm: as slice p0
 xccp3 lp gp3 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrbp3 gp3 vvar vss rppd w=0.5u l=150u b=0   $ 77 kohm: as slice p0
-xmvp3 sdp3 gp3 sdp3 vss sg13_lv_nmos w=5.24u l=0.3u ng=6 rfmode=1   $ 5.24 um: as slice p0
+xmvp3 sdp3 gp3 sdp3 vss sg13_lv_nmos w=4.7u l=0.3u ng=6 rfmode=1   $ as slice p0
 xcsp3 ln sdp3 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrsp3 sdp3 vctrl vss rppd w=0.5u l=15u b=0   $ 7.8 kohm: as slice p0
 
 * varactor slices, gate on the negative side
 xccn0 ln gn0 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrbn0 gn0 vvar vss rppd w=0.5u l=150u b=0   $ 77 kohm: as slice p0
-xmvn0 sdn0 gn0 sdn0 vss sg13_lv_nmos w=5.24u l=0.3u ng=6 rfmode=1   $ 5.24 um: as slice p0
+xmvn0 sdn0 gn0 sdn0 vss sg13_lv_nmos w=4.7u l=0.3u ng=6 rfmode=1   $ as slice p0
 xcsn0 lp sdn0 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrsn0 sdn0 vctrl vss rppd w=0.5u l=15u b=0   $ 7.8 kohm: as slice p0
 xccn1 ln gn1 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrbn1 gn1 vvar vss rppd w=0.5u l=150u b=0   $ 77 kohm: as slice p0
-xmvn1 sdn1 gn1 sdn1 vss sg13_lv_nmos w=5.24u l=0.3u ng=6 rfmode=1   $ 5.24 um: as slice p0
+xmvn1 sdn1 gn1 sdn1 vss sg13_lv_nmos w=4.7u l=0.3u ng=6 rfmode=1   $ as slice p0
 xcsn1 lp sdn1 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrsn1 sdn1 vctrl vss rppd w=0.5u l=15u b=0   $ 7.8 kohm: as slice p0
 xccn2 ln gn2 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrbn2 gn2 vvar vss rppd w=0.5u l=150u b=0   $ 77 kohm: as slice p0
-xmvn2 sdn2 gn2 sdn2 vss sg13_lv_nmos w=5.24u l=0.3u ng=6 rfmode=1   $ 5.24 um: as slice p0
+xmvn2 sdn2 gn2 sdn2 vss sg13_lv_nmos w=4.7u l=0.3u ng=6 rfmode=1   $ as slice p0
 xcsn2 lp sdn2 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrsn2 sdn2 vctrl vss rppd w=0.5u l=15u b=0   $ 7.8 kohm: as slice p0
 xccn3 ln gn3 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrbn3 gn3 vvar vss rppd w=0.5u l=150u b=0   $ 77 kohm: as slice p0
-xmvn3 sdn3 gn3 sdn3 vss sg13_lv_nmos w=5.24u l=0.3u ng=6 rfmode=1   $ 5.24 um: as slice p0
+xmvn3 sdn3 gn3 sdn3 vss sg13_lv_nmos w=4.7u l=0.3u ng=6 rfmode=1   $ as slice p0
 xcsn3 lp sdn3 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrsn3 sdn3 vctrl vss rppd w=0.5u l=15u b=0   $ 7.8 kohm: as slice p0
 
@@ -137,11 +139,6 @@ xpd3p bp3 vss vss rppd w=0.5u l=100u b=0   $ 52 kohm: lower leg, 0.69 V at a 1.2
 xpd3n bn3 vss vss rppd w=0.5u l=100u b=0   $ 52 kohm: lower leg, 0.69 V at a 1.2 V band line
 xio3p on3 band3 vddvco vddvco sg13_lv_pmos w=0.5u l=0.13u   $ minimum: static gate driver
 xio3n on3 band3 vss vss sg13_lv_nmos w=0.5u l=0.13u   $ minimum: static gate driver
-
-* set the top of the range
-* The fast corner runs about 0.38 GHz below the slow one at the top, and the top at slow must stay
-* within the divider's reach, so the range is moved down until the fast corner keeps about 6.2 GHz.
-xcfix lp ln cap_cmim w=3.8u l=3.8u   $ 22 fF: moves the range down by about 1.5 %
 
 * route to the buffers and the detector
 rwp lp outp 1   $ estimated wire load

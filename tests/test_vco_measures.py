@@ -211,3 +211,50 @@ def test_nodesets_fail_on_an_empty_file(tmp_path):
     (tmp_path / "start.ic").write_text("* header only\n")
     with pytest.raises(measure.MeasureError):
         vco.nodesets(tmp_path / "start.ic", tmp_path / "nodeset.sp")
+
+
+# detector threshold and vbn gain
+
+def threshold_file(path, rise_at, fall_at, rises=1):
+    time = np.linspace(0, 130e-9, 2001)
+    amp = np.interp(time, [0, 10e-9, 70e-9, 130e-9], [0.2, 0.2, 0.8, 0.2])
+    ok = np.zeros_like(time)
+    up = np.nonzero((amp >= rise_at) & (time < 70e-9))[0][0]
+    down = np.nonzero((amp <= fall_at) & (time > 70e-9))[0][0]
+    ok[up:down] = 1.2
+    if rises > 1:
+        ok[up + 20:up + 30] = 0.0
+    columns = [time, amp, time, ok, time, np.full_like(time, 1.2)]
+    np.savetxt(path, np.column_stack(columns))
+    return path
+
+
+def test_threshold_is_the_mean_of_rise_and_fall(tmp_path):
+    print("amp_ok rises at 0.45 V and falls at 0.35 V")
+    assert vco.threshold(threshold_file(tmp_path / "t.dat", 0.45, 0.35)) == pytest.approx(0.40, abs=0.005)
+    assert vco.threshold(threshold_file(tmp_path / "t.dat", 0.65, 0.55)) == pytest.approx(0.60, abs=0.005)
+
+
+def test_threshold_fails_on_a_chattering_flag(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        vco.threshold(threshold_file(tmp_path / "t.dat", 0.45, 0.35, rises=2))
+
+
+def test_threshold_fails_on_a_flag_that_never_rises(tmp_path):
+    path = threshold_file(tmp_path / "t.dat", 0.45, 0.35)
+    data = np.loadtxt(path)
+    data[:, 3] = 0.0
+    np.savetxt(path, data)
+    with pytest.raises(measure.MeasureError):
+        vco.threshold(path)
+
+
+def test_vbn_gain_keeps_its_sign():
+    assert vco.vbn_gain((6.00e9, -0.01), (6.02e9, 0.01)) == pytest.approx(1e9)
+    assert vco.vbn_gain((6.02e9, -0.01), (6.00e9, 0.01)) == pytest.approx(-1e9)
+    assert vco.vbn_gain((6.02e9, 0.01), (6.00e9, -0.01)) == pytest.approx(1e9)
+
+
+def test_vbn_gain_fails_when_vbn_did_not_move():
+    with pytest.raises(measure.MeasureError):
+        vco.vbn_gain((6.0e9, 0.0), (6.01e9, 0.0005))

@@ -1,0 +1,82 @@
+"""Tests of the start-up figures on made-up runs"""
+
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+import vco_start  # noqa: E402
+
+F = 6e9
+STEP = 1 / (F * 25)
+TIME = np.arange(0, vco_start.RUN, STEP)
+
+
+def run(growth=1e9, final=0.8, start=0.004, dip=0.02, dip_at=8e-9, flag_at=10e-9, vdd=1.2):
+    """A tone growing from start to final at growth per second, a supply dip and an amp_ok edge."""
+    envelope = final / (1 + (final / start - 1) * np.exp(-growth * TIME))
+    diff = envelope * np.sin(2 * np.pi * F * TIME)
+    supply = 1.0 - dip * np.exp(-((TIME - dip_at) / 3e-9) ** 2) + 0.003 * np.sin(4 * np.pi * F * TIME)
+    flag = np.where(TIME > flag_at, vdd, 0.0)
+    return TIME, diff, supply, flag, vdd
+
+
+def test_a_steady_start():
+    print("a tone that grows from 4 mV to 0.8 V and a 20 mV dip")
+    started, amplitude, rise, dip = vco_start.start_figures(*run())
+    assert started
+    assert amplitude == pytest.approx(0.8, rel=0.01)
+    expected = np.log((0.8 / 0.004 - 1) / (1 / 0.9 - 1)) / 1e9
+    assert rise == pytest.approx(expected, abs=0.2e-9)
+    assert dip == pytest.approx(0.02, abs=1.5e-3)
+
+
+def test_time_to_start_tells_a_factor_of_two():
+    fast = vco_start.start_figures(*run(growth=2e9))[2]
+    slow = vco_start.start_figures(*run(growth=1e9))[2]
+    assert slow == pytest.approx(2 * fast, rel=0.1)
+
+
+def test_dip_keeps_its_sign():
+    print("a supply that rises as the core starts is no dip")
+    assert vco_start.start_figures(*run(dip=-0.02))[3] < 1e-3
+    assert vco_start.start_figures(*run(dip=0.04))[3] == pytest.approx(0.04, abs=1.5e-3)
+
+
+def test_a_dead_core_counts_as_a_failure():
+    print("the kick decays and the tank stays still")
+    time, diff, supply, flag, vdd = run()
+    still = 0.004 * np.exp(-3e9 * time) * np.sin(2 * np.pi * F * time)
+    started, amplitude, _, _ = vco_start.start_figures(time, still, supply, np.zeros_like(time), vdd)
+    assert not started
+    assert amplitude < 0.01
+
+
+def test_a_core_still_growing_counts_as_a_failure():
+    print("a start too slow to settle within the run")
+    assert not vco_start.start_figures(*run(growth=0.2e9))[0]
+
+
+def test_no_amp_ok_counts_as_a_failure():
+    assert not vco_start.start_figures(*run(flag_at=vco_start.RUN + 1e-9))[0]
+
+
+def test_a_garbled_run_fails():
+    time, diff, supply, flag, vdd = run()
+    broken = diff.copy()
+    broken[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        vco_start.start_figures(time, broken, supply, flag, vdd)
+    with pytest.raises(measure.MeasureError):
+        vco_start.start_figures(time[:50], diff[:50], supply[:50], flag[:50], vdd)
+    with pytest.raises(measure.MeasureError):
+        vco_start.start_figures(time, diff[:-1], supply, flag, vdd)
+
+
+def test_a_garbled_file_fails(tmp_path):
+    (tmp_path / "start0.dat").write_text("0 1 2\n3 4\n")
+    with pytest.raises(measure.MeasureError):
+        vco_start.read_start(tmp_path / "start0.dat")
