@@ -46,9 +46,10 @@ xst2 st2 tail2 vss vss sg13_lv_nmos w=80u l=0.13u ng=40   $ 80 um: scaled with i
 xct tail vss cap_cmim w=30u l=30u   $ 1.35 pF: grounds the tail at the second harmonic
 
 * Each slice sits across the tank, gate coupled from one side and channel from the other, so it sees
-* the full differential swing. Gates are biased from vvar, which is made on VDD, because a bias taken
-* from vddvco pushed the frequency by about -0.4 GHz/V. The channel resistors set the tuning path's
-* pole near 70 MHz, so keep them at 10 kohm or less.
+* the full differential swing. Slices 0 take their gate bias from vvar, made on VDD. The other six
+* take it from a divider on vddvco, so that they pull the frequency down as vddvco rises, against the
+* core's own rise of about +300 MHz/V. The channel resistors set the tuning path's pole near 90 MHz,
+* so keep them at 10 kohm or less.
 * varactor slices, gate on the positive side
 xccp0 lp gp0 cap_cmim w=11u l=11u   $ 183 fF: eight times the varactor, 0.85 of the swing reaches it
 xrbp0 gp0 vvar vss rppd w=0.5u l=150u b=0   $ 77 kohm: gate bias, little tank loss
@@ -56,17 +57,17 @@ xmvp0 sdp0 gp0 sdp0 vss sg13_lv_nmos w=4.7u l=0.3u ng=6 rfmode=1   $ 4.7 um: eig
 xcsp0 ln sdp0 cap_cmim w=11u l=11u   $ 183 fF: as the gate coupling
 xrsp0 sdp0 vctrl vss rppd w=0.5u l=15u b=0   $ 7.8 kohm: with the node's capacitance, the tuning pole near 70 MHz
 xccp1 lp gp1 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
-xrbp1 gp1 vvar vss rppd w=0.5u l=150u b=0   $ 77 kohm: as slice p0
+xrbp1 gp1 vpush vss rppd w=0.5u l=150u b=0   $ 77 kohm: as slice p0
 xmvp1 sdp1 gp1 sdp1 vss sg13_lv_nmos w=4.7u l=0.3u ng=6 rfmode=1   $ as slice p0
 xcsp1 ln sdp1 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrsp1 sdp1 vctrl vss rppd w=0.5u l=15u b=0   $ 7.8 kohm: as slice p0
 xccp2 lp gp2 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
-xrbp2 gp2 vvar vss rppd w=0.5u l=150u b=0   $ 77 kohm: as slice p0
+xrbp2 gp2 vpush vss rppd w=0.5u l=150u b=0   $ 77 kohm: as slice p0
 xmvp2 sdp2 gp2 sdp2 vss sg13_lv_nmos w=4.7u l=0.3u ng=6 rfmode=1   $ as slice p0
 xcsp2 ln sdp2 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrsp2 sdp2 vctrl vss rppd w=0.5u l=15u b=0   $ 7.8 kohm: as slice p0
 xccp3 lp gp3 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
-xrbp3 gp3 vvar vss rppd w=0.5u l=150u b=0   $ 77 kohm: as slice p0
+xrbp3 gp3 vpush vss rppd w=0.5u l=150u b=0   $ 77 kohm: as slice p0
 xmvp3 sdp3 gp3 sdp3 vss sg13_lv_nmos w=4.7u l=0.3u ng=6 rfmode=1   $ as slice p0
 xcsp3 ln sdp3 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrsp3 sdp3 vctrl vss rppd w=0.5u l=15u b=0   $ 7.8 kohm: as slice p0
@@ -78,17 +79,17 @@ xmvn0 sdn0 gn0 sdn0 vss sg13_lv_nmos w=4.7u l=0.3u ng=6 rfmode=1   $ as slice p0
 xcsn0 lp sdn0 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrsn0 sdn0 vctrl vss rppd w=0.5u l=15u b=0   $ 7.8 kohm: as slice p0
 xccn1 ln gn1 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
-xrbn1 gn1 vvar vss rppd w=0.5u l=150u b=0   $ 77 kohm: as slice p0
+xrbn1 gn1 vpush vss rppd w=0.5u l=150u b=0   $ 77 kohm: as slice p0
 xmvn1 sdn1 gn1 sdn1 vss sg13_lv_nmos w=4.7u l=0.3u ng=6 rfmode=1   $ as slice p0
 xcsn1 lp sdn1 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrsn1 sdn1 vctrl vss rppd w=0.5u l=15u b=0   $ 7.8 kohm: as slice p0
 xccn2 ln gn2 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
-xrbn2 gn2 vvar vss rppd w=0.5u l=150u b=0   $ 77 kohm: as slice p0
+xrbn2 gn2 vpush vss rppd w=0.5u l=150u b=0   $ 77 kohm: as slice p0
 xmvn2 sdn2 gn2 sdn2 vss sg13_lv_nmos w=4.7u l=0.3u ng=6 rfmode=1   $ as slice p0
 xcsn2 lp sdn2 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrsn2 sdn2 vctrl vss rppd w=0.5u l=15u b=0   $ 7.8 kohm: as slice p0
 xccn3 ln gn3 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
-xrbn3 gn3 vvar vss rppd w=0.5u l=150u b=0   $ 77 kohm: as slice p0
+xrbn3 gn3 vpush vss rppd w=0.5u l=150u b=0   $ 77 kohm: as slice p0
 xmvn3 sdn3 gn3 sdn3 vss sg13_lv_nmos w=4.7u l=0.3u ng=6 rfmode=1   $ as slice p0
 xcsn3 lp sdn3 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrsn3 sdn3 vctrl vss rppd w=0.5u l=15u b=0   $ 7.8 kohm: as slice p0
@@ -139,6 +140,10 @@ xpd3p bp3 vss vss rppd w=0.5u l=100u b=0   $ 52 kohm: lower leg, 0.69 V at a 1.2
 xpd3n bn3 vss vss rppd w=0.5u l=100u b=0   $ 52 kohm: lower leg, 0.69 V at a 1.2 V band line
 xio3p on3 band3 vddvco vddvco sg13_lv_pmos w=0.5u l=0.13u   $ minimum: static gate driver
 xio3n on3 band3 vss vss sg13_lv_nmos w=0.5u l=0.13u   $ minimum: static gate driver
+
+* varactor gate bias from vddvco
+xrvd1 vddvco vpush vss rppd w=0.5u l=23u b=0   $ 12 kohm: with the lower leg, 0.88 of vddvco, the level of vvar
+xrvd2 vpush vss vss rppd w=0.5u l=170u b=0   $ 88 kohm: 10 uA from vddvco
 
 * route to the buffers and the detector
 rwp lp outp 1   $ estimated wire load

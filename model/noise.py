@@ -18,7 +18,7 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 BAND = (1e4, 1e8)
-SOURCES = ("vco", "ldo", "bias", "filter", "pump", "hold", "refbuf", "reference")
+SOURCES = ("vco", "ldo", "vbn", "pgate", "bias", "filter", "pump", "hold", "refbuf", "reference")
 NOTE = "estimate from device noise (.noise and the oscillator's ISF), not a periodic noise analysis"
 
 # Reference source phase noise at 200 MHz, a datasheet condition: -130 dBc/Hz at 10 kHz,
@@ -29,6 +29,7 @@ REFERENCE_DBC = ((1e4, -130.0), (1e6, -150.0))
 KICKS, SPACING, KICK_C = 20, 4, 10e-15
 START, STEPS = 1.5e-9, 36
 PUSH_V, PUSH_STOP = 0.01, 4.5e-9
+VBN_V, PGATE_A = 0.005, 1e-6
 CYCLE_POINTS = 8
 FINE = 96
 PROBE_OHM = 1.0
@@ -132,8 +133,8 @@ def filter_path(params, f):
 def contributions(params, f, open_gain, spectra):
     """Each source's one-sided phase density at the VCO output (rad^2/Hz).
 
-    spectra holds, on the grid f: vco (free-running phase density), ldo and bias and filter (V^2/Hz
-    at vddvco, vvar and vctrl), pump (A^2/Hz into vctrl, gating included), and the sampled sources
+    spectra holds, on the grid f: vco (free-running phase density), ldo, vbn, pgate, bias and filter
+    (V^2/Hz at vddvco, the NMOS gate, across the PMOS source and gate, at vvar and at vctrl), pump (A^2/Hz into vctrl, gating included), and the sampled sources
     hold and refbuf as input phase densities in VCO radians, and reference in reference radians.
     """
     f = np.asarray(f, dtype=float)
@@ -146,6 +147,8 @@ def contributions(params, f, open_gain, spectra):
     out = {
         "vco": spectra["vco"] * rejected,
         "ldo": params["pushing_hz_v"] ** 2 * spectra["ldo"] * frequency_to_phase * rejected,
+        "vbn": params["vbn_gain_hz_v"] ** 2 * spectra["vbn"] * frequency_to_phase * rejected,
+        "pgate": params["pgate_gain_hz_v"] ** 2 * spectra["pgate"] * frequency_to_phase * rejected,
         "bias": kvco ** 2 * spectra["bias"] * frequency_to_phase * rejected,
         "filter": kvco ** 2 * spectra["filter"] * frequency_to_phase * rejected,
         "pump": spectra["pump"] * tuning * rejected,
@@ -277,14 +280,16 @@ def codes(code, vdd, tail=TAIL_CODE):
     return decks.bits("band", code, 4, vdd) + "\n" + decks.bits("tail", tail, 3, vdd)
 
 
-def isf_deck(name, code, vdd, f_vco, times=None, charge=0.0, push=0.0, stop=None, vctrl=PRESET_V, tail=TAIL_CODE):
-    """Oscillator run with kicks of the given charge at the given times (none for a free run)."""
+def isf_deck(name, code, vdd, f_vco, times=None, charge=0.0, push=0.0, stop=None, vctrl=PRESET_V, tail=TAIL_CODE,
+             vbn_step=0.0, pgate_current=0.0):
+    """Oscillator run with kicks of the given charge at the given times (none for a free run), its supply,
+    vbn or PMOS gate line stepped for the gain runs."""
     kicks = kick_source(times, charge) if times is not None and charge else "0 0 1n 0"
     step = 1 / (f_vco * STEPS)
     stop = run_length(f_vco) if stop is None else stop
     return preamble("Oscillator kicked for its impulse sensitivity") + fill(
         "isf.sp", vdd=vdd, push=push, codes=codes(code, vdd, tail), kicks=kicks, vctrl=f"{vctrl:.4f}",
-        step=f"{step:.4e}", stop=f"{stop:.4e}", name=name)
+        step=f"{step:.4e}", stop=f"{stop:.4e}", name=name, vbnstep=vbn_step, pgate=pgate_current)
 
 
 def varactor_nodes(netlist):
@@ -292,10 +297,22 @@ def varactor_nodes(netlist):
     body = re.search(r"(?ims)^\.subckt\s+vco_core\b(.*?)^\.ends", netlist)
     if not body:
         raise NoiseError("the netlist has no vco_core")
-    slices = [line.split() for line in body.group(1).splitlines() if re.search(r"\brfmode\s*=\s*1\b", line)]
+    lines = [line.split() for line in body.group(1).splitlines() if line.strip() and not line.startswith("*")]
+    slices = [words for words in lines if re.search(r"\brfmode\s*=\s*1\b", " ".join(words))]
     if len(slices) < 2:
         raise NoiseError(f"vco_core has {len(slices)} rfmode=1 varactors, too few to tell their own noise from vvar's")
-    return (slices[0][2], slices[1][2]), (slices[0][1], slices[1][1]), len(slices)
+
+    # pair two slices whose gates are biased from the same net, so that the net's noise cancels
+    bias = {}
+    for words in lines:
+        if words[0].lower().startswith("xr") and len(words) > 2:
+            bias.setdefault(words[1], words[2])
+    for first in range(len(slices)):
+        for second in range(first + 1, len(slices)):
+            gate_a, gate_b = slices[first][2], slices[second][2]
+            if gate_a in bias and bias[gate_a] == bias.get(gate_b):
+                return (gate_a, gate_b), (slices[first][1], slices[second][1]), len(slices)
+    raise NoiseError("no two varactor gates of vco_core share a bias net")
 
 
 def analysis(name, output, start, stop, per_decade=10):
@@ -310,7 +327,8 @@ def block_decks(code, vdd, bias, points, varactor, tail=TAIL_CODE):
     values = {"vdd": vdd, "vctrl": f"{bias['vctrl']:.4f}", "vtank": f"{bias['vtank']:.4f}",
               "vddcore": f"{bias['vddcore']:.5f}", "vvar": f"{bias['vvar']:.5f}", "codes": codes(code, vdd, tail)}
     jobs = [
-        ("ldo", "ldo.sp", [analysis("ldo", "v(vddvco)", "1k", "1g"), analysis("vvar", "v(vvar)", "1k", "1g")]),
+        ("ldo", "ldo.sp", [analysis("ldo", "v(vddvco)", "1k", "1g"), analysis("vvar", "v(vvar)", "1k", "1g"),
+                           analysis("vbn", "v(xvco.ngate1)", "1k", "1g"), analysis("pgate", "v(vddvco,xvco.pgate1)", "1k", "1g")]),
         ("pump", "pump.sp", [analysis("pump_on", "v(vctrl,hold)", "1k", "1g"),
                              analysis("pump_off", "v(vctrl_off,hold_off)", "1k", "1g"),
                              analysis("hold", "v(xsspd.holdp,xsspd.holdn)", "1meg", "1t")]),
@@ -338,6 +356,19 @@ def refbuf_deck(vdd):
 
 # runs
 
+def vvar_share(netlist):
+    """Share of vco_core's varactor slices whose gates take their bias from vvar."""
+    body = re.search(r"(?ims)^\.subckt\s+vco_core\b(.*?)^\.ends", netlist)
+    if not body:
+        raise NoiseError("the netlist has no vco_core")
+    lines = [line.split() for line in body.group(1).splitlines() if line.strip() and not line.startswith("*")]
+    gates = [words[2] for words in lines if re.search(r"\brfmode\s*=\s*1\b", " ".join(words))]
+    if not gates:
+        raise NoiseError("vco_core has no rfmode=1 varactor")
+    bias = {words[1]: words[2] for words in lines if words[0].lower().startswith("xr") and len(words) > 2}
+    return sum(bias.get(gate) == "vvar" for gate in gates) / len(gates)
+
+
 def run_all(folder, jobs, workers=3):
     """Run (name, deck) pairs, a few ngspice processes at once."""
     with futures.ThreadPoolExecutor(max_workers=workers) as pool:
@@ -347,8 +378,15 @@ def run_all(folder, jobs, workers=3):
 
 
 def read_run(path):
-    time, wave = measure.read_wrdata(path, ["lp", "ln", "vddcore", "vctrl", "vvar"])
+    time, wave = measure.read_wrdata(path, ["lp", "ln", "vddcore", "vctrl", "vvar", "pgate"])
     return time, wave
+
+
+def mean_over(time, values, window):
+    inside = (time > window[0]) & (time < window[1])
+    if not inside.any():
+        raise NoiseError("no samples in the window")
+    return float(np.mean(values[inside]))
 
 
 def check_tuning(name, wave, vctrl, tolerance=0.03):
@@ -395,8 +433,9 @@ def refbuf_jitter(folder, vdd):
 
 def budget(params, folder, open_loop=None, corner_vdd=None):
     """Jitter in ps rms by source and in total (key total), 10 kHz to 100 MHz, with the rms noise
-    density over 1-20 MHz of the LDO (ldo_noise_v_rthz) and of vvar (vvar_noise_v_rthz), and the
-    pushing used (pushing_hz_v)."""
+    density over 1-20 MHz of the LDO (ldo_noise_v_rthz), vvar (vvar_noise_v_rthz), the NMOS gate
+    (vbn_noise_v_rthz) and the PMOS source-gate level (pgate_noise_v_rthz), and the pushing and
+    gains used (pushing_hz_v, vbn_gain_hz_v, pgate_gain_hz_v)."""
     if open_loop is None:
         import loop
         open_loop = loop.open_loop
@@ -421,7 +460,17 @@ def budget(params, folder, open_loop=None, corner_vdd=None):
     jobs = [("isf_free", isf_deck("isf_free", code, vdd, f_vco, vctrl=vctrl, tail=tail)), ("refbuf", refbuf_deck(vdd))]
     if pushing is None:
         jobs.append(("isf_push", isf_deck("isf_push", code, vdd, f_vco, push=PUSH_V, stop=PUSH_STOP, vctrl=vctrl, tail=tail)))
-    print(f"noise: free-running oscillator, reference buffer{'' if pushing is not None else ', pushed oscillator'}", flush=True)
+
+    # Take the gains from vbn and from the PMOS gate line from the fits where they carry them;
+    # otherwise run the core with vbn raised and with a small current into the PMOS gate line.
+    gains = {key: float(params[key]) for key in ("vbn_gain_hz_v", "pgate_gain_hz_v") if key in params}
+    if not all(math.isfinite(value) for value in gains.values()):
+        raise NoiseError(f"a fitted gain is not a number: {gains}")
+    if "vbn_gain_hz_v" not in gains:
+        jobs.append(("isf_vbn", isf_deck("isf_vbn", code, vdd, f_vco, stop=PUSH_STOP, vctrl=vctrl, tail=tail, vbn_step=VBN_V)))
+    if "pgate_gain_hz_v" not in gains:
+        jobs.append(("isf_pgate", isf_deck("isf_pgate", code, vdd, f_vco, stop=PUSH_STOP, vctrl=vctrl, tail=tail, pgate_current=PGATE_A)))
+    print(f"noise: free-running oscillator, reference buffer and {len(jobs) - 2} stepped runs", flush=True)
     run_all(folder, jobs)
     time_free, free = read_run(folder / "isf_free.dat")
     check_tuning("isf_free", free, vctrl)
@@ -434,6 +483,21 @@ def budget(params, folder, open_loop=None, corner_vdd=None):
         print(f"noise: pushing {pushing / 1e6:.1f} MHz/V from the run with the core's supply {PUSH_V * 1e3:.0f} mV up", flush=True)
     else:
         print(f"noise: pushing {pushing / 1e6:.1f} MHz/V from the fits", flush=True)
+    window = (START - 0.3e-9, PUSH_STOP - 0.2e-9)
+    if "vbn_gain_hz_v" not in gains:
+        time_vbn, stepped = read_run(folder / "isf_vbn.dat")
+        check_tuning("isf_vbn", stepped, vctrl)
+        gains["vbn_gain_hz_v"] = pushing_from(edges_free, rising_edges(time_vbn, stepped), running, step=VBN_V)
+    if "pgate_gain_hz_v" not in gains:
+        time_pgate, stepped = read_run(folder / "isf_pgate.dat")
+        check_tuning("isf_pgate", stepped, vctrl)
+        moved = (mean_over(time_pgate, stepped["vddcore"] - stepped["pgate"], window)
+                 - mean_over(time_free, free["vddcore"] - free["pgate"], window))
+        if abs(moved) < 1e-4:
+            raise NoiseError(f"the PMOS gates moved only {moved * 1e3:.3f} mV in the stepped run")
+        gains["pgate_gain_hz_v"] = pushing_from(edges_free, rising_edges(time_pgate, stepped), running, step=moved)
+    print(f"noise: frequency gain {gains['vbn_gain_hz_v'] / 1e6:.1f} MHz/V from vbn and "
+          f"{gains['pgate_gain_hz_v'] / 1e6:.1f} MHz/V from the PMOS source-gate level", flush=True)
     print(f"noise: code {code} runs at {running / 1e9:.4f} GHz with vctrl {vctrl:.3f} V", flush=True)
 
     # take bias points from the last cycle before the kicks
@@ -491,9 +555,14 @@ def budget(params, folder, open_loop=None, corner_vdd=None):
 
     # put the block spectra on the grid
     spectra = {"vco": vco}
-    for name, key in (("ldo", "ldo"), ("vvar", "bias"), ("filter", "filter")):
+    for name, key in (("ldo", "ldo"), ("vbn", "vbn"), ("pgate", "pgate"), ("vvar", "bias"), ("filter", "filter")):
         freq, density = read_spectrum(folder / f"{name}.dat")
         spectra[key] = resample(freq, density ** 2, f)
+
+    # vvar biases only some of the slices; the others follow vddvco, whose share is in the pushing
+    share = vvar_share(spice.netlist())
+    spectra["bias"] = spectra["bias"] * share ** 2
+    print(f"noise: vvar biases {share:.2f} of the varactor slices", flush=True)
     on_f, on = read_spectrum(folder / "pump_on.dat")
     off_f, off = read_spectrum(folder / "pump_off.dat")
     spectra["pump"] = duty * resample(on_f, (on / PROBE_OHM) ** 2, f) + (1 - duty) * resample(off_f, (off / PROBE_OHM) ** 2, f)
@@ -507,12 +576,16 @@ def budget(params, folder, open_loop=None, corner_vdd=None):
     ldo_rms = band_rms(freq, density)
     freq, density = read_spectrum(folder / "vvar.dat")
     vvar_rms = band_rms(freq, density)
+    freq, density = read_spectrum(folder / "vbn.dat")
+    vbn_rms = band_rms(freq, density)
+    freq, density = read_spectrum(folder / "pgate.dat")
+    pgate_rms = band_rms(freq, density)
     print(f"noise: held difference {math.sqrt(held) * 1e3:.3f} mV rms, sampling edge {sigma_t * 1e15:.1f} fs rms "
           f"({sigma_v * 1e3:.3f} mV over {edge_slope / 1e9:.2f} V/ns); over 1-20 MHz, LDO {ldo_rms * 1e9:.1f} nV/rtHz "
-          f"and vvar {vvar_rms * 1e9:.1f} nV/rtHz", flush=True)
+          f"vvar {vvar_rms * 1e9:.1f}, vbn {vbn_rms * 1e9:.1f} and PMOS source-gate {pgate_rms * 1e9:.1f} nV/rtHz", flush=True)
 
     # pass each source through the loop and integrate
-    loop_params = dict(params, pushing_hz_v=pushing)
+    loop_params = dict(params, pushing_hz_v=pushing, **gains)
     out = contributions(loop_params, f, open_gain, spectra)
     result = {name: jitter_ps(f, out[name], f_vco) for name in SOURCES}
     total = sum(out.values())
@@ -523,7 +596,10 @@ def budget(params, folder, open_loop=None, corner_vdd=None):
     print(report(result), flush=True)
     result["ldo_noise_v_rthz"] = ldo_rms
     result["vvar_noise_v_rthz"] = vvar_rms
+    result["vbn_noise_v_rthz"] = vbn_rms
+    result["pgate_noise_v_rthz"] = pgate_rms
     result["pushing_hz_v"] = pushing
+    result.update(gains)
     return result
 
 

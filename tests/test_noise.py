@@ -12,7 +12,8 @@ import noise  # noqa: E402
 
 F_VCO = 6e9
 PARAMS = {"kvco_hz_v": 420e6, "kpd_v_rad": 0.5, "gm_s": 9.5e-6, "r_ohm": 5e3, "c1_f": 32e-12, "c2_f": 2e-12,
-          "f_ref_hz": 200e6, "f_vco_hz": F_VCO, "duty": 0.5, "tuning_pole_hz": 58e6, "pushing_hz_v": 150e6}
+          "f_ref_hz": 200e6, "f_vco_hz": F_VCO, "duty": 0.5, "tuning_pole_hz": 58e6, "pushing_hz_v": 150e6,
+          "vbn_gain_hz_v": 1.2e9, "pgate_gain_hz_v": -0.4e9}
 
 
 def type2_loop(params, f, scale=1.0):
@@ -96,6 +97,24 @@ def test_half_the_pushing_gives_a_quarter_of_the_supply_term():
     full = noise.contributions(PARAMS, f, type2_loop(PARAMS, f), spectra)["ldo"]
     half = noise.contributions(dict(PARAMS, pushing_hz_v=75e6), f, type2_loop(PARAMS, f), spectra)["ldo"]
     assert half == pytest.approx(full / 4, rel=1e-9)
+
+
+def test_gate_bias_terms_follow_their_gains():
+    print("vbn and PMOS gate terms: gain squared over f squared, high-passed like the supply")
+    f = np.array([5e7])
+    out = noise.contributions(PARAMS, f, type2_loop(PARAMS, f), flat_spectra(f, 1e-16))
+    assert out["vbn"][0] == pytest.approx(1.2e9 ** 2 * 1e-16 / 5e7 ** 2, rel=0.05)
+    assert out["pgate"][0] == pytest.approx(0.4e9 ** 2 * 1e-16 / 5e7 ** 2, rel=0.05)
+    halved = noise.contributions(dict(PARAMS, vbn_gain_hz_v=0.6e9), f, type2_loop(PARAMS, f), flat_spectra(f, 1e-16))
+    assert halved["vbn"][0] == pytest.approx(out["vbn"][0] / 4, rel=1e-9)
+    assert halved["pgate"][0] == pytest.approx(out["pgate"][0], rel=1e-9)
+
+
+def test_a_missing_gate_gain_fails():
+    f = np.array([1e6])
+    params = {key: value for key, value in PARAMS.items() if key != "pgate_gain_hz_v"}
+    with pytest.raises(KeyError):
+        noise.contributions(params, f, type2_loop(params, f), flat_spectra(f))
 
 
 def test_half_the_loop_gain_lets_more_vco_noise_through():
@@ -253,12 +272,16 @@ def test_varactor_nodes_are_read_from_the_core():
 xmv1 a b a b sg13_lv_nmos rfmode=1
 .ends
 .subckt vco_core vddvco vss outp outn lp ln vctrl vvar
+xrbp0 gp0 vvar vss rppd w=0.5u l=150u b=0
 xmvp0 sdp0 gp0 sdp0 vss sg13_lv_nmos w=5u l=0.3u rfmode=1
+xrbn0 gn0 vvar vss rppd w=0.5u l=150u b=0
 xmvn0 sdn0 gn0 sdn0 vss sg13_lv_nmos w=5u l=0.3u rfmode=1
 xmn1 lp ln tail vss sg13_lv_nmos w=116u l=0.13u
 .ends vco_core
 """
     assert noise.varactor_nodes(netlist) == (("gp0", "gn0"), ("sdp0", "sdn0"), 2)
+    with pytest.raises(noise.NoiseError):
+        noise.varactor_nodes(netlist.replace("xrbn0 gn0 vvar", "xrbn0 gn0 other"))
     with pytest.raises(noise.NoiseError):
         noise.varactor_nodes(".subckt vco_core a b\nxmn1 a b 0 0 sg13_lv_nmos\n.ends\n")
     with pytest.raises(noise.NoiseError):
@@ -327,3 +350,22 @@ def test_a_run_off_its_tuning_level_fails():
     noise.check_tuning("free", {"vctrl": np.full(10, 0.515)}, 0.5)
     with pytest.raises(noise.NoiseError, match="vctrl"):
         noise.check_tuning("push", {"vctrl": np.full(10, 0.196)}, 0.5)
+
+
+def test_vvar_share_counts_the_slices_on_vvar():
+    core = (".subckt vco_core a b vvar other\n"
+            "xrb1 g1 vvar 0 rppd\nxm1 s1 g1 s1 0 sg13_lv_nmos rfmode=1\n"
+            "xrb2 g2 other 0 rppd\nxm2 s2 g2 s2 0 sg13_lv_nmos rfmode=1\n"
+            "xrb3 g3 other 0 rppd\nxm3 s3 g3 s3 0 sg13_lv_nmos rfmode=1\n"
+            "xrb4 g4 other 0 rppd\nxm4 s4 g4 s4 0 sg13_lv_nmos rfmode=1\n.ends\n")
+    assert noise.vvar_share(core) == pytest.approx(0.25)
+    assert noise.vvar_share(core.replace("other", "vvar")) == pytest.approx(1.0)
+    with pytest.raises(noise.NoiseError):
+        noise.vvar_share(".subckt ldo a\n.ends\n")
+
+
+def test_project_core_pairs_slices_on_one_bias_net():
+    netlist = (pathlib.Path(__file__).resolve().parent.parent / "ip" / "vco_core.sp").read_text()
+    gates, channels, count = noise.varactor_nodes(netlist)
+    assert count == 8
+    assert 0 < noise.vvar_share(netlist) < 1

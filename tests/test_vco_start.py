@@ -15,11 +15,11 @@ STEP = 1 / (F * 25)
 TIME = np.arange(0, vco_start.RUN, STEP)
 
 
-def run(growth=1e9, final=0.8, start=0.004, dip=0.02, dip_at=8e-9, flag_at=10e-9, vdd=1.2):
+def run(growth=2e9, final=0.8, start=0.004, dip=0.02, dip_at=4e-9, flag_at=5e-9, vdd=1.2):
     """A tone growing from start to final at growth per second, a supply dip and an amp_ok edge."""
     envelope = final / (1 + (final / start - 1) * np.exp(-growth * TIME))
     diff = envelope * np.sin(2 * np.pi * F * TIME)
-    supply = 1.0 - dip * np.exp(-((TIME - dip_at) / 3e-9) ** 2) + 0.003 * np.sin(4 * np.pi * F * TIME)
+    supply = 1.0 - dip * np.exp(-((TIME - dip_at) / 1e-9) ** 2) + 0.003 * np.sin(4 * np.pi * F * TIME)
     flag = np.where(TIME > flag_at, vdd, 0.0)
     return TIME, diff, supply, flag, vdd
 
@@ -29,14 +29,14 @@ def test_a_steady_start():
     started, amplitude, rise, dip = vco_start.start_figures(*run())
     assert started
     assert amplitude == pytest.approx(0.8, rel=0.01)
-    expected = np.log((0.8 / 0.004 - 1) / (1 / 0.9 - 1)) / 1e9
-    assert rise == pytest.approx(expected, abs=0.2e-9)
+    expected = np.log((0.8 / 0.004 - 1) / (1 / 0.9 - 1)) / 2e9
+    assert rise == pytest.approx(expected, abs=0.15e-9)
     assert dip == pytest.approx(0.02, abs=1.5e-3)
 
 
 def test_time_to_start_tells_a_factor_of_two():
-    fast = vco_start.start_figures(*run(growth=2e9))[2]
-    slow = vco_start.start_figures(*run(growth=1e9))[2]
+    fast = vco_start.start_figures(*run(growth=4e9))[2]
+    slow = vco_start.start_figures(*run(growth=2e9))[2]
     assert slow == pytest.approx(2 * fast, rel=0.1)
 
 

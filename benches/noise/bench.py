@@ -59,6 +59,12 @@ def main():
     print(f"ldo_fm_noise_hz = {abs(result['pushing_hz_v']) * result['ldo_noise_v_rthz']:.2f}")
     print(f"vvar_noise_nv_rthz = {result['vvar_noise_v_rthz'] * 1e9:.2f}")
     print(f"vvar_fm_noise_hz = {abs(params['kvco_hz_v']) * result['vvar_noise_v_rthz']:.2f}")
+    print(f"vbn_noise_nv_rthz = {result['vbn_noise_v_rthz'] * 1e9:.2f}")
+    print(f"vbn_gain_mhz_v = {result['vbn_gain_hz_v'] / 1e6:.1f}")
+    print(f"vbn_fm_noise_hz = {abs(result['vbn_gain_hz_v']) * result['vbn_noise_v_rthz']:.2f}")
+    print(f"pgate_noise_nv_rthz = {result['pgate_noise_v_rthz'] * 1e9:.2f}")
+    print(f"pgate_gain_mhz_v = {result['pgate_gain_hz_v'] / 1e6:.1f}")
+    print(f"pgate_fm_noise_hz = {abs(result['pgate_gain_hz_v']) * result['pgate_noise_v_rthz']:.2f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
