@@ -25,13 +25,23 @@ STEP = 1e-3
 WIRE = 0.2
 RUNNING = 3.9e-3
 BAND_CODE = 8
+KICK_AT, KICK_CURRENT = 1e-9, 100e-6
+START_RUN, START_STEPS = 40e-9, 50
+LEAST_SWING = 0.3
 
 
-def circuit():
-    """Bias, regulator and oscillator on one supply, enable through a logic driver's 1 kohm."""
-    return f"""
+def circuit(held=True):
+    """Bias, regulator and oscillator on one supply, enable through a logic driver's 1 kohm.
+
+    Held, the tank is clamped and enable rises in the run; free, enable stays high and the tank can start.
+    """
+    if held:
+        enable = f"ven en_src 0 dc {{vdd}} pwl(0 0 {ENABLE_AT * 1e9:.3f}n 0 {ENABLE_AT * 1e9 + 0.05:.3f}n {{vdd}})"
+    else:
+        enable = "ven en_src 0 dc {vdd}"
+    text = f"""
 vsup vdd 0 dc {{vdd}} ac 1
-ven en_src 0 dc {{vdd}} pwl(0 0 {ENABLE_AT * 1e9:.3f}n 0 {ENABLE_AT * 1e9 + 0.05:.3f}n {{vdd}})
+{enable}
 ren en_src en 1k
 
 * bias, its pump outputs on their receiving diodes
@@ -50,9 +60,6 @@ croute vddvco 0 50f
 * oscillator at its highest tail code, coil outside
 xvco vddvco 0 outp outn lp ln vctrl vvar vbn band0 band1 band2 band3 tail0 tail1 tail2 vco_core
 xcoil lp ln 0 coil
-* 50 ohm across the tank stops it oscillating at the regulator's time step. The coil shorts lp to
-* ln at DC already, so the resistor leaves the oscillator's DC point and supply current unchanged.
-rhold lp ln 50
 vtune tune_src 0 0.5
 rtune tune_src vctrl 5k
 {decks.bits("band", BAND_CODE, 4, "{vdd}")}
@@ -73,6 +80,11 @@ rforce vddvco force 1e12
 cload_p outp 0 200f
 cload_n outn 0 200f
 """
+    if held:
+        # 50 ohm across the tank stops it oscillating at the regulator's time step. The coil shorts lp to
+        # ln at DC already, so the resistor leaves the oscillator's DC point and supply current unchanged.
+        text += "rhold lp ln 50\n"
+    return text
 
 
 def deck(vdd):
@@ -130,6 +142,27 @@ wrdata noise.dat onoise_spectrum
 alter ven dc=0
 tran 1n {RUN:.3e} 0 2n
 wrdata startup.dat v(vddvco) v(ldo_ok)
+.endc
+.end
+"""
+    return text
+
+
+def start_deck(vdd):
+    """The oscillator started by a small kick on the settled regulator, with nothing holding the tank."""
+    text = "\n".join(["Regulator holding the oscillator's start", spice.header(), spice.netlist(),
+                      f".include {decks.ROOT / 'ip' / 'coil.sp'}", f".include {decks.STDCELLS}",
+                      ".options method=trap", f".param vdd={vdd}"]) + "\n"
+    text += circuit(held=False)
+    step = decks.steps(START_STEPS)
+    text += f"""
+* kick the tank by about 2 mV
+ikick lp ln dc 0 pulse(0 {KICK_CURRENT:g} {KICK_AT * 1e9:.3f}n 10p 10p 20p 1)
+
+.control
+op
+tran {step:.4e} {START_RUN:.3e} 0 {step:.4e}
+wrdata start.dat v(vddvco) v(vddvco_out) v(lp) v(ln)
 .endc
 .end
 """
@@ -290,6 +323,28 @@ def largest_error(time, value, final, since, until):
     return np.max(np.abs(np.concatenate((value[inside], edges)) - final))
 
 
+def start_dip(time, supply, swing, start, least_swing=LEAST_SWING, tail=0.2):
+    """Fall of the supply below its level at start while the oscillator starts, and the swing it reaches.
+
+    The oscillator must reach least_swing in the last tail of the run, and the supply's lowest point
+    must come before that tail, so that a run cut short in the dip fails.
+    """
+    time, supply, swing = (np.asarray(array, dtype=float) for array in (time, supply, swing))
+    if not (time.shape == supply.shape == swing.shape) or len(time) < 3:
+        raise measure.MeasureError("time, supply and swing must be equal runs of three points or more")
+    if not time[0] <= start < time[-1]:
+        raise measure.MeasureError("the start lies outside the run")
+    late = time >= time[-1] - tail * (time[-1] - start)
+    reached = np.max(np.abs(swing[late]))
+    if reached < least_swing:
+        raise measure.MeasureError(f"the oscillator reaches only {reached:.3f} V of swing, so it never started")
+    after = time >= start
+    lowest = np.argmin(supply[after])
+    if late[after][lowest]:
+        raise measure.MeasureError("the supply is still at its lowest at the end of the run")
+    return measure.sample(time, supply, start)[0] - supply[after][lowest], reached
+
+
 def first_rise(time, value, level, start):
     """Time from start to the first rising crossing of level after start."""
     edges = measure.crossings(np.asarray(time, dtype=float), np.asarray(value, dtype=float), level, +1)
@@ -304,6 +359,7 @@ def main():
     vdd = decks.corner_vdd()
     print(f"ldo: bias, regulator and oscillator at {vdd} V", flush=True)
     log = spice.run(folder, "ldo", deck(vdd))
+    spice.run(folder, "start", start_deck(vdd))
     loop_log = spice.run(folder, "loop", loop_deck(vdd))
     # ngspice goes on after an operating point that failed to converge, and its transient rescue
     # can settle with the regulator off, so a failed last resort voids the run
@@ -375,6 +431,15 @@ def main():
     dip = 1e3 * (final - vout[step].min())
     recovery = settling(time[step], vout[step], stepped, STEP_ON)
 
+    # the oscillator's own start
+    data = read_columns(folder / "start.dat", 4)
+    run, supply = data[:, 0], data[:, 1]
+    start_fall, swing = start_dip(run, supply, data[:, 5] - data[:, 7], KICK_AT)
+    current = (data[:, 3] - supply) / WIRE
+    rise = np.mean(current[run >= run[-1] - 0.2 * (run[-1] - KICK_AT)]) - measure.sample(run, current, KICK_AT)[0]
+    print(f"  oscillator started: {swing:.3f} V swing, supply current up {1e3 * rise:.2f} mA, "
+          f"vddvco dips {1e3 * start_fall:.1f} mV", flush=True)
+
     print(f"vddvco_v = {final:.4f}")
     print(f"oscillator_dc_ma = {1e3 * point['op_oscillator']:.3f}")
     print(f"load_ma = {1e3 * point['op_load']:.3f}")
@@ -393,6 +458,9 @@ def main():
     print(f"phase_margin_deg = {margin:.1f}")
     print(f"step_dip_mv = {dip:.2f}")
     print(f"step_recovery_ns = {1e9 * recovery:.0f}")
+    print(f"start_dip_mv = {1e3 * start_fall:.2f}")
+    print(f"start_swing_v = {swing:.3f}")
+    print(f"start_current_step_ma = {1e3 * rise:.3f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 

@@ -276,3 +276,61 @@ def test_loop_break_fails_without_its_device():
         ldo.broken_loop(NETLIST.replace("xm2 fold_b feedback", "xm9 fold_b feedback"))
     with pytest.raises(Exception, match="ldo"):
         ldo.broken_loop(NETLIST.replace(".subckt ldo", ".subckt regulator"))
+
+
+# supply dip while the oscillator starts
+
+def started(depths=(0.040,), at=(10e-9,), level=1.0, swing=0.9):
+    """A supply that dips by each depth around its instant, and a swing that grows from 2 mV after 1 ns."""
+    time = np.linspace(0, 40e-9, 4001)
+    supply = np.full_like(time, level)
+    for depth, centre in zip(depths, at):
+        supply -= depth * np.exp(-((time - centre) / 2e-9) ** 2)
+    envelope = np.minimum(swing, 2e-3 * np.exp(np.maximum(time - 1e-9, 0) / 0.6e-9))
+    return time, supply, envelope * np.sin(2 * np.pi * 6e9 * time)
+
+
+def test_start_dip_of_a_known_supply():
+    time, supply, swing = started()
+    dip, reached = ldo.start_dip(time, supply, swing, 1e-9)
+    assert dip == pytest.approx(0.040, abs=1e-4)
+    assert reached == pytest.approx(0.9, abs=0.01)
+
+
+def test_twice_the_fall_reads_twice_the_dip():
+    narrow = ldo.start_dip(*started(depths=(0.02,)), 1e-9)[0]
+    wide = ldo.start_dip(*started(depths=(0.04,)), 1e-9)[0]
+    assert wide == pytest.approx(2 * narrow, rel=1e-3)
+
+
+def test_a_rise_reads_no_dip():
+    dip, _ = ldo.start_dip(*started(depths=(-0.03,)), 1e-9)
+    assert abs(dip) < 1e-6
+
+
+def test_start_dip_takes_the_deeper_of_two_in_either_order():
+    first = ldo.start_dip(*started(depths=(0.020, 0.035), at=(8e-9, 20e-9)), 1e-9)[0]
+    second = ldo.start_dip(*started(depths=(0.035, 0.020), at=(8e-9, 20e-9)), 1e-9)[0]
+    assert first == pytest.approx(0.035, abs=2e-4)
+    assert second == pytest.approx(0.035, abs=2e-4)
+
+
+def test_start_dip_fails_when_the_oscillator_never_starts():
+    time, supply, _ = started()
+    with pytest.raises(measure.MeasureError, match="never started"):
+        ldo.start_dip(time, supply, 2e-3 * np.sin(2 * np.pi * 6e9 * time), 1e-9)
+
+
+def test_start_dip_fails_when_the_run_ends_in_the_dip():
+    with pytest.raises(measure.MeasureError, match="end of the run"):
+        ldo.start_dip(*started(at=(40e-9,)), 1e-9)
+
+
+def test_start_dip_fails_on_garbled_runs():
+    time, supply, swing = started()
+    with pytest.raises(measure.MeasureError):
+        ldo.start_dip(time, supply[:-1], swing, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        ldo.start_dip(time, supply, swing, 50e-9)
+    with pytest.raises(measure.MeasureError):
+        ldo.start_dip(time[:2], supply[:2], swing[:2], 0.0)
