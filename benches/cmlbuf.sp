@@ -2,17 +2,14 @@
 .include ../ip/cgm_bias.sp
 .include ../ip/cmlbuf.sp
 .include ../ip/sspd.sp
-.include ../ip/c2c.sp
-.include ../ip/div2.sp
 
 .param vdd=1.2
 .param fin=6e9
 .param tstep={1/(50*fin)}
 .options method=trap
 
-* supplies, the converter and divider cell on their own supply so that supply_ma is the buffer's
+* supplies
 vdd vdd 0 {vdd}
-vconv vddc 0 {vdd}
 vss vss 0 0
 
 * bias block on its own supply, so that supply_ma is the buffer's
@@ -37,15 +34,13 @@ vsmpb smpbsrc 0 pulse({vdd} 0 1n 25p 25p 2.475n 5n)
 rsmp smpsrc smp 50
 rsmpb smpbsrc smpb 50
 
-* buffer B with the samplers and the converter
+* buffer B with the samplers
 xbuf vdd vss inp inn outp outn ib cmlbuf
 xsspd vdd vss outp outn smp smpb hp hn sspd
-* The converter is enabled after the operating point, because a mid-rail ck leaves the
-* divide-by-2 with no DC solution.
-vdivon divonsrc 0 pwl(0 0 0.2n 0 0.25n {vdd})
-rdivon divonsrc divon 1k
-xc2c vddc vss outp outn divon ck c2c
-xdiv vddc vss ck o div2
+
+* estimated wire loads
+cwoutp outp vss 10f   $ estimated wire load: route from buffer B to the samplers
+cwoutn outn vss 10f   $ estimated wire load: route from buffer B to the samplers
 
 .tran {tstep} 6.5n 0 {tstep}
 

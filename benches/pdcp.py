@@ -148,15 +148,9 @@ rsmp smpsrc smp 100
 rsmpb smpbsrc smpb 100
 ren ensrc en 100
 
-* buffer B and its loads: sampler with dummy, converter and the divide-by-2
+* buffer B and its load, the sampler with its dummy
 xbuf vdd vss tankp tankn bufp bufn ib_cml cmlbuf
 xsspd vdd vss bufp bufn smp smpb hp hn sspd
-* The converter is enabled after the operating point, because a mid-rail ck leaves the
-* divide-by-2 with no DC solution.
-vdivon divonsrc vss pwl(0 0 0.2n 0 0.25n {{vdd}})
-rdivon divonsrc divon 1k
-xc2c vdd vss bufp bufn divon ck c2c
-xdiv vdd vss ck o div2
 
 * estimated wire loads
 cwbufp bufp vss 10f

@@ -3,8 +3,6 @@ Sampling detector from cmlbuf B, held amplitude and track bandwidth
 .include ../ip/cmlbuf.sp
 .include ../ip/sspd.sp
 .include ../ip/sscp.sp
-.include ../ip/c2c.sp
-.include ../ip/div2.sp
 
 .param vdd=1.2
 .param period=5n
@@ -36,7 +34,7 @@ rsmp smpsrc smp 100
 rsmpb smpbsrc smpb 100
 ren ensrc en 100
 
-* buffer B and its loads: sampler with dummy, pump, converter and the divide-by-2
+* buffer B and its loads: sampler with dummy and the pump
 vddbuf vddb 0 {vdd}
 xbuf vddb vss tankp tankn bufp bufn ib_cml cmlbuf
 xsspd vdd vss bufp bufn smp smpb hp hn sspd
@@ -44,16 +42,10 @@ xsscp vdd vss hp hn en ib_sscp vc sscp
 vctrl vcsrc vss 0.5
 * The solver stalls at the sampling edge with a source straight on the pump's drains.
 rvctrl vc vcsrc 10
-* The converter is enabled after the operating point, because a mid-rail ck leaves the
-* divide-by-2 with no DC solution.
-vdivon divonsrc vss pwl(0 0 0.2n 0 0.25n {vdd})
-rdivon divonsrc divon 1k
-xc2c vdd vss bufp bufn divon ck c2c
-xdiv vdd vss ck o div2
 
 * estimated wire loads
-cwbufp bufp vss 10f   $ estimated wire load: route from buffer B to the samplers and c2c
-cwbufn bufn vss 10f   $ estimated wire load: route from buffer B to the samplers and c2c
+cwbufp bufp vss 10f   $ estimated wire load: route from buffer B to the samplers
+cwbufn bufn vss 10f   $ estimated wire load: route from buffer B to the samplers
 
 .control
   echo sspd: track bandwidth at the tracking bias
@@ -82,6 +74,7 @@ cwbufn bufn vss 10f   $ estimated wire load: route from buffer B to the samplers
   set h0 = "$&held0"
   alterparam phi = 90
   reset
+  save all @n.xbuf.xmtail.nsg13_lv_nmos[vds] @n.xbuf.xmtail.nsg13_lv_nmos[vdss]
   tran 2p 16.4n 0 3.333p
   let hdiff = v(hp) - v(hn)
   meas tran held90 avg hdiff from=11.4n to=13.6n
@@ -92,6 +85,10 @@ cwbufn bufn vss 10f   $ estimated wire load: route from buffer B to the samplers
   meas tran bcm_avg avg bcm from=14n to=16n
   meas tran tail_min min v(xbuf.tail) from=14n to=16n
   meas tran ibuf avg i(vddbuf) from=14n to=16n
+  * Read the tail units' headroom from the device's own Vds and saturation voltage.
+  let tail_margin = @n.xbuf.xmtail.nsg13_lv_nmos[vds] - @n.xbuf.xmtail.nsg13_lv_nmos[vdss]
+  meas tran tail_margin_min min tail_margin from=14n to=16n
+  meas tran tail_vdsat max @n.xbuf.xmtail.nsg13_lv_nmos[vdss] from=14n to=16n
   let h0 = $h0
   let held_amp_v = sqrt(h0 * h0 + held90 * held90) / 2
   let buffer_amp_v = (bmax - bmin) / 2
@@ -108,6 +105,10 @@ cwbufn bufn vss 10f   $ estimated wire load: route from buffer B to the samplers
   echo buffer_cm_v = $&buffer_cm_v
   echo tail_min_v = $&tail_min_v
   echo buffer_ma = $&buffer_ma
+  let tail_headroom_mv = tail_margin_min * 1e3
+  let tail_vdsat_v = tail_vdsat
+  echo tail_vdsat_v = $&tail_vdsat_v
+  echo tail_headroom_mv = $&tail_headroom_mv
   echo lock_deg = $&lock_deg
 
   echo sspd: slope 10 degrees either side of the lock point

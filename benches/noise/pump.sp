@@ -11,11 +11,10 @@ xbufa vdd 0 tank tank outa_p outa_n ib_cml cmlbuf
 cla_p outa_p 0 70f   $ estimated load: output gate inputs
 cla_n outa_n 0 70f   $ estimated load: output gate inputs
 
-* samplers tracking, with the converter on the same outputs
+* samplers tracking
 vsmp smp 0 0
 vsmpb smpb 0 @vdd@
 xsspd vdd 0 bufp bufn smp smpb hp hn sspd
-xc2c vdd 0 bufp bufn vdd ck c2c
 
 * The pump gates take the buffer's DC level through 1 Gohm, noiseless, and each pump output is
 * held at vctrl through a noiseless 1 ohm probe.
