@@ -1,4 +1,5 @@
 * outgate shortest output pulse with en toggled at 16 clock phases
+.include ../ip/cgm_bias.sp
 .include ../ip/cmlbuf.sp
 .include ../ip/outgate.sp
 
@@ -15,12 +16,11 @@ vdd vdd 0 {vdd}
 vgate vddg 0 {vdd}
 vss vss 0 0
 
-* Feed the reference diode with 0.6 V across an rppd of 6 kohm, as the bias block does.
-vref vrefsrc 0 0.6
-xrref vrefsrc vrefr 0 rppd w=1u l=23.08u b=0
-vrefm vrefr 0 0
-fref 0 ib vrefm 1
-xdiode ib ib 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+* bias block on its own supply, its pump lines loaded as the pumps load them
+vbias vddbias 0 {vdd}
+xbias vddbias vss vddbias ib_sscp ib_fll ib vref vvar vbn cgm_bias
+xrsscp ib_sscp vss vss rppd w=0.5u l=40u b=0
+xrfll ib_fll vss vss rppd w=0.5u l=40u b=0
 
 * tank stand-in: 0.45 V peak about 0.45 V behind 50 ohm and 100 fF
 vtp tanksp 0 sin(0.45 0.45 {fin} 0 0 0)
@@ -43,6 +43,14 @@ cphyn clk_out_n 0 100f
 .tran {tstep} 23.5n 0 {tstep}
 
 .control
+save all
+save @n.xgate.xtb.nsg13_lv_nmos[vds] @n.xgate.xtb.nsg13_lv_nmos[vdss]
+save @n.xgate.xt1.nsg13_lv_nmos[vds] @n.xgate.xt1.nsg13_lv_nmos[vdss]
+save @n.xgate.xt2.nsg13_lv_nmos[vds] @n.xgate.xt2.nsg13_lv_nmos[vdss]
+save @n.xgate.xt3.nsg13_lv_nmos[vds] @n.xgate.xt3.nsg13_lv_nmos[vdss]
+save @n.xgate.xta.nsg13_lv_nmos[vds] @n.xgate.xta.nsg13_lv_nmos[vdss]
+save @n.xgate.xtk.nsg13_lv_nmos[vds] @n.xgate.xtk.nsg13_lv_nmos[vdss]
+save @n.xbuf.xmtail.nsg13_lv_nmos[vds] @n.xbuf.xmtail.nsg13_lv_nmos[vdss]
 run
 meas tran igate avg i(vgate) from=1.5n to=23.5n
 meas tran swing pp v(clk_out_p) from=1.5n to=23.5n
@@ -76,5 +84,19 @@ while k le ncross
 end
 let min_pulse_ps = shortest * 1e12
 echo min_pulse_ps = $&min_pulse_ps
+
+* tail headroom of every tail of the gate and of buffer A, from each device's own Vds and Vdsat
+let tail_headroom_mv = 1e4
+foreach tail xgate.xtb xgate.xt1 xgate.xt2 xgate.xt3 xgate.xta xgate.xtk xbuf.xmtail
+  let margin = @n.$tail.nsg13_lv_nmos[vds] - @n.$tail.nsg13_lv_nmos[vdss]
+  meas tran least min margin from=1.5n to=23.5n
+  let least_mv = least * 1e3
+  echo headroom of $tail: $&least_mv mV
+  if least_mv < tail_headroom_mv
+    let tail_headroom_mv = least_mv
+  end
+end
+echo tail_headroom_mv = $&tail_headroom_mv
+rusage totalcputime
 .endc
 .end

@@ -26,7 +26,7 @@ xdut vdd vss ref div up dn near pfd
 * loads: helper pump and one logic input
 vctrl vctrl vss 0.5
 ibias vdd ib 10u
-xpump vdd vss up dn vdd ib vctrl fllcp
+xpump vdd vss up dn vdd ref ib vctrl fllcp
 xlogic nearload near vdd vss sg13g2_inv_1
 
 .control

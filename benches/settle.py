@@ -142,7 +142,7 @@ ven_div en_div 0 pwl(0 0 20p 0 70p {vdd})
 xc2c vdd 0 bufp bufn en_div ck c2c
 cdiv_in ck 0 8f
 xpfd vdd 0 ref_pfd div_pfd up dn near pfd
-xfll vdd 0 up dn en_fll ib_fll vctrl fllcp
+xfll vdd 0 up dn en_fll ref_pfd ib_fll vctrl fllcp
 cw_vctrl vctrl 0 30f
 {held}
 .save {saved}

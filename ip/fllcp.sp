@@ -1,9 +1,19 @@
 * Helper loop charge pump
-.subckt fllcp vdd vss up dn en ib vctrl
+.subckt fllcp vdd vss up dn en ref ib vctrl
 
-* invert the enable
-xmpeninv enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives one small switch gate
-xmneninv enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives one small switch gate
+* Let the enable through only while the reference is low, and hold it while it is high. The
+* logic changes en just after a rising reference edge, where a PFD pulse may be in flight, so
+* the change reaches the pump once the reference has fallen, half a period later.
+xmprefinv refb ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives the two latch gates
+xmnrefinv refb ref vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives the two latch gates
+xmnpass en refb latch vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ passes en while the reference is low
+xmppass en ref latch vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ passes en while the reference is low
+xmpstore enb latch vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ complement of the latched enable
+xmnstore enb latch vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ complement of the latched enable
+xmpdrive enl enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ drives 14 um of enable gates
+xmndrive enl enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives 14 um of enable gates
+xmnhold enl ref latch vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ closes the loop while the reference is high
+xmphold enl refb latch vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ closes the loop while the reference is high
 
 * mirror the bias input with a low-voltage cascode
 xrnref ib nref vss rppd w=0.5u l=19u b=0 $ 10 kohm gives 100 mV of drain headroom to the reference
@@ -11,7 +21,7 @@ xmncasref nref ib nmid vss sg13_lv_nmos w=4u l=0.5u ng=1 $ cascode unit, wide fo
 xmnref nmid nref vss vss sg13_lv_nmos w=2u l=1u ng=1 $ 10 uA unit at low overdrive, long for matching
 
 * gate the nmos bias line
-xmenpass nref en nbias vss sg13_lv_nmos w=1u l=0.13u ng=1 $ passes the gate voltage, no dc current
+xmenpass nref enl nbias vss sg13_lv_nmos w=1u l=0.13u ng=1 $ passes the gate voltage, no dc current
 xmenoff nbias enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ holds every sink off while disabled
 
 * build the pmos reference
@@ -20,7 +30,7 @@ xmnpcas pref ib pleg vss sg13_lv_nmos w=12u l=0.5u ng=3 $ cascode of the 3 units
 xrpref pbias pref vss rppd w=0.5u l=10u b=0 $ 5 kohm gives 150 mV of drain headroom to the reference
 xmpcasref pbias pref pmid vdd sg13_lv_pmos w=16u l=0.35u ng=2 $ cascode unit, short for low drop
 xmpref pmid pbias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 $ 30 uA unit at low overdrive
-xmpoff pbias en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ holds every source off while disabled
+xmpoff pbias enl vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ holds every source off while disabled
 
 * steer the up current
 * The dump branches sink into diode loads near mid-range instead of a buffer at vctrl.
@@ -39,18 +49,18 @@ xmndump ndump dnb ncas vss sg13_lv_nmos w=15u l=0.13u ng=6 $ matches the output 
 xmpdumpload ndump ndump vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 $ holds the dump node near mid-range
 
 * drive the switches
-* Gate UP and DN with en ahead of the switches. With only the bias lines cut, a PFD pulse
+* Gate UP and DN with the enable ahead of the switches. With only the bias lines cut, a PFD pulse
 * still closed an output switch and shared the cascode node's charge with vctrl.
 xmpupinv upb up vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ drives the 36 um switch and the next gate
-xmpupen upb en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ holds the up switch off while disabled
+xmpupen upb enl vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ holds the up switch off while disabled
 xmnupinv upb up upn vss sg13_lv_nmos w=4u l=0.13u ng=2 $ twice the inverter's width, in series with the enable device
-xmnupen upn en vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ series enable device of the up nand
+xmnupen upn enl vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ series enable device of the up nand
 xmpupdel updel upb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ dump switch turns off one gate later
 xmnupdel updel upb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ dump switch turns off one gate later
 xmpdninv dnb dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives the 15 um dump switch and the next gate
-xmpdnen dnb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ holds the down switch off while disabled
+xmpdnen dnb enl vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ holds the down switch off while disabled
 xmndninv dnb dn dnn vss sg13_lv_nmos w=2u l=0.13u ng=1 $ twice the inverter's width, in series with the enable device
-xmndnen dnn en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ series enable device of the down nand
+xmndnen dnn enl vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ series enable device of the down nand
 xmpdndel dndel dnb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ output switch turns on one gate after the dump
 xmndndel dndel dnb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ output switch turns on one gate after the dump
 .ends fllcp

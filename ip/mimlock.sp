@@ -28,7 +28,7 @@ xc2c vdd vss bufp bufn en_div ck c2c
 xdiv vdd vss ck div_pfd div30
 xdiv4 vdd vss div_pfd clk_wd cnt div4
 xpfd vdd vss ref_pfd div_pfd up dn near pfd
-xfll vdd vss up dn en_fll ib_fll vctrl fllcp
+xfll vdd vss up dn en_fll ref_pfd ib_fll vctrl fllcp
 
 * estimated wire loads
 cw_vctrl vctrl vss 30f

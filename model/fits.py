@@ -451,7 +451,7 @@ vup up_src 0 0
 rup up_src up 1k
 vdn dn_src 0 0
 rdn dn_src dn 1k
-xfll vdd 0 up dn vdd ib_fll vhelper fllcp
+xfll vdd 0 up dn vdd 0 ib_fll vhelper fllcp
 vhelper vhelper 0 {vctrl:.4f}
 .control
 alter vup dc={vdd}
@@ -532,7 +532,7 @@ xdivdrv divn divsrc vdd 0 sg13g2_inv_2
 xrefdrv2 ref refn vdd 0 sg13g2_inv_2
 xdivdrv2 div divn vdd 0 sg13g2_inv_2
 xdut vdd 0 ref div up dn near pfd
-xfll vdd 0 up dn vdd ib_fll vhelper fllcp
+xfll vdd 0 up dn vdd ref ib_fll vhelper fllcp
 vhelper vhelper 0 0.5
 xload_sscp ib_sscp ib_sscp 0 0 sg13_lv_nmos w=2u l=4u ng=2
 xlogic nearload near vdd 0 sg13g2_inv_1
