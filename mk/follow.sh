@@ -8,12 +8,11 @@ shift
 rm -f "$log"
 tail -n +1 -F "$log" 2>/dev/null &
 follow=$!
+trap 'kill "$follow" 2>/dev/null' EXIT
 
 "$@"
 status=$?
 
 # Let tail print the last lines before it is stopped
 sleep 1
-kill "$follow" 2>/dev/null
-wait "$follow" 2>/dev/null
 exit "$status"
