@@ -55,4 +55,24 @@ xnm6 m_tail m_dyn vss vss sg13_lv_nmos w=0.45u l=0.13u   $ 0.45 um: same stack a
 * buffer the modulus output
 xpm6 mo m_bar vdd vdd sg13_lv_pmos w=0.8u l=0.13u   $ 0.8 um: the last cell drives the pfd and div4 clocks, about 10 fF
 xnm7 mo m_bar vss vss sg13_lv_nmos w=0.8u l=0.13u   $ 0.8 um: as wide as the PMOS, so the threshold sits low and a dip on m_bar stays off mo
+
+* estimated wire loads
+cw_a_latch a_latch vss 0.5f
+cw_a_dyn a_dyn vss 0.5f
+cw_a_bar a_bar vss 0.5f
+cw_a_mid a_mid vss 0.3f
+cw_a_foot a_foot vss 0.3f
+cw_a_swallow a_swallow vss 0.3f
+cw_a_tail a_tail vss 0.3f
+cw_o_first o_first vss 0.3f
+cw_o_second o_second vss 0.3f
+cw_o_third o_third vss 0.3f
+cw_m_latch m_latch vss 0.5f
+cw_m_dyn m_dyn vss 0.5f
+cw_m_bar m_bar vss 0.5f
+cw_m_mid m_mid vss 0.3f
+cw_m_stack m_stack vss 0.3f
+cw_m_foot m_foot vss 0.3f
+cw_m_tail m_tail vss 0.3f
+cw_ck ck vss 1f
 .ends
