@@ -1,7 +1,8 @@
-c2c clock levels and duty cycle from cmlbuf B
-.include ../ip/div30.sp
+c2c clock levels and duty cycle behind div2cml at a 7 GHz oscillator
+.include ../ip/div15.sp
 .param vdd=1.2 fclk=7e9
-.param tstep={1/(fclk*100)}
+.param steps=100
+.param tstep={1/(fclk*steps)}
 
 * supplies and enables
 vdd vdd 0 {vdd}
@@ -15,29 +16,30 @@ vn tank_srcn 0 sin(0.45 0.45 {fclk} 0 0 0)
 rp tank_srcp tankp 185
 rn tank_srcn tankn 185
 
-* sampling clocks with real edges
-vsmp smp_src 0 pulse(0 {vdd} 1n 25p 25p 2.475n 5n)
-rsmp smp_src smp 50
-vsmpb smpb_src 0 pulse({vdd} 0 1n 25p 25p 2.475n 5n)
-rsmpb smpb_src smpb 50
-
-* bias, buffer B with the sampler and its dummy, converter and the divider as its load
+* bias, buffer C, div2cml, the converter and div15 as its load
 xbias vdd 0 en ib_sscp ib_fll ib_cml vref vvar vbn cgm_bias
-xbufb vdd 0 tankp tankn bufp bufn ib_cml cmlbuf
-xsspd vdd 0 bufp bufn smp smpb hp hn sspd
-xc2c vdd 0 bufp bufn en_div ck c2c
-xdiv vdd 0 ck o div30
+xbufc vdd 0 tankp tankn bufp bufn ib_cml cmlbuf
+xd2 vdd 0 bufp bufn en_div ib_cml d2p d2n div2cml
+xc2c vdd 0 d2p d2n en_div ck c2c
+xdiv vdd 0 ck o div15
 rib_sscp ib_sscp 0 50k
 rib_fll ib_fll 0 50k
 
 * varactor gate load on the bias block's vvar output
 cvvar vvar 0 250f
 
-* Shunt every node with 100 Mohm. The dynamic nodes of the TSPC cells float while ck rests
-* low, and without a path to ground the operating point fails at some corners. Merge
+* estimated wire loads between the blocks
+cw_bufp bufp 0 5f
+cw_bufn bufn 0 5f
+cw_d2p d2p 0 2f
+cw_d2n d2n 0 2f
+cw_ck ck 0 2f
+
+* Shunt every node with 10 Mohm. The dynamic nodes of the TSPC cells and c2c's mirror float
+* while en_div is low, and with 100 Mohm the operating point failed at the slow corner. Merge
 * breakpoints closer than 10 fs, which otherwise can stop a run on a vanishing step.
-.options method=trap rshunt=1e8 minbreak=1e-14
-.tran {tstep} 4n 0 {tstep}
+.options method=trap rshunt=1e7 minbreak=1e-14
+.tran {tstep} 10n 0 {tstep}
 
 .control
 run

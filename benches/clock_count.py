@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Divider ratio, the first div23 cell's timing margin and converter clock levels"""
+"""Divider ratio, the first div23 cell's timing margin, converter clock levels and a still divider's edges"""
 
 import argparse
 import os
@@ -12,13 +12,14 @@ import measure
 import wall_time
 
 NOMINAL_RATIO = 30
-WINDOW_CYCLES = 60
+WINDOW_CYCLES = 20 * NOMINAL_RATIO
 CELL_NODES = ["a_bar", "a_dyn", "m_latch", "m_bar", "mo"]
-# The divider is enabled at 0.25 ns, and its first output edge comes 36 to 47 input cycles later at tt,
-# after the cells leave the state that the operating point gave them. Open its window after two
-# nominal periods at the lowest frequency, 5.5 GHz, so that start-up is not counted as a period.
-DIVIDER_START = 12e-9
-LEVELS_START = 2e-9
+# The chain is enabled at 0.25 ns. div2cml holds its set state for about 3 ns while its clock
+# bias charges, and the first output edge comes 10 to 14 ns after the start. Open the window at
+# 10 ns, so that the start-up is not counted as a period.
+DIVIDER_START = 10e-9
+LEVELS_START = 7e-9
+STILL_START = 1e-9
 MID_LOW = 0.25
 MID_HIGH = 0.75
 
@@ -210,6 +211,32 @@ def report_divider(start):
     return folder
 
 
+def still_edges(time, clock, supply, start):
+    """Rising crossings of mid-supply after start; a run that ends before start is an error."""
+    after = time >= start
+    if after.sum() < 4:
+        raise measure.MeasureError(f"the run ends before {start:g} s")
+    return len(rising_edges(time[after], clock[after], supply / 2))
+
+
+def report_still(start):
+    folder, time, data = read("still.txt", ["vdd", "clk_wd", "ck", "o"])
+    supply = float(np.median(data["vdd"]))
+    print(f"still_ck_edges = {still_edges(time, data['ck'], supply, start)}")
+    print(f"still_o_edges = {still_edges(time, data['o'], supply, start)}")
+    print(f"still_edges = {still_edges(time, data['clk_wd'], supply, start)}")
+    return folder
+
+
+def report_power(start):
+    _, time, data = read("chain.txt", ["vdd", "current", "clk_wd", "ck"])
+    after = time >= start
+    if after.sum() < 4:
+        raise measure.MeasureError(f"the run ends before {start:g} s")
+    power = -float(np.trapezoid(data["vdd"][after] * data["current"][after], time[after]) / (time[after][-1] - time[after][0]))
+    print(f"chain_power_mw = {1e3 * power:.3f}")
+
+
 def report_levels(start):
     folder, time, data = read("c2c.txt", ["vdd", "ck"])
     supply = float(np.median(data["vdd"]))
@@ -223,14 +250,18 @@ def report_levels(start):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["divider", "levels"])
+    parser.add_argument("kind", choices=["divider", "levels", "still"])
     parser.add_argument("--start", type=float, help="start of the measured window, s")
     arguments = parser.parse_args()
     try:
         if arguments.kind == "divider":
-            folder = report_divider(DIVIDER_START if arguments.start is None else arguments.start)
-        else:
+            start = DIVIDER_START if arguments.start is None else arguments.start
+            folder = report_divider(start)
+            report_power(start)
+        elif arguments.kind == "levels":
             folder = report_levels(LEVELS_START if arguments.start is None else arguments.start)
+        else:
+            folder = report_still(STILL_START if arguments.start is None else arguments.start)
         print(f"wall_s = {wall_time.wall_seconds((folder / 'run.log').read_text()):.1f}")
     except (OSError, ValueError, measure.MeasureError) as error:
         sys.exit(f"clock_count: {error}")

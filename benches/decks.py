@@ -16,7 +16,7 @@ def corner_vdd():
     return float(os.environ.get("SIGNOFF_VDD", {"tt": 1.2, "slow": 1.14, "fast": 1.26}[os.environ.get("MIMLOCK_CORNER", "tt")]))
 
 
-def preamble(title, levels=("coil", "div30", "mimlock")):
+def preamble(title, levels=("coil", "div15", "mimlock")):
     """Title, the corner's models, the cells under test, the levels above them and the kit's standard cells."""
     lines = [title, spice.header(), spice.netlist()]
     lines += [f".include {ROOT / 'ip' / (level + '.sp')}" for level in levels]

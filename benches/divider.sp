@@ -1,9 +1,10 @@
 Divider chain from cmlbuf C: div2cml, c2c and div15
 .include ../ip/div15.sp
 .param vdd=1.2 fclk=7e9 amplitude=0.45
-.param tstep={1/(fclk*50)}
+.param steps=40
+.param tstep={1/(fclk*steps)}
 * open the window after the divider's set state has released, then count 20 output periods
-.param tstop={16n+622/fclk}
+.param tstop={10n+662/fclk}
 
 * supplies, one for the divider chain alone
 vdd vdd 0 {vdd}
@@ -19,10 +20,6 @@ vn tank_srcn 0 sin(0.45 {amplitude} {fclk} 0 0 0)
 rp tank_srcp tankp 185
 rn tank_srcn tankn 185
 
-* reference with real edges for the pfd's other input
-vref ref_src 0 pulse(0 {vdd} 1n 25p 25p 2.475n 5n)
-rref ref_src ref_pfd 50
-
 * bias, buffer C, the chain and its loads
 xbias vdd 0 en ib_sscp ib_fll ib_cml vref vvar vbn cgm_bias
 xbufc vdd 0 tankp tankn bufp bufn ib_cml cmlbuf
@@ -30,7 +27,10 @@ xd2 vchain 0 bufp bufn en_div ib_cml d2p d2n div2cml
 xc2c vchain 0 d2p d2n en_div ck c2c
 xdiv vchain 0 ck o div15
 xdiv4 vdd 0 o clk_wd cnt div4
-xpfd vdd 0 ref_pfd o up dn near pfd
+
+* The pfd's load on o is its DN flip-flop's clock input. Only that kit flip-flop is placed,
+* with D and reset tied high, because the whole pfd would add a third of the run time.
+xpfd_input dn dn_bar o vdd vdd vdd 0 sg13g2_dfrbp_1
 
 rib_sscp ib_sscp 0 50k
 rib_fll ib_fll 0 50k
@@ -46,10 +46,10 @@ cw_d2n d2n 0 2f
 cw_ck ck 0 2f
 cw_o o 0 5f
 
-* Shunt every node with 100 Mohm. The dynamic nodes of the TSPC cells float while ck rests
-* low, and without a path to ground the operating point fails at some corners.
+* Shunt every node with 10 Mohm. The dynamic nodes of the TSPC cells and c2c's mirror float
+* while en_div is low, and with 100 Mohm the operating point failed at the slow corner.
 * Merge breakpoints closer than 10 fs, which otherwise can stop a run on a vanishing step.
-.options method=trap rshunt=1e8 minbreak=1e-14
+.options method=trap rshunt=1e7 minbreak=1e-14
 .tran {tstep} {tstop} 0 {tstep}
 
 .control

@@ -33,7 +33,7 @@ def netlist():
     if "SIGNOFF_NETLIST" in os.environ:
         return pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     ip = pathlib.Path(__file__).resolve().parent.parent / "ip"
-    return "\n".join(path.read_text() for path in sorted(ip.glob("*.sp")) if path.stem not in ("mimlock", "div30", "coil"))
+    return "\n".join(path.read_text() for path in sorted(ip.glob("*.sp")) if path.stem not in ("mimlock", "div15", "coil"))
 
 
 def run(folder, name, deck):

@@ -16,8 +16,8 @@ xp1m x xd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2   $ 4 um: copies the inp side o
 * threshold at every corner, so the duty cycle stays near half.
 xcf x f cap_cmim w=5u l=5u   $ 40 fF: about 0.8 of the swing on x reaches the inverter gate
 xrf g f vss rppd w=0.5u l=40u b=0   $ 21 kohm: self-bias with a corner near 200 MHz
-xp2 g f vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1   $ 2 um: threshold near mid-rail
-xn2 g f vss vss sg13_lv_nmos w=1u l=0.13u ng=1   $ 1 um: as above
+xp2 g f vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2   $ 3 um: threshold near mid-rail
+xn2 g f vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1   $ 1 um: as above
 
 * Hold f low while disabled, so ck rests at 0 V.
 xnhold f en_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ 0.5 um: holds f against the 21 kohm feedback
@@ -25,8 +25,8 @@ xnhold f en_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ 0.5 um: holds f aga
 * Drive ck with a threshold below the first inverter's. With a still input g rests at the
 * first inverter's threshold, and ck then rests low instead of mid-rail, where every TSPC
 * stack of div15 conducts and the divider can toggle on its own.
-xp3 ck g vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2   $ 4 um: drives the first div23 cell's clock, about 15 fF
-xn3 ck g vss vss sg13_lv_nmos w=3u l=0.13u ng=2   $ 3 um: PMOS to NMOS 1.33 against the first inverter's 2
+xp3 ck g vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3   $ 6 um: drives the first div23 cell's clock, about 15 fF
+xn3 ck g vss vss sg13_lv_nmos w=4u l=0.13u ng=2   $ 4 um: PMOS to NMOS 1.5 against the first inverter's 2
 
 * estimated wire loads
 cw_x x vss 0.5f

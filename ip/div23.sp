@@ -43,14 +43,14 @@ xnm2 m_stack mi vss vss sg13_lv_nmos w=0.8u l=0.13u   $ 0.8 um: mi settles early
 * Hold m_latch high while m_dyn is low. Without the keeper m_latch floated in the high phase
 * and sagged to 0.87 V at fast and 7 GHz while m_dyn discharged.
 xpm7 m_latch m_dyn vdd vdd sg13_lv_pmos w=0.3u l=0.13u   $ 0.3 um: keeper, weak against the modulus stack in the low phase
-xpm4 m_dyn ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u   $ 0.5 um: small clock load
-xnm3 m_dyn m_latch m_foot vss sg13_lv_nmos w=0.8u l=0.13u   $ 0.8 um: discharges m_dyn before the output stage dips far
-xnm4 m_foot ck vss vss sg13_lv_nmos w=0.8u l=0.13u   $ 0.8 um: same stack as the device above
+xpm4 m_dyn ck vdd vdd sg13_lv_pmos w=0.8u l=0.13u   $ 0.8 um: precharges m_dyn within a 3.9 GHz low phase at slow
+xnm3 m_dyn m_latch m_foot vss sg13_lv_nmos w=1.2u l=0.13u   $ 1.2 um: discharges m_dyn before the output stage dips far
+xnm4 m_foot ck vss vss sg13_lv_nmos w=1.2u l=0.13u   $ 1.2 um: same stack as the device above
 
 * modulus flip-flop, output stage
 xpm5 m_bar m_dyn vdd vdd sg13_lv_pmos w=0.8u l=0.13u   $ 0.8 um: restores m_bar quickly, it gates the previous cell's modulus
-xnm5 m_bar ck m_tail vss sg13_lv_nmos w=0.45u l=0.13u   $ 0.45 um: lowers m_bar within a 3.7 GHz high phase at slow, the dip stays under the inverter threshold
-xnm6 m_tail m_dyn vss vss sg13_lv_nmos w=0.45u l=0.13u   $ 0.45 um: same stack as the device above
+xnm5 m_bar ck m_tail vss sg13_lv_nmos w=0.8u l=0.13u   $ 0.8 um: lowers m_bar to under a quarter of VDD within a 3.9 GHz high phase at slow
+xnm6 m_tail m_dyn vss vss sg13_lv_nmos w=0.8u l=0.13u   $ 0.8 um: same stack as the device above
 
 * buffer the modulus output
 xpm6 mo m_bar vdd vdd sg13_lv_pmos w=0.8u l=0.13u   $ 0.8 um: the last cell drives the pfd and div4 clocks, about 10 fF

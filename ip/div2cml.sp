@@ -35,7 +35,7 @@ xrmn vdd mn vss rppd w=1.5u l=4.5u b=0   $ 500 ohm: matches the other side
 * the set state once its tails carry current. With both sides equal the loop can sit balanced,
 * and a noiseless simulation never leaves that state. The clock bias takes about 3 ns to charge
 * the coupling capacitors.
-xrset en_bar set vss rppd w=0.5u l=80u b=0   $ 42 kohm: with the capacitor below, a 6 ns release
+xrset en_bar set vss rppd w=0.5u l=40u b=0   $ 21 kohm: with the capacitor below, a 3 ns release
 xcset set vss cap_cmim w=10u l=10u   $ 157 fF: as above
 xnset mn set vss vss sg13_lv_nmos w=1u l=0.13u ng=1   $ 1 um: about 0.3 V of imbalance against the 500 ohm load
 

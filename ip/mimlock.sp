@@ -24,8 +24,10 @@ xsscp vdd vss hp hn pump_on ib_sscp vctrl sscp
 xlpf vdd vss vctrl vref preset lpf
 
 * helper loop and dividers
-xc2c vdd vss bufp bufn en_div ck c2c
-xdiv vdd vss ck div_pfd div30
+xbufc vdd vss tankp tankn bufcp bufcn ib_cml cmlbuf
+xd2 vdd vss bufcp bufcn en_div ib_cml halfp halfn div2cml
+xc2c vdd vss halfp halfn en_div ck c2c
+xdiv vdd vss ck div_pfd div15
 xdiv4 vdd vss div_pfd clk_wd cnt div4
 xpfd vdd vss ref_pfd div_pfd up dn near pfd
 xfll vdd vss up dn en_fll ib_fll vctrl fllcp
@@ -40,7 +42,11 @@ cw_vref vref vss 20f
 cw_div div_pfd vss 10f
 cw_hp hp vss 3f
 cw_hn hn vss 3f
-cw_ck ck vss 4f
+cw_bufcp bufcp vss 5f
+cw_bufcn bufcn vss 5f
+cw_halfp halfp vss 2f
+cw_halfn halfn vss 2f
+cw_ck ck vss 2f
 cw_vvar vvar vss 10f
 
 * regulator to oscillator route, estimated wire load

@@ -14,9 +14,11 @@ import clock_count  # noqa: E402
 import measure  # noqa: E402
 
 PERIOD = 1 / 7e9
+WINDOW = clock_count.WINDOW_CYCLES
+PERIODS = WINDOW // 30
 
 
-def input_edges(count=120):
+def input_edges(count=WINDOW + 60):
     return np.arange(count) * PERIOD
 
 
@@ -26,13 +28,14 @@ def output_edges(periods, first=3.5):
 
 
 def test_clean_divider_counts_thirty():
-    ratios = clock_count.divide_ratios(input_edges(), output_edges([30] * 3), start=2 * PERIOD)
-    assert ratios == pytest.approx([30, 30])
+    ratios = clock_count.divide_ratios(input_edges(), output_edges([30] * (PERIODS + 1)), start=2 * PERIOD)
+    assert ratios == pytest.approx([30] * PERIODS)
     assert clock_count.worst_ratio(ratios) == pytest.approx(30)
 
 
 def test_one_miscounted_period_is_reported():
-    for periods in ([30, 31, 30], [31, 30, 30], [30, 29, 31]):
+    for late in ([30, 31, 30], [31, 30, 30], [30, 29, 31]):
+        periods = [30] * (PERIODS - 3) + late
         ratios = clock_count.divide_ratios(input_edges(), output_edges(periods), start=2 * PERIOD)
         worst = clock_count.worst_ratio(ratios)
         assert abs(worst - 30) == pytest.approx(1), periods
@@ -48,37 +51,37 @@ def test_worst_ratio_in_both_orders():
 
 
 def test_half_and_double_ratio_fail():
-    half = clock_count.worst_ratio(clock_count.divide_ratios(input_edges(), output_edges([15] * 6), start=2 * PERIOD))
-    double = clock_count.worst_ratio(clock_count.divide_ratios(input_edges(200), output_edges([60] * 2), start=2 * PERIOD))
-    assert clock_count.worst_ratio(clock_count.divide_ratios(input_edges(), output_edges([30] * 3), start=2 * PERIOD)) == pytest.approx(30)
+    half = clock_count.worst_ratio(clock_count.divide_ratios(input_edges(), output_edges([15] * (2 * PERIODS + 2)), start=2 * PERIOD))
+    double = clock_count.worst_ratio(clock_count.divide_ratios(input_edges(WINDOW + 140), output_edges([60] * (PERIODS // 2 + 1)), start=2 * PERIOD))
+    assert clock_count.worst_ratio(clock_count.divide_ratios(input_edges(), output_edges([30] * (PERIODS + 1)), start=2 * PERIOD)) == pytest.approx(30)
     assert half == pytest.approx(15)
     assert double == pytest.approx(60)
 
 
 def test_dead_output_reports_the_whole_window():
     ratios = clock_count.divide_ratios(input_edges(), np.array([]), start=2 * PERIOD)
-    assert clock_count.worst_ratio(ratios) == pytest.approx(60.5)
+    assert clock_count.worst_ratio(ratios) == pytest.approx(WINDOW + 0.5)
 
 
 def test_open_period_longer_than_nominal_counts():
     # one edge, then nothing for the rest of the window
     ratios = clock_count.divide_ratios(input_edges(), output_edges([], first=10), start=2 * PERIOD)
-    assert clock_count.worst_ratio(ratios) == pytest.approx(60.5)
+    assert clock_count.worst_ratio(ratios) == pytest.approx(WINDOW + 0.5)
 
 
 def test_late_first_edge_counts_the_span_before_it():
-    ratios = clock_count.divide_ratios(input_edges(140), output_edges([30] * 2, first=40), start=2 * PERIOD)
+    ratios = clock_count.divide_ratios(input_edges(WINDOW + 80), output_edges([30] * PERIODS, first=40), start=2 * PERIOD)
     assert clock_count.worst_ratio(ratios) == pytest.approx(38)
 
 
 def test_edge_late_in_the_run_reports_the_empty_window():
-    ratios = clock_count.divide_ratios(input_edges(96), np.array([80 * PERIOD]), start=2 * PERIOD)
-    assert clock_count.worst_ratio(ratios) == pytest.approx(60.5)
+    ratios = clock_count.divide_ratios(input_edges(WINDOW + 36), np.array([(WINDOW + 20) * PERIOD]), start=2 * PERIOD)
+    assert clock_count.worst_ratio(ratios) == pytest.approx(WINDOW + 0.5)
 
 
 def test_short_run_fails():
     with pytest.raises(measure.MeasureError):
-        clock_count.divide_ratios(input_edges(50), output_edges([30]), start=2 * PERIOD)
+        clock_count.divide_ratios(input_edges(WINDOW - 10), output_edges([30] * PERIODS), start=2 * PERIOD)
 
 
 def square(high_share, high=1.1, low=0.05, cycles=20, steps=200, invert=False):
@@ -130,13 +133,17 @@ def run_script(folder, kind):
     return subprocess.run([sys.executable, str(BENCHES / "clock_count.py"), kind], env=environment, capture_output=True, text=True)
 
 
+RUN = clock_count.DIVIDER_START + (WINDOW + 70) * PERIOD
+
+
 def test_script_prints_the_ratio_once(tmp_path):
-    time = np.arange(0, 24e-9, PERIOD / 50)
+    time = np.arange(0, RUN, PERIOD / 50)
     source = 0.45 + 0.45 * np.sin(2 * np.pi * time / PERIOD)
     output = 0.6 + 0.6 * np.tanh(5 * np.sin(2 * np.pi * time / (30 * PERIOD) - 1))
     columns = np.column_stack([time, source, time, np.full_like(time, 1.2), time, output])
     np.savetxt(tmp_path / "divider.txt", columns)
     write_margin(tmp_path)
+    write_chain(tmp_path, time, -2e-3)
     (tmp_path / "run.log").write_text("Total elapsed time (seconds) = 12.5\n")
     done = run_script(tmp_path, "divider")
     print(done.stdout)
@@ -146,6 +153,23 @@ def test_script_prints_the_ratio_once(tmp_path):
     assert ratio == pytest.approx(30, abs=0.01)
     assert done.stdout.count("div_mid_level_pct = ") == 1
     assert float(done.stdout.split("div_modulus_slack_pct = ")[1].split()[0]) == pytest.approx(100, abs=2)
+    assert float(done.stdout.split("chain_power_mw = ")[1].split()[0]) == pytest.approx(2.4, rel=1e-3)
+
+
+def write_chain(folder, time, current):
+    supply = np.full_like(time, 1.2)
+    flat = np.zeros_like(time)
+    np.savetxt(folder / "chain.txt", np.column_stack([time, supply, time, np.full_like(time, current), time, flat, time, flat]))
+
+
+def test_chain_power_keeps_its_sign(tmp_path):
+    time = np.linspace(0, 2 * clock_count.DIVIDER_START, 400)
+    write_chain(tmp_path, time, 1e-3)
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    done = subprocess.run([sys.executable, "-c", "import clock_count; clock_count.report_power(clock_count.DIVIDER_START)"],
+                          cwd=BENCHES, env=environment, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert float(done.stdout.split("chain_power_mw = ")[1].split()[0]) == pytest.approx(-1.2, rel=1e-3)
 
 
 def write_margin(folder, drop=None):
@@ -157,7 +181,7 @@ def write_margin(folder, drop=None):
 
 
 def test_script_fails_without_the_cell_nodes(tmp_path):
-    time = np.arange(0, 24e-9, PERIOD / 50)
+    time = np.arange(0, RUN, PERIOD / 50)
     source = 0.45 + 0.45 * np.sin(2 * np.pi * time / PERIOD)
     output = 0.6 + 0.6 * np.tanh(5 * np.sin(2 * np.pi * time / (30 * PERIOD) - 1))
     np.savetxt(tmp_path / "divider.txt", np.column_stack([time, source, time, np.full_like(time, 1.2), time, output]))
@@ -332,3 +356,32 @@ def test_swallow_dip_on_a_bar_is_not_a_decision_edge():
     modulus = logic_wave(time, [8.05 * CELL_PERIOD, 15.0 * CELL_PERIOD])
     slack = clock_count.modulus_slack(time, data["clk1"], modulus, toggle, SUPPLY, 2 * CELL_PERIOD, CELL_PERIOD)
     assert slack == pytest.approx(1.0, abs=0.02)
+
+
+def test_still_edges_counts_each_rising_edge():
+    time = np.arange(0, 40e-9, 10e-12)
+    clock = logic_wave(time, [5e-9, 10e-9, 15e-9, 20e-9, 25e-9, 30e-9])
+    assert clock_count.still_edges(time, clock, SUPPLY, 1e-9) == 3
+    assert clock_count.still_edges(time, SUPPLY - clock, SUPPLY, 1e-9) == 3
+    assert clock_count.still_edges(time, clock, SUPPLY, 16e-9) == 1
+
+
+def test_still_clock_has_no_edges_at_either_rail():
+    time = np.arange(0, 40e-9, 10e-12)
+    for level in (0.0, SUPPLY):
+        assert clock_count.still_edges(time, np.full_like(time, level), SUPPLY, 1e-9) == 0
+    with pytest.raises(measure.MeasureError):
+        clock_count.still_edges(time, np.zeros_like(time), SUPPLY, 50e-9)
+
+
+def test_still_script_prints_the_edges_and_fails_without_data(tmp_path):
+    (tmp_path / "run.log").write_text("Total elapsed time (seconds) = 12.5\n")
+    assert run_script(tmp_path, "still").returncode != 0
+    time = np.arange(0, 40e-9, 10e-12)
+    toggling = logic_wave(time, [5e-9, 15e-9, 25e-9])
+    flat = np.zeros_like(time)
+    np.savetxt(tmp_path / "still.txt", np.column_stack([time, np.full_like(time, SUPPLY), time, toggling, time, flat, time, flat]))
+    done = run_script(tmp_path, "still")
+    assert done.returncode == 0, done.stderr
+    assert float(done.stdout.split("still_edges = ")[1].split()[0]) == 2
+    assert float(done.stdout.split("still_ck_edges = ")[1].split()[0]) == 0
