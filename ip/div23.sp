@@ -8,10 +8,10 @@ xna1 a_latch a_bar vss vss sg13_lv_nmos w=0.6u l=0.13u   $ 0.6 um: lowers a_latc
 
 * toggle flip-flop, precharged stage with the swallow branch
 xpa3 a_dyn ck vdd vdd sg13_lv_pmos w=1.5u l=0.13u   $ 1.5 um: precharges a_dyn in the low phase
-xna2 a_dyn a_latch a_foot vss sg13_lv_nmos w=1.2u l=0.13u   $ 1.2 um: discharges a_dyn early in the high phase
-xna3 a_foot ck vss vss sg13_lv_nmos w=1.2u l=0.13u   $ 1.2 um: same stack as the device above
-xna4 a_dyn mo a_swallow vss sg13_lv_nmos w=1.2u l=0.13u   $ 1.2 um: as strong as the toggle branch, which keeps the a_bar dip at a swallow short
-xna5 a_swallow p a_foot vss sg13_lv_nmos w=1.2u l=0.13u   $ 1.2 um: same stack as the device above
+xna2 a_dyn a_latch a_foot vss sg13_lv_nmos w=1.6u l=0.13u   $ 1.6 um: discharges a_dyn early in the high phase
+xna3 a_foot ck vss vss sg13_lv_nmos w=2u l=0.13u   $ 2 um: shared by both branches, so wider than either
+xna4 a_dyn mo a_swallow vss sg13_lv_nmos w=1.6u l=0.13u   $ 1.6 um: as strong as the toggle branch, which keeps the a_bar dip at a swallow short
+xna5 a_swallow p a_foot vss sg13_lv_nmos w=1.6u l=0.13u   $ 1.6 um: same stack as the device above
 
 * toggle flip-flop, output stage
 xpa4 a_bar a_dyn vdd vdd sg13_lv_pmos w=1.5u l=0.13u   $ 1.5 um: raises a_bar within the high phase

@@ -24,12 +24,12 @@ xrgn nd gn vss rppd w=0.5u l=20u b=0   $ 10.5 kohm: matches the other side
 * master latch, transparent while inp is high
 xnmc mt gp vss vss sg13_lv_nmos w=6u l=0.13u ng=3   $ 6 um: three clock units, about 300 uA at the bias point
 xnmh mh gn vss vss sg13_lv_nmos w=6u l=0.13u ng=3   $ 6 um: matches the device above
-xnmtp mn outn mt vss sg13_lv_nmos w=6u l=0.13u ng=3   $ 4 um: steers the tail with 0.3 V of input swing
-xnmtn mp outp mt vss sg13_lv_nmos w=6u l=0.13u ng=3   $ 4 um: matches the device above
-xnmhp mn mp mh vss sg13_lv_nmos w=6u l=0.13u ng=3   $ 4 um: holds the state as firmly as the track pair sets it
-xnmhn mp mn mh vss sg13_lv_nmos w=6u l=0.13u ng=3   $ 4 um: matches the device above
-xrmp vdd mp vss rppd w=1.5u l=4.5u b=0   $ 500 ohm: 0.3 V of swing at 0.6 mA
-xrmn vdd mn vss rppd w=1.5u l=4.5u b=0   $ 500 ohm: matches the other side
+xnmtp mn outn mt vss sg13_lv_nmos w=6u l=0.13u ng=3   $ 6 um: steers the tail with the slave's 0.4 V of swing
+xnmtn mp outp mt vss sg13_lv_nmos w=6u l=0.13u ng=3   $ 6 um: matches the device above
+xnmhp mn mp mh vss sg13_lv_nmos w=6u l=0.13u ng=3   $ 6 um: loop gain near 2 at slow, at 4 um the latch did not regenerate
+xnmhn mp mn mh vss sg13_lv_nmos w=6u l=0.13u ng=3   $ 6 um: matches the device above
+xrmp vdd mp vss rppd w=1.5u l=4.5u b=0   $ 800 ohm: about 0.4 V of swing at 0.5 mA
+xrmn vdd mn vss rppd w=1.5u l=4.5u b=0   $ 800 ohm: matches the other side
 
 * Pull mn down while disabled and for a few nanoseconds after en rises, so the divider leaves
 * the set state once its tails carry current. With both sides equal the loop can sit balanced,
@@ -37,17 +37,17 @@ xrmn vdd mn vss rppd w=1.5u l=4.5u b=0   $ 500 ohm: matches the other side
 * the coupling capacitors.
 xrset en_bar set vss rppd w=0.5u l=40u b=0   $ 21 kohm: with the capacitor below, a 3 ns release
 xcset set vss cap_cmim w=10u l=10u   $ 157 fF: as above
-xnset mn set vss vss sg13_lv_nmos w=1u l=0.13u ng=1   $ 1 um: about 0.3 V of imbalance against the 500 ohm load
+xnset mn set vss vss sg13_lv_nmos w=1u l=0.13u ng=1   $ 1 um: a few hundred mV of imbalance against the 800 ohm load
 
 * slave latch, transparent while inn is high, driving the outputs
 xnsc st gn vss vss sg13_lv_nmos w=6u l=0.13u ng=3   $ 6 um: same as the master
 xnsh sh gp vss vss sg13_lv_nmos w=6u l=0.13u ng=3   $ 6 um: same as the master
-xnstp outn mp st vss sg13_lv_nmos w=6u l=0.13u ng=3   $ 4 um: same as the master
-xnstn outp mn st vss sg13_lv_nmos w=6u l=0.13u ng=3   $ 4 um: same as the master
-xnshp outn outp sh vss sg13_lv_nmos w=6u l=0.13u ng=3   $ 4 um: same as the master
-xnshn outp outn sh vss sg13_lv_nmos w=6u l=0.13u ng=3   $ 4 um: same as the master
-xrsp vdd outp vss rppd w=1.5u l=4.5u b=0   $ 500 ohm: same as the master
-xrsn vdd outn vss rppd w=1.5u l=4.5u b=0   $ 500 ohm: same as the master
+xnstp outn mp st vss sg13_lv_nmos w=6u l=0.13u ng=3   $ 6 um: same as the master
+xnstn outp mn st vss sg13_lv_nmos w=6u l=0.13u ng=3   $ 6 um: same as the master
+xnshp outn outp sh vss sg13_lv_nmos w=6u l=0.13u ng=3   $ 6 um: same as the master
+xnshn outp outn sh vss sg13_lv_nmos w=6u l=0.13u ng=3   $ 6 um: same as the master
+xrsp vdd outp vss rppd w=1.5u l=4.5u b=0   $ 800 ohm: same as the master
+xrsn vdd outn vss rppd w=1.5u l=4.5u b=0   $ 800 ohm: same as the master
 
 * estimated wire loads
 cw_gp gp vss 1f
