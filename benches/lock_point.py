@@ -71,6 +71,25 @@ def oscillator_level(rest, dropped=STILL_INSTANCES):
     return "\n".join(kept) + "\n"
 
 
+def top_lines(instances):
+    """The top level's lines for some of its instances, and the wire loads among their nets, as they stand in ip/mimlock.sp."""
+    lines = (decks.ROOT / "ip" / "mimlock.sp").read_text().split("\n")
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    chosen = [line for line in joined if line.split() and line.split()[0].lower() in instances]
+    missing = set(instances) - {line.split()[0].lower() for line in chosen}
+    if missing:
+        raise measure.MeasureError(f"the top level has no instance {', '.join(sorted(missing))}")
+    nets = {word for line in chosen for word in line.split()[1:-1] if "=" not in word} | {"vss"}
+    loads = [line for line in joined if line.split() and line.split()[0].lower()[:1] in "cr" and len(line.split()) >= 4
+             and set(line.split()[1:3]) <= nets]
+    return "\n".join(chosen + loads) + "\n"
+
+
 def reference(vdd, start, shift=0.0, after=0, edges=15):
     """Reference with 80 ps edges, the first rising edge centred on `start`; from edge `after` on, every edge moved by `shift`.
 
@@ -92,7 +111,7 @@ def top_deck(vdd, band, tail, title, state, kick, shunts, reference_source, cont
     """
     sources = {"en_div": f"pwl(0 0 20p 0 70p {vdd})", "preset": "0", "en_fll": "0", "en_ss": f"{vdd}", "en_out": f"{vdd}"}
     sources.update(enables or {})
-    text = decks.preamble(f"mimlock loop on transistors, {title}", levels=("coil",) if level else ("coil", "div30", "mimlock"))
+    text = decks.preamble(f"mimlock loop on transistors, {title}", levels=("coil",) if level else ("coil", "div15", "mimlock"))
     text += level or ""
     text += f"""
 .param vdd={vdd}

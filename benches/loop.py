@@ -40,9 +40,10 @@ DROPPED_IC = "Transient op started"
 CAP_PLATE = re.compile(r"\.xc[^.]*\.1$")
 # Nodes whose running averages start the whole deck: blocks that run in the oscillator run, and the nets among them.
 # The divider, detector and reference buffer stand still there, so the whole deck takes them from its operating point.
-RUNNING_BLOCKS = tuple(f"xtop.{name}." for name in ("xbias", "xldo", "xvco", "xpeak", "xbufa", "xbufb", "xgate", "xsspd", "xsscp", "xlpf", "xc2c", "xfll"))
-RUNNING_NETS = tuple(f"xtop.{name}" for name in ("vddvco", "vddvco_core", "vref", "vvar", "ib_cml", "ib_sscp", "ib_fll", "bufp", "bufn",
-                                                 "outa_p", "outa_n", "vctrl", "hp", "hn"))
+RUNNING_BLOCKS = tuple(f"xtop.{name}." for name in ("xbias", "xldo", "xvco", "xpeak", "xbufa", "xbufb", "xbufc", "xgate", "xsspd", "xsscp",
+                                                     "xlpf", "xd2", "xc2c", "xfll"))
+RUNNING_NETS = tuple(f"xtop.{name}" for name in ("vddvco", "vddvco_core", "vref", "vvar", "vbn", "ib_cml", "ib_sscp", "ib_fll", "bufp", "bufn",
+                                                 "bufcp", "bufcn", "halfp", "halfn", "outa_p", "outa_n", "vctrl", "hp", "hn"))
 
 
 def run(folder, name, deck):
@@ -322,7 +323,7 @@ def main():
         divider = measure.crossings(time, wave["div_pfd"], vdd / 2, +1)
         divider = divider[(divider >= sampling[0]) & (divider <= sampling[-1])]
         if len(divider) < 3:
-            raise measure.MeasureError(f"div30 gave {len(divider)} output edges in the ten cycles")
+            raise measure.MeasureError(f"the divider gave {len(divider)} output edges in the ten cycles")
         print(f"div_ratio = {measure.cycles_between(vco_edges, divider[0], divider[-1]) / (len(divider) - 1):.4f}")
     except measure.MeasureError as error:
         print(f"loop: no divider ratio: {error}", flush=True)

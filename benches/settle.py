@@ -44,8 +44,11 @@ NODES = ("phase", "vctrl", "smp", "hp", "hn", "xsspd.holdp", "xsspd.holdn")
 VECTORS = ("phase", "vctrl", "smp", "hp", "hn", "holdp", "holdn")
 # vctrl of the oscillator runs for the fitted tuning curve, besides the preset and lock-gain runs
 FIT_TUNES = (0.35, 0.65)
-# ck and each stage output, from the first stage to div30's output
-DIVIDER_NODES = ("ck", "xdiv.clk1", "xdiv.clk2", "xdiv.clk3", "div_pfd")
+# The top level's loop blocks around the behavioural views: no cmlbuf A, output gate or divider chain
+LOOP_INSTANCES = ("xbias", "xbufb", "xref", "xsspd", "xpump_on", "xsscp", "xlpf", "xpfd", "xfll")
+# The divider chain of the top level with its loads, and each stage's output from div2cml's to the divider's
+DIVIDER_INSTANCES = ("xbias", "xbufc", "xd2", "xc2c", "xdiv", "xdiv4", "xpfd")
+DIVIDER_NODES = ("halfp", "halfn", "ck", "xdiv.clk1", "xdiv.clk2", "div_pfd")
 
 
 def fit_oscillator(folder, vdd):
@@ -75,41 +78,42 @@ def fit_vctrl_load(folder, vdd, picked, tune):
     return found["c_var_f"], found["tuning_pole_hz"]
 
 
-def fit_divider(folder, vdd):
-    """Delay of the whole path from the VCO's rising crossing through cmlbuf B, c2c and each divider stage to div30's output."""
-    text = decks.preamble("Divider delay", levels=("div30",)) + ".options rshunt=1e8\n"
+def fit_divider(folder, vdd, swing, middle):
+    """Delay from the oscillator's rising crossing through cmlbuf C, div2cml, c2c and div15 to the divider's output.
+
+    The chain, its loads and its wire loads come from the top level, driven from a tank stand-in at the fitted
+    swing and common mode.
+    """
+    stop = 20e-9
+    text = decks.preamble("Divider delay", levels=("div15",)) + ".options rshunt=1e8\n"
     text += f"""
 .param vdd={vdd}
 vdd vdd 0 {{vdd}}
+vvss vss 0 0
 ven en 0 {vdd}
-vp tankp_src 0 sin(0.45 0.45 {decks.F_VCO} 0 0 180)
-vn tankn_src 0 sin(0.45 0.45 {decks.F_VCO} 0 0 0)
+ven_div en_div 0 pwl(0 0 0.2n 0 0.25n {vdd})
+vp tankp_src 0 sin({middle:.4f} {swing:.4f} {decks.F_VCO} 0 0 180)
+vn tankn_src 0 sin({middle:.4f} {swing:.4f} {decks.F_VCO} 0 0 0)
 rp tankp_src tankp 50
 rn tankn_src tankn 50
-vsmp smp_src 0 pulse(0 {vdd} 1n 25p 25p 2.475n 5n)
-rsmp smp_src smp 50
-vsmpb smpb_src 0 pulse({vdd} 0 1n 25p 25p 2.475n 5n)
-rsmpb smpb_src smpb 50
-xbias vdd 0 en ib_sscp ib_fll ib_cml vref vvar vbn cgm_bias
-xbufb vdd 0 tankp tankn bufp bufn ib_cml cmlbuf
-xsspd vdd 0 bufp bufn smp smpb hp hn sspd
-ven_div en_div 0 pwl(0 0 0.2n 0 0.25n {vdd})
-xc2c vdd 0 bufp bufn en_div ck c2c
-xdiv vdd 0 ck div_pfd div30
+vref_pfd ref_pfd 0 0
+{lock_point.top_lines(DIVIDER_INSTANCES)}
 rload_ib1 ib_sscp 0 50k
 rload_ib2 ib_fll 0 50k
 .save v(tankp) v(tankn) {" ".join(f"v({node})" for node in DIVIDER_NODES)}
 .control
-tran {decks.steps(50):.4e} 16n 0 {decks.steps(50):.4e}
+tran {decks.steps(50):.4e} {stop:.4e} 0 {decks.steps(50):.4e}
 wrdata divider.dat v(tankp) v(tankn) {" ".join(f"v({node})" for node in DIVIDER_NODES)}
 .endc
 .end
 """
     spice.run(folder, "divider", text)
     time, wave = measure.read_wrdata(folder / "divider.dat", ["p", "n"] + list(DIVIDER_NODES))
-    stages = [measure.crossings(time, wave[node], vdd / 2, +1) for node in DIVIDER_NODES]
+    # div2cml's outputs are a differential pair, and either of their crossings can clock c2c
+    stages = [measure.crossings(time, wave["halfp"] - wave["halfn"], 0.0, 0)]
+    stages += [measure.crossings(time, wave[node], vdd / 2, +1) for node in DIVIDER_NODES[2:]]
     if len(stages[-1]) < 2:
-        raise measure.MeasureError("div30 gave no output edges behind c2c, so there is no divider to fit")
+        raise measure.MeasureError("the divider chain gave fewer than two output edges, so there is no divider to fit")
     return measure.chain_delay(measure.crossings(time, wave["p"] - wave["n"], 0.0, +1), stages)
 
 
@@ -147,20 +151,9 @@ xvco vctrl tankp tankn phase vco_behavioural f0={decks.F_VCO} fa={fa:.6e} vmid=0
 + cvar={views["cvar_f"]:.6e} rvar={rvar:.6e}
 xdiv phase div_pfd div30_behavioural f0={decks.F_VCO} x0={x0:.8f} delay={views["delay"]:.4e} swing={vdd}
 
-* loop blocks on transistors
-xbias vdd 0 en ib_sscp ib_fll ib_cml vref vvar vbn cgm_bias
-xbufb vdd 0 tankp tankn bufp bufn ib_cml cmlbuf
-xref vdd 0 ref_in smp smpb ref_pfd clk_ctl refbuf
-xsspd vdd 0 bufp bufn smp smpb hp hn sspd
-xpump_on pump_on smp en_ss vdd 0 sg13g2_and2_1
-xsscp vdd 0 hp hn pump_on ib_sscp vctrl sscp
-xlpf vdd 0 vctrl vref preset lpf
-ven_div en_div 0 pwl(0 0 20p 0 70p {vdd})
-xc2c vdd 0 bufp bufn en_div ck c2c
-cdiv_in ck 0 8f
-xpfd vdd 0 ref_pfd div_pfd up dn near pfd
-xfll vdd 0 up dn en_fll ref_pfd ib_fll vctrl fllcp
-cw_vctrl vctrl 0 30f
+* loop blocks on transistors, with their wire loads, as the top level has them
+vvss vss 0 0
+{lock_point.top_lines(LOOP_INSTANCES)}
 {held}
 .save {saved}
 .control
@@ -216,7 +209,7 @@ def main():
     # fit the behavioural views
     picked, poly, tune, swing, middle = fit_oscillator(folder, vdd)
     cvar, pole = fit_vctrl_load(folder / "load", vdd, picked, tune)
-    delay = fit_divider(folder, vdd)
+    delay = fit_divider(folder, vdd, swing, middle)
     views = {"poly": poly, "tune": tune, "swing": swing, "middle": middle, "delay": delay, "cvar_f": cvar, "pole_hz": pole}
     print(f"settle: band {picked.band}, tail {picked.tail}, 6 GHz at vctrl {tune:.4f} V, tank swing {swing:.3f} V about {middle:.3f} V, "
           f"varactors {cvar * 1e12:.3f} pF behind a {pole / 1e6:.1f} MHz pole, divider delay {delay * 1e12:.0f} ps", flush=True)

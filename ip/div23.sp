@@ -8,10 +8,10 @@ xna1 a_latch a_bar vss vss sg13_lv_nmos w=0.6u l=0.13u   $ 0.6 um: lowers a_latc
 
 * toggle flip-flop, precharged stage with the swallow branch
 xpa3 a_dyn ck vdd vdd sg13_lv_pmos w=1.5u l=0.13u   $ 1.5 um: precharges a_dyn in the low phase
-xna2 a_dyn a_latch a_foot vss sg13_lv_nmos w=1.2u l=0.13u   $ 1.2 um: discharges a_dyn early in the high phase
-xna3 a_foot ck vss vss sg13_lv_nmos w=1.2u l=0.13u   $ 1.2 um: same stack as the device above
-xna4 a_dyn mo a_swallow vss sg13_lv_nmos w=1.2u l=0.13u   $ 1.2 um: as strong as the toggle branch, which keeps the a_bar dip at a swallow short
-xna5 a_swallow p a_foot vss sg13_lv_nmos w=1.2u l=0.13u   $ 1.2 um: same stack as the device above
+xna2 a_dyn a_latch a_foot vss sg13_lv_nmos w=1.6u l=0.13u   $ 1.6 um: discharges a_dyn early in the high phase
+xna3 a_foot ck vss vss sg13_lv_nmos w=2u l=0.13u   $ 2 um: shared by both branches, so wider than either
+xna4 a_dyn mo a_swallow vss sg13_lv_nmos w=1.6u l=0.13u   $ 1.6 um: as strong as the toggle branch, which keeps the a_bar dip at a swallow short
+xna5 a_swallow p a_foot vss sg13_lv_nmos w=1.6u l=0.13u   $ 1.6 um: same stack as the device above
 
 * toggle flip-flop, output stage
 xpa4 a_bar a_dyn vdd vdd sg13_lv_pmos w=1.5u l=0.13u   $ 1.5 um: raises a_bar within the high phase
@@ -43,16 +43,36 @@ xnm2 m_stack mi vss vss sg13_lv_nmos w=0.8u l=0.13u   $ 0.8 um: mi settles early
 * Hold m_latch high while m_dyn is low. Without the keeper m_latch floated in the high phase
 * and sagged to 0.87 V at fast and 7 GHz while m_dyn discharged.
 xpm7 m_latch m_dyn vdd vdd sg13_lv_pmos w=0.3u l=0.13u   $ 0.3 um: keeper, weak against the modulus stack in the low phase
-xpm4 m_dyn ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u   $ 0.5 um: small clock load
-xnm3 m_dyn m_latch m_foot vss sg13_lv_nmos w=0.8u l=0.13u   $ 0.8 um: discharges m_dyn before the output stage dips far
-xnm4 m_foot ck vss vss sg13_lv_nmos w=0.8u l=0.13u   $ 0.8 um: same stack as the device above
+xpm4 m_dyn ck vdd vdd sg13_lv_pmos w=0.8u l=0.13u   $ 0.8 um: precharges m_dyn within a 3.9 GHz low phase at slow
+xnm3 m_dyn m_latch m_foot vss sg13_lv_nmos w=1.2u l=0.13u   $ 1.2 um: discharges m_dyn before the output stage dips far
+xnm4 m_foot ck vss vss sg13_lv_nmos w=1.2u l=0.13u   $ 1.2 um: same stack as the device above
 
 * modulus flip-flop, output stage
 xpm5 m_bar m_dyn vdd vdd sg13_lv_pmos w=0.8u l=0.13u   $ 0.8 um: restores m_bar quickly, it gates the previous cell's modulus
-xnm5 m_bar ck m_tail vss sg13_lv_nmos w=0.45u l=0.13u   $ 0.45 um: lowers m_bar within a 3.7 GHz high phase at slow, the dip stays under the inverter threshold
-xnm6 m_tail m_dyn vss vss sg13_lv_nmos w=0.45u l=0.13u   $ 0.45 um: same stack as the device above
+xnm5 m_bar ck m_tail vss sg13_lv_nmos w=0.8u l=0.13u   $ 0.8 um: lowers m_bar to under a quarter of VDD within a 3.9 GHz high phase at slow
+xnm6 m_tail m_dyn vss vss sg13_lv_nmos w=0.8u l=0.13u   $ 0.8 um: same stack as the device above
 
 * buffer the modulus output
 xpm6 mo m_bar vdd vdd sg13_lv_pmos w=0.8u l=0.13u   $ 0.8 um: the last cell drives the pfd and div4 clocks, about 10 fF
 xnm7 mo m_bar vss vss sg13_lv_nmos w=0.8u l=0.13u   $ 0.8 um: as wide as the PMOS, so the threshold sits low and a dip on m_bar stays off mo
+
+* estimated wire loads
+cw_a_latch a_latch vss 0.5f
+cw_a_dyn a_dyn vss 0.5f
+cw_a_bar a_bar vss 0.5f
+cw_a_mid a_mid vss 0.3f
+cw_a_foot a_foot vss 0.3f
+cw_a_swallow a_swallow vss 0.3f
+cw_a_tail a_tail vss 0.3f
+cw_o_first o_first vss 0.3f
+cw_o_second o_second vss 0.3f
+cw_o_third o_third vss 0.3f
+cw_m_latch m_latch vss 0.5f
+cw_m_dyn m_dyn vss 0.5f
+cw_m_bar m_bar vss 0.5f
+cw_m_mid m_mid vss 0.3f
+cw_m_stack m_stack vss 0.3f
+cw_m_foot m_foot vss 0.3f
+cw_m_tail m_tail vss 0.3f
+cw_ck ck vss 1f
 .ends

@@ -127,3 +127,14 @@ def test_workers_follow_the_cores_and_the_limit(monkeypatch):
     assert lock_point.worker_count(4) == 2
     monkeypatch.setenv("MIMLOCK_WORKERS", "1")
     assert lock_point.worker_count(4) == 1
+
+
+def test_top_lines_take_the_instances_and_only_their_wire_loads():
+    print("the divider chain's lines from the top level: its instances, its wire loads, none of the sampler's")
+    text = lock_point.top_lines(("xbufc", "xd2", "xc2c", "xdiv"))
+    words = [line.split()[0] for line in text.split("\n") if line.split()]
+    assert {"xbufc", "xd2", "xc2c", "xdiv"} <= set(words)
+    assert "cw_ck" in words and "cw_halfp" in words
+    assert "cw_smp" not in words and "cw_vctrl" not in words and "rw_vddvco" not in words
+    with pytest.raises(measure.MeasureError, match="no instance xnothing"):
+        lock_point.top_lines(("xbufc", "xnothing"))
