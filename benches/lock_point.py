@@ -175,8 +175,10 @@ def trial_deck(vdd, band, tail, tune=None, preload=0.0, steps=TRIAL_STEPS):
     save = "v(xtop.tankp) v(xtop.tankn) v(xtop.vctrl) v(xtop.vddvco) v(xtop.vddvco_core) v(amp_ok) i(vdd)"
     control = f"tran {step:.4e} {TRIAL_RUN:.6e} 0 {step:.4e}\nwrdata trial.dat {save}"
     title = f"oscillator at band {band}, tail {tail}, " + (f"vctrl {tune:.3f} V" if tune is not None else "vctrl preset")
-    return top_deck(vdd, band, tail, title, {}, kick_charge(), [], "0", control, enables, save,
+    # Gmin stepping before source stepping: source stepping alone fails on this level at slow
+    text = top_deck(vdd, band, tail, title, {}, kick_charge(), [], "0", control, enables, save,
                     oscillator_level(resting_levels(vdd)), extra)
+    return text.replace(" gminsteps=0 ", " ")
 
 
 def read_trial(path, vdd):
