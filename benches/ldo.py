@@ -169,24 +169,32 @@ wrdata start.dat v(vddvco) v(vddvco_out) v(lp) v(ln)
     return text
 
 
-def broken_loop(netlist):
-    """The netlist with the regulator's loop opened at the feedback input and an AC source on that input."""
+# Each loop is opened at one device terminal: a 1 kH inductor holds the terminal's DC level and a
+# 1 kF capacitor brings in the test signal. The gain is read back at the net the terminal left.
+LOOPS = {
+    "main": ("xm2 fold_b feedback tail ", "xm2 fold_b loop_in tail ", "feedback"),
+    "fast": ("xmf fast_sense fast_gate vddvco vddvco ", "xmf fast_sense fast_gate loop_in loop_in ", "vddvco"),
+}
+
+
+def broken_loop(netlist, loop="main"):
+    """The netlist with one of the regulator's loops opened and an AC source on the opened terminal."""
+    line, opened, net = LOOPS[loop]
     found = re.search(r"(?ms)^\.subckt ldo .*?^\.ends", netlist)
     if not found:
         raise spice.SpiceError("the netlist has no ldo subcircuit")
     cell = found.group(0)
-    inputs = re.findall(r"(?m)^xm2 fold_b feedback tail ", cell)
-    if len(inputs) != 1:
-        raise spice.SpiceError("the ldo has no single input device xm2 on feedback to open the loop at")
-    # A 1 kH inductor holds the input's DC level and a 1 kF capacitor brings in the test signal.
-    cell = cell.replace("xm2 fold_b feedback tail ", "xm2 fold_b loop_in tail ")
-    cell = cell[:-len(".ends")] + "lbreak feedback loop_in 1e3\ncbreak loop_in loop_drive 1e3\nvbreak loop_drive vss dc 0 ac 1\n.ends"
+    if len(re.findall(f"(?m)^{re.escape(line)}", cell)) != 1:
+        raise spice.SpiceError(f"the ldo has no single device line '{line.strip()}' to open its {loop} loop at")
+    cell = cell.replace(line, opened)
+    cell = cell[:-len(".ends")] + f"lbreak {net} loop_in 1e3\ncbreak loop_in loop_drive 1e3\nvbreak loop_drive vss dc 0 ac 1\n.ends"
     return netlist[:found.start()] + cell + netlist[found.end():]
 
 
-def loop_deck(vdd):
-    """Loop gain with the loop opened at the amplifier's feedback input, at the full and the oscillator's own load."""
-    text = "\n".join(["Regulator loop gain", spice.header(), broken_loop(spice.netlist()),
+def loop_deck(vdd, loop="main"):
+    """Gain of one loop opened, the other closed, at the full and the oscillator's own load."""
+    back = "v(vddvco)" if LOOPS[loop][2] == "vddvco" else f"v(xdut.{LOOPS[loop][2]})"
+    text = "\n".join(["Regulator loop gain", spice.header(), broken_loop(spice.netlist(), loop),
                       f".include {decks.ROOT / 'ip' / 'coil.sp'}", f".include {decks.STDCELLS}",
                       ".options method=trap", f".param vdd={vdd}"]) + "\n"
     text += circuit()
@@ -204,12 +212,12 @@ set running_ohm = "$&running"
 * open-loop gain, oscillator alone and full load
 alter vsup ac=0
 ac dec 40 10k 1g
-let gain = -v(xdut.feedback)/v(xdut.loop_in)
-wrdata loop_light.dat gain
+let gain = -{back}/v(xdut.loop_in)
+wrdata {loop}_light.dat gain
 alter rrunning $running_ohm
 ac dec 40 10k 1g
-let gain = -v(xdut.feedback)/v(xdut.loop_in)
-wrdata loop_full.dat gain
+let gain = -{back}/v(xdut.loop_in)
+wrdata {loop}_full.dat gain
 .endc
 .end
 """
@@ -233,6 +241,30 @@ def phase_margin(frequency, real, imaginary):
     phase = np.unwrap(np.angle(gain))
     unity = 10 ** (np.log10(frequency[index]) + share * np.log10(frequency[index + 1] / frequency[index]))
     at = phase[index] + share * (phase[index + 1] - phase[index])
+    return unity, 180 + np.degrees(at)
+
+
+def fast_margin(frequency, real, imaginary):
+    """Unity-gain frequency and phase margin of a loop whose gain rises from below 0 dB, at its last fall through 0 dB."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(real, dtype=float) + 1j * np.asarray(imaginary, dtype=float)
+    if frequency.shape != gain.shape or len(frequency) < 3:
+        raise measure.MeasureError("the loop gain needs equal sweeps of three points or more")
+    magnitude = 20 * np.log10(np.maximum(np.abs(gain), 1e-30))
+    peak = np.argmax(magnitude)
+    if magnitude[peak] <= 0:
+        raise measure.MeasureError("the loop gain never reaches 0 dB, so the loop does nothing")
+    if np.real(gain[peak]) <= 0:
+        raise measure.MeasureError("the loop gain at its peak is not positive, so the loop is not negative feedback")
+    falls = np.nonzero((magnitude[:-1] > 0) & (magnitude[1:] <= 0))[0]
+    if not len(falls) or falls[-1] < peak:
+        raise measure.MeasureError("the loop gain does not fall through 0 dB above its peak")
+    index = falls[-1]
+    share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
+    # unwrap from the peak, where the phase of a working loop lies within 90 degrees of zero
+    phase = np.angle(gain[peak]) + np.unwrap(np.angle(gain[peak:] / gain[peak]))
+    at = phase[index - peak] + share * (phase[index - peak + 1] - phase[index - peak])
+    unity = 10 ** (np.log10(frequency[index]) + share * np.log10(frequency[index + 1] / frequency[index]))
     return unity, 180 + np.degrees(at)
 
 
@@ -360,7 +392,7 @@ def main():
     print(f"ldo: bias, regulator and oscillator at {vdd} V", flush=True)
     log = spice.run(folder, "ldo", deck(vdd))
     spice.run(folder, "start", start_deck(vdd))
-    loop_log = spice.run(folder, "loop", loop_deck(vdd))
+    loop_log = spice.run(folder, "loop", loop_deck(vdd)) + spice.run(folder, "fast", loop_deck(vdd, "fast"))
     # ngspice goes on after an operating point that failed to converge, and its transient rescue
     # can settle with the regulator off, so a failed last resort voids the run
     if re.search(r"[Ss]ource stepping failed", log + loop_log):
@@ -408,10 +440,16 @@ def main():
     # phase margin, the worse of the two loads
     margins = []
     for name in ("light", "full"):
-        data = read_columns(folder / f"loop_{name}.dat", 1, width=3)
+        data = read_columns(folder / f"main_{name}.dat", 1, width=3)
         margins.append(phase_margin(data[:, 0], data[:, 1], data[:, 2]))
         print(f"  loop at the {name} load: {margins[-1][0] / 1e6:.1f} MHz, {margins[-1][1]:.1f} degrees", flush=True)
     unity, margin = worst_margin(margins)
+    fast = []
+    for name in ("light", "full"):
+        data = read_columns(folder / f"fast_{name}.dat", 1, width=3)
+        fast.append(fast_margin(data[:, 0], data[:, 1], data[:, 2]))
+        print(f"  fast loop at the {name} load: {fast[-1][0] / 1e6:.1f} MHz, {fast[-1][1]:.1f} degrees", flush=True)
+    fast_unity, fast_phase = worst_margin(fast)
 
     # start-up, then the load step
     data = read_columns(folder / "startup.dat", 2)
@@ -456,6 +494,8 @@ def main():
     print(f"ok_error_mv = {1e3 * ok_error:.3f}")
     print(f"loop_ugb_mhz = {unity / 1e6:.1f}")
     print(f"phase_margin_deg = {margin:.1f}")
+    print(f"fast_ugb_mhz = {fast_unity / 1e6:.1f}")
+    print(f"fast_phase_margin_deg = {fast_phase:.1f}")
     print(f"step_dip_mv = {dip:.2f}")
     print(f"step_recovery_ns = {1e9 * recovery:.0f}")
     print(f"start_dip_mv = {1e3 * start_fall:.2f}")

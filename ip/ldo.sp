@@ -54,8 +54,8 @@ xmgd gate en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ switch, turns the pass dev
 xmxd stage1 en_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ switch, gate line only
 
 * compensate the loop
-xrc stage1 stage1_zero vss rppd w=1u l=10u b=0 $ 2.6 kohm: zero near 8 MHz; a larger resistor lifts the gain above the zero and leaves 33 degrees at fast
-xcx stage1_zero vss cap_cmim w=70u l=70u $ 7.3 pF dominant pole, small enough for stage1 to slew in 0.2 us at start-up
+xrc stage1 stage1_zero vss rppd w=1u l=10u b=0 $ 2.6 kohm: zero near 17 MHz
+xcx stage1_zero vss cap_cmim w=49.5u l=49.5u $ 3.7 pF dominant pole: with the fast loop in place, 7.3 pF left vddvco 1.5 to 1.7 mV from its final value after ldo_ok at slow
 
 * feed back through the divider
 xcfb vddvco feedback cap_cmim w=31.5u l=31.5u $ 1.5 pF: phase lead; 6 pF held vddvco low for 1 us at start-up
@@ -65,6 +65,36 @@ xr3 feedback vss vss rppd w=0.5u l=115.4u b=0 $ 0.6 of the string for 1.0 V
 
 * decouple the oscillator supply
 xco vddvco vss cap_cmim w=129u l=129u m=4 $ 100 pF holds the 12 GHz supply current of the oscillator
+xcm vss vddvco vss vss sg13_lv_nmos w=20u l=5u ng=2 m=240 $ 300 pF in 24000 um2 of gate, an eighth of the MIM area; 200 pF left 30 mV of start dip at ss and -20 C
+
+* hold the oscillator's start step, fast loop
+* xmf senses vddvco against a copy of its own gate level held on xcff, and its current change reaches the
+* pass gate through two mirrors, so a dip raises the pass current within a few ns. Below about 10 kHz xmf
+* tracks xmfr and the main loop alone sets vddvco.
+xmfr fast_ref fast_ref vddvco vddvco sg13_lv_pmos w=24u l=0.5u ng=6 $ 16 uA reference, same fingers as xmf
+xmfs fast_ref bias_n vss vss sg13_lv_nmos w=2u l=2u ng=1 m=2 $ two units: 16 uA
+xrff fast_ref fast_gate vss rhigh w=0.5u l=1472u b=0 $ 4 Mohm: with 5 pF, holds xmf's gate above 8 kHz
+xcff fast_gate vss cap_cmim w=58u l=58u $ 5 pF, to vss, so the sense device sees the whole dip
+xmfb fast_ref ready_n fast_gate vss sg13_lv_nmos w=2u l=0.13u ng=1 $ bypasses the 4 Mohm until ready, so the held level follows the start-up ramp
+xmf fast_sense fast_gate vddvco vddvco sg13_lv_pmos w=192u l=0.5u ng=48 $ 8:1, 128 uA: 2 mS, times 40 at the pass device
+xmfn fast_sense fast_sense vss vss sg13_lv_nmos w=64u l=0.5u ng=16 $ wide, so xmfm keeps saturation under the cascode
+xmfm fast_cascode fast_sense vss vss sg13_lv_nmos w=64u l=0.5u ng=16 $ 1:1
+xmfc fast_mirror cascode_n fast_cascode vss sg13_lv_nmos w=64u l=0.5u ng=16 $ cascode: fast_mirror follows vdd, and without it the rejection at 1 MHz falls from 48 to 44 dB at slow
+xmfp fast_mirror fast_mirror vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 $ diode on vdd, so xmfo's current ignores supply ripple
+xmfo gate fast_mirror vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 $ 1:1 into the pass gate
+
+* sink the fast loop's standing current
+* xmk takes xmfo's 128 uA off the pass gate, so xm5 and with it xmq carry what they did without the fast
+* loop. Carried by xm5, the extra current moved the rejection null and left 33 to 41 dB at 1 MHz at slow.
+xmkr fast_sink_ref fast_ref vddvco vddvco sg13_lv_pmos w=24u l=0.5u ng=6 $ 16 uA copy of the reference
+xmkd fast_sink_ref fast_sink_ref vss vss sg13_lv_nmos w=8u l=0.5u ng=2 $ diode
+xmk fast_sink fast_sink_ref vss vss sg13_lv_nmos w=64u l=0.5u ng=16 $ 8:1
+xmkc gate cascode_n fast_sink vss sg13_lv_nmos w=64u l=0.5u ng=16 $ cascode, the pass gate follows vdd
+
+* bias both cascodes
+xmcs cascode_n bias_p vdd vdd sg13_lv_pmos w=8u l=2u ng=1 $ 8 uA
+xmcb cascode_n cascode_n vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 $ eight times the cascodes' current density: about 0.2 V under them
+xcca cascode_n vss cap_cmim w=26u l=26u $ 1 pF
 
 * compare the divided output with vref
 xmc1 compare_mirror ok_tap compare_tail vss sg13_lv_nmos w=4u l=1u ng=1 $ slow comparator, offset under 5 mV

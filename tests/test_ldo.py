@@ -334,3 +334,63 @@ def test_start_dip_fails_on_garbled_runs():
         ldo.start_dip(time, supply, swing, 50e-9)
     with pytest.raises(measure.MeasureError):
         ldo.start_dip(time[:2], supply[:2], swing[:2], 0.0)
+
+
+# fast loop margin
+
+def band_pass_loop(gain_hz=40e6, low_hz=10e3, pole_hz=10e6):
+    """K s/((s + wl)(s + wp)) over 1 kHz to 1 GHz, and its upper unity-gain frequency and margin worked out exactly."""
+    frequency = np.logspace(3, 9, 241)
+    s = 2j * np.pi * frequency
+    k, wl, wp = (2 * np.pi * value for value in (gain_hz, low_hz, pole_hz))
+    loop = k * s / ((s + wl) * (s + wp))
+    # |T| = 1 is a quadratic in w^2; the larger root is where the gain falls
+    b = wl ** 2 + wp ** 2 - k ** 2
+    w = np.sqrt((-b + np.sqrt(b ** 2 - 4 * wl ** 2 * wp ** 2)) / 2)
+    margin = 180 + 90 - np.degrees(np.arctan(w / wl) + np.arctan(w / wp))
+    return frequency, loop, w / (2 * np.pi), margin
+
+
+def test_fast_margin_of_a_known_loop():
+    frequency, loop, unity, margin = band_pass_loop()
+    found_unity, found_margin = ldo.fast_margin(frequency, loop.real, loop.imag)
+    assert found_unity == pytest.approx(unity, rel=0.01)
+    assert found_margin == pytest.approx(margin, abs=0.5)
+
+
+def test_fast_margin_follows_twice_the_gain():
+    frequency, loop, _, _ = band_pass_loop()
+    single = ldo.fast_margin(frequency, loop.real, loop.imag)[0]
+    frequency, loop, unity, margin = band_pass_loop(gain_hz=80e6)
+    found_unity, found_margin = ldo.fast_margin(frequency, loop.real, loop.imag)
+    assert found_unity == pytest.approx(unity, rel=0.01)
+    assert found_margin == pytest.approx(margin, abs=0.5)
+    assert found_unity > 1.8 * single
+
+
+def test_fast_margin_fails_on_an_inverted_or_dead_loop():
+    frequency, loop, _, _ = band_pass_loop()
+    with pytest.raises(measure.MeasureError, match="not negative feedback"):
+        ldo.fast_margin(frequency, -loop.real, -loop.imag)
+    with pytest.raises(measure.MeasureError, match="never reaches"):
+        ldo.fast_margin(frequency, loop.real / 1e3, loop.imag / 1e3)
+    with pytest.raises(measure.MeasureError):
+        ldo.fast_margin(frequency[:-1], loop.real, loop.imag)
+
+
+def test_fast_margin_fails_when_the_sweep_stops_above_0_db():
+    frequency, loop, _, _ = band_pass_loop()
+    inside = frequency < 20e6
+    with pytest.raises(measure.MeasureError, match="does not fall"):
+        ldo.fast_margin(frequency[inside], loop.real[inside], loop.imag[inside])
+
+
+def test_fast_loop_is_opened_at_the_sense_device_source():
+    netlist = NETLIST.replace(".ends\n", "xmf fast_sense fast_gate vddvco vddvco sg13_lv_pmos w=192u l=0.5u ng=48\n.ends\n", 2)
+    opened = ldo.broken_loop(netlist, "fast")
+    cell = opened[opened.index(".subckt ldo"):]
+    assert "xmf fast_sense fast_gate loop_in loop_in sg13_lv_pmos" in cell
+    assert "lbreak vddvco loop_in 1e3" in cell
+    assert "xm2 fold_b feedback tail" in cell
+    with pytest.raises(Exception, match="fast"):
+        ldo.broken_loop(NETLIST, "fast")
