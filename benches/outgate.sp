@@ -58,6 +58,59 @@ let gate_ma = -igate * 1e3
 echo supply_ma = $&gate_ma
 echo swing_pp_v = $&swing
 
+* tail headroom of every tail of the gate and of buffer A, from each device's own Vds and Vdsat
+let tail_headroom_mv = 1e4
+let margin = @n.xgate.xtb.nsg13_lv_nmos[vds] - @n.xgate.xtb.nsg13_lv_nmos[vdss]
+meas tran least_xtb min margin from=1.5n to=23.5n
+let least_mv = least_xtb * 1e3
+echo headroom_xtb_mv = $&least_mv
+if least_mv < tail_headroom_mv
+  let tail_headroom_mv = least_mv
+end
+let margin = @n.xgate.xt1.nsg13_lv_nmos[vds] - @n.xgate.xt1.nsg13_lv_nmos[vdss]
+meas tran least_xt1 min margin from=1.5n to=23.5n
+let least_mv = least_xt1 * 1e3
+echo headroom_xt1_mv = $&least_mv
+if least_mv < tail_headroom_mv
+  let tail_headroom_mv = least_mv
+end
+let margin = @n.xgate.xt2.nsg13_lv_nmos[vds] - @n.xgate.xt2.nsg13_lv_nmos[vdss]
+meas tran least_xt2 min margin from=1.5n to=23.5n
+let least_mv = least_xt2 * 1e3
+echo headroom_xt2_mv = $&least_mv
+if least_mv < tail_headroom_mv
+  let tail_headroom_mv = least_mv
+end
+let margin = @n.xgate.xt3.nsg13_lv_nmos[vds] - @n.xgate.xt3.nsg13_lv_nmos[vdss]
+meas tran least_xt3 min margin from=1.5n to=23.5n
+let least_mv = least_xt3 * 1e3
+echo headroom_xt3_mv = $&least_mv
+if least_mv < tail_headroom_mv
+  let tail_headroom_mv = least_mv
+end
+let margin = @n.xgate.xta.nsg13_lv_nmos[vds] - @n.xgate.xta.nsg13_lv_nmos[vdss]
+meas tran least_xta min margin from=1.5n to=23.5n
+let least_mv = least_xta * 1e3
+echo headroom_xta_mv = $&least_mv
+if least_mv < tail_headroom_mv
+  let tail_headroom_mv = least_mv
+end
+let margin = @n.xgate.xtk.nsg13_lv_nmos[vds] - @n.xgate.xtk.nsg13_lv_nmos[vdss]
+meas tran least_xtk min margin from=1.5n to=23.5n
+let least_mv = least_xtk * 1e3
+echo headroom_xtk_mv = $&least_mv
+if least_mv < tail_headroom_mv
+  let tail_headroom_mv = least_mv
+end
+let margin = @n.xbuf.xmtail.nsg13_lv_nmos[vds] - @n.xbuf.xmtail.nsg13_lv_nmos[vdss]
+meas tran least_xmtail min margin from=1.5n to=23.5n
+let least_mv = least_xmtail * 1e3
+echo headroom_xmtail_mv = $&least_mv
+if least_mv < tail_headroom_mv
+  let tail_headroom_mv = least_mv
+end
+echo tail_headroom_mv = $&tail_headroom_mv
+
 * count the zero crossings of the differential output after the first en edge
 linearize v(clk_out_p) v(clk_out_n)
 let vd = v(clk_out_p) - v(clk_out_n)
@@ -84,19 +137,6 @@ while k le ncross
 end
 let min_pulse_ps = shortest * 1e12
 echo min_pulse_ps = $&min_pulse_ps
-
-* tail headroom of every tail of the gate and of buffer A, from each device's own Vds and Vdsat
-let tail_headroom_mv = 1e4
-foreach tail xgate.xtb xgate.xt1 xgate.xt2 xgate.xt3 xgate.xta xgate.xtk xbuf.xmtail
-  let margin = @n.$tail.nsg13_lv_nmos[vds] - @n.$tail.nsg13_lv_nmos[vdss]
-  meas tran least min margin from=1.5n to=23.5n
-  let least_mv = least * 1e3
-  echo headroom of $tail: $&least_mv mV
-  if least_mv < tail_headroom_mv
-    let tail_headroom_mv = least_mv
-  end
-end
-echo tail_headroom_mv = $&tail_headroom_mv
 rusage totalcputime
 .endc
 .end
