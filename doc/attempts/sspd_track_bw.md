@@ -13,3 +13,15 @@ The row asks for at least 15 GHz of small-signal track bandwidth, read as the -3
 Figures are in GHz. A PMOS-only sampler reached 20 GHz at tt but lost a quarter of the held amplitude, as described under the failure note on the PMOS sampler. Attempt 4 raised the slow figure only by 0.3 GHz and lowered the held amplitude there from 0.257 to 0.245 V, because the wider switches load the buffer. Attempt 5 is lower at slow than attempt 3 because the buffer's common mode fell from 0.79 to 0.74 V when its current rose, which leaves the PMOS switches less drive.
 
 The hold capacitance is now only the switches' own, about 20 fF a node. kT/C on 20 fF is 0.45 mV rms a side, under 25 fs of timing a sample at the planned K_PD, and the switches' charge is taken back by the compensation devices, so a drawn 50 fF capacitor buys nothing here and costs a factor of two in bandwidth.
+
+With buffer B re-biased (saturated tail, replica bias) and loaded by the samplers alone, the track bandwidth follows the buffer's common mode at slow. Figures from `signoff sim` of the sspd bench, or a hand run where it says so.
+
+| attempt | buffer | common mode at slow | slow | tt | fast |
+|---|---|---|---|---|---|
+| 6 | 3 mA, 300 ohm | 0.722 V | 11.1 | 16.3 | 23.4 |
+| 7 | 3.6 mA, 220 ohm | 0.768 V | 13.5 | 19.4 | 27.5 |
+| 8 | 3.6 mA, 240 ohm (commit 89fd04a) | 0.738 V | 11.8 | 17.3 | 24.7 |
+| 9 | 4.4 mA at slow, 240 ohm (hand run) | 0.676 V | 8.2 | | |
+
+A common mode high enough for 15 GHz at slow (about 0.8 V) leaves the buffer too little drop for the held amplitude row, which attempt 7 already misses at tt (0.329 V). The two rows pull the same resistor in opposite directions with this sampler.
+
