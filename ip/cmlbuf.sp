@@ -28,9 +28,10 @@ xmtail tail nd vss vss sg13_lv_nmos w=72u l=0.35u ng=8 m=36   $ 36 units of 100 
 
 * Bias the pair from a replica of one pair device at its balanced current density, standing
 * on an rppd. The tail node then sits at 100 uA times that rppd, a ratio of vref, whatever
-* the pair's threshold.
+* the pair's threshold. At slow the replica's PMOS source keeps only its own Vdsat (0.21 V),
+* so the replica runs about 7 % under a tail unit and the tail node sits near 0.2 V.
 xmr bias bias rs vss sg13_lv_nmos w=2u l=0.13u ng=1   $ 2 um at 100 uA: the pair's density at balance
-xrs rs vss vss rppd w=0.5u l=4.2u b=0   $ 2.2 kohm: holds the tail node near 0.22 V, 70 mV above the units' Vdsat at slow
+xrs rs vss vss rppd w=0.5u l=4.2u b=0   $ 2.2 kohm: holds the tail node at 0.2 V or more, 80 mV above the units' Vdsat at slow
 xcbias bias vss cap_cmim w=10u l=10u   $ 157 fF: holds the bias against the tank's common-mode ripple
 
 * estimated wire loads
