@@ -165,8 +165,8 @@ def route_resistance():
     return float(found.group(1))
 
 
-def trial_deck(vdd, band, tail, tune=None, preload=0.0, steps=TRIAL_STEPS):
-    """Oscillator run of the top level at one code, vctrl at the filter's preset or held at `tune`."""
+def trial_deck(vdd, band, tail, tune=None, preload=0.0, steps=TRIAL_STEPS, nodeset=None):
+    """Oscillator run of the top level at one code, vctrl at the filter's preset or held at `tune`, from `nodeset` if given."""
     enables = {"en_div": "0", "en_ss": "0", "en_fll": "0", "preset": "0" if tune is not None else f"{vdd}"}
     extra = preload_line(preload)
     if tune is not None:
@@ -175,10 +175,36 @@ def trial_deck(vdd, band, tail, tune=None, preload=0.0, steps=TRIAL_STEPS):
     save = "v(xtop.tankp) v(xtop.tankn) v(xtop.vctrl) v(xtop.vddvco) v(xtop.vddvco_core) v(amp_ok) i(vdd)"
     control = f"tran {step:.4e} {TRIAL_RUN:.6e} 0 {step:.4e}\nwrdata trial.dat {save}"
     title = f"oscillator at band {band}, tail {tail}, " + (f"vctrl {tune:.3f} V" if tune is not None else "vctrl preset")
-    # Gmin stepping before source stepping: source stepping alone fails on this level at slow
+    if nodeset:
+        extra += f"\n.include {nodeset}"
+    # ngspice's whole operating-point search from the nodesets: source stepping alone fails on this level at slow
     text = top_deck(vdd, band, tail, title, {}, kick_charge(), [], "0", control, enables, save,
                     oscillator_level(resting_levels(vdd)), extra)
-    return text.replace(" gminsteps=0 ", " ")
+    return text.replace(" gminsteps=0 noopiter", "")
+
+
+def nodeset_deck(vdd, band, tail):
+    """Operating point of the oscillator level with 100 Mohm on every node, written out for the trial runs' nodesets.
+
+    The shunts pull vvar and the regulator's reference low, so the trials start their own search from here
+    without them.
+    """
+    enables = {"en_div": "0", "en_ss": "0", "en_fll": "0", "preset": f"{vdd}"}
+    text = top_deck(vdd, band, tail, "operating point for the oscillator runs", {}, 0.0, None, "0", "op\nwrnodev op.ic", enables,
+                    "all", oscillator_level(resting_levels(vdd)))
+    return text.replace(" gminsteps=0 noopiter", "")
+
+
+def nodesets(source, target):
+    """The .ic lines that wrnodev wrote, as .nodeset lines."""
+    try:
+        lines = [line.replace(".ic", ".nodeset", 1) for line in pathlib.Path(source).read_text().split("\n") if line.startswith(".ic")]
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read the operating point {source}: {error}") from None
+    if not lines:
+        raise measure.MeasureError(f"{source} holds no node voltage")
+    pathlib.Path(target).write_text("\n".join(lines) + "\n")
+    return target
 
 
 def read_trial(path, vdd):
@@ -215,18 +241,22 @@ class Trials:
         self.name = name
         self.found = {}
         self.preload = None
+        self.nodeset = None
 
     def run(self, band, tail, tune=None):
         key = (band, tail, None if tune is None else round(tune, 4))
         if key in self.found:
             return self.found[key]
         label = f"b{band}t{tail}" + ("" if tune is None else f"v{tune:.3f}")
+        if self.nodeset is None:
+            spice.run(self.folder / "op", "op", nodeset_deck(self.vdd, band, tail))
+            self.nodeset = nodesets(self.folder / "op" / "op.ic", self.folder / "op" / "nodeset.sp")
         if self.preload is None:
             # The first code runs twice: once to find the running oscillator's extra load on the regulator
-            spice.run(self.folder / f"{label}_load", "trial", trial_deck(self.vdd, band, tail, tune, 0.0))
+            spice.run(self.folder / f"{label}_load", "trial", trial_deck(self.vdd, band, tail, tune, 0.0, nodeset=self.nodeset))
             self.preload = read_trial(self.folder / f"{label}_load" / "trial.dat", self.vdd)["extra_a"]
             self.log(f"{self.name}: the running oscillator draws {self.preload * 1e3:.3f} mA over its operating point")
-        spice.run(self.folder / label, "trial", trial_deck(self.vdd, band, tail, tune, self.preload))
+        spice.run(self.folder / label, "trial", trial_deck(self.vdd, band, tail, tune, self.preload, nodeset=self.nodeset))
         result = read_trial(self.folder / label / "trial.dat", self.vdd)
         result["extra_a"] += self.preload
         self.preload = result["extra_a"]

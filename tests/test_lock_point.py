@@ -67,13 +67,18 @@ def fake_runs(monkeypatch, model=oscillator):
     decks = []
 
     def run(folder, name, deck):
+        folder = pathlib.Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        if "wrnodev op.ic" in deck:
+            (folder / "op.ic").write_text("* operating point\n.ic v(xtop.vctrl) = 0.51\n")
+            decks.append((str(folder), None, None, False))
+            return ""
         title = deck.split("\n")[0]
         band, tail = (int(value) for value in re.search(r"band (\d+), tail (\d+)", title).groups())
         held = re.search(r"vctrl ([0-9.]+) V", title)
         tune = float(held.group(1)) if held else PRESET
         frequency, good = model(band, tail, tune)
-        folder = pathlib.Path(folder)
-        folder.mkdir(parents=True, exist_ok=True)
+        assert ".include" in deck and "nodeset.sp" in deck
         write_trial(folder / "trial.dat", frequency, 0.9, tune, good)
         decks.append((str(folder), band, tail, held is not None))
         return ""
@@ -92,8 +97,9 @@ def test_codes_come_from_the_sequencer_rules_on_the_visited_codes_only(tmp_path,
     visited = {(band, tail) for band, tail, _ in trials.found}
     wanted = {(band, 7) for band, _ in expected.trials} | {(expected.trials[-1][0], 7)}
     assert wanted <= visited
-    assert len(decks) == len(trials.found) + 1
-    assert decks[0][0].endswith("_load") and (decks[0][1], decks[0][2]) == (8, 7)
+    assert len(decks) == len(trials.found) + 2
+    assert decks[0][0].endswith("op") and decks[1][0].endswith("_load") and (decks[1][1], decks[1][2]) == (8, 7)
+    assert (tmp_path / "op" / "nodeset.sp").read_text() == ".nodeset v(xtop.vctrl) = 0.51\n"
     assert len({folder for folder, *_ in decks}) == len(decks)
 
 
@@ -138,3 +144,11 @@ def test_top_lines_take_the_instances_and_only_their_wire_loads():
     assert "cw_smp" not in words and "cw_vctrl" not in words and "rw_vddvco" not in words
     with pytest.raises(measure.MeasureError, match="no instance xnothing"):
         lock_point.top_lines(("xbufc", "xnothing"))
+
+
+def test_nodesets_need_node_voltages(tmp_path):
+    (tmp_path / "empty.ic").write_text("* nothing\n")
+    with pytest.raises(measure.MeasureError, match="no node voltage"):
+        lock_point.nodesets(tmp_path / "empty.ic", tmp_path / "out.sp")
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        lock_point.nodesets(tmp_path / "missing.ic", tmp_path / "out.sp")
