@@ -10,6 +10,9 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import spice  # noqa: E402
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
+import codes  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SEED = 1
 
@@ -23,8 +26,22 @@ CASES = [
     ("ref_stop_trim", "ref_stop_trim", None),
     ("ref_stop_fll", "ref_stop_fll", None),
     ("ref_stop_locked", "ref_stop_locked", None),
+    ("ref_stop_reset", "ref_stop_reset", None),
+    ("ref_stop_ldo_wait", "ref_stop_ldo_wait", None),
+    ("ref_stop_check", "ref_stop_check", None),
+    ("ref_stop_handover", "ref_stop_handover", None),
+    ("ref_stop_lock_wait", "ref_stop_lock_wait", None),
+    ("ref_stop_cal_fail", "ref_stop_cal_fail", None),
+    ("ref_stop_hold", "ref_stop_hold", None),
+    ("ref_stop_recheck_2", "ref_stop_recheck_2", None),
+    ("ref_stop_recheck_4", "ref_stop_recheck_4", None),
+    ("ref_stop_recheck_4_late", "ref_stop_recheck_4_late", None),
+    ("two_disturbances", "two_disturbances", None),
+    ("dead_tail", "dead_tail", None),
     ("silent_vco", "silent_vco", None),
     ("silent_in_search", "silent_in_search", None),
+    ("silent_vco_free", "silent_vco_free", None),
+    ("silent_in_search_free", "silent_in_search_free", None),
     ("no_lock", "no_lock", None),
     ("late_vco", "late_vco", None),
     ("band_tie", "band_tie", None),
@@ -36,6 +53,8 @@ CASES = [
 ]
 
 STOP_FIGURES = ("ref_loss_periods", "codes_moved", "pump_on_periods")
+# Stops in states where clk_wd does not run: no flag can rise, so only the codes and pumps are judged
+UNWATCHED_STOPS = {"ref_stop_reset", "ref_stop_ldo_wait", "ref_stop_cal_fail"}
 NUMBER = r"([-+]?[0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?)"
 
 
@@ -55,6 +74,44 @@ def read_params(text):
             raise BenchError(f"parameter line {number} is not 'name = number': {line!r}")
         arguments.append(f"+{match[1]}={match[2]}")
     return arguments
+
+
+def expected_codes(text):
+    """Band and tail that model/codes.py picks on a parameter file's VCO, as the sequencer should."""
+    values = {}
+    for argument in read_params(text):
+        name, value = argument[1:].split("=")
+        values[name] = float(value)
+    try:
+        bands = [values[f"band{code}_hz"] for code in range(16)]
+        slope, threshold = values["tail_hz"], values["amp_ok_v"]
+        amplitudes = []
+        for code in range(8):
+            if f"amp_tail{code}_v" in values and values[f"amp_tail{code}_v"] >= 0:
+                amplitudes.append(values[f"amp_tail{code}_v"])
+            else:
+                amplitudes.append(values["amp_code0_v"] + values["amp_per_code_v"] * code)
+    except KeyError as error:
+        raise BenchError(f"parameter file lacks {error}, so it gives no whole amplitude table") from None
+    picked = codes.pick(lambda band, tail: bands[band] + slope * (tail - codes.TOP_TAIL),
+                        lambda band, tail: amplitudes[tail] > threshold)
+    return picked
+
+
+def check_codes(label, text, params_text):
+    """Reasons against a case whose locked codes differ from model/codes.py's pick on the same parameters."""
+    found = re.findall(r"(?m)^picked band ([0-9]+) tail ([0-9]+)$", text)
+    if len(found) != 1:
+        return [f"printed {len(found)} picked-code lines, not one"]
+    try:
+        picked = expected_codes(params_text)
+    except codes.CodeError as error:
+        return [f"model/codes.py finds no codes: {error}"]
+    band, tail = int(found[0][0]), int(found[0][1])
+    print(f"logic: case {label}: logic picked band {band} tail {tail}; model/codes.py {picked.describe()}", flush=True)
+    if (band, tail) != (picked.band, picked.tail):
+        return [f"logic picked band {band} tail {tail}, model/codes.py band {picked.band} tail {picked.tail}"]
+    return []
 
 
 def sources():
@@ -106,13 +163,17 @@ def summarise(results):
     stops = [result for result in results if result["label"].startswith("ref_stop")]
     if not stops:
         raise BenchError("no reference-stop case ran")
+    watched = [result for result in stops if result["label"] not in UNWATCHED_STOPS]
     for result in stops:
         for name in STOP_FIGURES:
-            if not result[name] and result["passed"]:
+            if name == "ref_loss_periods" and result["label"] in UNWATCHED_STOPS:
+                if result[name]:
+                    raise BenchError(f"case {result['label']}: a flag figure from a stop with no clk_wd")
+            elif not result[name] and result["passed"]:
                 raise BenchError(f"case {result['label']}: passed without printing {name}")
-    periods = [value for result in stops for value in result["ref_loss_periods"]]
+    periods = [value for result in watched for value in result["ref_loss_periods"]]
     # A stop case that failed before its stop has no flag at all, so it counts as never flagged
-    missing = any(not result["ref_loss_periods"] for result in stops)
+    missing = any(not result["ref_loss_periods"] for result in watched)
     return {
         "failures": sum(not result["passed"] for result in results),
         "ref_loss_periods": 999.0 if missing else max(periods),
@@ -169,7 +230,12 @@ def main():
         binary = build(folder)
         results = []
         for label, scenario, params in CASES:
-            result = verdict(label, run_case(binary, folder, label, scenario, params))
+            text = run_case(binary, folder, label, scenario, params)
+            result = verdict(label, text)
+            if scenario == "cold_start" and params:
+                reasons = check_codes(label, text, (ROOT / "tests" / "cases" / "logic" / params).read_text())
+                result["reasons"] += reasons
+                result["passed"] = result["passed"] and not reasons
             results.append(result)
             if result["passed"]:
                 print(f"logic: case {label}: pass", flush=True)

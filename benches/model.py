@@ -6,6 +6,8 @@ import pathlib
 import sys
 import time
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 # The model's loop.py must come before the loop bench, which shares its name.
 sys.path.insert(0, str(ROOT / "benches"))
@@ -20,35 +22,52 @@ STEP_CYCLES = 10
 
 
 def cold_start_inputs(params):
-    """The fitted values under the cold-start model's own keys and units."""
+    """The fitted values under the cold-start model's own keys and units; the band table is at the search tail."""
     shift = params["tail_shift_hz"]
-    amplitude = [2 * value for value in params["tail_amplitude_v"]]
+    live = [code for code, value in enumerate(shift) if value is not None]
+    if len(live) < 2:
+        raise KeyError("tail_shift_hz: fewer than two tail codes run")
     top = len(shift) - 1
     mean_current = (abs(params["fll_up_a"]) + abs(params["fll_dn_a"])) / 2
-    return {
-        # band search runs at the highest tail code, the fits at the lock code
-        "band_hz": [f + shift[top] for f in params["band_hz"]],
+    found = {
+        "band_hz": list(params["band_hz"]),
         "kvco_hz_per_v": params["kvco_hz_v"],
         "vctrl_preset_v": params["preset_v"],
-        "tail_hz": (shift[top] - shift[0]) / top,
+        "tail_hz": float(np.polyfit(live, [shift[code] for code in live], 1)[0]),
         "pushing_hz_per_v": params["pushing_hz_v"],
-        "amp_code0_v": amplitude[0],
-        "amp_per_code_v": (amplitude[top] - amplitude[0]) / top,
         "amp_ok_v": 2 * params["peakdet_threshold_v"],
+        "vco_start_s": params["vco_start_ns"] * 1e-9,
         "ldo_ready_s": params["ldo_ok_us"] * 1e-6,
         "vddvco_v": params["vddvco_v"],
         "near_window_s": params["near_window_ns"] * 1e-9,
+        "pfd_reset_s": params["pfd_reset_ns"] * 1e-9,
         "fllcp_a": mean_current,
         "fllcp_mismatch": (abs(params["fll_up_a"]) - abs(params["fll_dn_a"])) / mean_current,
         "kpd_v_per_rad": params["kpd_v_rad"],
         "gm_s": params["gm_s"],
         "sscp_linear_v": params["pump_linear_v"],
+        "sscp_leak_a": params["pump_leak_a"],
         "r_ohm": params["r_ohm"],
         "c1_f": params["c1_f"],
         "c2_f": params["c2_f"],
         "ref_hz": params["f_ref_hz"],
         "ref_duty": 0.5,
     }
+    # peak to peak for the model; a code that does not run gives no amplitude at all
+    for code in range(top + 1):
+        found[f"amp_tail{code}_v"] = 2 * params["tail_amplitude_v"][code] if shift[code] is not None else 0.0
+    return found
+
+
+def write_params(inputs, path, source):
+    """The cold-start inputs as a logic-bench parameter file, its first line naming the run that made it."""
+    lines = [f"# {source}"]
+    for key, value in inputs.items():
+        if key == "band_hz":
+            lines += [f"band{code}_hz = {hertz:.6e}" for code, hertz in enumerate(value)]
+        else:
+            lines.append(f"{key} = {float(value):.6e}")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
 def loop_figures(params):
@@ -83,13 +102,35 @@ def main():
     start = time.time()
 
     # block fits at this corner
-    print(f"model: block fits at VDD {vdd} V", flush=True)
-    params = fits.fit(folder / "fits", vdd, log=lambda line: print(line, flush=True))
-    fits.save(params, folder / "params.json")
+    # Take saved fits when asked, to write a parameter file again without the simulations
+    if "--fits" in sys.argv:
+        saved = pathlib.Path(sys.argv[sys.argv.index("--fits") + 1])
+        print(f"model: fits read from {saved}", flush=True)
+        params = fits.load(saved)
+    else:
+        print(f"model: block fits at VDD {vdd} V", flush=True)
+        params = fits.fit(folder / "fits", vdd, log=lambda line: print(line, flush=True))
+        fits.save(params, folder / "params.json")
     print(f"model: fits done in {time.time() - start:.0f} s, K_VCO {params['kvco_hz_v'] / 1e6:.0f} MHz/V, "
           f"K_PD {params['kpd_v_rad']:.3f} V/rad, Gm {params['gm_s'] * 1e6:.2f} uS, duty {params['duty']:.3f}, "
           f"R {params['r_ohm'] / 1e3:.2f} kohm, C1 {params['c1_f'] * 1e12:.1f} pF, C2 {params['c2_f'] * 1e12:.2f} pF "
           f"(varactors {params['c_var_f'] * 1e12:.2f}), tuning pole {params['tuning_pole_hz'] / 1e6:.1f} MHz", flush=True)
+    chosen = params["codes"]
+    print(f"model: codes from the sequencer's rules on this corner's fits: band {chosen['band']}, tail {chosen['tail']} "
+          f"(search {chosen['search_trials']}, trim visited {chosen['trim_visits']}, re-check {chosen['checks']})", flush=True)
+    print(f"model: VCO start {params['vco_start_ns']:.2f} ns, PFD reset {params['pfd_reset_ns'] * 1e3:.0f} ps, "
+          f"disabled pump {params['pump_leak_a'] * 1e12:.1f} pA", flush=True)
+
+    # Write the logic bench's parameters from these fits when asked; with saved fits, stop there
+    if "--write-params" in sys.argv:
+        target = pathlib.Path(sys.argv[sys.argv.index("--write-params") + 1])
+        source = sys.argv[sys.argv.index("--fits") + 1] if "--fits" in sys.argv else str(folder / "params.json")
+        write_params(cold_start_inputs(params), target,
+                     f"Written by benches/model.py --write-params from the model bench's fits in {source} "
+                     f"(VDD {params['vdd_v']} V), {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}")
+        print(f"model: logic-bench parameters written to {target}", flush=True)
+        if "--fits" in sys.argv:
+            return
 
     # loop dynamics
     figures = loop_figures(params)
@@ -128,7 +169,8 @@ def main():
         "ldo_settle_us": params["ldo_settle_us"],
         "near_window_ns": params["near_window_ns"],
     })
-    for name in ("bw_mhz", "pm_deg", "closed_3db_mhz", "jitter_ps", "cold_start_us", "bw_kvco_low_mhz", "bw_kvco_high_mhz",
+    figures.update({"lock_band": params["codes"]["band"], "lock_tail": params["codes"]["tail"]})
+    for name in ("lock_band", "lock_tail", "bw_mhz", "pm_deg", "closed_3db_mhz", "jitter_ps", "cold_start_us", "bw_kvco_low_mhz", "bw_kvco_high_mhz",
                  "bw_duty45_mhz", "bw_duty55_mhz", "bw_worst_low_mhz", "bw_worst_high_mhz", "pm_worst_deg",
                  "ldo_fm_noise_hz", "ldo_noise_nv_rthz", "step_correction", "step_linear_gap_pct", "kvco_mhz_v",
                  "kpd_v_rad", "gm_us", "pump_duty", "tuning_pole_mhz", "c2_pf", "pushing_mhz_v", "ldo_ok_us",

@@ -17,16 +17,18 @@ import decks  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "model"))
+import codes  # noqa: E402
+
 F_REF, F_VCO = decks.F_REF, decks.F_VCO
 T_REF = 1 / F_REF
-# Runs at once: the band table in three parts, then the other fits, longest first.
-WORKERS = 3
+# Runs at once: the band table in parts, then the other fits, longest first. MODEL_WORKERS overrides.
+WORKERS = int(os.environ.get("MODEL_WORKERS", min(4, os.cpu_count() or 1)))
 
 # oscillator runs
 CODES = range(16)
 TAILS = range(8)
-TAIL_FIT_CODES = (0, 7)
-LOCK_TAIL = 4
+SEARCH_TAIL = codes.TOP_TAIL
 PRESET_V = 0.5
 TUNES = (0.3, 0.4, 0.6, 0.7)
 TAIL_TUNE = 0.6
@@ -34,6 +36,13 @@ PUSH_V = 0.025
 VCO_STEPS = 40
 VCO_STOP, VCO_WINDOW = 2.4e-9, 1.3e-9
 KVCO_GUESS = 420e6
+DEAD_V = 0.1
+
+# start from a small kick at the lock code: about 2.8 mV on the tank
+START_STOP = 24e-9
+START_STEPS = 20
+START_KICK_A = 33e-6
+START_SHARE = 0.5
 
 # sampler and pump run: the source slips one VCO cycle in BEAT reference periods
 BEAT = 15
@@ -110,8 +119,9 @@ clb_n bufn 0 120f
 def vco_deck(points, vdd):
     """One session over (band, tail, vctrl, supply offset) points; each writes point<i>.dat."""
     step = decks.steps(VCO_STEPS)
+    band, tail = points[0][:2]
     text = decks.preamble("Oscillator points for the loop model", levels=("coil",))
-    text += f".param vdd={vdd} band=8 tail={LOCK_TAIL} vtune={PRESET_V} offset=0\nvdd vdd 0 {{vdd}}\n"
+    text += f".param vdd={vdd} band={band} tail={tail} vtune={PRESET_V} offset=0\nvdd vdd 0 {{vdd}}\n"
     text += oscillator_lines()
     # Kick the tank by a charge pulse too, because .ic is lost when the operating point falls back
     # to a pseudo-transient (seen at slow).
@@ -124,25 +134,31 @@ def vco_deck(points, vdd):
     return text + "rusage totalcputime\n.endc\n.end\n"
 
 
-def vco_point(path):
-    """Frequency, differential peak amplitude, common mode and supply current of one oscillator run."""
+def vco_point(path, allow_dead=False):
+    """Frequency, differential peak amplitude, common mode and supply current of one oscillator run.
+
+    A code whose swing decays below DEAD_V is an error, or with allow_dead a point at 0 Hz.
+    """
     time, wave = measure.read_wrdata(path, ["p", "n", "i"])
     keep = time >= VCO_STOP - VCO_WINDOW
     diff = wave["p"][keep] - wave["n"][keep]
-    amplitude = (diff.max() - diff.min()) / 2
-    if amplitude < 0.1:
+    amplitude = float((diff.max() - diff.min()) / 2)
+    common = float(np.mean((wave["p"][keep] + wave["n"][keep]) / 2))
+    current = -float(np.mean(wave["i"][keep]))
+    if amplitude < DEAD_V:
+        if allow_dead:
+            return {"f_hz": 0.0, "amplitude_v": amplitude, "common_v": common, "current_a": current}
         raise FitError(f"{path.name}: the oscillator did not start (swing {amplitude:.3f} V)")
     edges = measure.crossings(time[keep], diff, 0.0, +1)
-    common = float(np.mean((wave["p"][keep] + wave["n"][keep]) / 2))
-    return {"f_hz": measure.frequency(edges), "amplitude_v": amplitude, "common_v": common, "current_a": -float(np.mean(wave["i"][keep]))}
+    return {"f_hz": measure.frequency(edges), "amplitude_v": amplitude, "common_v": common, "current_a": current}
 
 
-def run_vco(folder, points, vdd):
+def run_vco(folder, points, vdd, allow_dead=False):
     spice.run(folder, "vco", vco_deck(points, vdd))
     found = []
     for index, (band, tail, tune, offset) in enumerate(points):
         try:
-            found.append(vco_point(folder / f"point{index}.dat"))
+            found.append(vco_point(folder / f"point{index}.dat", allow_dead))
         except FitError as error:
             raise FitError(f"oscillator at band {band}, tail {tail}, vctrl {tune} V, supply step {offset} V: {error}") from None
     return found
@@ -160,29 +176,31 @@ def bracket_slope(tunes, freqs, at):
     return float((freqs[index + 1] - freqs[index]) / (tunes[index + 1] - tunes[index]))
 
 
-def vco_fit(table, band, tune_points, tail_points, push_point):
-    """f(vctrl) at the lock band, K_VCO, tail-code shift and pushing from the oscillator runs."""
+def vco_fit(table, band, tail, preset_point, tune_points, trim_points, push_point):
+    """f(vctrl) at the lock code, K_VCO, the trim table and pushing from the oscillator runs.
+
+    `table` is the band table at the search tail, `trim_points` the search band's points by tail code
+    (0 Hz for a code that does not oscillate), the rest are at the lock code (band, tail).
+    """
     tunes = sorted(TUNES + (PRESET_V,))
     by_tune = dict(zip(TUNES, (point["f_hz"] for point in tune_points)))
-    by_tune[PRESET_V] = table[band]
+    by_tune[PRESET_V] = preset_point["f_hz"]
     freqs = [by_tune[tune] for tune in tunes]
     if np.any(np.diff(freqs) <= 0):
-        raise FitError(f"frequency does not rise with vctrl at band {band}: {[round(f / 1e6, 1) for f in freqs]} MHz")
+        raise FitError(f"frequency does not rise with vctrl at band {band}, tail {tail}: {[round(f / 1e6, 1) for f in freqs]} MHz")
     if not freqs[0] <= F_VCO <= freqs[-1]:
-        raise FitError(f"band {band} does not reach {F_VCO / 1e9} GHz over vctrl {tunes[0]}-{tunes[-1]} V")
+        raise FitError(f"band {band}, tail {tail} does not reach {F_VCO / 1e9} GHz over vctrl {tunes[0]}-{tunes[-1]} V")
     lock_v = float(np.interp(F_VCO, freqs, tunes))
 
-    # tail codes between the measured ones follow the tail conductance, linear in the code
+    # tail shift against the search tail, at the search band, for the codes that run
+    top = trim_points[SEARCH_TAIL]["f_hz"]
+    shift = [trim_points[code]["f_hz"] - top if trim_points[code]["f_hz"] > 0 else None for code in TAILS]
     centre = tune_points[TUNES.index(TAIL_TUNE)]
-    measured = dict(zip(TAIL_FIT_CODES, tail_points))
-    measured[LOCK_TAIL] = centre
-    codes = sorted(measured)
-    tail_hz = np.interp(list(TAILS), codes, [measured[code]["f_hz"] for code in codes])
-    tail_amplitude = np.interp(list(TAILS), codes, [measured[code]["amplitude_v"] for code in codes])
     return {
         "band_hz": [float(f) for f in table],
+        "search_tail": SEARCH_TAIL,
         "lock_band": band,
-        "lock_tail": LOCK_TAIL,
+        "lock_tail": tail,
         "preset_v": PRESET_V,
         "tune_v": tunes,
         "tune_hz": freqs,
@@ -190,13 +208,39 @@ def vco_fit(table, band, tune_points, tail_points, push_point):
         "kvco_hz_v": bracket_slope(tunes, freqs, lock_v),
         "kvco_low_hz_v": bracket_slope(tunes, freqs, 0.3),
         "kvco_high_hz_v": bracket_slope(tunes, freqs, 0.7),
-        "tail_shift_hz": [float(f - centre["f_hz"]) for f in tail_hz],
-        "tail_amplitude_v": [float(a) for a in tail_amplitude],
-        "tank_amplitude_v": float(centre["amplitude_v"]),
-        "tank_common_v": float(centre["common_v"]),
-        "vco_current_a": float(centre["current_a"]),
+        "tail_shift_hz": [None if value is None else float(value) for value in shift],
+        "tail_amplitude_v": [float(trim_points[code]["amplitude_v"]) for code in TAILS],
+        "tank_amplitude_v": float(preset_point["amplitude_v"]),
+        "tank_common_v": float(preset_point["common_v"]),
+        "vco_current_a": float(preset_point["current_a"]),
         "pushing_hz_v": float((push_point["f_hz"] - centre["f_hz"]) / PUSH_V),
     }
+
+
+def start_deck(vdd, band, tail):
+    """The oscillator at the lock code from its operating point and a small charge kick."""
+    step = decks.steps(START_STEPS)
+    text = decks.preamble("Oscillator start from a small kick", levels=("coil",))
+    text += f".param vdd={vdd} band={band} tail={tail} vtune={PRESET_V} offset=0\nvdd vdd 0 {{vdd}}\n"
+    text += oscillator_lines()
+    text += f"ikick tankn tankp pulse(0 {START_KICK_A:.3e} 10p 10p 10p 60p {10 * START_STOP:.3e})\n"
+    text += f".control\ntran {step:.4e} {START_STOP:.4e} 0 {step:.4e}\nwrdata start.dat v(tankp) v(tankn)\n"
+    return text + "rusage totalcputime\n.endc\n.end\n"
+
+
+def start_fit(path):
+    """Time at which the swing first reaches START_SHARE of its final level, per VCO cycle's envelope."""
+    time, wave = measure.read_wrdata(path, ["p", "n"])
+    diff = np.abs(wave["p"] - wave["n"])
+    cycle = 1 / F_VCO
+    bins = np.floor(time / cycle).astype(int)
+    envelope = np.zeros(bins.max() + 1)
+    np.maximum.at(envelope, bins, diff)
+    final = float(np.median(envelope[-int(5e-9 / cycle):]))
+    if final < DEAD_V:
+        raise FitError(f"the oscillator did not start from a small kick within {START_STOP * 1e9:.0f} ns (swing {final:.3f} V)")
+    reached = np.nonzero(envelope >= START_SHARE * final)[0]
+    return {"vco_start_ns": float(reached[0] * cycle * 1e9), "start_final_v": final}
 
 
 def pump_deck(vdd, tank_amplitude, tank_common, vctrl):
@@ -428,13 +472,18 @@ def duty_fit(path, vdd):
     return {"duty_low_shift": shares[1] - shares[0], "duty_high_shift": shares[2] - shares[0]}
 
 
-def blocks_deck(vdd, vctrl, band):
-    """Filter and varactor impedance from vctrl, and the helper pump's currents."""
+def blocks_deck(vdd, vctrl, band, tail=SEARCH_TAIL):
+    """Filter and varactor impedance from vctrl, and the helper pump's currents.
+
+    The model passes the lock tail code; a caller that gives none runs at the search tail.
+    """
     text = decks.preamble("Filter, varactor load and helper pump", levels=("coil",))
-    text += f""".param vdd={vdd} band={band} tail={LOCK_TAIL}
+    text += f""".param vdd={vdd} band={band} tail={tail}
 vdd vdd 0 {{vdd}}
 {bias_lines()}
-xload_sscp ib_sscp ib_sscp 0 0 sg13_lv_nmos w=2u l=4u ng=2
+* sampling pump held disabled into vctrl's lock level, for its leakage
+xsscp vdd 0 vref vref 0 ib_sscp vleak sscp
+vleak vleak 0 {vctrl:.4f}
 
 * filter alone, preset open
 vfilter vfilter 0 dc {vctrl:.4f} ac 1
@@ -456,6 +505,8 @@ vhelper vhelper 0 {vctrl:.4f}
 .control
 alter vup dc={vdd}
 op
+let leak = i(vleak)
+echo pump_leak_a = $&leak
 let i_up = i(vhelper)
 set up_a = "$&i_up"
 alter vup dc=0
@@ -539,6 +590,7 @@ xlogic nearload near vdd 0 sg13g2_inv_1
 .control
 tran 20p {stop:.4e} 0 20p
 wrdata near.dat v(near)
+wrdata pulses.dat v(up) v(dn)
 rusage totalcputime
 .endc
 .end
@@ -574,10 +626,27 @@ def near_fit(path, vdd, skews, ref_edges):
     return {"near_window_ns": min(low, high), "near_window_div_late_ns": high, "near_window_div_early_ns": low}
 
 
-def ldo_deck(vdd, band, running_current):
+def reset_fit(path, vdd, ref_edges):
+    """Width of the UP and DN pulses at zero skew, the second reference cycle, which the reset path sets."""
+    time, wave = measure.read_wrdata(path, ["up", "dn"])
+    widths = []
+    for name in ("up", "dn"):
+        rises = measure.crossings(time, wave[name], vdd / 2, +1)
+        falls = measure.crossings(time, wave[name], vdd / 2, -1)
+        rise = rises[(rises > ref_edges[1] - 0.3e-9) & (rises < ref_edges[1] + 1e-9)]
+        if len(rise) != 1:
+            raise FitError(f"{name} rose {len(rise)} times at the zero-skew reference edge, not once")
+        fall = falls[falls > rise[0]]
+        if not len(fall) or fall[0] - rise[0] > 2e-9:
+            raise FitError(f"{name} did not fall within 2 ns of the zero-skew reference edge")
+        widths.append(fall[0] - rise[0])
+    return {"pfd_reset_ns": float(np.mean(widths) * 1e9)}
+
+
+def ldo_deck(vdd, band, tail, running_current):
     """Bias, LDO and oscillator from enable, ldo_ok into a logic input."""
     text = decks.preamble("LDO start-up with its load", levels=("coil",))
-    text += f""".param vdd={vdd} band={band} tail={LOCK_TAIL} vtune={PRESET_V}
+    text += f""".param vdd={vdd} band={band} tail={tail} vtune={PRESET_V}
 vdd vdd 0 {{vdd}}
 ven en_src 0 dc {{vdd}} pwl(0 0 {LDO_ENABLE:.4e} 0 {LDO_ENABLE + 50e-12:.4e} {{vdd}})
 ren en_src en 1k
@@ -671,39 +740,71 @@ def peak_fit(path, vdd, rate):
 
 
 def fit(folder, vdd=None, workers=WORKERS, log=print):
-    """Every block fit at this corner, as one parameter dict for the loop model and the cold-start model."""
+    """Every block fit at this corner at the codes the sequencer picks, as one parameter dict."""
     folder = pathlib.Path(folder)
     vdd = decks.corner_vdd() if vdd is None else vdd
     params = {"f_ref_hz": F_REF, "f_vco_hz": F_VCO, "vdd_v": vdd}
+    measured = {}
+
+    def split(points, name):
+        parts = [points[part::workers] for part in range(workers) if points[part::workers]]
+        return [(folder / f"{name}{index}", part) for index, part in enumerate(parts)]
+
+    def run_points(pool, points, name, allow_dead=False):
+        jobs = [(part, pool.submit(run_vco, place, part, vdd, allow_dead)) for place, part in split(points, name)]
+        for part, job in jobs:
+            for point, found in zip(part, job.result()):
+                measured[point] = found
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        # band table first: every other run needs the lock band
-        log(f"fits: band table, {len(CODES)} codes at vctrl {PRESET_V} V")
-        parts = [[(code, LOCK_TAIL, PRESET_V, 0.0) for code in CODES[part::workers]] for part in range(workers)]
-        jobs = [pool.submit(run_vco, folder / f"band{part}", parts[part], vdd) for part in range(workers)]
+        # band table at the search tail first: band search reads it
+        log(f"fits: band table, {len(CODES)} codes at tail {SEARCH_TAIL}, vctrl {PRESET_V} V, {workers} workers")
         duty_job = pool.submit(spice.run, folder / "duty", "duty", duty_deck(vdd))
         near_text, skews, ref_edges = near_deck(vdd)
         near_job = pool.submit(spice.run, folder / "near", "near", near_text)
-        results = [job.result() for job in jobs]
-        points = [results[index % workers][index // workers] for index in range(len(CODES))]
-        table = [point["f_hz"] for point in points]
-        band = lock_band(table)
-        centre = points[band]
-        vctrl = float(np.clip(PRESET_V + (F_VCO - table[band]) / KVCO_GUESS, 0.3, 0.7))
-        log(f"fits: lock band {band} at {table[band] / 1e9:.4f} GHz; tank {centre['amplitude_v']:.3f} V about {centre['common_v']:.3f} V")
+        run_points(pool, [(code, SEARCH_TAIL, PRESET_V, 0.0) for code in CODES], "band")
+        table = [measured[(code, SEARCH_TAIL, PRESET_V, 0.0)]["f_hz"] for code in CODES]
+        searched, trials = codes.band_search(lambda band, tail: table[band])
+        top = measured[(searched, SEARCH_TAIL, PRESET_V, 0.0)]
+        log(f"fits: band search picks band {searched} at {table[searched] / 1e9:.4f} GHz; tank {top['amplitude_v']:.3f} V about {top['common_v']:.3f} V")
 
-        # the rest, longest first
-        tune_points = [(band, LOCK_TAIL, tune, 0.0) for tune in TUNES]
-        tail_points = [(band, tail, TAIL_TUNE, 0.0) for tail in TAIL_FIT_CODES] + [(band, LOCK_TAIL, TAIL_TUNE, PUSH_V)]
+        # trim table at the searched band, beside the detector's threshold
+        peak_text, rate = peak_deck(vdd, top["common_v"])
+        peak_job = pool.submit(spice.run, folder / "peak", "peak", peak_text)
+        run_points(pool, [(searched, tail, PRESET_V, 0.0) for tail in TAILS if tail != SEARCH_TAIL], "trim", allow_dead=True)
+        peak_job.result()
+        params.update(peak_fit(folder / "peak" / "rise.dat", vdd, rate))
+        threshold = params["peakdet_threshold_v"]
+        amplitudes = [measured[(searched, tail, PRESET_V, 0.0)]["amplitude_v"] for tail in TAILS]
+        log("fits: amplitude by tail code at band " + str(searched) + ": "
+            + " ".join(f"{tail}:{value:.3f}" for tail, value in enumerate(amplitudes)) + f" V, amp_ok above {threshold:.3f} V")
+
+        # re-check: any other band at the trimmed tail is run when the sequencer's rule asks for it
+        def frequency(band, tail):
+            point = (band, tail, PRESET_V, 0.0)
+            if point not in measured:
+                log(f"fits: re-check asks for band {band} at tail {tail}")
+                run_points(pool, [point], f"check{band}_", allow_dead=True)
+            return measured[point]["f_hz"]
+
+        picked = codes.pick(frequency, lambda band, tail: measured[(band, tail, PRESET_V, 0.0)]["amplitude_v"] > threshold
+                            if band == searched else False)
+        band, tail = picked.band, picked.tail
+        log(f"fits: codes as the sequencer picks them: {picked.describe()}")
+        centre = measured[(band, tail, PRESET_V, 0.0)]
+        if centre["f_hz"] <= 0:
+            raise FitError(f"the picked code, band {band} tail {tail}, does not oscillate")
+        vctrl = float(np.clip(PRESET_V + (F_VCO - centre["f_hz"]) / KVCO_GUESS, 0.3, 0.7))
+
+        # the rest at the picked code, longest first
+        tune_points = [(band, tail, tune, 0.0) for tune in TUNES] + [(band, tail, TAIL_TUNE, PUSH_V)]
         pump_text, f_source = pump_deck(vdd, centre["amplitude_v"], centre["common_v"], vctrl)
-        peak_text, rate = peak_deck(vdd, centre["common_v"])
         jobs = {
             "pump": pool.submit(spice.run, folder / "pump", "pump", pump_text),
+            "start": pool.submit(spice.run, folder / "start", "start", start_deck(vdd, band, tail)),
             "tune": pool.submit(run_vco, folder / "tune", tune_points, vdd),
-            "tail": pool.submit(run_vco, folder / "tail", tail_points, vdd),
-            "peak": pool.submit(spice.run, folder / "peak", "peak", peak_text),
-            "ldo": pool.submit(spice.run, folder / "ldo", "ldo", ldo_deck(vdd, band, centre["current_a"])),
-            "blocks": pool.submit(spice.run, folder / "blocks", "blocks", blocks_deck(vdd, vctrl, band)),
+            "ldo": pool.submit(spice.run, folder / "ldo", "ldo", ldo_deck(vdd, band, tail, centre["current_a"])),
+            "blocks": pool.submit(spice.run, folder / "blocks", "blocks", blocks_deck(vdd, vctrl, band, tail)),
             "duty": duty_job,
             "near": near_job,
         }
@@ -712,22 +813,27 @@ def fit(folder, vdd=None, workers=WORKERS, log=print):
             results[name] = job.result()
             log(f"fits: {name} run done")
 
-    params.update(vco_fit(table, band, results["tune"], results["tail"][:len(TAIL_FIT_CODES)], results["tail"][-1]))
+    params["codes"] = {"band": band, "tail": tail, "search_trials": picked.trials, "trim_visits": picked.trim_visits,
+                       "checks": picked.checks, "searched_band": searched}
+    trim_points = {tail_code: measured[(searched, tail_code, PRESET_V, 0.0)] for tail_code in TAILS}
+    params.update(vco_fit(table, band, tail, centre, results["tune"][:len(TUNES)], trim_points, results["tune"][-1]))
     params.update(pump_fit(folder / "pump" / "pump.dat", vdd, f_source))
+    params.update(start_fit(folder / "start" / "start.dat"))
     shifts = duty_fit(folder / "duty" / "duty.dat", vdd)
     params["duty_low"] = params["duty"] + shifts["duty_low_shift"]
     params["duty_high"] = params["duty"] + shifts["duty_high_shift"]
-    frequency, admittance = read_ac(folder / "blocks" / "impedance.dat", ["filter", "vco"])
-    params.update(filter_fit(frequency, -admittance["filter"], -admittance["vco"]))
+    frequency_ac, admittance = read_ac(folder / "blocks" / "impedance.dat", ["filter", "vco"])
+    params.update(filter_fit(frequency_ac, -admittance["filter"], -admittance["vco"]))
     params["c2_f"] = params["c2_filter_f"] + params["c_var_f"] + VCTRL_WIRE_F
     currents = spice.values(results["blocks"])
-    for key in ("fll_up_a", "fll_dn_a"):
+    for key in ("fll_up_a", "fll_dn_a", "pump_leak_a"):
         if key not in currents:
             raise FitError(f"the helper pump run printed no {key}")
     params["fll_up_a"], params["fll_dn_a"] = currents["fll_up_a"], currents["fll_dn_a"]
+    params["pump_leak_a"] = currents["pump_leak_a"]
     params.update(near_fit(folder / "near" / "near.dat", vdd, skews, ref_edges))
+    params.update(reset_fit(folder / "near" / "pulses.dat", vdd, ref_edges))
     params.update(ldo_fit(folder / "ldo" / "ldo.dat", vdd))
-    params.update(peak_fit(folder / "peak" / "rise.dat", vdd, rate))
     params["pump_vctrl_v"] = vctrl
     return params
 

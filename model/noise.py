@@ -1,6 +1,7 @@
 """Noise budget of the sub-sampling loop"""
 
 import math
+import os
 import pathlib
 import re
 import sys
@@ -338,8 +339,10 @@ def refbuf_deck(vdd):
 
 # runs
 
-def run_all(folder, jobs, workers=3):
-    """Run (name, deck) pairs, a few ngspice processes at once."""
+def run_all(folder, jobs, workers=None):
+    """Run (name, deck) pairs, a few ngspice processes at once; MODEL_WORKERS sets how many."""
+    if workers is None:
+        workers = int(os.environ.get("MODEL_WORKERS", min(3, os.cpu_count() or 1)))
     with futures.ThreadPoolExecutor(max_workers=workers) as pool:
         done = [pool.submit(spice.run, folder, name, deck) for name, deck in jobs]
         for job in done:

@@ -61,6 +61,7 @@ module mimlock_sequencer (
   localparam int HEARTBEAT_WAIT = 256;
   localparam int TRIAL_SETTLE = 4;
   localparam int TRIM_SETTLE = 16;
+  localparam int RESTART_SETTLE = 50;
   localparam int ACQUIRE_TIMEOUT = 500;
   localparam int FLL_NEAR = 128;
   localparam int LOCK_NEAR = 64;
@@ -77,7 +78,7 @@ module mimlock_sequencer (
   logic [3:0] search_code, best_band;
   logic [7:0] best_error;
   logic [2:0] tail_kept;
-  logic leaving, stopping;
+  logic leaving, stopping, trimmed;
 
   assign entering = state != state_last;
   assign detect_clear = entering;
@@ -137,6 +138,7 @@ module mimlock_sequencer (
       tail_kept <= 3'd7;
       leaving <= 1'b0;
       stopping <= 1'b0;
+      trimmed <= 1'b0;
       band <= 4'd8;
       tail <= 3'd7;
       en <= 1'b0;
@@ -175,6 +177,7 @@ module mimlock_sequencer (
         cal_fail <= 1'b0;
         retried <= 1'b0;
         codes_done <= 1'b0;
+        trimmed <= 1'b0;
       end else if (ref_lost && state != RESET && state != LDO_WAIT && state != CAL_FAIL) begin
         // Freeze the codes and stop every pump until the reference is back
         state <= HOLD;
@@ -184,6 +187,9 @@ module mimlock_sequencer (
         locked <= 1'b0;
         leaving <= 1'b0;
       end else begin
+        // Enable the divider only once the oscillator has shown its amplitude
+        if (amp_ok && state != RESET && state != CAL_FAIL) en_div <= 1'b1;
+
         case (state)
           RESET: begin
             state <= LDO_WAIT;
@@ -194,7 +200,6 @@ module mimlock_sequencer (
 
           LDO_WAIT: begin
             en <= 1'b1;
-            en_div <= 1'b1;
             preset <= 1'b1;
             if (!ldo_ok) timer <= '0;
             else if (timer >= 10'(LDO_SETTLE - 1)) begin
@@ -202,6 +207,7 @@ module mimlock_sequencer (
                 band <= force_band;
                 tail <= force_tail;
                 codes_done <= 1'b1;
+                trimmed <= 1'b1;
                 state <= FLL_ACQ;
               end else state <= BAND_SEARCH;
             end
@@ -216,6 +222,7 @@ module mimlock_sequencer (
               en_fll <= 1'b0;
               en_ss <= 1'b0;
               codes_done <= 1'b0;
+              trimmed <= 1'b0;
               step <= 2'd0;
               timer <= '0;
               beats <= '0;
@@ -257,32 +264,37 @@ module mimlock_sequencer (
               endcase
 
           AMP_TRIM:
-            // Least tail current that keeps amp_ok, searched down from the top code
+            // Step the tail down from the search code until amp_ok is lost, then restore the code above
             if (entering) begin
               tail_kept <= tail;
-              bit_index <= 2'd2;
-              step <= 2'd0;
+              step <= 2'd1;
+              timer <= '0;
             end else
               case (step)
-                2'd0: begin
-                  tail <= tail_kept & ~(3'd1 << bit_index);
-                  timer <= '0;
-                  step <= 2'd1;
-                end
                 2'd1:
                   if (timer == 10'(TRIM_SETTLE - 1)) begin
-                    if (amp_ok) tail_kept <= tail;
-                    else tail <= tail_kept;
-                    if (bit_index == 2'd0) begin
-                      step <= 2'd2;
-                      timer <= '0;
-                    end else begin
-                      bit_index <= bit_index - 2'd1;
-                      step <= 2'd0;
+                    timer <= '0;
+                    if (amp_ok) begin
+                      tail_kept <= tail;
+                      if (tail == 3'd0) step <= 2'd2;
+                      else tail <= tail - 3'd1;
+                    end else if (tail == tail_kept) state <= CAL_FAIL;
+                    else begin
+                      // The core may have died at the lost code, so give it time to restart
+                      tail <= tail_kept;
+                      step <= 2'd3;
                     end
                   end
+                2'd2:
+                  if (timer == 10'(TRIM_SETTLE - 1)) begin
+                    trimmed <= amp_ok;
+                    state <= amp_ok ? BAND_CHECK : CAL_FAIL;
+                  end
                 default:
-                  if (timer == 10'(TRIM_SETTLE - 1)) state <= amp_ok ? BAND_CHECK : CAL_FAIL;
+                  if (timer == 10'(RESTART_SETTLE - 1)) begin
+                    trimmed <= amp_ok;
+                    state <= amp_ok ? BAND_CHECK : CAL_FAIL;
+                  end
               endcase
 
           BAND_CHECK:
@@ -371,12 +383,18 @@ module mimlock_sequencer (
               en_ss <= 1'b0;
               state <= BAND_CHECK;
             end else if (!entering && (miss_run >= 3'(MISS_LIMIT) || (window_done && !within_tolerance))) begin
+              // The band is unconfirmed until the re-check ends, so a stop there resumes at the re-check
               en_out <= 1'b0;
               locked <= 1'b0;
+              codes_done <= 1'b0;
               leaving <= 1'b1;
+            end else if (window_done) begin
+              // A window held in lock earns a later disturbance its own retry
+              retried <= 1'b0;
             end
 
           CAL_FAIL: begin
+            en_div <= 1'b0;
             preset <= 1'b1;
             en_fll <= 1'b0;
             en_ss <= 1'b0;
@@ -386,7 +404,7 @@ module mimlock_sequencer (
           end
 
           HOLD:
-            if (!entering) state <= codes_done ? FLL_ACQ : BAND_SEARCH;
+            if (!entering) state <= codes_done ? FLL_ACQ : (trimmed ? BAND_CHECK : BAND_SEARCH);
 
           default: state <= RESET;
         endcase

@@ -115,6 +115,16 @@ def vco_points(freqs, amplitude=0.9):
     return [{"f_hz": f, "amplitude_v": amplitude, "common_v": 0.5, "current_a": 2.6e-3} for f in freqs]
 
 
+def trim_points(top_hz, dead=()):
+    """Search-band points by tail code, 10 MHz and 0.05 V a code, with dead codes at 0 Hz."""
+    points = {}
+    for tail in fits.TAILS:
+        alive = tail not in dead
+        points[tail] = {"f_hz": top_hz + 10e6 * (7 - tail) if alive else 0.0, "amplitude_v": 0.45 + 0.05 * tail if alive else 0.01,
+                        "common_v": 0.5, "current_a": 2.6e-3}
+    return points
+
+
 def test_vco_fit_gains_and_pushing():
     print("oscillator table with a gain that rises with vctrl")
     def tuning(v):
@@ -122,16 +132,19 @@ def test_vco_fit_gains_and_pushing():
 
     table = 5.8e9 + 60e6 * np.arange(16)
     band = int(np.argmin(np.abs(table - 6e9)))
-    table[band] = tuning(0.5)
     freqs = [tuning(v) for v in fits.TUNES]
     push = vco_points([tuning(fits.TAIL_TUNE) + 0.15e9 * fits.PUSH_V])[0]
-    found = fits.vco_fit(table, band, vco_points(freqs), vco_points([6.05e9, 5.98e9], 0.6), push)
+    preset = vco_points([tuning(0.5)])[0]
+    found = fits.vco_fit(table, band, 3, preset, vco_points(freqs), trim_points(table[band], dead=(0,)), push)
     assert found["vctrl_lock_v"] == pytest.approx(0.5, abs=0.005)
     assert found["kvco_low_hz_v"] == pytest.approx((tuning(0.4) - tuning(0.3)) / 0.1, rel=1e-6)
     assert found["kvco_high_hz_v"] == pytest.approx((tuning(0.7) - tuning(0.6)) / 0.1, rel=1e-6)
     assert found["kvco_low_hz_v"] < found["kvco_hz_v"] < found["kvco_high_hz_v"]
     assert found["pushing_hz_v"] == pytest.approx(0.15e9, rel=1e-6)
-    assert found["tail_shift_hz"][0] - found["tail_shift_hz"][7] == pytest.approx(0.07e9, rel=1e-6)
+    assert found["tail_shift_hz"][1] - found["tail_shift_hz"][7] == pytest.approx(0.06e9, rel=1e-6)
+    assert found["tail_shift_hz"][0] is None
+    assert found["tail_amplitude_v"][7] > found["tail_amplitude_v"][1]
+    assert (found["lock_band"], found["lock_tail"], found["search_tail"]) == (band, 3, 7)
 
 
 def test_vco_fit_fails_on_a_falling_or_short_tuning_curve():
@@ -139,11 +152,49 @@ def test_vco_fit_fails_on_a_falling_or_short_tuning_curve():
     table = np.full(16, 6.0e9)
     falling = vco_points(6.0e9 - 400e6 * (np.array(fits.TUNES) - 0.5))
     with pytest.raises(fits.FitError):
-        fits.vco_fit(table, 8, falling, vco_points([6e9, 6e9]), falling[0])
+        fits.vco_fit(table, 8, 4, vco_points([6e9])[0], falling, trim_points(6e9), falling[0])
     short = vco_points(6.3e9 + 400e6 * (np.array(fits.TUNES) - 0.5))
-    table[8] = 6.3e9
     with pytest.raises(fits.FitError):
-        fits.vco_fit(table, 8, short, vco_points([6e9, 6e9]), short[0])
+        fits.vco_fit(table, 8, 4, vco_points([6.3e9])[0], short, trim_points(6.3e9), short[0])
+
+
+def test_vco_point_tells_a_dead_code(tmp_path):
+    print("a swing that decays to 20 mV is dead, an error unless dead codes are allowed")
+    time = np.linspace(0, fits.VCO_STOP, 4001)
+    swing = 0.02 * np.sin(2 * np.pi * 6e9 * time)
+    write_columns(tmp_path / "point0.dat", time, [0.5 + swing / 2, 0.5 - swing / 2, np.full_like(time, -2e-3)])
+    with pytest.raises(fits.FitError):
+        fits.vco_point(tmp_path / "point0.dat")
+    found = fits.vco_point(tmp_path / "point0.dat", allow_dead=True)
+    assert found["f_hz"] == 0.0
+    assert found["amplitude_v"] == pytest.approx(0.02, rel=0.05)
+
+
+def test_start_fit_reads_the_envelope(tmp_path):
+    print("a swing growing from 3 mV with a 1 ns time constant to 0.8 V: half way at about 5.6 ns")
+    time = np.arange(0, fits.START_STOP, 1 / (6e9 * 20))
+    envelope = 0.8 / (1 + (0.8 / 0.003 - 1) * np.exp(-time / 1e-9))
+    swing = envelope * np.sin(2 * np.pi * 6e9 * time)
+    write_columns(tmp_path / "start.dat", time, [0.5 + swing / 2, 0.5 - swing / 2])
+    expected = 1e-9 * math.log(0.8 / 0.003 - 1)
+    assert fits.start_fit(tmp_path / "start.dat")["vco_start_ns"] == pytest.approx(expected * 1e9, abs=0.2)
+    write_columns(tmp_path / "dead.dat", time, [0.5 + 0.001 * np.sin(2 * np.pi * 6e9 * time), np.full_like(time, 0.5)])
+    with pytest.raises(fits.FitError):
+        fits.start_fit(tmp_path / "dead.dat")
+
+
+def test_reset_fit_reads_the_pulse_width(tmp_path):
+    print("UP and DN high for 210 ps at the second zero-skew edge")
+    edges = [1e-9, 6e-9]
+    time = np.arange(0, 10e-9, 1e-12)
+    pulse = np.zeros_like(time)
+    for edge in edges:
+        pulse[(time >= edge + 50e-12) & (time < edge + 260e-12)] = VDD
+    write_columns(tmp_path / "pulses.dat", time, [pulse, pulse])
+    assert fits.reset_fit(tmp_path / "pulses.dat", VDD, edges)["pfd_reset_ns"] == pytest.approx(0.21, abs=0.003)
+    write_columns(tmp_path / "stuck.dat", time, [np.where(time > 6e-9, VDD, 0.0), pulse])
+    with pytest.raises(fits.FitError):
+        fits.reset_fit(tmp_path / "stuck.dat", VDD, edges)
 
 
 def test_near_window_from_flags():

@@ -194,3 +194,34 @@ def test_watchdog_fault_applies_to_the_logic(tmp_path):
     done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     assert "parameter int QUIET_LIMIT = 12" in (tmp_path / "rtl" / "mimlock_watchdog.sv").read_text()
+
+
+# Codes against model/codes.py
+def params_text(tail_hz=-20e6, threshold=0.8):
+    lines = [f"band{code}_hz = {5.55e9 + 63.3e6 * code:.6e}" for code in range(16)]
+    lines += [f"tail_hz = {tail_hz}", f"amp_ok_v = {threshold}"]
+    lines += [f"amp_tail{code}_v = {0.6 + 0.08 * code:.3f}" for code in range(8)]
+    return "\n".join(lines) + "\n"
+
+
+def test_expected_codes_follow_the_amplitude_table():
+    print("threshold 0.8 V on 0.6 + 0.08 V a code: tail 3; at 0.9 V: tail 4")
+    assert logic.expected_codes(params_text()).tail == 3
+    assert logic.expected_codes(params_text(threshold=0.9)).tail == 4
+
+
+def test_check_codes_flags_a_different_pick():
+    print("a run that locked at the picked code, then one a code off, then one that printed none")
+    picked = logic.expected_codes(params_text())
+    good = f"picked band {picked.band} tail {picked.tail}\n"
+    assert logic.check_codes("cold_start", good, params_text()) == []
+    bad = f"picked band {picked.band} tail {picked.tail + 1}\n"
+    assert logic.check_codes("cold_start", bad, params_text())
+    assert logic.check_codes("cold_start", "", params_text())
+
+
+def test_expected_codes_need_an_amplitude_table():
+    print("a parameter file without amplitudes")
+    text = "\n".join(line for line in params_text().splitlines() if not line.startswith("amp_tail")) + "\n"
+    with pytest.raises(logic.BenchError):
+        logic.expected_codes(text)

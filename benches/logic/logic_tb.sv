@@ -43,7 +43,7 @@ module logic_tb;
   mimlock_rn_dividers dividers (.step, .en_div, .phase, .phase_time, .freq, .div, .clk_wd, .cnt);
   mimlock_rn_refbuf refbuf (.ref_in, .smp, .ref_pfd, .clk_ctl);
   mimlock_rn_pfd pfd (.ref_pfd, .div, .up, .dn, .near);
-  mimlock_rn_fllcp fllcp (.step, .up, .dn, .en(en_fll), .charge(charge_fll));
+  mimlock_rn_fllcp fllcp (.step, .up, .dn, .en(en_fll), .ref_pfd, .charge(charge_fll));
   mimlock_rn_sspd sspd (.smp, .phase, .phase_time, .freq, .held);
   mimlock_rn_sscp sscp (.step, .en(en_ss), .smp, .held, .charge(charge_ss));
   mimlock_rn_lpf lpf (.step, .preset, .charge_fll, .charge_ss, .vctrl);
@@ -108,6 +108,12 @@ module logic_tb;
 
   always @(negedge en_out) en_out_fell_at = now_s();
 
+  // en_div may rise only once the oscillator has shown its amplitude
+  bit amp_seen = 1'b0;
+  int en_div_early = 0;
+  always @(posedge amp_ok) amp_seen = 1'b1;
+  always @(posedge en_div) if (!amp_seen) en_div_early++;
+
   // The sequencer's state changes only on clk_ctl's rising edge
   always @(posedge clk_ctl) begin
     automatic real left_at = now_s();
@@ -125,6 +131,24 @@ module logic_tb;
   always @(negedge clk_ctl) if (en_out && dut.state != LOCKED) en_out_outside++;
 
   always @(band or tail) if (watch_codes) codes_moved++;
+
+  // Trim record: lowest code tried and the code kept, for every pass through AMP_TRIM
+  int trim_lowest = 8, trim_kept = -1, trims = 0;
+  logic [3:0] state_after_hold = RESET;
+  always @(posedge clk_ctl) begin
+    automatic logic [3:0] was = dut.state;
+    #2;
+    if (was != AMP_TRIM && dut.state == AMP_TRIM) begin
+      trim_lowest = 8;
+      trims++;
+    end
+    if (dut.state == AMP_TRIM && int'(tail) < trim_lowest) trim_lowest = int'(tail);
+    if (was == AMP_TRIM && dut.state != AMP_TRIM) begin
+      trim_kept = int'(tail);
+      $display("  %s: trim tried down to tail %0d, kept %0d, band %0d", case_name, trim_lowest, trim_kept, band);
+    end
+    if (was == HOLD && dut.state != HOLD) state_after_hold = dut.state;
+  end
 
   // Window counts seen
   int count_low = 255, count_high = 0;
@@ -262,6 +286,20 @@ module logic_tb;
         tail_hz = 0.0;
       end
       "silent_vco": vco_silent = 1;
+      // The first loop's TSPC divide-by-2 toggled at 0.91 GHz on a still tank at tt
+      "silent_vco_free": begin
+        vco_silent = 1;
+        div_free_hz = 0.91e9;
+      end
+      "silent_in_search_free": div_free_hz = 0.91e9;
+      "dead_tail": begin
+        // Code 4 does not run, so the trim loses amp_ok there and must restart the core at code 5;
+        // the start takes 150 ns, longer than the squegging start seen at ss and -20 C
+        for (int code = 0; code < 8; code++) amp_tail_v[code] = code == 4 ? 0.0 : amp_ok_v + 0.05 + 0.02 * real'(code);
+        vco_start_s = 150e-9;
+      end
+      "ref_stop_cal_fail":
+        for (int code = 0; code < 16; code++) band_hz[code] = 6.30e9 + 63.3e6 * code;
       "no_lock": begin
         // Too little fine range to pull the nearest band onto the target
         for (int code = 0; code < 16; code++) band_hz[code] = 5.56e9 + 60e6 * code;
@@ -288,6 +326,18 @@ module logic_tb;
     endcase
   endtask
 
+  // The trim's pick by the sequencer's rule on the model's amplitude table, and the lowest code it may try
+  task automatic check_trim();
+    int pick;
+    pick = 7;
+    while (pick > 0 && tail_amplitude(3'(pick - 1)) > amp_ok_v) pick--;
+    if (trim_kept < 0) fail("the trim never ended");
+    else if (trim_kept != pick) fail($sformatf("trim kept tail %0d, the table's rule gives %0d", trim_kept, pick));
+    else if (trim_lowest != (pick > 0 ? pick - 1 : 0)) fail($sformatf("trim tried tail %0d, below the code under its pick %0d", trim_lowest, pick));
+    else $display("  %s: trim picked tail %0d as the rule gives, trying only down to %0d", case_name, pick, trim_lowest);
+    if (trim_kept >= 0 && int'(tail) != trim_kept) fail($sformatf("locked at tail %0d, the trim kept %0d", tail, trim_kept));
+  endtask
+
   // Cases
   task automatic run_cold_start();
     bit reached;
@@ -297,7 +347,206 @@ module logic_tb;
       return;
     end
     $display("cold_start_us = %.3f", first_locked_at * 1e6);
+    $display("picked band %0d tail %0d", band, tail);
+    check_trim();
     check_lock("cold start");
+  endtask
+
+  // Wait for a state seen just after a clk_ctl edge, so that a state of a few cycles is caught
+  task automatic wait_edge_state(input logic [3:0] target, input real limit_s, output bit reached);
+    real deadline;
+    deadline = now_s() + limit_s;
+    reached = 1'b0;
+    while (!reached && now_s() < deadline) begin
+      @(posedge clk_ctl);
+      #2;
+      reached = dut.state == target;
+    end
+  endtask
+
+  // Stop at the clk_ctl edge that enters a state, or a while after it
+  task automatic run_ref_stop_at(input logic [3:0] where, input real after_s);
+    bit reached;
+    real returned_at;
+    wait_edge_state(where, 25e-6, reached);
+    if (!reached) begin
+      fail($sformatf("state %0d never reached", where));
+      return;
+    end
+    if (after_s > 0.0) begin
+      pause(after_s);
+      @(posedge clk_ctl);
+      #2;
+    end
+    if (dut.state != where) fail($sformatf("left state %0d before the stop", where));
+    stop_reference(REF_STOP_S, returned_at);
+    wait_lock(20e-6 - (now_s() - returned_at), reached);
+    if (!reached) begin
+      fail($sformatf("no lock within 20 us of the reference's return (state %0d)", dut.state));
+      return;
+    end
+    $display("  %s: locked %.3f us after the reference returned", case_name, (locked_at - returned_at) * 1e6);
+    check_lock("after the stop");
+  endtask
+
+  // A stop where clk_wd does not run, so no flag can come: the codes and pumps must stay put
+  task automatic unwatched_stop(input real seconds, output real returned_at);
+    real last_edge, pump_on;
+    ref_run = 1'b0;
+    wait (ref_stopped);
+    last_edge = last_ref_edge;
+    codes_moved = 0;
+    watch_codes = 1'b1;
+    pump_on = 0.0;
+    while (now_s() < last_edge + seconds) begin
+      #100;
+      if (en_fll || en_ss) pump_on += 100e-12;
+    end
+    watch_codes = 1'b0;
+    ref_run = 1'b1;
+    wait (!ref_stopped);
+    returned_at = now_s();
+    if (pump_on > 0.0) fail($sformatf("a pump was enabled %.2f ns during the stop", pump_on * 1e9));
+    if (codes_moved != 0) fail($sformatf("%0d code changes while the reference was stopped", codes_moved));
+    $display("  %s: reference stopped %.3f us to %.3f us in state %0d with no clk_wd", case_name, last_edge * 1e6,
+             returned_at * 1e6, dut.state);
+    $display("codes_moved = %0d", codes_moved);
+    $display("pump_on_periods = %0d", int'($ceil(pump_on / ref_period_s)));
+  endtask
+
+  task automatic run_ref_stop_reset();
+    bit reached;
+    real returned_at;
+    // The reference stops before the power-on reset releases, and returns after it
+    pause(0.5e-6);
+    fork
+      begin pause(0.5e-6); rst_n = 1'b1; end
+    join_none
+    if (dut.state != RESET) fail($sformatf("not in RESET before the stop (state %0d)", dut.state));
+    unwatched_stop(REF_STOP_S, returned_at);
+    if (dut.state != RESET) fail($sformatf("left RESET while clk_ctl was stopped (state %0d)", dut.state));
+    wait_lock(20e-6, reached);
+    if (!reached) begin
+      fail($sformatf("no lock within 20 us of the reference's return (state %0d)", dut.state));
+      return;
+    end
+    $display("  %s: locked %.3f us after the reference returned", case_name, (locked_at - returned_at) * 1e6);
+    check_lock("after the stop");
+  endtask
+
+  task automatic run_ref_stop_ldo_wait();
+    bit reached;
+    real returned_at;
+    wait_edge_state(LDO_WAIT, 5e-6, reached);
+    pause(0.3e-6);
+    if (dut.state != LDO_WAIT) fail($sformatf("not in LDO_WAIT before the stop (state %0d)", dut.state));
+    unwatched_stop(REF_STOP_S, returned_at);
+    wait_lock(20e-6, reached);
+    if (!reached) begin
+      fail($sformatf("no lock within 20 us of the reference's return (state %0d)", dut.state));
+      return;
+    end
+    $display("  %s: locked %.3f us after the reference returned", case_name, (locked_at - returned_at) * 1e6);
+    check_lock("after the stop");
+  endtask
+
+  task automatic run_ref_stop_cal_fail();
+    bit reached;
+    real returned_at;
+    wait_state(CAL_FAIL, 20e-6, reached);
+    if (!reached) begin
+      fail($sformatf("no CAL_FAIL with the target outside every band (state %0d)", dut.state));
+      return;
+    end
+    pause(0.5e-6);
+    if (en_div) fail("en_div still high in CAL_FAIL");
+    unwatched_stop(REF_STOP_S, returned_at);
+    pause(2e-6);
+    if (dut.state != CAL_FAIL || !cal_fail) fail($sformatf("left CAL_FAIL after the stop (state %0d)", dut.state));
+    if (en_fll || en_ss || en_out || en_div) fail("outputs not parked in CAL_FAIL after the stop");
+  endtask
+
+  // A second stop while HOLD waits for the flag to clear after the first
+  task automatic run_ref_stop_hold();
+    bit reached;
+    real first_stop;
+    wait_lock(20e-6, reached);
+    if (!reached) begin
+      fail("no lock before the first stop");
+      return;
+    end
+    pause(1e-6);
+    ref_run = 1'b0;
+    wait (ref_stopped);
+    first_stop = now_s();
+    pause(REF_STOP_S);
+    ref_run = 1'b1;
+    run_ref_stop_at(HOLD, 0.0);
+    $display("  %s: first stop at %.3f us", case_name, first_stop * 1e6);
+  endtask
+
+  // A band step in LOCKED, then a stop inside the re-check it starts
+  task automatic run_ref_stop_recheck(input int codes_stepped, input real after_s);
+    bit reached;
+    real returned_at, stepped_at, code_hz;
+    wait_lock(20e-6, reached);
+    if (!reached) begin
+      fail("no lock before the band step");
+      return;
+    end
+    pause(2e-6);
+    stepped_at = now_s();
+    code_hz = (band_hz[15] - band_hz[0]) / 15.0;
+    for (int code = 0; code < 16; code++) band_hz[code] += real'(codes_stepped) * code_hz;
+    while (dut.state != BAND_CHECK && now_s() < stepped_at + 5e-6) @(posedge clk_ctl) #2;
+    if (dut.state != BAND_CHECK) begin
+      fail($sformatf("no re-check within 5 us of a %0d-code band step (state %0d)", codes_stepped, dut.state));
+      return;
+    end
+    $display("  %s: re-check began %.3f us after a %0d-code step", case_name, (now_s() - stepped_at) * 1e6, codes_stepped);
+    pause(after_s);
+    @(posedge clk_ctl);
+    #2;
+    if (dut.state != BAND_CHECK) fail($sformatf("left the re-check before the stop (state %0d)", dut.state));
+    stop_reference(REF_STOP_S, returned_at);
+    if (state_after_hold != BAND_CHECK) fail($sformatf("resumed at state %0d after the stop, not at the re-check", state_after_hold));
+    wait_lock(20e-6, reached);
+    if (!reached) begin
+      fail($sformatf("no lock within 20 us of the reference's return (state %0d)", dut.state));
+      return;
+    end
+    $display("  %s: locked %.3f us after the reference returned", case_name, (locked_at - returned_at) * 1e6);
+    check_lock("after the stop in the re-check");
+  endtask
+
+  // The oscillator stops for 12 us in LOCKED, twice. The re-check reads empty windows and ends at the top
+  // band, so the helper loop times out and only the retried band search recovers.
+  task automatic run_two_disturbances();
+    bit reached;
+    real hit_at;
+    wait_lock(20e-6, reached);
+    if (!reached) begin
+      fail("no lock before the first disturbance");
+      return;
+    end
+    for (int round = 1; round <= 2; round++) begin
+      pause(3e-6);
+      if (dut.retried) fail($sformatf("disturbance %0d: retried still set after 3 us in lock", round));
+      hit_at = now_s();
+      vco_silent = 1;
+      pause(12e-6);
+      vco_silent = 0;
+      pause(0.1e-6);
+      wait_lock(40e-6, reached);
+      if (!reached) begin
+        fail($sformatf("disturbance %0d: no relock within 40 us (state %0d, cal_fail %0b)", round, dut.state, cal_fail));
+        return;
+      end
+      $display("  %s: disturbance %0d relocked %.3f us after it began, retried %0b", case_name, round,
+               (locked_at - hit_at) * 1e6, dut.retried);
+      if (!(state_entered_at[BAND_SEARCH] > hit_at)) fail($sformatf("disturbance %0d: recovered without the retried band search", round));
+      check_lock($sformatf("after disturbance %0d", round));
+    end
   endtask
 
   task automatic run_ref_stop(input logic [3:0] where, input real after_s);
@@ -334,6 +583,7 @@ module logic_tb;
     else $display("  %s: CAL_FAIL %.3f us after band search started", case_name, (now_s() - started) * 1e6);
     pause(1e-6);
     if (!cal_fail) fail("cal_fail flag not set");
+    if (en_div) fail("en_div high with no oscillation");
     if (state_entered_at[FLL_ACQ] >= 0.0 || state_entered_at[LOCKED] >= 0.0) fail("a loop state was entered with no VCO");
   endtask
 
@@ -354,7 +604,7 @@ module logic_tb;
       return;
     end
     $display("  %s: CAL_FAIL %.3f us after the VCO stopped", case_name, (now_s() - stopped_at) * 1e6);
-    if (dut.last_count != 8'd0) fail($sformatf("unanswered windows read %0d, not zero", dut.last_count));
+    if (div_free_hz == 0.0 && dut.last_count != 8'd0) fail($sformatf("unanswered windows read %0d, not zero", dut.last_count));
     if (state_entered_at[FLL_ACQ] >= 0.0) fail("the loop ran with no VCO");
   endtask
 
@@ -388,7 +638,7 @@ module logic_tb;
     if (!reached) fail($sformatf("no CAL_FAIL with the target outside every band (state %0d)", dut.state));
     if (state_entered_at[FLL_ACQ] >= 0.0 || first_locked_at >= 0.0) fail("the loop ran with no band in range");
     pause(1e-6);
-    if (!cal_fail || en_fll || en_ss || en_out) fail("outputs not parked after CAL_FAIL");
+    if (!cal_fail || en_fll || en_ss || en_out || en_div) fail("outputs not parked after CAL_FAIL");
   endtask
 
   task automatic run_band_step();
@@ -423,7 +673,8 @@ module logic_tb;
     logic [3:0] searched;
     wait_state(AMP_TRIM, 20e-6, reached);
     searched = band;
-    wait_state(FLL_ACQ, 5e-6, reached);
+    // Seven trim trials, the restart and four re-check windows take up to 7.4 us
+    wait_state(FLL_ACQ, 8e-6, reached);
     if (!reached) begin
       fail($sformatf("trim and re-check did not finish (state %0d)", dut.state));
       return;
@@ -588,8 +839,8 @@ module logic_tb;
       $fatal(1, "no case");
     end
     if (!$value$plusargs("scenario=%s", scenario)) scenario = case_name;
-    configure_case();
     read_plusargs();
+    configure_case();
     bad_parameters = check_ranges() != 0;
     target_hz = 30.0 * ref_hz;
     ref_period_s = 1.0 / ref_hz;
@@ -600,9 +851,11 @@ module logic_tb;
       $finish;
     end
 
-    // Supply ramp, then the power-on reset releases
-    pause(SUPPLY_RAMP_S);
-    rst_n = 1'b1;
+    // Supply ramp, then the power-on reset releases; the reset stop case releases it itself
+    if (scenario != "ref_stop_reset") begin
+      pause(SUPPLY_RAMP_S);
+      rst_n = 1'b1;
+    end
 
     case (scenario)
       "cold_start", "late_vco": run_cold_start();
@@ -610,9 +863,21 @@ module logic_tb;
       "ref_stop_trim": run_ref_stop(AMP_TRIM, 0.05e-6);
       "ref_stop_fll": run_ref_stop(FLL_ACQ, 0.1e-6);
       "ref_stop_locked": run_ref_stop(LOCKED, 1e-6);
+      "ref_stop_reset": run_ref_stop_reset();
+      "ref_stop_ldo_wait": run_ref_stop_ldo_wait();
+      "ref_stop_check": run_ref_stop_at(BAND_CHECK, 0.3e-6);
+      "ref_stop_handover": run_ref_stop_at(HANDOVER, 0.0);
+      "ref_stop_lock_wait": run_ref_stop_at(LOCK_WAIT, 0.3e-6);
+      "ref_stop_cal_fail": run_ref_stop_cal_fail();
+      "ref_stop_hold": run_ref_stop_hold();
+      "ref_stop_recheck_2": run_ref_stop_recheck(2, 0.3e-6);
+      "ref_stop_recheck_4": run_ref_stop_recheck(4, 0.3e-6);
+      "ref_stop_recheck_4_late": run_ref_stop_recheck(4, 1.6e-6);
+      "two_disturbances": run_two_disturbances();
+      "dead_tail": run_cold_start();
       "ref_stop_aligned": run_ref_stop_aligned();
-      "silent_vco": run_silent_vco();
-      "silent_in_search": run_silent_in_search();
+      "silent_vco", "silent_vco_free": run_silent_vco();
+      "silent_in_search", "silent_in_search_free": run_silent_in_search();
       "no_lock": run_no_lock();
       "band_tie": run_band_tie();
       "out_of_range": run_out_of_range();
@@ -624,6 +889,7 @@ module logic_tb;
     endcase
 
     if (en_out_outside != 0) fail($sformatf("en_out high outside LOCKED at %0d clk_ctl edges", en_out_outside));
+    if (en_div_early != 0) fail("en_div rose before amp_ok was ever seen");
     if (en_out_late != 0) fail($sformatf("%0d exits from LOCKED with en_out still high", en_out_late));
     if (failures == 0) $display("case %s: pass", case_name);
     $display("sim_us = %.3f", now_s() * 1e6);

@@ -17,7 +17,7 @@ module mimlock_rn_dividers
 
   localparam real HALF_PERIOD_CYCLES = 15.0;
 
-  real next_edge, now, here, crossing, delay;
+  real next_edge, now, here, crossing, delay, rate, free_cycles = 0.0, last_now = 0.0;
   logic armed, div_state, wd_state, cnt_state;
 
   initial begin
@@ -35,6 +35,12 @@ module mimlock_rn_dividers
   // nonblocking assignment, so two in flight on one signal lose the first.
   always @(posedge step) begin
     now = $realtime * 1e-12;
+
+    // A still tank leaves the divider free-running at its own rate, counted in VCO cycles
+    rate = freq > 0.0 ? freq : 2.0 * div_free_hz;
+    if (en_div && freq <= 0.0) free_cycles += rate * (now - last_now);
+    last_now = now;
+
     if (!en_div) begin
       armed = 1'b0;
       div_state = 1'b0;
@@ -43,13 +49,13 @@ module mimlock_rn_dividers
       div <= 1'b0;
       clk_wd <= 1'b0;
       cnt <= 1'b0;
-    end else if (freq > 0.0) begin
-      here = phase + freq * (now - phase_time);
+    end else if (rate > 0.0) begin
+      here = phase + freq * (now - phase_time) + free_cycles;
       if (!armed) begin
         next_edge = here + HALF_PERIOD_CYCLES;
         armed = 1'b1;
       end
-      crossing = now + (next_edge - here) / freq;
+      crossing = now + (next_edge - here) / rate;
       while (crossing < now + step_s) begin
         delay = crossing > now ? crossing - now : 0.0;
         div_state = ~div_state;
@@ -75,7 +81,7 @@ module mimlock_rn_dividers
           end
         end
         next_edge += HALF_PERIOD_CYCLES;
-        crossing = now + (next_edge - here) / freq;
+        crossing = now + (next_edge - here) / rate;
       end
     end
   end

@@ -9,19 +9,23 @@ module mimlock_rn_fllcp
   input  logic up,
   input  logic dn,
   input  logic en,
+  input  logic ref_pfd,
   output real  charge
 );
 
   real total = 0.0, current = 0.0, since = 0.0, now;
+  logic enabled = 1'b0;
 
   initial charge = 0.0;
 
   // Integrate the pulse current exactly between its edges
-  always @(up or dn or en or posedge step) begin
+  // The enable latch is transparent while the reference is low, as in the circuit
+  always @(up or dn or en or ref_pfd or posedge step) begin
     now = $realtime * 1e-12;
     total += current * (now - since);
     since = now;
-    current = en ? (up ? fllcp_a * (1.0 + fllcp_mismatch / 2.0) : 0.0)
+    if (!ref_pfd) enabled = en;
+    current = enabled ? (up ? fllcp_a * (1.0 + fllcp_mismatch / 2.0) : 0.0)
                  - (dn ? fllcp_a * (1.0 - fllcp_mismatch / 2.0) : 0.0) : 0.0;
     charge = total;
   end

@@ -30,10 +30,14 @@ package mimlock_rn_params;
   real amp_per_code_v = 0.08;
   real amp_tau_s = 20e-9;
   real amp_ok_v = 0.8;
+  // Measured amplitude by tail code; a negative entry takes the straight line above, zero is a dead code
+  real amp_tail_v[8] = '{-1.0, -1.0, -1.0, -1.0, -1.0, -1.0, -1.0, -1.0};
 
   // Dividers and reference buffer delays
   real div_delay_s = 120e-12;
   real div4_delay_s = 60e-12;
+  // First divide-by-2's output frequency with en_div high and a still tank
+  real div_free_hz = 0.0;
   real wd_skew_s = 0.0;
   real refbuf_delay_s = 80e-12;
 
@@ -60,6 +64,11 @@ package mimlock_rn_params;
     for (int code = 0; code < 16; code++) band_hz[code] = 5.55e9 + 63.3e6 * code;
   endfunction
 
+  // Amplitude that a tail code settles to while the core runs
+  function automatic real tail_amplitude(input logic [2:0] code);
+    return amp_tail_v[code] >= 0.0 ? amp_tail_v[code] : amp_code0_v + amp_per_code_v * real'(code);
+  endfunction
+
   // Read overrides as +name=value
   function automatic void read_plusargs();
     string name;
@@ -82,6 +91,7 @@ package mimlock_rn_params;
     void'($value$plusargs("amp_ok_v=%e", amp_ok_v));
     void'($value$plusargs("div_delay_s=%e", div_delay_s));
     void'($value$plusargs("div4_delay_s=%e", div4_delay_s));
+    void'($value$plusargs("div_free_hz=%e", div_free_hz));
     void'($value$plusargs("wd_skew_s=%e", wd_skew_s));
     void'($value$plusargs("refbuf_delay_s=%e", refbuf_delay_s));
     void'($value$plusargs("pfd_reset_s=%e", pfd_reset_s));
@@ -99,6 +109,10 @@ package mimlock_rn_params;
     for (int code = 0; code < 16; code++) begin
       name = $sformatf("band%0d_hz=%%e", code);
       void'($value$plusargs(name, band_hz[code]));
+    end
+    for (int code = 0; code < 8; code++) begin
+      name = $sformatf("amp_tail%0d_v=%%e", code);
+      void'($value$plusargs(name, amp_tail_v[code]));
     end
   endfunction
 
@@ -126,6 +140,12 @@ package mimlock_rn_params;
       $display("amplitude parameters out of range: %g %g %g %g", amp_code0_v, amp_per_code_v, amp_ok_v, amp_tau_s);
       bad++;
     end
+    for (int code = 0; code < 8; code++)
+      if (!(amp_tail_v[code] < 2.0)) begin
+        $display("parameter amp_tail%0d_v out of range: %g", code, amp_tail_v[code]);
+        bad++;
+      end
+    if (!(div_free_hz >= 0.0 && div_free_hz < 4e9)) begin $display("parameter div_free_hz out of range: %g", div_free_hz); bad++; end
     if (!(div_delay_s >= 0.0 && div_delay_s < 1e-9 && div4_delay_s >= 0.0 && div4_delay_s < 1e-9)) begin $display("divider delays out of range: %g %g", div_delay_s, div4_delay_s); bad++; end
     if (!(wd_skew_s > -5e-9 && wd_skew_s < 5e-9)) begin $display("parameter wd_skew_s out of range: %g", wd_skew_s); bad++; end
     if (!(refbuf_delay_s >= 0.0 && refbuf_delay_s < 1e-9)) begin $display("parameter refbuf_delay_s out of range: %g", refbuf_delay_s); bad++; end
@@ -134,7 +154,7 @@ package mimlock_rn_params;
     if (!(fllcp_a > 10e-6 && fllcp_a < 2e-3 && fllcp_mismatch > -0.5 && fllcp_mismatch < 0.5)) begin $display("fllcp parameters out of range: %g %g", fllcp_a, fllcp_mismatch); bad++; end
     if (!(kpd_v_per_rad > 0.1 && kpd_v_per_rad < 2.0)) begin $display("parameter kpd_v_per_rad out of range: %g", kpd_v_per_rad); bad++; end
     if (!(gm_s > 0.5e-6 && gm_s < 100e-6)) begin $display("parameter gm_s out of range: %g", gm_s); bad++; end
-    if (!(sscp_linear_v > 0.01 && sscp_linear_v < 1.0 && sscp_leak_a >= 0.0 && sscp_leak_a < 1e-6)) begin $display("sscp parameters out of range: %g %g", sscp_linear_v, sscp_leak_a); bad++; end
+    if (!(sscp_linear_v > 0.01 && sscp_linear_v < 1.0 && sscp_leak_a > -1e-6 && sscp_leak_a < 1e-6)) begin $display("sscp parameters out of range: %g %g", sscp_linear_v, sscp_leak_a); bad++; end
     if (!(r_ohm > 100.0 && r_ohm < 100e3 && c1_f > 1e-12 && c1_f < 500e-12 && c2_f > 0.1e-12 && c2_f < 50e-12)) begin
       $display("filter parameters out of range: %g %g %g", r_ohm, c1_f, c2_f);
       bad++;

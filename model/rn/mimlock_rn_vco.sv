@@ -17,7 +17,7 @@ module mimlock_rn_vco
   output logic       running
 );
 
-  real powered_at = -1.0;
+  real powered_at = -1.0, alive_at = -1.0;
   real now, fine, hertz, target, level;
   logic on;
 
@@ -32,10 +32,13 @@ module mimlock_rn_vco
   always @(posedge step) begin
     now = $realtime * 1e-12;
 
-    // Start once vddvco is up, after the start-up delay, unless silent
+    // Start once vddvco is up, after the start-up delay, unless silent; a dead tail code stops it
+    // and a live one restarts it after the same delay
     if (vddvco < ldo_ok_v) powered_at = -1.0;
     else if (powered_at < 0.0) powered_at = now;
-    on = vco_silent == 0 && powered_at >= 0.0 && now - powered_at >= vco_start_s;
+    if (vco_silent != 0 || powered_at < 0.0 || tail_amplitude(tail) <= 0.0) alive_at = -1.0;
+    else if (alive_at < 0.0) alive_at = now;
+    on = alive_at >= 0.0 && now - alive_at >= vco_start_s;
 
     // Frequency from band, tail, vctrl and supply
     fine = vctrl < vctrl_low_v ? vctrl_low_v : (vctrl > vctrl_high_v ? vctrl_high_v : vctrl);
@@ -45,7 +48,7 @@ module mimlock_rn_vco
     assert (vctrl > -0.2 && vctrl < 1.4) else $error("vco: vctrl %g V out of range", vctrl);
 
     // Amplitude settles to its tail code's value
-    target = on ? amp_code0_v + amp_per_code_v * real'(tail) : 0.0;
+    target = on ? tail_amplitude(tail) : 0.0;
     level = amplitude + (target - amplitude) * (1.0 - $exp(-step_s / amp_tau_s));
 
     phase <= phase + freq * (now - phase_time);

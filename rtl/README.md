@@ -31,7 +31,7 @@ level is `mimlock_logic`, one module a file:
 | reg_rdata[7:0] | out | register read data, one clk_ctl cycle after reg_addr |
 | band[3:0], tail[2:0] | out | capacitor bank and tail codes |
 | en | out | bias and LDO enable |
-| en_div | out | divider (c2c) enable |
+| en_div | out | divider enable (div2cml tail and c2c), set once amp_ok has been seen |
 | preset | out | holds vctrl at its preset level |
 | en_fll, en_ss | out | helper pump and sampling pump enables, cleared directly by ref_lost |
 | en_out | out | output gate enable, set only in LOCKED, cleared directly by ref_lost |
@@ -40,15 +40,23 @@ level is `mimlock_logic`, one module a file:
 ## Sequencer
 
 After reset the sequencer enables the bias and the LDO and waits for ldo_ok plus 32 cycles.
-Band search waits for two heartbeats from clk_wd, then runs a successive approximation over
+The divider is enabled only once amp_ok has been seen, so a still tank gives no clk_wd edge
+even with a divider that would toggle by itself. en_div stays high in HOLD, because the
+watchdog runs on clk_wd, and falls in CAL_FAIL. Band search waits for two heartbeats from
+clk_wd (CAL_FAIL after 256 cycles without them), then runs a successive approximation over
 band[3:0] with vctrl preset and tail code 7. Each trial is a 128-cycle count window, in
 which the band counter counts every edge of cnt, 128 at 6.000 GHz. A count at or below 128
 keeps the trial bit. The trial nearest 128 is kept, and a tie goes to the later trial. If
 the nearest trial is more than the band limit (4 counts by default) from 128, no band is in
 range and the sequencer stops in CAL_FAIL.
 
-Amplitude trim then searches the tail code down from 7 for the least code with amp_ok,
-allowing 16 cycles for the amplitude to settle at each trial. The band re-check follows:
+Amplitude trim then steps the tail code down from 7, one code at a time, allowing 16 cycles
+for the amplitude to settle at each code. It stops at the first code without amp_ok and
+restores the code above. The core may have died at the lost code, so the sequencer waits
+50 cycles (0.5 µs) before it checks amp_ok again, and it goes to CAL_FAIL if amp_ok is then
+low or was low already at code 7. The trim therefore visits only the code under its pick.
+`model/codes.py` holds the same rules (band search, trim and re-check) in Python, and every
+bench chooses its codes with its `pick`. The band re-check follows:
 one window at the trimmed tail moves the band by round(error × 46.9/60) codes, where the
 error is the count's distance from 128, and a second window confirms the band when its
 error is at most one count. Up to four windows are used.
@@ -61,25 +69,31 @@ the lock flag and keeps counting windows. Four reference cycles in a row without
 window outside 128 ± 1, clear en_out and the lock flag, and one cycle later the sequencer
 disables sscp and re-checks the band at preset before FLL_ACQ. FLL_ACQ and LOCK_WAIT time
 out after 500 cycles (5 µs). The first timeout restarts band search and the second gives
-CAL_FAIL.
+CAL_FAIL. The retry is given back once LOCKED has held one whole count window, so a later
+disturbance gets a retry of its own. Leaving LOCKED clears the codes' completeness until the
+re-check has confirmed the band again.
 
 | state | code | outputs set | leaves when |
 |---|---|---|---|
 | RESET | 0 | none | run is set |
-| LDO_WAIT | 1 | en, en_div, preset | ldo_ok has held for 32 cycles |
-| BAND_SEARCH | 2 | en, en_div, preset | four trials are done, or no heartbeat in 256 cycles (CAL_FAIL) |
-| AMP_TRIM | 3 | en, en_div, preset | three tail trials and a final amp_ok check |
+| LDO_WAIT | 1 | en, preset | ldo_ok has held for 32 cycles |
+| BAND_SEARCH | 2 | en, preset, en_div once amp_ok is seen | four trials are done, or no heartbeat in 256 cycles (CAL_FAIL) |
+| AMP_TRIM | 3 | en, en_div, preset | the first code without amp_ok, then 50 cycles at the code above |
 | BAND_CHECK | 4 | en, en_div, preset | the band is confirmed |
 | FLL_ACQ | 5 | en, en_div, en_fll | 128 cycles with near, or a timeout |
 | HANDOVER | 6 | en, en_div, en_fll, then en_ss | a cycle pair with near |
 | LOCK_WAIT | 7 | en, en_div, en_ss | 64 cycles with near and a window at 128 ± 1, or a timeout |
 | LOCKED | 8 | en, en_div, en_ss, en_out, locked | near missing for 4 cycles or a window outside 128 ± 1 |
-| CAL_FAIL | 9 | en, en_div, preset, cal_fail | restart or run cleared |
+| CAL_FAIL | 9 | en, preset, cal_fail | restart or run cleared |
 | HOLD | 10 | codes frozen, pumps and gate off | ref_lost clears |
 
 HOLD is entered from any state from BAND_SEARCH to LOCKED when ref_lost is seen. When the
-reference returns, the sequencer resumes at FLL_ACQ if the codes were complete, and
-otherwise restarts band search with the band counter cleared. Writing restart, or clearing
+reference returns, the sequencer resumes at FLL_ACQ if the codes were complete, at BAND_CHECK
+if the trim had ended but the band was not yet confirmed (a stop in the re-check after
+LOCKED), and otherwise restarts band search with the band counter cleared. In RESET, LDO_WAIT,
+CAL_FAIL and the part of BAND_SEARCH before amp_ok no clk_wd runs, so a reference stop raises
+no flag there. The sequencer then simply waits, because clk_ctl has stopped, with no pump
+enabled. Writing restart, or clearing
 run, closes the output gate one cycle before the sequencer returns to RESET.
 
 ## Watchdog
