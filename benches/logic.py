@@ -16,11 +16,14 @@ import codes  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SEED = 1
 
-# Cases: printed name, testbench scenario, parameter file under tests/cases/logic
+# Cases: printed name, testbench scenario, parameter file under tests/cases/logic (None: the typical fits)
+TYPICAL = "tt.params"
 CASES = [
     ("cold_start", "cold_start", None),
     ("cold_start_slow", "cold_start", "slow.params"),
     ("cold_start_fast", "cold_start", "fast.params"),
+    ("cold_start_low_gain", "cold_start", "low_gain.params"),
+    ("cold_start_high_gain", "cold_start", "high_gain.params"),
     ("ref_stop_search", "ref_stop_search", None),
     ("ref_stop_aligned", "ref_stop_aligned", None),
     ("ref_stop_trim", "ref_stop_trim", None),
@@ -76,8 +79,8 @@ def read_params(text):
     return arguments
 
 
-def expected_codes(text):
-    """Band and tail that model/codes.py picks on a parameter file's VCO, as the sequencer should."""
+def model_tables(text):
+    """Band table, tail shifts, amplitudes and threshold of a parameter file, as the real-number VCO uses them."""
     values = {}
     for argument in read_params(text):
         name, value = argument[1:].split("=")
@@ -92,25 +95,62 @@ def expected_codes(text):
             else:
                 amplitudes.append(values["amp_code0_v"] + values["amp_per_code_v"] * code)
     except KeyError as error:
-        raise BenchError(f"parameter file lacks {error}, so it gives no whole amplitude table") from None
-    picked = codes.pick(lambda band, tail: bands[band] + slope * (tail - codes.TOP_TAIL),
-                        lambda band, tail: amplitudes[tail] > threshold)
+        raise BenchError(f"parameter file lacks {error}, so it gives no whole band or amplitude table") from None
+    shifts = [values.get(f"tail{code}_offset_hz") for code in range(8)]
+    if any(shift is not None for shift in shifts):
+        if any(shift is None for shift in shifts):
+            raise BenchError("parameter file gives only part of the tail shift table")
+    else:
+        shifts = [slope * (code - codes.TOP_TAIL) for code in range(8)]
+    return bands, shifts, amplitudes, threshold
+
+
+def expected_codes(text):
+    """Band and tail that model/codes.py picks on a parameter file's VCO, with its likeliest window counts."""
+    bands, shifts, amplitudes, threshold = model_tables(text)
+    return codes.pick(lambda band, tail: bands[band] + shifts[tail], lambda band, tail: amplitudes[tail] > threshold)
+
+
+def replayed_codes(text, params_text):
+    """model/codes.py's pick fed the window counts that the logic read, in order, and the file's amplitudes.
+
+    A window count depends on the phase of clk_wd against clk_ctl, so only a replay of the counts read
+    can hold the sequencer's rules and model/codes.py exactly in step.
+    """
+    _, _, amplitudes, threshold = model_tables(params_text)
+    readings = iter((int(band), int(count)) for band, count in re.findall(r"(?m)^  \S+: band ([0-9]+) read ([0-9]+) at", text))
+
+    def frequency(band, tail):
+        try:
+            read_band, count = next(readings)
+        except StopIteration:
+            raise BenchError(f"model/codes.py asks for a window at band {band} that the logic never counted") from None
+        if read_band != band:
+            raise BenchError(f"model/codes.py asks for band {band} where the logic counted band {read_band}")
+        return (count + 0.25) / (codes.WINDOW_S * codes.EDGES_PER_CYCLE)
+
+    picked = codes.pick(frequency, lambda band, tail: amplitudes[tail] > threshold)
+    left = list(readings)
+    if left:
+        raise BenchError(f"the logic counted {len(left)} windows more than model/codes.py asks for: {left}")
     return picked
 
 
 def check_codes(label, text, params_text):
-    """Reasons against a case whose locked codes differ from model/codes.py's pick on the same parameters."""
+    """Reasons against a case whose locked codes differ from model/codes.py's pick on the counts it read."""
     found = re.findall(r"(?m)^picked band ([0-9]+) tail ([0-9]+)$", text)
     if len(found) != 1:
         return [f"printed {len(found)} picked-code lines, not one"]
-    try:
-        picked = expected_codes(params_text)
-    except codes.CodeError as error:
-        return [f"model/codes.py finds no codes: {error}"]
     band, tail = int(found[0][0]), int(found[0][1])
-    print(f"logic: case {label}: logic picked band {band} tail {tail}; model/codes.py {picked.describe()}", flush=True)
-    if (band, tail) != (picked.band, picked.tail):
-        return [f"logic picked band {band} tail {tail}, model/codes.py band {picked.band} tail {picked.tail}"]
+    try:
+        replayed = replayed_codes(text, params_text)
+        likeliest = expected_codes(params_text)
+    except (codes.CodeError, BenchError) as error:
+        return [f"model/codes.py does not follow the logic: {error}"]
+    print(f"logic: case {label}: logic picked band {band} tail {tail}; model/codes.py on the counts read: "
+          f"{replayed.describe()}; on the likeliest counts: band {likeliest.band} tail {likeliest.tail}", flush=True)
+    if (band, tail) != (replayed.band, replayed.tail):
+        return [f"logic picked band {band} tail {tail}, model/codes.py band {replayed.band} tail {replayed.tail}"]
     return []
 
 
@@ -184,8 +224,7 @@ def summarise(results):
 
 def run_case(binary, folder, label, scenario, params):
     arguments = [f"+case={label}", f"+scenario={scenario}", f"+verilator+seed+{SEED}"]
-    if params:
-        arguments += read_params((ROOT / "tests" / "cases" / "logic" / params).read_text())
+    arguments += read_params((ROOT / "tests" / "cases" / "logic" / (params or TYPICAL)).read_text())
     done = subprocess.run([str(binary), *arguments], cwd=folder, capture_output=True, text=True, timeout=600)
     text = done.stdout + done.stderr
     (folder / f"{label}.log").write_text(text)
@@ -232,8 +271,8 @@ def main():
         for label, scenario, params in CASES:
             text = run_case(binary, folder, label, scenario, params)
             result = verdict(label, text)
-            if scenario == "cold_start" and params:
-                reasons = check_codes(label, text, (ROOT / "tests" / "cases" / "logic" / params).read_text())
+            if scenario == "cold_start":
+                reasons = check_codes(label, text, (ROOT / "tests" / "cases" / "logic" / (params or TYPICAL)).read_text())
                 result["reasons"] += reasons
                 result["passed"] = result["passed"] and not reasons
             results.append(result)

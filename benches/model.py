@@ -53,9 +53,10 @@ def cold_start_inputs(params):
         "ref_hz": params["f_ref_hz"],
         "ref_duty": 0.5,
     }
-    # peak to peak for the model; a code that does not run gives no amplitude at all
+    # peak to peak for the model; a code that does not run gives no amplitude at all, and the line its shift
     for code in range(top + 1):
         found[f"amp_tail{code}_v"] = 2 * params["tail_amplitude_v"][code] if shift[code] is not None else 0.0
+        found[f"tail{code}_offset_hz"] = shift[code] if shift[code] is not None else found["tail_hz"] * (code - top)
     return found
 
 
@@ -124,9 +125,10 @@ def main():
     # Write the logic bench's parameters from these fits when asked; with saved fits, stop there
     if "--write-params" in sys.argv:
         target = pathlib.Path(sys.argv[sys.argv.index("--write-params") + 1])
-        source = sys.argv[sys.argv.index("--fits") + 1] if "--fits" in sys.argv else str(folder / "params.json")
+        # --run names the run whose fits these are, for the file's first line
+        source = sys.argv[sys.argv.index("--run") + 1] if "--run" in sys.argv else "this run"
         write_params(cold_start_inputs(params), target,
-                     f"Written by benches/model.py --write-params from the model bench's fits in {source} "
+                     f"Written by benches/model.py --write-params from the fits of {source} "
                      f"(VDD {params['vdd_v']} V), {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}")
         print(f"model: logic-bench parameters written to {target}", flush=True)
         if "--fits" in sys.argv:

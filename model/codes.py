@@ -33,10 +33,14 @@ class Codes:
 
 
 def window_count(frequency):
-    """Edges of cnt in one band-search window, as the band counter reads them."""
+    """Edges of cnt in one band-search window, the count that the band counter reads most often.
+
+    The counter reads the whole number below the exact count, or one more with a chance equal to the
+    fraction, as the two clocks' phase falls, so the nearer whole number is the likelier reading.
+    """
     if not frequency > 0:
         return 0
-    return min(255, int(frequency * WINDOW_S * EDGES_PER_CYCLE))
+    return min(255, int(frequency * WINDOW_S * EDGES_PER_CYCLE + 0.5))
 
 
 def band_move(error):

@@ -24,6 +24,7 @@ model/rn/mimlock_rn_params.sv; an unknown key is an error):
     amp_tau_s         amplitude settling time constant, s
     amp_ok_v          peak detector threshold, V
     amp_tail0_v ...   amplitude at each tail code 0 to 7, V (zero for a code that does not run)
+    tail0_offset_hz ...  frequency shift of each tail code against code 7, Hz (in place of tail_hz)
     div_free_hz       first divide-by-2's output with en_div high and a still tank, Hz
     ldo_ready_s       time from en to ldo_ok, s
     vddvco_v          regulated level, V
@@ -62,7 +63,7 @@ KEYS = {
     "div_delay_s", "div4_delay_s", "refbuf_delay_s", "pfd_reset_s", "near_window_s", "fllcp_a",
     "fllcp_mismatch", "kpd_v_per_rad", "gm_s", "sscp_linear_v", "sscp_leak_a", "r_ohm", "c1_f", "c2_f",
     "preset_ohm", "ref_hz", "ref_duty", "step_s", "div_free_hz",
-} | {f"amp_tail{code}_v" for code in range(8)}
+} | {f"amp_tail{code}_v" for code in range(8)} | {f"tail{code}_offset_hz" for code in range(8)}
 
 
 class ColdStartError(Exception):

@@ -132,8 +132,9 @@ def test_garbled_parameter_line_is_an_error(line):
         logic.read_params(line)
 
 
-def test_extreme_parameter_files_parse():
-    for name in ("slow.params", "fast.params"):
+def test_parameter_files_parse():
+    print("every parameter file of the bench's cases gives a whole band table")
+    for name in sorted({params or logic.TYPICAL for _, _, params in logic.CASES}):
         arguments = logic.read_params((ROOT / "tests" / "cases" / "logic" / name).read_text())
         assert sum(argument.startswith("+band") for argument in arguments) == 16
 
@@ -210,14 +211,29 @@ def test_expected_codes_follow_the_amplitude_table():
     assert logic.expected_codes(params_text(threshold=0.9)).tail == 4
 
 
+def run_text(picked, band_shift=0, tail_shift=0):
+    """A log with the windows model/codes.py would read and the codes locked."""
+    lines = [f"  cold_start: band {band} read {count} at 1.000 us" for band, count in picked.trials + picked.checks]
+    lines.append(f"picked band {picked.band + band_shift} tail {picked.tail + tail_shift}")
+    return "\n".join(lines) + "\n"
+
+
 def test_check_codes_flags_a_different_pick():
-    print("a run that locked at the picked code, then one a code off, then one that printed none")
+    print("a run that locked at the picked code, then one a code off in band and in tail, then one that printed none")
     picked = logic.expected_codes(params_text())
-    good = f"picked band {picked.band} tail {picked.tail}\n"
-    assert logic.check_codes("cold_start", good, params_text()) == []
-    bad = f"picked band {picked.band} tail {picked.tail + 1}\n"
-    assert logic.check_codes("cold_start", bad, params_text())
+    assert logic.check_codes("cold_start", run_text(picked), params_text()) == []
+    assert logic.check_codes("cold_start", run_text(picked, band_shift=1), params_text())
+    assert logic.check_codes("cold_start", run_text(picked, tail_shift=1), params_text())
     assert logic.check_codes("cold_start", "", params_text())
+
+
+def test_replay_follows_the_counts_read():
+    print("a trial read one count higher changes the search, and the replay follows it")
+    picked = logic.expected_codes(params_text())
+    trials = [(band, count + (1 if index == 2 else 0)) for index, (band, count) in enumerate(picked.trials)]
+    text = "".join(f"  cold_start: band {band} read {count} at 1.000 us\n" for band, count in trials)
+    with pytest.raises(logic.BenchError):
+        logic.replayed_codes(text + "picked band 0 tail 0\n", params_text())
 
 
 def test_expected_codes_need_an_amplitude_table():

@@ -183,7 +183,7 @@ module logic_tb;
 
   task automatic check_lock(input string label);
     real tune, start_cycles, start_time, ratio;
-    tune = vctrl_preset_v + (target_hz - band_hz[band] - tail_hz * (real'(tail) - 7.0)) / kvco_hz_per_v;
+    tune = vctrl_preset_v + (target_hz - band_hz[band] - tail_shift(tail)) / kvco_hz_per_v;
     if (tune < 0.3 || tune > 0.7) fail($sformatf("%s: band %0d tail %0d need vctrl %.3f V, outside 0.3-0.7 V", label, band, tail, tune));
     pause(1e-6);
     if (dut.state != LOCKED) begin
@@ -284,6 +284,7 @@ module logic_tb;
         // The search's first trial runs at the lowest VCO frequency, so the watchdog is slowest
         for (int code = 0; code < 16; code++) band_hz[code] = 5.55e9 + 63.3e6 * (code - 8);
         tail_hz = 0.0;
+        tail_table = 0;
       end
       "silent_vco": vco_silent = 1;
       // The first loop's TSPC divide-by-2 toggled at 0.91 GHz on a still tank at tt
@@ -305,6 +306,7 @@ module logic_tb;
         for (int code = 0; code < 16; code++) band_hz[code] = 5.56e9 + 60e6 * code;
         kvco_hz_per_v = 50e6;
         tail_hz = 0.0;
+        tail_table = 0;
       end
       "late_vco": vco_start_s = 0.5e-6;
       "band_tie": begin
@@ -313,6 +315,7 @@ module logic_tb;
         band_hz[6] = 5.966e9;
         band_hz[7] = 6.026e9;
         tail_hz = 0.0;
+        tail_table = 0;
       end
       "out_of_range":
         for (int code = 0; code < 16; code++) band_hz[code] = 6.30e9 + 63.3e6 * code;
@@ -321,6 +324,7 @@ module logic_tb;
         for (int code = 0; code < 16; code++)
           band_hz[code] = code >= 8 ? 6.062e9 + 60e6 * (code - 8) : 5.938e9 + 60e6 * (code - 7);
         tail_hz = -35e6;
+        tail_table = 0;
       end
       default: ;
     endcase

@@ -18,6 +18,9 @@ package mimlock_rn_params;
   real band_hz[16];
   real kvco_hz_per_v = 420e6;
   real tail_hz = 20e6;
+  // Measured shift by tail code against code 7, used in place of tail_hz once any entry is given
+  real tail_offset_hz[8] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
+  int tail_table = 0;
   real pushing_hz_per_v = 0.0;
   real vctrl_preset_v = 0.5;
   real vctrl_low_v = 0.2;
@@ -69,6 +72,11 @@ package mimlock_rn_params;
     return amp_tail_v[code] >= 0.0 ? amp_tail_v[code] : amp_code0_v + amp_per_code_v * real'(code);
   endfunction
 
+  // Frequency shift of a tail code against code 7
+  function automatic real tail_shift(input logic [2:0] code);
+    return tail_table != 0 ? tail_offset_hz[code] : tail_hz * (real'(code) - 7.0);
+  endfunction
+
   // Read overrides as +name=value
   function automatic void read_plusargs();
     string name;
@@ -113,6 +121,8 @@ package mimlock_rn_params;
     for (int code = 0; code < 8; code++) begin
       name = $sformatf("amp_tail%0d_v=%%e", code);
       void'($value$plusargs(name, amp_tail_v[code]));
+      name = $sformatf("tail%0d_offset_hz=%%e", code);
+      if ($value$plusargs(name, tail_offset_hz[code])) tail_table = 1;
     end
   endfunction
 
@@ -143,6 +153,11 @@ package mimlock_rn_params;
     for (int code = 0; code < 8; code++)
       if (!(amp_tail_v[code] < 2.0)) begin
         $display("parameter amp_tail%0d_v out of range: %g", code, amp_tail_v[code]);
+        bad++;
+      end
+    for (int code = 0; code < 8; code++)
+      if (!(tail_offset_hz[code] > -500e6 && tail_offset_hz[code] < 500e6)) begin
+        $display("parameter tail%0d_offset_hz out of range: %g", code, tail_offset_hz[code]);
         bad++;
       end
     if (!(div_free_hz >= 0.0 && div_free_hz < 4e9)) begin $display("parameter div_free_hz out of range: %g", div_free_hz); bad++; end

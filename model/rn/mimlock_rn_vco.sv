@@ -42,7 +42,7 @@ module mimlock_rn_vco
 
     // Frequency from band, tail, vctrl and supply
     fine = vctrl < vctrl_low_v ? vctrl_low_v : (vctrl > vctrl_high_v ? vctrl_high_v : vctrl);
-    hertz = band_hz[band] + tail_hz * (real'(tail) - 7.0) + kvco_hz_per_v * (fine - vctrl_preset_v)
+    hertz = band_hz[band] + tail_shift(tail) + kvco_hz_per_v * (fine - vctrl_preset_v)
             + pushing_hz_per_v * (vddvco - vddvco_v);
     assert (!on || (hertz > 3e9 && hertz < 9e9)) else $error("vco: frequency %g Hz out of range", hertz);
     assert (vctrl > -0.2 && vctrl < 1.4) else $error("vco: vctrl %g V out of range", vctrl);

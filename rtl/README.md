@@ -134,23 +134,40 @@ sequencer leaves LOCKED in the same instant as en_out falls or before it. A lock
 accepted when the codes put vctrl inside 0.3 to 0.7 V, vctrl is there 1 µs after the lock
 flag, and the VCO then runs at 30 reference cycles within 100 ppm.
 
+Every case runs on the typical fits in `tests/cases/logic/tt.params` unless it says otherwise
+below. That file is written by `benches/model.py --write-params` from the model bench's fits
+at tt, and its first line names the run. A case that sets its own band table, amplitude table
+or divider rate sets it over the fitted values. Every cold start also checks that the trim
+kept the code that the sequencer's rule gives on the amplitude table and tried nothing below
+the code under it. For cold_start, cold_start_slow and cold_start_fast the bench also checks
+that the locked band and tail equal `model/codes.py` `pick` on the same parameter file.
+
 | case | model parameters | passes when |
 |---|---|---|
-| cold_start | typical | lock within 20 µs of the supply ramp |
-| cold_start_slow, cold_start_fast | `tests/cases/logic/slow.params`, `fast.params` | the same at the low-gain and high-gain extremes |
+| cold_start | typical fits | lock within 20 µs of the supply ramp |
+| cold_start_slow, cold_start_fast | the fits at slow and fast (`slow.params`, `fast.params`) | the same at each corner's band and amplitude tables |
+| cold_start_low_gain, cold_start_high_gain | `low_gain.params`, `high_gain.params`, spreads chosen about the typical set | the same at the low-gain and high-gain extremes |
+| dead_tail | code 4 does not run, 150 ns restart | trim keeps code 5, tries nothing below 4, then locks |
 | ref_stop_search | band 8 at 5.55 GHz, the lowest trial | reference stopped 2 µs in the first trial window: flag within 16 periods, no code change, no pump on after the flag, lock within 20 µs of the return |
 | ref_stop_aligned | as ref_stop_search | six 0.3 µs stops, each just after a toggle edge with the next clk_wd edge 20 ps later: the same checks |
-| ref_stop_trim, ref_stop_fll, ref_stop_locked | typical | a 2 µs stop in AMP_TRIM, FLL_ACQ and LOCKED: the same checks |
-| silent_vco | VCO never starts | CAL_FAIL within 3 µs of band search, no loop state entered |
+| ref_stop_trim, ref_stop_check, ref_stop_fll, ref_stop_handover, ref_stop_lock_wait, ref_stop_locked | typical | a 2 µs stop in AMP_TRIM, BAND_CHECK, FLL_ACQ, HANDOVER (at its first edge), LOCK_WAIT and LOCKED: the same checks |
+| ref_stop_hold | typical | a second 2 µs stop at the first clk_ctl edge in HOLD after a stop in LOCKED: the same checks |
+| ref_stop_recheck_2, ref_stop_recheck_4, ref_stop_recheck_4_late | every band moved up two or four codes in LOCKED | a 2 µs stop 0.3 µs (1.6 µs for the late case) into the re-check: the same checks, and HOLD resumes at BAND_CHECK |
+| ref_stop_reset, ref_stop_ldo_wait, ref_stop_cal_fail | typical; every band above 6.3 GHz for CAL_FAIL | a 2 µs stop where no clk_wd runs: no code change and no pump on during the stop; lock within 20 µs of the return, or CAL_FAIL kept with every output parked |
+| two_disturbances | oscillator stopped 12 µs in LOCKED, twice | each relocks through the retried band search, and retried is clear 3 µs after each lock |
+| silent_vco | VCO never starts | CAL_FAIL within 3 µs of band search, en_div never high, no loop state entered |
 | silent_in_search | VCO stops 0.5 µs into band search | every window reads zero and CAL_FAIL follows |
+| silent_vco_free, silent_in_search_free | as above, divider free-running at 0.91 GHz on a still tank | the same, except that the windows read the free-running count |
 | no_lock | K_VCO 50 MHz/V, nearest band 20 MHz off | two acquisition timeouts, then CAL_FAIL, never locked |
 | late_vco | VCO starts 0.5 µs after ldo_ok | lock within 20 µs |
 | band_tie | bands 5, 6, 7 at 5.907, 5.966, 6.026 GHz | band search chooses band 6 or 7, then locks |
-| out_of_range | every band above 6.3 GHz | CAL_FAIL, no pump or gate enabled |
+| out_of_range | every band above 6.3 GHz | CAL_FAIL, no pump, gate or divider enabled |
 | band_step_locked | every band moved up by two codes 2 µs into LOCKED | LOCKED left within 5 µs, relock within 20 µs |
 | tail_shift | nearest band 62 MHz off, trim moves the VCO 140 MHz further | the re-check moves the band, then lock |
 | skew_sweep | clk_wd delayed through clk_ctl's edge, -0.3 to +0.3 ns | LOCKED holds throughout |
 | registers | typical | reset values, writes and read-back, status, codes and count in lock, forced codes, run cleared |
+
+Every case also fails if en_div rises before amp_ok has ever risen.
 
 Run it by hand with
 
@@ -161,6 +178,16 @@ parameter set for the model bench. `verilator --lint-only -Wall rtl/*.sv --top-m
 mimlock_logic` is clean, and `yosys -p "read_slang rtl/*.sv --top mimlock_logic; synth"`
 maps it with no latch.
 
-In the `signoff sim` run of the logic bench at tt every case passed, with 13.00 reference
-periods from the last reference edge to the flag (ref_stop_aligned), no code change, no
-pump enabled after the flag and no unknown output after reset, in 55.6 CPU seconds.
+In the `signoff sim` run of the logic bench on the logic branch (21 Dec 2026, 17:37 UTC, on
+the parameter files written at 17:37 from that day's model bench runs) every case passed, with
+13.00 reference periods from the last reference edge to the flag (ref_stop_aligned), no code
+change, no pump enabled after the flag and no unknown output after reset, in 102.1 CPU
+seconds. The trim kept tail 0 on the tt, slow and fast fits, whose threshold lies below every
+code's amplitude. The same bench with the sequencer as it was before these changes failed 32
+cases.
+
+To write a parameter file from a model bench run, give the run's saved fits:
+
+    MIMLOCK_CORNER=tt build/venv/bin/python benches/model.py --fits build/signoff/mimlock.sim.model/spec/model/tt/params.json --write-params tests/cases/logic/tt.params --run "signoff sim ... model --corner tt"
+
+or add `--write-params FILE` to a whole model bench run.

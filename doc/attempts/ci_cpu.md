@@ -49,3 +49,19 @@ Measure the spread of the sum over more than one whole run before changing the b
 Try fewer workers in the benches that are not on the critical path (vco, model, pdcp_linear),
 so that the number of ngspice processes stays near the number of cores. Shorten the divider
 deck's start-up to what its slowest corner needs.
+
+## Model bench at the picked codes
+
+The model bench now runs its oscillator fits at the codes that model/codes.py `pick` chooses:
+the band table at tail 7, then the trim table at the searched band (seven codes), then any band
+the re-check asks for, then the tuning, pump, start-up, regulator and filter runs at the pick.
+The fits take their worker count from `MODEL_WORKERS`, else from the machine's cores (at most
+four). Run with one worker by `signoff sim` on the logic branch (21 Dec 2026), the whole bench
+took 535 CPU seconds at tt, 531 and then 649 at slow in two runs, and 604 at fast, against
+about 14 CPU minutes a corner in the CI run of commit 84d67cd and the plan's 6. The parts, from
+the run folders' times at one worker: band table 108 s (tt) and 130 s (slow), trim table 48 s
+and 59 s, pump 45 s and 60 s, tuning and pushing 35 s and 49 s, start from a small kick 26 s
+at slow (with the 40 ns run of the first tt run 42 s; fast needs a second run at 40 steps a
+cycle, about 38 s more), the other block fits under 30 s each, and the noise budget about
+180 s. No fit is computed twice. The bench stays above the plan's 6 CPU minutes;
+the next cut would be fewer steps a cycle in the band table, from a recorded check against 40.
