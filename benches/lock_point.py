@@ -28,6 +28,7 @@ PRELOAD_V = 1.0
 # from a kick at its running swing and the regulator from its running load, so the last nanosecond and a half
 # is read at the level that a 1.28 us count window would see.
 TRIAL_RUN, TRIAL_WINDOW, TRIAL_STEPS = 3.0e-9, 1.2e-9, 32
+RETRY_STEPS = 40
 TUNE_OHM = 100
 AMP_OK_SHARE = 0.5
 
@@ -254,12 +255,18 @@ class Trials:
         if self.preload is None:
             # The first code runs twice: once to find the running oscillator's extra load on the regulator
             spice.run(self.folder / f"{label}_load", "trial", trial_deck(self.vdd, band, tail, tune, 0.0, nodeset=self.nodeset))
-            self.preload = read_trial(self.folder / f"{label}_load" / "trial.dat", self.vdd)["extra_a"]
+            self.preload = max(0.0, read_trial(self.folder / f"{label}_load" / "trial.dat", self.vdd)["extra_a"])
             self.log(f"{self.name}: the running oscillator draws {self.preload * 1e3:.3f} mA over its operating point")
-        spice.run(self.folder / label, "trial", trial_deck(self.vdd, band, tail, tune, self.preload, nodeset=self.nodeset))
+        try:
+            spice.run(self.folder / label, "trial", trial_deck(self.vdd, band, tail, tune, self.preload, nodeset=self.nodeset))
+        except spice.SpiceError as error:
+            # A run that stops on a vanishing step goes again once at a finer fixed step
+            self.log(f"{self.name}: band {band}, tail {tail} again at {RETRY_STEPS} steps a cycle: {error}")
+            spice.run(self.folder / label, "trial", trial_deck(self.vdd, band, tail, tune, self.preload, RETRY_STEPS, self.nodeset))
         result = read_trial(self.folder / label / "trial.dat", self.vdd)
         result["extra_a"] += self.preload
-        self.preload = result["extra_a"]
+        # A conductance cannot stand for a load that falls when the tank starts, so the preload stays at zero or above
+        self.preload = max(0.0, result["extra_a"])
         self.found[key] = result
         self.log(f"{self.name}: band {band:2d}, tail {tail}, vctrl {result['vctrl_v']:.3f} V: "
                  f"{result['f_hz'] / 1e9:.4f} GHz, count {codes.window_count(result['f_hz'])}, swing {result['swing_v']:.3f} V, "
