@@ -65,3 +65,14 @@ at slow (with the 40 ns run of the first tt run 42 s; fast needs a second run at
 cycle, about 38 s more), the other block fits under 30 s each, and the noise budget about
 180 s. No fit is computed twice. The bench stays above the plan's 6 CPU minutes;
 the next cut would be fewer steps a cycle in the band table, from a recorded check against 40.
+
+## Attempt 3 (branch of 2026-12-21 evening, not run as a whole)
+
+The loop and settling benches no longer load each other, choose their codes by the sequencer's
+rules from short oscillator runs, and take their worker counts from the machine's cores. The
+settling bench's deck lost c2c, which cmlbuf C now feeds. Estimated from single bench runs on a
+loaded machine: loop 27 CPU minutes at tt (1631.7 s on the first loop's blocks, 2108.4 s on the
+AC-coupled core), settling 21 (1252.0 s), and with the other benches' own figures about 95 CPU
+minutes a corner and 51 for the faults, so about 5.7 CPU hours in all. The code choice costs
+about 4 minutes a corner in each of the two benches, because on these blocks the trim visits every
+tail code down to 0. No whole `signoff run` was made, so these are estimates, not CI figures.
