@@ -66,7 +66,7 @@ cycle, about 38 s more), the other block fits under 30 s each, and the noise bud
 180 s. No fit is computed twice. The bench stays above the plan's 6 CPU minutes;
 the next cut would be fewer steps a cycle in the band table, from a recorded check against 40.
 
-## Attempt 3 (branch of 2026-12-21 evening, not run as a whole)
+## Attempt 3 (2026-12-21, not run as a whole)
 
 The loop and settling benches no longer load each other, choose their codes by the sequencer's
 rules from short oscillator runs, and take their worker counts from the machine's cores. The
