@@ -18,9 +18,18 @@ run on commit 1c2b3b4 with the blocks of 496125a, 17:45-17:55 UTC).
 
 ## Cause
 
-Not found yet. vctrl moved the wrong way to explain the fall, and vddvco's dip of 13 mV times the
-core's +42 MHz/V of pushing gives about half a megahertz. The fall takes about 20 ns, which is
-the order of the AC-coupled gates' bias time constant (5 kohm with 1.0-1.35 pF) and of the core's
-common-mode loop, so the likeliest cause is that the oscillator run's averages do not start those
-nodes at their running levels in the whole deck. A run of the whole deck with the pump off, every
-node saved, would show which node moves.
+Not shown yet. vctrl moved the wrong way to explain the fall, and the core's static pushing of
++42 MHz/V turns vddvco's 13 mV dip into about half a megahertz. The frequency, though, follows
+vddvco in time: both fall for 20-25 ns after the start and come back together by 50 ns. In the
+whole deck en_div rises 20-70 ps after the start and turns on div2cml's tail, while the
+oscillator run that gives the deck its starting state runs with en_div low. A disturbance of
+cgm_bias's outputs when the divider's tail turns on would move both vref, which the regulator
+follows, and vbn, whose gain the vco bench puts at +1314 MHz/V, so that 45 mV on vbn would give
+the 60 MHz seen. Neither vref nor vbn was saved in the run, so this is not yet checked.
+
+## Next
+
+Save vref, vbn and ib_cml in a 30 ns whole-deck run with the pump off. If they move when en_div
+rises, run the oscillator run with the divider chain enabled, so that the deck starts from the
+bias block's running state, or hold div2cml's tail mirror so that its enable does not kick the
+ib_cml line.
