@@ -18,18 +18,22 @@ run on commit 1c2b3b4 with the blocks of 496125a, 17:45-17:55 UTC).
 
 ## Cause
 
-Not shown yet. vctrl moved the wrong way to explain the fall, and the core's static pushing of
-+42 MHz/V turns vddvco's 13 mV dip into about half a megahertz. The frequency, though, follows
-vddvco in time: both fall for 20-25 ns after the start and come back together by 50 ns. In the
-whole deck en_div rises 20-70 ps after the start and turns on div2cml's tail, while the
-oscillator run that gives the deck its starting state runs with en_div low. A disturbance of
-cgm_bias's outputs when the divider's tail turns on would move both vref, which the regulator
-follows, and vbn, whose gain the vco bench puts at +1314 MHz/V, so that 45 mV on vbn would give
-the 60 MHz seen. Neither vref nor vbn was saved in the run, so this is not yet checked.
+The stepped run was repeated for 30 ns with the bias lines saved (the same deck with more nodes
+saved, hand run at tt, 18:01-18:05 UTC). vref stayed at 0.601 V, ib_cml at 0.684 V and vvar at
+0.888-0.890 V, but vbn rose steadily from 0.6592 to 0.6782 V over 27.5 ns while the frequency fell
+from 5.9992 to 5.9410 GHz and vddvco from 1.0054 to 0.9924 V. The core's NMOS gates are AC-coupled
+to the tank and biased from vbn through their rppd resistors, so the gates' rectified swing flows
+into the vbn line, and vbn's two-stage filter (104 kohm and 5.4 pF a stage, about 0.56 us each)
+carries it to its running level over microseconds. The oscillator run of 30 ns that starts the
+whole deck leaves vbn far from that level, and the deck goes on drifting: more core current as vbn
+rises, vddvco sagging under it, and the frequency falling about 3 GHz for each volt of vbn, more
+than the vco bench's static +1.31 GHz/V, because vddvco falls at the same time.
 
 ## Next
 
-Save vref, vbn and ib_cml in a 30 ns whole-deck run with the pump off. If they move when en_div
-rises, run the oscillator run with the divider chain enabled, so that the deck starts from the
-bias block's running state, or hold div2cml's tail mirror so that its enable does not kick the
-ib_cml line.
+Start vbn's filter nodes at their running level, as the bench starts the varactor nodes: measure in
+short runs how far vbn moves from the kick and extrapolate its settling with the filter's own time
+constants, or run the bias block's filter to its running level in a cheaper run of the oscillator
+alone. The settling of vbn over microseconds after the core starts also moves the oscillator by
+tens of megahertz in the chip, after band search has started; that is a question for the core's
+bias, not for the bench.
