@@ -22,8 +22,9 @@ The stepped run was repeated for 30 ns with the bias lines saved (the same deck 
 saved, hand run at tt, 18:01-18:05 UTC). vref stayed at 0.601 V, ib_cml at 0.684 V and vvar at
 0.888-0.890 V, but vbn rose steadily from 0.6592 to 0.6782 V over 27.5 ns while the frequency fell
 from 5.9992 to 5.9410 GHz and vddvco from 1.0054 to 0.9924 V. The core's NMOS gates are AC-coupled
-to the tank and biased from vbn through their rppd resistors, so the gates' rectified swing flows
-into the vbn line, and vbn's two-stage filter (104 kohm and 5.4 pF a stage, about 0.56 us each)
+to the tank and biased from vbn through their rppd resistors, so any DC current that the gates'
+swing rectifies flows into the vbn line (this run does not separate that path from others), and
+vbn's two-stage filter (104 kohm and 5.4 pF a stage, about 0.56 us each)
 carries it to its running level over microseconds. The oscillator run of 30 ns that starts the
 whole deck leaves vbn far from that level, and the deck goes on drifting: more core current as vbn
 rises, vddvco sagging under it, and the frequency falling about 3 GHz for each volt of vbn, more
