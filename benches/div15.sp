@@ -34,7 +34,7 @@ cwire o 0 5f
 * Shunt every node with 10 Mohm, so that the dynamic nodes have a path to ground at the
 * operating point.
 .options method=trap rshunt=1e7
-.tran {tper/50} {200*tper}
+.tran {tper/50} {150*tper}
 
 .control
 run

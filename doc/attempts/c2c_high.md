@@ -12,3 +12,7 @@ The hand runs use the divider bench's circuit (cgm_bias, cmlbuf B from the 0.45 
 | 4 | attempt 2 with a 2.5 um NMOS, as built | 24.30 % to 76.29 % of VDD, 54.48 % | c2c bench, slow |
 
 The row stays unmet at the slow corner with the design as built at 76.29 % (c2c bench, slow). Attempt 2's hand run, over fewer cycles and without div4 and the pfd on the divider, read 78 %. A first divider stage that takes a current-mode clock would move the conversion to 3.5 GHz, where an inverter has four delays in each half period.
+
+## Behind the current-mode divide-by-2
+
+With div2cml ahead of it, c2c runs at half the oscillator frequency, 3.5 GHz at a 7 GHz oscillator. It now has a DC-coupled differential pair with a PMOS mirror, an AC-coupled self-biased inverter and an output inverter, and is loaded by div15. The c2c bench now measures that circuit. Hand runs of the bench at 7 GHz, measured from 7 ns, gave ck from 1.0 % to 99.2 % of VDD with a 56.1 % duty cycle at the slow corner, and from -1.6 % to 103.3 % with 48.3 % at ss and -20 C.

@@ -10,3 +10,7 @@ The low level fails at the slow corner for the reason given for the high level: 
 | 4 | attempt 2 with a 2.5 um NMOS, as built | 24.30 % of VDD | c2c bench, slow |
 
 The DC-coupled inverter of attempt 1 reached the low rail only because its input sat above the inverter's threshold, which is also why ck was high for 24 % of the period and the duty row failed. The row stays unmet at the slow corner in the design as built at 24.30 % (c2c bench, slow).
+
+## Behind the current-mode divide-by-2
+
+With div2cml ahead of it, c2c runs at half the oscillator frequency, 3.5 GHz at a 7 GHz oscillator. It now has a DC-coupled differential pair with a PMOS mirror, an AC-coupled self-biased inverter and an output inverter, and is loaded by div15. The c2c bench now measures that circuit. Hand runs of the bench at 7 GHz, measured from 7 ns, gave ck from 1.0 % to 99.2 % of VDD with a 56.1 % duty cycle at the slow corner, and from -1.6 % to 103.3 % with 48.3 % at ss and -20 C.

@@ -13,3 +13,14 @@ The clock sets the limit first. Behind c2c, whose ck swings only from 24 % to 76
 Beside these, about twenty sizings of div2's loop were run from a clean clock at the slow corner, and none toggled at 7.0 GHz. The c2c stage variants tried for a full-swing ck are listed in the attempts on c2c_high.
 
 The row stays unmet at the slow corner with its best figure, 48.93 at 5.5 GHz and no count above it (divider bench, slow). The case for a current-mode divide-by-2 ahead of div30, with the fixes the plan's review found it needs, is in "Case for a CML divide-by-2 in front of div30".
+
+## The current-mode front stage
+
+A two-level CML divide-by-2 (div2cml) now takes the oscillator from its own buffer, cmlbuf C, and c2c converts its 2.75 to 3.5 GHz output for a divide-by-15 of the three div23 cells. This departs from the specification's TSPC divider for the reason above. The bench drives cmlbuf C from the same tank stand-in, loads the chain with div4 and the pfd's flip-flop clock input, places estimated wire loads on every divider node and counts a window of 20 output periods.
+
+| attempt | what was tried | slow corner figure | run |
+|---|---|---|---|
+| 4 | div2cml, the new c2c and div15 with the div23 cells as before | 30.013 at 7.0 GHz, but the first cell's m_bar spent 94.6 % of a clock period at mid-level and div15 counted 15 only to 3.725 GHz | hand runs, slow |
+| 5 | attempt 4 with the modulus output stage at 0.8 um, its precharged stage at 1.2 um, the toggle stage's discharge paths at 1.6 and 2 um | 30.011 to 30.014 from 5.5 to 7.0 GHz | divider bench, slow, signoff sim at commit f5bb60b |
+
+The row is met at slow and tt with attempt 5 (30.009 to 30.011 at tt, same bench).

@@ -26,3 +26,7 @@ A CML divide-by-2 clocked from cmlbuf B moves the rail-to-rail conversion to 3.5
 ## What it leaves open
 
 div30's port list stays the same if the stage is placed inside it, but c2c's input moves from cmlbuf B to the new stage, so the top level and the divider bench change. The power budget grows by the buffer and the latch tails, about 5 mW in all. The ratio row divider_counts and the c2c rows keep their limits and would then measure the new chain.
+
+## Built
+
+The stage is now built as div2cml, with cmlbuf C, a c2c with a differential first stage, and div15 in place of div30 (divider, divider_still, div15 and c2c benches). The TSPC div2 is no longer in the divider.
