@@ -39,7 +39,7 @@ cw_ck ck 0 2f
 * while en_div is low, and with 100 Mohm the operating point failed at the slow corner. Merge
 * breakpoints closer than 10 fs, which otherwise can stop a run on a vanishing step.
 .options method=trap rshunt=1e7 minbreak=1e-14
-.tran {tstep} 10n 0 {tstep}
+.tran {tstep} 12n 0 {tstep}
 
 .control
 run

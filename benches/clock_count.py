@@ -15,10 +15,10 @@ NOMINAL_RATIO = 30
 WINDOW_CYCLES = 20 * NOMINAL_RATIO
 CELL_NODES = ["a_bar", "a_dyn", "m_latch", "m_bar", "mo"]
 # The chain is enabled at 0.25 ns. div2cml holds its set state for about 3 ns while its clock
-# bias charges, and the first output edge comes 10 to 14 ns after the start. Open the window at
-# 10 ns, so that the start-up is not counted as a period.
+# bias charges, ck settles by about 8 ns at the slow corner, and the first output edge comes 10 to
+# 14 ns after the start. Open each window after that, so that the start-up is not counted.
 DIVIDER_START = 10e-9
-LEVELS_START = 7e-9
+LEVELS_START = 9e-9
 STILL_START = 1e-9
 MID_LOW = 0.25
 MID_HIGH = 0.75
