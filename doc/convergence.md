@@ -11,6 +11,7 @@ prints. The runs below were made by hand with `signoff sim` at the typical corne
 | pdcp_linear (sampler and pump) | 50 | 111 (1.5 ps) | 0.3 mV held, 0.1 % charge |
 | sspd (sampler deck) | 50 | 111 (1.5 ps) | 0.1 % in the slope, 0.04 % in the held amplitude |
 | vco, model oscillator runs | 50 and 40 | not checked again | |
+| divider (steps of its own clock, slow, 7 GHz) | 40 | 80 and 25 | 0.0001 in the ratio, none in the mid-level and slack figures |
 
 ## Loop bench
 
@@ -72,3 +73,16 @@ in the CI run of commit 76d82d6. Its phase sweep now runs in two parts side by s
 four lead periods; against the single sweep of that CI run, Gm moved from 6.468 to 6.479 uS and
 the error at 0.3 V from 2.42 to 2.70 % at tt, both at 1.5 ps. The sspd deck at 50 steps gave a slope amplitude of 0.3366 V and
 a held amplitude of 0.3182 V at tt, against 0.3363 V and 0.3181 V at 1.5 ps.
+
+## Divider bench
+
+The divider bench takes 40 steps a cycle of its own clock, fclk. It was run at the slow corner
+at 7 GHz with 40 steps (`signoff sim`, commit f5bb60b) and by hand with 80 and 25 steps on the
+same circuit.
+
+| figure | 80 steps | 40 steps | 25 steps |
+|---|---|---|---|
+| div_ratio | 30.0135 | 30.0135 | 30.0134 |
+| div_mid_level_pct | 18.7 | 18.7 | 18.7 |
+| div_modulus_slack_pct | 44.6 | 44.6 | 44.6 |
+| ngspice elapsed time (s) | 373 | 174 | 165 |
