@@ -6,7 +6,7 @@ xpen en_bar en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xnen en_bar en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * differential first stage, DC-coupled from div2cml
-xn1p xd inp tail vss sg13_lv_nmos w=4u l=0.13u ng=2   $ 4 um: switches the tail with div2cml's 0.3 V of swing
+xn1p xd inp tail vss sg13_lv_nmos w=4u l=0.13u ng=2   $ 4 um: switches the tail with div2cml's 0.4 V of swing
 xn1n x inn tail vss sg13_lv_nmos w=4u l=0.13u ng=2   $ 4 um: loads inn like inp
 xntail tail en vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1   $ 1.5 um: about 200 uA at tt, off while en is low
 xp1d xd xd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2   $ 4 um: mirror diode, pole far above 3.5 GHz
@@ -17,7 +17,7 @@ xp1m x xd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2   $ 4 um: copies the inp side o
 xcf x f cap_cmim w=5u l=5u   $ 40 fF: about 0.8 of the swing on x reaches the inverter gate
 xrf g f vss rppd w=0.5u l=40u b=0   $ 21 kohm: self-bias with a corner near 200 MHz
 xp2 g f vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2   $ 3 um: threshold near mid-rail
-xn2 g f vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1   $ 1 um: as above
+xn2 g f vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1   $ 1.5 um: as above
 
 * Hold f low while disabled, so ck rests at 0 V.
 xnhold f en_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ 0.5 um: holds f against the 21 kohm feedback

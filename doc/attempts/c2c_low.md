@@ -13,4 +13,4 @@ The DC-coupled inverter of attempt 1 reached the low rail only because its input
 
 ## Behind the current-mode divide-by-2
 
-With div2cml ahead of it, c2c runs at half the oscillator frequency, 3.5 GHz at a 7 GHz oscillator. It now has a DC-coupled differential pair with a PMOS mirror, an AC-coupled self-biased inverter and an output inverter, and is loaded by div15. The c2c bench now measures that circuit. Hand runs of the bench at 7 GHz, measured from 7 ns, gave ck from 1.0 % to 99.2 % of VDD with a 56.1 % duty cycle at the slow corner, and from -1.6 % to 103.3 % with 48.3 % at ss and -20 C.
+With div2cml ahead of it, c2c runs at half the oscillator frequency, 3.5 GHz at a 7 GHz oscillator. It now has a DC-coupled differential pair with a PMOS mirror, an AC-coupled self-biased inverter and an output inverter, and is loaded by div15. The c2c bench now measures that circuit from 9 ns, after ck has settled. At the slow corner ck reaches 96.51 % of VDD high and 0.08 % low with a 46.09 % duty cycle (c2c bench, signoff sim at commit 3d552e0), and at ss and -20 C 102.04 %, -1.43 % and 47.99 % (c2c bench at the crossing, signoff sim with the crossings configuration, same circuit). The row is met at tt, slow and fast.
