@@ -19,7 +19,7 @@ CELL_NODES = ["a_bar", "a_dyn", "m_latch", "m_bar", "mo"]
 # 14 ns after the start. Open each window after that, so that the start-up is not counted.
 DIVIDER_START = 10e-9
 LEVELS_START = 9e-9
-STILL_START = 1e-9
+STILL_START = 0.0
 MID_LOW = 0.25
 MID_HIGH = 0.75
 
