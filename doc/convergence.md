@@ -12,6 +12,7 @@ prints. The runs below were made by hand with `signoff sim` at the typical corne
 | sspd (sampler deck) | 50 | 111 (1.5 ps) | 0.1 % in the slope, 0.04 % in the held amplitude |
 | vco, model oscillator runs | 50 and 40 | not checked again | |
 | code choice (oscillator runs of the top level in the loop and settling benches) | 32 | 40 | 5.4 MHz, a tenth of a count |
+| divider (steps of its own clock, slow, 7 GHz) | 40 | 80 and 25 | 0.0001 in the ratio, none in the mid-level and slack figures |
 
 ## Loop bench
 
@@ -83,3 +84,16 @@ at 32 steps over 3 ns (hand runs on the working tree of 2026-12-21, before the A
 count of the band counter is 46.9 MHz, so the coarser step moves a count by about a tenth. At 25
 steps the run stopped with a time step too small. amp_ok rose 1.5 ns after the kick at tail 7 in
 a 5 ns run.
+
+## Divider bench
+
+The divider bench takes 40 steps a cycle of its own clock, fclk. It was run at the slow corner
+at 7 GHz with 40 steps (`signoff sim`, commit f5bb60b) and by hand with 80 and 25 steps on the
+same circuit.
+
+| figure | 80 steps | 40 steps | 25 steps |
+|---|---|---|---|
+| div_ratio | 30.0135 | 30.0135 | 30.0134 |
+| div_mid_level_pct | 18.7 | 18.7 | 18.7 |
+| div_modulus_slack_pct | 44.6 | 44.6 | 44.6 |
+| ngspice elapsed time (s) | 373 | 174 | 165 |
