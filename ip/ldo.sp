@@ -54,8 +54,8 @@ xmgd gate en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ switch, turns the pass dev
 xmxd stage1 en_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ switch, gate line only
 
 * compensate the loop
-xrc stage1 stage1_zero vss rppd w=1u l=10u b=0 $ 2.6 kohm: zero near 17 MHz
-xcx stage1_zero vss cap_cmim w=49.5u l=49.5u $ 3.7 pF dominant pole: with the fast loop in place, 7.3 pF left vddvco 1.5 to 1.7 mV from its final value after ldo_ok at slow
+xrc stage1 stage1_zero vss rppd w=1u l=10u b=0 $ 2.6 kohm: zero near 24 MHz
+xcx stage1_zero vss cap_cmim w=41.5u l=41.5u $ 2.6 pF dominant pole: the main loop settles the start-up ramp alone, and 7.3 pF left vddvco 1.5 to 1.7 mV off at ldo_ok at slow, 3.7 pF 1.0 mV at ff, 1.14 V and 105 C
 
 * feed back through the divider
 xcfb vddvco feedback cap_cmim w=31.5u l=31.5u $ 1.5 pF: phase lead; 6 pF held vddvco low for 1 us at start-up
