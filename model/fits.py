@@ -816,8 +816,7 @@ def fit(folder, vdd=None, workers=WORKERS, log=print):
                 run_points(pool, [point], f"check{band}_", allow_dead=True)
             return measured[point]["f_hz"]
 
-        picked = codes.pick(frequency, lambda band, tail: measured[(band, tail, PRESET_V, 0.0)]["amplitude_v"] > threshold
-                            if band == searched else False)
+        picked = codes.pick(frequency, lambda band, tail: measured[(band, tail, PRESET_V, 0.0)]["amplitude_v"] > threshold)
         band, tail = picked.band, picked.tail
         log(f"fits: codes as the sequencer picks them: {picked.describe()}")
         centre = measured[(band, tail, PRESET_V, 0.0)]
