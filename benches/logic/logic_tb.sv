@@ -108,6 +108,10 @@ module logic_tb;
 
   always @(negedge en_out) en_out_fell_at = now_s();
 
+  // Handing over must not cut a helper-pump pulse short; ref_lost and a timeout may
+  int pulses_cut = 0;
+  always @(negedge fllcp.enabled) if ((up || dn) && dut.state == HANDOVER && !dut.ref_lost) pulses_cut++;
+
   // en_div may rise only once the oscillator has shown its amplitude
   bit amp_seen = 1'b0;
   int en_div_early = 0;
@@ -894,6 +898,7 @@ module logic_tb;
 
     if (en_out_outside != 0) fail($sformatf("en_out high outside LOCKED at %0d clk_ctl edges", en_out_outside));
     if (en_div_early != 0) fail("en_div rose before amp_ok was ever seen");
+    if (pulses_cut != 0) fail($sformatf("the handover disabled the helper pump during %0d PFD pulses", pulses_cut));
     if (en_out_late != 0) fail($sformatf("%0d exits from LOCKED with en_out still high", en_out_late));
     if (failures == 0) $display("case %s: pass", case_name);
     $display("sim_us = %.3f", now_s() * 1e6);

@@ -167,7 +167,10 @@ that the locked band and tail equal `model/codes.py` `pick` on the same paramete
 | skew_sweep | clk_wd delayed through clk_ctl's edge, -0.3 to +0.3 ns | LOCKED holds throughout |
 | registers | typical | reset values, writes and read-back, status, codes and count in lock, forced codes, run cleared |
 
-Every case also fails if en_div rises before amp_ok has ever risen.
+Every case also fails if en_div rises before amp_ok has ever risen, or if the handover
+disables the helper pump while a PFD pulse is high. fllcp latches its enable while the
+reference is low, and the model's fllcp does the same; without the latch the cold start cases
+fail this check.
 
 Run it by hand with
 
