@@ -8,7 +8,7 @@ lowest tail code with amp_ok, so the figures follow peakdet's threshold.
 | attempt | operating point | figures that miss | run |
 |---|---|---|---|
 | 1 | fixed tail 4, lock band nearest 6 GHz | none (loop_bw_kvco_high 3.34 MHz at slow, loop_bw_duty55 5.70 MHz at fast, phase_margin_spread 55.8 deg at slow) | CI run of commit 84d67cd |
-| 2 | the pick: tail 0 at every corner (band 8 at tt, band 6 at slow, band 10 at fast) | slow: loop_bw_kvco_low 7.99 MHz, loop_bw_kvco_high 6.06 MHz, phase_margin_spread 41.7 deg; fast: loop_bw_duty55 6.37 MHz | model bench by `signoff sim`, logic branch, 21 Dec 2026 16:30 (slow) and 16:53 (fast) UTC |
+| 2 | the pick: tail 0 at every corner (band 8 at tt, band 6 at slow, band 10 at fast) | slow: loop_bw_kvco_low 7.99 MHz, loop_bw_kvco_high 6.06 MHz, phase_margin_spread 41.7 deg; fast: loop_bw_duty55 6.37 MHz | model bench by `signoff sim`, logic branch, 21 Dec 2026, runs started 17:04 (slow) and 17:16 (fast) UTC |
 
 At tail 0 the swing is smallest (0.572 V differential peak at slow, 0.695 V at tt, 0.766 V at
 fast), and the oscillator's gain rises there: at slow the tuning curve at band 6 gives
