@@ -46,6 +46,13 @@ clb_n bufn vss 120f
 clc_p outc_p vss 40f
 clc_n outc_n vss 40f
 
+* Average each pair's two gates through noiseless resistors. The common part moves the pair's bias,
+* while the difference belongs to the oscillator's own noise.
+rngate1 xvco.ngate1 ngate_mean 1g noisy=0
+rngate2 xvco.ngate2 ngate_mean 1g noisy=0
+rpgate1 xvco.pgate1 pgate_mean 1g noisy=0
+rpgate2 xvco.pgate2 pgate_mean 1g noisy=0
+
 .control
 op
 let vbn_v = v(vbn)
@@ -53,21 +60,21 @@ let vsg_p_v = v(vddvco) - v(xvco.pgate1)
 echo vbn_v = $&vbn_v
 echo pmos_vsg_v = $&vsg_p_v
 
-* supply rejection at 1 MHz at the NMOS gate and across the PMOS gate and source
+* supply rejection at 1 MHz at the NMOS gates and across the PMOS gates and source
 ac lin 1 1meg 1meg
-let vbn_psrr_db = -db(v(xvco.ngate1))
-let pgate_psrr_db = -db(v(vddvco) - v(xvco.pgate1))
+let vbn_psrr_db = -db(v(ngate_mean))
+let pgate_psrr_db = -db(v(vddvco) - v(pgate_mean))
 let vddvco_psrr_db = -db(v(vddvco))
 echo vbn_psrr_db = $&vbn_psrr_db
 echo pgate_psrr_db = $&pgate_psrr_db
 echo vddvco_psrr_db = $&vddvco_psrr_db
 
 * noise power averaged over 1-20 MHz
-noise v(xvco.ngate1) vsup lin 39 1meg 20meg
+noise v(ngate_mean) vsup lin 39 1meg 20meg
 setplot noise2
 let vbn_noise_nv_rthz = onoise_total / sqrt(19e6) * 1e9
 echo vbn_noise_nv_rthz = $&vbn_noise_nv_rthz
-noise v(vddvco, xvco.pgate1) vsup lin 39 1meg 20meg
+noise v(vddvco, pgate_mean) vsup lin 39 1meg 20meg
 setplot noise4
 let pgate_noise_nv_rthz = onoise_total / sqrt(19e6) * 1e9
 echo pgate_noise_nv_rthz = $&pgate_noise_nv_rthz

@@ -188,9 +188,9 @@ def deck(points, vdd, nodeset=None):
     return text + ".endc\n.end\n"
 
 
-def pole_deck(point, vdd, nodeset=None):
-    """One run at a point's codes with a small vctrl step, for the tuning path's time constant."""
-    low, high = POLE_TUNES
+def pole_deck(point, vdd, nodeset=None, step=True):
+    """One run at a point's codes with a small vctrl step, for the tuning path's time constant; without step, the same run held."""
+    low, high = POLE_TUNES if step else (POLE_TUNES[0], POLE_TUNES[0])
     text = preamble("Oscillator tuning path step")
     source = f"vtune vctrl_src 0 pwl(0 {low} {POLE_EDGE:.4e} {low} {POLE_EDGE + 20e-12:.4e} {high})\nrtune vctrl_src vctrl 100\n"
     text += circuit(vdd, source).replace(".param band=8 tail=7", f".param band={point.band} tail={point.tail}")
@@ -327,13 +327,24 @@ def pushing(low, high):
     return (f_high - f_low) / (v_high - v_low)
 
 
-def tuning_pole(edges, step_time):
-    """Pole of the tuning path in Hz from rising edges around a vctrl step, by a one-pole fit of the cycle frequency."""
+def tuning_pole(edges, step_time, held=None):
+    """Pole of the tuning path in Hz from rising edges around a vctrl step, by a one-pole fit of the cycle frequency.
+
+    With the edges of the same run held, their cycle frequency is taken off first, so that the core's
+    own settling after the kick does not enter the fit.
+    """
     edges = np.asarray(edges, dtype=float)
     if len(edges) < 20:
         raise measure.MeasureError(f"{len(edges)} edges are too few for the step response")
     middle = (edges[1:] + edges[:-1]) / 2
     cycle = 1 / np.diff(edges)
+    if held is not None:
+        held = np.asarray(held, dtype=float)
+        if len(held) < 20 or held[0] > middle[0] or held[-1] < middle[-1]:
+            raise measure.MeasureError("the held run does not cover the stepped run's edges")
+        held_middle = (held[1:] + held[:-1]) / 2
+        drift = np.interp(middle, held_middle, 1 / np.diff(held))
+        cycle = cycle - drift + drift[middle < step_time][-10:].mean()
     before = cycle[middle < step_time]
     after = middle >= step_time
     if len(before) < 5 or after.sum() < 15:
@@ -478,7 +489,9 @@ def main():
     biases = [Point(band, tail, PRESET, vbn_offset=step) for step in (-VBN_STEP, VBN_STEP)]
     # The varactors see the most voltage at the ends of vctrl's reach and at the largest swing.
     reach = [Point(code, codes.TOP_TAIL, tune) for code in (CODES[0], CODES[-1]) for tune in (0.0, vdd)]
-    (pole_place,) = runner.run(sweep + pushes + biases + reach, [("pole", pole_deck(Point(band, tail, PRESET), vdd, start))])
+    pole_point = Point(band, tail, PRESET)
+    pole_place, held_place = runner.run(sweep + pushes + biases + reach, [("pole", pole_deck(pole_point, vdd, start)),
+                                                                           ("held", pole_deck(pole_point, vdd, start, step=False))])
     failed = [point.label() for point in sweep + pushes + biases + reach if isinstance(runner.results[point], measure.MeasureError)]
     if failed:
         raise measure.MeasureError(f"{len(failed)} points did not oscillate steadily: {'; '.join(failed)}")
@@ -496,9 +509,12 @@ def main():
     for f, supply in supplies:
         print(f"  vddvco {supply:.4f} V: {f / 1e9:.4f} GHz", flush=True)
     gain = vbn_gain(*[(runner.get(point)[0], point.vbn_offset) for point in biases])
-    time, wave = measure.read_wrdata(pole_place / "pole.dat", ["p", "n", "c"])
-    edges = measure.crossings(time, wave["p"] - wave["n"], 0.0, +1)
-    pole = tuning_pole(edges[edges > 0.5e-9], POLE_EDGE)
+    runs = []
+    for place in (pole_place, held_place):
+        time, wave = measure.read_wrdata(place / "pole.dat", ["p", "n", "c"])
+        edges = measure.crossings(time, wave["p"] - wave["n"], 0.0, +1)
+        runs.append(edges[edges > 0.5e-9])
+    pole = tuning_pole(runs[0], POLE_EDGE, held=runs[1])
 
     whole, low_gain, high_gain = gains(table[band])
     print(f"lock_code = {band}")

@@ -30,7 +30,7 @@ xma2 vbp vbn ct vss sg13_lv_nmos w=8u l=0.5u ng=2   $ matches the other input
 xma3 da da vddvco vddvco sg13_lv_pmos w=16u l=0.5u ng=4   $ 16 um: low source-gate voltage keeps the pair in saturation at ss and -20 C
 xma4 vbp da vddvco vddvco sg13_lv_pmos w=16u l=0.5u ng=4   $ matches the diode
 xmsh cm da vddvco vddvco sg13_lv_pmos w=3u l=0.5u   $ 3 um: about 5 uA, lifts the sensed level about 0.1 V
-xmat ct vbn vss vss sg13_lv_nmos w=2u l=0.5u   $ 2 um: tail from vbn
+xmat ct vbn vss vss sg13_lv_nmos w=0.5u l=0.5u   $ 0.5 um: a small tail keeps the loop slower than the tank common mode, which settles in about 10 ns
 xcomp vbp vddvco cap_cmim w=36u l=36u   $ 1.9 pF: dominant pole of the loop, to vddvco so the PMOS gates follow it fast
 
 * tail resistors, code 0 near 3.1 mA

@@ -328,7 +328,7 @@ def block_decks(code, vdd, bias, points, varactor, tail=TAIL_CODE):
               "vddcore": f"{bias['vddcore']:.5f}", "vvar": f"{bias['vvar']:.5f}", "codes": codes(code, vdd, tail)}
     jobs = [
         ("ldo", "ldo.sp", [analysis("ldo", "v(vddvco)", "1k", "1g"), analysis("vvar", "v(vvar)", "1k", "1g"),
-                           analysis("vbn", "v(xvco.ngate1)", "1k", "1g"), analysis("pgate", "v(vddvco,xvco.pgate1)", "1k", "1g")]),
+                           analysis("vbn", "v(ngate_mean)", "1k", "1g"), analysis("pgate", "v(vddvco,pgate_mean)", "1k", "1g")]),
         ("pump", "pump.sp", [analysis("pump_on", "v(vctrl,hold)", "1k", "1g"),
                              analysis("pump_off", "v(vctrl_off,hold_off)", "1k", "1g"),
                              analysis("hold", "v(xsspd.holdp,xsspd.holdn)", "1meg", "1t")]),

@@ -258,3 +258,20 @@ def test_vbn_gain_keeps_its_sign():
 def test_vbn_gain_fails_when_vbn_did_not_move():
     with pytest.raises(measure.MeasureError):
         vco.vbn_gain((6.0e9, 0.0), (6.01e9, 0.0005))
+
+
+def test_pole_with_a_held_run_removes_a_common_drift():
+    print("both runs drift 5 MHz/ns; the stepped one also steps 40 MHz with a 58 MHz pole")
+    tau = 1 / (2 * np.pi * 58e6)
+    times = np.arange(0, 13e-9, 1e-12)
+    drift = 5e6 * 1e9 * times
+    stepped = 6.0e9 + drift + np.where(times > 1.5e-9, 40e6 * (1 - np.exp(-(times - 1.5e-9) / tau)), 0.0)
+    held = 6.0e9 + drift
+
+    def edges(frequency):
+        phase = np.cumsum(frequency) * 1e-12
+        return np.interp(np.arange(1, int(phase[-1])), phase, times)
+
+    assert vco.tuning_pole(edges(stepped), 1.5e-9, held=edges(held)) == pytest.approx(58e6, rel=0.05)
+    with pytest.raises(measure.MeasureError):
+        vco.tuning_pole(edges(stepped), 1.5e-9, held=edges(held)[:10])

@@ -15,6 +15,13 @@ cla_n outa_n 0 70f   $ estimated load: output gate inputs
 clb_p bufp 0 120f   $ estimated load: samplers and converter
 clb_n bufn 0 120f   $ estimated load: samplers and converter
 
+* Average each pair's two gates through noiseless resistors. The common part moves the pair's bias,
+* while the difference belongs to the oscillator's own noise.
+rngate1 xvco.ngate1 ngate_mean 1g noisy=0
+rngate2 xvco.ngate2 ngate_mean 1g noisy=0
+rpgate1 xvco.pgate1 pgate_mean 1g noisy=0
+rpgate2 xvco.pgate2 pgate_mean 1g noisy=0
+
 .control
 op
 @analyses@

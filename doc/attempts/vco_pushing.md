@@ -19,3 +19,19 @@ because the start-up margin at ss is already short (see
 `doc/failures/vco_core-cold-start-margin.md`). By hand estimate, cancelling about 0.6 GHz/V
 would need a supply-driven capacitance swing about twice the tuning varactor's, which the
 range cannot afford. The row stays unmet: -945 MHz/V at fast is its worst corner (-744 at tt, -648 at slow).
+
+## AC-coupled core
+
+The AC-coupled core holds the tank's common mode with its own loop, so the swing no longer follows
+vddvco one for one, and the sign of the pushing turned. Its frequency still rises with vddvco,
+mostly because the PMOS pair spends less of each cycle in triode as its source-drain headroom grows.
+
+| attempt | what was tried | pushing | run |
+|---|---|---|---|
+| 5 | AC-coupled core, every varactor gate on vvar | +223.1 (tail 0, varactors 5.24 um), +299.5 (tail 0, 4.7 um) MHz/V at tt | vco bench at tt, commits after 2c038eb and 816c995 |
+| 6 | a 104 kohm resistor from the sensed common mode to vddvco in place of the level-shift current, so the tank's common mode falls as vddvco rises | +261 MHz/V against +297 without it | hand deck at tt, ideal vddvco 0.98 and 1.02 V, band 10, vctrl 0.5 V, tail 0 |
+| 7 | gates of six of the eight varactor slices biased from 0.88 of vddvco through an rppd divider | +42.3 MHz/V at tt | vco bench at tt, commit b8e9d15 |
+
+Attempt 7 is built. The divided slices pull the frequency down as vddvco rises, by about
+0.75 of K_VCO times 0.88, against the core's own rise. Four of the eight slices gave +121 MHz/V in
+the hand deck of attempt 6.

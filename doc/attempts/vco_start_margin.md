@@ -21,3 +21,23 @@ same bank and varactors). The target is out of reach with this coil and a voltag
 the built pair reaches 1.34 at ss and 105 C and does not start at ss and -20 C on the lower
 bands. Attempt 4 was run with the buffers' later, larger input capacitors, and its
 bank and varactors were resized; the first three used the earlier buffers.
+
+## AC-coupled core
+
+With the cross-coupled gates AC-coupled, each pair takes its own gate bias and the stack no longer
+limits the overdrive. The margin below is estimated from transients by hand: the growth rate of the
+envelope from a 3 mV kick (amplitudes 4-80 mV), against the decay rate of the same tank with both
+pairs held off (gate bias lines tied to the rails), as one plus their ratio. The decks hold cgm_bias
+on VDD, an ideal 0.97 V vddvco, the coil, three buffers and the peak detector, vctrl 0.2 V and tail
+code 0, the code the trim picks.
+
+| attempt | what was tried | ss, 105 C, band 0 | ss, -20 C, band 0 | run |
+|---|---|---|---|---|
+| 5 | AC-coupled pairs, 0.6 and 0.87 pF coupling, tail code 0 at 1.8 mA at ss, 105 C | 1.10 | 1.37 | hand deck, commit 2c038eb |
+| 6 | tail code 0 raised to about 2.6 mA | 1.28 | 1.62 | hand deck |
+| 7 | 1.0 and 1.35 pF coupling, 5 kohm gate bias, code 0 near 3.1 mA (commit 816c995) | 1.50 | 1.90 | hand deck |
+
+On attempt 7 band 15 at ss, 105 C gives 1.86. The decay rate with the pairs off was -3.16e9/s at
+ss, 105 C and -3.13e9/s at ss, -20 C, against -1.84e9/s for the coil alone. A quarter of the
+replica current taken from the constant-gm core raised the hot margin of attempt 5 to 1.44, but cost
+the supply rejection of vbn (see the failure note on vbn supply rejection) and was dropped.
