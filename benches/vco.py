@@ -340,9 +340,13 @@ def tuning_pole(edges, step_time, held=None):
     cycle = 1 / np.diff(edges)
     if held is not None:
         held = np.asarray(held, dtype=float)
-        if len(held) < 20 or held[0] > middle[0] or held[-1] < middle[-1]:
-            raise measure.MeasureError("the held run does not cover the stepped run's edges")
+        if len(held) < 20:
+            raise measure.MeasureError(f"{len(held)} edges of the held run are too few")
         held_middle = (held[1:] + held[:-1]) / 2
+        inside = (middle >= held_middle[0]) & (middle <= held_middle[-1])
+        if inside.sum() < len(middle) - 2:
+            raise measure.MeasureError("the held run does not cover the stepped run's edges")
+        middle, cycle = middle[inside], cycle[inside]
         drift = np.interp(middle, held_middle, 1 / np.diff(held))
         cycle = cycle - drift + drift[middle < step_time][-10:].mean()
     before = cycle[middle < step_time]

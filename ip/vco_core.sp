@@ -53,44 +53,44 @@ xct tail vss cap_cmim w=30u l=30u   $ 1.35 pF: grounds the tail at the second ha
 * varactor slices, gate on the positive side
 xccp0 lp gp0 cap_cmim w=11u l=11u   $ 183 fF: eight times the varactor, 0.85 of the swing reaches it
 xrbp0 gp0 vvar vss rppd w=0.5u l=150u b=0   $ 77 kohm: gate bias, little tank loss
-xmvp0 sdp0 gp0 sdp0 vss sg13_lv_nmos w=4.7u l=0.3u ng=6 rfmode=1   $ 4.7 um: eight slices give about 430 MHz/V near 6 GHz
+xmvp0 sdp0 gp0 sdp0 vss sg13_lv_nmos w=4.3u l=0.3u ng=6 rfmode=1   $ 4.3 um: eight slices give about 420 MHz/V near 6 GHz
 xcsp0 ln sdp0 cap_cmim w=11u l=11u   $ 183 fF: as the gate coupling
 xrsp0 sdp0 vctrl vss rppd w=0.5u l=15u b=0   $ 7.8 kohm: with the node's capacitance, the tuning pole near 70 MHz
 xccp1 lp gp1 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrbp1 gp1 vpush vss rppd w=0.5u l=150u b=0   $ 77 kohm: as slice p0
-xmvp1 sdp1 gp1 sdp1 vss sg13_lv_nmos w=4.7u l=0.3u ng=6 rfmode=1   $ as slice p0
+xmvp1 sdp1 gp1 sdp1 vss sg13_lv_nmos w=4.3u l=0.3u ng=6 rfmode=1   $ as slice p0
 xcsp1 ln sdp1 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrsp1 sdp1 vctrl vss rppd w=0.5u l=15u b=0   $ 7.8 kohm: as slice p0
 xccp2 lp gp2 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrbp2 gp2 vpush vss rppd w=0.5u l=150u b=0   $ 77 kohm: as slice p0
-xmvp2 sdp2 gp2 sdp2 vss sg13_lv_nmos w=4.7u l=0.3u ng=6 rfmode=1   $ as slice p0
+xmvp2 sdp2 gp2 sdp2 vss sg13_lv_nmos w=4.3u l=0.3u ng=6 rfmode=1   $ as slice p0
 xcsp2 ln sdp2 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrsp2 sdp2 vctrl vss rppd w=0.5u l=15u b=0   $ 7.8 kohm: as slice p0
 xccp3 lp gp3 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrbp3 gp3 vpush vss rppd w=0.5u l=150u b=0   $ 77 kohm: as slice p0
-xmvp3 sdp3 gp3 sdp3 vss sg13_lv_nmos w=4.7u l=0.3u ng=6 rfmode=1   $ as slice p0
+xmvp3 sdp3 gp3 sdp3 vss sg13_lv_nmos w=4.3u l=0.3u ng=6 rfmode=1   $ as slice p0
 xcsp3 ln sdp3 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrsp3 sdp3 vctrl vss rppd w=0.5u l=15u b=0   $ 7.8 kohm: as slice p0
 
 * varactor slices, gate on the negative side
 xccn0 ln gn0 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrbn0 gn0 vvar vss rppd w=0.5u l=150u b=0   $ 77 kohm: as slice p0
-xmvn0 sdn0 gn0 sdn0 vss sg13_lv_nmos w=4.7u l=0.3u ng=6 rfmode=1   $ as slice p0
+xmvn0 sdn0 gn0 sdn0 vss sg13_lv_nmos w=4.3u l=0.3u ng=6 rfmode=1   $ as slice p0
 xcsn0 lp sdn0 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrsn0 sdn0 vctrl vss rppd w=0.5u l=15u b=0   $ 7.8 kohm: as slice p0
 xccn1 ln gn1 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrbn1 gn1 vpush vss rppd w=0.5u l=150u b=0   $ 77 kohm: as slice p0
-xmvn1 sdn1 gn1 sdn1 vss sg13_lv_nmos w=4.7u l=0.3u ng=6 rfmode=1   $ as slice p0
+xmvn1 sdn1 gn1 sdn1 vss sg13_lv_nmos w=4.3u l=0.3u ng=6 rfmode=1   $ as slice p0
 xcsn1 lp sdn1 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrsn1 sdn1 vctrl vss rppd w=0.5u l=15u b=0   $ 7.8 kohm: as slice p0
 xccn2 ln gn2 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrbn2 gn2 vpush vss rppd w=0.5u l=150u b=0   $ 77 kohm: as slice p0
-xmvn2 sdn2 gn2 sdn2 vss sg13_lv_nmos w=4.7u l=0.3u ng=6 rfmode=1   $ as slice p0
+xmvn2 sdn2 gn2 sdn2 vss sg13_lv_nmos w=4.3u l=0.3u ng=6 rfmode=1   $ as slice p0
 xcsn2 lp sdn2 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrsn2 sdn2 vctrl vss rppd w=0.5u l=15u b=0   $ 7.8 kohm: as slice p0
 xccn3 ln gn3 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrbn3 gn3 vpush vss rppd w=0.5u l=150u b=0   $ 77 kohm: as slice p0
-xmvn3 sdn3 gn3 sdn3 vss sg13_lv_nmos w=4.7u l=0.3u ng=6 rfmode=1   $ as slice p0
+xmvn3 sdn3 gn3 sdn3 vss sg13_lv_nmos w=4.3u l=0.3u ng=6 rfmode=1   $ as slice p0
 xcsn3 lp sdn3 cap_cmim w=11u l=11u   $ 183 fF: as slice p0
 xrsn3 sdn3 vctrl vss rppd w=0.5u l=15u b=0   $ 7.8 kohm: as slice p0
 
