@@ -31,6 +31,10 @@ rldo vref ldo_filter 21k
 cldo ldo_filter 0 15p
 cvref vref 0 1p
 
+* load vbn with the core's two NMOS gate resistors into their coupling capacitors
+rvbn vbn vbn_gates 2.5k
+cvbn vbn_gates 0 2p
+
 * load vvar with the eight varactor gate resistors into their coupling capacitors
 rvar vvar var_gates 9.6k
 cvar var_gates 0 1.5p
@@ -66,6 +70,10 @@ let t_enable_settle_us = t_again*1e6
 let i_off_ua = -ioff*1e6
 let i_cml_unit_off_ua = -iunit_off*1e6
 let vvar_rejection_db = 20*log10(0.02/vvar_ripple)
+meas tran vbn_on find v(vbn) at=25u
+let vbn_outside = (abs(v(vbn) - vbn_on) gt 0.01*vbn_on) * (time gt 46u)
+let t_vbn_again = vecmax(vbn_outside * time) - 46u
+let t_vbn_settle_us = t_vbn_again*1e6
 echo "vref = $&vref_on"
 echo "i_sscp_ua = $&i_sscp_ua"
 echo "i_fll_ua = $&i_fll_ua"
@@ -81,6 +89,8 @@ echo "vref_off = $&vref_off"
 echo "i_cml_unit_off_ua = $&i_cml_unit_off_ua"
 echo "vvar = $&vvar_on"
 echo "vvar_rejection_db = $&vvar_rejection_db"
+echo "vbn = $&vbn_on"
+echo "t_vbn_settle_us = $&t_vbn_settle_us"
 rusage totcputime
 .endc
 .end

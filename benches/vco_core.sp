@@ -3,13 +3,13 @@ VCO core with its coil, buffers and peak detector
 .include ../ip/vco_core.sp
 .include ../ip/cmlbuf.sp
 .include ../ip/peakdet.sp
+.include ../ip/cgm_bias.sp
 
 .param vdd=1.2
 .param band=10
 .param vctrl=0.5
 .param tail=4
 .param vsupply=1.0
-.param vbias=0.9
 .options method=trap
 
 * code bits
@@ -26,8 +26,10 @@ rldo ldo vddvco 1
 cdec vddvco 0 20p
 vsense vddvco vddcore 0
 
-* varactor gate bias as the bias block makes it
-vvar vvar 0 {vbias}
+* varactor and NMOS gate biases from the bias block
+xbias vdd vss vdd ib_sscp ib_fll ib_bias vref vvar vbn cgm_bias
+xmsscp ib_sscp ib_sscp vss vss sg13_lv_nmos w=2u l=2u
+xmfll ib_fll ib_fll vss vss sg13_lv_nmos w=2u l=2u
 
 * control voltage through the loop filter's series resistor and C2
 vtune tune 0 {vctrl}
@@ -57,9 +59,8 @@ xcoil lp ln vss coil
 * one kick across the tank to start it
 ikick lp ln pwl(0 0 50p 1m 100p 0)
 
-* buffer bias line: 100 uA into a diode-connected reference unit
-iref vdd ibcml 100u
-xmref ibcml ibcml vss vss sg13_lv_nmos w=2u l=0.5u
+* buffer bias line from the bias block
+vibcml ib_bias ibcml 0
 
 * loads: both tank buffers and the peak detector
 xbufa vdd vss outp outn bufap bufan ibcml cmlbuf
@@ -68,9 +69,7 @@ cbufap bufap 0 20f
 cbufan bufan 0 20f
 cbufbp bufbp 0 20f
 cbufbn bufbn 0 20f
-vth vthsrc 0 0.6
-rth vthsrc vth 10k
-xpeak vddvco vss vdd outp outn vth amp_ok peakdet
+xpeak vddvco vss vdd outp outn vref amp_ok peakdet
 camp amp_ok 0 5f
 
 * 50 steps a cycle, frequency and swing over 20 cycles after start-up
