@@ -92,7 +92,7 @@ cok ldo_ok vss 5f
 {supply}
 rroute vddvco_route vddvco 0.5
 croute vddvco vss 50f
-vbnstep vbn_bias vbn {{vbnoff}}
+vbnstep vbn vbn_bias {{vbnoff}}
 
 * control voltage and codes
 {tune_source}

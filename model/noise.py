@@ -463,12 +463,12 @@ def budget(params, folder, open_loop=None, corner_vdd=None):
 
     # Take the gains from vbn and from the PMOS gate line from the fits where they carry them;
     # otherwise run the core with vbn raised and with a small current into the PMOS gate line.
-    gains = {key: float(params[key]) for key in ("vbn_gain_hz_v", "pgate_gain_hz_v") if key in params}
-    if not all(math.isfinite(value) for value in gains.values()):
-        raise NoiseError(f"a fitted gain is not a number: {gains}")
-    if "vbn_gain_hz_v" not in gains:
+    bias_gains = {key: float(params[key]) for key in ("vbn_gain_hz_v", "pgate_gain_hz_v") if key in params}
+    if not all(math.isfinite(value) for value in bias_gains.values()):
+        raise NoiseError(f"a fitted gain is not a number: {bias_gains}")
+    if "vbn_gain_hz_v" not in bias_gains:
         jobs.append(("isf_vbn", isf_deck("isf_vbn", code, vdd, f_vco, stop=PUSH_STOP, vctrl=vctrl, tail=tail, vbn_step=VBN_V)))
-    if "pgate_gain_hz_v" not in gains:
+    if "pgate_gain_hz_v" not in bias_gains:
         jobs.append(("isf_pgate", isf_deck("isf_pgate", code, vdd, f_vco, stop=PUSH_STOP, vctrl=vctrl, tail=tail, pgate_current=PGATE_A)))
     print(f"noise: free-running oscillator, reference buffer and {len(jobs) - 2} stepped runs", flush=True)
     run_all(folder, jobs)
@@ -484,20 +484,20 @@ def budget(params, folder, open_loop=None, corner_vdd=None):
     else:
         print(f"noise: pushing {pushing / 1e6:.1f} MHz/V from the fits", flush=True)
     window = (START - 0.3e-9, PUSH_STOP - 0.2e-9)
-    if "vbn_gain_hz_v" not in gains:
+    if "vbn_gain_hz_v" not in bias_gains:
         time_vbn, stepped = read_run(folder / "isf_vbn.dat")
         check_tuning("isf_vbn", stepped, vctrl)
-        gains["vbn_gain_hz_v"] = pushing_from(edges_free, rising_edges(time_vbn, stepped), running, step=VBN_V)
-    if "pgate_gain_hz_v" not in gains:
+        bias_gains["vbn_gain_hz_v"] = pushing_from(edges_free, rising_edges(time_vbn, stepped), running, step=VBN_V)
+    if "pgate_gain_hz_v" not in bias_gains:
         time_pgate, stepped = read_run(folder / "isf_pgate.dat")
         check_tuning("isf_pgate", stepped, vctrl)
         moved = (mean_over(time_pgate, stepped["vddcore"] - stepped["pgate"], window)
                  - mean_over(time_free, free["vddcore"] - free["pgate"], window))
         if abs(moved) < 1e-4:
             raise NoiseError(f"the PMOS gates moved only {moved * 1e3:.3f} mV in the stepped run")
-        gains["pgate_gain_hz_v"] = pushing_from(edges_free, rising_edges(time_pgate, stepped), running, step=moved)
-    print(f"noise: frequency gain {gains['vbn_gain_hz_v'] / 1e6:.1f} MHz/V from vbn and "
-          f"{gains['pgate_gain_hz_v'] / 1e6:.1f} MHz/V from the PMOS source-gate level", flush=True)
+        bias_gains["pgate_gain_hz_v"] = pushing_from(edges_free, rising_edges(time_pgate, stepped), running, step=moved)
+    print(f"noise: frequency gain {bias_gains['vbn_gain_hz_v'] / 1e6:.1f} MHz/V from vbn and "
+          f"{bias_gains['pgate_gain_hz_v'] / 1e6:.1f} MHz/V from the PMOS source-gate level", flush=True)
     print(f"noise: code {code} runs at {running / 1e9:.4f} GHz with vctrl {vctrl:.3f} V", flush=True)
 
     # take bias points from the last cycle before the kicks
@@ -585,7 +585,7 @@ def budget(params, folder, open_loop=None, corner_vdd=None):
           f"vvar {vvar_rms * 1e9:.1f}, vbn {vbn_rms * 1e9:.1f} and PMOS source-gate {pgate_rms * 1e9:.1f} nV/rtHz", flush=True)
 
     # pass each source through the loop and integrate
-    loop_params = dict(params, pushing_hz_v=pushing, **gains)
+    loop_params = dict(params, pushing_hz_v=pushing, **bias_gains)
     out = contributions(loop_params, f, open_gain, spectra)
     result = {name: jitter_ps(f, out[name], f_vco) for name in SOURCES}
     total = sum(out.values())
@@ -599,7 +599,7 @@ def budget(params, folder, open_loop=None, corner_vdd=None):
     result["vbn_noise_v_rthz"] = vbn_rms
     result["pgate_noise_v_rthz"] = pgate_rms
     result["pushing_hz_v"] = pushing
-    result.update(gains)
+    result.update(bias_gains)
     return result
 
 

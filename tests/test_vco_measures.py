@@ -275,3 +275,12 @@ def test_pole_with_a_held_run_removes_a_common_drift():
     assert vco.tuning_pole(edges(stepped), 1.5e-9, held=edges(held)) == pytest.approx(58e6, rel=0.05)
     with pytest.raises(measure.MeasureError):
         vco.tuning_pole(edges(stepped), 1.5e-9, held=edges(held)[:10])
+
+
+def test_vbn_step_raises_the_core_gate_bias():
+    print("the series source puts the core's vbn above the bias block's by the offset")
+    text = vco.circuit(1.2, "vtune vctrl_src 0 0.5\n")
+    line = next(line for line in text.split("\n") if line.startswith("vbnstep"))
+    plus, minus = line.split()[1:3]
+    assert (plus, minus) == ("vbn", "vbn_bias")
+    assert " vbn " in next(line for line in text.split("\n") if line.startswith("xvco")) + " "
