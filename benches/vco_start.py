@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Oscillator start-up bench"""
 
+import concurrent.futures
 import os
 import pathlib
 import sys
@@ -19,18 +20,19 @@ KICK = 0.2e-3
 START_TUNE = 0.2
 RUN = 12e-9
 STEPS = 25
+RETRY_STEPS = 50
 STEADY_SPAN = 2e-9
 STEADY_SHARE = 0.05
 LEAST_AMPLITUDE = 0.1
 RISE_SHARE = 0.9
 
 
-def start_deck(points, vdd, nodeset):
+def start_deck(points, vdd, nodeset, steps=STEPS):
     """One ngspice session that starts the core from a small kick at each (band, tail, vctrl) in turn, on the regulator alone."""
     text = vco.preamble("Oscillator start-up from a small kick")
     text += vco.circuit(vdd, "vtune vctrl_src 0 {vtune}\nrtune vctrl_src vctrl 100\n", hold=False, kick=KICK)
     text += f".include {nodeset}\n.control\n"
-    step = decks.steps(STEPS)
+    step = decks.steps(steps)
     for index, (band, tail, tune) in enumerate(points):
         text += f"alterparam band={band}\nalterparam tail={tail}\nalterparam vtune={tune}\nreset\n"
         text += f"tran {step:.4e} {RUN:.4e} 0 {step:.4e}\n"
@@ -90,6 +92,26 @@ def read_start(path):
     return start_figures(time, wave["p"] - wave["n"], wave["supply"], wave["ok"], float(wave["vdd"].mean()))
 
 
+def run_shares(folder, points, shares, vdd, nodeset):
+    """Run each share of the points in one session; a session that ngspice gives up on is run again a point at a time with a finer step."""
+    def one(job):
+        name, share = job
+        try:
+            spice.run(folder / name, name, start_deck([points[i] for i in share], vdd, nodeset))
+            return [(folder / name, local) for local in range(len(share))]
+        except spice.SpiceError as error:
+            print(f"vco_start: {name} failed ({error}); its points run again at {RETRY_STEPS} steps a cycle", flush=True)
+        places = []
+        for local, index in enumerate(share):
+            retry = f"{name}_retry{local}"
+            spice.run(folder / retry, retry, start_deck([points[index]], vdd, nodeset, RETRY_STEPS))
+            places.append((folder / retry, 0))
+        return places
+
+    with concurrent.futures.ThreadPoolExecutor(max(1, vco.WORKERS)) as pool:
+        return list(pool.map(one, [(f"kick{k}", share) for k, share in enumerate(shares)]))
+
+
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", decks.ROOT / "build" / "vco_start"))
     vdd = decks.corner_vdd()
@@ -114,12 +136,11 @@ def main():
     points += [(chosen.band, tail, vco.PRESET) for tail in tails]
     print(f"vco_start: {len(points)} starts from a {KICK * 1e3:.1f} mA, 15 ps kick at tail codes {tails}", flush=True)
     shares = [share for share in np.array_split(np.arange(len(points)), max(1, vco.WORKERS)) if len(share)]
-    jobs = [(f"kick{k}", start_deck([points[i] for i in share], vdd, nodeset)) for k, share in enumerate(shares)]
-    places = vco.run_workers(folder, jobs)
+    places = run_shares(folder, points, shares, vdd, nodeset)
 
     failures, slowest, deepest = [], (-1.0, None), (-1.0, None)
-    for place, share in zip(places, shares):
-        for local, index in enumerate(share):
+    for found, share in zip(places, shares):
+        for (place, local), index in zip(found, share):
             band, tail, tune = points[index]
             started, amplitude, rise, dip = read_start(place / f"start{local}.dat")
             label = f"band {band:2d} tail {tail} vctrl {tune:.1f}"
