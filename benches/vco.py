@@ -92,7 +92,9 @@ cok ldo_ok vss 5f
 {supply}
 rroute vddvco_route vddvco 0.5
 croute vddvco vss 50f
-vbnstep vbn vbn_bias {{vbnoff}}
+* The step source has its plus end on the bias block's side, so vbnoff is the negative of the
+* step at the core. The other orientation left the DC point without convergence at tt.
+vbnstep vbn_bias vbn {{vbnoff}}
 
 * control voltage and codes
 {tune_source}
@@ -169,6 +171,11 @@ def saved_nodes(devices):
     return sorted({node for _, nodes in devices for node in nodes if node != "vss"} | {"vddvco"})
 
 
+def vbn_source_value(offset):
+    """Value of the vbn step source for a step of the core's vbn, its plus end being on the bias block's side."""
+    return -offset
+
+
 def deck(points, vdd, nodeset=None):
     """One ngspice session that runs every point in turn, from nodesets if given."""
     devices = core_devices(spice.netlist())
@@ -181,7 +188,7 @@ def deck(points, vdd, nodeset=None):
     step = decks.steps(50)
     for index, point in enumerate(points):
         text += (f"alterparam band={point.band}\nalterparam tail={point.tail}\nalterparam vtune={point.tune}\n"
-                 f"alterparam offset={point.offset}\nalterparam vbnoff={point.vbn_offset}\nreset\n")
+                 f"alterparam offset={point.offset}\nalterparam vbnoff={vbn_source_value(point.vbn_offset)}\nreset\n")
         text += f"tran {step:.4e} {STOP:.4e} 0 {step:.4e}\n"
         text += f"wrdata point{index}.dat v(tankp) v(tankn) i(vcore)\n"
         text += f"set wr_singlescale\nwrdata nodes{index}.dat {nodes}\nunset wr_singlescale\ndestroy all\n"

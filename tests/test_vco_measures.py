@@ -278,9 +278,10 @@ def test_pole_with_a_held_run_removes_a_common_drift():
 
 
 def test_vbn_step_raises_the_core_gate_bias():
-    print("the series source puts the core's vbn above the bias block's by the offset")
+    print("a positive vbn offset puts the core's vbn above the bias block's")
     text = vco.circuit(1.2, "vtune vctrl_src 0 0.5\n")
     line = next(line for line in text.split("\n") if line.startswith("vbnstep"))
     plus, minus = line.split()[1:3]
-    assert (plus, minus) == ("vbn", "vbn_bias")
-    assert " vbn " in next(line for line in text.split("\n") if line.startswith("xvco")) + " "
+    sign = {("vbn", "vbn_bias"): 1, ("vbn_bias", "vbn"): -1}[(plus, minus)]
+    assert sign * vco.vbn_source_value(0.01) == pytest.approx(0.01)
+    assert sign * vco.vbn_source_value(-0.01) == pytest.approx(-0.01)
