@@ -92,6 +92,8 @@ cok ldo_ok vss 5f
 {supply}
 rroute vddvco_route vddvco 0.5
 croute vddvco vss 50f
+* The step source has its plus end on the bias block's side, so vbnoff is the negative of the
+* step at the core. The other orientation left the DC point without convergence at tt.
 vbnstep vbn_bias vbn {{vbnoff}}
 
 * control voltage and codes
@@ -169,6 +171,11 @@ def saved_nodes(devices):
     return sorted({node for _, nodes in devices for node in nodes if node != "vss"} | {"vddvco"})
 
 
+def vbn_source_value(offset):
+    """Value of the vbn step source for a step of the core's vbn, its plus end being on the bias block's side."""
+    return -offset
+
+
 def deck(points, vdd, nodeset=None):
     """One ngspice session that runs every point in turn, from nodesets if given."""
     devices = core_devices(spice.netlist())
@@ -181,16 +188,16 @@ def deck(points, vdd, nodeset=None):
     step = decks.steps(50)
     for index, point in enumerate(points):
         text += (f"alterparam band={point.band}\nalterparam tail={point.tail}\nalterparam vtune={point.tune}\n"
-                 f"alterparam offset={point.offset}\nalterparam vbnoff={point.vbn_offset}\nreset\n")
+                 f"alterparam offset={point.offset}\nalterparam vbnoff={vbn_source_value(point.vbn_offset)}\nreset\n")
         text += f"tran {step:.4e} {STOP:.4e} 0 {step:.4e}\n"
         text += f"wrdata point{index}.dat v(tankp) v(tankn) i(vcore)\n"
         text += f"set wr_singlescale\nwrdata nodes{index}.dat {nodes}\nunset wr_singlescale\ndestroy all\n"
     return text + ".endc\n.end\n"
 
 
-def pole_deck(point, vdd, nodeset=None):
-    """One run at a point's codes with a small vctrl step, for the tuning path's time constant."""
-    low, high = POLE_TUNES
+def pole_deck(point, vdd, nodeset=None, step=True):
+    """One run at a point's codes with a small vctrl step, for the tuning path's time constant; without step, the same run held."""
+    low, high = POLE_TUNES if step else (POLE_TUNES[0], POLE_TUNES[0])
     text = preamble("Oscillator tuning path step")
     source = f"vtune vctrl_src 0 pwl(0 {low} {POLE_EDGE:.4e} {low} {POLE_EDGE + 20e-12:.4e} {high})\nrtune vctrl_src vctrl 100\n"
     text += circuit(vdd, source).replace(".param band=8 tail=7", f".param band={point.band} tail={point.tail}")
@@ -327,13 +334,28 @@ def pushing(low, high):
     return (f_high - f_low) / (v_high - v_low)
 
 
-def tuning_pole(edges, step_time):
-    """Pole of the tuning path in Hz from rising edges around a vctrl step, by a one-pole fit of the cycle frequency."""
+def tuning_pole(edges, step_time, held=None):
+    """Pole of the tuning path in Hz from rising edges around a vctrl step, by a one-pole fit of the cycle frequency.
+
+    With the edges of the same run held, their cycle frequency is taken off first, so that the core's
+    own settling after the kick does not enter the fit.
+    """
     edges = np.asarray(edges, dtype=float)
     if len(edges) < 20:
         raise measure.MeasureError(f"{len(edges)} edges are too few for the step response")
     middle = (edges[1:] + edges[:-1]) / 2
     cycle = 1 / np.diff(edges)
+    if held is not None:
+        held = np.asarray(held, dtype=float)
+        if len(held) < 20:
+            raise measure.MeasureError(f"{len(held)} edges of the held run are too few")
+        held_middle = (held[1:] + held[:-1]) / 2
+        inside = (middle >= held_middle[0]) & (middle <= held_middle[-1])
+        if inside.sum() < len(middle) - 2:
+            raise measure.MeasureError("the held run does not cover the stepped run's edges")
+        middle, cycle = middle[inside], cycle[inside]
+        drift = np.interp(middle, held_middle, 1 / np.diff(held))
+        cycle = cycle - drift + drift[middle < step_time][-10:].mean()
     before = cycle[middle < step_time]
     after = middle >= step_time
     if len(before) < 5 or after.sum() < 15:
@@ -478,7 +500,9 @@ def main():
     biases = [Point(band, tail, PRESET, vbn_offset=step) for step in (-VBN_STEP, VBN_STEP)]
     # The varactors see the most voltage at the ends of vctrl's reach and at the largest swing.
     reach = [Point(code, codes.TOP_TAIL, tune) for code in (CODES[0], CODES[-1]) for tune in (0.0, vdd)]
-    (pole_place,) = runner.run(sweep + pushes + biases + reach, [("pole", pole_deck(Point(band, tail, PRESET), vdd, start))])
+    pole_point = Point(band, tail, PRESET)
+    pole_place, held_place = runner.run(sweep + pushes + biases + reach, [("pole", pole_deck(pole_point, vdd, start)),
+                                                                           ("held", pole_deck(pole_point, vdd, start, step=False))])
     failed = [point.label() for point in sweep + pushes + biases + reach if isinstance(runner.results[point], measure.MeasureError)]
     if failed:
         raise measure.MeasureError(f"{len(failed)} points did not oscillate steadily: {'; '.join(failed)}")
@@ -496,9 +520,12 @@ def main():
     for f, supply in supplies:
         print(f"  vddvco {supply:.4f} V: {f / 1e9:.4f} GHz", flush=True)
     gain = vbn_gain(*[(runner.get(point)[0], point.vbn_offset) for point in biases])
-    time, wave = measure.read_wrdata(pole_place / "pole.dat", ["p", "n", "c"])
-    edges = measure.crossings(time, wave["p"] - wave["n"], 0.0, +1)
-    pole = tuning_pole(edges[edges > 0.5e-9], POLE_EDGE)
+    runs = []
+    for place in (pole_place, held_place):
+        time, wave = measure.read_wrdata(place / "pole.dat", ["p", "n", "c"])
+        edges = measure.crossings(time, wave["p"] - wave["n"], 0.0, +1)
+        runs.append(edges[edges > 0.5e-9])
+    pole = tuning_pole(runs[0], POLE_EDGE, held=runs[1])
 
     whole, low_gain, high_gain = gains(table[band])
     print(f"lock_code = {band}")
