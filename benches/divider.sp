@@ -4,7 +4,7 @@ Divider chain from cmlbuf C: div2cml, c2c and div15
 .param steps=40
 .param tstep={1/(fclk*steps)}
 * open the window after the divider's set state has released, then count 20 output periods
-.param tstop={10n+662/fclk}
+.param tstop={16n+662/fclk}
 
 * supplies, one for the divider chain alone
 vdd vdd 0 {vdd}
