@@ -15,10 +15,11 @@ The least headroom at slow is now 5 mV (master latch), 19 and 9 mV (slave and ga
 47 mV (AND), 119 mV (keeper) and 164 mV (clock buffer); tt and fast have 60 mV or more on every
 tail. Hand runs of benches/outgate.sp, 2026-12-21.
 
-Two further steps raised the latch tails above 50 mV at slow and broke the gate, so neither
-was kept. A 0.45 V squared-clock swing (240 ohm) gave 35 to 46 mV and an extra output pulse
+Three further steps raised the latch tails and broke the gate, so none was kept. A 0.45 V squared-clock swing (240 ohm) gave 35 to 46 mV and an extra output pulse
 (136 crossings against 134, shortest pulse 61.6 ps at slow). Clock switches of 28 um and
 AND devices of 30 um gave 56 to 86 mV at slow but 136 crossings and a 42.3 ps pulse at tt, and
-with a 260 ohm, 2.3 mA clock buffer 34 to 41 mV and a 32.6 ps pulse at slow. The latches need
+with a 260 ohm, 2.3 mA clock buffer 34 to 41 mV and a 32.6 ps pulse at slow. Clock switches
+of 28 um with AND devices of 24 um and the 320 ohm buffer kept tt whole (134 crossings,
+73.2 ps) but gave 33 to 41 mV, 136 crossings and a 48.8 ps pulse at slow. The latches need
 a lower stack, for example the clock switch and data pair folded so that each tail sits
 under one device, which is a redesign of the gate and is left with its output_pulse rows.
