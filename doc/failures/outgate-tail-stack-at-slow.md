@@ -13,7 +13,9 @@ Vgs below the squared clock's crossing. The latch clock switches were widened fr
 and the squaring buffer given 320 ohm at 1.9 mA for the same 0.6 V swing on the wider gates.
 The least headroom at slow is now 5 mV (master latch), 19 and 9 mV (slave and gate latches),
 47 mV (AND), 119 mV (keeper) and 164 mV (clock buffer); tt and fast have 60 mV or more on every
-tail. Hand runs of benches/outgate.sp, 2026-12-21.
+tail. At the crossings the least latch headroom is 3 mV at ff, 1.14 V and 105 C, 39 mV at ss
+and -20 C, 72 mV with wcs and 46 mV with bcs passives. Hand runs of benches/outgate.sp, at the
+crossings through the crossing configuration, 2026-12-21.
 
 Three further steps raised the latch tails and broke the gate, so none was kept. A 0.45 V squared-clock swing (240 ohm) gave 35 to 46 mV and an extra output pulse
 (136 crossings against 134, shortest pulse 61.6 ps at slow). Clock switches of 28 um and
