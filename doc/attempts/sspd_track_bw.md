@@ -23,6 +23,7 @@ With buffer B re-biased (saturated tail, replica bias) and loaded by the sampler
 | 8 | 3.6 mA, 240 ohm (commit 89fd04a) | 0.738 V | 11.8 | 17.3 | 24.7 |
 | 9 | 4.4 mA at slow, 240 ohm (hand run) | 0.676 V | 8.2 | | |
 | 10 | attempt 8 with the samplers AC-coupled (400 fF) at 0.72 of VDD | 0.82 V at the samplers | 10.95 | 15.3 | not run |
+| 11 | quarter-size compensation devices, buffer B at 3.3 mA | 0.764 V | 16.4 | 23.7 | 33.7 |
 
-In attempt 10 the figure, read against buffer B's output, loses the coupling ratio of 0.9, and the switches' extra drive at 0.82 V did not make up for it. A common mode high enough for 15 GHz at slow (about 0.8 V) leaves the buffer too little drop for the held amplitude row, which attempt 7 already misses at tt (0.329 V). The two rows pull the same resistor in opposite directions with this sampler.
+Attempt 11 meets the row at every corner but was not kept: the held common mode rose to 0.939 V at tt and the pump's linear range fell to 0.192 V against 0.3 V, as the failure note on the compensation devices' capacitance describes. In attempt 10 the figure, read against buffer B's output, loses the coupling ratio of 0.9, and the switches' extra drive at 0.82 V did not make up for it. A common mode high enough for 15 GHz at slow (about 0.8 V) leaves the buffer too little drop for the held amplitude row, which attempt 7 already misses at tt (0.329 V). The two rows pull the same resistor in opposite directions with this sampler.
 
