@@ -84,6 +84,7 @@ def fake_runs(monkeypatch, model=oscillator):
         return ""
 
     monkeypatch.setattr(lock_point.spice, "run", run)
+    monkeypatch.setattr(lock_point.spice, "header", lambda: "* corner header\n")
     return decks
 
 
