@@ -99,8 +99,8 @@ def run_shares(folder, points, shares, vdd, nodeset):
         try:
             spice.run(folder / name, name, start_deck([points[i] for i in share], vdd, nodeset))
             return [(folder / name, local) for local in range(len(share))]
-        except spice.SpiceError as error:
-            print(f"vco_start: {name} failed ({error}); its points run again at {RETRY_STEPS} steps a cycle", flush=True)
+        except spice.SpiceError:
+            print(f"vco_start: ngspice stopped the session {name} early, so its points run again one by one at {RETRY_STEPS} steps a cycle (log {folder / name})", flush=True)
         places = []
         for local, index in enumerate(share):
             retry = f"{name}_retry{local}"
