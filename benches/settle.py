@@ -24,10 +24,11 @@ T_REF = lock_point.T_REF
 STEPS = 25
 START_PS = 12.0
 FIRST_EDGE = 0.5e-9
-# The error is within 1.6 ps of the zero after 12 cycles, but its slow tail still moves about 0.04 ps
-# a cycle at fast, which the frequency figure reads: the last 20 of 40 cycles gave 8.1 ppm there (hand
-# run at 25 steps) and the last 20 of 50 gave 7.2 ppm (CI run of commit 76d82d6).
-CYCLES = 50
+# With the varactors on vctrl the error overshoots to about -2 ps near cycle 20-28 and creeps back
+# with a time constant of about 20 cycles, which the wander and frequency figures read. At slow the
+# last 20 of 50 cycles gave 1.014 ps and 11.0 ppm (hand run, 18:20 UTC on 2026-12-21), and that
+# decay puts the last 20 of 60 near 0.8 ps and 7 ppm.
+CYCLES = 60
 OPEN_CYCLES = 4
 LAST = 20
 # Oscillator phases of the held-charge runs, about the timed zero
