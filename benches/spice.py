@@ -11,6 +11,8 @@ import numpy as np
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such command|"
                    r"Unable to open input file|^Too (few|many) parameters|could not find a valid modelname", re.M)
 FAILED_MEASURE = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!|^\s*Error: measure\s+(\S+)", re.M | re.I)
+OP_FAILED = re.compile(r"op failed|operating point could not|initial timepoint", re.I)
+GMIN_OFF = " gminsteps=0 "
 
 
 class SpiceError(Exception):
@@ -37,7 +39,20 @@ def netlist():
 
 
 def run(folder, name, deck):
-    """Run one deck in batch mode and return its log; raise on any ngspice error or failed measure."""
+    """Run one deck in batch mode and return its log; raise on any ngspice error or failed measure.
+
+    A deck whose operating point fails with gmin stepping turned off runs once more with it on, because
+    source stepping alone gave up on some AC-coupled oscillator decks at the slow corner.
+    """
+    try:
+        return run_once(folder, name, deck)
+    except SpiceError as error:
+        if GMIN_OFF not in deck or not OP_FAILED.search(str(error)):
+            raise
+    return run_once(folder, name, deck.replace(GMIN_OFF, " "))
+
+
+def run_once(folder, name, deck):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)

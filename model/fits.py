@@ -155,11 +155,21 @@ def vco_point(path, allow_dead=False):
 
 
 def run_vco(folder, points, vdd, allow_dead=False):
-    spice.run(folder, "vco", vco_deck(points, vdd))
+    try:
+        spice.run(folder, "vco", vco_deck(points, vdd))
+        files = [folder / f"point{index}.dat" for index in range(len(points))]
+    except spice.SpiceError:
+        # Run a session that ngspice gives up on again a point at a time, with gmin stepping allowed:
+        # at slow the AC-coupled core's operating point after a reset failed where a fresh one converges.
+        files = []
+        for index, point in enumerate(points):
+            place = folder / f"alone{index}"
+            spice.run(place, "vco", vco_deck([point], vdd).replace(" gminsteps=0 ", " "))
+            files.append(place / "point0.dat")
     found = []
-    for index, (band, tail, tune, offset) in enumerate(points):
+    for path, (band, tail, tune, offset) in zip(files, points):
         try:
-            found.append(vco_point(folder / f"point{index}.dat", allow_dead))
+            found.append(vco_point(path, allow_dead))
         except FitError as error:
             raise FitError(f"oscillator at band {band}, tail {tail}, vctrl {tune} V, supply step {offset} V: {error}") from None
     return found
