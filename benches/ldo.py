@@ -28,6 +28,8 @@ BAND_CODE = 8
 KICK_AT, KICK_CURRENT = 1e-9, 100e-6
 START_RUN, START_STEPS = 40e-9, 50
 LEAST_SWING = 0.3
+# A start that leaves the supply within the settling band has no dip to be cut short in
+SETTLED_V = SETTLE_BAND
 
 
 def circuit(held=True):
@@ -355,11 +357,13 @@ def largest_error(time, value, final, since, until):
     return np.max(np.abs(np.concatenate((value[inside], edges)) - final))
 
 
-def start_dip(time, supply, swing, start, least_swing=LEAST_SWING, tail=0.2):
+def start_dip(time, supply, swing, start, least_swing=LEAST_SWING, tail=0.2, settled=SETTLED_V):
     """Fall of the supply below its level at start while the oscillator starts, and the swing it reaches.
 
     The oscillator must reach least_swing in the last tail of the run, and the supply's lowest point
-    must come before that tail, so that a run cut short in the dip fails.
+    must come before that tail, so that a run cut short in the dip fails. A supply that never falls
+    more than `settled` below its level at start has no dip to be cut short in, wherever its lowest
+    point lies.
     """
     time, supply, swing = (np.asarray(array, dtype=float) for array in (time, supply, swing))
     if not (time.shape == supply.shape == swing.shape) or len(time) < 3:
@@ -372,9 +376,10 @@ def start_dip(time, supply, swing, start, least_swing=LEAST_SWING, tail=0.2):
         raise measure.MeasureError(f"the oscillator reaches only {reached:.3f} V of swing, so it never started")
     after = time >= start
     lowest = np.argmin(supply[after])
-    if late[after][lowest]:
+    dip = measure.sample(time, supply, start)[0] - supply[after][lowest]
+    if late[after][lowest] and dip > settled:
         raise measure.MeasureError("the supply is still at its lowest at the end of the run")
-    return measure.sample(time, supply, start)[0] - supply[after][lowest], reached
+    return dip, reached
 
 
 def first_rise(time, value, level, start):

@@ -326,6 +326,21 @@ def test_start_dip_fails_when_the_run_ends_in_the_dip():
         ldo.start_dip(*started(at=(40e-9,)), 1e-9)
 
 
+def test_a_supply_that_overshoots_and_settles_a_little_low_reads_its_small_dip():
+    print("a 4 mV rise, then a slow return to 0.4 mV under the start level, as the fast corner gives")
+    time, supply, swing = started(depths=(-0.004,), at=(8e-9,))
+    supply = supply - 0.4e-3 * np.clip((time - 20e-9) / 20e-9, 0, 1)
+    dip, _ = ldo.start_dip(time, supply, swing, 1e-9)
+    assert dip == pytest.approx(0.4e-3, abs=2e-5)
+
+
+def test_start_dip_fails_when_the_run_ends_in_a_dip_past_the_settling_band():
+    time, supply, swing = started(depths=(0.005,), at=(40e-9,))
+    with pytest.raises(measure.MeasureError, match="end of the run"):
+        ldo.start_dip(time, supply, swing, 1e-9)
+    assert ldo.start_dip(time, supply, swing, 1e-9, settled=0.006)[0] == pytest.approx(0.005, abs=1e-4)
+
+
 def test_start_dip_fails_on_garbled_runs():
     time, supply, swing = started()
     with pytest.raises(measure.MeasureError):
