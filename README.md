@@ -5,33 +5,44 @@ stacked-memory PHY on a base die. It is designed in IHP SG13G2 1.2 V CMOS for a 
 supply from -20 to 105 °C. A 200 MHz reference samples the buffered oscillator on two hold
 nodes, and a degenerated transconductance pump turns the held difference into charge on a
 passive rppd and cap_cmim filter. No divider sits in the locked loop. A frequency-locked helper
-loop of a TSPC divide-by-30, a three-state PFD and a plain pump pulls the oscillator in, and the
+loop of a divide-by-30, a three-state PFD and a plain pump pulls the oscillator in, and the
 control logic then hands over to the sampler.
+
+The oscillator's cross-coupled pairs are AC-coupled, so the core starts on 0.97 V at ss and
+-20 °C. Their NMOS gates take vbn, a threshold-tracking level from the bias block, and their
+PMOS gates a level from a common-mode loop inside the core.
+
+The divide-by-30 departs from the specification's all-TSPC divider. Its first stage is a
+two-level CML divide-by-2 (div2cml) behind a buffer of its own (cmlbuf C), followed by c2c at
+2.75 to 3.5 GHz and a TSPC divide-by-15 of three 2/3 cells. No TSPC divide-by-2 on the kit
+counts the oscillator's top frequency at the slow corner (see `doc/design_review.rst`, case
+R3-6).
 
 ## Block diagram
 
 ```
- ref_in 200M ─► refbuf ─┬─ smp, smpb (track low, hold high) ──────────────┐
-                        ├─ ref_pfd ───────────► pfd ─► fllcp ─┐           │
-                        └─ clk_ctl 100M ─► logic (rtl/)  near  │           │
-                                                               ▼           ▼
- cgm_bias ─► ib_*, vref, vvar ─► ldo ─► vddvco 1.0 V   lpf (rppd, cap_cmim) ◄─ sscp ◄─ sspd
-                                   │                          │ vctrl                  ▲
-                                   ▼                          ▼                        │
-        coil (pi model) ═══ vco_core ◄─ band[3:0], tail[2:0], vvar                     │
-                                   │ tank ──► peakdet ─► amp_ok                        │
-                                   ├─► cmlbuf A ─► outgate ─► clk_out_p/n 6 GHz        │
-                                   └─► cmlbuf B ─┬─────────────────────────────────────┘
-                                                 └─► c2c ─► div30 (div2, 3 × div23) ─► 200M ─► pfd
-                                                                 └─► div4 ─► clk_wd 100M, cnt 50M
+ ref_in 200M ─► refbuf ─┬─ smp, smpb (track low, hold high) ──────────────────┐
+                        ├─ ref_pfd ───────────► pfd ─► fllcp ─┐               │
+                        └─ clk_ctl 100M ─► logic (rtl/)  near  │               │
+                                                               ▼               ▼
+ cgm_bias ─► ib_*, vref, vvar, vbn ─► ldo ─► vddvco 1.0 V   lpf (rppd, cap_cmim) ◄─ sscp ◄─ sspd
+                                       │                          │ vctrl                  ▲
+                                       ▼                          ▼                        │
+        coil (pi model) ═══ vco_core (AC-coupled) ◄─ band[3:0], tail[2:0], vvar, vbn       │
+                                       │ tank ──► peakdet ─► amp_ok                        │
+                                       ├─► cmlbuf A ─► outgate ─► clk_out_p/n 6 GHz        │
+                                       ├─► cmlbuf B ───────────────────────────────────────┘
+                                       └─► cmlbuf C ─► div2cml ─► c2c 3 GHz ─► div15 ─► 200M ─► pfd
+                                                                                  └─► div4 ─► clk_wd 100M, cnt 50M
 ```
 
 Each leaf block is one hand-written ngspice subcircuit under `ip/`, drawn from kit devices
-only. `ip/div30.sp`, `ip/coil.sp` and `ip/mimlock.sp` are levels above the leaves. The coil is
+only. `ip/div15.sp`, `ip/coil.sp` and `ip/mimlock.sp` are levels above the leaves. The coil is
 an ideal pi model (1.0 nH, Q = 10 at 6 GHz) because the kit has no inductor model. The logic is
 synthesisable SystemVerilog under `rtl/` (see `rtl/README.md` for its ports, states and
-registers), and `model/` holds the loop model, the noise budget and one real-number
-SystemVerilog block per analog block.
+registers), and `model/` holds the loop model, the noise budget, the sequencer's code choice in
+Python (`model/codes.py`, which every bench uses to run at the codes the chip picks) and one
+real-number SystemVerilog block per analog block.
 
 ## Results
 
@@ -148,6 +159,12 @@ Run the typical-corner loop on transistors and draw its lock transient:
 
     make loop
 
+The bench's progress lines are printed as the run writes them. It takes about 40 minutes on
+an idle 8-core machine (the stepped runs go side by side). The plot is written to
+`build/plots/lock_tt.png`; `make loop PLOTS=doc/plots` refreshes the committed one. Note that
+the loop does not lock yet on the AC-coupled oscillator (see the pending list), so the bench
+stops without a lock transient.
+
 Run the tests that CI runs (unit tests of the bench measurements, then `signoff run` on
 `signoff/mimlock.toml` at every corner, then the pending list):
 
@@ -158,37 +175,48 @@ scipy, matplotlib and pytest from PyPI into `build/venv`) and then calls `make c
 
 ## Benches
 
+Every bench runs at the band and tail codes that the sequencer's rules (`model/codes.py`) pick
+from that corner's own oscillator runs: band search at the preset vctrl and tail code 7, the
+descending trim against peakdet's amp_ok, then the band re-check. Each prints the codes and the
+trials that chose them.
+
 | bench | kind | what it runs |
 |---|---|---|
-| vco | command | core fed by ldo and cgm_bias from VDD, both buffers and the peak detector as loads; 16 band codes by vctrl 0.2, 0.3, 0.5, 0.7 and 0.8 V at 50 steps a cycle in parallel workers, then a ±20 mV supply step and a 0.1 V vctrl step at the lock code; range, overlap, fine range, K_VCO, pushing, tuning pole, largest device voltage |
-| loop | command | band from short runs around the expected code; a cheaper run of the top level without its divider, detectors and reference buffer, whose averaged node voltages start the whole deck, with a current kick that puts the tank at its running swing and short runs that start the varactor nodes where the kick leaves them settled; two short runs of the whole deck that trim vctrl and place the first reference edge on a falling crossing; then two runs of the whole deck, identical for three reference periods with the loop closed, after which the reference moves +10 ps or -10 ps, ten cycles at 50 steps a cycle, side by side; operating points by gmin stepping before source stepping; errors read by timing; correction from the half difference, drift from the mean; the model's step response on fits made alongside (agreement) |
-| settle | command | behavioural oscillator and divider fitted at the corner, every other loop block on transistors; the sampler's zero timed with the pump off, then four five-cycle open-loop runs with vctrl held behind a probe source, side by side, give the oscillator phase where the pump's charge per cycle is zero; from 12 ps off that zero for 50 reference cycles at 25 steps a cycle; errors against the charge zero, a dead or inverted pump refused |
-| model | command | block fits at the corner, then the loop model (crossover, margin, closed-loop bandwidth, K_VCO and duty spread), the noise budget by source and the cold start of the logic around the real-number model |
-| logic | command, no corners | the logic in Verilator around the real-number model: cold starts, reference stops in every state, a silent, late and untunable VCO, a band tie, a target out of range, a band step, a tail shift, a clk_ctl to clk_wd skew sweep and the register port; then the Icarus reset test |
-| ldo | command | cgm_bias, ldo and vco_core at tail code 7 with the coil; dropout, ldo_ok threshold, PSRR at 1 MHz at the corner's supply and at 1.12 V, output noise over 1-20 MHz, start-up, a load step and the loop gain |
-| pdcp_linear | command | cmlbuf B from a 6 GHz source behind 50 Ω drives the sampler, dummy and c2c; the pump, biased by cgm_bias, into vctrl; sampling phase stepped through ±46° of the falling zero in two runs side by side at 50 steps a cycle; charge per cycle, Gm, linear range, leakage with the pump disabled |
-| sspd | deck | the same drive at 50 steps a cycle; track bandwidth, held amplitude and K_PD about the lock point |
-| divider | deck | div30 through c2c from cmlbuf B with the sampler, dummy, div4 and pfd in place, at 5.5, 6.0, 6.5 and 7.0 GHz; 12 ns of start-up, then input cycles of every output period in a 60-cycle window, the worst printed; the first div23 cell's modulus slack and its longest mid level |
-| c2c | deck | c2c from cmlbuf B with the sampler and div30 in place at 7 GHz; high level, low level and duty of ck |
+| vco | command | core fed by ldo and cgm_bias from VDD, all three buffers and the peak detector as loads; 16 band codes at vctrl 0.2 and 0.8 V and the lock code at 0.3, 0.5 and 0.7 V at 50 steps a cycle in parallel workers, then supply, vbn and vctrl steps at the lock code; range, overlap, fine range, K_VCO, pushing, gain from vbn, tuning pole, and the largest device voltage with vctrl from 0 V to VDD |
+| vco_start | command | the core on the real ldo and cgm_bias with no hold capacitor, from a kick of a few mV, every band code at vctrl 0.2 V and the lock code at 0.5 V, at the trim's pick and the code below it; codes that do not start, time to 90 % of the steady amplitude, vddvco's dip |
+| bias | deck | cgm_bias with the core's gate-bias loads; vbn's and the PMOS gate line's supply rejection at 1 MHz and noise over 1-20 MHz |
+| loop | command | codes from 3 ns runs of the top level's oscillator, then one run 0.1 V away for K_VCO; a cheaper run of the top level without its divider, detectors and reference buffer, whose averaged node voltages start the whole deck; short runs that start the varactor nodes where the kick leaves them settled; whole-deck probe runs that trim vctrl and place the first reference edge on a falling crossing; two runs identical for three reference periods with the loop closed, then the reference moved +10 ps or -10 ps, ten cycles at 50 steps a cycle, side by side; errors by timing; correction from the half difference, drift from the mean; the model's step response on fits made alongside (agreement) |
+| settle | command | codes chosen as in the loop bench; behavioural oscillator fitted at those codes, with the fitted varactor capacitance behind the fitted tuning pole on its vctrl port, and a behavioural divider with the delay of cmlbuf C, div2cml, c2c and div15; cmlbuf B, sampler, pump, filter, reference buffer, PFD and helper pump on transistors; the sampler's zero timed with the pump off, then four five-cycle runs with vctrl held give the phase where the pump's charge per cycle is zero; from 12 ps off that zero for 60 reference cycles at 25 steps a cycle; a dead or inverted pump refused |
+| model | command | block fits at the picked codes, then the loop model (crossover, margin, closed-loop bandwidth, K_VCO and duty spread), the noise budget by source and the cold start of the logic around the real-number model |
+| logic | command, no corners | the logic in Verilator around the real-number model on parameter files written from the model bench's fits: cold starts, a reference stop in each of the eleven states (the re-check after LOCKED with a two-code and a four-code band step), two disturbances in a row, a dead tail code below the pick, the trim on each corner's amplitude table, silent VCO cases with the divider's free-run, a band tie, a target out of range, a band step, a tail shift, a clk_ctl to clk_wd skew sweep and the register port; then the Icarus reset test |
+| ldo | command | cgm_bias, ldo and vco_core at tail code 7 with the coil; dropout, ldo_ok threshold, PSRR at 1 MHz at the corner's supply and at 1.12 V, output noise over 1-20 MHz, start-up, a load step, the start step of the core from a small kick, and the gain of both loops |
+| pdcp_linear | command | cmlbuf B from a 6 GHz source behind 50 Ω drives the sampler and dummy; the pump, biased by cgm_bias, into vctrl; sampling phase stepped through ±46° of the falling zero in two runs side by side at 50 steps a cycle; charge per cycle, Gm, linear range, leakage with the pump disabled |
+| sspd | deck | the same drive at 50 steps a cycle; track bandwidth, held amplitude, K_PD about the lock point and the buffer's tail headroom |
+| divider | deck | cmlbuf C, div2cml, c2c and div15 with div4 and the PFD's flip-flop as loads and wire loads on every node, at 5.5, 6.0, 6.5 and 7.0 GHz; a window of 20 output periods after the start-up; the first div23 cell's modulus slack and its longest mid level |
+| divider_still | deck | the same chain on a still tank with en_div high; clk_wd edges (none allowed) |
+| div15 | command | div15 from c2c's drive; the highest clock it counts 15 at |
+| c2c | deck | c2c behind div2cml at a 7 GHz oscillator, loaded by div15; high level, low level and duty of ck |
 | pfd_near | deck | the PFD's near flag at UP/DN skews of 0, ±0.2, ±0.6 and ±1 ns, and the reset delay |
 
-The clock decks set `rshunt=1e8`, because a deck with the divider has no operating point that
+The clock decks set `rshunt`, because a deck with the divider has no operating point that
 ngspice finds without it (see `doc/failures/div30-bench-operating-point.md`). The loop decks
 put 100 MΩ only on the divider's, detector's, reference buffer's and samplers' nodes, because a
 shunt on every node pulls vvar and the regulator's reference filter low (see
 `doc/failures/loop-frequency-drift-after-start.md`). The divider's converter is held off for
-the first 0.2 ns of every run (port `en_div`). The loop bench cannot restart a run from a saved
-state, because the kit's compact models have internal nodes that no `.ic` line reaches (see
-`doc/failures/loop-restart-internal-nodes.md`).
+the first 20 ps of every loop run (port `en_div`). The loop bench cannot restart a run from a
+saved state, because the kit's compact models have internal nodes that no `.ic` line reaches
+(see `doc/failures/loop-restart-internal-nodes.md`).
 
 `make crossings` runs each block's shortest bench at the crossings that the specification's
 ranges allow (ss at -20 °C, ff at 105 °C with 1.14 V, and typical transistors with wcs and
-with bcs passives), outside CI, and writes `doc/crossings.md`.
+with bcs passives), outside CI, and writes `doc/crossings.md`. That record predates the
+AC-coupled core, the divider chain and the re-biased buffers and was not run again; the hand
+runs of each block at the crossings are in the pending list.
 
 ## Documents
 
-- `doc/design_review.rst`: the review of the plan and of the first loop, a row per finding and
-  the test that covers it.
+- `doc/design_review.rst`: the reviews of the plan, of the first loop and of every corner, a
+  row per finding and the test that covers it.
 - `doc/failures/`: one note per design failure met, with its cause and fix.
 - `doc/attempts/`: the recorded attempts at rows that are still missed.
 - `doc/convergence.md`: the checks behind each bench's time step.

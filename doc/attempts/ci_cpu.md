@@ -76,3 +76,16 @@ AC-coupled core), settling 21 (1252.0 s), and with the other benches' own figure
 minutes a corner and 51 for the faults, so about 5.7 CPU hours in all. The code choice costs
 about 4 minutes a corner in each of the two benches, because on these blocks the trim visits every
 tail code down to 0. No whole `signoff run` was made, so these are estimates, not CI figures.
+
+## Attempt 4 (clean-clone CI run of commit e20d12e)
+
+The whole `.ci/run` was made once on a clean clone with a copy of shared beside it, on 8 cores
+that the run loaded to 10-16. The command benches' cpu_s summed 247 CPU minutes: loop 89 (1763,
+1773 and 1800 s at tt, slow and fast), settle 58, vco 25, vco_start 27, model 23 (the slow run
+stopped after 179 s on an operating point, so a full one adds about 8), pdcp_linear 11.5, div15 6,
+ldo 3 (fast stopped early) and logic 1.3. The deck benches took 54 minutes of ngspice elapsed
+time, 42 of them the twelve divider runs of 190-226 s each. The faults rerun the model, pump,
+regulator, converter and logic benches, about 55 CPU minutes more by the figures above. The whole
+is about 6.1 CPU hours against 3.3. The loop and settling benches are two thirds of the benches'
+CPU, and the loop's stepped runs did not lock in this run, so its figures are of runs that stop
+at the slip.

@@ -21,6 +21,16 @@ through the VCO period, the ratio read 29.8135 and the bench gave no correction,
 `doc/failures/loop-frequency-fall-on-ac-coupled-core.md`). The divider counted 30.0033, power was
 29.049 mW and vddvco 1.0022 V.
 
+## Attempt 3 (clean-clone CI run of commit e20d12e, every branch merged)
+
+Codes band 10 (tt), 9 (slow) and 11 (fast), tail 0 at each. The probe runs trimmed the whole deck
+to within 1 MHz of 6 GHz at vctrl 0.521, 0.532 and 0.464 V, but in the stepped runs the phase
+error passed a quarter of the VCO period (70.8, 77.4 and 74.6 ps), so the bench printed no
+correction, drift or agreement. The ratio read 30.316, 30.246 and 30.232, the divider 30.0029,
+30.0025 and 30.0023, power 31.05 mW at tt and vddvco 1.0056, 0.9959 and 1.0090 V. In this run the
+oscillator ran fast after the start, where attempt 2 ran slow, so the start state still differs
+from the running state in more than vbn. The run saved no bias node, so the cause is not shown.
+
 ## Next
 
 Run the whole deck with the pump off and every node saved for 30 ns from the bench's start, find
