@@ -159,11 +159,13 @@ Run the typical-corner loop on transistors and draw its lock transient:
 
     make loop
 
-The bench's progress lines are printed as the run writes them. It takes about 40 minutes on
-an idle 8-core machine (the stepped runs go side by side). The plot is written to
-`build/plots/lock_tt.png`; `make loop PLOTS=doc/plots` refreshes the committed one. Note that
-the loop does not lock yet on the AC-coupled oscillator (see the pending list), so the bench
-stops without a lock transient.
+The bench's progress lines are printed as the run writes them. In the clean-clone CI run of
+commit e20d12e the typical loop took about 35 minutes on 8 shared cores and 29 CPU minutes
+(the stepped runs go side by side). The plot is written to `build/plots/lock_tt.png`; `make loop
+PLOTS=doc/plots` refreshes the committed one. Note that the loop does not hold lock yet on the
+AC-coupled oscillator (see the pending list): the bench prints no correction, and the plot shows
+the phase error slipping. The committed `doc/plots/lock_tt.png` shows the first loop's lock at
+tt (clean-clone CI run of commit 84d67cd), before the AC-coupled core.
 
 Run the tests that CI runs (unit tests of the bench measurements, then `signoff run` on
 `signoff/mimlock.toml` at every corner, then the pending list):
