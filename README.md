@@ -46,107 +46,115 @@ real-number SystemVerilog block per analog block.
 
 ## Results
 
-| row | bench | limit | worst | unit | corner | netlist | status |
-|---|---|---|---|---|---|---|---|
-| vco_low | vco | at most 5.85 | 5.5059 | GHz | slow | schematic | met on the schematic |
-| vco_high | vco | at least 6.15 | 6.2167 | GHz | fast | schematic | met on the schematic |
-| vco_overlap | vco | at least 25 | 71.8 | % | slow | schematic | met on the schematic |
-| loop_bw | model | at least 3, at most 6 | 5.2444 | MHz | fast | schematic | met on the schematic |
-| phase_margin | model | at least 50 | 56.938 | deg | slow | schematic | met on the schematic |
-| jitter | model | at most 1.5 | 0.6163 | ps | tt | schematic | met on the schematic |
-| jitter_stretch | model | at most 1.1 | 0.6163 | ps | tt | schematic | met on the schematic (stretch) |
-| (jitter added by 20 mV of 1 MHz supply ripple, peak) |  | at most 0.3 |  | ps |  |  | not measured (stretch) |
-| cold_start | model | at most 20 | 15.14 | us | fast | schematic | met on the schematic |
-| (reference spur, untrimmed) |  | at most -40 |  | dBc |  |  | not measured |
-| (reference spur, untrimmed, mismatch samples) |  | at most -40 |  | dBc |  |  | not measured |
-| (least output high or low time through handover and a reference stop) |  | at least 65 |  | ps |  |  | not measured |
-| (least output high or low time, mismatch samples) |  | at least 65 |  | ps |  |  | not measured |
-| lock_tt | loop | at least 0.2 | 0.9236 |  | tt | schematic | met on the schematic |
-| ratio_tt | loop | at least 29.9, at most 30.1 | 29.997 |  | tt | schematic | met on the schematic |
-| divide_tt | loop | at least 29.99, at most 30.01 | 29.999 |  | tt | schematic | met on the schematic |
-| lock_corners | loop | at least 0.2 | 0.6984 |  | slow | schematic | met on the schematic |
-| ratio_corners | loop | at least 29.9, at most 30.1 | 29.996 |  | slow | schematic | met on the schematic |
-| divide_corners | loop | at least 29.99, at most 30.01 | 100.01 |  | slow | schematic | missed on the schematic |
-| power | loop | at most 35 | 22.752 | mW | tt | schematic | met on the schematic |
-| model_agreement | loop | at most 20 | 4.56 | % | slow | schematic | met on the schematic |
-| (phase error at the start of the settling run) |  | at least 10 |  | ps |  |  | not measured |
-| (peak-to-peak phase error over the last 20 reference cycles) |  | at most 1 |  | ps |  |  | not measured |
-| (VCO frequency error over the last 20 reference cycles) |  | at most 10 |  | ppm |  |  | not measured |
-| logic_bench | logic | at most 0 | 0 |  | tt | configured | met |
-| reset_x | logic | at most 0 | 0 |  | tt | configured | met |
-| ref_loss_flag | logic | at most 16 | 13 |  | tt | configured | met |
-| ref_loss_codes | logic | at most 0 | 0 |  | tt | configured | met |
-| ref_loss_pump | logic | at most 0 | 0 |  | tt | configured | met |
-| (worst setup slack, slow and fast corners, 5 % derate) |  | at least 0 |  | ns |  |  | not measured |
-| (worst hold slack, slow and fast corners, 5 % derate) |  | at least 0 |  | ns |  |  | not measured |
-| (violations after detailed routing) |  | at most 0 |  |  |  |  | not measured |
-| vco_kvco | vco | at least 378, at most 462 | 402.3 | MHz/V | fast | schematic | met on the schematic |
-| vco_kvco_low | vco | at least 378, at most 462 | 384 | MHz/V | fast | schematic | met on the schematic |
-| vco_kvco_high | vco | at least 378, at most 462 | 459.8 | MHz/V | slow | schematic | met on the schematic |
-| vco_fine_range | vco | at least 250 | 214.5 | MHz | fast | schematic | missed on the schematic |
-| vco_tuning_pole | vco | at least 50 | 58 | MHz | slow | schematic | met on the schematic |
-| vco_pushing | vco | at least -150, at most 150 | -945.3 | MHz/V | fast | schematic | missed on the schematic |
-| vco_device_voltage | vco | at most 1.5 | 1.387 | V | tt | schematic | met on the schematic |
-| lock_drift | loop | at least -5, at most 5 | 4.069 | ps | tt | schematic | met on the schematic |
-| vddvco | loop | at least 0.97, at most 1.03 | 1.0074 | V | fast | schematic | met on the schematic |
-| (mean phase error over the last 20 reference cycles, against the phase where the held pump charge per cycle is zero in open-loop runs with vctrl held) |  | at least -2, at most 2 |  | ps |  |  | not measured |
-| loop_bw_kvco_low | model | at least 3, at most 6 | 5.3622 | MHz | fast | schematic | met on the schematic |
-| loop_bw_kvco_high | model | at least 3, at most 6 | 3.3376 | MHz | slow | schematic | met on the schematic |
-| loop_bw_duty45 | model | at least 3, at most 6 | 3.7464 | MHz | slow | schematic | met on the schematic |
-| loop_bw_duty55 | model | at least 3, at most 6 | 5.7048 | MHz | fast | schematic | met on the schematic |
-| phase_margin_spread | model | at least 50 | 55.803 | deg | slow | schematic | met on the schematic |
-| ldo_fm_noise | model | at most 20 | 31.285 | Hz/rtHz | fast | schematic | missed on the schematic |
-| vddvco_ldo | ldo | at least 0.97, at most 1.03 | 1.0071 | V | fast | schematic | met on the schematic |
-| ldo_dropout | ldo | at most 110 | 16.5 | mV | slow | schematic | met on the schematic |
-| ldo_psrr | ldo | at least 40 | 44.8 | dB | slow | schematic | met on the schematic |
-| ldo_psrr_trough | ldo | at least 40 | 38.1 | dB | slow | schematic | missed on the schematic (stretch) |
-| ldo_noise | ldo | at most 50 | 25.6 | nV/rtHz | slow | schematic | met on the schematic |
-| ldo_settle | ldo | at most 1 | 0.189 | mV | slow | schematic | met on the schematic |
-| ldo_ready | ldo | at most 2 | 1.661 | us | slow | schematic | met on the schematic |
-| ldo_ok_threshold | ldo | at least 0.9, at most 0.96 | 0.9246 | V | slow | schematic | met on the schematic |
-| ldo_phase_margin | ldo | at least 45 | 58.4 | deg | fast | schematic | met on the schematic |
-| pd_linear_range | pdcp_linear | at least 0.3 | 0.352 | V | slow | schematic | met on the schematic |
-| pump_gm | pdcp_linear | at least 5.1, at most 7.7 | 7.444 | uS | fast | schematic | met on the schematic |
-| pump_off_leak | pdcp_linear | at most 5000 | 74.1 | pA | slow | schematic | met on the schematic |
-| sspd_amplitude | sspd | at least 0.3325, at most 0.3675 | 0.26455 | V | slow | schematic | missed on the schematic |
-| sspd_track_bw | sspd | at least 15 | 11.947 | GHz | slow | schematic | missed on the schematic |
-| divider_counts | divider | at least 29.95, at most 30.05 | 61 |  | slow fclk=6500000000.0 | schematic | missed on the schematic |
-| divider_mid_level | divider | at most 25 | 1485.7 | % | slow fclk=7000000000.0 | schematic | missed on the schematic |
-| divider_modulus_slack | divider | at least 25 | 0 | % | slow fclk=6000000000.0 | schematic | missed on the schematic |
-| c2c_high | c2c | at least 90 | 76.28 | % | slow | schematic | missed on the schematic |
-| c2c_low | c2c | at least -10, at most 10 | 24.3 | % | slow | schematic | missed on the schematic |
-| c2c_duty | c2c | at least 40, at most 60 | 54.48 | % | slow | schematic | met on the schematic |
-| pfd_reset_delay | pfd_near | at least 150 | 210.47 | ps | fast | schematic | met on the schematic |
-| pfd_near_m1000 | pfd_near | at most 0 | 0 |  | tt | schematic | met on the schematic |
-| pfd_near_m600 | pfd_near | at most 0 | 0 |  | tt | schematic | met on the schematic |
-| pfd_near_m200 | pfd_near | at least 1 | 1 |  | tt | schematic | met on the schematic |
-| pfd_near_0 | pfd_near | at least 1 | 1 |  | tt | schematic | met on the schematic |
-| pfd_near_p200 | pfd_near | at least 1 | 1 |  | tt | schematic | met on the schematic |
-| pfd_near_p600 | pfd_near | at most 0 | 0 |  | tt | schematic | met on the schematic |
-| pfd_near_p1000 | pfd_near | at most 0 | 0 |  | tt | schematic | met on the schematic |
+| row | bench | limit | unit | tt | slow | fast | worst | netlist | status |
+|---|---|---|---|---|---|---|---|---|---|
+| vco_low | vco | at most 5.85 | GHz | 5.4885 | 5.4698 | 5.5065 | 5.5065 (fast) | schematic | met on the schematic |
+| vco_high | vco | at least 6.15 | GHz | 6.4195 | 6.5076 | 6.3436 | 6.3436 (fast) | schematic | met on the schematic |
+| vco_overlap | vco | at least 25 | % | 72.2 | 70.9 | 74.8 | 70.9 (slow) | schematic | met on the schematic |
+| loop_bw | model | at least 3, at most 6 | MHz | 3.915 | 3.4806 | 4.603 | 3.4806 (slow) | schematic | met on the schematic |
+| phase_margin | model | at least 50 | deg | 58.44 | 58.388 | 57.794 | 57.794 (fast) | schematic | met on the schematic |
+| jitter | model | at most 1.5 | ps | 0.4839 |  |  | 0.4839 (tt) | schematic | met on the schematic |
+| jitter_stretch | model | at most 1.1 | ps | 0.4839 |  |  | 0.4839 (tt) | schematic | met on the schematic (stretch) |
+| (jitter added by 20 mV of 1 MHz supply ripple, peak) |  | at most 0.3 | ps |  |  |  |  |  | not measured (stretch) |
+| cold_start | model | at most 20 | us | 13.5 | 15.66 | 14.8 | 15.66 (slow) | schematic | met on the schematic |
+| (reference spur, untrimmed) |  | at most -40 | dBc |  |  |  |  |  | not measured |
+| (reference spur, untrimmed, mismatch samples) |  | at most -40 | dBc |  |  |  |  |  | not measured |
+| (least output high or low time through handover and a reference stop) |  | at least 65 | ps |  |  |  |  |  | not measured |
+| (least output high or low time, mismatch samples) |  | at least 65 | ps |  |  |  |  |  | not measured |
+| (share of the starting phase error removed after ten reference cycles) |  | at least 0.2 |  |  |  |  |  |  | not measured |
+| ratio_tt | loop | at least 29.9, at most 30.1 |  | 30.316 |  |  | 30.316 (tt) | schematic | missed on the schematic |
+| divide_tt | loop | at least 29.99, at most 30.01 |  | 30.003 |  |  | 30.003 (tt) | schematic | met on the schematic |
+| (share of the starting phase error removed after ten reference cycles) |  | at least 0.2 |  |  |  |  |  |  | not measured |
+| ratio_corners | loop | at least 29.9, at most 30.1 |  | 30.316 | 30.246 | 30.232 | 30.316 (tt) | schematic | missed on the schematic |
+| divide_corners | loop | at least 29.99, at most 30.01 |  | 30.003 | 30.003 | 30.002 | 30.003 (tt) | schematic | met on the schematic |
+| power | loop | at most 35 | mW | 31.051 |  |  | 31.051 (tt) | schematic | met on the schematic |
+| (model against transistors on the phase-step response) |  | at most 20 | % |  |  |  |  |  | not measured |
+| settle_start | settle | at least 10 | ps | 11.983 | 11.981 | 11.982 | 11.981 (slow) | schematic | met on the schematic |
+| settle_wander | settle | at most 1 | ps | 0.5225 | 0.7936 | 0.4346 | 0.7936 (slow) | schematic | met on the schematic |
+| settle_frequency | settle | at most 10 | ppm | 5.4108 | 8.3032 | 4.5256 | 8.3032 (slow) | schematic | met on the schematic |
+| logic_bench | logic | at most 0 |  | 0 |  |  | 0 (tt) | configured | met |
+| reset_x | logic | at most 0 |  | 0 |  |  | 0 (tt) | configured | met |
+| ref_loss_flag | logic | at most 16 |  | 13 |  |  | 13 (tt) | configured | met |
+| ref_loss_codes | logic | at most 0 |  | 0 |  |  | 0 (tt) | configured | met |
+| ref_loss_pump | logic | at most 0 |  | 0 |  |  | 0 (tt) | configured | met |
+| (worst setup slack, slow and fast corners, 5 % derate) |  | at least 0 | ns |  |  |  |  |  | not measured |
+| (worst hold slack, slow and fast corners, 5 % derate) |  | at least 0 | ns |  |  |  |  |  | not measured |
+| (violations after detailed routing) |  | at most 0 |  |  |  |  |  |  | not measured |
+| vco_kvco | vco | at least 378, at most 462 | MHz/V | 402.6 | 423.5 | 400.9 | 400.9 (fast) | schematic | met on the schematic |
+| vco_kvco_low | vco | at least 378, at most 462 | MHz/V | 381.4 | 397.9 | 381.9 | 381.4 (tt) | schematic | met on the schematic |
+| vco_kvco_high | vco | at least 378, at most 462 | MHz/V | 423.8 | 449 | 419.8 | 449 (slow) | schematic | met on the schematic |
+| vco_fine_range | vco | at least 250 | MHz | 217.9 | 232.3 | 214 | 214 (fast) | schematic | missed on the schematic |
+| vco_tuning_pole | vco | at least 50 | MHz | 89.7 | 74.6 | 108 | 74.6 (slow) | schematic | met on the schematic |
+| vco_pushing | vco | at least -150, at most 150 | MHz/V | 23.5 | -38.9 | 20.9 | -38.9 (slow) | schematic | met on the schematic |
+| vco_device_voltage | vco | at most 1.5 | V | 1.603 | 1.519 | 1.684 | 1.684 (fast) | schematic | missed on the schematic |
+| start_failures | vco_start | at most 0 |  | 0 | 0 | 0 | 0 (tt) | schematic | met on the schematic |
+| vddvco_dip | vco_start | at most 30 | mV | 0.5 | 1.6 | 0.5 | 1.6 (slow) | schematic | met on the schematic |
+| vbn_psrr | bias | at least 60 | dB | 60.186 | 60.463 | 58.975 | 58.975 (fast) | schematic | missed on the schematic |
+| vbn_noise | bias | at most 20 | nV/rtHz | 10.922 | 10.46 | 13.612 | 13.612 (fast) | schematic | met on the schematic |
+| pgate_psrr | bias | at least 60 | dB | 63.298 | 62.021 | 63.266 | 62.021 (slow) | schematic | met on the schematic |
+| pgate_noise | bias | at most 20 | nV/rtHz | 9.8498 | 9.257 | 12.308 | 12.308 (fast) | schematic | met on the schematic |
+| (largest excursion of the two stepped runs' mean phase error over the ten cycles) |  | at least -5, at most 5 | ps |  |  |  |  |  | not measured |
+| vddvco | loop | at least 0.97, at most 1.03 | V | 1.0056 | 0.9959 | 1.009 | 1.009 (fast) | schematic | met on the schematic |
+| settle_final | settle | at least -2, at most 2 | ps | -0.636 | -0.896 | -0.454 | -0.896 (slow) | schematic | met on the schematic |
+| loop_bw_kvco_low | model | at least 3, at most 6 | MHz | 4.2795 | 3.6011 | 4.9818 | 3.6011 (slow) | schematic | met on the schematic |
+| loop_bw_kvco_high | model | at least 3, at most 6 | MHz | 3.7506 | 3.1335 | 4.4288 | 3.1335 (slow) | schematic | met on the schematic |
+| loop_bw_duty45 | model | at least 3, at most 6 | MHz | 3.583 | 3.1913 | 4.2078 | 3.1913 (slow) | schematic | met on the schematic |
+| loop_bw_duty55 | model | at least 3, at most 6 | MHz | 4.2613 | 3.7882 | 5.0087 | 3.7882 (slow) | schematic | met on the schematic |
+| phase_margin_spread | model | at least 50 | deg | 57.266 | 57.392 | 56.783 | 56.783 (fast) | schematic | met on the schematic |
+| ldo_fm_noise | model | at most 20 | Hz/rtHz | 14.304 | 17.003 | 12.683 | 17.003 (slow) | schematic | met on the schematic |
+| vddvco_ldo | ldo | at least 0.97, at most 1.03 | V | 1.0038 | 0.9941 | 1.0069 | 1.0069 (fast) | schematic | met on the schematic |
+| ldo_dropout | ldo | at most 110 | mV | 12.7 | 17.7 | 10.6 | 17.7 (slow) | schematic | met on the schematic |
+| ldo_psrr | ldo | at least 40 | dB | 46.2 | 47.7 | 45.4 | 45.4 (fast) | schematic | met on the schematic |
+| ldo_psrr_trough | ldo | at least 40 | dB | 44.8 | 47.1 | 44.6 | 44.6 (fast) | schematic | met on the schematic (stretch) |
+| ldo_noise | ldo | at most 50 | nV/rtHz | 20.9 | 23.8 | 18.9 | 23.8 (slow) | schematic | met on the schematic |
+| ldo_settle | ldo | at most 1 | mV | 2.137 | 3.086 | 2.016 | 3.086 (slow) | schematic | missed on the schematic |
+| ldo_ready | ldo | at most 2 | us | 1.261 | 1.587 | 0.966 | 1.587 (slow) | schematic | met on the schematic |
+| ldo_ok_threshold | ldo | at least 0.9, at most 0.96 | V | 0.9328 | 0.9246 | 0.9327 | 0.9246 (slow) | schematic | met on the schematic |
+| ldo_phase_margin | ldo | at least 45 | deg | 93.2 | 99 | 87.4 | 87.4 (fast) | schematic | met on the schematic |
+| ldo_fast_phase_margin | ldo | at least 45 | deg | 72.4 | 73.7 | 69.7 | 69.7 (fast) | schematic | met on the schematic |
+| (largest fall of vddvco below its level at the kick while the oscillator starts at tail 7 from about 2 mV, tank free (R3-4)) |  | at most 30 | mV |  |  |  |  |  | not measured |
+| pd_linear_range | pdcp_linear | at least 0.3 | V | 0.462 | 0.362 | 0.524 | 0.362 (slow) | schematic | met on the schematic |
+| pump_gm | pdcp_linear | at least 5.1, at most 7.7 | uS | 6.444 | 5.466 | 7.392 | 7.392 (fast) | schematic | met on the schematic |
+| pump_off_leak | pdcp_linear | at most 5000 | pA | 2.1 | 74.2 | 5.5 | 74.2 (slow) | schematic | met on the schematic |
+| sspd_amplitude | sspd | at least 0.3325, at most 0.3675 | V | 0.33925 | 0.27602 | 0.38973 | 0.27602 (slow) | schematic | missed on the schematic |
+| sspd_track_bw | sspd | at least 15 | GHz | 17.262 | 11.774 | 24.735 | 11.774 (slow) | schematic | missed on the schematic |
+| tail_headroom | sspd | at least 50 | mV | 124.07 | 85.799 | 142.86 | 85.799 (slow) | schematic | met on the schematic |
+| divider_counts | divider | at least 29.95, at most 30.05 |  | 30.011 | 30.013 | 30.009 | 30.013 (slow fclk=7000000000.0) | schematic | met on the schematic |
+| divider_mid_level | divider | at most 25 | % | 14 | 18.8 | 10.8 | 18.8 (slow fclk=7000000000.0) | schematic | met on the schematic |
+| divider_modulus_slack | divider | at least 25 | % | 86.6 | 44.7 | 65.8 | 44.7 (slow fclk=7000000000.0) | schematic | met on the schematic |
+| still_edges | divider_still | at most 0 |  | 0 | 0 | 0 | 0 (tt) | schematic | met on the schematic |
+| div15_reach | div15 | at least 3.9 | GHz | 5 | 4.175 | 5 | 4.175 (slow) | schematic | met on the schematic |
+| c2c_high | c2c | at least 90 | % | 103.63 | 95.99 | 103.51 | 95.99 (slow) | schematic | met on the schematic |
+| c2c_low | c2c | at least -10, at most 10 | % | -2.09 | 0.2 | -2.33 | -2.33 (fast) | schematic | met on the schematic |
+| c2c_duty | c2c | at least 40, at most 60 | % | 47.74 | 45.91 | 48.5 | 45.91 (slow) | schematic | met on the schematic |
+| pfd_reset_delay | pfd_near | at least 150 | ps | 288.25 | 400.23 | 212.91 | 212.91 (fast) | schematic | met on the schematic |
+| pfd_near_m1000 | pfd_near | at most 0 |  | 0 | 0 | 0 | 0 (tt) | schematic | met on the schematic |
+| pfd_near_m600 | pfd_near | at most 0 |  | 0 | 0 | 0 | 0 (tt) | schematic | met on the schematic |
+| pfd_near_m200 | pfd_near | at least 1 |  | 1 | 1 | 1 | 1 (tt) | schematic | met on the schematic |
+| pfd_near_0 | pfd_near | at least 1 |  | 1 | 1 | 1 | 1 (tt) | schematic | met on the schematic |
+| pfd_near_p200 | pfd_near | at least 1 |  | 1 | 1 | 1 | 1 (tt) | schematic | met on the schematic |
+| pfd_near_p600 | pfd_near | at most 0 |  | 0 | 0 | 0 | 0 (tt) | schematic | met on the schematic |
+| pfd_near_p1000 | pfd_near | at most 0 |  | 0 | 0 | 0 | 0 (tt) | schematic | met on the schematic |
 
-Figures from the clean-clone CI run of commit 84d67cd (schematic transistor netlists and the model; no extracted layout yet). Rows without a figure are on the pending list; their words stand in brackets.
+Figures from the clean-clone CI run of commit c033127 (schematic transistor netlists and the model; no extracted layout yet). A corner's column holds the figure nearest its limit there, over every point the row sweeps. Rows without a figure are on the pending list; their words stand in brackets.
 
-`doc/results.py` wrote the table from that run's `spec/table.md` and `spec/values.csv`. The run's
-spec check ended open, with every failing row on the pending list. Five of its six planted
-faults were caught. The sixth, a slip in the div23 cell's output buffer aimed at the modulus
-slack row, could not count as caught, because that row already fails at the slow corner. The
-run ended SIGNOFF FAIL on it. That fault has since been taken out of CI, and no whole run was
-made after that. The loop rows were met at every corner: correction 0.924, 0.698 and 1.036, drift 4.07,
--0.43 and 3.75 ps, and model agreement 3.6, 4.6 and 4.0 % at tt, slow and fast. The divider
-counted 29.999 over the ten cycles at tt and fast. The settling rows show no figure, because the
-slow corner's run stopped at its divider fit. At tt and fast the settling run started 11.94 and
-11.95 ps off the zero and ended with a final error of -1.00 and -0.78 ps, a wander of 0.64 and
-0.66 ps and a frequency error of 6.9 and 7.0 ppm.
+In that run ldo_start_dip printed 0.30, 0.34 and 0.37 mV at tt, slow and fast, and the sign-off
+refused the figures as lacking a unit prefix. The bench now lists the figure as printed
+(commit 0a45713), which no whole run has checked yet. The planted slip in the regulator's timer
+was taken out of CI in that run, because ldo_settle already fails at every corner with the
+AC-coupled core as the regulator's load.
 
-The run took 56 minutes on 8 cores, from its start to its verdict; the other faults had ended 12
-minutes before the divider fault's runs did. Its command benches' `cpu_s` summed 219 CPU minutes
-(loop 98, settle 42, model 33, vco 27, pdcp_linear 16, ldo and logic 3), and the deck benches
-took 53 minutes of ngspice elapsed time, which is not CPU time and overstates it on a loaded
-machine. The slow settle run, which stopped at its divider fit, printed no `cpu_s` and is not in
-the sum. Both figures are above the 3 CPU-hour and 45-minute aims (pending item `ci_cpu`). The
-same runs' CPU time spreads by up to a fifth from one run to another on this machine (see
-`doc/attempts/ci_cpu.md`).
+The whole transistor loop does not hold lock on the AC-coupled oscillator yet. At every corner
+the phase error passes a quarter of the VCO period within the ten cycles, so the loop bench
+prints no correction, drift or agreement, and the ratio reads 30.23 to 30.32. The settling rows
+are met at every corner, on the behavioural oscillator and divider fitted at the picked codes.
+Every bench ran at tail code 0, which the trim picks at every corner.
+
+The run took 2509 s for its rows on 8 cores loaded to 13-15, then the planted faults. Its command
+benches' `cpu_s` summed 274 CPU minutes (loop 98, settle 64, model 38, vco_start 26, vco 26,
+pdcp_linear 11, div15 6, ldo 5, logic 2), and the deck benches took 54 minutes of ngspice elapsed
+time, 42 of them the divider's twelve runs. With the faults' reruns the whole is about 6.4
+CPU-hours, against the 3.3 CPU-hour limit (pending item `ci_cpu`).
 
 ## Getting started
 

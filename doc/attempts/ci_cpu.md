@@ -89,3 +89,9 @@ regulator, converter and logic benches, about 55 CPU minutes more by the figures
 is about 6.1 CPU hours against 3.3. The loop and settling benches are two thirds of the benches'
 CPU, and the loop's stepped runs did not lock in this run, so its figures are of runs that stop
 at the slip.
+
+The run was repeated on commit c033127, after the model bench's operating point at slow and the
+regulator bench's start measure were mended and the regulator's timer fault was taken out of CI.
+The command benches' cpu_s summed 274 CPU minutes (loop 98, settle 64, model 38 with its slow run
+whole, vco_start 26, vco 26, pdcp_linear 11, div15 6, ldo 5, logic 2), the decks 54 minutes of
+ngspice elapsed time, and the whole with the faults about 6.4 CPU hours.
