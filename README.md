@@ -140,7 +140,8 @@ Figures from the clean-clone CI run of commit c033127 (schematic transistor netl
 
 In that run ldo_start_dip printed 0.30, 0.34 and 0.37 mV at tt, slow and fast, and the sign-off
 refused the figures as lacking a unit prefix. The bench now lists the figure as printed
-(commit 0a45713), which no whole run has checked yet. The planted slip in the regulator's timer
+(commit 0a45713). A run of that bench and row alone through `signoff run` passed at every
+corner with it, and no whole run has been made since. The planted slip in the regulator's timer
 was taken out of CI in that run, because ldo_settle already fails at every corner with the
 AC-coupled core as the regulator's load.
 
