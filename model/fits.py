@@ -164,7 +164,7 @@ def run_vco(folder, points, vdd, allow_dead=False):
         files = []
         for index, point in enumerate(points):
             place = folder / f"alone{index}"
-            spice.run(place, "vco", vco_deck([point], vdd).replace(" gminsteps=0 ", " "))
+            spice.run(place, "vco", vco_deck([point], vdd).replace(spice.GMIN_OFF, " "))
             files.append(place / "point0.dat")
     found = []
     for path, (band, tail, tune, offset) in zip(files, points):
