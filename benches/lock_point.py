@@ -339,7 +339,7 @@ rusage totalcputime
     return text
 
 
-def oscillator_deck(vdd, band, tail, state, kick, shunts, rest, control, preload=0.0):
+def oscillator_deck(vdd, band, tail, state, kick, shunts, rest, control, preload=0.0, extra=""):
     """The top level with the divider, detector and reference buffer left out and both pumps off, started from `state`.
 
     Every running block loads vref, vvar, the bias lines and vddvco as it does in the loop, and the tank starts from
@@ -348,7 +348,7 @@ def oscillator_deck(vdd, band, tail, state, kick, shunts, rest, control, preload
     enables = {"en_div": "0", "en_ss": "0", "en_fll": "0"}
     shunts = [node for node in shunts if not node.startswith(STILL_BLOCKS) and node[len("xtop."):] not in rest]
     return top_deck(vdd, band, tail, "oscillator alone", state, kick, shunts, "0", control, enables, "all", oscillator_level(rest),
-                    preload_line(preload))
+                    preload_line(preload) + "\n" + extra)
 
 
 def lock_tuning(folder, vdd, log=print, name="codes", step_v=0.1):

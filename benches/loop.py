@@ -43,7 +43,21 @@ CAP_PLATE = re.compile(r"\.xc[^.]*\.1$")
 RUNNING_BLOCKS = tuple(f"xtop.{name}." for name in ("xbias", "xldo", "xvco", "xpeak", "xbufa", "xbufb", "xbufc", "xgate", "xsspd", "xsscp",
                                                      "xlpf", "xd2", "xc2c", "xfll"))
 RUNNING_NETS = tuple(f"xtop.{name}" for name in ("vddvco", "vddvco_core", "vref", "vvar", "vbn", "ib_cml", "ib_sscp", "ib_fll", "bufp", "bufn",
-                                                 "bufcp", "bufcn", "halfp", "halfn", "outa_p", "outa_n", "vctrl", "hp", "hn"))
+                                                 "bufcp", "bufcn", "halfp", "halfn", "outa_p", "outa_n", "vctrl", "hp", "hn",
+                                                 "tankp", "tankn", "lp", "ln"))
+TANK_NETS = ("xtop.tankp", "xtop.tankn", "xtop.lp", "xtop.ln")
+# vbn's filter carries the charge that the core's coupled gates give up at the kick away only over microseconds, so
+# every run holds vbn at its source's level through 100 ohm until the tank's common mode has settled, and lets it go
+# over a few nanoseconds, well before the step.
+HOLD_FULL, HOLD_END, HOLD_SIEMENS = 10e-9, 14e-9, 0.01
+# The tank's common-mode loop slews its PMOS gate line at a few mV/ns, so each start also reads vbp's slope, and the
+# next start puts vbp where a secant through the last two says it stands still
+CM_LINE = "xtop.xvco.vbp"
+SLEW_TIME = 10e-9
+# The core's bias lines, by the net name inside vco_core, that its resistors tie AC-coupled nodes to
+BIAS_LINES = {"xtop.xlpf.mid": "vctrl", "xtop.vvar": "vvar", "xtop.xvco.vpush": "vpush", "xtop.vbn": "vbn", "xtop.xvco.vbp": "vbp"}
+# Filtered bias lines and the low-impedance node that drives each filter
+LINE_SOURCES = {"xtop.xbias.vbn_raw": ("xtop.xbias.vbn_mid", "xtop.vbn"), "xtop.xbias.gain_out": ("xtop.vvar",)}
 
 
 def run(folder, name, deck):
@@ -60,16 +74,17 @@ def run(folder, name, deck):
 
 
 def resistor_nodes(netlist, net):
-    """Nodes of vco_core that reach `net` through a resistor, so that their average settles on it."""
+    """Inner nodes of vco_core that reach `net` through a resistor, so that their average settles on it."""
     body = re.search(r"(?ims)^\.subckt\s+vco_core\b(.*?)^\.ends", netlist)
     if not body:
         raise measure.MeasureError("the netlist has no vco_core")
+    ports = {word.lower() for word in body.group(1).split("\n")[0].split()}
     nodes = set()
     for line in body.group(1).split("\n"):
         words = line.split("$")[0].split()
         if len(words) > 4 and words[0].lower().startswith("x") and words[4].lower() in ("rppd", "rsil", "rhigh"):
             ends = [word.lower() for word in words[1:3]]
-            if net in ends:
+            if net in ends and ends[1 - ends.index(net)] not in ports:
                 nodes.add(ends[1 - ends.index(net)])
     if not nodes:
         raise measure.MeasureError(f"no resistor of vco_core reaches {net}")
@@ -99,6 +114,11 @@ def node_values(wave):
     return {name[2:-1]: value for name, value in wave.items() if name.startswith("v(") and "#" not in name}
 
 
+def vbn_level(folder):
+    """vbn's source level at the operating point with a shunt on every node."""
+    return float(node_values(spice.read_raw(folder / "op.raw"))["xtop.xbias.vbn_raw"][0])
+
+
 def shunted_nodes(folder, vdd, point, tune):
     """Nodes of the divider, detector, reference buffer and samplers, and the resting levels of the nets among them.
 
@@ -121,52 +141,71 @@ def slow_state(folder, vdd, point, tune, gain):
 
     A run with uic would start every device's internal nodes at zero, which no .ic line can reach, so the whole deck
     takes these as initial conditions of its operating point instead, and the tank starts from a current kick. The
-    running blocks take their averages over whole periods at the end of a long oscillator run, because the varactor
-    and buffer nodes are AC-coupled to the tank.
+    running blocks take their averages over whole periods at the end of a long oscillator run, because the varactor,
+    core gate and buffer nodes are AC-coupled to the tank.
 
-    The kick puts the tank at full swing within one cycle, and the varactors rectify it: their gate and channel nodes
-    jump by tens of millivolts and drain back through 77 kohm and 7.8 kohm over tens of nanoseconds, which moves the
-    frequency by megahertz after the start. Short runs from the same kick measure how far those nodes and vctrl land
-    from where they settle (the filter's capacitor node and vvar), and each start moves them back by that much.
-    Also gives the tank's swing and common mode.
+    The kick puts the tank at full swing within one cycle. The tank's common mode falls to its running level, the
+    coupled gates follow it, and the varactors rectify the swing, so every node that a resistor ties to a bias line
+    jumps by tens of millivolts and drains back over tens of nanoseconds. Charge that reaches vbn, vvar or vpush
+    leaves through their filters only over microseconds, and the frequency moves about 1.3 GHz for each volt of vbn.
+    Short runs from the same kick measure how far those nodes and the tank land from where they settle, and each start
+    moves them back by that much. The bias lines themselves start at the levels that their sources set, because no
+    current flows in their filters once the oscillator runs. Also gives the tank's swing and common mode.
     """
     shunts, rest = shunted_nodes(folder / "nodes", vdd, point, tune)
     kick = lock_point.kick_charge()
     step = decks.steps(OSC_STEPS)
-
-    groups = {"xtop.xlpf.mid": resistor_nodes(spice.netlist(), "vctrl") + ["xtop.vctrl"], "xtop.vvar": resistor_nodes(spice.netlist(), "vvar")}
+    netlist = spice.netlist()
     route = lock_point.route_resistance()
 
+    # each resistor-biased node of the core and the line it settles on
+    anchors = {node: line for line, net in BIAS_LINES.items() for node in resistor_nodes(netlist, net)}
+    anchors["xtop.vctrl"] = "xtop.xlpf.mid"
+
     def started(name, state, preload):
-        """A short run from the kick: the varactor nodes' and vctrl's distance from where they settle, and the extra
-        current that the running oscillator draws over that at the operating point."""
+        """A short run from the kick: each anchored node's distance from its line, vbp's slope, and the extra current
+        that the running oscillator draws over that at the operating point."""
         control = f"tran {step:.4e} {START_RUN:.6e} 0 {step:.4e}\nset filetype=ascii\nwrite start.raw"
-        run(folder / name, "start", lock_point.oscillator_deck(vdd, *point, state, kick, shunts, rest, control, preload))
+        run(folder / name, "start", lock_point.oscillator_deck(vdd, *point, state, kick, shunts, rest, control, preload, hold_line(state)))
         wave = spice.read_raw(folder / name / "start.raw")
-        early = {node: window_average(wave["time"], value, START_RUN - START_WINDOW, START_RUN) for node, value in node_values(wave).items()}
-        misses = {node: early[node] - early[target] for target, nodes in groups.items() for node in nodes}
+        nodes = node_values(wave)
+        early = {node: window_average(wave["time"], value, START_RUN - START_WINDOW, START_RUN) for node, value in nodes.items()}
+        misses = {node: early[node] - early[line] for node, line in anchors.items()}
         current = (wave["v(xtop.vddvco)"] - wave["v(xtop.vddvco_core)"]) / route
         extra = window_average(wave["time"], current, START_RUN - START_WINDOW, START_RUN) - current[0] + preload
-        print(f"loop: {name}: channel nodes and vctrl land {np.mean([misses[node] for node in groups['xtop.xlpf.mid']]) * 1e3:+.2f} mV "
-              f"and gate nodes {np.mean([misses[node] for node in groups['xtop.vvar']]) * 1e3:+.2f} mV away, "
+        slope = window_slope(wave["time"], nodes[CM_LINE], START_RUN - START_WINDOW, START_RUN)
+        report = {"channel nodes and vctrl": [node for node, line in anchors.items() if line == "xtop.xlpf.mid"],
+                  "core gates": [node for node, line in anchors.items() if line in ("xtop.vbn", CM_LINE)],
+                  "varactor gates": [node for node, line in anchors.items() if line in ("xtop.vvar", "xtop.xvco.vpush")]}
+        print(f"loop: {name}: " + ", ".join(f"{label} land {np.mean([misses[node] for node in group]) * 1e3:+.2f} mV"
+                                          for label, group in report.items()) +
+              f" away, vbp at {nodes[CM_LINE][0]:.4f} V moves {slope * 1e-6:+.2f} mV/ns, "
               f"the oscillator draws {extra * 1e3:+.3f} mA over its operating point", flush=True)
-        return misses, extra, {target: value[0] for target, value in node_values(wave).items() if target in groups}
+        return misses, extra, {node: value[0] for node, value in nodes.items()}, (float(nodes[CM_LINE][0]), slope)
 
-    def place(state, offsets):
-        for target, nodes in groups.items():
-            for node in nodes:
-                state[node] = state[target] + offsets.get(node, 0.0)
+    # From the operating point: the landing of the resistor-biased nodes, the running load, and vbp's slope twice
+    tuned = {"xtop.vctrl": tune, "xtop.xlpf.mid": tune, "xtop.xbias.vbn_raw": vbn_level(folder / "nodes")}
+    misses, preload, levels, first = started("start_op", dict(tuned), 0.0)
+    slewing = [first]
+    push_share = levels["xtop.xvco.vpush"] / levels["xtop.vddvco_core"]
+    lines = {line: levels[line] for line in BIAS_LINES}
+    lines[CM_LINE] = next_level(slewing)
 
-    # From the operating point: the landing of the varactor nodes, and the running load
-    tuned = {"xtop.vctrl": tune, "xtop.xlpf.mid": tune}
-    misses, preload, levels = started("start_op", dict(tuned), 0.0)
+    def landed(lines):
+        state = dict(tuned)
+        state.update({node: lines[line] - misses[node] for node, line in anchors.items() if node != "xtop.vctrl"})
+        state[CM_LINE] = lines[CM_LINE]
+        return state
+
+    _, _, _, second = started("start_vbp", landed(lines), preload)
+    slewing.append(second)
+    lines[CM_LINE] = next_level(slewing)
 
     # the oscillator run, its averages over whole periods at the end
-    state = dict(tuned)
-    for target, nodes in groups.items():
-        state.update({node: levels[target] - misses[node] for node in nodes if node != "xtop.vctrl"})
     control = f"tran {step:.4e} {OSC_RUN:.6e} {OSC_RUN - OSC_KEEP:.6e} {step:.4e}\nset filetype=ascii\nwrite oscillator.raw"
-    run(folder / "oscillator", "oscillator", lock_point.oscillator_deck(vdd, *point, state, kick, shunts, rest, control, preload))
+    state = landed(lines)
+    run(folder / "oscillator", "oscillator", lock_point.oscillator_deck(vdd, *point, state, kick, shunts, rest, control, preload,
+                                                                        hold_line(state, OSC_RUN, 2 * OSC_RUN)))
     wave = spice.read_raw(folder / "oscillator" / "oscillator.raw")
     time, tank = wave["time"], wave["v(xtop.tankp)"] - wave["v(xtop.tankn)"]
     falling = measure.crossings(time, tank, 0.0, -1)
@@ -178,20 +217,59 @@ def slow_state(folder, vdd, point, tune, gain):
     amplitude = np.ptp(tank[(time >= falling[0]) & (time <= falling[-1])]) / 2
     middle = window_average(time, (wave["v(xtop.tankp)"] + wave["v(xtop.tankn)"]) / 2, falling[0], falling[-1])
     print(f"loop: oscillator alone at {f_run / 1e9:.5f} GHz, {amplitude:.3f} V differential peak, "
-          f"vddvco {state['xtop.vddvco']:.4f} V, vctrl {state['xtop.vctrl']:.4f} V", flush=True)
+          f"vddvco {state['xtop.vddvco']:.4f} V, vctrl {state['xtop.vctrl']:.4f} V, vbn {state['xtop.vbn']:.4f} V, "
+          f"vbp {state[CM_LINE]:.4f} V", flush=True)
 
-    # From those averages, as the whole deck starts: move the varactor nodes back by as far as they land away
+    # bias lines at their sources' levels
+    for source, driven in LINE_SOURCES.items():
+        for line in driven:
+            state[line] = state[source]
+    state["xtop.xvco.vpush"] = push_share * state["xtop.vddvco_core"]
+    running = {node: state[node] for node in TANK_NETS}
+
+    # From those averages, as the whole deck starts: move the core's nodes back by as far as they land away
     offsets = {}
     for trial in range(START_TRIALS):
-        place(state, offsets)
-        misses, _, _ = started(f"start{trial}", state, 0.0)
+        place(state, anchors, running, offsets)
+        misses, _, _, _ = started(f"start{trial}", state, 0.0)
         offsets = {node: offsets.get(node, 0.0) - miss for node, miss in misses.items()}
-    place(state, offsets)
+    place(state, anchors, running, offsets)
 
     # move vctrl, the filter and the channel nodes together to the lock point
     tune_lock = state["xtop.xlpf.mid"] + (decks.F_VCO - f_run) / gain
     set_vctrl(state, tune_lock)
     return state, shunts, tune_lock, f_run, kick, amplitude, middle
+
+
+def window_slope(time, value, start, stop):
+    """Slope of a node over [start, stop], from the averages of its two halves, so that the tank's ripple cancels."""
+    middle = (start + stop) / 2
+    return float((window_average(time, value, middle, stop) - window_average(time, value, start, middle)) / (middle - start))
+
+
+def next_level(points):
+    """The level of a slewing line where its slope vanishes: the secant through the last two (level, slope) points,
+    or from one point a step of SLEW_TIME at its slope."""
+    level, slope = points[-1]
+    if len(points) < 2 or points[-2][1] == slope:
+        return level + slope * SLEW_TIME
+    before, slope_before = points[-2]
+    return level - slope * (level - before) / (slope - slope_before)
+
+
+def hold_line(state, full=HOLD_FULL, end=HOLD_END):
+    """A conductance that holds vbn at its source's level until `full` and fades out by `end`."""
+    fade = f"min(1,max(0,({end:.4e}-time)/{end - full:.4e}))"
+    level = state["xtop.xbias.vbn_raw"]
+    return f"bhold_vbn xtop.vbn 0 i=(v(xtop.vbn)-{level:.6f})*{HOLD_SIEMENS}*{fade}"
+
+
+def place(state, anchors, running, offsets):
+    """Put each anchored node at its line and each tank node at its running level, moved by its offset."""
+    for node, line in anchors.items():
+        state[node] = state[line] + offsets.get(node, 0.0)
+    for node, level in running.items():
+        state[node] = level + offsets.get(node, 0.0)
 
 
 def waves(path):
@@ -213,7 +291,8 @@ def first_edge(folder, vdd, point, state, shunts, kick, step, gain):
     for trial in range(PROBE_RUNS):
         name = f"probe{trial}"
         control = f"tran {step:.4e} {PROBE_RUN:.6e} 0 {step:.4e}\nwrdata {name}.dat {probes}"
-        run(folder, name, lock_point.top_deck(vdd, *point, "start", state, kick, shunts, lock_point.reference(vdd, PROBE_EDGE, edges=1), control))
+        run(folder, name, lock_point.top_deck(vdd, *point, "start", state, kick, shunts, lock_point.reference(vdd, PROBE_EDGE, edges=1), control,
+                                              extra=hold_line(state)))
         time, wave = waves(folder / f"{name}.dat")
         falling = measure.crossings(time, wave["hold"], 0.0, -1)
         falling = falling[(falling > PROBE_EDGE - 1e-9) & (falling < PROBE_EDGE)]
@@ -234,7 +313,8 @@ def stepped_run(folder, name, vdd, point, state, shunts, kick, start, step, shif
     probes = " ".join(f"v(xtop.{name})" for name in PROBES) + " i(vdd)"
     control = f"tran {step:.4e} {stop:.6e} 0 {step:.4e}\nwrdata {name}.dat {probes}"
     source = lock_point.reference(vdd, start, shift, PREFIX, PREFIX + CYCLES + 2)
-    run(folder, name, lock_point.top_deck(vdd, *point, f"step {shift * 1e12:+.0f} ps", state, kick, shunts, source, control))
+    run(folder, name, lock_point.top_deck(vdd, *point, f"step {shift * 1e12:+.0f} ps", state, kick, shunts, source, control,
+                                          extra=hold_line(state)))
     return waves(folder / f"{name}.dat")
 
 

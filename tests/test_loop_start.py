@@ -92,3 +92,39 @@ def test_a_run_with_initial_conditions_allows_gmin_stepping_and_is_refused_if_it
 
 def test_route_resistance_comes_from_the_top_level():
     assert 0 < lock_point.route_resistance() < 10
+
+
+def test_resistor_nodes_leave_out_the_core_ports():
+    print("a divider from a port to an inner line names only the inner node, not the port")
+    loop = bench()
+    core = CORE.replace(".ends\n.subckt lpf", "xrvd1 vddvco vpush vss rppd w=0.5u l=23u b=0\nxrbp1 gp1 vpush vss rppd w=0.5u l=150u b=0\n.ends\n.subckt lpf")
+    assert loop.resistor_nodes(core, "vpush") == ["xtop.xvco.gp1"]
+
+
+def test_window_slope_reads_a_ramp_under_ripple():
+    print("a 3 mV/ns ramp under 6 GHz ripple reads 3 mV/ns with its sign; a falling one reads negative")
+    loop = bench()
+    time = np.linspace(0, 2e-9, 4001)
+    ripple = 0.02 * np.sin(2 * np.pi * 6e9 * time)
+    assert loop.window_slope(time, 0.3 + 3e6 * time + ripple, 1e-9, 2e-9) == pytest.approx(3e6, rel=0.05)
+    assert loop.window_slope(time, 0.3 - 3e6 * time + ripple, 1e-9, 2e-9) == pytest.approx(-3e6, rel=0.05)
+
+
+def test_next_level_finds_where_a_linear_slope_vanishes():
+    print("slope = -0.2/ns x (level - 0.28 V): from two points the secant lands on 0.28 V; from one, a step along the slope")
+    loop = bench()
+    slope = lambda level: -0.2e9 * (level - 0.28)
+    assert loop.next_level([(0.33, slope(0.33)), (0.30, slope(0.30))]) == pytest.approx(0.28)
+    assert loop.next_level([(0.30, slope(0.30)), (0.33, slope(0.33))]) == pytest.approx(0.28)
+    one = loop.next_level([(0.33, slope(0.33))])
+    assert one == pytest.approx(0.33 + slope(0.33) * loop.SLEW_TIME) and one < 0.33
+
+
+def test_hold_line_pulls_vbn_to_its_source_and_fades():
+    print("the hold draws current away from vbn above its source's level, fully until 10 ns and not after 14 ns")
+    loop = bench()
+    line = loop.hold_line({"xtop.xbias.vbn_raw": 0.659})
+    assert line.startswith("bhold_vbn xtop.vbn 0 i=(v(xtop.vbn)-0.659000)*0.01*")
+    fade = line.split("*")[-1]
+    for time, share in ((0.0, 1.0), (10e-9, 1.0), (12e-9, 0.5), (14e-9, 0.0), (20e-9, 0.0)):
+        assert eval(fade, {"min": min, "max": max, "time": time}) == pytest.approx(share)
