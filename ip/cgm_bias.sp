@@ -98,13 +98,31 @@ xcf vvar vss cap_cmim w=60u l=60u $ 5.4 pF: ripple on vvar moves the frequency a
 * vbn comes from a replica of one 1 um finger of a core NMOS over a scaled share of the tail
 * resistor, so the core current follows the replica's at every corner and the NMOS threshold is
 * tracked. vbn is made on VDD and filtered in two stages, because the frequency moves about
-* 1.1 GHz/V with it; two short stages reject more at 1 MHz than one long one and settle sooner.
+* 1.1 GHz/V with it. The filter is bypassed for about 2 us after enable, so that vbn follows the
+* replica while the regulator and the core start.
 xmpn vbn_raw vi_gate vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=3 $ three units: 15 uA into the replica
 xmnd vbn_raw vbn_raw vbn_s vss sg13_lv_nmos w=1u l=0.25u ng=1 $ one finger of a core device
 xrnd vbn_s vss vss rppd w=0.5u l=17u b=0 $ 8.9 kohm: sets the core near 3.2 mA at tail code 0
-xrnf vbn_raw vbn_mid vss rppd w=0.5u l=200u b=0 $ 104 kohm: first stage
+xrnf vbn_raw vbn_mid vss rppd w=0.5u l=400u b=0 $ 208 kohm: first stage; 104 kohm left 59 dB at 1 MHz at fast
 xcnm vbn_mid vss cap_cmim w=60u l=60u $ 5.4 pF
-xrnf2 vbn_mid vbn vss rppd w=0.5u l=200u b=0 $ 104 kohm: second stage
+xrnf2 vbn_mid vbn vss rppd w=0.5u l=400u b=0 $ 208 kohm: second stage
 xcnf vbn vss cap_cmim w=60u l=60u $ 5.4 pF: also holds vbn against the core gates' coupling
 xmd9 vbn_raw en_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ discharges vbn while disabled
+
+* bypass the vbn filter at start-up
+xmbn1 vbn_raw bypass vbn_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 $ 2 um: far below 208 kohm while vbn is low
+xmbp1 vbn_raw bypass_q vbn_mid vbn_raw sg13_lv_pmos w=2u l=0.13u ng=1 $ PMOS half, so the switch still conducts near the top of vbn at the slow corner
+xmbn2 vbn_mid bypass vbn vss sg13_lv_nmos w=2u l=0.13u ng=1 $ as xmbn1
+xmbp2 vbn_mid bypass_q vbn vbn_mid sg13_lv_pmos w=2u l=0.13u ng=1 $ as xmbp1
+
+* time the bypass from enable
+* The bypass must outlast the regulator's start, because vddvco's rise kicks vbn up by 10 to 20 mV
+* through the core's coupling capacitors, and the replica alone pulls it back within about 0.5 us.
+xrtm en timer vss rppd w=0.5u l=1923u b=0 $ 1 Mohm: with 3.8 pF, bypass ends 1.5, 1.9 and 2.4 us after enable at fast, tt and slow
+xctm timer vss cap_cmim w=50.3u l=50.3u $ 3.8 pF
+xmtd timer en_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ clears the timer while disabled
+xmt1p bypass timer vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 $ long, so the slow timer edge draws little
+xmt1n bypass timer vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 $ long, so the slow timer edge draws little
+xmt2p bypass_q bypass vbn_raw vbn_raw sg13_lv_pmos w=1u l=0.13u ng=1 $ inverter on vbn_raw: driven to VDD, the PMOS halves' gates cost 1 dB of rejection
+xmt2n bypass_q bypass vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ inverter on vbn_raw
 .ends
