@@ -30,6 +30,7 @@ START_RUN, START_STEPS = 40e-9, 50
 LEAST_SWING = 0.3
 # A start that leaves the supply within the settling band has no dip to be cut short in
 SETTLED_V = SETTLE_BAND
+GATE_BIAS_SHARE, GATE_BIAS_BAND = 0.01, 1e-3
 
 
 def circuit(held=True):
@@ -115,6 +116,7 @@ let supply_current = -i(vsup)
 echo "op_vddvco = $&v(vddvco)"
 echo "op_load = $&load"
 echo "op_supply_current = $&supply_current"
+echo "op_vbn = $&v(vbn)"
 
 * lower the supply until the output falls away
 dc vsup 1.32 0.9 -2m
@@ -143,7 +145,7 @@ wrdata noise.dat onoise_spectrum
 * start from enable
 alter ven dc=0
 tran 1n {RUN:.3e} 0 2n
-wrdata startup.dat v(vddvco) v(ldo_ok)
+wrdata startup.dat v(vddvco) v(ldo_ok) v(vbn)
 .endc
 .end
 """
@@ -382,6 +384,13 @@ def start_dip(time, supply, swing, start, least_swing=LEAST_SWING, tail=0.2, set
     return dip, reached
 
 
+def gate_bias_settling(time, value, final, start):
+    """Times from start until the core's gate bias last enters 1 % and 1 mV of its final value."""
+    if final <= 0:
+        raise measure.MeasureError(f"the gate bias is {final:.3f} V at the operating point, so the bias block is off")
+    return settling(time, value, final, start, GATE_BIAS_SHARE * final), settling(time, value, final, start, GATE_BIAS_BAND)
+
+
 def first_rise(time, value, level, start):
     """Time from start to the first rising crossing of level after start."""
     edges = measure.crossings(np.asarray(time, dtype=float), np.asarray(value, dtype=float), level, +1)
@@ -403,7 +412,7 @@ def main():
     if re.search(r"[Ss]ource stepping failed", log + loop_log):
         raise spice.SpiceError("an operating point did not converge")
     point = spice.values(log)
-    for name in ("op_vddvco", "op_load", "op_supply_current"):
+    for name in ("op_vddvco", "op_load", "op_supply_current", "op_vbn"):
         if name not in point:
             raise measure.MeasureError(f"the log has no {name}")
     final = point["op_vddvco"]
@@ -457,8 +466,8 @@ def main():
     fast_unity, fast_phase = worst_margin(fast)
 
     # start-up, then the load step
-    data = read_columns(folder / "startup.dat", 2)
-    time, vout, ldo_ok = data[:, 0], data[:, 1], data[:, 3]
+    data = read_columns(folder / "startup.dat", 3)
+    time, vout, ldo_ok, gate_bias = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
     ready = first_rise(time, ldo_ok, vdd / 2, ENABLE_AT)
     if ENABLE_AT + ready >= SETTLED_BY:
         raise measure.MeasureError(f"ldo_ok rises {1e6 * ready:.2f} us after enable, too late for the run")
@@ -469,6 +478,14 @@ def main():
     except measure.MeasureError as error:
         print(f"  settle_us not measured: {error}", flush=True)
         settle = None
+
+    # the core's gate bias over the same start, against its operating point
+    try:
+        bias_share, bias_band = gate_bias_settling(time[start], gate_bias[start], point["op_vbn"], ENABLE_AT)
+        print(f"  vbn within 1 % {1e6 * bias_share:.3f} us and within 1 mV {1e6 * bias_band:.3f} us after enable", flush=True)
+    except measure.MeasureError as error:
+        print(f"  vbn_settle_us not measured: {error}", flush=True)
+        bias_share = bias_band = None
     step = (time >= STEP_ON) & (time < STEP_OFF)
     stepped = measure.sample(time, vout, STEP_OFF - 10e-9)[0]
     dip = 1e3 * (final - vout[step].min())
@@ -495,6 +512,9 @@ def main():
     print(f"noise_nv_rthz = {1e9 * noise:.1f}")
     if settle is not None:
         print(f"settle_us = {1e6 * settle:.3f}")
+    if bias_share is not None:
+        print(f"vbn_settle_1pct_us = {1e6 * bias_share:.3f}")
+        print(f"vbn_settle_us = {1e6 * bias_band:.3f}")
     print(f"ldo_ok_us = {1e6 * ready:.3f}")
     print(f"ok_error_mv = {1e3 * ok_error:.3f}")
     print(f"loop_ugb_mhz = {unity / 1e6:.1f}")

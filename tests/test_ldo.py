@@ -409,3 +409,39 @@ def test_fast_loop_is_opened_at_the_sense_device_source():
     assert "xm2 fold_b feedback tail" in cell
     with pytest.raises(Exception, match="fast"):
         ldo.broken_loop(NETLIST, "fast")
+
+
+# the core's gate bias at start-up
+def bias_start(final=0.66, tau=100e-9, begin=0.0):
+    time = np.linspace(0, 3e-6, 30001)
+    value = np.where(time < 0.5e-6, begin, final + (begin - final) * np.exp(-(time - 0.5e-6) / tau))
+    return time, value
+
+
+def test_gate_bias_settling_of_a_known_exponential():
+    share, band = ldo.gate_bias_settling(*bias_start(), 0.66, 0.5e-6)
+    assert share == pytest.approx(100e-9 * np.log(100), abs=1e-9)
+    assert band == pytest.approx(100e-9 * np.log(660), abs=1e-9)
+
+
+def test_gate_bias_settling_doubles_with_the_time_constant():
+    short = ldo.gate_bias_settling(*bias_start(tau=50e-9), 0.66, 0.5e-6)
+    long = ldo.gate_bias_settling(*bias_start(tau=100e-9), 0.66, 0.5e-6)
+    assert long[0] == pytest.approx(2 * short[0], rel=1e-3)
+    assert long[1] == pytest.approx(2 * short[1], rel=1e-3)
+
+
+def test_gate_bias_settling_from_above():
+    share, band = ldo.gate_bias_settling(*bias_start(begin=0.68), 0.66, 0.5e-6)
+    assert band == pytest.approx(100e-9 * np.log(20), abs=1e-9)
+    assert share == pytest.approx(100e-9 * np.log(20 / 6.6), abs=1e-9)
+
+
+def test_gate_bias_settling_fails_when_off_or_late():
+    time, value = bias_start()
+    with pytest.raises(measure.MeasureError):
+        ldo.gate_bias_settling(time, np.zeros_like(time), 0.0, 0.5e-6)
+    with pytest.raises(measure.MeasureError):
+        ldo.gate_bias_settling(time, value, 0.70, 0.5e-6)
+    with pytest.raises(measure.MeasureError):
+        ldo.gate_bias_settling(*bias_start(tau=1e-6), 0.66, 0.5e-6)

@@ -9,3 +9,19 @@ with it the core's current and the frequency (about 1.2 GHz/V), are still moving
 It is not fixed. A switch across the filter resistors, held closed for the first microseconds by
 the same kind of timer as the regulator's reference filter, would let vbn follow vbn_raw at
 start-up and keep the rejection afterwards.
+
+## Fix
+
+A transmission gate now sits across each filter resistor, held closed by a timer of kit devices
+(1 Mohm of rppd into 3.8 pF from enable, then two inverters) until 1.5, 1.9 and 2.4 us after
+enable at fast, tt and slow. While it is closed, vbn follows the replica. The bypass must outlast
+the regulator's start, because the rise of vddvco lifts vbn by 10 to 20 mV through the core's gate
+coupling capacitors, and only the replica pulls it back. With the regulator and core in place
+(regulator testbench with the bias block, start-up transient by hand, commit cc4b0b2), vbn is
+within 1 % of its final value 1.21, 1.41 and 0.83 us after enable at tt, slow and fast, and within
+1 mV after 1.72, 2.10 and 1.18 us, against ldo_ok at 1.27, 1.60 and 0.97 us. The regulator's
+settling row reads 0.37, 0.33 and 0.45 mV (ldo bench at tt, slow and fast, commit cc4b0b2).
+
+The switches see no voltage across them once vbn has settled, so their leakage does not move it:
+vbn moved by less than 1 uV at ss and 105 C, and by 2 uV at ff, 1.14 V and 105 C, when the four
+switches were removed from the deck (operating point by hand, commit cc4b0b2).
