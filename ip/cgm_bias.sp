@@ -103,7 +103,7 @@ xcf vvar vss cap_cmim w=60u l=60u $ 5.4 pF: ripple on vvar moves the frequency a
 xmpn vbn_raw vi_gate vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=3 $ three units: 15 uA into the replica
 xmnd vbn_raw vbn_raw vbn_s vss sg13_lv_nmos w=1u l=0.25u ng=1 $ one finger of a core device
 xrnd vbn_s vss vss rppd w=0.5u l=17u b=0 $ 8.9 kohm: sets the core near 3.2 mA at tail code 0
-xrnf vbn_raw vbn_mid vss rppd w=0.5u l=400u b=0 $ 208 kohm: first stage; 104 kohm left 59 dB at 1 MHz at fast
+xrnf vbn_raw vbn_mid vss rppd w=0.5u l=400u b=0 $ 208 kohm: 104 kohm left 59 dB at 1 MHz at fast
 xcnm vbn_mid vss cap_cmim w=60u l=60u $ 5.4 pF
 xrnf2 vbn_mid vbn vss rppd w=0.5u l=400u b=0 $ 208 kohm: second stage
 xcnf vbn vss cap_cmim w=60u l=60u $ 5.4 pF: also holds vbn against the core gates' coupling
@@ -117,7 +117,8 @@ xmbp2 vbn_mid bypass_q vbn vbn_mid sg13_lv_pmos w=2u l=0.13u ng=1 $ as xmbp1
 
 * time the bypass from enable
 * The bypass must outlast the regulator's start, because vddvco's rise kicks vbn up by 10 to 20 mV
-* through the core's coupling capacitors, and the replica alone pulls it back within about 0.5 us.
+* through the core's coupling capacitors. Through the closed bypass the replica pulls it back within
+* about 0.5 us, and through the filter it would take several microseconds.
 xrtm en timer vss rppd w=0.5u l=1923u b=0 $ 1 Mohm: with 3.8 pF, bypass ends 1.5, 1.9 and 2.4 us after enable at fast, tt and slow
 xctm timer vss cap_cmim w=50.3u l=50.3u $ 3.8 pF
 xmtd timer en_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ clears the timer while disabled
