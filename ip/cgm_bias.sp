@@ -116,7 +116,7 @@ xmbn2 vbn_mid bypass vbn vss sg13_lv_nmos w=2u l=0.13u ng=1 $ as xmbn1
 xmbp2 vbn_mid bypass_q vbn vbn_mid sg13_lv_pmos w=2u l=0.13u ng=1 $ as xmbp1
 
 * time the bypass from enable
-* The bypass must outlast the regulator's start, because vddvco's rise kicks vbn up by 10 to 20 mV
+* The bypass must outlast the regulator's start, because vddvco's rise kicks vbn up by 10 to 40 mV
 * through the core's coupling capacitors. Through the closed bypass the replica pulls it back within
 * about 0.5 us, and through the filter it would take several microseconds.
 xrtm en timer vss rppd w=0.5u l=1923u b=0 $ 1 Mohm: with 3.8 pF, bypass ends 1.5, 1.9 and 2.4 us after enable at fast, tt and slow

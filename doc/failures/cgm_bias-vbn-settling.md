@@ -15,7 +15,7 @@ start-up and keep the rejection afterwards.
 A transmission gate now sits across each filter resistor, held closed by a timer of kit devices
 (1 Mohm of rppd into 3.8 pF from enable, then two inverters) until 1.5, 1.9 and 2.4 us after
 enable at fast, tt and slow. While it is closed, vbn follows the replica. The bypass must outlast
-the regulator's start, because the rise of vddvco lifts vbn by 10 to 20 mV through the core's gate
+the regulator's start, because the rise of vddvco lifts vbn by 11 to 21 mV (41 mV at ss and -20 C) through the core's gate
 coupling capacitors, and only the replica pulls it back. With the regulator and core in place
 (regulator testbench with the bias block, start-up transient by hand, commit cc4b0b2), vbn is
 within 1 % of its final value 1.21, 1.41 and 0.83 us after enable at tt, slow and fast, and within
