@@ -19,9 +19,9 @@ T_REF, T_VCO = lock_point.T_REF, lock_point.T_VCO
 STEPS = 50
 OSC_RUN, OSC_KEEP, OSC_STEPS = 30e-9, 1.5e-9, 40
 START_RUN, START_WINDOW, START_TRIALS = 2e-9, 1e-9, 2
-# The oscillator alone from the whole deck's start state, to the step's time, and its last window
-SETTLE_RUN, SETTLE_WINDOW = 18e-9, 4e-9
-PROBE_EDGE, PROBE_RUN, PROBE_RUNS, TRIM_HZ = 2e-9, 2.3e-9, 3, 50e3
+PROBE_EDGE, PROBE_RUN = 2e-9, 2.3e-9
+# The run with the reference low reads the frequency over its last window, where the tank has settled and vbn is let go
+LATE_RUN, LATE_WINDOW = 18e-9, 4e-9
 FIRST_EDGE = 4e-9
 PREFIX = 3
 CYCLES = 10
@@ -241,15 +241,7 @@ def slow_state(folder, vdd, point, tune, gain):
     tune_lock = state["xtop.xlpf.mid"] + (decks.F_VCO - f_run) / gain
     set_vctrl(state, tune_lock)
 
-    # how far the frequency moves from the probe's window to the step, as the tank settles and vbn is let go
-    control = f"tran {step:.4e} {SETTLE_RUN:.6e} 0 {step:.4e}\nset filetype=ascii\nwrite settle.raw"
-    run(folder / "settle", "settle", lock_point.oscillator_deck(vdd, *point, state, kick, shunts, rest, control, 0.0, hold_line(state)))
-    wave = spice.read_raw(folder / "settle" / "settle.raw")
-    falling = measure.crossings(wave["time"], wave["v(xtop.tankp)"] - wave["v(xtop.tankn)"], 0.0, -1)
-    early = measure.frequency(falling[(falling > PROBE_EDGE - 1e-9) & (falling < PROBE_EDGE)])
-    late = measure.frequency(falling[falling > SETTLE_RUN - SETTLE_WINDOW])
-    print(f"loop: the oscillator alone moves {(late - early) / 1e6:+.2f} MHz from its probe window to {SETTLE_RUN * 1e9:.0f} ns", flush=True)
-    return state, shunts, tune_lock, f_run, kick, amplitude, middle, late - early
+    return state, shunts, tune_lock, f_run, kick, amplitude, middle
 
 
 def window_slope(time, value, start, stop):
@@ -290,31 +282,42 @@ def waves(path):
     return time, wave
 
 
-def first_edge(folder, vdd, point, state, shunts, kick, step, gain, settling=0.0):
+def first_edge(folder, vdd, point, state, shunts, kick, step, gain):
     """Reference edge that puts the first sampling instant on a falling crossing of the hold capacitors.
 
-    Short runs of the whole deck, with one early reference edge, give the tracked frequency, the crossings while the
-    sampler tracks and the delay from the reference to smp. Each run but the last trims vctrl in the whole deck, whose
-    loads differ from the oscillator run's, until the frequency is within TRIM_HZ of 6 GHz less `settling`, the move
-    that the oscillator alone makes after the probe's window; the last gives the crossing nearest FIRST_EDGE, carried
-    forward at the measured period. state is trimmed in place.
+    A short run of the whole deck with one early reference edge gives the delay from the reference to smp and the
+    frequency that the sampler tracks after the kick, and trims vctrl to 6 GHz there. The whole deck's loads differ
+    from the oscillator run's, and the frequency still moves by megahertz while the tank settles and vbn is let go,
+    so a longer run with the reference low, in which the sampler tracks throughout, gives the frequency at the step's
+    time, and a last trim sets that to 6 GHz. The first sampling edge goes on the crossing of that run nearest
+    FIRST_EDGE, carried forward at its early period. state is trimmed in place.
     """
     probes = " ".join(f"v(xtop.{name})" for name in PROBES) + " i(vdd)"
-    for trial in range(PROBE_RUNS):
-        name = f"probe{trial}"
-        control = f"tran {step:.4e} {PROBE_RUN:.6e} 0 {step:.4e}\nwrdata {name}.dat {probes}"
-        run(folder, name, lock_point.top_deck(vdd, *point, "start", state, kick, shunts, lock_point.reference(vdd, PROBE_EDGE, edges=1), control,
-                                              extra=hold_line(state)))
+
+    def probe(name, run_time, source):
+        control = f"tran {step:.4e} {run_time:.6e} 0 {step:.4e}\nwrdata {name}.dat {probes}"
+        run(folder, name, lock_point.top_deck(vdd, *point, "start", state, kick, shunts, source, control, extra=hold_line(state)))
         time, wave = waves(folder / f"{name}.dat")
-        falling = measure.crossings(time, wave["hold"], 0.0, -1)
-        falling = falling[(falling > PROBE_EDGE - 1e-9) & (falling < PROBE_EDGE)]
-        period = 1 / measure.frequency(falling)
-        print(f"loop: whole deck at vctrl {state['xtop.xlpf.mid']:.4f} V tracks {1e-9 / period:.5f} GHz", flush=True)
-        if abs(decks.F_VCO - settling - 1 / period) < TRIM_HZ or trial == PROBE_RUNS - 1:
-            break
-        set_vctrl(state, state["xtop.xlpf.mid"] + (decks.F_VCO - settling - 1 / period) / gain)
+        return time, wave, measure.crossings(time, wave["hold"], 0.0, -1)
+
+    def tracked(falling, start, stop):
+        return measure.frequency(falling[(falling > start) & (falling < stop)])
+
+    time, wave, falling = probe("probe0", PROBE_RUN, lock_point.reference(vdd, PROBE_EDGE, edges=1))
     delay = measure.crossings(time, wave["smp"], vdd / 2, +1)[0] - PROBE_EDGE
-    crossing = falling[-1] + round((FIRST_EDGE + delay - falling[-1]) / period) * period
+    early = tracked(falling, PROBE_EDGE - 1e-9, PROBE_EDGE)
+    print(f"loop: whole deck at vctrl {state['xtop.xlpf.mid']:.4f} V tracks {early / 1e9:.5f} GHz after the kick", flush=True)
+    set_vctrl(state, state["xtop.xlpf.mid"] + (decks.F_VCO - early) / gain)
+
+    time, wave, falling = probe("probe1", LATE_RUN, "0")
+    early = tracked(falling, PROBE_EDGE - 1e-9, PROBE_EDGE)
+    late = tracked(falling, LATE_RUN - LATE_WINDOW, LATE_RUN)
+    print(f"loop: whole deck at vctrl {state['xtop.xlpf.mid']:.4f} V tracks {early / 1e9:.5f} GHz after the kick and "
+          f"{late / 1e9:.5f} GHz at {LATE_RUN * 1e9:.0f} ns", flush=True)
+    set_vctrl(state, state["xtop.xlpf.mid"] + (decks.F_VCO - late) / gain)
+    period = 1 / early
+    near = falling[falling < FIRST_EDGE + delay + period]
+    crossing = near[-1] + round((FIRST_EDGE + delay - near[-1]) / period) * period
     print(f"loop: reference to smp {delay * 1e12:.1f} ps", flush=True)
     return crossing - delay
 
@@ -359,8 +362,8 @@ def main():
     point = (picked.band, picked.tail)
 
     # start near the running state, the first sampling edge on a falling crossing
-    state, shunts, tune_lock, f_run, kick, swing, middle, settling = slow_state(folder, vdd, point, tune, gain)
-    start = first_edge(folder, vdd, point, state, shunts, kick, step, gain, settling)
+    state, shunts, tune_lock, f_run, kick, swing, middle = slow_state(folder, vdd, point, tune, gain)
+    start = first_edge(folder, vdd, point, state, shunts, kick, step, gain)
     tune_lock = state["xtop.xlpf.mid"]
     print(f"loop: vctrl {tune_lock:.4f} V, first sampling edge at {start * 1e9:.4f} ns", flush=True)
 
