@@ -20,8 +20,9 @@ STEPS = 50
 OSC_RUN, OSC_KEEP, OSC_STEPS = 30e-9, 1.5e-9, 40
 START_RUN, START_WINDOW, START_TRIALS = 2e-9, 1e-9, 2
 PROBE_EDGE, PROBE_RUN = 2e-9, 2.3e-9
-# The run with the reference low reads the frequency over its last window, where the tank has settled and vbn is let go
-LATE_RUN, LATE_WINDOW = 18e-9, 4e-9
+# The run with the pump off reads the frequency over its last reference period, after the tank has settled, vbn is let
+# go and the reference samples; its reference starts after the crossings that place the first edge
+LATE_RUN, LATE_EDGE = 18e-9, 5e-9
 FIRST_EDGE = 4e-9
 PREFIX = 3
 CYCLES = 10
@@ -288,32 +289,34 @@ def first_edge(folder, vdd, point, state, shunts, kick, step, gain):
     A short run of the whole deck with one early reference edge gives the delay from the reference to smp and the
     frequency that the sampler tracks after the kick, and trims vctrl to 6 GHz there. The whole deck's loads differ
     from the oscillator run's, and the frequency still moves by megahertz while the tank settles and vbn is let go,
-    so a longer run with the reference low, in which the sampler tracks throughout, gives the frequency at the step's
-    time, and a last trim sets that to 6 GHz. The first sampling edge goes on the crossing of that run nearest
-    FIRST_EDGE, carried forward at its early period. state is trimmed in place.
+    and again once the reference samples, so a longer run with the pump off and the reference running from
+    LATE_EDGE gives the frequency at the step's time over a whole reference period, and a last trim sets that to
+    6 GHz. The first sampling edge goes on that run's crossing of the hold capacitors nearest FIRST_EDGE, carried
+    forward at its early period. state is trimmed in place.
     """
     probes = " ".join(f"v(xtop.{name})" for name in PROBES) + " i(vdd)"
 
-    def probe(name, run_time, source):
+    def probe(name, run_time, source, enables=None):
         control = f"tran {step:.4e} {run_time:.6e} 0 {step:.4e}\nwrdata {name}.dat {probes}"
-        run(folder, name, lock_point.top_deck(vdd, *point, "start", state, kick, shunts, source, control, extra=hold_line(state)))
-        time, wave = waves(folder / f"{name}.dat")
-        return time, wave, measure.crossings(time, wave["hold"], 0.0, -1)
+        run(folder, name, lock_point.top_deck(vdd, *point, "start", state, kick, shunts, source, control, enables, extra=hold_line(state)))
+        return waves(folder / f"{name}.dat")
 
-    def tracked(falling, start, stop):
-        return measure.frequency(falling[(falling > start) & (falling < stop)])
+    def tracked(signal, time, start, stop):
+        falling = measure.crossings(time, signal, 0.0, -1)
+        return measure.frequency(falling[(falling > start) & (falling < stop)]), falling
 
-    time, wave, falling = probe("probe0", PROBE_RUN, lock_point.reference(vdd, PROBE_EDGE, edges=1))
+    time, wave = probe("probe0", PROBE_RUN, lock_point.reference(vdd, PROBE_EDGE, edges=1))
     delay = measure.crossings(time, wave["smp"], vdd / 2, +1)[0] - PROBE_EDGE
-    early = tracked(falling, PROBE_EDGE - 1e-9, PROBE_EDGE)
+    early, _ = tracked(wave["hold"], time, PROBE_EDGE - 1e-9, PROBE_EDGE)
     print(f"loop: whole deck at vctrl {state['xtop.xlpf.mid']:.4f} V tracks {early / 1e9:.5f} GHz after the kick", flush=True)
     set_vctrl(state, state["xtop.xlpf.mid"] + (decks.F_VCO - early) / gain)
 
-    time, wave, falling = probe("probe1", LATE_RUN, "0")
-    early = tracked(falling, PROBE_EDGE - 1e-9, PROBE_EDGE)
-    late = tracked(falling, LATE_RUN - LATE_WINDOW, LATE_RUN)
-    print(f"loop: whole deck at vctrl {state['xtop.xlpf.mid']:.4f} V tracks {early / 1e9:.5f} GHz after the kick and "
-          f"{late / 1e9:.5f} GHz at {LATE_RUN * 1e9:.0f} ns", flush=True)
+    edges = int((LATE_RUN - LATE_EDGE) / T_REF) + 1
+    time, wave = probe("probe1", LATE_RUN, lock_point.reference(vdd, LATE_EDGE, edges=edges), {"en_ss": "0"})
+    early, falling = tracked(wave["hold"], time, PROBE_EDGE - 1e-9, PROBE_EDGE)
+    late, _ = tracked(wave["tank"], time, LATE_RUN - T_REF, LATE_RUN)
+    print(f"loop: whole deck at vctrl {state['xtop.xlpf.mid']:.4f} V tracks {early / 1e9:.5f} GHz after the kick and runs at "
+          f"{late / 1e9:.5f} GHz over the reference period before {LATE_RUN * 1e9:.0f} ns, pump off", flush=True)
     set_vctrl(state, state["xtop.xlpf.mid"] + (decks.F_VCO - late) / gain)
     period = 1 / early
     near = falling[falling < FIRST_EDGE + delay + period]

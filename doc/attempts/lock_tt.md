@@ -31,8 +31,29 @@ correction, drift or agreement. The ratio read 30.316, 30.246 and 30.232, the di
 oscillator ran fast after the start, where attempt 2 ran slow, so the start state still differs
 from the running state in more than vbn. The run saved no bias node, so the cause is not shown.
 
+## Attempt 4 (commits 6e1de6b to 7263835)
+
+The 30 ns rerun of attempt 3's deck with the bias nodes saved showed the cause (see
+`doc/failures/loop-tank-common-mode-at-start.md`): the tank started at the still tank's common
+mode, vbn started 15 mV off its source's level, and the tank's common-mode loop was still slewing
+its PMOS gate line. The bench now starts those at their running levels and holds vbn at its
+source's level until 10-14 ns.
+
+- **Commit 6e1de6b, tt.** The loop locked for the first time on the AC-coupled core: correction
+  0.4159, ratio 29.9876, divider 30.0013. Drift read -16.530 ps and agreement 47.18 %. The whole
+  deck settled about 4.7 MHz below its 2.3 ns probe. The mean error ran to -25 ps, where the
+  sampler's slope is about half its peak. Hand run by `signoff sim`, 21:52-22:08 UTC, cpu_s 1030.0.
+- **Commit 7263835, tt.** The trim took the settling from an 18 ns run of the oscillator alone
+  (-3.61 MHz). Correction 0.8336, agreement 5.48 %, ratio 30.0006, divider 30.0010, power 31.560 mW
+  and vddvco 1.0040 V. Drift read +9.204 ps, because the whole deck settled about 2 MHz above the
+  oscillator alone's estimate. Hand run, 22:09-22:27 UTC, cpu_s 1096.9.
+- **Commit 7263835, slow.** Codes band 9, tail 0. Correction 0.6995, drift -3.172 ps, agreement
+  5.20 %, ratio 29.9939, divider 30.0011, power 25.120 mW and vddvco 0.9945 V. Hand run in a second
+  checkout, 22:09-22:22 UTC, cpu_s 1121.0.
+
+Commit 571ebef trims the whole deck by the frequency it tracks at 18 ns in a run with the reference
+low, in place of the oscillator alone's estimate.
+
 ## Next
 
-Run the whole deck with the pump off and every node saved for 30 ns from the bench's start, find
-the node whose settling moves the oscillator, and start it at its running level from the oscillator
-run, as the varactor nodes are started now.
+The figures of the clean-clone CI run stand in the README's results table.
