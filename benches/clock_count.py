@@ -15,10 +15,10 @@ NOMINAL_RATIO = 30
 WINDOW_CYCLES = 20 * NOMINAL_RATIO
 CELL_NODES = ["a_bar", "a_dyn", "m_latch", "m_bar", "mo"]
 # The chain is enabled at 0.25 ns. div2cml holds its set state for about 3 ns while its clock
-# bias charges, ck settles by about 8 ns at the slow corner, and the first output edge comes 10 to
-# 14 ns after the start, 15 ns with a 0.3 V tank at slow. Open each window after that, so that the
-# start-up is not counted as a period.
-DIVIDER_START = 16e-9
+# bias charges, ck settles by about 7 ns at the slow corner, and the first output edge comes at
+# 13.8 ns there at 5.5 and 7 GHz. The window opens on the first output edge after 13 ns, so that the
+# start-up is not counted as a period, and an edge as late as 31 input cycles after it still opens it.
+DIVIDER_START = 13e-9
 LEVELS_START = 9e-9
 STILL_START = 0.0
 MID_LOW = 0.25

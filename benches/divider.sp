@@ -1,10 +1,11 @@
 Divider chain from cmlbuf C: div2cml, c2c and div15
 .include ../ip/div15.sp
 .param vdd=1.2 fclk=7e9 amplitude=0.45
-.param steps=40
+.param steps=20
 .param tstep={1/(fclk*steps)}
-* open the window after the divider's set state has released, then count 20 output periods
-.param tstop={16n+662/fclk}
+* Run to the last possible end of the window: it opens on the first output edge after 13 ns, at most
+* 31 cycles later, and holds 20 output periods.
+.param tstop={13n+634/fclk}
 
 * supplies, one for the divider chain alone
 vdd vdd 0 {vdd}

@@ -17,19 +17,21 @@ F_VCO, T_REF = 6.0e9, 5e-9
 EDGE = 25e-12
 FIRST_EDGE = 1e-9
 STEP = 2e-12
-# 50 steps a VCO cycle (3.3 ps). Against 1.5 ps they moved no held difference by more than 0.3 mV
-# and no charge by more than 0.1 % (hand runs at tt). An earlier deck stalled at a sampling edge with 2 ps.
-STEPS = 50
+# 25 steps a VCO cycle (6.7 ps). Against 50 they moved Gm by 0.001 uS and the linear range by 1 mV,
+# and 50 against 1.5 ps moved no held difference by more than 0.3 mV (hand runs at tt). An earlier
+# deck stalled at a sampling edge with 2 ps.
+STEPS = 25
 MAX_STEP = decks.steps(STEPS)
 
 # Reference period in the ramp run: 4 degrees of VCO phase later at every sample.
 RAMP_DEG = 4.0
 RAMP_SPAN_DEG = 46.0
-# The sweep is split into parts run side by side, each with its own lead periods. The first point of a
-# part that starts near the zero read its held difference 8 mV off the whole sweep's after two lead
-# periods and 1 mV off after three (hand runs at tt), so each part leads by four.
+# The sweep can be split into parts run side by side, each with its own lead periods. The first point of
+# a part that starts near the zero read its held difference 8 mV off the whole sweep's after two lead
+# periods and 1 mV off after three (hand runs at tt), so each part leads by four. One part costs the
+# least CPU time.
 RAMP_LEAD = 4
-RAMP_PARTS = 2
+RAMP_PARTS = 1
 
 # Pump transconductance: positive when a positive hp - hn drives current into vctrl, which
 # raises the VCO frequency and so corrects a late VCO.
@@ -178,7 +180,7 @@ def phase_of(phi):
 def quadrature_control():
     lines = []
     for name, phi in (("held0", 0.0), ("held90", 90.0)):
-        lines += [f"alterparam phase0 = {phase_of(phi):.6f}", "reset", f"tran {STEP:.3e} 12n 0 {MAX_STEP:.3e}",
+        lines += [f"alterparam phase0 = {phase_of(phi):.6f}", "reset", f"tran {STEP:.3e} 8.6n 0 {MAX_STEP:.3e}",
                   "let hdiff = v(hp) - v(hn)", f"meas tran {name} avg hdiff from=6.2n to=8.5n"]
     return "\n".join(lines)
 
@@ -187,8 +189,8 @@ def leak_control():
     lines = ["alterparam enon = 0"]
     for vc in (0.3, 0.7):
         tag = int(vc * 10)
-        lines += [f"alterparam vc = {vc}", "reset", f"tran {STEP:.3e} 12n 0 {MAX_STEP:.3e}",
-                  f"meas tran leak{tag} avg i(vctrl) from=6n to=11n"]
+        lines += [f"alterparam vc = {vc}", "reset", f"tran {STEP:.3e} 8.6n 0 {MAX_STEP:.3e}",
+                  f"meas tran leak{tag} avg i(vctrl) from=3.5n to=8.5n"]
     return "\n".join(lines)
 
 

@@ -22,16 +22,21 @@ CODES = range(16)
 TAILS = range(8)
 TUNES = (0.2, 0.3, 0.5, 0.7, 0.8)
 PRESET = 0.5
-STOP, WINDOW = 2.2e-9, 1.7e-9
+# After the kick the frequency still drifts by tenths of a MHz as the varactor coupling settles, with a
+# sign that follows vctrl. A 1.2 ns run is close enough for the codes, the bank and the supply step, but
+# the gain points keep their 2.2 ns runs, because the drift moves the gain of one half of vctrl by 1 MHz/V.
+STOP, WINDOW = 1.2e-9, 0.8e-9
+GAIN_STOP, GAIN_WINDOW = 2.2e-9, 1.7e-9
 KICK_A = 0.03
 BAND = (5.85e9, 6.15e9)
 PUSH_STEP = 0.02
-VBN_STEP = 0.01
 POLE_TUNES = (0.45, 0.55)
-POLE_EDGE, POLE_STOP = 2e-9, 13e-9
+# The fit needs 10 ns after the step to read a pole as low as 50 MHz.
+POLE_EDGE, POLE_STOP = 2e-9, 12e-9
 THRESHOLD_AMPLITUDES = (0.2, 0.8)
 THRESHOLD_RAMP = 60e-9
-THRESHOLD_STEPS = 20
+# 6 steps a cycle moved the threshold by 2 mV against 20 (hand runs at tt).
+THRESHOLD_STEPS = 6
 WORKERS = int(os.environ.get("VCO_WORKERS", "3"))
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 CORE_PORTS = "vddvco vss tankp tankn lp ln vctrl vvar vbn band0 band1 band2 band3 tail0 tail1 tail2".split()
@@ -43,11 +48,15 @@ class Point:
     tail: int
     tune: float
     offset: float = 0.0
-    vbn_offset: float = 0.0
+    gain: bool = False
+
+    def span(self):
+        """Length of the run and of the window read at its end."""
+        return (GAIN_STOP, GAIN_WINDOW) if self.gain else (STOP, WINDOW)
 
     def label(self):
         extra = f", vddvco {self.offset * 1e3:+.0f} mV" if self.offset else ""
-        extra += f", vbn {self.vbn_offset * 1e3:+.0f} mV" if self.vbn_offset else ""
+        extra += f", {GAIN_STOP * 1e9:.1f} ns run" if self.gain else ""
         return f"band {self.band:2d} tail {self.tail} vctrl {self.tune:.2f}{extra}"
 
 
@@ -77,13 +86,13 @@ vcore hold vddvco_route 0"""
     else:
         supply = "vcore ldo_out vddvco_route 0"
     return f"""
-.param band=8 tail=7 vtune={PRESET} offset=0 vbnoff=0 vdd={vdd}
+.param band=8 tail=7 vtune={PRESET} offset=0 vdd={vdd}
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 ven en 0 {{vdd}}
 
 * bias block and regulator on VDD
-xbias vdd vss en ib_sscp ib_fll ib_cml vref vvar vbn_bias cgm_bias
+xbias vdd vss en ib_sscp ib_fll ib_cml vref vvar vbn cgm_bias
 xmsscp ib_sscp ib_sscp vss vss sg13_lv_nmos w=2u l=2u
 xmfll ib_fll ib_fll vss vss sg13_lv_nmos w=2u l=2u
 xldo vdd vss vref en ldo_out ldo_ok ldo
@@ -92,9 +101,6 @@ cok ldo_ok vss 5f
 {supply}
 rroute vddvco_route vddvco 0.5
 croute vddvco vss 50f
-* The step source has its plus end on the bias block's side, so vbnoff is the negative of the
-* step at the core. The other orientation left the DC point without convergence at tt.
-vbnstep vbn_bias vbn {{vbnoff}}
 
 * control voltage and codes
 {tune_source}
@@ -171,11 +177,6 @@ def saved_nodes(devices):
     return sorted({node for _, nodes in devices for node in nodes if node != "vss"} | {"vddvco"})
 
 
-def vbn_source_value(offset):
-    """Value of the vbn step source for a step of the core's vbn, its plus end being on the bias block's side."""
-    return -offset
-
-
 def deck(points, vdd, nodeset=None):
     """One ngspice session that runs every point in turn, from nodesets if given."""
     devices = core_devices(spice.netlist())
@@ -188,8 +189,8 @@ def deck(points, vdd, nodeset=None):
     step = decks.steps(50)
     for index, point in enumerate(points):
         text += (f"alterparam band={point.band}\nalterparam tail={point.tail}\nalterparam vtune={point.tune}\n"
-                 f"alterparam offset={point.offset}\nalterparam vbnoff={vbn_source_value(point.vbn_offset)}\nreset\n")
-        text += f"tran {step:.4e} {STOP:.4e} 0 {step:.4e}\n"
+                 f"alterparam offset={point.offset}\nreset\n")
+        text += f"tran {step:.4e} {point.span()[0]:.4e} 0 {step:.4e}\n"
         text += f"wrdata point{index}.dat v(tankp) v(tankn) i(vcore)\n"
         text += f"set wr_singlescale\nwrdata nodes{index}.dat {nodes}\nunset wr_singlescale\ndestroy all\n"
     return text + ".endc\n.end\n"
@@ -269,11 +270,11 @@ def nodesets(source, target):
     return pathlib.Path(target)
 
 
-def frequency(path):
+def frequency(path, stop=STOP, window=WINDOW):
     """Frequency, differential amplitude and core supply current over the window of one point."""
     path = pathlib.Path(path)
     time, wave = measure.read_wrdata(path, ["p", "n", "i"])
-    keep = time >= STOP - WINDOW
+    keep = time >= stop - window
     diff = wave["p"][keep] - wave["n"][keep]
     edges = measure.crossings(time[keep], diff, 0.0, +1)
     amplitude = (diff.max() - diff.min()) / 2
@@ -286,7 +287,7 @@ def frequency(path):
     return measure.frequency(edges), amplitude, wave["i"][keep].mean()
 
 
-def node_waves(path, devices):
+def node_waves(path, devices, stop=STOP, window=WINDOW):
     """Saved node voltages over the window, keyed as core_devices names them, with vss at zero."""
     names = saved_nodes(devices)
     try:
@@ -295,7 +296,7 @@ def node_waves(path, devices):
         raise measure.MeasureError(f"cannot read {path}: {error}") from None
     if data.shape[1] != len(names) + 1 or not np.all(np.isfinite(data)):
         raise measure.MeasureError(f"{path}: expected {len(names) + 1} columns of numbers, found {data.shape[1]}")
-    keep = data[:, 0] >= STOP - WINDOW
+    keep = data[:, 0] >= stop - window
     waves = {name: data[keep, index + 1] for index, name in enumerate(names)}
     waves["vss"] = np.zeros(keep.sum())
     return waves
@@ -394,14 +395,6 @@ def run_workers(folder, jobs):
         return list(pool.map(one, jobs))
 
 
-def vbn_gain(low, high):
-    """Signed frequency change per volt of vbn from two (frequency, vbn offset) points."""
-    (f_low, v_low), (f_high, v_high) = low, high
-    if abs(v_high - v_low) < 1e-3:
-        raise measure.MeasureError("vbn moved less than 1 mV between the two runs")
-    return (f_high - f_low) / (v_high - v_low)
-
-
 class Runner:
     """Runs points in ngspice sessions on a few workers and keeps every result, so the sequencer's rules can ask for any code."""
 
@@ -426,13 +419,14 @@ class Runner:
     def read(self, place, group):
         for local, point in enumerate(group):
             try:
-                result = frequency(place / f"point{local}.dat")
+                result = frequency(place / f"point{local}.dat", *point.span())
             except measure.MeasureError as error:
                 self.results[point] = error
                 print(f"  {point.label()}: {error}", flush=True)
                 continue
-            volts, name, pair = device_voltage(self.devices, node_waves(place / f"nodes{local}.dat", self.devices))
-            supply = node_waves(place / f"nodes{local}.dat", self.devices)["vddvco"].mean()
+            waves = node_waves(place / f"nodes{local}.dat", self.devices, *point.span())
+            volts, name, pair = device_voltage(self.devices, waves)
+            supply = waves["vddvco"].mean()
             self.results[point] = result + (supply,)
             if volts > self.worst[0]:
                 self.worst = (volts, name, pair, point)
@@ -495,15 +489,14 @@ def main():
     # sweep at the chosen codes, with the tuning step beside it
     print(f"vco: sweep at tail {tail}, lock band {band}", flush=True)
     sweep = [Point(code, tail, tune) for code in CODES for tune in (TUNES[0], TUNES[-1])]
-    sweep += [Point(band, tail, tune) for tune in TUNES[1:-1]]
+    sweep += [Point(band, tail, tune, gain=True) for tune in TUNES[1:-1]]
     pushes = [Point(band, tail, PRESET, offset=step) for step in (-PUSH_STEP, PUSH_STEP)]
-    biases = [Point(band, tail, PRESET, vbn_offset=step) for step in (-VBN_STEP, VBN_STEP)]
     # The varactors see the most voltage at the ends of vctrl's reach and at the largest swing.
     reach = [Point(code, codes.TOP_TAIL, tune) for code in (CODES[0], CODES[-1]) for tune in (0.0, vdd)]
     pole_point = Point(band, tail, PRESET)
-    pole_place, held_place = runner.run(sweep + pushes + biases + reach, [("pole", pole_deck(pole_point, vdd, start)),
-                                                                           ("held", pole_deck(pole_point, vdd, start, step=False))])
-    failed = [point.label() for point in sweep + pushes + biases + reach if isinstance(runner.results[point], measure.MeasureError)]
+    pole_place, held_place = runner.run(sweep + pushes + reach, [("pole", pole_deck(pole_point, vdd, start)),
+                                                                 ("held", pole_deck(pole_point, vdd, start, step=False))])
+    failed = [point.label() for point in sweep + pushes + reach if isinstance(runner.results[point], measure.MeasureError)]
     if failed:
         raise measure.MeasureError(f"{len(failed)} points did not oscillate steadily: {'; '.join(failed)}")
 
@@ -519,7 +512,6 @@ def main():
     supplies = [(runner.get(point)[0], runner.get(point)[3]) for point in pushes]
     for f, supply in supplies:
         print(f"  vddvco {supply:.4f} V: {f / 1e9:.4f} GHz", flush=True)
-    gain = vbn_gain(*[(runner.get(point)[0], point.vbn_offset) for point in biases])
     runs = []
     for place in (pole_place, held_place):
         time, wave = measure.read_wrdata(place / "pole.dat", ["p", "n", "c"])
@@ -539,7 +531,6 @@ def main():
     print(f"kvco_low_mhz_v = {low_gain / 1e6:.1f}")
     print(f"kvco_high_mhz_v = {high_gain / 1e6:.1f}")
     print(f"pushing_mhz_v = {pushing(*supplies) / 1e6:.1f}")
-    print(f"vbn_gain_mhz_v = {gain / 1e6:.1f}")
     print(f"tuning_pole_mhz = {pole / 1e6:.1f}")
     print(f"device_v_max = {volts:.3f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")

@@ -159,4 +159,4 @@ def test_a_steps_argument_sets_the_steps_a_cycle_else_the_default(monkeypatch):
     assert pdcp.decks.steps_asked(50) == 111
     monkeypatch.setattr(sys, "argv", ["pdcp.py"])
     assert pdcp.decks.steps_asked(50) == 50
-    assert pdcp.MAX_STEP == pytest.approx(1 / (6.0e9 * 50))
+    assert pdcp.MAX_STEP == pytest.approx(1 / (6.0e9 * pdcp.STEPS))

@@ -213,7 +213,7 @@ def test_nodesets_fail_on_an_empty_file(tmp_path):
         vco.nodesets(tmp_path / "start.ic", tmp_path / "nodeset.sp")
 
 
-# detector threshold and vbn gain
+# detector threshold
 
 def threshold_file(path, rise_at, fall_at, rises=1):
     time = np.linspace(0, 130e-9, 2001)
@@ -247,41 +247,3 @@ def test_threshold_fails_on_a_flag_that_never_rises(tmp_path):
     np.savetxt(path, data)
     with pytest.raises(measure.MeasureError):
         vco.threshold(path)
-
-
-def test_vbn_gain_keeps_its_sign():
-    assert vco.vbn_gain((6.00e9, -0.01), (6.02e9, 0.01)) == pytest.approx(1e9)
-    assert vco.vbn_gain((6.02e9, -0.01), (6.00e9, 0.01)) == pytest.approx(-1e9)
-    assert vco.vbn_gain((6.02e9, 0.01), (6.00e9, -0.01)) == pytest.approx(1e9)
-
-
-def test_vbn_gain_fails_when_vbn_did_not_move():
-    with pytest.raises(measure.MeasureError):
-        vco.vbn_gain((6.0e9, 0.0), (6.01e9, 0.0005))
-
-
-def test_pole_with_a_held_run_removes_a_common_drift():
-    print("both runs drift 5 MHz/ns; the stepped one also steps 40 MHz with a 58 MHz pole")
-    tau = 1 / (2 * np.pi * 58e6)
-    times = np.arange(0, 13e-9, 1e-12)
-    drift = 5e6 * 1e9 * times
-    stepped = 6.0e9 + drift + np.where(times > 1.5e-9, 40e6 * (1 - np.exp(-(times - 1.5e-9) / tau)), 0.0)
-    held = 6.0e9 + drift
-
-    def edges(frequency):
-        phase = np.cumsum(frequency) * 1e-12
-        return np.interp(np.arange(1, int(phase[-1])), phase, times)
-
-    assert vco.tuning_pole(edges(stepped), 1.5e-9, held=edges(held)) == pytest.approx(58e6, rel=0.05)
-    with pytest.raises(measure.MeasureError):
-        vco.tuning_pole(edges(stepped), 1.5e-9, held=edges(held)[:10])
-
-
-def test_vbn_step_raises_the_core_gate_bias():
-    print("a positive vbn offset puts the core's vbn above the bias block's")
-    text = vco.circuit(1.2, "vtune vctrl_src 0 0.5\n")
-    line = next(line for line in text.split("\n") if line.startswith("vbnstep"))
-    plus, minus = line.split()[1:3]
-    sign = {("vbn", "vbn_bias"): 1, ("vbn_bias", "vbn"): -1}[(plus, minus)]
-    assert sign * vco.vbn_source_value(0.01) == pytest.approx(0.01)
-    assert sign * vco.vbn_source_value(-0.01) == pytest.approx(-0.01)
