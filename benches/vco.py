@@ -177,6 +177,20 @@ def saved_nodes(devices):
     return sorted({node for _, nodes in devices for node in nodes if node != "vss"} | {"vddvco"})
 
 
+def settings(band, tail, tune, vdd, offset=None):
+    """Lines that set the code, vctrl and supply step sources of the next run.
+
+    Altering the sources takes a third of a second less a run than alterparam and reset, and gave the
+    same frequencies to 1e-6 kHz (hand runs at tt).
+    """
+    lines = [f"alter vband{bit} dc = {vdd if (band >> bit) & 1 else 0}" for bit in range(4)]
+    lines += [f"alter vtail{bit} dc = {vdd if (tail >> bit) & 1 else 0}" for bit in range(3)]
+    lines.append(f"alter vtune dc = {tune}")
+    if offset is not None:
+        lines.append(f"alter vpush dc = {offset}")
+    return "\n".join(lines) + "\n"
+
+
 def deck(points, vdd, nodeset=None):
     """One ngspice session that runs every point in turn, from nodesets if given."""
     devices = core_devices(spice.netlist())
@@ -188,8 +202,7 @@ def deck(points, vdd, nodeset=None):
     text += ".control\n"
     step = decks.steps(50)
     for index, point in enumerate(points):
-        text += (f"alterparam band={point.band}\nalterparam tail={point.tail}\nalterparam vtune={point.tune}\n"
-                 f"alterparam offset={point.offset}\nreset\n")
+        text += settings(point.band, point.tail, point.tune, vdd, point.offset)
         text += f"tran {step:.4e} {point.span()[0]:.4e} 0 {step:.4e}\n"
         text += f"wrdata point{index}.dat v(tankp) v(tankn) i(vcore)\n"
         text += f"set wr_singlescale\nwrdata nodes{index}.dat {nodes}\nunset wr_singlescale\ndestroy all\n"

@@ -18,7 +18,10 @@ codes = vco.codes
 
 KICK = 0.2e-3
 START_TUNE = 0.2
-RUN = 12e-9
+# At slow the slowest code reaches 90 % of its swing 3.5 ns after the kick. Cut to 10 ns, the runs of
+# a 12 ns bench at slow still all start, with the same slowest start; cut to 8 ns, four bands are not
+# yet steady over the last two 2 ns spans.
+RUN = 10e-9
 STEPS = 25
 RETRY_STEPS = 50
 STEADY_SPAN = 2e-9
@@ -34,7 +37,7 @@ def start_deck(points, vdd, nodeset, steps=STEPS):
     text += f".include {nodeset}\n.control\n"
     step = decks.steps(steps)
     for index, (band, tail, tune) in enumerate(points):
-        text += f"alterparam band={band}\nalterparam tail={tail}\nalterparam vtune={tune}\nreset\n"
+        text += vco.settings(band, tail, tune, vdd)
         text += f"tran {step:.4e} {RUN:.4e} 0 {step:.4e}\n"
         text += f"wrdata start{index}.dat v(tankp) v(tankn) v(vddvco) v(amp_ok) v(vdd)\ndestroy all\n"
     return text + ".endc\n.end\n"

@@ -247,3 +247,16 @@ def test_threshold_fails_on_a_flag_that_never_rises(tmp_path):
     np.savetxt(path, data)
     with pytest.raises(measure.MeasureError):
         vco.threshold(path)
+
+
+# run settings
+
+def test_settings_set_each_code_bit_and_vctrl():
+    print("band 9 and tail 6 set their own bits high and leave the others low")
+    text = vco.settings(9, 6, 0.3, 1.2)
+    assert [line for line in text.split("\n") if line.startswith("alter vband")] == [
+        "alter vband0 dc = 1.2", "alter vband1 dc = 0", "alter vband2 dc = 0", "alter vband3 dc = 1.2"]
+    assert [line for line in text.split("\n") if line.startswith("alter vtail")] == [
+        "alter vtail0 dc = 0", "alter vtail1 dc = 1.2", "alter vtail2 dc = 1.2"]
+    assert "alter vtune dc = 0.3" in text and "vpush" not in text
+    assert "alter vpush dc = -0.02" in vco.settings(9, 6, 0.5, 1.2, -0.02)
