@@ -1,7 +1,7 @@
 Divider chain from cmlbuf C: div2cml, c2c and div15
 .include ../ip/div15.sp
 .param vdd=1.2 fclk=7e9 amplitude=0.45
-.param steps=20
+.param steps=15
 .param tstep={1/(fclk*steps)}
 * Run to the last possible end of the window: it opens on the first output edge after 13 ns, at most
 * 31 cycles later, and holds 20 output periods.

@@ -2,9 +2,9 @@ Pump transconductance with the held difference at DC
 .include ../ip/cgm_bias.sp
 .include ../ip/sscp.sp
 
-.param vdd=1.2 diff=0
-* The hold caps sit 0.46 V below VDD in the sampler and pump bench at tt.
-.param vcm={vdd-0.46}
+* Near a zero difference the hold caps sat at 0.785, 0.75 and 0.80 V at tt, slow and fast in the
+* sampler and pump bench.
+.param vdd=1.2 vcm=0.78 diff=0
 .options method=trap
 
 * supplies and bias

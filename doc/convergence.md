@@ -8,11 +8,12 @@ prints. The runs below were made by hand with `signoff sim` at the typical corne
 |---|---|---|---|
 | loop (whole transistor deck) | 50 | 100 | 0.08 ps in the half difference, 1.1 ps in the mean |
 | settle (behavioural VCO and divider) | 25 | 50 | 0.05 ps in any cycle's error |
-| pdcp_linear (sampler and pump) | 50 | 111 (1.5 ps) | 0.3 mV held, 0.1 % charge |
+| pdcp_linear (sampler and pump) | 25 | 50, and 50 against 111 (1.5 ps) | 0.001 uS in Gm, 1 mV in the linear range |
 | sspd (sampler deck) | 50 | 111 (1.5 ps) | 0.1 % in the slope, 0.04 % in the held amplitude |
-| vco, model oscillator runs | 50 and 40 | not checked again | |
+| vco (runs shortened, see below), model oscillator runs | 50 and 40 | not checked again | |
+| vco detector threshold deck | 6 | 20 | 2 mV in the threshold |
 | code choice (oscillator runs of the top level in the loop and settling benches) | 32 | 40 | 5.4 MHz, a tenth of a count |
-| divider (steps of its own clock, slow, 7 GHz) | 40 | 80 and 25 | 0.0001 in the ratio, none in the mid-level and slack figures |
+| divider (steps of its own clock, slow, 7 GHz) | 20 | 40, 25 and 15 | 0.0002 in the ratio, 0.1 % in the mid-level and slack figures |
 
 ## Loop bench
 
@@ -97,3 +98,80 @@ same circuit.
 | div_mid_level_pct | 18.7 | 18.7 | 18.7 |
 | div_modulus_slack_pct | 44.6 | 44.6 | 44.6 |
 | ngspice elapsed time (s) | 373 | 174 | 165 |
+
+## Run lengths and steps cut for CI time
+
+Each cut below was checked the same way: the figures of one bench at the old and the new setting,
+at the corner named, with the change held to less than a tenth of the figure's distance from its
+limit (for a missed row, from the limit it misses). The runs were made on 2026-12-21 with
+`signoff sim` and two workers, or by hand on the decks that those runs wrote.
+
+### Oscillator bench
+
+The points that choose the codes, sweep the bank and step the supply run for 1.2 ns and are read
+over their last 0.8 ns. After the kick the frequency still drifts by a few tenths of a MHz for
+about 2 ns, with a sign that follows vctrl, as the varactors' coupling settles. Read over 0.4 to
+1.2 ns instead of 0.5 to 2.2 ns, the points of the lock band at tt moved by -0.3 MHz at vctrl 0.2 V
+and +0.2 MHz at 0.8 V, and the smaller gain of the two halves moved from 381.38 to 380.17 MHz/V,
+against a tenth of its margin of 0.34 MHz/V. The three gain points (vctrl 0.3, 0.5 and 0.7 V at
+the lock code) so keep their 2.2 ns runs. The tuning step runs for 12 ns instead of 13, which
+still leaves the 10 ns the fit needs to read a 50 MHz pole (89.78 MHz from the first 10 ns of the
+13 ns runs at tt, against 89.69 MHz from all of them). At 25 steps a cycle the same pole read
+97.6 MHz, so the tuning step stays at 50. The vbn step runs were dropped, because no row reads
+them. The detector threshold deck runs at 6 steps a cycle: 0.3977 V against 0.3957 V at 20 steps,
+where the trim's closest decision at tt is 0.43 V away.
+
+| figure at tt | commit efa6516 (21:07 UTC) | commit 122a7e1 (21:51 UTC) | tenth of the margin |
+|---|---|---|---|
+| lock code, tail code | 9, 0 | 9, 0 | |
+| amp_ok threshold (V) | 0.3957 | 0.3977 | |
+| lowest frequency (GHz) | 5.4885 | 5.4883 | 0.036 |
+| highest frequency (GHz) | 6.4195 | 6.4195 | 0.027 |
+| overlap (%) | 72.2 | 72.3 | 4.7 |
+| least fine range (MHz, missed) | 217.9 | 218.3 | 3.2 |
+| gain, low half, high half (MHz/V) | 402.6, 381.4, 423.8 | 402.6, 381.4, 423.8 | 2.5, 0.34, 3.8 |
+| pushing (MHz/V) | 23.5 | 27.7 | 12.7 |
+| tuning pole (MHz) | 89.7 | 89.7 | 4.0 |
+| largest device voltage (V, missed) | 1.603 | 1.594 | 0.010 |
+| cpu_s | 271.8 | 169.7 | |
+
+The pushing figure moved by 4.2 MHz/V because its two points are now read earlier after the kick,
+and the device voltage by 9 mV because the shorter window holds fewer swing peaks.
+
+### Oscillator start-up bench
+
+The start runs end at 10 ns instead of 12. The slow corner's runs of the 12 ns bench (commit
+dffcc9a, 21:47 UTC) were read again cut at 10 ns: every code still starts, the slowest start is
+still band 0 at 3.52 ns, and the deepest dip reads 1.47 mV instead of 1.63 mV against 30 mV. Cut at
+8 ns, four bands were not yet steady over the last two 2 ns spans. The code choice shares the
+oscillator bench's shorter runs and threshold deck.
+
+### Sampler and pump bench
+
+The sweep runs as one part of 4 lead periods and 24 points instead of two parts side by side, the
+quadrature runs stop at 8.6 ns, just after their hold window, and the leakage runs average over
+one reference period from 3.5 ns. The step is 25 steps a VCO cycle.
+
+| figure at tt | commit efa6516, 50 steps, two parts | one part, 50 steps | one part, 25 steps | tenth of the margin |
+|---|---|---|---|---|
+| Gm (uS) | 6.444 | 6.429 | 6.430 | 0.126 |
+| linear range (V) | 0.462 | 0.462 | 0.461 | 0.016 |
+| error at 0.3 V (%) | 3.32 | 2.95 | 2.99 | |
+| leakage (pA) | 2.1 | 2.3 | 2.3 | 500 |
+| cpu_s | 129.6 | 106.0 | 61.5 | |
+
+### Divider bench
+
+The deck's run.sp of the slow corner at 7 GHz, as `signoff sim` wrote it on commit efa6516 (40
+steps, 21:31 UTC), was run again by hand at fewer steps of its own clock.
+
+| figure | 40 steps | 25 steps | 20 steps | 15 steps | tenth of the margin |
+|---|---|---|---|---|---|
+| div_ratio | 30.0130 | 30.0129 | 30.0130 | 30.0132 | 0.0037 |
+| div_mid_level_pct | 18.8 | 18.8 | 18.9 | 18.9 | 0.62 |
+| div_modulus_slack_pct | 44.7 | 44.6 | 44.6 | 44.5 | 1.97 |
+| ngspice elapsed time (s) | 109.8 | 68.4 | 60.3 | 49.7 | |
+
+The deck takes 20 steps. The first output edge came at 13.75 ns at 7 GHz and 13.78 ns at 5.5 GHz
+at slow, so the window now opens on the first output edge after 13 ns instead of 16 ns, and the
+run ends 634 input cycles after 13 ns, the latest that window can close.
