@@ -23,10 +23,11 @@ TAILS = range(8)
 TUNES = (0.2, 0.3, 0.5, 0.7, 0.8)
 PRESET = 0.5
 # After the kick the frequency still drifts by tenths of a MHz as the varactor coupling settles, with a
-# sign that follows vctrl. A 1.2 ns run is close enough for the codes, the bank and the supply step, but
-# the gain points keep their 2.2 ns runs, because the drift moves the gain of one half of vctrl by 1 MHz/V.
+# sign that follows vctrl. A 1.2 ns run is close enough for the codes, the bank and the supply step. The
+# gain points keep their 2.2 ns runs, because the drift moves the gain of one half of vctrl by 1 MHz/V,
+# and so do the reach points, whose shorter window read the largest device voltage 6 to 9 mV lower.
 STOP, WINDOW = 1.2e-9, 0.8e-9
-GAIN_STOP, GAIN_WINDOW = 2.2e-9, 1.7e-9
+FULL_STOP, FULL_WINDOW = 2.2e-9, 1.7e-9
 KICK_A = 0.03
 BAND = (5.85e9, 6.15e9)
 PUSH_STEP = 0.02
@@ -48,15 +49,15 @@ class Point:
     tail: int
     tune: float
     offset: float = 0.0
-    gain: bool = False
+    full: bool = False
 
     def span(self):
         """Length of the run and of the window read at its end."""
-        return (GAIN_STOP, GAIN_WINDOW) if self.gain else (STOP, WINDOW)
+        return (FULL_STOP, FULL_WINDOW) if self.full else (STOP, WINDOW)
 
     def label(self):
         extra = f", vddvco {self.offset * 1e3:+.0f} mV" if self.offset else ""
-        extra += f", {GAIN_STOP * 1e9:.1f} ns run" if self.gain else ""
+        extra += f", {FULL_STOP * 1e9:.1f} ns run" if self.full else ""
         return f"band {self.band:2d} tail {self.tail} vctrl {self.tune:.2f}{extra}"
 
 
@@ -502,10 +503,10 @@ def main():
     # sweep at the chosen codes, with the tuning step beside it
     print(f"vco: sweep at tail {tail}, lock band {band}", flush=True)
     sweep = [Point(code, tail, tune) for code in CODES for tune in (TUNES[0], TUNES[-1])]
-    sweep += [Point(band, tail, tune, gain=True) for tune in TUNES[1:-1]]
+    sweep += [Point(band, tail, tune, full=True) for tune in TUNES[1:-1]]
     pushes = [Point(band, tail, PRESET, offset=step) for step in (-PUSH_STEP, PUSH_STEP)]
     # The varactors see the most voltage at the ends of vctrl's reach and at the largest swing.
-    reach = [Point(code, codes.TOP_TAIL, tune) for code in (CODES[0], CODES[-1]) for tune in (0.0, vdd)]
+    reach = [Point(code, codes.TOP_TAIL, tune, full=True) for code in (CODES[0], CODES[-1]) for tune in (0.0, vdd)]
     pole_point = Point(band, tail, PRESET)
     pole_place, held_place = runner.run(sweep + pushes + reach, [("pole", pole_deck(pole_point, vdd, start)),
                                                                  ("held", pole_deck(pole_point, vdd, start, step=False))])

@@ -185,13 +185,13 @@ def test_frequency_of_a_steady_tone(tmp_path):
 
 
 def test_frequency_reads_only_the_window_of_the_run(tmp_path):
-    print("a gain point's run is read over its own later window, a short point's over its own")
-    time = np.arange(0, vco.GAIN_STOP, 1e-12)
-    late = vco.GAIN_STOP - vco.GAIN_WINDOW
+    print("a full-length point's run is read over its own later window, a short point's over its own")
+    time = np.arange(0, vco.FULL_STOP, 1e-12)
+    late = vco.FULL_STOP - vco.FULL_WINDOW
     phase = np.where(time < late, 5.0e9 * time, 5.0e9 * late + 6.1e9 * (time - late))
     wave = 0.45 * np.sin(2 * np.pi * phase)
     write_wrdata(tmp_path / "point0.dat", time, [wave, -wave, np.zeros_like(time)])
-    f, _, _ = vco.frequency(tmp_path / "point0.dat", *vco.Point(9, 0, 0.3, gain=True).span())
+    f, _, _ = vco.frequency(tmp_path / "point0.dat", *vco.Point(9, 0, 0.3, full=True).span())
     assert f == pytest.approx(6.1e9, rel=1e-4)
     short = time <= vco.STOP
     write_wrdata(tmp_path / "point1.dat", time[short], [wave[short], -wave[short], np.zeros(short.sum())])
