@@ -95,18 +95,35 @@ def read_start(path):
     return start_figures(time, wave["p"] - wave["n"], wave["supply"], wave["ok"], float(wave["vdd"].mean()))
 
 
+def finished(path, run=RUN):
+    """Whether a start run's file holds the whole run: ngspice writes what it has of a run it gives up on."""
+    try:
+        if not pathlib.Path(path).read_text().strip():
+            return False
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError):
+        return False
+    return bool(data.shape[0] > 1 and np.all(np.isfinite(data)) and data[-1, 0] >= run * (1 - 1e-6))
+
+
 def run_shares(folder, points, shares, vdd, nodeset):
-    """Run each share of the points in one session; a session that ngspice gives up on is run again a point at a time with a finer step."""
+    """Run each share of the points in one session; the runs of a session that ngspice gave up on are run again one by one with a finer step."""
     def one(job):
         name, share = job
         try:
             spice.run(folder / name, name, start_deck([points[i] for i in share], vdd, nodeset))
             return [(folder / name, local) for local in range(len(share))]
         except spice.SpiceError:
-            print(f"vco_start: ngspice stopped the session {name} early, so its points run again one by one at {RETRY_STEPS} steps a cycle (log {folder / name})", flush=True)
+            pass
+
+        # rerun only the runs that did not reach the end
         places = []
         for local, index in enumerate(share):
+            if finished(folder / name / f"start{local}.dat"):
+                places.append((folder / name, local))
+                continue
             retry = f"{name}_retry{local}"
+            print(f"vco_start: ngspice stopped run {local} of the session {name} early, so it runs again at {RETRY_STEPS} steps a cycle (log {folder / name})", flush=True)
             spice.run(folder / retry, retry, start_deck([points[index]], vdd, nodeset, RETRY_STEPS))
             places.append((folder / retry, 0))
         return places

@@ -80,3 +80,20 @@ def test_a_garbled_file_fails(tmp_path):
     (tmp_path / "start0.dat").write_text("0 1 2\n3 4\n")
     with pytest.raises(measure.MeasureError):
         vco_start.read_start(tmp_path / "start0.dat")
+
+
+# runs that ngspice gave up on
+
+def test_a_start_run_is_finished_only_when_it_reaches_the_end(tmp_path):
+    print("a file that ends at the run's end is finished; one cut short, empty, missing or garbled is not")
+    time = np.linspace(0, vco_start.RUN, 200)
+    whole = np.column_stack([time, np.sin(time * 1e10)])
+    np.savetxt(tmp_path / "whole.dat", whole)
+    np.savetxt(tmp_path / "short.dat", whole[:30])
+    (tmp_path / "empty.dat").write_text("")
+    (tmp_path / "garbled.dat").write_text("1 2\n3\n")
+    assert vco_start.finished(tmp_path / "whole.dat")
+    assert not vco_start.finished(tmp_path / "short.dat")
+    assert not vco_start.finished(tmp_path / "empty.dat")
+    assert not vco_start.finished(tmp_path / "missing.dat")
+    assert not vco_start.finished(tmp_path / "garbled.dat")
