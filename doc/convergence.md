@@ -109,19 +109,21 @@ limit (for a missed row, from the limit it misses). The runs were made on 2026-1
 ### Oscillator bench
 
 The points that choose the codes, sweep the bank and step the supply run for 1.2 ns and are read
-over their last 0.8 ns. After the kick the frequency still drifts by a few tenths of a MHz for
-about 2 ns, with a sign that follows vctrl, as the varactors' coupling settles. Read over 0.4 to
-1.2 ns instead of 0.5 to 2.2 ns, the points of the lock band at tt moved by -0.3 MHz at vctrl 0.2 V
-and +0.2 MHz at 0.8 V, and the smaller gain of the two halves moved from 381.38 to 380.17 MHz/V,
-against a tenth of its margin of 0.34 MHz/V. The three gain points (vctrl 0.3, 0.5 and 0.7 V at
-the lock code) so keep their 2.2 ns runs. The tuning step runs for 12 ns instead of 13, which
-still leaves the 10 ns the fit needs to read a 50 MHz pole (89.78 MHz from the first 10 ns of the
-13 ns runs at tt, against 89.69 MHz from all of them). At 25 steps a cycle the same pole read
-97.6 MHz, so the tuning step stays at 50. The vbn step runs were dropped, because no row reads
-them. The detector threshold deck runs at 6 steps a cycle: 0.3977 V against 0.3957 V at 20 steps,
-where the trim's closest decision at tt is 0.43 V away.
+over their last 0.8 ns. After the kick the frequency still drifts by a few tenths of a MHz for about
+2 ns, with a sign that follows vctrl, as the varactors' coupling settles. Read over 0.4 to 1.2 ns
+instead of 0.5 to 2.2 ns, the points of the lock band at tt moved by -0.3 MHz at vctrl 0.2 V and
++0.2 MHz at 0.8 V, and the smaller gain of the two halves moved from 381.38 to 380.17 MHz/V, against
+a tenth of its margin of 0.34 MHz/V. The three gain points (vctrl 0.3, 0.5 and 0.7 V at the lock
+code) so keep their 2.2 ns runs, and so do the four reach points (top tail code, codes 0 and 15,
+vctrl 0 and VDD), which give the largest device voltage: read over the shorter window it came out 9
+mV lower at tt and 6 mV lower at slow. The tuning step runs for 12 ns instead of 13, which still
+leaves the 10 ns the fit needs to read a 50 MHz pole (89.78 MHz from the first 10 ns of the 13 ns
+runs at tt, against 89.69 MHz from all of them). At 25 steps a cycle the same pole read 97.6 MHz, so
+the tuning step stays at 50. The vbn step runs were dropped, because no row reads them. The detector
+threshold deck runs at 6 steps a cycle: 0.3977 V against 0.3957 V at 20 steps, where the trim's
+closest decision at tt is 0.43 V away.
 
-| figure at tt | commit efa6516 (21:07 UTC) | commit 122a7e1 (21:51 UTC) | tenth of the margin |
+| figure at tt | commit efa6516 (21:07 UTC) | commit 9feac6d (22:14 UTC) | tenth of the margin |
 |---|---|---|---|
 | lock code, tail code | 9, 0 | 9, 0 | |
 | amp_ok threshold (V) | 0.3957 | 0.3977 | |
@@ -132,11 +134,15 @@ where the trim's closest decision at tt is 0.43 V away.
 | gain, low half, high half (MHz/V) | 402.6, 381.4, 423.8 | 402.6, 381.4, 423.8 | 2.5, 0.34, 3.8 |
 | pushing (MHz/V) | 23.5 | 27.7 | 12.7 |
 | tuning pole (MHz) | 89.7 | 89.7 | 4.0 |
-| largest device voltage (V, missed) | 1.603 | 1.594 | 0.010 |
-| cpu_s | 271.8 | 169.7 | |
+| largest device voltage (V, missed) | 1.603 | 1.603 | 0.010 |
+| cpu_s | 271.8 | 153.1 | |
 
-The pushing figure moved by 4.2 MHz/V because its two points are now read earlier after the kick,
-and the device voltage by 9 mV because the shorter window holds fewer swing peaks.
+The pushing figure moved by 4.2 MHz/V because its two points are now read earlier after the kick. At
+slow the same bench (commit 9feac6d) gave the gains 423.5, 397.9 and 449.0 MHz/V, the pole 74.6 MHz,
+the device voltage 1.519 V and the pushing -35.0 MHz/V, against 423.5, 397.9, 449.0, 74.6, 1.519 and
+-38.9 in the results table before this change. At fast it gave 400.9, 381.9 and 419.8 MHz/V, 108
+MHz, 1.684 V and 28.3 MHz/V, against 400.9, 381.9, 419.8, 108, 1.684 and 20.9 there. Each of the
+three corners took 153 to 161 CPU seconds.
 
 ### Oscillator start-up bench
 
@@ -144,7 +150,11 @@ The start runs end at 10 ns instead of 12. The slow corner's runs of the 12 ns b
 dffcc9a, 21:47 UTC) were read again cut at 10 ns: every code still starts, the slowest start is
 still band 0 at 3.52 ns, and the deepest dip reads 1.47 mV instead of 1.63 mV against 30 mV. Cut at
 8 ns, four bands were not yet steady over the last two 2 ns spans. The code choice shares the
-oscillator bench's shorter runs and threshold deck.
+oscillator bench's shorter runs and threshold deck. At tt the bench of commit 122a7e1 printed the
+same figures as that of commit efa6516 (no failure, slowest start 2.13 ns, dip 0.5 mV) in 196.2 CPU
+seconds against 287.4, and at slow (commit 9feac6d) no failure, 3.52 ns and 1.5 mV in 180.1 s. At
+fast the lock code's start stopped on a time step too small at 1.48 ns, as recorded before, and the
+bench now runs only that start again at 50 steps, not the whole session.
 
 ### Sampler and pump bench
 
