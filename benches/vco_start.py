@@ -114,12 +114,15 @@ def run_shares(folder, points, shares, vdd, nodeset):
             spice.run(folder / name, name, start_deck([points[i] for i in share], vdd, nodeset))
             return [(folder / name, local) for local in range(len(share))]
         except spice.SpiceError:
-            pass
+            # An error in a session whose runs all reached the end is no cut-short run, so it stands.
+            cut = [local for local in range(len(share)) if not finished(folder / name / f"start{local}.dat")]
+            if not cut:
+                raise
 
         # rerun only the runs that did not reach the end
         places = []
         for local, index in enumerate(share):
-            if finished(folder / name / f"start{local}.dat"):
+            if local not in cut:
                 places.append((folder / name, local))
                 continue
             retry = f"{name}_retry{local}"

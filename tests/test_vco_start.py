@@ -97,3 +97,40 @@ def test_a_start_run_is_finished_only_when_it_reaches_the_end(tmp_path):
     assert not vco_start.finished(tmp_path / "empty.dat")
     assert not vco_start.finished(tmp_path / "missing.dat")
     assert not vco_start.finished(tmp_path / "garbled.dat")
+
+
+def fake_sessions(monkeypatch, short):
+    """Stand in for ngspice: a session writes every run whole except the runs in short, and fails if any is short or an error is asked for."""
+    calls = []
+
+    def run(folder, name, deck):
+        calls.append(name)
+        folder = pathlib.Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        runs = deck.count("\ntran ")
+        time = np.linspace(0, vco_start.RUN, 50)
+        for local in range(runs):
+            keep = time if "retry" in name or local not in short else time[:10]
+            np.savetxt(folder / f"start{local}.dat", np.column_stack([keep, keep]))
+        if ("retry" not in name and short) or "error" in short:
+            raise vco_start.spice.SpiceError(f"{name}: Timestep too small")
+        return ""
+
+    monkeypatch.setattr(vco_start.spice, "run", run)
+    monkeypatch.setattr(vco_start, "start_deck", lambda points, vdd, nodeset, steps=vco_start.STEPS: "x\ntran a\n" * len(points))
+    return calls
+
+
+def test_only_the_run_cut_short_runs_again(tmp_path, monkeypatch):
+    print("a session with its third run cut short reruns that run alone")
+    calls = fake_sessions(monkeypatch, {2})
+    points = [(band, 0, 0.2) for band in range(4)]
+    places = vco_start.run_shares(tmp_path, points, [[0, 1, 2, 3]], 1.2, None)
+    assert calls == ["kick0", "kick0_retry2"]
+    assert places == [[(tmp_path / "kick0", 0), (tmp_path / "kick0", 1), (tmp_path / "kick0_retry2", 0), (tmp_path / "kick0", 3)]]
+
+
+def test_a_session_error_with_every_run_whole_stands(tmp_path, monkeypatch):
+    fake_sessions(monkeypatch, {"error"})
+    with pytest.raises(vco_start.spice.SpiceError):
+        vco_start.run_shares(tmp_path, [(0, 0, 0.2), (1, 0, 0.2)], [[0, 1]], 1.2, None)
