@@ -154,7 +154,10 @@ oscillator bench's shorter runs and threshold deck. At tt the bench of commit 12
 same figures as that of commit efa6516 (no failure, slowest start 2.13 ns, dip 0.5 mV) in 196.2 CPU
 seconds against 287.4, and at slow (commit 9feac6d) no failure, 3.52 ns and 1.5 mV in 180.1 s. At
 fast the lock code's start stopped on a time step too small at 1.48 ns, as recorded before, and the
-bench now runs only that start again at 50 steps, not the whole session.
+bench now runs only that start again at 50 steps, not the whole session. At 20 steps a cycle instead
+of 25 the starts at slow gave the same figures (slowest start 3.53 ns, dip 1.5 mV) in 167.9 CPU
+seconds against 180.1, but at fast every start stopped on a time step too small near 1.9 ns (commit
+f007b77 with 20 steps, 22:28 and 22:31 UTC), so the starts stay at 25 steps.
 
 ### Sampler and pump bench
 
