@@ -18,7 +18,10 @@ codes = vco.codes
 
 KICK = 0.2e-3
 START_TUNE = 0.2
-RUN = 12e-9
+# At slow the slowest code reaches 90 % of its swing 3.5 ns after the kick. Cut to 10 ns, the runs of
+# a 12 ns bench at slow still all start, with the same slowest start; cut to 8 ns, four bands are not
+# yet steady over the last two 2 ns spans.
+RUN = 10e-9
 STEPS = 25
 RETRY_STEPS = 50
 STEADY_SPAN = 2e-9
@@ -34,7 +37,7 @@ def start_deck(points, vdd, nodeset, steps=STEPS):
     text += f".include {nodeset}\n.control\n"
     step = decks.steps(steps)
     for index, (band, tail, tune) in enumerate(points):
-        text += f"alterparam band={band}\nalterparam tail={tail}\nalterparam vtune={tune}\nreset\n"
+        text += vco.settings(band, tail, tune, vdd)
         text += f"tran {step:.4e} {RUN:.4e} 0 {step:.4e}\n"
         text += f"wrdata start{index}.dat v(tankp) v(tankn) v(vddvco) v(amp_ok) v(vdd)\ndestroy all\n"
     return text + ".endc\n.end\n"
@@ -92,18 +95,38 @@ def read_start(path):
     return start_figures(time, wave["p"] - wave["n"], wave["supply"], wave["ok"], float(wave["vdd"].mean()))
 
 
+def finished(path, run=RUN):
+    """Whether a start run's file holds the whole run: ngspice writes what it has of a run it gives up on."""
+    try:
+        if not pathlib.Path(path).read_text().strip():
+            return False
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError):
+        return False
+    return bool(data.shape[0] > 1 and np.all(np.isfinite(data)) and data[-1, 0] >= run * (1 - 1e-6))
+
+
 def run_shares(folder, points, shares, vdd, nodeset):
-    """Run each share of the points in one session; a session that ngspice gives up on is run again a point at a time with a finer step."""
+    """Run each share of the points in one session; the runs of a session that ngspice gave up on are run again one by one with a finer step."""
     def one(job):
         name, share = job
         try:
             spice.run(folder / name, name, start_deck([points[i] for i in share], vdd, nodeset))
             return [(folder / name, local) for local in range(len(share))]
         except spice.SpiceError:
-            print(f"vco_start: ngspice stopped the session {name} early, so its points run again one by one at {RETRY_STEPS} steps a cycle (log {folder / name})", flush=True)
+            # An error in a session whose runs all reached the end is no cut-short run, so it stands.
+            cut = [local for local in range(len(share)) if not finished(folder / name / f"start{local}.dat")]
+            if not cut:
+                raise
+
+        # rerun only the runs that did not reach the end
         places = []
         for local, index in enumerate(share):
+            if local not in cut:
+                places.append((folder / name, local))
+                continue
             retry = f"{name}_retry{local}"
+            print(f"vco_start: ngspice stopped run {local} of the session {name} early, so it runs again at {RETRY_STEPS} steps a cycle (log {folder / name})", flush=True)
             spice.run(folder / retry, retry, start_deck([points[index]], vdd, nodeset, RETRY_STEPS))
             places.append((folder / retry, 0))
         return places

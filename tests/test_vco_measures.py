@@ -184,6 +184,21 @@ def test_frequency_of_a_steady_tone(tmp_path):
     assert current == pytest.approx(2.5e-3)
 
 
+def test_frequency_reads_only_the_window_of_the_run(tmp_path):
+    print("a full-length point's run is read over its own later window, a short point's over its own")
+    time = np.arange(0, vco.FULL_STOP, 1e-12)
+    late = vco.FULL_STOP - vco.FULL_WINDOW
+    phase = np.where(time < late, 5.0e9 * time, 5.0e9 * late + 6.1e9 * (time - late))
+    wave = 0.45 * np.sin(2 * np.pi * phase)
+    write_wrdata(tmp_path / "point0.dat", time, [wave, -wave, np.zeros_like(time)])
+    f, _, _ = vco.frequency(tmp_path / "point0.dat", *vco.Point(9, 0, 0.3, full=True).span())
+    assert f == pytest.approx(6.1e9, rel=1e-4)
+    short = time <= vco.STOP
+    write_wrdata(tmp_path / "point1.dat", time[short], [wave[short], -wave[short], np.zeros(short.sum())])
+    f, _, _ = vco.frequency(tmp_path / "point1.dat", *vco.Point(9, 0, 0.3).span())
+    assert abs(f - 6.1e9) > 0.1e9
+
+
 def test_frequency_fails_on_a_decaying_swing(tmp_path):
     print("a tone dying over the window is no steady oscillation")
     time = np.arange(0, vco.STOP, 1e-12)
@@ -213,7 +228,7 @@ def test_nodesets_fail_on_an_empty_file(tmp_path):
         vco.nodesets(tmp_path / "start.ic", tmp_path / "nodeset.sp")
 
 
-# detector threshold and vbn gain
+# detector threshold
 
 def threshold_file(path, rise_at, fall_at, rises=1):
     time = np.linspace(0, 130e-9, 2001)
@@ -249,39 +264,14 @@ def test_threshold_fails_on_a_flag_that_never_rises(tmp_path):
         vco.threshold(path)
 
 
-def test_vbn_gain_keeps_its_sign():
-    assert vco.vbn_gain((6.00e9, -0.01), (6.02e9, 0.01)) == pytest.approx(1e9)
-    assert vco.vbn_gain((6.02e9, -0.01), (6.00e9, 0.01)) == pytest.approx(-1e9)
-    assert vco.vbn_gain((6.02e9, 0.01), (6.00e9, -0.01)) == pytest.approx(1e9)
+# run settings
 
-
-def test_vbn_gain_fails_when_vbn_did_not_move():
-    with pytest.raises(measure.MeasureError):
-        vco.vbn_gain((6.0e9, 0.0), (6.01e9, 0.0005))
-
-
-def test_pole_with_a_held_run_removes_a_common_drift():
-    print("both runs drift 5 MHz/ns; the stepped one also steps 40 MHz with a 58 MHz pole")
-    tau = 1 / (2 * np.pi * 58e6)
-    times = np.arange(0, 13e-9, 1e-12)
-    drift = 5e6 * 1e9 * times
-    stepped = 6.0e9 + drift + np.where(times > 1.5e-9, 40e6 * (1 - np.exp(-(times - 1.5e-9) / tau)), 0.0)
-    held = 6.0e9 + drift
-
-    def edges(frequency):
-        phase = np.cumsum(frequency) * 1e-12
-        return np.interp(np.arange(1, int(phase[-1])), phase, times)
-
-    assert vco.tuning_pole(edges(stepped), 1.5e-9, held=edges(held)) == pytest.approx(58e6, rel=0.05)
-    with pytest.raises(measure.MeasureError):
-        vco.tuning_pole(edges(stepped), 1.5e-9, held=edges(held)[:10])
-
-
-def test_vbn_step_raises_the_core_gate_bias():
-    print("a positive vbn offset puts the core's vbn above the bias block's")
-    text = vco.circuit(1.2, "vtune vctrl_src 0 0.5\n")
-    line = next(line for line in text.split("\n") if line.startswith("vbnstep"))
-    plus, minus = line.split()[1:3]
-    sign = {("vbn", "vbn_bias"): 1, ("vbn_bias", "vbn"): -1}[(plus, minus)]
-    assert sign * vco.vbn_source_value(0.01) == pytest.approx(0.01)
-    assert sign * vco.vbn_source_value(-0.01) == pytest.approx(-0.01)
+def test_settings_set_each_code_bit_and_vctrl():
+    print("band 9 and tail 6 set their own bits high and leave the others low")
+    text = vco.settings(9, 6, 0.3, 1.2)
+    assert [line for line in text.split("\n") if line.startswith("alter vband")] == [
+        "alter vband0 dc = 1.2", "alter vband1 dc = 0", "alter vband2 dc = 0", "alter vband3 dc = 1.2"]
+    assert [line for line in text.split("\n") if line.startswith("alter vtail")] == [
+        "alter vtail0 dc = 0", "alter vtail1 dc = 1.2", "alter vtail2 dc = 1.2"]
+    assert "alter vtune dc = 0.3" in text and "vpush" not in text
+    assert "alter vpush dc = -0.02" in vco.settings(9, 6, 0.5, 1.2, -0.02)
