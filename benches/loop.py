@@ -18,7 +18,7 @@ import spice  # noqa: E402
 T_REF, T_VCO = lock_point.T_REF, lock_point.T_VCO
 STEPS = 50
 OSC_RUN, OSC_KEEP, OSC_STEPS = 30e-9, 1.5e-9, 40
-START_RUN, START_WINDOW, START_TRIALS = 2e-9, 1e-9, 2
+START_RUN, START_WINDOW, START_TRIALS = 2e-9, 1e-9, 3
 PROBE_EDGE, PROBE_RUN = 2e-9, 2.3e-9
 # The run with the pump off reads the frequency over its last reference period, after the tank has settled, vbn is let
 # go and the reference samples; its reference starts after the crossings that place the first edge
