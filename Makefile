@@ -51,9 +51,11 @@ unit: venv
 signoff: venv
 	signoff run $(CONFIG) -j $(JOBS)
 
-# What CI runs
+# What CI runs. signoff already runs a bench on every core, so each bench runs its own simulations one at a time,
+# which keeps the load near the core count. In the CI run of commit c033127, with 13 to 15 processes on 8 cores, the
+# oscillator and divider benches took 1.7 to 1.9 times the CPU time they take alone on the machine.
 ci: unit
-	signoff run $(CONFIG) -j $(JOBS); status=$$?; \
+	MIMLOCK_WORKERS=1 MODEL_WORKERS=1 VCO_WORKERS=1 signoff run $(CONFIG) -j $(JOBS); status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
