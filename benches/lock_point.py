@@ -252,18 +252,24 @@ class Trials:
         if self.nodeset is None:
             spice.run(self.folder / "op", "op", nodeset_deck(self.vdd, band, tail))
             self.nodeset = nodesets(self.folder / "op" / "op.ic", self.folder / "op" / "nodeset.sp")
+        place = self.folder / label
         if self.preload is None:
             # The first code runs twice: once to find the running oscillator's extra load on the regulator
-            spice.run(self.folder / f"{label}_load", "trial", trial_deck(self.vdd, band, tail, tune, 0.0, nodeset=self.nodeset))
-            self.preload = max(0.0, read_trial(self.folder / f"{label}_load" / "trial.dat", self.vdd)["extra_a"])
+            loaded = self.folder / f"{label}_load"
+            spice.run(loaded, "trial", trial_deck(self.vdd, band, tail, tune, 0.0, nodeset=self.nodeset))
+            self.preload = max(0.0, read_trial(loaded / "trial.dat", self.vdd)["extra_a"])
             self.log(f"{self.name}: the running oscillator draws {self.preload * 1e3:.3f} mA over its operating point")
-        try:
-            spice.run(self.folder / label, "trial", trial_deck(self.vdd, band, tail, tune, self.preload, nodeset=self.nodeset))
-        except spice.SpiceError as error:
-            # A run that stops on a vanishing step goes again once at a finer fixed step
-            self.log(f"{self.name}: band {band}, tail {tail} again at {RETRY_STEPS} steps a cycle: {error}")
-            spice.run(self.folder / label, "trial", trial_deck(self.vdd, band, tail, tune, self.preload, RETRY_STEPS, self.nodeset))
-        result = read_trial(self.folder / label / "trial.dat", self.vdd)
+            # With no preload the second run would be the same deck, so the first one is read instead
+            if self.preload == 0.0:
+                place = loaded
+        if place.name == label:
+            try:
+                spice.run(place, "trial", trial_deck(self.vdd, band, tail, tune, self.preload, nodeset=self.nodeset))
+            except spice.SpiceError as error:
+                # A run that stops on a vanishing step goes again once at a finer fixed step
+                self.log(f"{self.name}: band {band}, tail {tail} again at {RETRY_STEPS} steps a cycle: {error}")
+                spice.run(place, "trial", trial_deck(self.vdd, band, tail, tune, self.preload, RETRY_STEPS, self.nodeset))
+        result = read_trial(place / "trial.dat", self.vdd)
         result["extra_a"] += self.preload
         # A conductance cannot stand for a load that falls when the tank starts, so the preload stays at zero or above
         self.preload = max(0.0, result["extra_a"])

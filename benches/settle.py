@@ -19,9 +19,9 @@ import spice  # noqa: E402
 model_fits = decks.module(decks.ROOT / "model" / "fits.py", "model_fits")
 T_REF = lock_point.T_REF
 
-# 25 steps a VCO cycle. Against 50 they moved no cycle's error by more than 0.05 ps and the charge's zero
-# by 0.01 ps at tt (hand run; see the convergence record).
-STEPS = 25
+# 12 steps a VCO cycle. Against 25 they moved the settling figures by at most 0.02 ps and 0.17 ppm at tt
+# (hand run; see the convergence record).
+STEPS = 12
 START_PS = 12.0
 FIRST_EDGE = 0.5e-9
 # With the varactors on vctrl the error overshoots to about -2 ps near cycle 20-28 and creeps back
@@ -33,16 +33,18 @@ OPEN_CYCLES = 4
 LAST = 20
 # Oscillator phases of the held-charge runs, about the timed zero
 PROBE_PS = (-12.0, -4.0, 4.0, 12.0)
-# From the third cycle with the pump on, the charge per cycle lies within 0.15 % of its value three
-# cycles later (hand run at tt).
-CHARGE_CYCLES = 5
-CHARGE_LAST = 2
+# Read the third cycle with the pump on. The fourth one moved the zero by 0.02 ps at tt (hand run).
+CHARGE_CYCLES = 4
+CHARGE_LAST = 1
 # The four held-charge runs side by side
 WORKERS = 4
 # A pump whose charge moves less than this per ps of phase counts as dead (a working one gives 0.45-0.6 fC/ps).
 CHARGE_FLOOR = 0.02e-15 / 1e-12
 NODES = ("phase", "vctrl", "smp", "hp", "hn", "xsspd.holdp", "xsspd.holdn")
 VECTORS = ("phase", "vctrl", "smp", "hp", "hn", "holdp", "holdn")
+# The divider's delay only times the PFD, whose helper pump is off in these runs. Against 50 steps
+# the delay moved from 862 to 863 ps at tt.
+DIVIDER_STEPS = 25
 # vctrl of the oscillator runs for the fitted tuning curve, besides the preset and lock-gain runs
 FIT_TUNES = (0.35, 0.65)
 # The top level's loop blocks around the behavioural views: no cmlbuf A, output gate or divider chain
@@ -86,6 +88,7 @@ def fit_divider(folder, vdd, swing, middle):
     swing and common mode.
     """
     stop = 20e-9
+    step = decks.steps(DIVIDER_STEPS)
     text = decks.preamble("Divider delay", levels=("div15",)) + ".options rshunt=1e8\n"
     text += f"""
 .param vdd={vdd}
@@ -103,7 +106,7 @@ rload_ib1 ib_sscp 0 50k
 rload_ib2 ib_fll 0 50k
 .save v(tankp) v(tankn) {" ".join(f"v({node})" for node in DIVIDER_NODES)}
 .control
-tran {decks.steps(50):.4e} {stop:.4e} 0 {decks.steps(50):.4e}
+tran {step:.4e} {stop:.4e} 0 {step:.4e}
 wrdata divider.dat v(tankp) v(tankn) {" ".join(f"v({node})" for node in DIVIDER_NODES)}
 .endc
 .end

@@ -62,7 +62,7 @@ def oscillator(band, tail, tune):
     return 5.55e9 + 60e6 * band - 25e6 * (7 - tail) + 420e6 * (tune - 0.5), tail >= 3
 
 
-def fake_runs(monkeypatch, model=oscillator):
+def fake_runs(monkeypatch, model=oscillator, extra=1e-3):
     """Replace ngspice by the made-up tank, reading the code and vctrl from each deck's title."""
     decks = []
 
@@ -79,7 +79,7 @@ def fake_runs(monkeypatch, model=oscillator):
         tune = float(held.group(1)) if held else PRESET
         frequency, good = model(band, tail, tune)
         assert ".include" in deck and "nodeset.sp" in deck
-        write_trial(folder / "trial.dat", frequency, 0.9, tune, good)
+        write_trial(folder / "trial.dat", frequency, 0.9, tune, good, extra=extra)
         decks.append((str(folder), band, tail, held is not None))
         return ""
 
@@ -102,6 +102,17 @@ def test_codes_come_from_the_sequencer_rules_on_the_visited_codes_only(tmp_path,
     assert decks[0][0].endswith("op") and decks[1][0].endswith("_load") and (decks[1][1], decks[1][2]) == (8, 7)
     assert (tmp_path / "op" / "nodeset.sp").read_text() == ".nodeset v(xtop.vctrl) = 0.51\n"
     assert len({folder for folder, *_ in decks}) == len(decks)
+
+
+def test_a_first_code_without_extra_load_runs_once(tmp_path, monkeypatch):
+    print("a tank that draws 0.3 mA less once it runs: no preload, so the first code's run is read, not repeated")
+    decks = fake_runs(monkeypatch, extra=-0.3e-3)
+    picked, trials = lock_point.choose_codes(tmp_path, VDD, log=lambda text: None)
+    expected = lock_point.codes.pick(lambda b, t: oscillator(b, t, PRESET)[0], lambda b, t: oscillator(b, t, PRESET)[1])
+    assert (picked.band, picked.tail) == (expected.band, expected.tail)
+    assert len(decks) == len(trials.found) + 1
+    assert decks[1][0].endswith("b8t7_load") and not (tmp_path / "b8t7").exists()
+    assert trials.preload == 0.0 and trials.found[(8, 7, None)]["f_hz"] == pytest.approx(oscillator(8, 7, PRESET)[0], rel=1e-4)
 
 
 def test_lock_tuning_gives_the_gain_and_the_lock_vctrl(tmp_path, monkeypatch):
