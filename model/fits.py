@@ -117,11 +117,18 @@ clb_n bufn 0 120f
 """
 
 
-def vco_deck(points, vdd):
-    """One session over (band, tail, vctrl, supply offset) points; each writes point<i>.dat."""
+def vco_deck(points, vdd, nodeset=None):
+    """One session over (band, tail, vctrl, supply offset) points; each writes point<i>.dat.
+
+    With a nodeset file, each point's operating point starts from it.
+    """
     step = decks.steps(VCO_STEPS)
     band, tail = points[0][:2]
     text = decks.preamble("Oscillator points for the loop model", levels=("coil",))
+    if nodeset:
+        # Let ngspice search from the nodesets, which takes a few dozen iterations where source
+        # stepping alone takes about a thousand, a third of each point's run.
+        text = text.replace(" gminsteps=0 noopiter", "") + f".include {nodeset}\n"
     text += f".param vdd={vdd} band={band} tail={tail} vtune={PRESET_V} offset=0\nvdd vdd 0 {{vdd}}\n"
     text += oscillator_lines()
     # Kick the tank by a charge pulse too, because .ic is lost when the operating point falls back
@@ -133,6 +140,27 @@ def vco_deck(points, vdd):
         text += f"tran {step:.4e} {VCO_STOP:.4e} 0 {step:.4e}\n"
         text += f"wrdata point{index}.dat v(tankp) v(tankn) i(vpush)\ndestroy all\n"
     return text + "rusage totalcputime\n.endc\n.end\n"
+
+
+def operating_deck(point, vdd):
+    """Operating point of the oscillator deck at one point, written out as .ic lines for the sessions' nodesets."""
+    band, tail, tune, offset = point
+    text = decks.preamble("Operating point for the oscillator points", levels=("coil",))
+    text += f".param vdd={vdd} band={band} tail={tail} vtune={tune} offset={offset}\nvdd vdd 0 {{vdd}}\n"
+    text += oscillator_lines()
+    return text + ".control\nop\nwrnodev op.ic\n.endc\n.end\n"
+
+
+def nodesets(source, target):
+    """The .ic lines that wrnodev wrote, as .nodeset lines."""
+    try:
+        lines = [line.replace(".ic", ".nodeset", 1) for line in pathlib.Path(source).read_text().split("\n") if line.startswith(".ic")]
+    except OSError as error:
+        raise FitError(f"cannot read the operating point {source}: {error}") from None
+    if not lines:
+        raise FitError(f"{source} holds no node voltage")
+    pathlib.Path(target).write_text("\n".join(lines) + "\n")
+    return pathlib.Path(target)
 
 
 def vco_point(path, allow_dead=False):
@@ -154,9 +182,9 @@ def vco_point(path, allow_dead=False):
     return {"f_hz": measure.frequency(edges), "amplitude_v": amplitude, "common_v": common, "current_a": current}
 
 
-def run_vco(folder, points, vdd, allow_dead=False):
+def run_vco(folder, points, vdd, allow_dead=False, nodeset=None):
     try:
-        spice.run(folder, "vco", vco_deck(points, vdd))
+        spice.run(folder, "vco", vco_deck(points, vdd, nodeset))
         files = [folder / f"point{index}.dat" for index in range(len(points))]
     except spice.SpiceError:
         # Run a session that ngspice gives up on again a point at a time, with gmin stepping allowed:
@@ -790,7 +818,7 @@ def fit(folder, vdd=None, workers=WORKERS, log=print):
         return [(folder / f"{name}{index}", part) for index, part in enumerate(parts)]
 
     def run_points(pool, points, name, allow_dead=False):
-        jobs = [(part, pool.submit(run_vco, place, part, vdd, allow_dead)) for place, part in split(points, name)]
+        jobs = [(part, pool.submit(run_vco, place, part, vdd, allow_dead, nodeset)) for place, part in split(points, name)]
         for part, job in jobs:
             for point, found in zip(part, job.result()):
                 measured[point] = found
@@ -798,6 +826,8 @@ def fit(folder, vdd=None, workers=WORKERS, log=print):
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         # band table at the search tail first: band search reads it
         log(f"fits: band table, {len(CODES)} codes at tail {SEARCH_TAIL}, vctrl {PRESET_V} V, {workers} workers")
+        spice.run(folder / "op", "op", operating_deck((codes.FIRST_BAND, SEARCH_TAIL, PRESET_V, 0.0), vdd))
+        nodeset = nodesets(folder / "op" / "op.ic", folder / "op" / "nodeset.sp")
         duty_job = pool.submit(spice.run, folder / "duty", "duty", duty_deck(vdd))
         near_text, skews, ref_edges = near_deck(vdd)
         near_job = pool.submit(spice.run, folder / "near", "near", near_text)
@@ -840,7 +870,7 @@ def fit(folder, vdd=None, workers=WORKERS, log=print):
         jobs = {
             "pump": pool.submit(spice.run, folder / "pump", "pump", pump_text),
             "start": pool.submit(run_start, folder / "start", vdd, band, tail, log),
-            "tune": pool.submit(run_vco, folder / "tune", tune_points, vdd),
+            "tune": pool.submit(run_vco, folder / "tune", tune_points, vdd, False, nodeset),
             "ldo": pool.submit(spice.run, folder / "ldo", "ldo", ldo_deck(vdd, band, tail, centre["current_a"])),
             "blocks": pool.submit(spice.run, folder / "blocks", "blocks", blocks_deck(vdd, vctrl, band, tail)),
             "leak": pool.submit(spice.run, folder / "leak", "leak", leak_deck(vdd, vctrl)),

@@ -28,7 +28,7 @@ REFERENCE_DBC = ((1e4, -130.0), (1e6, -150.0))
 
 # Kicks: 20 phases, four cycles apart so the amplitude settles between them.
 KICKS, SPACING, KICK_C = 20, 4, 10e-15
-START, STEPS = 1.5e-9, 36
+START, STEPS = 1.5e-9, 30
 PUSH_V, PUSH_STOP = 0.01, 4.5e-9
 VBN_V, PGATE_A = 0.005, 1e-6
 CYCLE_POINTS = 8

@@ -263,3 +263,27 @@ def test_duty_fit_reads_each_period(tmp_path):
     write_columns(tmp_path / "stuck.dat", time, [np.full_like(time, VDD)])
     with pytest.raises(fits.FitError):
         fits.duty_fit(tmp_path / "stuck.dat", VDD)
+
+
+def test_nodesets_come_from_the_written_operating_point(tmp_path):
+    print("two .ic lines become .nodeset lines; an empty or missing file fails")
+    (tmp_path / "op.ic").write_text("* written by wrnodev\n.ic v(vctrl) = 0.5\n.ic v(xvco.tail) = 0.21\n")
+    target = fits.nodesets(tmp_path / "op.ic", tmp_path / "nodeset.sp")
+    assert target.read_text() == ".nodeset v(vctrl) = 0.5\n.nodeset v(xvco.tail) = 0.21\n"
+    (tmp_path / "empty.ic").write_text("* nothing\n")
+    with pytest.raises(fits.FitError):
+        fits.nodesets(tmp_path / "empty.ic", tmp_path / "other.sp")
+    with pytest.raises(fits.FitError):
+        fits.nodesets(tmp_path / "missing.ic", tmp_path / "other.sp")
+
+
+def test_a_session_from_nodesets_drops_only_the_stepping_options(monkeypatch):
+    print("the session with nodesets includes them and lets ngspice search from them; without, source stepping stays")
+    monkeypatch.setattr(fits.spice, "header", lambda: "* corner header\n")
+    monkeypatch.setattr(fits.spice, "netlist", lambda: "* cells\n")
+    points = [(8, 7, 0.5, 0.0), (9, 7, 0.5, 0.0)]
+    plain = fits.vco_deck(points, VDD)
+    started = fits.vco_deck(points, VDD, "op/nodeset.sp")
+    assert "gminsteps=0 noopiter" in plain and ".include op/nodeset.sp" not in plain
+    assert "gminsteps=0" not in started and "noopiter" not in started and ".include op/nodeset.sp" in started
+    assert started.count("tran ") == plain.count("tran ") == 2
