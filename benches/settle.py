@@ -19,8 +19,8 @@ import spice  # noqa: E402
 model_fits = decks.module(decks.ROOT / "model" / "fits.py", "model_fits")
 T_REF = lock_point.T_REF
 
-# 12 steps a VCO cycle. Against 25 they moved the settling figures by at most 0.02 ps and 0.17 ppm at tt
-# (hand run; see the convergence record).
+# 12 steps a VCO cycle. Against 25 they moved the settling figures by at most 0.02 ps and 0.17 ppm at
+# tt, and 10 steps moved the wander by 0.11 ps (hand runs; see the convergence record).
 STEPS = 12
 START_PS = 12.0
 FIRST_EDGE = 0.5e-9
@@ -29,7 +29,8 @@ FIRST_EDGE = 0.5e-9
 # last 20 of 50 cycles gave 1.014 ps and 11.0 ppm (hand run, 18:20 UTC on 2026-12-21), and that
 # decay puts the last 20 of 60 near 0.8 ps and 7 ppm.
 CYCLES = 60
-OPEN_CYCLES = 4
+# The timed zero only centres the held-charge runs, so one edge after the first will do
+OPEN_CYCLES = 2
 LAST = 20
 # Oscillator phases of the held-charge runs, about the timed zero
 PROBE_PS = (-12.0, -4.0, 4.0, 12.0)

@@ -7,10 +7,12 @@ prints. The runs below were made by hand with `signoff sim` at the typical corne
 | bench | steps a VCO cycle | checked against | largest change seen |
 |---|---|---|---|
 | loop (whole transistor deck) | 50 | 100 | 0.08 ps in the half difference, 1.1 ps in the mean |
-| settle (behavioural VCO and divider) | 25 | 50 | 0.05 ps in any cycle's error |
+| settle (behavioural VCO and divider) | 12 | 25 (and 25 against 50) | 0.017 ps in the wander, 0.17 ppm in the frequency error |
+| settle's divider delay run | 25 | 50 | 1 ps in the delay |
 | pdcp_linear (sampler and pump) | 50 | 111 (1.5 ps) | 0.3 mV held, 0.1 % charge |
 | sspd (sampler deck) | 50 | 111 (1.5 ps) | 0.1 % in the slope, 0.04 % in the held amplitude |
-| vco, model oscillator runs | 50 and 40 | not checked again | |
+| vco, model oscillator runs | 50 and 40 | not checked again (32 tried for the model, below) | |
+| model noise budget (kicked and stepped oscillator runs) | 30 | 36 | 0.0026 ps in the jitter |
 | code choice (oscillator runs of the top level in the loop and settling benches) | 32 | 40 | 5.4 MHz, a tenth of a count |
 | divider (steps of its own clock, slow, 7 GHz) | 40 | 80 and 25 | 0.0001 in the ratio, none in the mid-level and slack figures |
 
@@ -66,6 +68,38 @@ only the PFD in this deck.
 The bench runs 50 cycles at 25 steps. A 40-cycle run at fast read 8.1 ppm over its last 20
 cycles against 7.2 ppm over the last 20 of 50, because the error's slow tail is steeper earlier.
 
+The bench then ran 60 cycles at 25 steps. The 12-step run below is `signoff sim` of commit
+a8b0d2a at tt (2026-12-21, 21:36 UTC), and the 25-step run that of commit efa6516 (21:05 UTC), both
+with two workers on an idle machine. Besides the step, commit a8b0d2a reads the held charge at the
+third pumped cycle of a four-cycle run instead of the mean of the third and fourth of a five-cycle
+run, and runs the divider's delay at 25 steps instead of 50.
+
+| figure | limit | 25 steps | 12 steps | change | a tenth of the margin |
+|---|---|---|---|---|---|
+| start error (ps) | at least 10 | 11.983 | 11.983 | 0 | 0.20 |
+| final error (ps) | -2 to 2 | -0.636 | -0.653 | 0.017 | 0.14 |
+| wander (ps) | at most 1 | 0.5225 | 0.5054 | 0.017 | 0.048 |
+| frequency error (ppm) | at most 10 | 5.4108 | 5.2385 | 0.17 | 0.46 |
+| timed zero (ps) | | 41.754 | 42.312 | 0.56 | |
+| charge zero (ps) | | 48.652 | 48.803 | 0.15 | |
+| divider delay (ps) | | 862 (50 steps) | 863 (25 steps) | 1 | |
+| cpu_s | | 690.5 | 400.1 | | |
+
+The two zeros move with the step because the tank's buffer and the sampler see a coarser sine,
+and every error of the settling run is taken from the run's own charge zero, so the rows do not.
+The shorter held-charge runs were checked on the 25-step runs themselves: read at the third pumped
+cycle alone, the four runs put the zero at 48.635 ps against 48.652 ps from the mean of the third
+and fourth. The charge grew by 0.2 % from the third to the fourth cycle.
+
+A run at 10 steps a cycle (working tree, 22:03 UTC, with the open run cut to two cycles) gave a
+wander of 0.3951 ps and 4.1401 ppm, 0.11 ps and 1.1 ppm from the 12-step figures, so 10 steps fail
+the check; it took 384.3 CPU seconds. In a run of the open deck alone at tt, 10 steps took 5808
+solver iterations, 12 steps 6268 and 8 steps 6502, because more steps are rejected as they grow.
+
+The settling run keeps its 60 cycles. Over the last 20 of the first 50 cycles of the 25-step run at
+tt the wander reads 0.92 ps against 0.52 ps over the last 20 of 60, so a shorter run would lose the
+wander row at slow, where the error's slow tail is largest.
+
 ## Sampler and pump benches
 
 The pdcp_linear bench at 50 steps gave Gm 6.479 uS, a linear range of 0.459 V and 2.7 % error at
@@ -85,6 +119,14 @@ count of the band counter is 46.9 MHz, so the coarser step moves a count by abou
 steps the run stopped with a time step too small. amp_ok rose 1.5 ns after the kick at tail 7 in
 a 5 ns run.
 
+The runs stay at 3 ns. In hand runs of the code choice alone on commit a8b0d2a (2026-12-21, 21:30
+UTC), amp_ok rose 1.92-2.05 ns into the run at tt, 2.57-2.85 ns at slow and 1.41-1.46 ns at fast.
+The run reads amp_ok over the last tenth of its window, from 2.88 ns, so a shorter run would read
+amp_ok low at slow and end the trim early. Note that at slow the latest rise (band 9, tail 0 with
+vctrl held at 0.35 V) lies only 0.03 ns before that reading starts. Read over the first 2.4 ns
+of the 3 ns runs at tt (settling bench of commit efa6516), every visited code gave the same count,
+swing and amp_ok as the whole run, and a frequency 0.6-1.9 MHz higher.
+
 ## Divider bench
 
 The divider bench takes 40 steps a cycle of its own clock, fclk. It was run at the slow corner
@@ -97,3 +139,35 @@ same circuit.
 | div_mid_level_pct | 18.7 | 18.7 | 18.7 |
 | div_modulus_slack_pct | 44.6 | 44.6 | 44.6 |
 | ngspice elapsed time (s) | 373 | 174 | 165 |
+
+## Model bench
+
+The runs below are `signoff sim` of the model bench at tt with two workers on an idle machine
+(2026-12-21): commit efa6516 at 21:16 UTC, the same with the model's oscillator runs at 32 steps a
+cycle and the noise budget's kicked runs at 30 (working tree, 21:45 UTC), and commit e6a5b87 at
+22:00 UTC, whose oscillator runs stay at 40 steps and start their operating points from a written
+one, with the kicked runs at 30.
+
+| figure | limit | efa6516 | 32 and 30 steps | e6a5b87 |
+|---|---|---|---|---|
+| bw_mhz | 3 to 6 | 3.9150 | 3.9752 | 3.9150 |
+| pm_deg | at least 50 | 58.4401 | 58.465 | 58.44 |
+| jitter_ps | at most 1.5 | 0.4839 | 0.4827 | 0.4865 |
+| cold_start_us | at most 20 | 13.5 | 14.86 | 13.5 |
+| bw_kvco_low_mhz | 3 to 6 | 4.2795 | 4.2562 | 4.2796 |
+| bw_kvco_high_mhz | 3 to 6 | 3.7506 | 3.7333 | 3.7507 |
+| bw_duty45_mhz | 3 to 6 | 3.5830 | 3.6378 | 3.583 |
+| bw_duty55_mhz | 3 to 6 | 4.2613 | 4.327 | 4.2614 |
+| pm_worst_deg | at least 50 | 57.2663 | 57.397 | 57.266 |
+| ldo_fm_noise_hz | at most 20 | 14.3037 | 14.488 | 14.307 |
+| kvco_mhz_v | | 379.36 | 385.6 | 379.36 |
+| cpu_s | | 389.3 | 341.0 | 331 |
+
+At 32 steps the band table's frequencies fell by 4-5 MHz. That made band 10 read 128 instead of
+129 counts in the cold start, which then took one more re-check window (1.36 us), more than a
+tenth of the cold start's margin, so the oscillator runs stay at 40 steps. Started from the
+written operating point, three points at tt gave 5917.208, 5597.665 and 6294.487 MHz against
+5917.205, 5597.661 and 6294.482 MHz from source stepping. With both changes the loop and
+cold-start rows kept their printed figures, and the jitter moved by 0.0026 ps, against a tenth of
+its margin of 0.06 ps to the stretch goal.
+
