@@ -29,6 +29,7 @@ PRELOAD_V = 1.0
 # is read at the level that a 1.28 us count window would see.
 TRIAL_RUN, TRIAL_WINDOW, TRIAL_STEPS = 3.0e-9, 1.2e-9, 32
 RETRY_STEPS = 40
+TRIAL_OP = "trial_op.ic"
 TUNE_OHM = 100
 AMP_OK_SHARE = 0.5
 
@@ -256,10 +257,14 @@ class Trials:
         if self.preload is None:
             # The first code runs twice: once to find the running oscillator's extra load on the regulator
             loaded = self.folder / f"{label}_load"
-            spice.run(loaded, "trial", trial_deck(self.vdd, band, tail, tune, 0.0, nodeset=self.nodeset))
+            # Write that run's own operating point for the later runs' nodesets. From the shunted one,
+            # each run at slow and fast fell back to gmin stepping, about 1600 iterations and 4 s.
+            deck = trial_deck(self.vdd, band, tail, tune, 0.0, nodeset=self.nodeset)
+            spice.run(loaded, "trial", deck.replace("\ntran ", f"\nop\nwrnodev {TRIAL_OP}\ntran ", 1))
+            self.nodeset = nodesets(loaded / TRIAL_OP, self.folder / "op" / "trial_nodeset.sp")
             self.preload = max(0.0, read_trial(loaded / "trial.dat", self.vdd)["extra_a"])
             self.log(f"{self.name}: the running oscillator draws {self.preload * 1e3:.3f} mA over its operating point")
-            # With no preload the second run would be the same deck, so the first one is read instead
+            # With no preload the second run would be the same circuit and transient, so the first one is read instead
             if self.preload == 0.0:
                 place = loaded
         if place.name == label:

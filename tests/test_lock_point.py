@@ -73,6 +73,8 @@ def fake_runs(monkeypatch, model=oscillator, extra=1e-3):
             (folder / "op.ic").write_text("* operating point\n.ic v(xtop.vctrl) = 0.51\n")
             decks.append((str(folder), None, None, False))
             return ""
+        if f"wrnodev {lock_point.TRIAL_OP}" in deck:
+            (folder / lock_point.TRIAL_OP).write_text("* operating point of the first run\n.ic v(xtop.vctrl) = 0.49\n")
         title = deck.split("\n")[0]
         band, tail = (int(value) for value in re.search(r"band (\d+), tail (\d+)", title).groups())
         held = re.search(r"vctrl ([0-9.]+) V", title)
@@ -101,6 +103,7 @@ def test_codes_come_from_the_sequencer_rules_on_the_visited_codes_only(tmp_path,
     assert len(decks) == len(trials.found) + 2
     assert decks[0][0].endswith("op") and decks[1][0].endswith("_load") and (decks[1][1], decks[1][2]) == (8, 7)
     assert (tmp_path / "op" / "nodeset.sp").read_text() == ".nodeset v(xtop.vctrl) = 0.51\n"
+    assert (tmp_path / "op" / "trial_nodeset.sp").read_text() == ".nodeset v(xtop.vctrl) = 0.49\n"
     assert len({folder for folder, *_ in decks}) == len(decks)
 
 
