@@ -96,6 +96,16 @@ wander of 0.3951 ps and 4.1401 ppm, 0.11 ps and 1.1 ppm from the 12-step figures
 the check; it took 384.3 CPU seconds. In a run of the open deck alone at tt, 10 steps took 5808
 solver iterations, 12 steps 6268 and 8 steps 6502, because more steps are rejected as they grow.
 
+The open run, which only centres the held-charge runs, was then cut from four cycles to two
+(commit fdbcace, `signoff sim` at tt, 22:17 UTC). Against commit a8b0d2a the charge zero moved from
+48.803 to 48.800 ps, the final error from -0.653 to -0.650 ps, the wander from 0.5054 to 0.5053 ps
+and the frequency error from 5.2385 to 5.2372 ppm.
+
+Held-charge runs of three cycles with the pump on from the first sampling edge, read at the third
+pumped cycle, were tried on the decks of that run (hand runs, 22:38 UTC). They put the zero at
+48.611 ps against 48.800 ps, more than a tenth of the final error's margin, so the pump still
+starts half a period after the first edge.
+
 The settling run keeps its 60 cycles. Over the last 20 of the first 50 cycles of the 25-step run at
 tt the wander reads 0.92 ps against 0.52 ps over the last 20 of 60, so a shorter run would lose the
 wander row at slow, where the error's slow tail is largest.
@@ -126,6 +136,13 @@ amp_ok low at slow and end the trim early. Note that at slow the latest rise (ba
 vctrl held at 0.35 V) lies only 0.03 ns before that reading starts. Read over the first 2.4 ns
 of the 3 ns runs at tt (settling bench of commit efa6516), every visited code gave the same count,
 swing and amp_ok as the whole run, and a frequency 0.6-1.9 MHz higher.
+
+Every run after the first now starts from the first run's own operating point (commit d234fae).
+From the shunted operating point that the runs took before, each run at slow (13 of 14) and fast
+(14 of 14) fell back to gmin stepping, about 1600 iterations. At fast the settling bench then chose
+the same codes, every visited frequency was the same to the printed 0.1 MHz, and its rows moved by
+at most 0.0007 ps and 0.006 ppm (`signoff sim` of commits fdbcace and d234fae, 22:32 and 22:45 UTC).
+At tt and slow the settling rows printed the same figures with both commits.
 
 ## Divider bench
 
