@@ -29,6 +29,7 @@ PRELOAD_V = 1.0
 # is read at the level that a 1.28 us count window would see.
 TRIAL_RUN, TRIAL_WINDOW, TRIAL_STEPS = 3.0e-9, 1.2e-9, 32
 RETRY_STEPS = 40
+TRIAL_OP = "trial_op.ic"
 TUNE_OHM = 100
 AMP_OK_SHARE = 0.5
 
@@ -252,18 +253,28 @@ class Trials:
         if self.nodeset is None:
             spice.run(self.folder / "op", "op", nodeset_deck(self.vdd, band, tail))
             self.nodeset = nodesets(self.folder / "op" / "op.ic", self.folder / "op" / "nodeset.sp")
+        place = self.folder / label
         if self.preload is None:
             # The first code runs twice: once to find the running oscillator's extra load on the regulator
-            spice.run(self.folder / f"{label}_load", "trial", trial_deck(self.vdd, band, tail, tune, 0.0, nodeset=self.nodeset))
-            self.preload = max(0.0, read_trial(self.folder / f"{label}_load" / "trial.dat", self.vdd)["extra_a"])
+            loaded = self.folder / f"{label}_load"
+            # Write that run's own operating point for the later runs' nodesets. From the shunted one,
+            # each run at slow and fast fell back to gmin stepping, about 1600 iterations and 4 s.
+            deck = trial_deck(self.vdd, band, tail, tune, 0.0, nodeset=self.nodeset)
+            spice.run(loaded, "trial", deck.replace("\ntran ", f"\nop\nwrnodev {TRIAL_OP}\ntran ", 1))
+            self.nodeset = nodesets(loaded / TRIAL_OP, self.folder / "op" / "trial_nodeset.sp")
+            self.preload = max(0.0, read_trial(loaded / "trial.dat", self.vdd)["extra_a"])
             self.log(f"{self.name}: the running oscillator draws {self.preload * 1e3:.3f} mA over its operating point")
-        try:
-            spice.run(self.folder / label, "trial", trial_deck(self.vdd, band, tail, tune, self.preload, nodeset=self.nodeset))
-        except spice.SpiceError as error:
-            # A run that stops on a vanishing step goes again once at a finer fixed step
-            self.log(f"{self.name}: band {band}, tail {tail} again at {RETRY_STEPS} steps a cycle: {error}")
-            spice.run(self.folder / label, "trial", trial_deck(self.vdd, band, tail, tune, self.preload, RETRY_STEPS, self.nodeset))
-        result = read_trial(self.folder / label / "trial.dat", self.vdd)
+            # With no preload the second run would be the same circuit and transient, so the first one is read instead
+            if self.preload == 0.0:
+                place = loaded
+        if place.name == label:
+            try:
+                spice.run(place, "trial", trial_deck(self.vdd, band, tail, tune, self.preload, nodeset=self.nodeset))
+            except spice.SpiceError as error:
+                # A run that stops on a vanishing step goes again once at a finer fixed step
+                self.log(f"{self.name}: band {band}, tail {tail} again at {RETRY_STEPS} steps a cycle: {error}")
+                spice.run(place, "trial", trial_deck(self.vdd, band, tail, tune, self.preload, RETRY_STEPS, self.nodeset))
+        result = read_trial(place / "trial.dat", self.vdd)
         result["extra_a"] += self.preload
         # A conductance cannot stand for a load that falls when the tank starts, so the preload stays at zero or above
         self.preload = max(0.0, result["extra_a"])
