@@ -196,7 +196,7 @@ trials that chose them.
 | vco | command | core fed by ldo and cgm_bias from VDD, all three buffers and the peak detector as loads; 16 band codes at vctrl 0.2 and 0.8 V and the lock code at 0.3, 0.5 and 0.7 V at 50 steps a cycle in parallel workers, then supply, vbn and vctrl steps at the lock code; range, overlap, fine range, K_VCO, pushing, gain from vbn, tuning pole, and the largest device voltage with vctrl from 0 V to VDD |
 | vco_start | command | the core on the real ldo and cgm_bias with no hold capacitor, from a kick of a few mV, every band code at vctrl 0.2 V and the lock code at 0.5 V, at the trim's pick and the code below it; codes that do not start, time to 90 % of the steady amplitude, vddvco's dip |
 | bias | deck | cgm_bias with the core's gate-bias loads; vbn's and the PMOS gate line's supply rejection at 1 MHz and noise over 1-20 MHz |
-| loop | command | codes from 3 ns runs of the top level's oscillator, then one run 0.1 V away for K_VCO; a cheaper run of the top level without its divider, detectors and reference buffer, whose averaged node voltages start the whole deck; short runs that start the varactor nodes where the kick leaves them settled; whole-deck probe runs that trim vctrl and place the first reference edge on a falling crossing; two runs identical for three reference periods with the loop closed, then the reference moved +10 ps or -10 ps, ten cycles at 50 steps a cycle, side by side; errors by timing; correction from the half difference, drift from the mean; the model's step response on fits made alongside (agreement) |
+| loop | command | codes from 3 ns runs of the top level's oscillator, then one run 0.1 V away for K_VCO; a cheaper run of the top level without its divider, detectors and reference buffer, whose averaged node voltages start the whole deck, with the tank at its running common mode, vbn and vvar at their sources' levels and vbp where its slew stops; short runs that start every resistor-biased core node where the kick leaves it; vbn held at its source's level through 100 Ω until 10-14 ns; a whole-deck probe that trims vctrl after the kick and one of 18 ns with the reference running and the pump off that trims it for the step's time and places the first reference edge on a falling crossing; two runs identical for three reference periods with the loop closed, then the reference moved +10 ps or -10 ps, ten cycles at 50 steps a cycle; errors by timing; correction from the half difference, drift from the mean; the model's step response on fits made alongside (agreement) |
 | settle | command | codes chosen as in the loop bench; behavioural oscillator fitted at those codes, with the fitted varactor capacitance behind the fitted tuning pole on its vctrl port, and a behavioural divider with the delay of cmlbuf C, div2cml, c2c and div15; cmlbuf B, sampler, pump, filter, reference buffer, PFD and helper pump on transistors; the sampler's zero timed with the pump off, then four five-cycle runs with vctrl held give the phase where the pump's charge per cycle is zero; from 12 ps off that zero for 60 reference cycles at 25 steps a cycle; a dead or inverted pump refused |
 | model | command | block fits at the picked codes, then the loop model (crossover, margin, closed-loop bandwidth, K_VCO and duty spread), the noise budget by source and the cold start of the logic around the real-number model |
 | logic | command, no corners | the logic in Verilator around the real-number model on parameter files written from the model bench's fits: cold starts, a reference stop in each of the eleven states (the re-check after LOCKED with a two-code and a four-code band step), two disturbances in a row, a dead tail code below the pick, the trim on each corner's amplitude table, silent VCO cases with the divider's free-run, a band tie, a target out of range, a band step, a tail shift, a clk_ctl to clk_wd skew sweep and the register port; then the Icarus reset test |
