@@ -48,30 +48,30 @@ real-number SystemVerilog block per analog block.
 
 | row | bench | limit | unit | tt | slow | fast | worst | netlist | status |
 |---|---|---|---|---|---|---|---|---|---|
-| vco_low | vco | at most 5.85 | GHz | 5.4885 | 5.4698 | 5.5065 | 5.5065 (fast) | schematic | met on the schematic |
-| vco_high | vco | at least 6.15 | GHz | 6.4195 | 6.5076 | 6.3436 | 6.3436 (fast) | schematic | met on the schematic |
-| vco_overlap | vco | at least 25 | % | 72.2 | 70.9 | 74.8 | 70.9 (slow) | schematic | met on the schematic |
-| loop_bw | model | at least 3, at most 6 | MHz | 3.915 | 3.4806 | 4.603 | 3.4806 (slow) | schematic | met on the schematic |
-| phase_margin | model | at least 50 | deg | 58.44 | 58.388 | 57.794 | 57.794 (fast) | schematic | met on the schematic |
+| vco_low | vco | at most 5.85 | GHz | 5.4884 | 5.4694 | 5.5072 | 5.5072 (fast) | schematic | met on the schematic |
+| vco_high | vco | at least 6.15 | GHz | 6.4196 | 6.5061 | 6.3451 | 6.3451 (fast) | schematic | met on the schematic |
+| vco_overlap | vco | at least 25 | % | 72.3 | 70.9 | 74.8 | 70.9 (slow) | schematic | met on the schematic |
+| loop_bw | model | at least 3, at most 6 | MHz | 3.9151 | 3.4807 | 4.5982 | 3.4807 (slow) | schematic | met on the schematic |
+| phase_margin | model | at least 50 | deg | 58.439 | 58.388 | 57.794 | 57.794 (fast) | schematic | met on the schematic |
 | jitter | model | at most 1.5 | ps | 0.4839 |  |  | 0.4839 (tt) | schematic | met on the schematic |
 | jitter_stretch | model | at most 1.1 | ps | 0.4839 |  |  | 0.4839 (tt) | schematic | met on the schematic (stretch) |
 | (jitter added by 20 mV of 1 MHz supply ripple, peak) |  | at most 0.3 | ps |  |  |  |  |  | not measured (stretch) |
-| cold_start | model | at most 20 | us | 13.5 | 15.66 | 14.8 | 15.66 (slow) | schematic | met on the schematic |
+| cold_start | model | at most 20 | us | 13.5 | 15.22 | 14.81 | 15.22 (slow) | schematic | met on the schematic |
 | (reference spur, untrimmed) |  | at most -40 | dBc |  |  |  |  |  | not measured |
 | (reference spur, untrimmed, mismatch samples) |  | at most -40 | dBc |  |  |  |  |  | not measured |
 | (least output high or low time through handover and a reference stop) |  | at least 65 | ps |  |  |  |  |  | not measured |
 | (least output high or low time, mismatch samples) |  | at least 65 | ps |  |  |  |  |  | not measured |
-| (share of the starting phase error removed after ten reference cycles) |  | at least 0.2 |  |  |  |  |  |  | not measured |
-| ratio_tt | loop | at least 29.9, at most 30.1 |  | 30.316 |  |  | 30.316 (tt) | schematic | missed on the schematic |
-| divide_tt | loop | at least 29.99, at most 30.01 |  | 30.003 |  |  | 30.003 (tt) | schematic | met on the schematic |
-| (share of the starting phase error removed after ten reference cycles) |  | at least 0.2 |  |  |  |  |  |  | not measured |
-| ratio_corners | loop | at least 29.9, at most 30.1 |  | 30.316 | 30.246 | 30.232 | 30.316 (tt) | schematic | missed on the schematic |
-| divide_corners | loop | at least 29.99, at most 30.01 |  | 30.003 | 30.003 | 30.002 | 30.003 (tt) | schematic | met on the schematic |
-| power | loop | at most 35 | mW | 31.051 |  |  | 31.051 (tt) | schematic | met on the schematic |
-| (model against transistors on the phase-step response) |  | at most 20 | % |  |  |  |  |  | not measured |
-| settle_start | settle | at least 10 | ps | 11.983 | 11.981 | 11.982 | 11.981 (slow) | schematic | met on the schematic |
-| settle_wander | settle | at most 1 | ps | 0.5225 | 0.7936 | 0.4346 | 0.7936 (slow) | schematic | met on the schematic |
-| settle_frequency | settle | at most 10 | ppm | 5.4108 | 8.3032 | 4.5256 | 8.3032 (slow) | schematic | met on the schematic |
+| lock_tt | loop | at least 0.2 |  | 0.867 |  |  | 0.867 (tt) | schematic | met on the schematic |
+| ratio_tt | loop | at least 29.9, at most 30.1 |  | 30 |  |  | 30 (tt) | schematic | met on the schematic |
+| divide_tt | loop | at least 29.99, at most 30.01 |  | 30.001 |  |  | 30.001 (tt) | schematic | met on the schematic |
+| lock_corners | loop | at least 0.2 |  | 0.867 | 0.6825 | 0.8941 | 0.6825 (slow) | schematic | met on the schematic |
+| ratio_corners | loop | at least 29.9, at most 30.1 |  | 30 | 29.994 | 30.009 | 30.009 (fast) | schematic | met on the schematic |
+| divide_corners | loop | at least 29.99, at most 30.01 |  | 30.001 | 30.001 | 29.999 | 30.001 (slow) | schematic | met on the schematic |
+| power | loop | at most 35 | mW | 31.559 |  |  | 31.559 (tt) | schematic | met on the schematic |
+| model_agreement | loop | at most 20 | % | 3.65 | 6.58 | 9.88 | 9.88 (fast) | schematic | met on the schematic |
+| settle_start | settle | at least 10 | ps | 11.982 | 11.982 | 11.982 | 11.982 (tt) | schematic | met on the schematic |
+| settle_wander | settle | at most 1 | ps | 0.5061 | 0.6771 | 0.4173 | 0.6771 (slow) | schematic | met on the schematic |
+| settle_frequency | settle | at most 10 | ppm | 5.2456 | 7.0016 | 4.2505 | 7.0016 (slow) | schematic | met on the schematic |
 | logic_bench | logic | at most 0 |  | 0 |  |  | 0 (tt) | configured | met |
 | reset_x | logic | at most 0 |  | 0 |  |  | 0 (tt) | configured | met |
 | ref_loss_flag | logic | at most 16 |  | 13 |  |  | 13 (tt) | configured | met |
@@ -83,45 +83,48 @@ real-number SystemVerilog block per analog block.
 | vco_kvco | vco | at least 378, at most 462 | MHz/V | 402.6 | 423.5 | 400.9 | 400.9 (fast) | schematic | met on the schematic |
 | vco_kvco_low | vco | at least 378, at most 462 | MHz/V | 381.4 | 397.9 | 381.9 | 381.4 (tt) | schematic | met on the schematic |
 | vco_kvco_high | vco | at least 378, at most 462 | MHz/V | 423.8 | 449 | 419.8 | 449 (slow) | schematic | met on the schematic |
-| vco_fine_range | vco | at least 250 | MHz | 217.9 | 232.3 | 214 | 214 (fast) | schematic | missed on the schematic |
+| vco_fine_range | vco | at least 250 | MHz | 218.3 | 231.9 | 214.5 | 214.5 (fast) | schematic | missed on the schematic |
 | vco_tuning_pole | vco | at least 50 | MHz | 89.7 | 74.6 | 108 | 74.6 (slow) | schematic | met on the schematic |
-| vco_pushing | vco | at least -150, at most 150 | MHz/V | 23.5 | -38.9 | 20.9 | -38.9 (slow) | schematic | met on the schematic |
+| vco_pushing | vco | at least -150, at most 150 | MHz/V | 27.7 | -35 | 28.3 | -35 (slow) | schematic | met on the schematic |
 | vco_device_voltage | vco | at most 1.5 | V | 1.603 | 1.519 | 1.684 | 1.684 (fast) | schematic | missed on the schematic |
 | start_failures | vco_start | at most 0 |  | 0 | 0 | 0 | 0 (tt) | schematic | met on the schematic |
-| vddvco_dip | vco_start | at most 30 | mV | 0.5 | 1.6 | 0.5 | 1.6 (slow) | schematic | met on the schematic |
-| vbn_psrr | bias | at least 60 | dB | 60.186 | 60.463 | 58.975 | 58.975 (fast) | schematic | missed on the schematic |
-| vbn_noise | bias | at most 20 | nV/rtHz | 10.922 | 10.46 | 13.612 | 13.612 (fast) | schematic | met on the schematic |
-| pgate_psrr | bias | at least 60 | dB | 63.298 | 62.021 | 63.266 | 62.021 (slow) | schematic | met on the schematic |
-| pgate_noise | bias | at most 20 | nV/rtHz | 9.8498 | 9.257 | 12.308 | 12.308 (fast) | schematic | met on the schematic |
-| (largest excursion of the two stepped runs' mean phase error over the ten cycles) |  | at least -5, at most 5 | ps |  |  |  |  |  | not measured |
-| vddvco | loop | at least 0.97, at most 1.03 | V | 1.0056 | 0.9959 | 1.009 | 1.009 (fast) | schematic | met on the schematic |
-| settle_final | settle | at least -2, at most 2 | ps | -0.636 | -0.896 | -0.454 | -0.896 (slow) | schematic | met on the schematic |
-| loop_bw_kvco_low | model | at least 3, at most 6 | MHz | 4.2795 | 3.6011 | 4.9818 | 3.6011 (slow) | schematic | met on the schematic |
-| loop_bw_kvco_high | model | at least 3, at most 6 | MHz | 3.7506 | 3.1335 | 4.4288 | 3.1335 (slow) | schematic | met on the schematic |
-| loop_bw_duty45 | model | at least 3, at most 6 | MHz | 3.583 | 3.1913 | 4.2078 | 3.1913 (slow) | schematic | met on the schematic |
-| loop_bw_duty55 | model | at least 3, at most 6 | MHz | 4.2613 | 3.7882 | 5.0087 | 3.7882 (slow) | schematic | met on the schematic |
-| phase_margin_spread | model | at least 50 | deg | 57.266 | 57.392 | 56.783 | 56.783 (fast) | schematic | met on the schematic |
-| ldo_fm_noise | model | at most 20 | Hz/rtHz | 14.304 | 17.003 | 12.683 | 17.003 (slow) | schematic | met on the schematic |
+| vddvco_dip | vco_start | at most 30 | mV | 0.5 | 1.5 | 0.5 | 1.5 (slow) | schematic | met on the schematic |
+| vbn_psrr | bias | at least 60 | dB | 63.868 | 62.477 | 68.004 | 62.477 (slow) | schematic | met on the schematic |
+| vbn_noise | bias | at most 20 | nV/rtHz | 10.774 | 10.351 | 13.387 | 13.387 (fast) | schematic | met on the schematic |
+| pgate_psrr | bias | at least 60 | dB | 67.39 | 63.757 | 74.831 | 63.757 (slow) | schematic | met on the schematic |
+| pgate_noise | bias | at most 20 | nV/rtHz | 9.7593 | 9.1922 | 12.166 | 12.166 (fast) | schematic | met on the schematic |
+| lock_drift | loop | at least -5, at most 5 | ps | 9.187 | -3.94 | 24.735 | 24.735 (fast) | schematic | missed on the schematic |
+| vddvco | loop | at least 0.97, at most 1.03 | V | 1.004 | 0.9945 | 1.0073 | 1.0073 (fast) | schematic | met on the schematic |
+| settle_final | settle | at least -2, at most 2 | ps | -0.651 | -0.75 | -0.359 | -0.75 (slow) | schematic | met on the schematic |
+| loop_bw_kvco_low | model | at least 3, at most 6 | MHz | 4.2792 | 3.6011 | 4.9818 | 3.6011 (slow) | schematic | met on the schematic |
+| loop_bw_kvco_high | model | at least 3, at most 6 | MHz | 3.7507 | 3.1335 | 4.435 | 3.1335 (slow) | schematic | met on the schematic |
+| loop_bw_duty45 | model | at least 3, at most 6 | MHz | 3.583 | 3.1914 | 4.2034 | 3.1914 (slow) | schematic | met on the schematic |
+| loop_bw_duty55 | model | at least 3, at most 6 | MHz | 4.2614 | 3.7883 | 5.0034 | 3.7883 (slow) | schematic | met on the schematic |
+| phase_margin_spread | model | at least 50 | deg | 57.266 | 57.392 | 56.781 | 56.781 (fast) | schematic | met on the schematic |
+| ldo_fm_noise | model | at most 20 | Hz/rtHz | 14.306 | 17.004 | 12.681 | 17.004 (slow) | schematic | met on the schematic |
 | vddvco_ldo | ldo | at least 0.97, at most 1.03 | V | 1.0038 | 0.9941 | 1.0069 | 1.0069 (fast) | schematic | met on the schematic |
 | ldo_dropout | ldo | at most 110 | mV | 12.7 | 17.7 | 10.6 | 17.7 (slow) | schematic | met on the schematic |
-| ldo_psrr | ldo | at least 40 | dB | 46.2 | 47.7 | 45.4 | 45.4 (fast) | schematic | met on the schematic |
-| ldo_psrr_trough | ldo | at least 40 | dB | 44.8 | 47.1 | 44.6 | 44.6 (fast) | schematic | met on the schematic (stretch) |
+| ldo_psrr | ldo | at least 40 | dB | 46.2 | 47.6 | 45.4 | 45.4 (fast) | schematic | met on the schematic |
+| ldo_psrr_trough | ldo | at least 40 | dB | 44.8 | 47 | 44.6 | 44.6 (fast) | schematic | met on the schematic (stretch) |
 | ldo_noise | ldo | at most 50 | nV/rtHz | 20.9 | 23.8 | 18.9 | 23.8 (slow) | schematic | met on the schematic |
-| ldo_settle | ldo | at most 1 | mV | 2.137 | 3.086 | 2.016 | 3.086 (slow) | schematic | missed on the schematic |
-| ldo_ready | ldo | at most 2 | us | 1.261 | 1.587 | 0.966 | 1.587 (slow) | schematic | met on the schematic |
+| ldo_settle | ldo | at most 1 | mV | 0.37 | 0.33 | 0.454 | 0.454 (fast) | schematic | met on the schematic |
+| ldo_ready | ldo | at most 2 | us | 1.266 | 1.596 | 0.971 | 1.596 (slow) | schematic | met on the schematic |
 | ldo_ok_threshold | ldo | at least 0.9, at most 0.96 | V | 0.9328 | 0.9246 | 0.9327 | 0.9246 (slow) | schematic | met on the schematic |
-| ldo_phase_margin | ldo | at least 45 | deg | 93.2 | 99 | 87.4 | 87.4 (fast) | schematic | met on the schematic |
+| ldo_phase_margin | ldo | at least 45 | deg | 93.3 | 99 | 87.4 | 87.4 (fast) | schematic | met on the schematic |
 | ldo_fast_phase_margin | ldo | at least 45 | deg | 72.4 | 73.7 | 69.7 | 69.7 (fast) | schematic | met on the schematic |
-| (largest fall of vddvco below its level at the kick while the oscillator starts at tail 7 from about 2 mV, tank free (R3-4)) |  | at most 30 | mV |  |  |  |  |  | not measured |
-| pd_linear_range | pdcp_linear | at least 0.3 | V | 0.462 | 0.362 | 0.524 | 0.362 (slow) | schematic | met on the schematic |
-| pump_gm | pdcp_linear | at least 5.1, at most 7.7 | uS | 6.444 | 5.466 | 7.392 | 7.392 (fast) | schematic | met on the schematic |
-| pump_off_leak | pdcp_linear | at most 5000 | pA | 2.1 | 74.2 | 5.5 | 74.2 (slow) | schematic | met on the schematic |
+| ldo_start_dip | ldo | at most 30 | mV | 0.34 | 0.3 | 0.36 | 0.36 (fast) | schematic | met on the schematic |
+| pd_linear_range | pdcp_linear | at least 0.3 | V | 0.461 | 0.362 | 0.521 | 0.362 (slow) | schematic | met on the schematic |
+| pump_gm | pdcp_linear | at least 5.1, at most 7.7 | uS | 6.43 | 5.469 | 7.397 | 7.397 (fast) | schematic | met on the schematic |
+| pump_off_leak | pdcp_linear | at most 5000 | pA | 2.3 | 75.2 | 5.7 | 75.2 (slow) | schematic | met on the schematic |
+| pump_dc_gm | sscp | at least 5.1, at most 7.7 | uS | 6.582 | 5.4863 | 7.5597 | 7.5597 (fast) | schematic | met on the schematic |
 | sspd_amplitude | sspd | at least 0.3325, at most 0.3675 | V | 0.33925 | 0.27602 | 0.38973 | 0.27602 (slow) | schematic | missed on the schematic |
 | sspd_track_bw | sspd | at least 15 | GHz | 17.262 | 11.774 | 24.735 | 11.774 (slow) | schematic | missed on the schematic |
 | tail_headroom | sspd | at least 50 | mV | 124.07 | 85.799 | 142.86 | 85.799 (slow) | schematic | met on the schematic |
-| divider_counts | divider | at least 29.95, at most 30.05 |  | 30.011 | 30.013 | 30.009 | 30.013 (slow fclk=7000000000.0) | schematic | met on the schematic |
-| divider_mid_level | divider | at most 25 | % | 14 | 18.8 | 10.8 | 18.8 (slow fclk=7000000000.0) | schematic | met on the schematic |
-| divider_modulus_slack | divider | at least 25 | % | 86.6 | 44.7 | 65.8 | 44.7 (slow fclk=7000000000.0) | schematic | met on the schematic |
+| lpf_resistance | lpf | at least 4.25, at most 5.75 | kohm | 4.9843 | 5.5621 | 4.4593 | 5.5621 (slow) | schematic | met on the schematic |
+| lpf_zero | lpf | at least 0.75, at most 1.35 | MHz | 0.99706 | 0.81214 | 1.2383 | 0.81214 (slow) | schematic | met on the schematic |
+| divider_counts | divider | at least 29.95, at most 30.05 |  | 30.011 | 30.014 | 30.009 | 30.014 (slow fclk=7000000000.0) | schematic | met on the schematic |
+| divider_mid_level | divider | at most 25 | % | 14.1 | 18.9 | 10.9 | 18.9 (slow fclk=7000000000.0) | schematic | met on the schematic |
+| divider_modulus_slack | divider | at least 25 | % | 86.3 | 44.5 | 66.5 | 44.5 (slow fclk=7000000000.0) | schematic | met on the schematic |
 | still_edges | divider_still | at most 0 |  | 0 | 0 | 0 | 0 (tt) | schematic | met on the schematic |
 | div15_reach | div15 | at least 3.9 | GHz | 5 | 4.175 | 5 | 4.175 (slow) | schematic | met on the schematic |
 | c2c_high | c2c | at least 90 | % | 103.63 | 95.99 | 103.51 | 95.99 (slow) | schematic | met on the schematic |
@@ -136,26 +139,23 @@ real-number SystemVerilog block per analog block.
 | pfd_near_p600 | pfd_near | at most 0 |  | 0 | 0 | 0 | 0 (tt) | schematic | met on the schematic |
 | pfd_near_p1000 | pfd_near | at most 0 |  | 0 | 0 | 0 | 0 (tt) | schematic | met on the schematic |
 
-Figures from the clean-clone CI run of commit c033127 (schematic transistor netlists and the model; no extracted layout yet). A corner's column holds the figure nearest its limit there, over every point the row sweeps. Rows without a figure are on the pending list; their words stand in brackets.
+Figures from the clean-clone CI run of commit 55f0c2f. A corner's column holds the figure nearest its limit there, over every point the row sweeps. Rows without a figure are on the pending list; their words stand in brackets.
 
-In that run ldo_start_dip printed 0.30, 0.34 and 0.37 mV at tt, slow and fast, and the sign-off
-refused the figures as lacking a unit prefix. The bench now lists the figure as printed
-(commit 0a45713). A run of that bench and row alone through `signoff run` passed at every
-corner with it, and no whole run has been made since. The planted slip in the regulator's timer
-was taken out of CI in that run, because ldo_settle already fails at every corner with the
-AC-coupled core as the regulator's load.
+The whole transistor loop locks at every corner. Started in lock, it removes 0.867, 0.683 and
+0.894 of a 10 ps reference step within ten cycles at tt, slow and fast, counts 30.000, 29.994 and
+30.009 VCO cycles a reference cycle, and the model's step response follows it within 3.7 to 9.9 %.
+The mean of the two stepped runs still moves by 9.2 ps at tt and 24.7 ps at fast against 5 ps
+(`lock_drift`, pending). At fast the pump's first pulses after the start lift vctrl by about 2 mV. Every bench
+ran at tail code 0, which the trim picks at every corner.
 
-The whole transistor loop does not hold lock on the AC-coupled oscillator yet. At every corner
-the phase error passes a quarter of the VCO period within the ten cycles, so the loop bench
-prints no correction, drift or agreement, and the ratio reads 30.23 to 30.32. The settling rows
-are met at every corner, on the behavioural oscillator and divider fitted at the picked codes.
-Every bench ran at tail code 0, which the trim picks at every corner.
-
-The run took 2509 s for its rows on 8 cores loaded to 13-15, then the planted faults. Its command
-benches' `cpu_s` summed 274 CPU minutes (loop 98, settle 64, model 38, vco_start 26, vco 26,
-pdcp_linear 11, div15 6, ldo 5, logic 2), and the deck benches took 54 minutes of ngspice elapsed
-time, 42 of them the divider's twelve runs. With the faults' reruns the whole is about 6.4
-CPU-hours, against the 3.3 CPU-hour limit (pending item `ci_cpu`).
+The run took 39 minutes of wall time on 8 cores, 21 of them for the rows and 17 for the planted
+faults, which all five failed their rows. `time` gave 166 CPU minutes of user time and 1.3 of
+system time for the whole `.ci/run`. By bench, the command benches' `cpu_s` summed 147 CPU minutes
+(loop 55, settle 21, model 20, the filter fault's model runs 17, vco_start 10, vco 8, div15 4,
+pdcp_linear 3, the regulator and its timer fault 6, logic and its fault 2), and the deck benches
+took 19 minutes of ngspice time (divider 10). The whole is 2.8 CPU-hours, under the 3.3 CPU-hour
+limit. CI runs each bench's simulations one at a time, because signoff already runs a bench on
+every core.
 
 ## Getting started
 
@@ -169,12 +169,10 @@ Run the typical-corner loop on transistors and draw its lock transient:
     make loop
 
 The bench's progress lines are printed as the run writes them. In the clean-clone CI run of
-commit e20d12e the typical loop took about 35 minutes on 8 shared cores and 29 CPU minutes
-(the stepped runs go side by side). The plot is written to `build/plots/lock_tt.png`; `make loop
-PLOTS=doc/plots` refreshes the committed one. Note that the loop does not hold lock yet on the
-AC-coupled oscillator (see the pending list): the bench prints no correction, and the plot shows
-the phase error slipping. The committed `doc/plots/lock_tt.png` shows the first loop's lock at
-tt (clean-clone CI run of commit 84d67cd), before the AC-coupled core.
+commit 55f0c2f the typical loop took 19 minutes of wall time and 18 CPU minutes, running its
+simulations one at a time; `make loop` runs its two stepped runs side by side. The plot is
+written to `build/plots/lock_tt.png`; `make loop PLOTS=doc/plots` refreshes the committed one,
+which comes from that CI run.
 
 Run the tests that CI runs (unit tests of the bench measurements, then `signoff run` on
 `signoff/mimlock.toml` at every corner, then the pending list):
@@ -193,16 +191,18 @@ trials that chose them.
 
 | bench | kind | what it runs |
 |---|---|---|
-| vco | command | core fed by ldo and cgm_bias from VDD, all three buffers and the peak detector as loads; 16 band codes at vctrl 0.2 and 0.8 V and the lock code at 0.3, 0.5 and 0.7 V at 50 steps a cycle in parallel workers, then supply, vbn and vctrl steps at the lock code; range, overlap, fine range, K_VCO, pushing, gain from vbn, tuning pole, and the largest device voltage with vctrl from 0 V to VDD |
+| vco | command | core fed by ldo and cgm_bias from VDD, all three buffers and the peak detector as loads; 16 band codes at vctrl 0.2 and 0.8 V and the lock code at 0.3, 0.5 and 0.7 V at 50 steps a cycle, read from 1.2 ns runs, with 2.2 ns runs for the gain and reach points, then supply and vctrl steps at the lock code; range, overlap, fine range, K_VCO, pushing, gain from vbn, tuning pole, and the largest device voltage with vctrl from 0 V to VDD |
 | vco_start | command | the core on the real ldo and cgm_bias with no hold capacitor, from a kick of a few mV, every band code at vctrl 0.2 V and the lock code at 0.5 V, at the trim's pick and the code below it; codes that do not start, time to 90 % of the steady amplitude, vddvco's dip |
 | bias | deck | cgm_bias with the core's gate-bias loads; vbn's and the PMOS gate line's supply rejection at 1 MHz and noise over 1-20 MHz |
 | loop | command | codes from 3 ns runs of the top level's oscillator, then one run 0.1 V away for K_VCO; a cheaper run of the top level without its divider, detectors and reference buffer, whose averaged node voltages start the whole deck, with the tank at its running common mode, vbn and vvar at their sources' levels and vbp where its slew stops; short runs that start every resistor-biased core node where the kick leaves it; vbn held at its source's level through 100 Ω until 10-14 ns; a whole-deck probe that trims vctrl after the kick and one of 18 ns with the reference running and the pump off that trims it for the step's time and places the first reference edge on a falling crossing; two runs identical for three reference periods with the loop closed, then the reference moved +10 ps or -10 ps, ten cycles at 50 steps a cycle; errors by timing; correction from the half difference, drift from the mean; the model's step response on fits made alongside (agreement) |
-| settle | command | codes chosen as in the loop bench; behavioural oscillator fitted at those codes, with the fitted varactor capacitance behind the fitted tuning pole on its vctrl port, and a behavioural divider with the delay of cmlbuf C, div2cml, c2c and div15; cmlbuf B, sampler, pump, filter, reference buffer, PFD and helper pump on transistors; the sampler's zero timed with the pump off, then four five-cycle runs with vctrl held give the phase where the pump's charge per cycle is zero; from 12 ps off that zero for 60 reference cycles at 25 steps a cycle; a dead or inverted pump refused |
+| settle | command | codes chosen as in the loop bench; behavioural oscillator fitted at those codes, with the fitted varactor capacitance behind the fitted tuning pole on its vctrl port, and a behavioural divider with the delay of cmlbuf C, div2cml, c2c and div15; cmlbuf B, sampler, pump, filter, reference buffer, PFD and helper pump on transistors; the sampler's zero timed with the pump off, then four five-cycle runs with vctrl held give the phase where the pump's charge per cycle is zero; from 12 ps off that zero for 60 reference cycles at 12 steps a cycle; a dead or inverted pump refused |
 | model | command | block fits at the picked codes, then the loop model (crossover, margin, closed-loop bandwidth, K_VCO and duty spread), the noise budget by source and the cold start of the logic around the real-number model |
 | logic | command, no corners | the logic in Verilator around the real-number model on parameter files written from the model bench's fits: cold starts, a reference stop in each of the eleven states (the re-check after LOCKED with a two-code and a four-code band step), two disturbances in a row, a dead tail code below the pick, the trim on each corner's amplitude table, silent VCO cases with the divider's free-run, a band tie, a target out of range, a band step, a tail shift, a clk_ctl to clk_wd skew sweep and the register port; then the Icarus reset test |
 | ldo | command | cgm_bias, ldo and vco_core at tail code 7 with the coil; dropout, ldo_ok threshold, PSRR at 1 MHz at the corner's supply and at 1.12 V, output noise over 1-20 MHz, start-up, a load step, the start step of the core from a small kick, and the gain of both loops |
-| pdcp_linear | command | cmlbuf B from a 6 GHz source behind 50 Ω drives the sampler and dummy; the pump, biased by cgm_bias, into vctrl; sampling phase stepped through ±46° of the falling zero in two runs side by side at 50 steps a cycle; charge per cycle, Gm, linear range, leakage with the pump disabled |
+| pdcp_linear | command | cmlbuf B from a 6 GHz source behind 50 Ω drives the sampler and dummy; the pump, biased by cgm_bias, into vctrl; sampling phase stepped through ±46° of the falling zero in one run at 25 steps a cycle; charge per cycle, Gm, linear range, leakage with the pump disabled |
 | sspd | deck | the same drive at 50 steps a cycle; track bandwidth, held amplitude, K_PD about the lock point and the buffer's tail headroom |
+| sscp | deck | the pump alone at DC, biased from cgm_bias, at the held common mode; its transconductance |
+| lpf | deck | the loop filter alone; its resistance and zero frequency |
 | divider | deck | cmlbuf C, div2cml, c2c and div15 with div4 and the PFD's flip-flop as loads and wire loads on every node, at 5.5, 6.0, 6.5 and 7.0 GHz; a window of 20 output periods after the start-up; the first div23 cell's modulus slack and its longest mid level |
 | divider_still | deck | the same chain on a still tank with en_div high; clk_wd edges (none allowed) |
 | div15 | command | div15 from c2c's drive; the highest clock it counts 15 at |

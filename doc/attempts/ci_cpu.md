@@ -95,3 +95,65 @@ regulator bench's start measure were mended and the regulator's timer fault was 
 The command benches' cpu_s summed 274 CPU minutes (loop 98, settle 64, model 38 with its slow run
 whole, vco_start 26, vco 26, pdcp_linear 11, div15 6, ldo 5, logic 2), the decks 54 minutes of
 ngspice elapsed time, and the whole with the faults about 6.4 CPU hours.
+
+## Attempt 5 (single benches by `signoff sim`, not a whole run)
+
+Each bench was run alone by `signoff sim` with two workers on the machine, which other runs
+shared.
+
+- **Oscillator bench.** Code, bank and supply points are read from 1.2 ns runs. The gain and reach
+  points keep 2.2 ns runs. The vbn step runs are dropped, the detector threshold runs at 6 steps a
+  cycle, and each run's codes are set by altering its sources: 271.8 to 153.1 CPU seconds at tt.
+- **Start-up bench.** The same changes. Its start runs end at 10 ns, and only a start that ngspice
+  cut short is run again: 287.4 to 196.2 s at tt.
+- **Pump sweep.** One part at 25 steps a cycle, with shorter quadrature and leakage runs: 129.6 to
+  61.5 s at tt.
+- **Divider deck.** 15 steps of its clock, and its window opens on the first output edge after
+  13 ns: about 110 to 50 s a run.
+- **Faults.** The pump's slip aims at a new DC deck of the pump of about 1 s a corner.
+- **Settling bench.** 690.5 CPU seconds at tt (commit efa6516) to 393.7 at tt, 380.4 at slow and
+  421.5 and 415.4 in two runs at fast. It runs 12 steps a VCO cycle instead of 25 and held-charge
+  runs of four cycles instead of five, with the divider's delay at 25 steps and an open run of two
+  cycles. The first oscillator run is not repeated when the regulator needs no preload. The code
+  choice's runs start from the first run's own operating point, where at slow and fast they had
+  fallen back to gmin stepping.
+- **Model bench.** 389.3 to 331.0 CPU seconds at tt (317.8 at slow, 327.6 at fast). Its
+  oscillator sessions start from a written operating point instead of source stepping at every
+  point, and the noise budget's kicked runs take 30 steps a cycle instead of 36.
+
+The checks are in doc/convergence.md. Ten steps in the settling run, fewer settling cycles, three
+held-charge runs, shorter code-choice runs and 32 steps in the model's oscillator runs each moved a
+printed figure by more than a tenth of its margin, so they were not taken. The same deck's CPU time
+moved by up to a quarter between runs on this machine.
+
+The loop bench took 1066.0, 1100.6 and 1133.4 CPU seconds at tt, slow and fast in hand runs of
+commit 8cc13a3 (tt) and 16090d1 (slow and fast). With the loop locking, its stepped runs now run their
+whole ten cycles.
+
+CI now runs each bench's simulations one at a time (MIMLOCK_WORKERS, MODEL_WORKERS and
+VCO_WORKERS set to 1), because signoff already runs a bench on every core.
+
+## Attempt 6 (clean-clone CI run of commit 55f0c2f)
+
+The whole `.ci/run` ran on a clean clone with a copy of shared beside it, with the work of
+attempt 5 and each bench's simulations one at a time. The load stayed near 8 on 8 cores. The run
+took 39 minutes of wall time, 21 of them for the rows and 17 for the five planted faults. `time`
+gave 166 CPU minutes of user time and 1.3 of system time for the whole run.
+
+| part | CPU minutes |
+|---|---|
+| loop (1105, 1102 and 1103 s at tt, slow and fast) | 55.2 |
+| settle | 21.2 |
+| model | 19.8 |
+| filter fault (the model bench at three corners) | 17.3 |
+| vco_start | 9.5 |
+| vco | 8.0 |
+| div15 | 4.0 |
+| pdcp_linear | 3.3 |
+| regulator bench and its timer fault | 6.1 |
+| logic bench and its fault | 2.2 |
+| deck benches' ngspice time (divider 10.1, pfd_near 2.6, sspd 2.2, c2c and its fault 2.5, divider_still 1.2) | 18.6 |
+| whole | 165.3, or 2.76 CPU-hours |
+
+The whole is under the 3.3 CPU-hour limit. With the loop locking, its stepped runs now run their
+whole ten cycles, and the loop bench is a third of the whole.

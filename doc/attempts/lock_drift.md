@@ -24,7 +24,7 @@ filter's node over the same time, so the pump's first pulses after the start del
 The pump's fitted offset (-469 nA at fast, 7.6 uS, 0.73 V/rad) puts its zero only 2.2 ps from the
 sampler's, so the charge is the pump's start, not its offset.
 
-## Attempt 3 (commit 8cc13a3 with three short starts)
+## Attempt 3 (commit 16090d1, three short starts)
 
 A third short start brought vctrl's landing from 4.9 to 2.3 mV above the filter's node. Drift read
 +24.735 ps at fast and -3.940 ps at slow (hand runs, 23:06-23:21 UTC), so the landing was not the
