@@ -199,14 +199,7 @@ def nodeset_deck(vdd, band, tail):
 
 def nodesets(source, target):
     """The .ic lines that wrnodev wrote, as .nodeset lines."""
-    try:
-        lines = [line.replace(".ic", ".nodeset", 1) for line in pathlib.Path(source).read_text().split("\n") if line.startswith(".ic")]
-    except OSError as error:
-        raise measure.MeasureError(f"cannot read the operating point {source}: {error}") from None
-    if not lines:
-        raise measure.MeasureError(f"{source} holds no node voltage")
-    pathlib.Path(target).write_text("\n".join(lines) + "\n")
-    return target
+    return spice.nodesets(source, target, measure.MeasureError)
 
 
 def read_trial(path, vdd):

@@ -67,6 +67,18 @@ def run_once(folder, name, deck):
     return log
 
 
+def nodesets(source, target, error=SpiceError):
+    """The .ic lines that wrnodev wrote, as .nodeset lines in `target`; `error` is raised for a missing or empty file."""
+    try:
+        lines = [line.replace(".ic", ".nodeset", 1) for line in pathlib.Path(source).read_text().split("\n") if line.startswith(".ic")]
+    except OSError as reason:
+        raise error(f"cannot read the operating point {source}: {reason}") from None
+    if not lines:
+        raise error(f"{source} holds no node voltage")
+    pathlib.Path(target).write_text("\n".join(lines) + "\n")
+    return pathlib.Path(target)
+
+
 def cpu_seconds():
     """CPU time of every simulation this process has run so far."""
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

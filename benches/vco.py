@@ -277,11 +277,7 @@ def threshold(path):
 
 def nodesets(source, target):
     """Turn the .ic lines that wrnodev writes into .nodeset lines."""
-    lines = [line.replace(".ic ", ".nodeset ", 1) for line in pathlib.Path(source).read_text().split("\n") if line.startswith(".ic ")]
-    if not lines:
-        raise measure.MeasureError(f"{source} holds no node voltages")
-    pathlib.Path(target).write_text("\n".join(lines) + "\n")
-    return pathlib.Path(target)
+    return spice.nodesets(source, target, measure.MeasureError)
 
 
 def frequency(path, stop=STOP, window=WINDOW):

@@ -152,15 +152,8 @@ def operating_deck(point, vdd):
 
 
 def nodesets(source, target):
-    """The .ic lines that wrnodev wrote, as .nodeset lines."""
-    try:
-        lines = [line.replace(".ic", ".nodeset", 1) for line in pathlib.Path(source).read_text().split("\n") if line.startswith(".ic")]
-    except OSError as error:
-        raise FitError(f"cannot read the operating point {source}: {error}") from None
-    if not lines:
-        raise FitError(f"{source} holds no node voltage")
-    pathlib.Path(target).write_text("\n".join(lines) + "\n")
-    return pathlib.Path(target)
+    """The .ic lines that wrnodev wrote, as .nodeset lines for the sessions."""
+    return spice.nodesets(source, target, FitError)
 
 
 def vco_point(path, allow_dead=False):
