@@ -247,6 +247,7 @@ class Trials:
             spice.run(self.folder / "op", "op", nodeset_deck(self.vdd, band, tail))
             self.nodeset = nodesets(self.folder / "op" / "op.ic", self.folder / "op" / "nodeset.sp")
         place = self.folder / label
+        run_here = True
         if self.preload is None:
             # The first code runs twice: once to find the running oscillator's extra load on the regulator
             loaded = self.folder / f"{label}_load"
@@ -259,8 +260,8 @@ class Trials:
             self.log(f"{self.name}: the running oscillator draws {self.preload * 1e3:.3f} mA over its operating point")
             # With no preload the second run would be the same circuit and transient, so the first one is read instead
             if self.preload == 0.0:
-                place = loaded
-        if place.name == label:
+                place, run_here = loaded, False
+        if run_here:
             try:
                 spice.run(place, "trial", trial_deck(self.vdd, band, tail, tune, self.preload, nodeset=self.nodeset))
             except spice.SpiceError as error:

@@ -54,7 +54,7 @@ TANK_NETS = ("xtop.tankp", "xtop.tankn", "xtop.lp", "xtop.ln")
 # over a few nanoseconds, well before the step.
 HOLD_FULL, HOLD_END, HOLD_SIEMENS = 10e-9, 14e-9, 0.01
 # The tank's common-mode loop slews its PMOS gate line at a few mV/ns, so each start also reads vbp's slope, and the
-# next start puts vbp where a secant through the last two says it stands still
+# oscillator run starts vbp where a secant through the first two starts' slopes says it stands still
 CM_LINE = "xtop.xvco.vbp"
 SLEW_TIME = 10e-9
 # The core's bias lines, by the net name inside vco_core, that its resistors tie AC-coupled nodes to
@@ -117,13 +117,9 @@ def node_values(wave):
     return {name[2:-1]: value for name, value in wave.items() if name.startswith("v(") and "#" not in name}
 
 
-def vbn_level(folder):
-    """vbn's source level at the operating point with a shunt on every node."""
-    return float(node_values(spice.read_raw(folder / "op.raw"))["xtop.xbias.vbn_raw"][0])
-
-
 def shunted_nodes(folder, vdd, point, tune):
-    """Nodes of the divider, detector, reference buffer and samplers, and the resting levels of the nets among them.
+    """Nodes of the divider, detector, reference buffer and samplers, the resting levels of the nets among them, and
+    vbn's source level.
 
     From an operating point of the whole top level with a shunt on every node, the reference low and the divider off.
     """
@@ -136,7 +132,7 @@ def shunted_nodes(folder, vdd, point, tune):
         raise measure.MeasureError("the operating point named no divider node")
     # Ports of the top level keep their own names, and the other nets are inside xtop
     rest = {net: float((nodes[f"xtop.{net}"] if f"xtop.{net}" in nodes else nodes[net])[0]) for net in STILL_NETS}
-    return shunts, rest
+    return shunts, rest, float(nodes["xtop.xbias.vbn_raw"][0])
 
 
 def slow_state(folder, vdd, point, tune, gain):
@@ -151,11 +147,12 @@ def slow_state(folder, vdd, point, tune, gain):
     coupled gates follow it, and the varactors rectify the swing, so every node that a resistor ties to a bias line
     jumps by tens of millivolts and drains back over tens of nanoseconds. Charge that reaches vbn, vvar or vpush
     leaves through their filters only over microseconds, and the frequency moves about 1.3 GHz for each volt of vbn.
-    Short runs from the same kick measure how far those nodes and the tank land from where they settle, and each start
-    moves them back by that much. The bias lines themselves start at the levels that their sources set, because no
-    current flows in their filters once the oscillator runs. Also gives the tank's swing and common mode.
+    Short runs from the same kick measure how far those nodes land from where they settle, and each start moves them
+    back by that much. The tank starts at its running average, and the bias lines at the levels that their sources
+    set, because no current flows in their filters once the oscillator runs. Also gives the tank's swing and common
+    mode.
     """
-    shunts, rest = shunted_nodes(folder / "nodes", vdd, point, tune)
+    shunts, rest, vbn_source = shunted_nodes(folder / "nodes", vdd, point, tune)
     kick = lock_point.kick_charge()
     step = decks.steps(OSC_STEPS)
     netlist = spice.netlist()
@@ -187,7 +184,7 @@ def slow_state(folder, vdd, point, tune, gain):
         return misses, extra, {node: value[0] for node, value in nodes.items()}, (float(nodes[CM_LINE][0]), slope)
 
     # From the operating point: the landing of the resistor-biased nodes, the running load, and vbp's slope twice
-    tuned = {"xtop.vctrl": tune, "xtop.xlpf.mid": tune, "xtop.xbias.vbn_raw": vbn_level(folder / "nodes")}
+    tuned = {"xtop.vctrl": tune, "xtop.xlpf.mid": tune, "xtop.xbias.vbn_raw": vbn_source}
     misses, preload, levels, first = started("start_op", dict(tuned), 0.0)
     slewing = [first]
     push_share = levels["xtop.xvco.vpush"] / levels["xtop.vddvco_core"]
@@ -269,11 +266,10 @@ def hold_line(state, full=HOLD_FULL, end=HOLD_END):
 
 
 def place(state, anchors, running, offsets):
-    """Put each anchored node at its line and each tank node at its running level, moved by its offset."""
+    """Put each anchored node at its line, moved by its offset, and each tank node at its running level."""
     for node, line in anchors.items():
         state[node] = state[line] + offsets.get(node, 0.0)
-    for node, level in running.items():
-        state[node] = level + offsets.get(node, 0.0)
+    state.update(running)
 
 
 def waves(path):
