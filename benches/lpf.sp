@@ -1,34 +1,30 @@
 Loop filter impedance and preset
+.include ../ip/cgm_bias.sp
 .include ../ip/lpf.sp
 
 .param vdd=1.2
 .options method=trap
 
-* supplies and the bias block's reference behind an output resistance, one for each filter
+* supplies and the bias block, whose vref every filter's preset takes
 vdd vdd 0 {vdd}
 vss vss 0 0
-vrefsrc refsrc vss 0.6
-rref refsrc vref 10k
-vrefsrc2 refsrc2 vss 0.6
-rref2 refsrc2 vref2 10k
-vrefz vrefz vss 0.6
+xbias vdd vss vdd ib_sscp ib_fll ib_cml vref vvar vbn cgm_bias
 
 * impedance: vctrl driven by a small-signal source, preset open
 vac vac vss dc 0.5 ac 1
-xz vdd vss vac vrefz vss lpf
+xz vdd vss vac vref vss lpf
 
 * preset from 0 V and from the supply, released at 10 ns
 vpre presetsrc vss pulse(0 {vdd} 10n 100p 100p 10u 20u)
 rpre presetsrc preset 1k
 vddl vddl 0 {vdd}
 xlow vddl vss vclow vref preset lpf
-xhigh vdd vss vchigh vref2 preset lpf
+xhigh vdd vss vchigh vref preset lpf
 .ic v(vclow)=0 v(xlow.mid)=0 v(vchigh)=1.1 v(xhigh.mid)=1.1
 
 * leakage of the open preset switch across the output range
 vleak vleak vss 0.5
-vrefl vrefl vss 0.6
-xleak vdd vss vleak vrefl vss lpf
+xleak vdd vss vleak vref vss lpf
 
 .control
   echo lpf: impedance from vctrl
@@ -70,17 +66,14 @@ xleak vdd vss vleak vrefl vss lpf
   meas tran vlow_2us find v(vclow) at=2u
   meas tran vhigh_2us find v(vchigh) at=2u
   meas tran ipreset avg i(vddl) from=3u to=4u
-  meas tran iref avg i(vrefsrc) from=3u to=4u
   let elow = abs(vlow_2us - preset_v)
   let ehigh = abs(vhigh_2us - preset_high_v)
   let preset_err_2us_mv = 500 * (elow + ehigh + abs(elow - ehigh))
   let preset_on_ua = -ipreset * 1e6
-  let vref_load_ua = -iref * 1e6
   echo preset_v = $&preset_v
   echo preset_from_top_v = $&preset_high_v
   echo preset_err_2us_mv = $&preset_err_2us_mv
   echo preset_on_ua = $&preset_on_ua
-  echo vref_load_ua = $&vref_load_ua
 
   echo lpf: open switch leakage
   dc vleak 0.2 0.8 0.6

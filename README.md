@@ -202,7 +202,7 @@ trials that chose them.
 | pdcp_linear | command | cmlbuf B from a 6 GHz source behind 50 Ω drives the sampler and dummy; the pump, biased by cgm_bias, into vctrl; sampling phase stepped through ±46° of the falling zero in one run at 25 steps a cycle; charge per cycle, Gm, linear range, leakage with the pump disabled |
 | sspd | deck | the same drive at 50 steps a cycle; track bandwidth, held amplitude, K_PD about the lock point and the buffer's tail headroom |
 | sscp | deck | the pump alone at DC, biased from cgm_bias, at the held common mode; its transconductance |
-| lpf | deck | the loop filter alone; its resistance and zero frequency |
+| lpf | deck | the loop filter, its preset from cgm_bias's vref; its resistance and zero frequency |
 | divider | deck | cmlbuf C, div2cml, c2c and div15 with div4 and the PFD's flip-flop as loads and wire loads on every node, at 5.5, 6.0, 6.5 and 7.0 GHz; a window of 20 output periods after the start-up; the first div23 cell's modulus slack and its longest mid level |
 | divider_still | deck | the same chain on a still tank with en_div high; clk_wd edges (none allowed) |
 | div15 | command | div15 from c2c's drive; the highest clock it counts 15 at |
