@@ -78,3 +78,35 @@ class Drawing:
         self.layout.write(path)
         box = self.top.dbbox()
         print(f"layout: wrote {path}, {self.top.name} {box.width():.2f} x {box.height():.2f} um")
+
+    def boxes(self, cell, layer):
+        """The boxes of `cell` on `layer` in um, sorted from left to right, repeats dropped."""
+        found = {(b.left, b.bottom, b.right, b.top) for b in
+                 (s.dbbox() for s in cell.shapes(self.layer(layer)).each() if not s.is_text())}
+        return [db.DBox(*values) for values in sorted(found)]
+
+
+class Mirror:
+    """Draws into a Drawing through x -> sx x, y -> sy y, so one routine draws each quarter of a block."""
+
+    def __init__(self, drawing, sx=1, sy=1):
+        self.drawing = drawing
+        self.sx = sx
+        self.sy = sy
+
+    def point(self, x, y):
+        return self.sx * x, self.sy * y
+
+    def place(self, cell, x, y):
+        rotation = 180 if self.sx < 0 else 0
+        mirror = self.sx * self.sy < 0
+        return self.drawing.place(cell, *self.point(x, y), rotation=rotation, mirror=mirror)
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.drawing.box(layer, *self.point(x1, y1), *self.point(x2, y2))
+
+    def wire(self, layer, points, width):
+        self.drawing.wire(layer, [self.point(x, y) for x, y in points], width)
+
+    def via(self, bottom, top, x, y, columns=1, rows=1):
+        return self.drawing.via(bottom, top, *self.point(x, y), columns, rows)
