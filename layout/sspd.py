@@ -9,13 +9,14 @@ from kit import Drawing, Mirror  # noqa: E402
 # is its mirror image about y = 0 and the n side its mirror image about x = 0, so the hold nodes
 # face each other across y = 0 and both clocks meet every quarter alike.
 ACTIVE = 1.0            # active edge nearest the axis
-HOLD = (0.4, 0.75)      # hold node bar on Metal1, below the devices
-TOP = ACTIVE + 0.15     # Metal2 bar of the isolated output (hp) over the devices
+HOLD = (0.35, 0.7)      # hold node bar on Metal2, below the devices
+TOP = ACTIVE + 0.15     # vias of the isolated output (hp) on its strips
+OUTPUT = ACTIVE + 0.75  # Metal3 bar of the isolated output
 INPUT = ACTIVE + 1.5    # Metal2 bar of the input over the switches
 VDD_LINK = ACTIVE + 1.1
-CLOCK = (6.2, 6.8)      # Metal2 clock lines: the switch pmos line, then the other one
-TAP = (7.4, 8.2)        # substrate tap row
-EDGE = 8.6
+CLOCK = (6.2, 7.2)      # Metal2 clock lines: the switch pmos line, then the other one
+TAP = (7.8, 8.6)        # substrate tap row
+EDGE = 9.0
 GAP = 0.6
 
 # Devices of one quarter from west to east: name in the main and the dummy, type, width, fingers,
@@ -43,16 +44,29 @@ def device(drawing, frame, kind, width, fingers, x, line, strips):
     left = drawing.boxes(cell, "Activ")[0].left
     frame.place(cell, x - left, ACTIVE)
 
-    # Strips: the hold node drops to its bar, the other nets rise to theirs on Metal2
+    # Strips: the hold node drops to its bar below the device, the other nets rise to theirs. Magic
+    # gives a transistor whose drain is its source the whole Metal1 area of that net as junction
+    # area, so the hold and output nets keep to Metal2 beyond the kit's own strips.
     metal = drawing.boxes(cell, "Metal1")
+    outputs = []
     for box, net in zip(metal, strips):
         centre = x - left + box.center().x
         if net == "hold":
-            frame.box("Metal1", x - left + box.left, HOLD[0], x - left + box.right, ACTIVE + box.bottom + 0.01)
+            level = (HOLD[0] + HOLD[1]) / 2
+            frame.box("Metal1", x - left + box.left, level, x - left + box.right, ACTIVE + box.bottom + 0.01)
         else:
             level = INPUT if net == "in" else TOP
-            pad(frame, "Metal1", centre, level, 0.15, 0.17)
-            frame.via("Metal1", "Metal2", centre, level)
+            if box.height() < 0.4:
+                pad(frame, "Metal1", centre, level, 0.15, 0.16)
+        frame.via("Metal1", "Metal2", centre, level)
+        if net == "out":
+            frame.via("Metal2", "Metal3", centre, level)
+            outputs.append(centre)
+
+    # Output strips climb to Metal3, which runs clear of the hold bar below
+    if outputs:
+        frame.box("Metal2", min(outputs) - 0.19, TOP - 0.19, max(outputs) + 0.19, TOP + 0.19)
+        frame.box("Metal3", min(outputs) - 0.15, TOP - 0.1, max(outputs) + 0.15, OUTPUT + 0.15)
 
     # Gate: a poly bar over the finger ends, one contact a finger, and a Metal1 stub to its clock line
     gates = drawing.boxes(cell, "GatPoly")
@@ -103,7 +117,7 @@ def quarter(drawing, frame, main):
         x += GAP
 
     # Hold node bar from the nmos switch to the isolation nmos
-    frame.box("Metal1", spans["mn"][0], HOLD[0], spans["min"][0] + 0.3, HOLD[1])
+    frame.box("Metal2", spans["mn"][0], HOLD[0], spans["min"][0] + 0.3, HOLD[1])
 
     # Input bar from the trunk to the pmos switch, and the trunk down to the axis
     frame.box("Metal2", trunk - 0.15, INPUT - 0.15, spans["mp"][1], INPUT + 0.15)
@@ -115,10 +129,9 @@ def quarter(drawing, frame, main):
     # Isolated output bar; the main one rises to the north edge beside the centre line
     outlet = -1.0
     end = outlet if main else spans["min"][1] - 0.1
-    frame.box("Metal2", spans["mi"][1] - 0.3, TOP - 0.15, end, TOP + 0.15)
+    frame.box("Metal3", spans["mi"][1] - 0.3, OUTPUT - 0.15, end, OUTPUT + 0.15)
     if main:
-        frame.via("Metal2", "Metal3", outlet, TOP)
-        frame.box("Metal3", outlet - 0.15, TOP, outlet + 0.15, EDGE)
+        frame.box("Metal3", outlet - 0.15, OUTPUT, outlet + 0.15, EDGE)
 
     # NWell and one implant over the pmos row, the well joined with the mirror's across the axis
     frame.box("NWell", well[0], 0, well[1], ACTIVE + 2.25 + 0.31)
