@@ -30,3 +30,11 @@ The tail was then re-mirrored into units of W/L 206 that stay saturated at slow,
 
 The tail headroom row holds at every corner in attempts 5 to 8 (80 to 143 mV). The slow figure stays near 0.84 of tt whatever the current and load. The buffer's own amplitude moves only -8 % and +7 % around tt, but its output pole near 6.5 GHz and the pair's partial switching are both weaker at slow, and the sampler passes 0.87 of the buffer's amplitude at slow against 0.98 at tt. Attempt 9 shows that more current at slow does not close the gap, because it lowers the buffer's common mode (0.68 V) and with it the PMOS switches' drive (8.2 GHz of track bandwidth). Attempt 10 raises every corner together. Attempt 12 narrows the spread and meets tt, but it lifts the held common mode by 114 mV and the pump's linear range falls below its row, so it was not kept. In attempt 11 the samplers' higher common mode did not make up for the 0.9 coupling ratio, and the held amplitude over the buffer's fell to 0.83 at slow. Meeting the row at every corner needs an amplitude that does not depend on the sampler's drive, for example a sampler input at a common mode of its own or an amplitude loop on buffer B, which is a change of the plan.
 
+
+## Drawn sampler
+
+On the drawn sampler's extraction at tt (`signoff sim` of the sspd bench with the sampler's
+layout) the amplitude was 0.281 V with the hold bars on Metal1 (commit 662714a) and 0.288 V with
+them on Metal2 and the isolated outputs on Metal3 (commit b72f59a), against 0.339 V on the
+schematic. Buffer B's amplitude fell from 0.345 to 0.338 V under the drawn input wiring. The slow
+and fast corners were not run on the extraction.

@@ -27,3 +27,21 @@ With buffer B re-biased (saturated tail, replica bias) and loaded by the sampler
 
 Attempt 11 meets the row at every corner but was not kept: the held common mode rose to 0.939 V at tt and the pump's linear range fell to 0.192 V against 0.3 V, as the failure note on the compensation devices' capacitance describes. In attempt 10 the figure, read against buffer B's output, loses the coupling ratio of 0.9, and the switches' extra drive at 0.82 V did not make up for it. A common mode high enough for 15 GHz at slow (about 0.8 V) leaves the buffer too little drop for the held amplitude row, which attempt 7 already misses at tt (0.329 V). The two rows pull the same resistor in opposite directions with this sampler.
 
+
+## Drawn sampler
+
+The drawn sampler (layout/sspd.py) is simulated through Magic's extraction, which gives the first
+shorted compensation device on each hold net the net's whole Metal1 area as junction area, as the
+failure note on the extraction's junction area describes. Figures are from `signoff sim` of the
+sspd bench at tt with the sampler's layout and `parasitics = "c"`.
+
+| attempt | hold wiring | hold net Metal1 given as junction area | tt | commit |
+|---|---|---|---|---|
+| 12 | Metal1 bar below the devices | 11.46 um2, 103.6 um | 12.3 | 662714a |
+| 13 | Metal2 bar, output bar on Metal2 beside it | 6.72 um2, 87.6 um | 13.2 | working tree between 662714a and b72f59a |
+| 14 | Metal2 bar, output bar on Metal3, clock lines 0.7 um apart | 6.72 um2, 87.6 um | 13.4 | b72f59a |
+
+The slow and fast corners were not run on the extraction. The kit's strips alone carry about
+4.9 um2 of Metal1 on each hold net, so the extraction cannot reach the schematic's 17.3 GHz by
+routing. With the shorted devices' source area set to their drain area by hand, attempt 14 gives
+16.6 GHz at tt.
