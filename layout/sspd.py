@@ -9,7 +9,8 @@ from kit import Drawing, Mirror  # noqa: E402
 # is its mirror image about y = 0 and the n side its mirror image about x = 0, so the hold nodes
 # face each other across y = 0 and both clocks meet every quarter alike.
 ACTIVE = 1.0            # active edge nearest the axis
-HOLD = (0.35, 0.7)      # hold node bar on Metal2, below the devices
+HOLD = (0.35, 0.7)      # hold node bar on Metal2, below the devices east of the switches
+INSIDE = ACTIVE + 0.15  # hold node bar over the switches' own strips
 TOP = ACTIVE + 0.15     # vias of the isolated output (hp) on its strips
 OUTPUT = ACTIVE + 0.75  # Metal3 bar of the isolated output
 INPUT = ACTIVE + 1.5    # Metal2 bar of the input over the switches
@@ -38,7 +39,7 @@ def pad(frame, layer, x, y, half_width, half_height):
     frame.box(layer, x - half_width, y - half_height, x + half_width, y + half_height)
 
 
-def device(drawing, frame, kind, width, fingers, x, line, strips):
+def device(drawing, frame, kind, width, fingers, x, line, strips, inside=False):
     """Place one transistor with its bottom active edge at ACTIVE and wire its strips and gate."""
     cell = drawing.pcell(kind, model=f"sg13_lv_{kind}", w=f"{width}u", l="0.13u", ng=str(fingers))
     left = drawing.boxes(cell, "Activ")[0].left
@@ -51,7 +52,9 @@ def device(drawing, frame, kind, width, fingers, x, line, strips):
     outputs = []
     for box, net in zip(metal, strips):
         centre = x - left + box.center().x
-        if net == "hold":
+        if net == "hold" and inside:
+            level = INSIDE
+        elif net == "hold":
             level = (HOLD[0] + HOLD[1]) / 2
             frame.box("Metal1", x - left + box.left, level, x - left + box.right, ACTIVE + box.bottom + 0.01)
         else:
@@ -85,11 +88,11 @@ def device(drawing, frame, kind, width, fingers, x, line, strips):
 def quarter(drawing, frame, main):
     """One sampler side: switches, compensation, isolation, tap and wires."""
     width = sum(GAP + (4.89 if fingers == 9 else 2.34 if fingers == 4 else 1.0)
-                for _, _, _, _, fingers, _, _ in QUARTER) + 2.5
+                for _, _, _, _, fingers, _, _ in QUARTER) + 2.9
     x = -width
     west = x
-    trunk = x + 1.0
-    x += 1.8
+    trunk = x + 1.4
+    x += 2.2
     spans = {}
     well = [None, None]
     implant = []
@@ -109,15 +112,17 @@ def quarter(drawing, frame, main):
             x += 0.3
             well[0] = x - 0.31
         start = x
-        x = device(drawing, frame, kind, size, fingers, x, line, strips)
+        x = device(drawing, frame, kind, size, fingers, x, line, strips, inside=name in ("mn", "mp", "mcp"))
         if kind == "pmos":
             implant += [start, x]
         spans.setdefault("first", start)
         spans[name] = (start, x)
         x += GAP
 
-    # Hold node bar from the nmos switch to the isolation nmos
-    frame.box("Metal2", spans["mn"][0], HOLD[0], spans["min"][0] + 0.3, HOLD[1])
+    # Hold node bar: over the switches and their compensation, then below the devices to the isolation nmos
+    frame.box("Metal2", spans["mn"][0], INSIDE - 0.15, spans["mcp"][1], INSIDE + 0.15)
+    frame.box("Metal2", spans["mcp"][1] - 0.3, HOLD[0], spans["mcp"][1], INSIDE)
+    frame.box("Metal2", spans["mcp"][1] - 0.3, HOLD[0], spans["min"][0] + 0.3, HOLD[1])
 
     # Input bar from the trunk to the pmos switch, and the trunk down to the axis
     frame.box("Metal2", trunk - 0.15, INPUT - 0.15, spans["mp"][1], INPUT + 0.15)
@@ -174,7 +179,7 @@ def main(path):
         drawing.label("Metal3", net, trunk, 0)
 
     # Port labels: inputs on the south edge, pump side to the north
-    trunk = west + 1.0
+    trunk = west + 1.4
     drawing.label("Metal3", "inp", trunk, -EDGE + 0.2)
     drawing.label("Metal3", "inn", -trunk, -EDGE + 0.2)
     drawing.label("Metal3", "hp", -1.0, EDGE - 0.2)
