@@ -12,21 +12,35 @@ Metal1), and the model turns that into about 9 fF of junction capacitance a hold
 devices keep the areas of their own strips. Which device takes it depends on Magic's order, so on
 commit 662714a it fell on a PMOS for holdp and on an NMOS for holdn.
 
-The hold bars are now on Metal2 below the devices and the isolated outputs on Metal3, so the hold
-nets carry little Metal1 beyond the kit's own strips. That cut the area to 6.72 um2 (87.6 um) and
-gave 13.36 GHz and 0.288 V (commit b72f59a, same bench). The strips themselves hold about
-4.9 um2 of it, so no routing change removes the rest.
+The hold bars are now on Metal2 and the isolated outputs on Metal3, so the hold nets carry little
+Metal1 beyond the kit's own strips. With the bars below the devices the area fell to 6.72 um2
+(87.6 um), which gave 13.36 GHz and 0.288 V (commit b72f59a, same bench). With the bar over the
+switches' own strips it is 5.70 um2 (74.8 um), which gives 13.82 GHz and 0.294 V (commit 81e3f82,
+same bench). The strips themselves hold about 4.9 um2 of it, so no routing change removes the
+rest.
 
 | hold node, hold state, 100 MHz, inputs at 0.77 V | holdp | holdn |
 |---|---|---|
 | schematic | 36.1 fF | 36.1 fF |
-| extraction as simulated | 47.8 fF | 48.3 fF |
-| extraction with each shorted device's source area set to its drain's (hand run) | 39.1 fF | 39.1 fF |
+| extraction as simulated, commit 81e3f82 | 46.4 fF | 46.8 fF |
+| the same with each shorted device's source area set to its drain's | 38.7 fF | 38.7 fF |
 
-These figures include the isolated output (hp, hn) through the closed isolation switch and no
-pump. With the source area set to the drain's, a hand run of the same bench deck gave 16.6 GHz and
-0.310 V, which is what the drawn wiring alone costs. The rest of the loss is the extraction's
+These figures come from a hand AC deck of the sampler alone and include the isolated output
+(hp, hn) through the closed isolation switch, but no pump. With the source area set to the drain's,
+a hand run of the bench's own deck on commit 81e3f82 gave 16.8 GHz and 0.314 V, which is what
+the drawn wiring alone costs. The rest of the loss is the extraction's
 treatment of the shorted devices and is recorded under the track bandwidth row's attempts.
 
 Moving the isolated output onto Metal2 beside the Metal2 hold bar first raised the coupling from
 holdp to hp from 0.49 fF to 1.20 fF. On Metal3 it is 0.51 fF.
+
+## Held amplitude
+
+The amplitude loss that remains with the source area corrected (0.314 V against 0.339 V, held
+amplitude 0.293 V against 0.320 V) comes mostly from the coupling between each hold node and its
+input, 2.9 fF in the extraction, of which about 2.5 fF lies between the switch's own source and
+drain strips. While the switch is open the hold node follows the input through that coupling, so
+the held difference averaged over the hold phase is scaled by about 1 - 2.9/38.7 = 0.92, which is
+the loss seen. The routing can't remove it. A cross-coupled capacitance of the same size from the
+opposite input to each hold node would cancel it, but that changes the schematic and was not
+tried.
