@@ -8,16 +8,18 @@ from kit import Drawing, Mirror  # noqa: E402
 # Each quarter is drawn in the frame of the main p side, west of x = 0 and north of y = 0. The dummy
 # is its mirror image about y = 0 and the n side its mirror image about x = 0, so the hold nodes
 # face each other across y = 0 and both clocks meet every quarter alike.
-ACTIVE = 1.0            # active edge nearest the axis
-HOLD = (0.35, 0.7)      # hold node bar on Metal2, below the devices east of the switches
+# The main and dummy hold bars stay 1.5 um apart, because their coupling carries the dummy's
+# tracking into the held value.
+ACTIVE = 1.4            # active edge nearest the axis
+HOLD = (ACTIVE - 0.65, ACTIVE - 0.3)  # hold node bar on Metal2, below the devices east of the switches
 INSIDE = ACTIVE + 0.15  # hold node bar over the switches' own strips
 TOP = ACTIVE + 0.15     # vias of the isolated output (hp) on its strips
 OUTPUT = ACTIVE + 0.75  # Metal3 bar of the isolated output
 INPUT = ACTIVE + 1.5    # Metal2 bar of the input over the switches
 VDD_LINK = ACTIVE + 1.1
-CLOCK = (6.2, 7.2)      # Metal2 clock lines: the switch pmos line, then the other one
-TAP = (7.8, 8.6)        # substrate tap row
-EDGE = 9.0
+CLOCK = (6.6, 7.6)      # Metal2 clock lines: the switch pmos line, then the other one
+TAP = (8.2, 9.0)        # substrate tap row
+EDGE = 9.4
 GAP = 0.6
 
 # Devices of one quarter from west to east: name in the main and the dummy, type, width, fingers,
