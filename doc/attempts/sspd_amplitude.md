@@ -35,7 +35,8 @@ The tail headroom row holds at every corner in attempts 5 to 8 (80 to 143 mV). T
 
 On the drawn sampler's extraction at tt (`signoff sim` of the sspd bench with the sampler's
 layout) the amplitude was 0.281 V with the hold bars on Metal1 (commit 662714a), 0.288 V with
-them on Metal2 and the isolated outputs on Metal3 (commit b72f59a) and 0.294 V with the hold bar
-over the switches' own strips (commit 81e3f82), against 0.339 V on the schematic. Buffer B's
+them on Metal2 and the isolated outputs on Metal3 (commit b72f59a), 0.294 V with the hold bar
+over the switches' own strips (commit 81e3f82) and 0.298 V with the main and dummy hold bars
+1.5 um apart (commit d5e3492), against 0.339 V on the schematic. Buffer B's
 amplitude fell from 0.345 to 0.340 V under the drawn input wiring. The slow
 and fast corners were not run on the extraction.

@@ -41,8 +41,9 @@ sspd bench at tt with the sampler's layout and `parasitics = "c"`.
 | 13 | Metal2 bar, output bar on Metal2 beside it | 6.72 um2, 87.6 um | 13.2 | working tree between 662714a and b72f59a |
 | 14 | Metal2 bar, output bar on Metal3, clock lines 0.7 um apart | 6.72 um2, 87.6 um | 13.4 | b72f59a |
 | 15 | attempt 14 with the hold bar over the switches' own strips | 5.70 um2, 74.8 um | 13.8 | 81e3f82 |
+| 16 | attempt 15 with the main and dummy hold bars 1.5 um apart | 5.70 um2, 74.8 um | 13.9 | d5e3492 |
 
 The slow and fast corners were not run on the extraction. The kit's strips alone carry about
 4.9 um2 of Metal1 on each hold net, so the extraction cannot reach the schematic's 17.3 GHz by
-routing. With the shorted devices' source area set to their drain area by hand, attempt 15 gives
-16.8 GHz at tt.
+routing. With the shorted devices' source area set to their drain area by hand, attempt 16 gives
+16.9 GHz at tt.

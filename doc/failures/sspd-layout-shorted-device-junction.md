@@ -17,30 +17,33 @@ Metal1 beyond the kit's own strips. With the bars below the devices the area fel
 (87.6 um), which gave 13.36 GHz and 0.288 V (commit b72f59a, same bench). With the bar over the
 switches' own strips it is 5.70 um2 (74.8 um), which gives 13.82 GHz and 0.294 V (commit 81e3f82,
 same bench). The strips themselves hold about 4.9 um2 of it, so no routing change removes the
-rest.
+rest. With the main and dummy hold bars moved from 0.7 um to 1.5 um apart, the figures are
+13.90 GHz and 0.298 V (commit d5e3492, same bench).
 
 | hold node, hold state, 100 MHz, inputs at 0.77 V | holdp | holdn |
 |---|---|---|
 | schematic | 36.1 fF | 36.1 fF |
-| extraction as simulated, commit 81e3f82 | 46.4 fF | 46.8 fF |
-| the same with each shorted device's source area set to its drain's | 38.7 fF | 38.7 fF |
+| extraction as simulated, commit d5e3492 | 46.0 fF | 46.7 fF |
+| the same with each shorted device's source area set to its drain's | 38.4 fF | 38.4 fF |
 
 These figures come from a hand AC deck of the sampler alone and include the isolated output
 (hp, hn) through the closed isolation switch, but no pump. With the source area set to the drain's,
-a hand run of the bench's own deck on commit 81e3f82 gave 16.8 GHz and 0.314 V, which is what
-the drawn wiring alone costs. The rest of the loss is the extraction's
-treatment of the shorted devices and is recorded under the track bandwidth row's attempts.
+a hand run of the bench's own deck on commit d5e3492 gave 16.9 GHz and 0.319 V, which is what the
+drawn wiring alone costs. The rest of the loss is the extraction's treatment of the shorted
+devices and is recorded under the track bandwidth row's attempts.
 
 Moving the isolated output onto Metal2 beside the Metal2 hold bar first raised the coupling from
 holdp to hp from 0.49 fF to 1.20 fF. On Metal3 it is 0.51 fF.
 
 ## Held amplitude
 
-The amplitude loss that remains with the source area corrected (0.314 V against 0.339 V, held
-amplitude 0.293 V against 0.320 V) comes mostly from the coupling between each hold node and its
-input, 2.9 fF in the extraction, of which about 2.5 fF lies between the switch's own source and
-drain strips. While the switch is open the hold node follows the input through that coupling, so
-the held difference averaged over the hold phase is scaled by about 1 - 2.9/38.7 = 0.92, which is
-the loss seen. The routing can't remove it. A cross-coupled capacitance of the same size from the
-opposite input to each hold node would cancel it, but that changes the schematic and was not
-tried.
+The amplitude loss that remains with the source area corrected (0.319 V against 0.339 V, held
+amplitude 0.296 V against 0.320 V) comes mostly from the coupling between each hold node and its
+input, 2.9 fF in the extraction. Most of it lies between the switch's own source and drain strips,
+because moving the hold bar between Metal1 and Metal2 changed it by less than 0.2 fF. While the
+switch is open the hold node follows the input through that coupling, so the held difference
+averaged over the hold phase is scaled by about 1 - 2.9/38.4 = 0.92, which is the loss seen. The
+dummy's hold node adds to it through its coupling to the main one, which is why the two bars were
+moved apart (0.76 fF at 0.7 um, 0.41 fF at 1.5 um). A cross-coupled capacitance of the same size
+from the opposite input to each hold node would cancel the rest, but that changes the schematic
+and was not tried.
