@@ -47,9 +47,9 @@ def device(drawing, frame, kind, width, fingers, x, line, strips, inside=False):
     left = drawing.boxes(cell, "Activ")[0].left
     frame.place(cell, x - left, ACTIVE)
 
-    # Strips: the hold node drops to its bar below the device, the other nets rise to theirs. Magic
-    # gives a transistor whose drain is its source the whole Metal1 area of that net as junction
-    # area, so the hold and output nets keep to Metal2 beyond the kit's own strips.
+    # Strips: each net goes to its bar through a via on the strip. Magic gives a transistor whose
+    # drain is its source the whole Metal1 area of that net as junction area, so the hold and
+    # output nets leave Metal1 as close to the kit's own strips as the vias allow.
     metal = drawing.boxes(cell, "Metal1")
     outputs = []
     for box, net in zip(metal, strips):
@@ -117,7 +117,6 @@ def quarter(drawing, frame, main):
         x = device(drawing, frame, kind, size, fingers, x, line, strips, inside=name in ("mn", "mp", "mcp"))
         if kind == "pmos":
             implant += [start, x]
-        spans.setdefault("first", start)
         spans[name] = (start, x)
         x += GAP
 
