@@ -32,7 +32,7 @@ xdiv4 vdd vss div_pfd clk_wd cnt div4
 xpfd vdd vss ref_pfd div_pfd up dn near pfd
 xfll vdd vss up dn en_fll ref_pfd ib_fll vctrl fllcp
 
-* estimated wire loads
+* estimated wire loads; the sampler and pump abut on hp and hn, whose wiring comes from their extraction
 cw_vctrl vctrl vss 30f
 cw_bufp bufp vss 10f
 cw_bufn bufn vss 10f
@@ -40,8 +40,6 @@ cw_smp smp vss 8f
 cw_smpb smpb vss 8f
 cw_vref vref vss 20f
 cw_div div_pfd vss 10f
-cw_hp hp vss 3f
-cw_hn hn vss 3f
 cw_bufcp bufcp vss 5f
 cw_bufcn bufcn vss 5f
 cw_halfp halfp vss 2f

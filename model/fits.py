@@ -325,8 +325,6 @@ cw_bufn bufn 0 10f
 cw_smp smp 0 8f
 cw_smpb smpb 0 8f
 cw_vref vref 0 20f
-cw_hp hp 0 3f
-cw_hn hn 0 3f
 cw_ck ck 0 4f
 .control
 tran {step:.4e} {stop:.4e} 0 {step:.4e}
