@@ -1,0 +1,283 @@
+# sscp layout
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import Drawing, db  # noqa: E402
+
+TRACK = 0.5
+GAP = 0.6
+MARGIN = 0.9
+LEFT = -1.5
+
+drawing = Drawing("sscp")
+
+
+def metal1(cell):
+    """The Metal1 boxes of a PCell, left to right, without repeats."""
+    boxes = set()
+    iterator = cell.begin_shapes_rec(drawing.layer("Metal1"))
+    while not iterator.at_end():
+        box = iterator.shape().dbbox().transformed(iterator.dtrans())
+        boxes.add((round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3)))
+        iterator.next()
+    return sorted(boxes)
+
+
+def gates(cell):
+    boxes = set()
+    iterator = cell.begin_shapes_rec(drawing.layer("GatPoly"))
+    while not iterator.at_end():
+        box = iterator.shape().dbbox().transformed(iterator.dtrans())
+        boxes.add((round(box.left, 3), round(box.right, 3), round(box.top, 3)))
+        iterator.next()
+    return sorted(boxes)
+
+
+def pad(x, y):
+    """A Metal1 to Metal2 landing padded to Metal1's minimum area."""
+    drawing.box("Metal1", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
+    drawing.via("Metal1", "Metal2", x, y)
+
+
+# Devices: each draws itself from its left edge x and bottom y, returns its right edge and terminals
+def mos(kind, w, l, ng, drain, gate, source):
+    def draw(x, y):
+        cell = drawing.pcell(kind, model=f"sg13_lv_{kind}", w=f"{w}u", l=f"{l}u", ng=str(ng))
+        box = cell.dbbox()
+        x0 = x - box.left
+        drawing.place(cell, x0, y)
+        terminals = []
+        stripes = [b for b in metal1(cell) if b[1] == 0.0]
+        height = stripes[0][3]
+        for k, (left, bottom, right, top) in enumerate(stripes):
+            xc = x0 + (left + right) / 2
+            pad(xc, y + 0.15)
+            terminals.append((source if k % 2 == 0 else drain, xc, y + 0.15, "down"))
+
+        # Strap the fingers above the channel and contact the strap once
+        fingers = gates(cell)
+        left, right = x0 + fingers[0][0], x0 + fingers[-1][1]
+        drawing.box("GatPoly", left, y + height + 0.1, right, y + height + 0.65)
+        xg = (left + right) / 2
+        drawing.via("GatPoly", "Metal1", xg, y + height + 0.5)
+        pad(xg, y + height + 0.5)
+        terminals.append((gate, xg, y + height + 0.5, "up"))
+        return x + box.width(), terminals
+    return draw
+
+
+def nmos(w, l, drain, gate, source, ng=1):
+    return mos("nmos", w, l, ng, drain, gate, source)
+
+
+def pmos(w, l, drain, gate, source, ng=1):
+    return mos("pmos", w, l, ng, drain, gate, source)
+
+
+def tap(kind, net):
+    def draw(x, y):
+        cell = drawing.pcell(kind, w="1u", l="1u")
+        box = cell.dbbox()
+        x0 = x - box.left
+        drawing.place(cell, x0, y)
+        pad(x0 + 0.5, y + 0.5)
+        return x + box.width(), [(net, x0 + 0.5, y + 0.5, "down")]
+    return draw
+
+
+def resistor(kind, w, l, top, bottom):
+    def draw(x, y):
+        cell = drawing.pcell(kind, w=f"{w}u", l=f"{l}u", b="0")
+        box = cell.dbbox()
+        x0, y0 = x - box.left, y - box.bottom
+        drawing.place(cell, x0, y0)
+        ends = metal1(cell)
+        terminals = []
+        for net, (left, low, right, high), side in ((bottom, ends[0], "down"), (top, ends[-1], "up")):
+            xc, yc = x0 + (left + right) / 2, y0 + (low + high) / 2
+            drawing.via("Metal1", "Metal2", xc, yc)
+            terminals.append((net, xc, yc, side))
+        return x + box.width(), terminals
+    return draw
+
+
+def serpentine(kind, w, l, segments, first, last, pitch=1.4):
+    """One resistor of `segments` equal pieces in series, both ends at the bottom."""
+    def draw(x, y):
+        cell = drawing.pcell(kind, w=f"{w}u", l=f"{l / segments:g}u", b="0")
+        box = cell.dbbox()
+        ends = metal1(cell)
+        bottoms, tops = [], []
+        for k in range(segments):
+            x0, y0 = x - box.left + k * pitch, y - box.bottom
+            drawing.place(cell, x0, y0)
+            for store, (left, low, right, high) in ((bottoms, ends[0]), (tops, ends[-1])):
+                store.append((x0 + (left + right) / 2, y0 + (low + high) / 2))
+
+        # Join the pieces at alternate ends
+        for k in range(segments - 1):
+            (xa, ya), (xb, yb) = (tops if k % 2 == 0 else bottoms)[k:k + 2]
+            drawing.box("Metal1", xa, ya - 0.15, xb, yb + 0.15)
+        terminals = []
+        for net, (xc, yc) in ((first, bottoms[0]), (last, bottoms[-1])):
+            drawing.via("Metal1", "Metal2", xc, yc)
+            terminals.append((net, xc, yc, "down"))
+        return x + box.width() + (segments - 1) * pitch, terminals
+    return draw
+
+
+def mim(w, l, top, bottom):
+    """A MIM whose plates come out below it, the top plate on TopMetal1, the bottom on a Metal5 tab."""
+    def draw(x, y):
+        cell = drawing.pcell("cmim", w=f"{w}u", l=f"{l}u")
+        x0, y0 = x + 0.6, y + 2.9
+        drawing.place(cell, x0, y0)
+        xt, xb, yp = x0 + 1.4, x0 + w - 0.5, y0 - 2.0
+        drawing.box("TopMetal1", xt - 0.82, yp, xt + 0.82, y0 + 1.5)
+        drawing.box("Metal5", xb - 0.5, yp, xb + 0.5, y0)
+
+        # Pad the stacks' single vias to the minimum area on Metal3 and Metal4
+        for xc, upper in ((xt, "TopMetal1"), (xb, "Metal5")):
+            drawing.via("Metal2", upper, xc, yp)
+            for layer in ("Metal3", "Metal4"):
+                drawing.box(layer, xc - 0.2, yp - 0.2, xc + 0.2, yp + 0.2)
+        return x + w + 1.2, [(top, xt, yp, "down"), (bottom, xb, yp, "down")]
+    return draw
+
+
+def row(name, devices, gap=GAP):
+    """Draw `devices` left to right in a cell of their own; returns it with its terminals."""
+    cell = drawing.layout.create_cell(f"sscp_{name}")
+    top, drawing.top = drawing.top, cell
+    x, terminals = 0.0, []
+    for device in devices:
+        x, more = device(x, 0.0)
+        terminals += more
+        x += gap
+    drawing.top = top
+    return cell, terminals
+
+
+# Bias row: 2 uA units of l=4u sharing ib, interdigitated, dummies at the ends
+units = {"mb": "ib", "tp": "sp", "tn": "sn", "rp": "rp", "rn": "rn", "cs": "vcp", "dummy": "vss"}
+order = ["dummy", "tp", "rp", "mb", "tn", "rn", "mb", "mb", "cs", "mb", "rn", "tn", "mb", "rp", "tp", "dummy"]
+bias = [tap("ptap1", "vss")]
+bias += [nmos(1, 4, units[u], "vss" if u == "dummy" else "ib", "vss") for u in order]
+bias += [tap("ptap1", "vss")]
+
+# Pair with dummies, steering switches, sink mirror split in halves as ABBA
+pair = [tap("ptap1", "vss"), nmos(0.75, 0.5, "vss", "vss", "vss"), nmos(0.75, 0.5, "dp", "hp", "sp"),
+        nmos(0.75, 0.5, "dn", "hn", "sn"), nmos(0.75, 0.5, "vss", "vss", "vss"),
+        nmos(1, 0.13, "ma", "en", "dp"), nmos(1, 0.13, "vdd", "enb", "dp"),
+        nmos(1, 0.13, "ma", "enb", "rp"), nmos(1, 0.13, "vdd", "en", "rp"),
+        nmos(1, 0.13, "mb", "enb", "rn"), nmos(1, 0.13, "vdd", "en", "rn"),
+        nmos(1, 0.13, "mb", "en", "dn"), nmos(1, 0.13, "vdd", "enb", "dn"),
+        nmos(0.5, 1, "vss", "vss", "vss"), nmos(0.5, 1, "nbm", "nbt", "vss"), nmos(0.5, 1, "nom", "nbt", "vss"),
+        nmos(0.5, 1, "nom", "nbt", "vss"), nmos(0.5, 1, "nbm", "nbt", "vss"), nmos(0.5, 1, "vss", "vss", "vss"),
+        nmos(2, 1, "nbt", "vcn", "nbm"), nmos(2, 1, "vctrl", "down_gate", "nom"),
+        nmos(2, 1, "vdd", "down_dump_gate", "nom"), nmos(0.75, 1, "nr", "nr", "vss"),
+        tap("ptap1", "vss")]
+
+# Steering gates and enable logic, NMOS side
+logic_n = [tap("ptap1", "vss"),
+           nmos(0.5, 0.13, "up_gate", "out_on", "vcp"), nmos(0.5, 0.13, "up_dump_gate", "out_off", "vcp"),
+           nmos(0.5, 0.13, "down_gate", "out_on", "vcn"), nmos(0.5, 0.13, "down_gate", "out_off", "vss"),
+           nmos(0.5, 0.13, "down_dump_gate", "out_off", "vcn"), nmos(0.5, 0.13, "down_dump_gate", "out_on", "vss"),
+           nmos(1, 0.13, "linger", "en", "vss"), nmos(0.5, 0.13, "out_on", "linger", "vss"),
+           nmos(0.5, 0.13, "out_off", "out_on", "vss"), nmos(0.5, 0.13, "enb", "en", "vss"),
+           tap("ptap1", "vss")]
+
+# Output mirrors: 2u units, the hp side (ma, pa) and hn side (mb, pb) interleaved about the centre
+mirror_gate = {"ma": "ma", "pa": "ma", "mb": "mb", "pb": "mb", "dummy": "vdd"}
+mirror_drain = {"ma": "ma", "pa": "pa", "mb": "mb", "pb": "pb", "dummy": "vdd"}
+order = ["dummy", "ma", "pb", "mb", "pa", "ma", "mb", "pa", "ma", "pb", "mb", "dummy"]
+mirrors = [tap("ntap1", "vdd")]
+mirrors += [pmos(2, 0.5, mirror_drain[u], mirror_gate[u], "vdd") for u in order[:6]]
+mirrors += [tap("ntap1", "vdd")]
+mirrors += [pmos(2, 0.5, mirror_drain[u], mirror_gate[u], "vdd") for u in order[6:]]
+mirrors += [pmos(4, 0.5, "vctrl", "up_gate", "pa", ng=2), pmos(4, 0.5, "vss", "up_dump_gate", "pa", ng=2),
+            pmos(4, 0.5, "nbt", "vcp", "pb", ng=2), pmos(3, 0.5, "pr", "pr", "vdd"),
+            pmos(3, 0.5, "vcn", "pr", "vdd"), tap("ntap1", "vdd")]
+
+# Steering gates and enable logic, PMOS side
+logic_p = [tap("ntap1", "vdd"),
+           pmos(0.5, 0.13, "up_gate", "out_off", "vcp"), pmos(0.5, 0.13, "up_gate", "out_on", "vdd"),
+           pmos(0.5, 0.13, "up_dump_gate", "out_on", "vcp"), pmos(0.5, 0.13, "up_dump_gate", "out_off", "vdd"),
+           pmos(0.5, 0.13, "down_gate", "out_off", "vcn"), pmos(0.5, 0.13, "down_dump_gate", "out_on", "vcn"),
+           pmos(0.3, 4, "linger", "en", "vdd"), pmos(1, 0.13, "out_on", "linger", "vdd"),
+           pmos(1, 0.13, "out_off", "out_on", "vdd"), pmos(1, 0.13, "enb", "en", "vdd"),
+           tap("ntap1", "vdd")]
+
+# Degeneration resistor in six pieces, cascode bias resistors and the MIMs
+passives = [serpentine("rppd", 0.5, 252, 6, "sp", "sn"), resistor("rhigh", 0.5, 32, "pr", "vcp"),
+            resistor("rhigh", 0.5, 20, "vcn", "nr"), mim(20, 20, "vcp", "vdd"), mim(20, 20, "vcn", "vss"),
+            mim(4, 4, "linger", "vss")]
+
+rows = [("bias", bias, False), ("pair", pair, False), ("logic_n", logic_n, False),
+        ("mirrors", mirrors, True), ("logic_p", logic_p, True), ("passives", passives, False)]
+
+# Stack the rows, each with a channel of Metal3 tracks below and above it
+channels = []
+y = 0.0
+right = 0.0
+for name, devices, well in rows:
+    cell, terminals = row(name, devices)
+    box = cell.dbbox()
+    low = min(box.bottom, min(t[2] for t in terminals) - 0.2)
+    high = max(box.top, max(t[2] for t in terminals) + 0.2)
+    for side in ("down", "up"):
+        nets = []
+        for net, *_, direction in terminals:
+            if direction == side and net not in nets:
+                nets.append(net)
+        if side == "down":
+            base = y + MARGIN + (len(nets) - 1) * TRACK
+            offset = base + MARGIN - low
+            drawing.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(0, offset)))
+            if well:
+                drawing.box("NWell", box.left - 0.3, offset + box.bottom - 0.1, box.right + 0.3,
+                            offset + high + 0.1)
+            tracks = {net: offset + low - MARGIN - k * TRACK for k, net in enumerate(nets)}
+        else:
+            tracks = {net: offset + high + MARGIN + k * TRACK for k, net in enumerate(nets)}
+            y = offset + high + MARGIN + max(len(nets) - 1, 0) * TRACK + 0.4
+        stubs = {}
+        for net, x, yt, direction in terminals:
+            if direction == side:
+                drawing.wire("Metal2", [(x, offset + yt), (x, tracks[net])], 0.2)
+                drawing.via("Metal2", "Metal3", x, tracks[net])
+                stubs.setdefault(net, []).append(x)
+        channels.append((tracks, stubs))
+    right = max(right, box.right)
+
+# Give every net seen in more than one channel a Metal2 trunk at the right, vctrl last
+seen = {}
+for tracks, _ in channels:
+    for net in tracks:
+        seen[net] = seen.get(net, 0) + 1
+trunked = [net for net in seen if seen[net] > 1 and net != "vctrl"] + ["vctrl"]
+trunks = {net: right + 1.5 + k * TRACK for k, net in enumerate(trunked)}
+for tracks, stubs in channels:
+    for net, yt in tracks.items():
+        xs = stubs[net] + ([trunks[net]] if net in trunks else [])
+        if net in ("hp", "hn"):
+            xs.append(LEFT)
+        drawing.wire("Metal3", [(min(xs), yt), (max(xs), yt)], 0.2)
+        if net in trunks:
+            drawing.via("Metal2", "Metal3", trunks[net], yt)
+ends = {}
+for net, x in trunks.items():
+    ys = [tracks[net] for tracks, _ in channels if net in tracks]
+    drawing.wire("Metal2", [(x, min(ys)), (x, max(ys))], 0.2)
+    ends[net] = (x, max(ys))
+
+# Label the ports, hp and hn at the left edge
+for net in ("vdd", "vss", "en", "ib", "vctrl"):
+    drawing.label("Metal2", net, *ends[net])
+for tracks, _ in channels:
+    for net in ("hp", "hn"):
+        if net in tracks:
+            drawing.label("Metal3", net, LEFT, tracks[net])
+
+drawing.write(sys.argv[1] if len(sys.argv) > 1 else "build/layout/sscp.gds")
