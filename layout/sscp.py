@@ -8,7 +8,6 @@ from kit import Drawing, db  # noqa: E402
 TRACK = 0.5
 GAP = 0.6
 MARGIN = 0.9
-LEFT = -1.5
 
 drawing = Drawing("sscp")
 
@@ -93,12 +92,15 @@ def resistor(kind, w, l, top, bottom):
         x0, y0 = x - box.left, y - box.bottom
         drawing.place(cell, x0, y0)
         ends = metal1(cell)
-        terminals = []
-        for net, (left, low, right, high), side in ((bottom, ends[0], "down"), (top, ends[-1], "up")):
-            xc, yc = x0 + (left + right) / 2, y0 + (low + high) / 2
-            drawing.via("Metal1", "Metal2", xc, yc)
-            terminals.append((net, xc, yc, side))
-        return x + box.width(), terminals
+        (left, low, right, high), (left2, low2, right2, high2) = ends[0], ends[-1]
+        xb, yb = x0 + (left + right) / 2, y0 + (low + high) / 2
+        xt, yt = x0 + (left2 + right2) / 2, y0 + (low2 + high2) / 2
+        drawing.via("Metal1", "Metal2", xb, yb)
+
+        # Bring the far end down beside the body, so the row needs no channel above
+        drawing.via("Metal1", "Metal2", xt, yt)
+        drawing.wire("Metal2", [(xt, yt), (xt + 0.9, yt)], 0.2)
+        return x + box.width() + 0.9, [(bottom, xb, yb, "down"), (top, xt + 0.9, yt, "down")]
     return draw
 
 
@@ -159,71 +161,70 @@ def row(name, devices, gap=GAP):
     return cell, terminals
 
 
-# Bias row: 2 uA units of l=4u sharing ib, interdigitated, dummies at the ends
+# Bias row: 2 uA units of l=4u sharing ib, each group centred on the row, dummies at the ends
 units = {"mb": "ib", "tp": "sp", "tn": "sn", "rp": "rp", "rn": "rn", "cs": "vcp", "dummy": "vss"}
-order = ["dummy", "tp", "rp", "mb", "tn", "rn", "mb", "mb", "cs", "mb", "rn", "tn", "mb", "rp", "tp", "dummy"]
+order = ["dummy", "rp", "tp", "tn", "mb", "rn", "mb", "mb", "cs", "mb", "rn", "mb", "tn", "tp", "rp", "dummy"]
 bias = [tap("ptap1", "vss")]
 bias += [nmos(1, 4, units[u], "vss" if u == "dummy" else "ib", "vss") for u in order]
 bias += [tap("ptap1", "vss")]
 
-# Pair with dummies, steering switches, sink mirror split in halves as ABBA
-pair = [tap("ptap1", "vss"), nmos(0.75, 0.5, "vss", "vss", "vss"), nmos(0.75, 0.5, "dp", "hp", "sp"),
-        nmos(0.75, 0.5, "dn", "hn", "sn"), nmos(0.75, 0.5, "vss", "vss", "vss"),
-        nmos(1, 0.13, "ma", "en", "dp"), nmos(1, 0.13, "vdd", "enb", "dp"),
-        nmos(1, 0.13, "ma", "enb", "rp"), nmos(1, 0.13, "vdd", "en", "rp"),
-        nmos(1, 0.13, "mb", "enb", "rn"), nmos(1, 0.13, "vdd", "en", "rn"),
-        nmos(1, 0.13, "mb", "en", "dn"), nmos(1, 0.13, "vdd", "enb", "dn"),
-        nmos(0.5, 1, "vss", "vss", "vss"), nmos(0.5, 1, "nbm", "nbt", "vss"), nmos(0.5, 1, "nom", "nbt", "vss"),
-        nmos(0.5, 1, "nom", "nbt", "vss"), nmos(0.5, 1, "nbm", "nbt", "vss"), nmos(0.5, 1, "vss", "vss", "vss"),
-        nmos(2, 1, "nbt", "vcn", "nbm"), nmos(2, 1, "vctrl", "down_gate", "nom"),
-        nmos(2, 1, "vdd", "down_dump_gate", "nom"), nmos(0.75, 1, "nr", "nr", "vss"),
-        tap("ptap1", "vss")]
+# Steering gates and enable logic, then the switches either side of the pair and the sink mirror
+steering = [tap("ptap1", "vss"),
+            nmos(0.5, 0.13, "up_gate", "out_on", "vcp"), nmos(0.5, 0.13, "up_dump_gate", "out_off", "vcp"),
+            nmos(0.5, 0.13, "down_gate", "out_on", "vcn"), nmos(0.5, 0.13, "down_gate", "out_off", "vss"),
+            nmos(0.5, 0.13, "down_dump_gate", "out_off", "vcn"), nmos(0.5, 0.13, "down_dump_gate", "out_on", "vss"),
+            nmos(1, 0.13, "linger", "en", "vss"), nmos(0.5, 0.13, "out_on", "linger", "vss"),
+            nmos(0.5, 0.13, "out_off", "out_on", "vss"), nmos(0.5, 0.13, "enb", "en", "vss"),
+            tap("ptap1", "vss"),
+            nmos(1, 0.13, "ma", "enb", "rp"), nmos(1, 0.13, "vdd", "en", "rp"),
+            nmos(1, 0.13, "vdd", "enb", "dp"), nmos(1, 0.13, "ma", "en", "dp"),
+            nmos(0.75, 0.5, "vss", "vss", "vss"), nmos(0.75, 0.5, "dp", "hp", "sp"),
+            nmos(0.75, 0.5, "dn", "hn", "sn"), nmos(0.75, 0.5, "vss", "vss", "vss"),
+            nmos(1, 0.13, "mb", "en", "dn"), nmos(1, 0.13, "vdd", "enb", "dn"),
+            nmos(1, 0.13, "vdd", "en", "rn"), nmos(1, 0.13, "mb", "enb", "rn"),
+            tap("ptap1", "vss"),
+            nmos(0.5, 1, "vss", "vss", "vss"), nmos(0.5, 1, "nbm", "nbt", "vss"), nmos(0.5, 1, "nom", "nbt", "vss"),
+            nmos(0.5, 1, "nom", "nbt", "vss"), nmos(0.5, 1, "nbm", "nbt", "vss"), nmos(0.5, 1, "vss", "vss", "vss"),
+            nmos(2, 1, "nbt", "vcn", "nbm"), nmos(2, 1, "vctrl", "down_gate", "nom"),
+            nmos(2, 1, "vdd", "down_dump_gate", "nom"), nmos(0.75, 1, "nr", "nr", "vss"),
+            tap("ptap1", "vss")]
 
-# Steering gates and enable logic, NMOS side
-logic_n = [tap("ptap1", "vss"),
-           nmos(0.5, 0.13, "up_gate", "out_on", "vcp"), nmos(0.5, 0.13, "up_dump_gate", "out_off", "vcp"),
-           nmos(0.5, 0.13, "down_gate", "out_on", "vcn"), nmos(0.5, 0.13, "down_gate", "out_off", "vss"),
-           nmos(0.5, 0.13, "down_dump_gate", "out_off", "vcn"), nmos(0.5, 0.13, "down_dump_gate", "out_on", "vss"),
-           nmos(1, 0.13, "linger", "en", "vss"), nmos(0.5, 0.13, "out_on", "linger", "vss"),
-           nmos(0.5, 0.13, "out_off", "out_on", "vss"), nmos(0.5, 0.13, "enb", "en", "vss"),
-           tap("ptap1", "vss")]
-
-# Output mirrors: 2u units, the hp side (ma, pa) and hn side (mb, pb) interleaved about the centre
+# PMOS side of the gates and logic, then 2u units of the output mirrors, the hp side (ma, pa) and the hn
+# side (mb, pb) mirrored about a tap in the middle, and the cascodes
 mirror_gate = {"ma": "ma", "pa": "ma", "mb": "mb", "pb": "mb", "dummy": "vdd"}
 mirror_drain = {"ma": "ma", "pa": "pa", "mb": "mb", "pb": "pb", "dummy": "vdd"}
 order = ["dummy", "ma", "pb", "mb", "pa", "ma", "mb", "pa", "ma", "pb", "mb", "dummy"]
-mirrors = [tap("ntap1", "vdd")]
-mirrors += [pmos(2, 0.5, mirror_drain[u], mirror_gate[u], "vdd") for u in order[:6]]
-mirrors += [tap("ntap1", "vdd")]
-mirrors += [pmos(2, 0.5, mirror_drain[u], mirror_gate[u], "vdd") for u in order[6:]]
-mirrors += [pmos(4, 0.5, "vctrl", "up_gate", "pa", ng=2), pmos(4, 0.5, "vss", "up_dump_gate", "pa", ng=2),
-            pmos(4, 0.5, "nbt", "vcp", "pb", ng=2), pmos(3, 0.5, "pr", "pr", "vdd"),
-            pmos(3, 0.5, "vcn", "pr", "vdd"), tap("ntap1", "vdd")]
-
-# Steering gates and enable logic, PMOS side
-logic_p = [tap("ntap1", "vdd"),
+mirrors = [tap("ntap1", "vdd"),
            pmos(0.5, 0.13, "up_gate", "out_off", "vcp"), pmos(0.5, 0.13, "up_gate", "out_on", "vdd"),
            pmos(0.5, 0.13, "up_dump_gate", "out_on", "vcp"), pmos(0.5, 0.13, "up_dump_gate", "out_off", "vdd"),
            pmos(0.5, 0.13, "down_gate", "out_off", "vcn"), pmos(0.5, 0.13, "down_dump_gate", "out_on", "vcn"),
            pmos(0.3, 4, "linger", "en", "vdd"), pmos(1, 0.13, "out_on", "linger", "vdd"),
            pmos(1, 0.13, "out_off", "out_on", "vdd"), pmos(1, 0.13, "enb", "en", "vdd"),
            tap("ntap1", "vdd")]
+mirrors += [pmos(2, 0.5, mirror_drain[u], mirror_gate[u], "vdd") for u in order[:6]]
+mirrors += [tap("ntap1", "vdd")]
+mirrors += [pmos(2, 0.5, mirror_drain[u], mirror_gate[u], "vdd") for u in order[6:]]
+mirrors += [tap("ntap1", "vdd"),
+            pmos(4, 0.5, "vctrl", "up_gate", "pa", ng=2), pmos(4, 0.5, "vss", "up_dump_gate", "pa", ng=2),
+            pmos(4, 0.5, "nbt", "vcp", "pb", ng=2), pmos(3, 0.5, "pr", "pr", "vdd"),
+            pmos(3, 0.5, "vcn", "pr", "vdd"), tap("ntap1", "vdd")]
 
-# Degeneration resistor in six pieces, cascode bias resistors and the MIMs
-passives = [serpentine("rppd", 0.5, 252, 6, "sp", "sn"), resistor("rhigh", 0.5, 32, "pr", "vcp"),
-            resistor("rhigh", 0.5, 20, "vcn", "nr"), mim(20, 20, "vcp", "vdd"), mim(20, 20, "vcn", "vss"),
-            mim(4, 4, "linger", "vss")]
+# Degeneration resistor in twelve pieces between the cascode bias resistors, MIMs either side
+passives = [mim(20, 20, "vcp", "vdd"), serpentine("rhigh", 0.5, 32, 2, "pr", "vcp"),
+            serpentine("rppd", 0.5, 252, 12, "sp", "sn"), serpentine("rhigh", 0.5, 20, 2, "vcn", "nr"),
+            mim(20, 20, "vcn", "vss"), mim(4, 4, "linger", "vss")]
 
-rows = [("bias", bias, False), ("pair", pair, False), ("logic_n", logic_n, False),
-        ("mirrors", mirrors, True), ("logic_p", logic_p, True), ("passives", passives, False)]
+rows = [("bias", bias, False), ("steering", steering, False), ("mirrors", mirrors, True),
+        ("passives", passives, False)]
 
-# Stack the rows, each with a channel of Metal3 tracks below and above it
+# Stack the rows centred on one axis, each with a channel of Metal3 tracks below and above it
+built = [(row(name, devices), well) for name, devices, well in rows]
+right = max(cell.dbbox().right for (cell, _), _ in built)
 channels = []
 y = 0.0
-right = 0.0
-for name, devices, well in rows:
-    cell, terminals = row(name, devices)
+for (cell, terminals), well in built:
     box = cell.dbbox()
+    shift = round((right - box.right) / 2, 2)
     low = min(box.bottom, min(t[2] for t in terminals) - 0.2)
     high = max(box.top, max(t[2] for t in terminals) + 0.2)
     for side in ("down", "up"):
@@ -234,9 +235,9 @@ for name, devices, well in rows:
         if side == "down":
             base = y + MARGIN + (len(nets) - 1) * TRACK
             offset = base + MARGIN - low
-            drawing.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(0, offset)))
+            drawing.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(shift, offset)))
             if well:
-                drawing.box("NWell", box.left - 0.3, offset + box.bottom - 0.1, box.right + 0.3,
+                drawing.box("NWell", shift + box.left - 0.3, offset + box.bottom - 0.1, shift + box.right + 0.3,
                             offset + high + 0.1)
             tracks = {net: offset + low - MARGIN - k * TRACK for k, net in enumerate(nets)}
         else:
@@ -245,39 +246,41 @@ for name, devices, well in rows:
         stubs = {}
         for net, x, yt, direction in terminals:
             if direction == side:
-                drawing.wire("Metal2", [(x, offset + yt), (x, tracks[net])], 0.2)
-                drawing.via("Metal2", "Metal3", x, tracks[net])
-                stubs.setdefault(net, []).append(x)
+                drawing.wire("Metal2", [(shift + x, offset + yt), (shift + x, tracks[net])], 0.2)
+                drawing.via("Metal2", "Metal3", shift + x, tracks[net])
+                stubs.setdefault(net, []).append(shift + x)
         channels.append((tracks, stubs))
-    right = max(right, box.right)
 
-# Give every net seen in more than one channel a Metal2 trunk at the right, vctrl last
+# Give every net seen in more than one channel a Metal4 trunk near its stubs, vctrl at the right edge
 seen = {}
-for tracks, _ in channels:
+for tracks, stubs in channels:
     for net in tracks:
-        seen[net] = seen.get(net, 0) + 1
-trunked = [net for net in seen if seen[net] > 1 and net != "vctrl"] + ["vctrl"]
-trunks = {net: right + 1.5 + k * TRACK for k, net in enumerate(trunked)}
+        seen.setdefault(net, []).extend(stubs[net])
+wanted = sorted((sorted(xs)[len(xs) // 2], net) for net, xs in seen.items()
+                if net != "vctrl" and (net in ("hp", "hn") or sum(net in tracks for tracks, _ in channels) > 1))
+trunks = {}
+column = -1.0
+for x, net in wanted:
+    column = max(x, column + 1.0)
+    trunks[net] = column
+trunks["vctrl"] = max(right, column) + 1.5
 for tracks, stubs in channels:
     for net, yt in tracks.items():
         xs = stubs[net] + ([trunks[net]] if net in trunks else [])
-        if net in ("hp", "hn"):
-            xs.append(LEFT)
+        xs.append(min(xs) + 0.6)
         drawing.wire("Metal3", [(min(xs), yt), (max(xs), yt)], 0.2)
         if net in trunks:
-            drawing.via("Metal2", "Metal3", trunks[net], yt)
+            drawing.via("Metal3", "Metal4", trunks[net], yt)
 ends = {}
 for net, x in trunks.items():
-    ys = [tracks[net] for tracks, _ in channels if net in tracks]
-    drawing.wire("Metal2", [(x, min(ys)), (x, max(ys))], 0.2)
+    ys = [tracks[net] for tracks, _ in channels if net in tracks] + ([0.0] if net in ("hp", "hn") else [])
+    drawing.wire("Metal4", [(x, min(ys)), (x, max(ys))], 0.2)
     ends[net] = (x, max(ys))
 
-# Label the ports, hp and hn at the left edge
+# Label the ports, hp and hn at the bottom edge and vctrl at the right
 for net in ("vdd", "vss", "en", "ib", "vctrl"):
-    drawing.label("Metal2", net, *ends[net])
-for tracks, _ in channels:
-    for net in ("hp", "hn"):
-        if net in tracks:
-            drawing.label("Metal3", net, LEFT, tracks[net])
+    drawing.label("Metal4", net, *ends[net])
+for net in ("hp", "hn"):
+    drawing.label("Metal4", net, trunks[net], 0.0)
 
 drawing.write(sys.argv[1] if len(sys.argv) > 1 else "build/layout/sscp.gds")
