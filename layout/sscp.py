@@ -6,6 +6,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from kit import Drawing, db  # noqa: E402
 
 TRACK = 0.5
+# The pair's gates and sources take a wider space to their neighbours, because a switching
+# net beside them couples straight into the pump's output charge
+GUARDED = {"hp", "hn", "sp", "sn"}
 GAP = 0.6
 MARGIN = 0.9
 
@@ -148,6 +151,17 @@ def mim(w, l, top, bottom):
     return draw
 
 
+def spread(nets):
+    """Track positions, in units of TRACK, leaving a free track beside every guarded net."""
+    places, place = [], 0
+    for k, net in enumerate(nets):
+        if k and (net in GUARDED or nets[k - 1] in GUARDED):
+            place += 1
+        places.append(place)
+        place += 1
+    return places
+
+
 def row(name, devices, gap=GAP):
     """Draw `devices` left to right in a cell of their own; returns it with its terminals."""
     cell = drawing.layout.create_cell(f"sscp_{name}")
@@ -165,7 +179,14 @@ def row(name, devices, gap=GAP):
 units = {"mb": "ib", "tp": "sp", "tn": "sn", "rp": "rp", "rn": "rn", "cs": "vcp", "dummy": "vss"}
 order = ["dummy", "rp", "tp", "tn", "mb", "rn", "mb", "mb", "cs", "mb", "rn", "mb", "tn", "tp", "rp", "dummy"]
 bias = [tap("ptap1", "vss")]
-bias += [nmos(1, 4, units[u], "vss" if u == "dummy" else "ib", "vss") for u in order]
+for k, u in enumerate(order):
+    gate = "vss" if u == "dummy" else "ib"
+
+    # Mirror the right half, so the row reads the same from either end
+    if k < len(order) // 2:
+        bias.append(nmos(1, 4, units[u], gate, "vss"))
+    else:
+        bias.append(nmos(1, 4, "vss", gate, units[u]))
 bias += [tap("ptap1", "vss")]
 
 # Steering gates and enable logic, then the switches either side of the pair and the sink mirror
@@ -179,9 +200,9 @@ steering = [tap("ptap1", "vss"),
             nmos(1, 0.13, "ma", "enb", "rp"), nmos(1, 0.13, "vdd", "en", "rp"),
             nmos(1, 0.13, "vdd", "enb", "dp"), nmos(1, 0.13, "ma", "en", "dp"),
             nmos(0.75, 0.5, "vss", "vss", "vss"), nmos(0.75, 0.5, "dp", "hp", "sp"),
-            nmos(0.75, 0.5, "dn", "hn", "sn"), nmos(0.75, 0.5, "vss", "vss", "vss"),
-            nmos(1, 0.13, "mb", "en", "dn"), nmos(1, 0.13, "vdd", "enb", "dn"),
-            nmos(1, 0.13, "vdd", "en", "rn"), nmos(1, 0.13, "mb", "enb", "rn"),
+            nmos(0.75, 0.5, "sn", "hn", "dn"), nmos(0.75, 0.5, "vss", "vss", "vss"),
+            nmos(1, 0.13, "dn", "en", "mb"), nmos(1, 0.13, "dn", "enb", "vdd"),
+            nmos(1, 0.13, "rn", "en", "vdd"), nmos(1, 0.13, "rn", "enb", "mb"),
             tap("ptap1", "vss"),
             nmos(0.5, 1, "vss", "vss", "vss"), nmos(0.5, 1, "nbm", "nbt", "vss"), nmos(0.5, 1, "nom", "nbt", "vss"),
             nmos(0.5, 1, "nom", "nbt", "vss"), nmos(0.5, 1, "nbm", "nbt", "vss"), nmos(0.5, 1, "vss", "vss", "vss"),
@@ -217,12 +238,16 @@ passives = [mim(20, 20, "vcp", "vdd"), serpentine("rhigh", 0.5, 32, 2, "pr", "vc
 rows = [("bias", bias, False), ("steering", steering, False), ("mirrors", mirrors, True),
         ("passives", passives, False)]
 
+# Track order below the rows that carry sp and sn: quiet nets either side of them, switching ones away
+settled = {"bias": ["rp", "vss", "sp", "ib", "sn", "vcp", "rn"],
+           "steering": ["rp", "ma", "dp", "vdd", "sp", "vss", "sn", "nr", "dn", "mb", "rn"]}
+
 # Stack the rows centred on one axis, each with a channel of Metal3 tracks below and above it
-built = [(row(name, devices), well) for name, devices, well in rows]
-right = max(cell.dbbox().right for (cell, _), _ in built)
+built = [(row(name, devices), well, settled.get(name, [])) for name, devices, well in rows]
+right = max(cell.dbbox().right for (cell, _), _, _ in built)
 channels = []
 y = 0.0
-for (cell, terminals), well in built:
+for (cell, terminals), well, last in built:
     box = cell.dbbox()
     shift = round((right - box.right) / 2, 2)
     low = min(box.bottom, min(t[2] for t in terminals) - 0.2)
@@ -233,16 +258,20 @@ for (cell, terminals), well in built:
             if direction == side and net not in nets:
                 nets.append(net)
         if side == "down":
-            base = y + MARGIN + (len(nets) - 1) * TRACK
+            nets = [net for net in nets if net not in last] + [net for net in last if net in nets]
+        if side == "down":
+            places = spread(nets)
+            base = y + MARGIN + (places[-1] if nets else -1) * TRACK
             offset = base + MARGIN - low
             drawing.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(shift, offset)))
             if well:
                 drawing.box("NWell", shift + box.left - 0.3, offset + box.bottom - 0.1, shift + box.right + 0.3,
                             offset + high + 0.1)
-            tracks = {net: offset + low - MARGIN - k * TRACK for k, net in enumerate(nets)}
+            tracks = {net: offset + low - MARGIN - k * TRACK for k, net in zip(places, nets)}
         else:
-            tracks = {net: offset + high + MARGIN + k * TRACK for k, net in enumerate(nets)}
-            y = offset + high + MARGIN + max(len(nets) - 1, 0) * TRACK + 0.4
+            places = spread(nets)
+            tracks = {net: offset + high + MARGIN + k * TRACK for k, net in zip(places, nets)}
+            y = offset + high + MARGIN + (places[-1] if nets else 0) * TRACK + 0.4
         stubs = {}
         for net, x, yt, direction in terminals:
             if direction == side:
@@ -259,10 +288,10 @@ for tracks, stubs in channels:
 wanted = sorted((sorted(xs)[len(xs) // 2], net) for net, xs in seen.items()
                 if net != "vctrl" and (net in ("hp", "hn") or sum(net in tracks for tracks, _ in channels) > 1))
 trunks = {}
-column = -1.0
+column, previous = -1.0, ""
 for x, net in wanted:
-    column = max(x, column + 1.0)
-    trunks[net] = column
+    column = max(x, column + (2.5 if GUARDED & {net, previous} else 1.0))
+    trunks[net], previous = column, net
 trunks["vctrl"] = max(right, column) + 1.5
 for tracks, stubs in channels:
     for net, yt in tracks.items():
