@@ -88,25 +88,6 @@ def tap(kind, net):
     return draw
 
 
-def resistor(kind, w, l, top, bottom):
-    def draw(x, y):
-        cell = drawing.pcell(kind, w=f"{w}u", l=f"{l}u", b="0")
-        box = cell.dbbox()
-        x0, y0 = x - box.left, y - box.bottom
-        drawing.place(cell, x0, y0)
-        ends = metal1(cell)
-        (left, low, right, high), (left2, low2, right2, high2) = ends[0], ends[-1]
-        xb, yb = x0 + (left + right) / 2, y0 + (low + high) / 2
-        xt, yt = x0 + (left2 + right2) / 2, y0 + (low2 + high2) / 2
-        drawing.via("Metal1", "Metal2", xb, yb)
-
-        # Bring the far end down beside the body, so the row needs no channel above
-        drawing.via("Metal1", "Metal2", xt, yt)
-        drawing.wire("Metal2", [(xt, yt), (xt + 0.9, yt)], 0.2)
-        return x + box.width() + 0.9, [(bottom, xb, yb, "down"), (top, xt + 0.9, yt, "down")]
-    return draw
-
-
 def serpentine(kind, w, l, segments, first, last, pitch=1.4):
     """One resistor of `segments` equal pieces in series, both ends at the bottom."""
     def draw(x, y):
@@ -189,7 +170,8 @@ for k, u in enumerate(order):
         bias.append(nmos(1, 4, "vss", gate, units[u]))
 bias += [tap("ptap1", "vss")]
 
-# Steering gates and enable logic, then the switches either side of the pair and the sink mirror
+# Steering gates and enable logic, the switches either side of the pair, and the sink mirror in
+# halves as ABBA between dummies
 steering = [tap("ptap1", "vss"),
             nmos(0.5, 0.13, "up_gate", "out_on", "vcp"), nmos(0.5, 0.13, "up_dump_gate", "out_off", "vcp"),
             nmos(0.5, 0.13, "down_gate", "out_on", "vcn"), nmos(0.5, 0.13, "down_gate", "out_off", "vss"),
@@ -254,12 +236,11 @@ for (cell, terminals), well, last in built:
     high = max(box.top, max(t[2] for t in terminals) + 0.2)
     for side in ("down", "up"):
         nets = []
-        for net, *_, direction in terminals:
+        for net, _, _, direction in terminals:
             if direction == side and net not in nets:
                 nets.append(net)
         if side == "down":
             nets = [net for net in nets if net not in last] + [net for net in last if net in nets]
-        if side == "down":
             places = spread(nets)
             base = y + MARGIN + (places[-1] if nets else -1) * TRACK
             offset = base + MARGIN - low
