@@ -8,7 +8,7 @@ from kit import Drawing, db  # noqa: E402
 TRACK = 0.5
 # The pair's gates and sources take a wider space to their neighbours, because a switching
 # net beside them couples straight into the pump's output charge
-GUARDED = {"hp", "hn", "sp", "sn"}
+GUARDED = {"hp", "hn", "sp", "sn", "rp", "rn"}
 GAP = 0.6
 MARGIN = 0.9
 
@@ -158,10 +158,12 @@ def row(name, devices, gap=GAP):
 
 # Bias row: 2 uA units of l=4u sharing ib, each group centred on the row, dummies at the ends
 units = {"mb": "ib", "tp": "sp", "tn": "sn", "rp": "rp", "rn": "rn", "cs": "vcp", "dummy": "vss"}
-order = ["dummy", "rp", "tp", "tn", "mb", "rn", "mb", "mb", "cs", "mb", "rn", "mb", "tn", "tp", "rp", "dummy"]
+order = ["dummy", "mb", "mb", "rp", "rn", "mb", "tp", "tn", "tn", "tp", "cs", "rn", "rp", "mb", "mb", "dummy"]
 bias = [tap("ptap1", "vss")]
 for k, u in enumerate(order):
     gate = "vss" if u == "dummy" else "ib"
+    if k and k % 4 == 0:
+        bias.append(tap("ptap1", "vss"))
 
     # Mirror the right half, so the row reads the same from either end
     if k < len(order) // 2:
