@@ -47,3 +47,22 @@ dummy's hold node adds to it through its coupling to the main one, which is why 
 moved apart (0.76 fF at 0.7 um, 0.41 fF at 1.5 um). A cross-coupled capacitance of the same size
 from the opposite input to each hold node would cancel the rest, but that changes the schematic
 and was not tried.
+
+## Loop bandwidth at the slow corner
+
+The same junction area lowers the loop's phase-detector gain enough to take the loop bandwidth
+below its 3 MHz limit at the slow corner. The model bench on commit 7d18c35 (`signoff sim`,
+2026-12-22 02:58-03:16 UTC) gave these figures with both drawn blocks in the benches.
+
+| model bench, slow corner | K_PD (V/rad) | loop bandwidth (MHz) |
+|---|---|---|
+| schematic sampler and pump (clean-clone CI run of commit aaa0f8d) | 0.584 | 3.48 |
+| extraction as the sign-off simulates it | 0.484 | 2.97 |
+| the same with each shorted device's source area and perimeter set to its drain's | 0.527 | 3.22 |
+
+The last run used a private configuration whose sampler netlist was the sign-off's own
+extraction (`signoff extract signoff/mimlock_drawn.toml sspd`) with that one edit, through the
+`extracted` key. At tt and fast the bandwidth stays within its limits on the extraction as
+simulated (3.62 and 4.25 MHz). The pump's transconductance has no room to re-centre the loop
+(5.18 and 7.57 uS at slow and fast against 5.1 to 7.7), nor has the filter's resistance, so
+the row stays open with the tool's share of the loss named.
