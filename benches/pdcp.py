@@ -25,7 +25,8 @@ MAX_STEP = decks.steps(STEPS)
 
 # Reference period in the ramp run: 4 degrees of VCO phase later at every sample.
 RAMP_DEG = 4.0
-RAMP_SPAN_DEG = 46.0
+# The drawn sampler holds about 0.39 V of difference at its peak at slow, so the sweep reaches +/-0.3 V only beyond 50 degrees.
+RAMP_SPAN_DEG = 60.0
 # The sweep can be split into parts run side by side, each with its own lead periods. The first point of
 # a part that starts near the zero read its held difference 8 mV off the whole sweep's after two lead
 # periods and 1 mV off after three (hand runs at tt), so each part leads by four. One part costs the
