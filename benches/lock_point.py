@@ -92,16 +92,17 @@ def top_lines(instances):
     return "\n".join(chosen + loads) + "\n"
 
 
-def reference(vdd, start, shift=0.0, after=0, edges=15):
-    """Reference with 80 ps edges, the first rising edge centred on `start`; from edge `after` on, every edge moved by `shift`.
+def reference(vdd, start, shift=0.0, after=0, edges=15, period=T_REF):
+    """Reference with 80 ps edges and `period`, the first rising edge centred on `start`; from edge `after` on, every
+    edge moved by `shift`.
 
     A piecewise-linear source, so that two runs with different steps are the same deck up to the step.
     """
     points = [(0.0, 0.0)]
     for index in range(edges):
         moved = shift if index >= after else 0.0
-        rise = start + index * T_REF + moved
-        fall = rise + T_REF / 2
+        rise = start + index * period + moved
+        fall = rise + period / 2
         points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
     return "pwl(" + " ".join(f"{time:.6e} {level:.4g}" for time, level in points) + ")"
 

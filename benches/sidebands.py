@@ -1,0 +1,96 @@
+"""Reference sidebands from a tank's crossings and vctrl"""
+
+import numpy as np
+
+from measure import MeasureError
+
+# Points a reference period on the even grid that vctrl is read on
+GRID = 400
+LEAST_PERIODS = 2
+
+
+def _window(time, periods_of, frequency, least=LEAST_PERIODS):
+    time = np.asarray(time, dtype=float)
+    if not frequency > 0:
+        raise MeasureError(f"the tone's frequency must be positive, not {frequency}")
+    if time.ndim != 1 or len(time) < 4 or not np.all(np.isfinite(time)):
+        raise MeasureError(f"{periods_of}: needs at least four finite instants")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{periods_of}: time does not increase")
+    periods = np.ptp(time) * frequency
+    if periods < least * (1 - 1e-6):
+        raise MeasureError(f"{periods_of}: {periods:.2f} periods of {frequency / 1e6:.1f} MHz, fewer than {least}")
+    return time
+
+
+def _fit(time, value, frequency, order):
+    """Least-squares fit of a polynomial of `order` in time and one tone; returns the tone's phasor A, so that the
+    tone is Re(A exp(j 2 pi f t)) on the run's own time base."""
+    middle, half = (time[0] + time[-1]) / 2, np.ptp(time) / 2
+    scaled = (time - middle) / half
+    angle = 2 * np.pi * frequency * time
+    columns = [scaled ** power for power in range(order + 1)] + [np.cos(angle), np.sin(angle)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), value, rcond=None)
+    return complex(solution[-2], -solution[-1])
+
+
+def ripple_phasor(time, value, frequency, order=2):
+    """Phasor of a waveform's fundamental at `frequency`, a polynomial trend of `order` removed.
+
+    The waveform is read on an even grid over the whole periods that the run holds, so that the solver's uneven
+    steps weigh nothing.
+    """
+    time = _window(time, "the ripple", frequency)
+    value = np.asarray(value, dtype=float)
+    if value.shape != time.shape or not np.all(np.isfinite(value)):
+        raise MeasureError("the ripple's values do not match its instants, or one is not a number")
+    periods = int(np.ptp(time) * frequency * (1 + 1e-9))
+    grid = time[0] + np.arange(periods * GRID + 1) / (GRID * frequency)
+    return _fit(grid, np.interp(grid, time, value), frequency, order)
+
+
+def crossing_phasor(edges, frequency, order=3):
+    """Phasor of an oscillator's phase deviation at `frequency`, in radians, from its same-direction crossings.
+
+    The free-running phase is a polynomial of `order` in time, fitted with the tone. A crossing that comes early
+    counts as phase ahead, so a higher frequency reads as a rising phase.
+    """
+    edges = _window(edges, "the crossings", frequency)
+    count = np.arange(len(edges), dtype=float)
+    middle, half = (edges[0] + edges[-1]) / 2, np.ptp(edges) / 2
+    scaled = (edges - middle) / half
+    angle = 2 * np.pi * frequency * edges
+    # Fit the cycle count against time, so that the tone comes out in cycles and then radians
+    columns = [scaled ** power for power in range(order + 1)] + [np.cos(angle), np.sin(angle)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), count, rcond=None)
+    return 2 * np.pi * complex(solution[-2], -solution[-1])
+
+
+def ripple_phase(ripple, gain, frequency):
+    """Phase deviation phasor that a vctrl ripple phasor gives through gain (Hz/V): 2 pi K times its integral."""
+    if not gain > 0:
+        raise MeasureError(f"the oscillator's gain must be positive, not {gain}")
+    return gain * ripple / (1j * frequency)
+
+
+def sideband_dbc(deviation):
+    """Each sideband of a small phase modulation of peak `deviation` (rad), in dBc."""
+    if not deviation > 0:
+        raise MeasureError(f"a phase deviation of {deviation} rad has no sideband in dBc")
+    return 20 * np.log10(deviation / 2)
+
+
+def spur_terms(edges, time, vctrl, gain, frequency):
+    """The reference spur's two terms and their sum from one run.
+
+    The ripple term is vctrl's fundamental through the oscillator's gain. The kickback term is what is left of the
+    tank's own phase deviation once the ripple's share is taken off. The two sidebands add as magnitudes.
+    """
+    ripple = ripple_phasor(time, vctrl, frequency)
+    total = crossing_phasor(edges, frequency)
+    explained = ripple_phase(ripple, gain, frequency)
+    kick = total - explained
+    phi_ripple, phi_kick = abs(explained), abs(kick)
+    return {"ripple_v": abs(ripple), "phi_ripple": phi_ripple, "phi_kick": phi_kick, "phi_total": abs(total),
+            "ripple_dbc": sideband_dbc(phi_ripple), "kick_dbc": sideband_dbc(phi_kick),
+            "spur_dbc": sideband_dbc(phi_ripple + phi_kick), "coherent_dbc": sideband_dbc(abs(total))}

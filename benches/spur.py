@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+"""Reference spur at the lock point"""
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import decks  # noqa: E402
+import lock_point  # noqa: E402
+import loop  # noqa: E402
+import measure  # noqa: E402
+import sidebands  # noqa: E402
+import spice  # noqa: E402
+
+STEPS = 50
+N = round(decks.F_VCO / decks.F_REF)
+# The divider chain behind div2cml and the helper loop's pump are left out, their nets held low. div2cml and c2c stay,
+# disabled, as cmlbuf C's load, as in the loop bench's oscillator runs.
+DROPPED = ("xdiv", "xdiv4", "xpfd", "xfll")
+HELD_NETS = ("div_pfd", "clk_wd", "cnt", "up", "dn", "near")
+LEFT_OUT = tuple(f"xtop.{name}." for name in DROPPED) + ("xtop.xdiv",)
+# The run with the pump off reads the delay from the reference to smp at its first edge and the running frequency over
+# its last reference period, after vbn is let go
+FIRST_EDGE = 4e-9
+PROBE_RUN = 20e-9
+# Pumped from the first edge; read over whole reference periods once the pump's first pulses and vbn's release are over
+PREFIX = 3
+CYCLES = 4
+PROBES = ["tankp", "tankn", "vctrl", "smp", "xsspd.holdp", "xsspd.holdn", "hp", "hn", "vddvco"]
+
+
+def spur_level():
+    """The top level without the divider chain and the helper loop's pump, their outputs held low."""
+    return lock_point.oscillator_level({net: 0.0 for net in HELD_NETS}, DROPPED)
+
+
+def spur_deck(vdd, point, state, shunts, kick, source, control, enables=None):
+    state = {node: value for node, value in state.items() if not node.startswith(LEFT_OUT)}
+    shunts = [node for node in shunts if not node.startswith(LEFT_OUT) and node[len("xtop."):] not in HELD_NETS]
+    save = " ".join(f"v(xtop.{name})" for name in PROBES)
+    return lock_point.top_deck(vdd, *point, "reference spur", state, kick, shunts, source, control, enables, save, spur_level(),
+                               loop.hold_line(state))
+
+
+def transient(folder, name, vdd, point, state, shunts, kick, source, stop, step, enables=None):
+    control = f"tran {step:.4e} {stop:.6e} 0 {step:.4e}\nwrdata {name}.dat " + " ".join(f"v(xtop.{probe})" for probe in PROBES)
+    loop.run(folder, name, spur_deck(vdd, point, state, shunts, kick, source, control, enables))
+    time, wave = measure.read_wrdata(folder / f"{name}.dat", PROBES)
+    wave["tank"] = wave["tankp"] - wave["tankn"]
+    wave["hold"] = wave["xsspd.holdp"] - wave["xsspd.holdn"]
+    return time, wave
+
+
+def lock_reference(folder, vdd, point, state, shunts, kick, step):
+    """Reference period and first edge that put the sampling instants on the tank's falling crossings.
+
+    The period is 30 periods of the oscillator as it runs with the pump off and the reference sampling, over the last
+    reference period of that run, and the first sampling instant lands on its hold capacitors' falling crossing.
+    """
+    edges = int((PROBE_RUN - FIRST_EDGE) / lock_point.T_REF) + 1
+    time, wave = transient(folder, "probe", vdd, point, state, shunts, kick, lock_point.reference(vdd, FIRST_EDGE, edges=edges),
+                           PROBE_RUN, step, {"en_ss": "0"})
+    delay = measure.crossings(time, wave["smp"], vdd / 2, +1)[0] - FIRST_EDGE
+    falling = measure.crossings(time, wave["tank"], 0.0, -1)
+    running = measure.frequency(falling[falling > PROBE_RUN - lock_point.T_REF])
+    held = measure.crossings(time, wave["hold"], 0.0, -1)
+    crossing = held[np.argmin(np.abs(held - FIRST_EDGE - delay))]
+    print(f"spur: pump off, the oscillator runs at {running / 1e9:.5f} GHz over the last reference period; "
+          f"reference to smp {delay * 1e12:.1f} ps", flush=True)
+    return N / running, crossing - delay
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", decks.ROOT / "build" / "spur"))
+    vdd = decks.corner_vdd()
+    step = decks.steps(decks.steps_asked(STEPS))
+    still = "--still" in sys.argv
+
+    # codes as the sequencer picks them, vctrl at 6 GHz and K_VCO there
+    picked, tune, gain, _ = lock_point.lock_tuning(folder / "codes", vdd, lambda text: print(text, flush=True), "spur")
+    point = (picked.band, picked.tail)
+
+    # start near the running state, then the reference at the running frequency over 30
+    state, shunts, _, _, kick, _, _ = loop.slow_state(folder, vdd, point, tune, gain)
+    period, start = lock_reference(folder / "probe", vdd, point, state, shunts, kick, step)
+
+    # The floor run holds the reference low, so nothing samples and the residual tone is the solver's own
+    stop = start + (PREFIX + CYCLES) * period + 0.2e-9
+    source = "0" if still else lock_point.reference(vdd, start, edges=PREFIX + CYCLES + 2, period=period)
+    time, wave = transient(folder / "spur", "spur", vdd, point, state, shunts, kick, source, stop, step)
+
+    # terms over whole reference periods after the prefix
+    window = (start + PREFIX * period, start + (PREFIX + CYCLES) * period)
+    inside = (time >= window[0]) & (time <= window[1])
+    falling = measure.crossings(time, wave["tank"], 0.0, -1)
+    falling = falling[(falling >= window[0]) & (falling <= window[1])]
+    terms = sidebands.spur_terms(falling, time[inside], wave["vctrl"][inside], gain, 1 / period)
+    if not still:
+        sampling = measure.crossings(time, wave["smp"], vdd / 2, +1)
+        sampling = sampling[(sampling >= window[0] - period / 2) & (sampling <= window[1])]
+        errors = measure.checked_errors(measure.sampling_errors(time, wave["hold"], sampling, period, period / N), period / N)
+        print(f"spur: sampling errors over the window {', '.join(f'{error * 1e12:+.2f}' for error in errors)} ps", flush=True)
+
+    print(f"lock_code = {picked.band}")
+    print(f"tail_code = {picked.tail}")
+    print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
+    print(f"f_ref_mhz = {1e-6 / period:.4f}")
+    print(f"vctrl_v = {np.mean(wave['vctrl'][inside]):.4f}")
+    print(f"vctrl_ripple_uv = {terms['ripple_v'] * 1e6:.2f}")
+    print(f"spur_ripple_dbc = {terms['ripple_dbc']:.2f}")
+    print(f"spur_kick_dbc = {terms['kick_dbc']:.2f}")
+    print(f"spur_coherent_dbc = {terms['coherent_dbc']:.2f}")
+    print(f"{'floor_dbc' if still else 'ref_spur_dbc'} = {terms['spur_dbc']:.2f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, spice.SpiceError, KeyError) as error:
+        sys.exit(f"spur: {error}")
