@@ -9,7 +9,7 @@ GRID = 400
 LEAST_PERIODS = 2
 
 
-def _window(time, periods_of, frequency, least=LEAST_PERIODS):
+def _window(time, periods_of, frequency, least=LEAST_PERIODS - 0.05):
     time = np.asarray(time, dtype=float)
     if not frequency > 0:
         raise MeasureError(f"the tone's frequency must be positive, not {frequency}")
@@ -34,18 +34,21 @@ def _fit(time, value, frequency, order):
     return complex(solution[-2], -solution[-1])
 
 
-def ripple_phasor(time, value, frequency, order=2):
-    """Phasor of a waveform's fundamental at `frequency`, a polynomial trend of `order` removed.
+def ripple_phasor(time, value, frequency, start, periods, order=2):
+    """Phasor of a waveform's fundamental at `frequency` over whole `periods` from `start`, a polynomial trend of
+    `order` removed.
 
-    The waveform is read on an even grid over the whole periods that the run holds, so that the solver's uneven
-    steps weigh nothing.
+    The waveform is read on an even grid, so that the solver's uneven steps weigh nothing.
     """
     time = _window(time, "the ripple", frequency)
     value = np.asarray(value, dtype=float)
     if value.shape != time.shape or not np.all(np.isfinite(value)):
         raise MeasureError("the ripple's values do not match its instants, or one is not a number")
-    periods = int(np.ptp(time) * frequency * (1 + 1e-9))
-    grid = time[0] + np.arange(periods * GRID + 1) / (GRID * frequency)
+    if int(periods) != periods or periods < LEAST_PERIODS:
+        raise MeasureError(f"the ripple is read over {periods} periods, not a whole number of {LEAST_PERIODS} or more")
+    grid = start + np.arange(int(periods) * GRID + 1) / (GRID * frequency)
+    if grid[0] < time[0] or grid[-1] > time[-1]:
+        raise MeasureError(f"the run ends before {periods} periods from {start * 1e9:.3f} ns")
     return _fit(grid, np.interp(grid, time, value), frequency, order)
 
 
@@ -80,14 +83,16 @@ def sideband_dbc(deviation):
     return 20 * np.log10(deviation / 2)
 
 
-def spur_terms(edges, time, vctrl, gain, frequency):
-    """The reference spur's two terms and their sum from one run.
+def spur_terms(edges, time, vctrl, gain, frequency, start, periods):
+    """The reference spur's two terms and their sum over whole `periods` of the run from `start`.
 
     The ripple term is vctrl's fundamental through the oscillator's gain. The kickback term is what is left of the
     tank's own phase deviation once the ripple's share is taken off. The two sidebands add as magnitudes.
     """
-    ripple = ripple_phasor(time, vctrl, frequency)
-    total = crossing_phasor(edges, frequency)
+    stop = start + periods / frequency
+    edges = np.asarray(edges, dtype=float)
+    ripple = ripple_phasor(time, vctrl, frequency, start, periods)
+    total = crossing_phasor(edges[(edges >= start) & (edges <= stop)], frequency)
     explained = ripple_phase(ripple, gain, frequency)
     kick = total - explained
     phi_ripple, phi_kick = abs(explained), abs(kick)

@@ -27,8 +27,8 @@ LEFT_OUT = tuple(f"xtop.{name}." for name in DROPPED) + ("xtop.xdiv",)
 FIRST_EDGE = 4e-9
 PROBE_RUN = 20e-9
 # Pumped from the first edge; read over whole reference periods once the pump's first pulses and vbn's release are over
-PREFIX = 3
-CYCLES = 4
+PREFIX = 2
+CYCLES = 3
 PROBES = ["tankp", "tankn", "vctrl", "smp", "xsspd.holdp", "xsspd.holdn", "hp", "hn", "vddvco"]
 
 
@@ -96,8 +96,7 @@ def main():
     window = (start + PREFIX * period, start + (PREFIX + CYCLES) * period)
     inside = (time >= window[0]) & (time <= window[1])
     falling = measure.crossings(time, wave["tank"], 0.0, -1)
-    falling = falling[(falling >= window[0]) & (falling <= window[1])]
-    terms = sidebands.spur_terms(falling, time[inside], wave["vctrl"][inside], gain, 1 / period)
+    terms = sidebands.spur_terms(falling, time, wave["vctrl"], gain, 1 / period, window[0], CYCLES)
     if not still:
         sampling = measure.crossings(time, wave["smp"], vdd / 2, +1)
         sampling = sampling[(sampling >= window[0] - period / 2) & (sampling <= window[1])]

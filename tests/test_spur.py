@@ -66,7 +66,7 @@ def test_ripple_amplitude_with_a_ramp_on_uneven_steps():
     print("2 mV ripple on a 5 mV/ns ramp, uneven steps")
     time = uneven_time()
     value = 0.5 + 5e6 * time + 0.002 * np.cos(2 * np.pi * F_REF * time + 0.7) + 0.0005 * np.cos(4 * np.pi * F_REF * time)
-    phasor = sidebands.ripple_phasor(time, value, F_REF)
+    phasor = sidebands.ripple_phasor(time, value, F_REF, 0.0, 6)
     assert abs(phasor) == pytest.approx(0.002, rel=1e-3)
     assert np.angle(phasor) == pytest.approx(0.7, abs=1e-3)
 
@@ -78,13 +78,13 @@ def test_ripple_explains_the_phase_it_causes():
     vctrl = 0.5 + ripple * np.cos(2 * np.pi * F_REF * time)
     # phase is 2 pi K times the integral of the ripple
     phase = lambda t: GAIN * ripple / F_REF * np.sin(2 * np.pi * F_REF * t)
-    terms = sidebands.spur_terms(crossings(phase), time, vctrl, GAIN, F_REF)
+    terms = sidebands.spur_terms(crossings(phase), time, vctrl, GAIN, F_REF, 0.0, 6)
     assert terms["phi_ripple"] == pytest.approx(GAIN * ripple / F_REF, rel=1e-3)
     assert terms["ripple_dbc"] == pytest.approx(20 * np.log10(GAIN * ripple / F_REF / 2), abs=0.01)
     assert terms["phi_kick"] < 1e-3 * terms["phi_ripple"]
     # a ripple read with the wrong sign would double the residual instead
     wrong = sidebands.crossing_phasor(crossings(phase), F_REF) + sidebands.ripple_phase(
-        sidebands.ripple_phasor(time, vctrl, F_REF), GAIN, F_REF)
+        sidebands.ripple_phasor(time, vctrl, F_REF, 0.0, 6), GAIN, F_REF)
     assert abs(wrong) == pytest.approx(2 * terms["phi_ripple"], rel=1e-3)
 
 
@@ -95,7 +95,7 @@ def test_two_sidebands_add_as_magnitudes():
     vctrl = 0.5 + ripple * np.cos(2 * np.pi * F_REF * time)
     phi_r = GAIN * ripple / F_REF
     phase = lambda t: phi_r * np.sin(2 * np.pi * F_REF * t) + 0.002 * np.cos(2 * np.pi * F_REF * t)
-    terms = sidebands.spur_terms(crossings(phase), time, vctrl, GAIN, F_REF)
+    terms = sidebands.spur_terms(crossings(phase), time, vctrl, GAIN, F_REF, 0.0, 6)
     assert terms["phi_kick"] == pytest.approx(0.002, rel=2e-3)
     assert terms["spur_dbc"] == pytest.approx(20 * np.log10((phi_r + 0.002) / 2), abs=0.02)
     assert terms["spur_dbc"] > max(terms["ripple_dbc"], terms["kick_dbc"]) + 1
@@ -111,13 +111,17 @@ def test_short_or_garbled_input_fails():
         sidebands.crossing_phasor([], F_REF)
     time = uneven_time()
     with pytest.raises(measure.MeasureError):
-        sidebands.ripple_phasor(time[::-1], np.zeros_like(time), F_REF)
+        sidebands.ripple_phasor(time[::-1], np.zeros_like(time), F_REF, 0.0, 6)
+    with pytest.raises(measure.MeasureError):
+        sidebands.ripple_phasor(time, np.zeros_like(time), F_REF, 1e-9, 6)
+    with pytest.raises(measure.MeasureError):
+        sidebands.ripple_phasor(time, np.zeros_like(time), F_REF, 0.0, 2.5)
     garbled = np.zeros_like(time)
     garbled[100] = np.nan
     with pytest.raises(measure.MeasureError):
-        sidebands.ripple_phasor(time, garbled, F_REF)
+        sidebands.ripple_phasor(time, garbled, F_REF, 0.0, 6)
     with pytest.raises(measure.MeasureError):
-        sidebands.ripple_phasor(time, np.zeros(10), F_REF)
+        sidebands.ripple_phasor(time, np.zeros(10), F_REF, 0.0, 6)
     with pytest.raises(measure.MeasureError):
         sidebands.ripple_phase(0.001, -GAIN, F_REF)
     with pytest.raises(measure.MeasureError):

@@ -15,6 +15,7 @@ prints. The runs below were made by hand with `signoff sim` at the typical corne
 | vco detector threshold deck | 6 | 20 | 2 mV in the threshold |
 | model noise budget (kicked and stepped oscillator runs) | 30 | 36 | 0.0026 ps in the jitter |
 | code choice (oscillator runs of the top level in the loop and settling benches) | 32 | 40 | 5.4 MHz, a tenth of a count |
+| spur (pump-off run and pumped run of the oscillator, sampler and pump) | 50 | 100 | 0.34 dB in the spur |
 | divider (steps of its own clock, slow, 7 GHz) | 15 | 40, 25 and 20 | 0.0002 in the ratio, 0.1 % in the mid-level and slack figures |
 
 ## Loop bench
