@@ -3,6 +3,7 @@
 
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -33,22 +34,27 @@ PROBES = ["tankp", "tankn", "vctrl", "smp", "xsspd.holdp", "xsspd.holdn", "hp", 
 
 
 def spur_level():
-    """The top level without the divider chain and the helper loop's pump, their outputs held low."""
-    return lock_point.oscillator_level({net: 0.0 for net in HELD_NETS}, DROPPED)
+    """The top level without the divider chain and the helper loop's pump, their outputs held low, and a 0 V source
+    in the pump's output that reads its current into vctrl."""
+    text = lock_point.oscillator_level({net: 0.0 for net in HELD_NETS}, DROPPED)
+    found = re.search(r"(?m)^(xsscp(?:\s+\S+){6}\s+)vctrl(\s+sscp)\s*$", text)
+    if not found:
+        raise measure.MeasureError("the top level's pump xsscp does not drive vctrl as its seventh port")
+    return text.replace(found.group(0), f"{found.group(1)}pump_out{found.group(2)}\nvpump pump_out vctrl 0")
 
 
 def spur_deck(vdd, point, state, shunts, kick, source, control, enables=None):
     state = {node: value for node, value in state.items() if not node.startswith(LEFT_OUT)}
     shunts = [node for node in shunts if not node.startswith(LEFT_OUT) and node[len("xtop."):] not in HELD_NETS]
-    save = " ".join(f"v(xtop.{name})" for name in PROBES)
+    save = " ".join(f"v(xtop.{name})" for name in PROBES) + " v.xtop.vpump#branch"
     return lock_point.top_deck(vdd, *point, "reference spur", state, kick, shunts, source, control, enables, save, spur_level(),
                                loop.hold_line(state))
 
 
 def transient(folder, name, vdd, point, state, shunts, kick, source, stop, step, enables=None):
     control = f"tran {step:.4e} {stop:.6e} 0 {step:.4e}\nwrdata {name}.dat " + " ".join(f"v(xtop.{probe})" for probe in PROBES)
-    loop.run(folder, name, spur_deck(vdd, point, state, shunts, kick, source, control, enables))
-    time, wave = measure.read_wrdata(folder / f"{name}.dat", PROBES)
+    loop.run(folder, name, spur_deck(vdd, point, state, shunts, kick, source, control + " v.xtop.vpump#branch", enables))
+    time, wave = measure.read_wrdata(folder / f"{name}.dat", PROBES + ["pump"])
     wave["tank"] = wave["tankp"] - wave["tankn"]
     wave["hold"] = wave["xsspd.holdp"] - wave["xsspd.holdn"]
     return time, wave
@@ -97,6 +103,7 @@ def main():
     inside = (time >= window[0]) & (time <= window[1])
     falling = measure.crossings(time, wave["tank"], 0.0, -1)
     terms = sidebands.spur_terms(falling, time, wave["vctrl"], gain, 1 / period, window[0], CYCLES)
+    charge = np.trapezoid(wave["pump"][inside], time[inside]) / CYCLES
     if not still:
         sampling = measure.crossings(time, wave["smp"], vdd / 2, +1)
         sampling = sampling[(sampling >= window[0] - period / 2) & (sampling <= window[1])]
@@ -108,6 +115,7 @@ def main():
     print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
     print(f"f_ref_mhz = {1e-6 / period:.4f}")
     print(f"vctrl_v = {np.mean(wave['vctrl'][inside]):.4f}")
+    print(f"pump_charge_fc = {charge * 1e15:.3f}")
     print(f"vctrl_ripple_uv = {terms['ripple_v'] * 1e6:.2f}")
     print(f"spur_ripple_dbc = {terms['ripple_dbc']:.2f}")
     print(f"spur_kick_dbc = {terms['kick_dbc']:.2f}")
