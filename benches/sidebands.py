@@ -83,16 +83,49 @@ def sideband_dbc(deviation):
     return 20 * np.log10(deviation / 2)
 
 
-def spur_terms(edges, time, vctrl, gain, frequency, start, periods):
-    """The reference spur's two terms and their sum over whole `periods` of the run from `start`.
-
-    The ripple term is vctrl's fundamental through the oscillator's gain. The kickback term is what is left of the
-    tank's own phase deviation once the ripple's share is taken off. The two sidebands add as magnitudes.
-    """
+def run_phasors(edges, time, vctrl, frequency, start, periods):
+    """vctrl's ripple phasor and the tank's phase phasor over whole `periods` of one run from `start`."""
     stop = start + periods / frequency
     edges = np.asarray(edges, dtype=float)
     ripple = ripple_phasor(time, vctrl, frequency, start, periods)
     total = crossing_phasor(edges[(edges >= start) & (edges <= stop)], frequency)
+    return ripple, total
+
+
+def zero_charge(errors, charges, ripples, totals, floor):
+    """Phasors at the phase where the pump's net charge per period is zero, from two runs at different phases.
+
+    errors are the runs' mean sampling errors (s), charges their net charges per period into vctrl (C). A later
+    sampling edge must give less charge, which pulls the oscillator back: a slope under `floor` (C/s) is a dead
+    pump, one of the other sign an inverted pump. The zero may lie outside the two runs by at most their spacing.
+    """
+    if len(errors) != 2 or len(charges) != 2 or len(ripples) != 2 or len(totals) != 2:
+        raise MeasureError("needs exactly two runs, each with an error, a charge and two phasors")
+    values = [*errors, *charges, *ripples, *totals]
+    if not all(np.isfinite(value) for value in values):
+        raise MeasureError("an error, a charge or a phasor is not a number")
+    spacing = errors[1] - errors[0]
+    if spacing == 0:
+        raise MeasureError("the two runs sample at the same phase")
+    slope = (charges[1] - charges[0]) / spacing
+    if abs(slope) < floor:
+        raise MeasureError(f"the charge barely moves with the phase ({slope:.3g} C/s against {floor:.3g}): a dead pump")
+    if slope > 0:
+        raise MeasureError(f"a later sampling edge gives more charge ({slope:.3g} C/s): an inverted pump")
+    zero = errors[0] - charges[0] / slope
+    if not min(errors) - abs(spacing) <= zero <= max(errors) + abs(spacing):
+        raise MeasureError(f"the charge's zero at {zero * 1e12:.2f} ps lies too far outside the runs at "
+                           f"{errors[0] * 1e12:.2f} and {errors[1] * 1e12:.2f} ps")
+    share = (zero - errors[0]) / spacing
+    return zero, ripples[0] + share * (ripples[1] - ripples[0]), totals[0] + share * (totals[1] - totals[0])
+
+
+def spur_terms(ripple, total, gain, frequency):
+    """The reference spur's two terms and their sum from vctrl's ripple phasor and the tank's phase phasor.
+
+    The ripple term is vctrl's fundamental through the oscillator's gain. The kickback term is what is left of the
+    tank's own phase deviation once the ripple's share is taken off. The two sidebands add as magnitudes.
+    """
     explained = ripple_phase(ripple, gain, frequency)
     kick = total - explained
     phi_ripple, phi_kick = abs(explained), abs(kick)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Reference spur at the lock point"""
 
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -30,6 +31,11 @@ PROBE_RUN = 20e-9
 # Pumped from the first edge; read over whole reference periods once the pump's first pulses and vbn's release are over
 PREFIX = 2
 CYCLES = 3
+# The second run samples SHIFT later than the first, so that the two lie about the pump's zero of net charge, which
+# sits several picoseconds after the hold capacitors' crossing. A slope under CHARGE_FLOOR, a tenth of the charge that
+# K_PD and Gm give over half a period, is a dead pump.
+SHIFT = 10e-12
+CHARGE_FLOOR = 4e-5
 PROBES = ["tankp", "tankn", "vctrl", "smp", "xsspd.holdp", "xsspd.holdn", "hp", "hn", "vddvco"]
 
 
@@ -64,7 +70,8 @@ def lock_reference(folder, vdd, point, state, shunts, kick, step):
     """Reference period and first edge that put the sampling instants on the tank's falling crossings.
 
     The period is 30 periods of the oscillator as it runs with the pump off and the reference sampling, over the last
-    reference period of that run, and the first sampling instant lands on its hold capacitors' falling crossing.
+    reference period of that run. The first sampling instant of the read window lands on the hold capacitors'
+    falling crossing, because the frequency before vbn's release differs from the later one by about a megahertz.
     """
     edges = int((PROBE_RUN - FIRST_EDGE) / lock_point.T_REF) + 1
     time, wave = transient(folder, "probe", vdd, point, state, shunts, kick, lock_point.reference(vdd, FIRST_EDGE, edges=edges),
@@ -72,11 +79,34 @@ def lock_reference(folder, vdd, point, state, shunts, kick, step):
     delay = measure.crossings(time, wave["smp"], vdd / 2, +1)[0] - FIRST_EDGE
     falling = measure.crossings(time, wave["tank"], 0.0, -1)
     running = measure.frequency(falling[falling > PROBE_RUN - lock_point.T_REF])
+    period = N / running
     held = measure.crossings(time, wave["hold"], 0.0, -1)
-    crossing = held[np.argmin(np.abs(held - FIRST_EDGE - delay))]
+    crossing = held[np.argmin(np.abs(held - FIRST_EDGE - delay - PREFIX * period))]
     print(f"spur: pump off, the oscillator runs at {running / 1e9:.5f} GHz over the last reference period; "
           f"reference to smp {delay * 1e12:.1f} ps", flush=True)
-    return N / running, crossing - delay
+    return period, crossing - delay - PREFIX * period
+
+
+def pumped(folder, vdd, point, state, shunts, kick, step, period, start, shift, still=False):
+    """One run pumped from the first edge, every edge moved by `shift`: its phasors, mean sampling error and net
+    charge per period over the read window. The floor run holds the reference low, so nothing samples."""
+    stop = start + shift + (PREFIX + CYCLES) * period + 0.2e-9
+    source = "0" if still else lock_point.reference(vdd, start + shift, edges=PREFIX + CYCLES + 2, period=period)
+    time, wave = transient(folder, "spur", vdd, point, state, shunts, kick, source, stop, step)
+    window = start + shift + PREFIX * period
+    falling = measure.crossings(time, wave["tank"], 0.0, -1)
+    ripple, total = sidebands.run_phasors(falling, time, wave["vctrl"], 1 / period, window, CYCLES)
+    inside = (time >= window) & (time <= window + CYCLES * period)
+    found = {"ripple": ripple, "total": total, "charge": np.trapezoid(wave["pump"][inside], time[inside]) / CYCLES,
+             "vctrl": float(np.mean(wave["vctrl"][inside]))}
+    if not still:
+        sampling = measure.crossings(time, wave["smp"], vdd / 2, +1)
+        sampling = sampling[(sampling >= window - period / 2) & (sampling < window + CYCLES * period - period / 2)]
+        errors = measure.checked_errors(measure.sampling_errors(time, wave["hold"], sampling, period, period / N), period / N)
+        found["error"] = float(np.mean(errors))
+        print(f"spur: reference moved {shift * 1e12:+.1f} ps: sampling errors {', '.join(f'{e * 1e12:+.2f}' for e in errors)} ps, "
+              f"net charge {found['charge'] * 1e15:+.3f} fC a period", flush=True)
+    return found
 
 
 def main():
@@ -92,35 +122,43 @@ def main():
     # start near the running state, then the reference at the running frequency over 30
     state, shunts, _, _, kick, _, _ = loop.slow_state(folder, vdd, point, tune, gain)
     period, start = lock_reference(folder / "probe", vdd, point, state, shunts, kick, step)
+    args = (vdd, point, state, shunts, kick, step, period, start)
 
-    # The floor run holds the reference low, so nothing samples and the residual tone is the solver's own
-    stop = start + (PREFIX + CYCLES) * period + 0.2e-9
-    source = "0" if still else lock_point.reference(vdd, start, edges=PREFIX + CYCLES + 2, period=period)
-    time, wave = transient(folder / "spur", "spur", vdd, point, state, shunts, kick, source, stop, step)
+    if still:
+        floor = pumped(folder / "still", *args, 0.0, still=True)
+        terms = sidebands.spur_terms(floor["ripple"], floor["total"], gain, 1 / period)
+        print(f"floor_dbc = {sidebands.sideband_dbc(terms['phi_total']):.2f}")
+        print(f"cpu_s = {spice.cpu_seconds():.1f}")
+        return
 
-    # terms over whole reference periods after the prefix
-    window = (start + PREFIX * period, start + (PREFIX + CYCLES) * period)
-    inside = (time >= window[0]) & (time <= window[1])
-    falling = measure.crossings(time, wave["tank"], 0.0, -1)
-    terms = sidebands.spur_terms(falling, time, wave["vctrl"], gain, 1 / period, window[0], CYCLES)
-    charge = np.trapezoid(wave["pump"][inside], time[inside]) / CYCLES
-    if not still:
-        sampling = measure.crossings(time, wave["smp"], vdd / 2, +1)
-        sampling = sampling[(sampling >= window[0] - period / 2) & (sampling <= window[1])]
-        errors = measure.checked_errors(measure.sampling_errors(time, wave["hold"], sampling, period, period / N), period / N)
-        print(f"spur: sampling errors over the window {', '.join(f'{error * 1e12:+.2f}' for error in errors)} ps", flush=True)
+    # Two runs side by side, at the hold crossing and SHIFT later, taken to the phase of zero net charge. In lock the
+    # loop settles there, several picoseconds past the crossing because of the sampler's and pump's charge
+    # injection, and the pumped runs are too short to get there themselves.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=lock_point.worker_count(2)) as pool:
+        runs = list(pool.map(lambda shift: pumped(folder / f"spur{round(shift * 1e12)}", *args, shift), (0.0, SHIFT)))
+    zero, ripple, total = sidebands.zero_charge([run["error"] for run in runs], [run["charge"] for run in runs],
+                                                [run["ripple"] for run in runs], [run["total"] for run in runs], CHARGE_FLOOR)
+    # The ripple term takes vctrl's ripple at the varactors unfiltered. The tuning path's pole, 50 MHz or more, cuts it
+    # at the reference frequency, so the ripple term reads high and the kickback term, the remainder, takes the
+    # difference with its phase.
+    terms = sidebands.spur_terms(ripple, total, gain, 1 / period)
+    for run in runs:
+        alone = sidebands.spur_terms(run["ripple"], run["total"], gain, 1 / period)
+        print(f"spur: at {run['error'] * 1e12:+.2f} ps the spur reads {alone['spur_dbc']:.2f} dBc "
+              f"(ripple {alone['ripple_dbc']:.2f}, kickback {alone['kick_dbc']:.2f})", flush=True)
 
     print(f"lock_code = {picked.band}")
     print(f"tail_code = {picked.tail}")
     print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
     print(f"f_ref_mhz = {1e-6 / period:.4f}")
-    print(f"vctrl_v = {np.mean(wave['vctrl'][inside]):.4f}")
-    print(f"pump_charge_fc = {charge * 1e15:.3f}")
+    print(f"vctrl_v = {runs[0]['vctrl']:.4f}")
+    print(f"lock_error_ps = {zero * 1e12:.2f}")
+    print(f"pump_charge_fc = {runs[0]['charge'] * 1e15:.3f}")
     print(f"vctrl_ripple_uv = {terms['ripple_v'] * 1e6:.2f}")
     print(f"spur_ripple_dbc = {terms['ripple_dbc']:.2f}")
     print(f"spur_kick_dbc = {terms['kick_dbc']:.2f}")
     print(f"spur_coherent_dbc = {terms['coherent_dbc']:.2f}")
-    print(f"{'floor_dbc' if still else 'ref_spur_dbc'} = {terms['spur_dbc']:.2f}")
+    print(f"ref_spur_dbc = {terms['spur_dbc']:.2f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 

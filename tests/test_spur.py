@@ -78,7 +78,7 @@ def test_ripple_explains_the_phase_it_causes():
     vctrl = 0.5 + ripple * np.cos(2 * np.pi * F_REF * time)
     # phase is 2 pi K times the integral of the ripple
     phase = lambda t: GAIN * ripple / F_REF * np.sin(2 * np.pi * F_REF * t)
-    terms = sidebands.spur_terms(crossings(phase), time, vctrl, GAIN, F_REF, 0.0, 6)
+    terms = sidebands.spur_terms(*sidebands.run_phasors(crossings(phase), time, vctrl, F_REF, 0.0, 6), GAIN, F_REF)
     assert terms["phi_ripple"] == pytest.approx(GAIN * ripple / F_REF, rel=1e-3)
     assert terms["ripple_dbc"] == pytest.approx(20 * np.log10(GAIN * ripple / F_REF / 2), abs=0.01)
     assert terms["phi_kick"] < 1e-3 * terms["phi_ripple"]
@@ -95,7 +95,7 @@ def test_two_sidebands_add_as_magnitudes():
     vctrl = 0.5 + ripple * np.cos(2 * np.pi * F_REF * time)
     phi_r = GAIN * ripple / F_REF
     phase = lambda t: phi_r * np.sin(2 * np.pi * F_REF * t) + 0.002 * np.cos(2 * np.pi * F_REF * t)
-    terms = sidebands.spur_terms(crossings(phase), time, vctrl, GAIN, F_REF, 0.0, 6)
+    terms = sidebands.spur_terms(*sidebands.run_phasors(crossings(phase), time, vctrl, F_REF, 0.0, 6), GAIN, F_REF)
     assert terms["phi_kick"] == pytest.approx(0.002, rel=2e-3)
     assert terms["spur_dbc"] == pytest.approx(20 * np.log10((phi_r + 0.002) / 2), abs=0.02)
     assert terms["spur_dbc"] > max(terms["ripple_dbc"], terms["kick_dbc"]) + 1
@@ -126,3 +126,34 @@ def test_short_or_garbled_input_fails():
         sidebands.ripple_phase(0.001, -GAIN, F_REF)
     with pytest.raises(measure.MeasureError):
         sidebands.sideband_dbc(0.0)
+
+
+def test_phasors_at_the_charge_zero():
+    print("two runs either side of the charge's zero, and beyond it")
+    floor = 1e-5
+    errors, charges = [0.0, 10e-12], [4e-15, -6e-15]
+    ripples, totals = [1e-3 + 0j, 3e-3 + 1e-3j], [2e-3j, -2e-3j]
+    zero, ripple, total = sidebands.zero_charge(errors, charges, ripples, totals, floor)
+    assert zero == pytest.approx(4e-12, rel=1e-9)
+    assert ripple == pytest.approx(1.8e-3 + 0.4e-3j, rel=1e-9)
+    assert total == pytest.approx(0.4e-3j, rel=1e-9)
+    # both charges on one side: a zero within one spacing beyond the runs is extrapolated
+    zero, _, _ = sidebands.zero_charge([0.0, 10e-12], [12e-15, 2e-15], ripples, totals, floor)
+    assert zero == pytest.approx(12e-12, rel=1e-9)
+    # the same runs in the other order give the same zero
+    assert sidebands.zero_charge([10e-12, 0.0], [2e-15, 12e-15], ripples[::-1], totals[::-1], floor)[0] == pytest.approx(12e-12)
+
+
+def test_dead_inverted_or_far_pumps_fail():
+    print("a dead pump, an inverted pump and a zero far outside the runs are refused")
+    ripples, totals = [1e-3, 2e-3], [1e-3j, 2e-3j]
+    with pytest.raises(measure.MeasureError):
+        sidebands.zero_charge([0.0, 10e-12], [1e-15, 1e-15 - 1e-20], ripples, totals, 1e-5)
+    with pytest.raises(measure.MeasureError):
+        sidebands.zero_charge([0.0, 10e-12], [-4e-15, 6e-15], ripples, totals, 1e-5)
+    with pytest.raises(measure.MeasureError):
+        sidebands.zero_charge([0.0, 10e-12], [40e-15, 30e-15], ripples, totals, 1e-5)
+    with pytest.raises(measure.MeasureError):
+        sidebands.zero_charge([0.0, 0.0], [4e-15, -6e-15], ripples, totals, 1e-5)
+    with pytest.raises(measure.MeasureError):
+        sidebands.zero_charge([0.0], [4e-15], ripples[:1], totals[:1], 1e-5)
