@@ -124,6 +124,8 @@ def main():
     period, start = lock_reference(folder / "probe", vdd, point, state, shunts, kick, step)
     args = (vdd, point, state, shunts, kick, step, period, start)
 
+    # A run with the reference held low reads the solver's own phase tone at the reference frequency, the bench's
+    # floor: about -92 dBc at tt, some 27 dB under the figure. It is a hand check, not a CI run.
     if still:
         floor = pumped(folder / "still", *args, 0.0, still=True)
         terms = sidebands.spur_terms(floor["ripple"], floor["total"], gain, 1 / period)

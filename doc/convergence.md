@@ -252,6 +252,30 @@ about 65 to 50 s. The first output edge came at 13.75 ns at 7 GHz and 13.78 ns a
 so the window now opens on the first output edge after 13 ns instead of 16 ns, and the run ends 634
 input cycles after 13 ns, the latest that window can close.
 
+### Spur bench
+
+The spur bench reads the reference spur from two pumped runs of five reference periods, over the
+last three, at 50 steps a VCO cycle. The step and the window were checked on one run of the bench at
+tt, placed at the hold capacitors' crossing (`signoff sim` of commit 2ef3238, 02:20 UTC on
+2026-12-22), whose probe and pumped decks were run again by hand at other steps. The window was
+then cut from three lead periods and four read periods to two and three, on the waveforms of
+that run.
+
+| setting | ref_spur_dbc | CPU of the probe and pumped run (s) |
+|---|---|---|
+| 100 steps | -58.18 | 254.6 |
+| 50 steps | -58.52 | 149.9 |
+| 32 steps | -58.84 | 118.6 |
+| 25 steps | stops with a time step too small 0.8 ns after the kick | |
+| read from the 2nd period, 2, 3 or 4 periods long | -58.06 to -58.43 | |
+| read from the 3rd period, 2, 3 or 4 periods long | -58.36 to -58.59 | |
+
+The bench keeps 50 steps, 0.34 dB from the 100-step figure. The 32-step runs saved a fifth of the
+CPU time, but 25 steps failed at tt, so 32 steps would leave little margin at the other corners
+and samples. A run with the reference held low, which samples nothing, reads the bench's floor:
+a phase tone of 51 urad at the reference frequency, -91.9 dBc, on the decks of commit ba24230 at
+tt (hand run, 02:52 UTC).
+
 ## Model bench
 
 The runs below are `signoff sim` of the model bench at tt with two workers on an idle machine
