@@ -31,9 +31,8 @@ PROBE_RUN = 20e-9
 # Pumped from the first edge; read over whole reference periods once the pump's first pulses and vbn's release are over
 PREFIX = 2
 CYCLES = 3
-# The second run samples SHIFT later than the first, so that the two lie about the pump's zero of net charge, which
-# sits several picoseconds after the hold capacitors' crossing. A slope under CHARGE_FLOOR, a tenth of the charge that
-# K_PD and Gm give over half a period, is a dead pump.
+# The second run samples SHIFT later than the first, so that the two lie about the pump's zero of net charge. A slope
+# under CHARGE_FLOOR, a tenth of the charge that K_PD and Gm give over half a period, is a dead pump.
 SHIFT = 10e-12
 CHARGE_FLOOR = 4e-5
 PROBES = ["tankp", "tankn", "vctrl", "smp", "xsspd.holdp", "xsspd.holdn", "hp", "hn", "vddvco"]
@@ -133,9 +132,9 @@ def main():
         print(f"cpu_s = {spice.cpu_seconds():.1f}")
         return
 
-    # Two runs side by side, at the hold crossing and SHIFT later, taken to the phase of zero net charge. In lock the
-    # loop settles there, several picoseconds past the crossing because of the sampler's and pump's charge
-    # injection, and the pumped runs are too short to get there themselves.
+    # Two runs side by side, at the hold crossing and SHIFT later, taken to the phase of zero net charge, where the
+    # loop settles in lock. The held difference at hp and hn crosses zero there too, 6 to 10 ps after the hold nodes'
+    # own crossing, and the pumped runs are too short to get there by themselves.
     with concurrent.futures.ThreadPoolExecutor(max_workers=lock_point.worker_count(2)) as pool:
         runs = list(pool.map(lambda shift: pumped(folder / f"spur{round(shift * 1e12)}", *args, shift), (0.0, SHIFT)))
     zero, ripple, total = sidebands.zero_charge([run["error"] for run in runs], [run["charge"] for run in runs],

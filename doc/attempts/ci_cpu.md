@@ -157,3 +157,41 @@ gave 166 CPU minutes of user time and 1.3 of system time for the whole run.
 
 The whole is under the 3.3 CPU-hour limit. With the loop locking, its stepped runs now run their
 whole ten cycles, and the loop bench is a third of the whole.
+
+## Spur bench
+
+The spur bench runs once at each corner and once for each of the five mismatch samples, eight runs
+in all, so CI's limit leaves it about 2.5 CPU minutes a run. A run takes about 8.5 CPU minutes.
+
+| part of a run at tt (`signoff sim`, commit ba24230) | CPU seconds |
+|---|---|
+| code choice, 12 oscillator runs of 3 ns and their operating point | 85 |
+| the loop bench's start: operating point, five 2 ns starts, 30 ns oscillator run | 160 |
+| pump-off run of 20 ns that sets the reference's period | 55 |
+| two pumped runs of 29 ns | 160 |
+| whole (cpu_s) | 488.5 |
+
+At slow the run took 511.5 CPU seconds. Eight such runs add about 67 CPU minutes to CI, which
+takes the whole from 2.76 to about 3.9 CPU-hours, over the 3.3-hour limit.
+
+These were tried:
+
+1. One pumped run at the hold capacitors' crossing (commits ea67843 and b651470): 323 CPU seconds
+   at slow and 434 at fast. That run sits 6 to 9 ps from the phase at which the pump's net
+   charge per period is zero, where the loop settles, and its net charge was +2.5 to +4.8 fC a
+   period, and the held difference at the pump's inputs was +150 to +210 mV. At tt it read the
+   spur at -58.4 dBc against -65.2 dBc at the zero, so the bench now runs a second pumped run
+   and takes the spur at the zero.
+2. 32 steps a VCO cycle in the pump-off and pumped runs. On the decks of one tt run this saved 31
+   of 150 CPU seconds and moved the spur by 0.3 dB, but 25 steps stopped with a time step too
+   small after the kick, so 32 steps would leave little margin at other corners. Not taken.
+3. The start's oscillator run cut from 30 to 15 ns (hand run at tt with one pumped run, on the
+   working tree of commit ea67843). It saved about 41 CPU seconds, but the oscillator then ran
+   16 MHz faster than after 30 ns, so vctrl sat at 0.535 V in the pumped run against 0.573 V. Not
+   taken.
+4. The pumped runs cut from seven to five reference periods, read over the last three: the spur
+   moved by 0.1 dB. Taken.
+
+The code choice and the start alone take about 245 CPU seconds, more than the budget of a run. The
+limit can be met only if the spur bench gets a cheaper start than the loop bench's, or if fewer of
+its runs go into CI.
