@@ -59,14 +59,8 @@ def crossing_phasor(edges, frequency, order=3):
     counts as phase ahead, so a higher frequency reads as a rising phase.
     """
     edges = _window(edges, "the crossings", frequency)
-    count = np.arange(len(edges), dtype=float)
-    middle, half = (edges[0] + edges[-1]) / 2, np.ptp(edges) / 2
-    scaled = (edges - middle) / half
-    angle = 2 * np.pi * frequency * edges
-    # Fit the cycle count against time, so that the tone comes out in cycles and then radians
-    columns = [scaled ** power for power in range(order + 1)] + [np.cos(angle), np.sin(angle)]
-    solution, *_ = np.linalg.lstsq(np.column_stack(columns), count, rcond=None)
-    return 2 * np.pi * complex(solution[-2], -solution[-1])
+    # Fit the cycle count against time, so that the tone comes out in cycles
+    return 2 * np.pi * _fit(edges, np.arange(len(edges), dtype=float), frequency, order)
 
 
 def ripple_phase(ripple, gain, frequency):

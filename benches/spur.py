@@ -66,7 +66,7 @@ def transient(folder, name, vdd, point, state, shunts, kick, source, stop, step,
 
 
 def lock_reference(folder, vdd, point, state, shunts, kick, step):
-    """Reference period and first edge that put the sampling instants on the tank's falling crossings.
+    """Reference period and first edge that put the sampling instants on the hold nodes' falling crossings.
 
     The period is 30 periods of the oscillator as it runs with the pump off and the reference sampling, over the last
     reference period of that run. The first sampling instant of the read window lands on the hold capacitors'
