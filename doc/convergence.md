@@ -15,7 +15,7 @@ prints. The runs below were made by hand with `signoff sim` at the typical corne
 | vco detector threshold deck | 6 | 20 | 2 mV in the threshold |
 | model noise budget (kicked and stepped oscillator runs) | 30 | 36 | 0.0026 ps in the jitter |
 | code choice (oscillator runs of the top level in the loop and settling benches) | 32 | 40 | 5.4 MHz, a tenth of a count |
-| spur (pump-off run and pumped run of the oscillator, sampler and pump) | 50 | 100 | 0.34 dB in the spur |
+| spur (pump-off and pumped runs of the oscillator, sampler and pump) | 50 | 100 | 0.54 dB in the spur |
 | divider (steps of its own clock, slow, 7 GHz) | 15 | 40, 25 and 20 | 0.0002 in the ratio, 0.1 % in the mid-level and slack figures |
 
 ## Loop bench
@@ -255,11 +255,11 @@ input cycles after 13 ns, the latest that window can close.
 ### Spur bench
 
 The spur bench reads the reference spur from two pumped runs of five reference periods, over the
-last three, at 50 steps a VCO cycle. The step and the window were checked on one run of the bench at
-tt, placed at the hold capacitors' crossing (`signoff sim` of commit 2ef3238, 02:20 UTC on
-2026-12-22), whose probe and pumped decks were run again by hand at other steps. The window was
-then cut from three lead periods and four read periods to two and three, on the waveforms of
-that run.
+last three, at 50 steps a VCO cycle. The step and the window were first checked on an earlier
+form of the bench with one pumped run at the hold capacitors' crossing (`signoff sim` at tt of
+commit 2ef3238, 02:20 UTC on 2026-12-22), whose probe and pumped decks were run again by hand at
+other steps. The window was then cut from three lead periods and four read periods to two and
+three, on the waveforms of that run.
 
 | setting | ref_spur_dbc | CPU of the probe and pumped run (s) |
 |---|---|---|
@@ -270,9 +270,14 @@ that run.
 | read from the 2nd period, 2, 3 or 4 periods long | -58.06 to -58.43 | |
 | read from the 3rd period, 2, 3 or 4 periods long | -58.36 to -58.59 | |
 
-The bench keeps 50 steps, 0.34 dB from the 100-step figure. The 32-step runs saved a fifth of the
-CPU time, but 25 steps failed at tt, so 32 steps would leave little margin at the other corners
-and samples. A run with the reference held low, which samples nothing, reads the bench's floor:
+The bench now takes the spur from two pumped runs, at the hold capacitors' crossing and 10 ps
+later, at the phase where the pump's net charge per period is zero. The probe and both pumped decks
+of its tt run (`signoff sim` of commit ba24230, 02:45 UTC) were run again at 100 steps by hand: the
+spur read -64.62 dBc against -65.16 dBc, and the zero of charge lay 7.70 ps after the crossing
+against 7.67 ps. The bench keeps 50 steps. The 32-step runs saved a fifth of the CPU time, but
+25 steps failed at tt, so 32 steps would leave little margin at the other corners and samples.
+
+A run with the reference held low, which samples nothing, reads the bench's floor:
 a phase tone of 51 urad at the reference frequency, -91.9 dBc, on the decks of commit ba24230 at
 tt (hand run, 02:52 UTC).
 
