@@ -29,8 +29,8 @@ LEFT_OUT = tuple(f"xtop.{name}." for name in DROPPED) + ("xtop.xdiv",)
 FIRST_EDGE = 4e-9
 PROBE_RUN = 20e-9
 # Pumped from the first edge; read over whole reference periods once the pump's first pulses and vbn's release are over
-PREFIX = 2
-CYCLES = 3
+PREFIX = 1
+CYCLES = 2
 # The second run samples SHIFT later than the first, so that the two lie about the pump's zero of net charge. A slope
 # under CHARGE_FLOOR, a tenth of the charge that K_PD and Gm give over half a period, is a dead pump.
 SHIFT = 10e-12

@@ -44,6 +44,31 @@ registers), and `model/` holds the loop model, the noise budget, the sequencer's
 Python (`model/codes.py`, which every bench uses to run at the codes the chip picks) and one
 real-number SystemVerilog block per analog block.
 
+## Drawn blocks
+
+The sampler (sspd, with its dummy) and the pump (sscp) are drawn from the kit's PCells by two
+short KLayout scripts, `layout/sspd.py` and `layout/sscp.py`, which `make layout` runs into
+`build/layout/`. The sampler and its dummy are mirror images about one axis, with the hold nodes
+facing across it, and the two sides of each are mirror images too. In the pump the bias diode,
+tails and replicas share one interdigitated row with dummies, the output mirrors are
+interdigitated about a middle tap, the sink mirror is split ABBA, and the 129 kΩ degeneration
+resistor is a symmetric serpentine of twelve pieces. The sampler's hp and hn
+leave its north edge and enter the pump's south edge, where the two blocks abut.
+
+| block | size (µm) | area (µm²) | wiring capacitance (fF) |
+|---|---|---|---|
+| sspd | 46.6 × 18.8 | 877 | 70.0 |
+| sscp | 93.8 × 92.5 | 8676 | 384.0 |
+
+`signoff/mimlock_drawn.toml` (kind analog) holds both drawn blocks to zero DRC errors and an LVS
+match, and each to one row of its own on its extraction: the sampler's track bandwidth and the
+pump's DC transconductance. `signoff/mimlock.toml` gives both blocks their `layout` keys, so
+every bench that includes them simulates their capacitance-only extraction, and the rest of the
+chip stays schematic with estimated wire loads. The results table's netlist column says which.
+
+<img src="doc/plots/layout_sspd.png" width="600" alt="sspd layout">
+<img src="doc/plots/layout_sscp.png" width="400" alt="sscp layout">
+
 ## Results
 
 | row | bench | limit | unit | tt | slow | fast | worst | netlist | status |
@@ -174,13 +199,15 @@ simulations one at a time; `make loop` runs its two stepped runs side by side. T
 written to `build/plots/lock_tt.png`; `make loop PLOTS=doc/plots` refreshes the committed one,
 which comes from that CI run.
 
-Run the tests that CI runs (unit tests of the bench measurements, then `signoff run` on
-`signoff/mimlock.toml` at every corner, then the pending list):
+Run the tests that CI runs (unit tests of the bench measurements, the layouts, `signoff run` on
+`signoff/mimlock_drawn.toml` and then on `signoff/mimlock.toml` at every corner, then the pending
+list):
 
     make ci
 
 `.ci/run` installs the packages that these need (Debian's patch, make and python3-venv; numpy,
-scipy, matplotlib and pytest from PyPI into `build/venv`) and then calls `make ci`.
+scipy, matplotlib and pytest from PyPI into `build/venv`) and then calls `make ci`. The layouts
+need KLayout's Python module in `$PYTHON_EXE`.
 
 ## Benches
 
@@ -195,11 +222,12 @@ trials that chose them.
 | vco_start | command | the core on the real ldo and cgm_bias with no hold capacitor, from a kick of a few mV, every band code at vctrl 0.2 V and the lock code at 0.5 V, at the trim's pick and the code below it; codes that do not start, time to 90 % of the steady amplitude, vddvco's dip |
 | bias | deck | cgm_bias with the core's gate-bias loads; vbn's and the PMOS gate line's supply rejection at 1 MHz and noise over 1-20 MHz |
 | loop | command | codes from 3 ns runs of the top level's oscillator, then one run 0.1 V away for K_VCO; a cheaper run of the top level without its divider, detectors and reference buffer, whose averaged node voltages start the whole deck, with the tank at its running common mode, vbn and vvar at their sources' levels and vbp where its slew stops; short runs that start every resistor-biased core node where the kick leaves it; vbn held at its source's level through 100 Ω until 10-14 ns; a whole-deck probe that trims vctrl after the kick and one of 18 ns with the reference running and the pump off that trims it for the step's time and places the first reference edge on a falling crossing; two runs identical for three reference periods with the loop closed, then the reference moved +10 ps or -10 ps, ten cycles at 50 steps a cycle; errors by timing; correction from the half difference, drift from the mean; the model's step response on fits made alongside (agreement) |
+| spur | command | codes and K_VCO as in the loop bench; the top level without its divider chain and helper pump, started as the loop bench starts its whole deck; a 20 ns run with the pump off gives the running frequency, and the reference runs at a thirtieth of it; two pumped runs of three reference periods, sampling at the hold nodes' falling crossing and 10 ps later, read over the last two and taken to the phase of zero net pump charge; vctrl's ripple at the reference frequency through K_VCO, and the tank's own phase deviation less the ripple's share as the kickback, the two sidebands added as magnitudes |
 | settle | command | codes chosen as in the loop bench; behavioural oscillator fitted at those codes, with the fitted varactor capacitance behind the fitted tuning pole on its vctrl port, and a behavioural divider with the delay of cmlbuf C, div2cml, c2c and div15; cmlbuf B, sampler, pump, filter, reference buffer, PFD and helper pump on transistors; the sampler's zero timed with the pump off, then four five-cycle runs with vctrl held give the phase where the pump's charge per cycle is zero; from 12 ps off that zero for 60 reference cycles at 12 steps a cycle; a dead or inverted pump refused |
 | model | command | block fits at the picked codes, then the loop model (crossover, margin, closed-loop bandwidth, K_VCO and duty spread), the noise budget by source and the cold start of the logic around the real-number model |
 | logic | command, no corners | the logic in Verilator around the real-number model on parameter files written from the model bench's fits: cold starts, a reference stop in each of the eleven states (the re-check after LOCKED with a two-code and a four-code band step), two disturbances in a row, a dead tail code below the pick, the trim on each corner's amplitude table, silent VCO cases with the divider's free-run, a band tie, a target out of range, a band step, a tail shift, a clk_ctl to clk_wd skew sweep and the register port; then the Icarus reset test |
 | ldo | command | cgm_bias, ldo and vco_core at tail code 7 with the coil; dropout, ldo_ok threshold, PSRR at 1 MHz at the corner's supply and at 1.12 V, output noise over 1-20 MHz, start-up, a load step, the start step of the core from a small kick, and the gain of both loops |
-| pdcp_linear | command | cmlbuf B from a 6 GHz source behind 50 Ω drives the sampler and dummy; the pump, biased by cgm_bias, into vctrl; sampling phase stepped through ±46° of the falling zero in one run at 25 steps a cycle; charge per cycle, Gm, linear range, leakage with the pump disabled |
+| pdcp_linear | command | cmlbuf B from a 6 GHz source behind 50 Ω drives the sampler and dummy; the pump, biased by cgm_bias, into vctrl; sampling phase stepped through ±60° of the falling zero in one run at 25 steps a cycle; charge per cycle, Gm, linear range, leakage with the pump disabled |
 | sspd | deck | the same drive at 50 steps a cycle; track bandwidth, held amplitude, K_PD about the lock point and the buffer's tail headroom |
 | sscp | deck | the pump alone at DC, biased from cgm_bias, at the held common mode; its transconductance |
 | lpf | deck | the loop filter, its preset from cgm_bias's vref; its resistance and zero frequency |
@@ -232,5 +260,5 @@ runs of each block at the crossings are in the pending list.
 - `doc/attempts/`: the recorded attempts at rows that are still missed.
 - `doc/convergence.md`: the checks behind each bench's time step.
 - `doc/crossings.md`: the block benches at the crossing corners (generated by `benches/crossings.py`).
-- `doc/plots/`: the lock transient, the tuning curves and the phase noise by source, with the
-  scripts that draw them.
+- `doc/plots/`: the lock transient, the tuning curves, the phase noise by source and the two
+  layouts, with the scripts that draw them.

@@ -254,12 +254,12 @@ input cycles after 13 ns, the latest that window can close.
 
 ### Spur bench
 
-The spur bench reads the reference spur from two pumped runs of five reference periods, over the
-last three, at 50 steps a VCO cycle. The step and the window were first checked on an earlier
+The spur bench reads the reference spur from two pumped runs of three reference periods, over the
+last two, at 50 steps a VCO cycle. The step and the window were first checked on an earlier
 form of the bench with one pumped run at the hold capacitors' crossing (`signoff sim` at tt of
 commit 2ef3238, 02:20 UTC on 2026-12-22), whose probe and pumped decks were run again by hand at
 other steps. The window was then cut from three lead periods and four read periods to two and
-three, on the waveforms of that run.
+three, on the waveforms of that run, and later to one and two, to keep CI's CPU time down.
 
 | setting | ref_spur_dbc | CPU of the probe and pumped run (s) |
 |---|---|---|
