@@ -19,15 +19,14 @@ $(VENV)/done: requirements.txt
 venv: $(VENV)/done
 
 # Drawn blocks from the kit's PCells; the GDS stays under build/
-PYTHON_EXE ?= python3
 DRAWN := sspd sscp
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 DRAWN_CONFIG := signoff/mimlock_drawn.toml
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.py layout/kit.py
-	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/$*.py $@
+build/layout/%.gds: layout/%.py layout/kit.py | $(VENV)/done
+	$(PY) layout/$*.py $@
 
 # Plots go under build/ unless PLOTS=doc/plots asks to refresh the committed ones
 PLOTS ?= build/plots

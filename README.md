@@ -206,8 +206,8 @@ list):
     make ci
 
 `.ci/run` installs the packages that these need (Debian's patch, make and python3-venv; numpy,
-scipy, matplotlib and pytest from PyPI into `build/venv`) and then calls `make ci`. The layouts
-need KLayout's Python module in `$PYTHON_EXE`.
+scipy, matplotlib, pytest and klayout from PyPI into `build/venv`) and then calls `make ci`. The layouts are drawn
+with KLayout's Python package, which `build/venv` takes from PyPI too.
 
 ## Benches
 
