@@ -76,27 +76,27 @@ chip stays schematic with estimated wire loads. The results table's netlist colu
 | vco_low | vco | at most 5.85 | GHz | 5.4884 | 5.4694 | 5.5072 | 5.5072 (fast) | schematic | met on the schematic |
 | vco_high | vco | at least 6.15 | GHz | 6.4196 | 6.5061 | 6.3451 | 6.3451 (fast) | schematic | met on the schematic |
 | vco_overlap | vco | at least 25 | % | 72.3 | 70.9 | 74.8 | 70.9 (slow) | schematic | met on the schematic |
-| loop_bw | model | at least 3, at most 6 | MHz | 3.9151 | 3.4807 | 4.5982 | 3.4807 (slow) | schematic | met on the schematic |
-| phase_margin | model | at least 50 | deg | 58.439 | 58.388 | 57.794 | 57.794 (fast) | schematic | met on the schematic |
-| jitter | model | at most 1.5 | ps | 0.4839 |  |  | 0.4839 (tt) | schematic | met on the schematic |
-| jitter_stretch | model | at most 1.1 | ps | 0.4839 |  |  | 0.4839 (tt) | schematic | met on the schematic (stretch) |
+| loop_bw | model | at least 3, at most 6 | MHz | 3.6154 | 2.971 | 4.245 | 2.971 (slow) | schematic | missed on the schematic |
+| phase_margin | model | at least 50 | deg | 58.601 | 58.869 | 57.892 | 57.892 (fast) | schematic | met on the schematic |
+| jitter | model | at most 1.5 | ps | 0.5052 |  |  | 0.5052 (tt) | schematic | met on the schematic |
+| jitter_stretch | model | at most 1.1 | ps | 0.5052 |  |  | 0.5052 (tt) | schematic | met on the schematic (stretch) |
 | (jitter added by 20 mV of 1 MHz supply ripple, peak) |  | at most 0.3 | ps |  |  |  |  |  | not measured (stretch) |
 | cold_start | model | at most 20 | us | 13.5 | 15.22 | 14.81 | 15.22 (slow) | schematic | met on the schematic |
-| (reference spur, untrimmed) |  | at most -40 | dBc |  |  |  |  |  | not measured |
-| (reference spur, untrimmed, mismatch samples) |  | at most -40 | dBc |  |  |  |  |  | not measured |
+| ref_spur | spur | at most -40 | dBc | -62.25 | -61.04 | -65.29 | -61.04 (slow) | schematic | met on the schematic |
+| ref_spur_mismatch | spur | at most -40 | dBc | -60.96 |  |  | -60.96 (tt sample 1) | schematic | met on the schematic |
 | (least output high or low time through handover and a reference stop) |  | at least 65 | ps |  |  |  |  |  | not measured |
 | (least output high or low time, mismatch samples) |  | at least 65 | ps |  |  |  |  |  | not measured |
-| lock_tt | loop | at least 0.2 |  | 0.867 |  |  | 0.867 (tt) | schematic | met on the schematic |
-| ratio_tt | loop | at least 29.9, at most 30.1 |  | 30 |  |  | 30 (tt) | schematic | met on the schematic |
+| lock_tt | loop | at least 0.2 |  | 0.7685 |  |  | 0.7685 (tt) | schematic | met on the schematic |
+| ratio_tt | loop | at least 29.9, at most 30.1 |  | 30.002 |  |  | 30.002 (tt) | schematic | met on the schematic |
 | divide_tt | loop | at least 29.99, at most 30.01 |  | 30.001 |  |  | 30.001 (tt) | schematic | met on the schematic |
-| lock_corners | loop | at least 0.2 |  | 0.867 | 0.6825 | 0.8941 | 0.6825 (slow) | schematic | met on the schematic |
-| ratio_corners | loop | at least 29.9, at most 30.1 |  | 30 | 29.994 | 30.009 | 30.009 (fast) | schematic | met on the schematic |
+| lock_corners | loop | at least 0.2 |  | 0.7685 | 0.5001 | 0.8408 | 0.5001 (slow) | schematic | met on the schematic |
+| ratio_corners | loop | at least 29.9, at most 30.1 |  | 30.002 | 29.995 | 30.011 | 30.011 (fast) | schematic | met on the schematic |
 | divide_corners | loop | at least 29.99, at most 30.01 |  | 30.001 | 30.001 | 29.999 | 30.001 (slow) | schematic | met on the schematic |
-| power | loop | at most 35 | mW | 31.559 |  |  | 31.559 (tt) | schematic | met on the schematic |
-| model_agreement | loop | at most 20 | % | 3.65 | 6.58 | 9.88 | 9.88 (fast) | schematic | met on the schematic |
-| settle_start | settle | at least 10 | ps | 11.982 | 11.982 | 11.982 | 11.982 (tt) | schematic | met on the schematic |
-| settle_wander | settle | at most 1 | ps | 0.5061 | 0.6771 | 0.4173 | 0.6771 (slow) | schematic | met on the schematic |
-| settle_frequency | settle | at most 10 | ppm | 5.2456 | 7.0016 | 4.2505 | 7.0016 (slow) | schematic | met on the schematic |
+| power | loop | at most 35 | mW | 31.576 |  |  | 31.576 (tt) | schematic | met on the schematic |
+| model_agreement | loop | at most 20 | % | 7.24 | 14.02 | 9.5 | 14.02 (slow) | schematic | met on the schematic |
+| settle_start | settle | at least 10 | ps | 11.983 | 11.982 | 11.982 | 11.982 (slow) | schematic | met on the schematic |
+| settle_wander | settle | at most 1 | ps | 0.7627 | 0.934 | 0.6053 | 0.934 (slow) | schematic | met on the schematic |
+| settle_frequency | settle | at most 10 | ppm | 7.9068 | 9.9486 | 6.2606 | 9.9486 (slow) | schematic | met on the schematic |
 | logic_bench | logic | at most 0 |  | 0 |  |  | 0 (tt) | configured | met |
 | reset_x | logic | at most 0 |  | 0 |  |  | 0 (tt) | configured | met |
 | ref_loss_flag | logic | at most 16 |  | 13 |  |  | 13 (tt) | configured | met |
@@ -118,14 +118,14 @@ chip stays schematic with estimated wire loads. The results table's netlist colu
 | vbn_noise | bias | at most 20 | nV/rtHz | 10.774 | 10.351 | 13.387 | 13.387 (fast) | schematic | met on the schematic |
 | pgate_psrr | bias | at least 60 | dB | 67.39 | 63.757 | 74.831 | 63.757 (slow) | schematic | met on the schematic |
 | pgate_noise | bias | at most 20 | nV/rtHz | 9.7593 | 9.1922 | 12.166 | 12.166 (fast) | schematic | met on the schematic |
-| lock_drift | loop | at least -5, at most 5 | ps | 9.187 | -3.94 | 24.735 | 24.735 (fast) | schematic | missed on the schematic |
+| lock_drift | loop | at least -5, at most 5 | ps | 11.122 | -3.833 | 27.183 | 27.183 (fast) | schematic | missed on the schematic |
 | vddvco | loop | at least 0.97, at most 1.03 | V | 1.004 | 0.9945 | 1.0073 | 1.0073 (fast) | schematic | met on the schematic |
-| settle_final | settle | at least -2, at most 2 | ps | -0.651 | -0.75 | -0.359 | -0.75 (slow) | schematic | met on the schematic |
-| loop_bw_kvco_low | model | at least 3, at most 6 | MHz | 4.2792 | 3.6011 | 4.9818 | 3.6011 (slow) | schematic | met on the schematic |
-| loop_bw_kvco_high | model | at least 3, at most 6 | MHz | 3.7507 | 3.1335 | 4.435 | 3.1335 (slow) | schematic | met on the schematic |
-| loop_bw_duty45 | model | at least 3, at most 6 | MHz | 3.583 | 3.1914 | 4.2034 | 3.1914 (slow) | schematic | met on the schematic |
-| loop_bw_duty55 | model | at least 3, at most 6 | MHz | 4.2614 | 3.7883 | 5.0034 | 3.7883 (slow) | schematic | met on the schematic |
-| phase_margin_spread | model | at least 50 | deg | 57.266 | 57.392 | 56.781 | 56.781 (fast) | schematic | met on the schematic |
+| settle_final | settle | at least -2, at most 2 | ps | -0.566 | -0.352 | -0.312 | -0.566 (tt) | schematic | met on the schematic |
+| loop_bw_kvco_low | model | at least 3, at most 6 | MHz | 3.9514 | 3.0737 | 4.5984 | 3.0737 (slow) | schematic | met on the schematic |
+| loop_bw_kvco_high | model | at least 3, at most 6 | MHz | 3.4639 | 2.6757 | 4.0948 | 2.6757 (slow) | schematic | missed on the schematic |
+| loop_bw_duty45 | model | at least 3, at most 6 | MHz | 3.3106 | 2.7258 | 3.8832 | 2.7258 (slow) | schematic | missed on the schematic |
+| loop_bw_duty55 | model | at least 3, at most 6 | MHz | 3.9366 | 3.2352 | 4.62 | 3.2352 (slow) | schematic | met on the schematic |
+| phase_margin_spread | model | at least 50 | deg | 57.824 | 58.413 | 57.266 | 57.266 (fast) | schematic | met on the schematic |
 | ldo_fm_noise | model | at most 20 | Hz/rtHz | 14.306 | 17.004 | 12.681 | 17.004 (slow) | schematic | met on the schematic |
 | vddvco_ldo | ldo | at least 0.97, at most 1.03 | V | 1.0038 | 0.9941 | 1.0069 | 1.0069 (fast) | schematic | met on the schematic |
 | ldo_dropout | ldo | at most 110 | mV | 12.7 | 17.7 | 10.6 | 17.7 (slow) | schematic | met on the schematic |
@@ -138,13 +138,13 @@ chip stays schematic with estimated wire loads. The results table's netlist colu
 | ldo_phase_margin | ldo | at least 45 | deg | 93.3 | 99 | 87.4 | 87.4 (fast) | schematic | met on the schematic |
 | ldo_fast_phase_margin | ldo | at least 45 | deg | 72.4 | 73.7 | 69.7 | 69.7 (fast) | schematic | met on the schematic |
 | ldo_start_dip | ldo | at most 30 | mV | 0.34 | 0.3 | 0.36 | 0.36 (fast) | schematic | met on the schematic |
-| pd_linear_range | pdcp_linear | at least 0.3 | V | 0.461 | 0.362 | 0.521 | 0.362 (slow) | schematic | met on the schematic |
-| pump_gm | pdcp_linear | at least 5.1, at most 7.7 | uS | 6.43 | 5.469 | 7.397 | 7.397 (fast) | schematic | met on the schematic |
-| pump_off_leak | pdcp_linear | at most 5000 | pA | 2.3 | 75.2 | 5.7 | 75.2 (slow) | schematic | met on the schematic |
-| pump_dc_gm | sscp | at least 5.1, at most 7.7 | uS | 6.582 | 5.4863 | 7.5597 | 7.5597 (fast) | schematic | met on the schematic |
-| sspd_amplitude | sspd | at least 0.3325, at most 0.3675 | V | 0.33925 | 0.27602 | 0.38973 | 0.27602 (slow) | schematic | missed on the schematic |
-| sspd_track_bw | sspd | at least 15 | GHz | 17.262 | 11.774 | 24.735 | 11.774 (slow) | schematic | missed on the schematic |
-| tail_headroom | sspd | at least 50 | mV | 124.07 | 85.799 | 142.86 | 85.799 (slow) | schematic | met on the schematic |
+| pd_linear_range | pdcp_linear | at least 0.3 | V | 0.448 | 0.355 | 0.541 | 0.355 (slow) | schematic | met on the schematic |
+| pump_gm | pdcp_linear | at least 5.1, at most 7.7 | uS | 6.362 | 5.259 | 7.319 | 5.259 (slow) | schematic | met on the schematic |
+| pump_off_leak | pdcp_linear | at most 5000 | pA | 462.1 | 122.3 | 556.5 | 556.5 (fast) | schematic | met on the schematic |
+| pump_dc_gm | sscp | at least 5.1, at most 7.7 | uS | 6.5284 | 5.4508 | 7.4874 | 7.4874 (fast) | schematic | met on the schematic |
+| sspd_amplitude | sspd | at least 0.3325, at most 0.3675 | V | 0.29223 | 0.2243 | 0.3545 | 0.2243 (slow) | schematic | missed on the schematic |
+| sspd_track_bw | sspd | at least 15 | GHz | 13.901 | 9.2144 | 20.471 | 9.2144 (slow) | schematic | missed on the schematic |
+| tail_headroom | sspd | at least 50 | mV | 124.53 | 86.277 | 143.25 | 86.277 (slow) | schematic | met on the schematic |
 | lpf_resistance | lpf | at least 4.25, at most 5.75 | kohm | 4.9843 | 5.5621 | 4.4593 | 5.5621 (slow) | schematic | met on the schematic |
 | lpf_zero | lpf | at least 0.75, at most 1.35 | MHz | 0.99706 | 0.81214 | 1.2383 | 0.81214 (slow) | schematic | met on the schematic |
 | divider_counts | divider | at least 29.95, at most 30.05 |  | 30.011 | 30.014 | 30.009 | 30.014 (slow fclk=7000000000.0) | schematic | met on the schematic |
@@ -164,23 +164,43 @@ chip stays schematic with estimated wire loads. The results table's netlist colu
 | pfd_near_p600 | pfd_near | at most 0 |  | 0 | 0 | 0 | 0 (tt) | schematic | met on the schematic |
 | pfd_near_p1000 | pfd_near | at most 0 |  | 0 | 0 | 0 | 0 (tt) | schematic | met on the schematic |
 
-Figures from the clean-clone CI run of commit 55f0c2f. A corner's column holds the figure nearest its limit there, over every point the row sweeps. Rows without a figure are on the pending list; their words stand in brackets.
+Figures from the clean-clone CI run of commit 1ecf643. A corner's column holds the figure nearest its limit there, over every point the row sweeps. Rows without a figure are on the pending list; their words stand in brackets.
 
-The whole transistor loop locks at every corner. Started in lock, it removes 0.867, 0.683 and
-0.894 of a 10 ps reference step within ten cycles at tt, slow and fast, counts 30.000, 29.994 and
-30.009 VCO cycles a reference cycle, and the model's step response follows it within 3.7 to 9.9 %.
-The mean of the two stepped runs still moves by 9.2 ps at tt and 24.7 ps at fast against 5 ps
-(`lock_drift`, pending). At fast the pump's first pulses after the start lift vctrl by about 2 mV. Every bench
-ran at tail code 0, which the trim picks at every corner.
+The sampler and the pump are simulated from their drawn layouts' extraction in every bench that
+includes them (loop, settle, model, spur, pdcp_linear, sspd and sscp), and every other block
+from its schematic. signoff's netlist column reads "schematic" for a bench that still has any
+schematic block in it.
 
-The run took 39 minutes of wall time on 8 cores, 21 of them for the rows and 17 for the planted
-faults, which all five failed their rows. `time` gave 166 CPU minutes of user time and 1.3 of
-system time for the whole `.ci/run`. By bench, the command benches' `cpu_s` summed 147 CPU minutes
-(loop 55, settle 21, model 20, the filter fault's model runs 17, vco_start 10, vco 8, div15 4,
-pdcp_linear 3, the regulator and its timer fault 6, logic and its fault 2), and the deck benches
-took 19 minutes of ngspice time (divider 10). The whole is 2.8 CPU-hours, under the 3.3 CPU-hour
-limit. CI runs each bench's simulations one at a time, because signoff already runs a bench on
-every core.
+The whole transistor loop locks at every corner on the drawn sampler and pump. Started in lock,
+it removes 0.769, 0.500 and 0.841 of a 10 ps reference step within ten cycles at tt, slow and
+fast, counts 30.002, 29.995 and 30.011 VCO cycles a reference cycle, and the model's step
+response follows it within 7.2 to 14.0 %. The mean of the two stepped runs still moves by 11.1 ps
+at tt and 27.2 ps at fast against 5 ps (`lock_drift`, pending). Every bench ran at tail code 0,
+which the trim picks at every corner. The drawing costs the loop gain at slow, because the drawn
+sampler's K_PD there is 0.484 V/rad against 0.584 on the schematic, so the loop bandwidth at slow
+falls below 3 MHz (pending rows `loop_bw`, `loop_bw_kvco_high` and `loop_bw_duty45`). Part of
+that loss is the extraction's and not the drawing's (see
+`doc/failures/sspd-layout-shorted-device-junction.md`).
+
+| figure, CI run | tt | slow | fast |
+|---|---|---|---|
+| lock_corners (correction), schematic sampler and pump (commit aaa0f8d) | 0.867 | 0.683 | 0.894 |
+| lock_corners (correction), drawn sampler and pump (commit 1ecf643) | 0.769 | 0.500 | 0.841 |
+| model_agreement (%), schematic sampler and pump (commit aaa0f8d) | 3.65 | 6.58 | 9.88 |
+| model_agreement (%), drawn sampler and pump (commit 1ecf643) | 7.24 | 14.02 | 9.50 |
+
+The reference spur is -62.3, -61.0 and -65.3 dBc at tt, slow and fast and -61.0 to -63.3 dBc in
+the five mismatch samples. The kickback through cmlbuf B into the tank sets it (-65.0 dBc at tt),
+and vctrl's ripple adds -73.7 dBc.
+
+The run took 43 minutes of wall time on 8 cores. `time` gave 261 CPU minutes of user time and
+1.6 of system time for the whole `.ci/run`, over the 3.3 CPU-hour limit (pending item `ci_cpu`).
+By bench, the command benches' `cpu_s` summed 237 CPU minutes (spur 94, loop 60, settle 24,
+model 20, vco_start 9, vco 8, the filter fault's model run 6, pdcp_linear 6, div15 4, the
+regulator and its timer fault 6, logic and its fault 2), and the deck benches took 19 minutes of
+ngspice time (divider 10, sspd 3 in both configurations). The spur bench repeats the loop
+bench's code choice and start in each of its eight runs. CI runs each bench's simulations one at
+a time, because signoff already runs a bench on every core.
 
 ## Getting started
 
@@ -194,7 +214,7 @@ Run the typical-corner loop on transistors and draw its lock transient:
     make loop
 
 The bench's progress lines are printed as the run writes them. In the clean-clone CI run of
-commit 55f0c2f the typical loop took 19 minutes of wall time and 18 CPU minutes, running its
+commit 1ecf643 the typical loop took 20 CPU minutes, running its
 simulations one at a time; `make loop` runs its two stepped runs side by side. The plot is
 written to `build/plots/lock_tt.png`; `make loop PLOTS=doc/plots` refreshes the committed one,
 which comes from that CI run.

@@ -195,3 +195,11 @@ These were tried:
 The code choice and the start alone take about 245 CPU seconds, more than the budget of a run. The
 limit can be met only if the spur bench gets a cheaper start than the loop bench's, or if fewer of
 its runs go into CI.
+5. The pumped runs cut again, to three reference periods read over the last two (commit
+   edc835b, on the drawn sampler and pump): 479 CPU seconds at tt, where 488.5 were
+   spent before with five periods on the schematic. The drawn blocks' extraction costs about what
+   the shorter runs save. The five mismatch samples took 545 to 781 CPU seconds each (`signoff
+   sim` at tt, 2026-12-22 03:47-04:20 UTC). Taken.
+6. The filter's planted fault aimed at the model's jitter, judged at tt alone, instead of its
+   phase margin at every corner: the fault runs the model bench once, about 6 CPU minutes in
+   place of about 17. Taken.
