@@ -37,7 +37,7 @@ loop: venv layout
 	mkdir -p $(PLOTS)
 	mk/follow.sh $(SIM).loop/spec/loop/tt/command.log signoff sim $(CONFIG) loop --corner tt
 	$(PY) doc/plots/plot_lock.py $(SIM).loop/spec/loop/tt/errors.csv $(PLOTS)/lock_tt.png \
-	  "loop bench, typical corner, schematic transistors, make loop on commit $$(git rev-parse --short HEAD)"
+	  "loop bench, typical corner, transistors with the sampler and pump extracted, make loop on commit $$(git rev-parse --short HEAD)"
 
 # Tuning curves from the typical vco bench
 plots: venv layout

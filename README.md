@@ -55,6 +55,9 @@ interdigitated about a middle tap, the sink mirror is split ABBA, and the 129 k�
 resistor is a symmetric serpentine of twelve pieces. The sampler's hp and hn
 leave its north edge and enter the pump's south edge, where the two blocks abut.
 
+The sizes are the scripts' own; the areas and wiring capacitances are signoff's figures from the
+drawn configuration in the clean-clone CI runs of commits 1ecf643 and e934490.
+
 | block | size (µm) | area (µm²) | wiring capacitance (fF) |
 |---|---|---|---|
 | sspd | 46.6 × 18.8 | 877 | 70.0 |
@@ -189,9 +192,10 @@ that loss is the extraction's and not the drawing's (see
 | model_agreement (%), schematic sampler and pump (commit aaa0f8d) | 3.65 | 6.58 | 9.88 |
 | model_agreement (%), drawn sampler and pump (commit 1ecf643) | 7.24 | 14.02 | 9.50 |
 
-The reference spur is -62.3, -61.0 and -65.3 dBc at tt, slow and fast and -61.0 to -63.3 dBc in
-the five mismatch samples. The kickback through cmlbuf B into the tank sets it (-65.0 dBc at tt),
-and vctrl's ripple adds -73.7 dBc.
+In the clean-clone CI run of commit 1ecf643 the spur bench, on the extracted sampler and pump,
+reads the reference spur at -62.3, -61.0 and -65.3 dBc at tt, slow and fast, and at -61.0 to
+-63.3 dBc in the five mismatch samples. The kickback through cmlbuf B into the tank sets it
+(-65.0 dBc at tt), and vctrl's ripple adds -73.7 dBc.
 
 The run took 43 minutes of wall time on 8 cores. `time` gave 261 CPU minutes of user time and
 1.6 of system time for the whole `.ci/run`, over the 3.3 CPU-hour limit (pending item `ci_cpu`).
