@@ -1,19 +1,39 @@
 * Helper loop charge pump
 .subckt fllcp vdd vss up dn en ref ib vctrl
 
-* Let the enable through only while the reference is low, and hold it while it is high. The
-* logic changes en just after a rising reference edge, where a PFD pulse may be in flight, so
-* the change reaches the pump once the reference has fallen, half a period later.
-xmprefinv refb ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives the two latch gates
-xmnrefinv refb ref vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives the two latch gates
-xmnpass en refb latch vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ passes en while the reference is low
-xmppass en ref latch vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ passes en while the reference is low
+* Let the enable through while the reference is low, and hold it while it is high. The logic
+* changes en just after a rising reference edge, where a PFD pulse may be in flight, so the change
+* reaches the pump once the reference has fallen, half a period later. A reference stopped high
+* opens the latch once it has been high for longer than any reference high time, so that ref_lost
+* still turns the pump off while the PFD holds DN.
+xmprefinv refb ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives the two timer switches
+xmnrefinv refb ref vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives the two timer switches
+
+* time the reference's high phase
+xmptimer tcharge refb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ charges the timer while the reference is high
+xrtimer tcharge timer vss rppd w=0.5u l=58u b=0 $ 30 kohm, 9 ns with the capacitor, opens 6.2 to 9.8 ns after the rise over the corners
+xctimer timer vss cap_cmim w=14u l=14u $ 300 fF, reaches about a quarter of VDD in a 2.75 ns high phase
+xmntimer timer refb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ empties the timer within the shortest low phase, 2.25 ns
+xmpfresh fresh timer vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ high until the timer passes half of VDD
+xmnfresh fresh timer vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ high until the timer passes half of VDD
+
+* open while the reference is low or stopped high
+xmpopenref open ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nand of ref and fresh
+xmpopenfresh open fresh vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nand of ref and fresh
+xmnopenref open ref nopen vss sg13_lv_nmos w=1u l=0.13u ng=1 $ twice the unit width, two in series
+xmnopenfresh nopen fresh vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ twice the unit width, two in series
+xmpshut shut open vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives the two latch gates
+xmnshut shut open vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives the two latch gates
+
+* latch the enable
+xmnpass en open latch vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ passes en while open
+xmppass en shut latch vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ passes en while open
 xmpstore enb latch vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ complement of the latched enable
 xmnstore enb latch vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ complement of the latched enable
 xmpdrive enl enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ drives 14 um of enable gates
 xmndrive enl enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives 14 um of enable gates
-xmnhold enl ref latch vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ closes the loop while the reference is high
-xmphold enl refb latch vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ closes the loop while the reference is high
+xmnhold enl shut latch vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ closes the loop while shut
+xmphold enl open latch vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ closes the loop while shut
 
 * mirror the bias input with a low-voltage cascode
 xrnref ib nref vss rppd w=0.5u l=19u b=0 $ 10 kohm gives 100 mV of drain headroom to the reference

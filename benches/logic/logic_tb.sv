@@ -68,7 +68,7 @@ module logic_tb;
   endtask
 
   // Time base and reference
-  bit ref_run = 1'b1, ref_stopped = 1'b0;
+  bit ref_run = 1'b1, ref_stopped = 1'b0, stop_high = 1'b0;
   real last_ref_edge = 0.0;
 
   initial begin
@@ -78,14 +78,22 @@ module logic_tb;
 
   initial begin
     wait (configured);
+    // A stop high leaves the reference high after its next rising edge, and the reference falls
+    // for a low phase before it returns
     forever begin
-      if (ref_run) begin
+      if (ref_run || (stop_high && !ref_in)) begin
+        if (ref_in) begin
+          ref_in = 1'b0;
+          #((1.0 - ref_duty) / ref_hz * 1e12);
+        end
         ref_in = 1'b1;
         last_ref_edge = now_s();
         ref_stopped = 1'b0;
         #(ref_duty / ref_hz * 1e12);
-        ref_in = 1'b0;
-        #((1.0 - ref_duty) / ref_hz * 1e12);
+        if (ref_run || !stop_high) begin
+          ref_in = 1'b0;
+          #((1.0 - ref_duty) / ref_hz * 1e12);
+        end
       end else begin
         ref_stopped = 1'b1;
         #100;
@@ -206,16 +214,24 @@ module logic_tb;
   // Stop the reference for a while and account for the flag, the codes and the pumps
   real worst_flag_periods = 0.0, worst_pump_periods = 0.0;
 
+  // A pump counts as on while its enable is high or its own current is more than its leakage
+  function automatic real pump_current();
+    return (fllcp.current < 0.0 ? -fllcp.current : fllcp.current)
+         + (sscp.current > sscp_leak_a ? sscp.current - sscp_leak_a : sscp_leak_a - sscp.current);
+  endfunction
+
   task automatic stop_reference(input real seconds, output real returned_at);
-    real last_edge, flag_at, grace, pump_on, deadline;
-    bit held_seen;
+    real last_edge, flag_at, grace, pump_on, pump_charge, deadline;
+    bit held_seen, stopped_high;
     logic [3:0] stopped_in;
     flag_at = -1.0;
     pump_on = 0.0;
+    pump_charge = 0.0;
     ref_run = 1'b0;
     wait (ref_stopped);
     last_edge = last_ref_edge;
     stopped_in = dut.state;
+    stopped_high = ref_in;
     #1000;
     codes_moved = 0;
     watch_codes = 1'b1;
@@ -223,7 +239,10 @@ module logic_tb;
       #100;
       if (dut.ref_lost && flag_at < 0.0) flag_at = now_s();
       grace = flag_at >= 0.0 ? flag_at : last_edge + 16.0 * ref_period_s;
-      if ((en_fll || en_ss) && now_s() > grace) pump_on += 100e-12;
+      if (now_s() > grace) begin
+        if (en_fll || en_ss || pump_current() > 0.0) pump_on += 100e-12;
+        pump_charge += pump_current() * 100e-12;
+      end
     end
     ref_run = 1'b1;
     wait (!ref_stopped);
@@ -248,10 +267,11 @@ module logic_tb;
       if ((flag_at - last_edge) / ref_period_s > 16.0) fail($sformatf("ref_lost after %.2f reference periods", (flag_at - last_edge) / ref_period_s));
     end
     if ($ceil(pump_on / ref_period_s) > worst_pump_periods) worst_pump_periods = $ceil(pump_on / ref_period_s);
-    if (pump_on > 0.0) fail($sformatf("a pump stayed enabled %.2f ns after the flag", pump_on * 1e9));
+    if (pump_on > 0.0) fail($sformatf("a pump stayed on %.2f ns after the flag and moved %.1f fC", pump_on * 1e9, pump_charge * 1e15));
     if (codes_moved != 0) fail($sformatf("%0d code changes after the reference stopped", codes_moved));
-    $display("  %s: reference stopped at %.3f us in state %0d, flag after %.2f periods", case_name, last_edge * 1e6,
-             stopped_in, flag_at < 0.0 ? 999.0 : (flag_at - last_edge) / ref_period_s);
+    $display("  %s: reference stopped %s at %.3f us in state %0d, flag after %.2f periods, %.1f fC from the pumps after it",
+             case_name, stopped_high ? "high" : "low", last_edge * 1e6, stopped_in,
+             flag_at < 0.0 ? 999.0 : (flag_at - last_edge) / ref_period_s, pump_charge * 1e15);
     $display("ref_loss_periods = %.2f", flag_at < 0.0 ? 999.0 : (flag_at - last_edge) / ref_period_s);
     $display("codes_moved = %0d", codes_moved);
     $display("pump_on_periods = %0d", int'($ceil(pump_on / ref_period_s)));
@@ -408,7 +428,7 @@ module logic_tb;
     pump_on = 0.0;
     while (now_s() < last_edge + seconds) begin
       #100;
-      if (en_fll || en_ss) pump_on += 100e-12;
+      if (en_fll || en_ss || pump_current() > 0.0) pump_on += 100e-12;
     end
     watch_codes = 1'b0;
     ref_run = 1'b1;
@@ -847,6 +867,12 @@ module logic_tb;
       $fatal(1, "no case");
     end
     if (!$value$plusargs("scenario=%s", scenario)) scenario = case_name;
+
+    // A scenario ending in _high stops the reference high
+    if (scenario.len() > 5 && scenario.substr(scenario.len() - 5, scenario.len() - 1) == "_high") begin
+      stop_high = 1'b1;
+      scenario = scenario.substr(0, scenario.len() - 6);
+    end
     read_plusargs();
     configure_case();
     bad_parameters = check_ranges() != 0;

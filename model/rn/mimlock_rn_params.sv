@@ -51,6 +51,8 @@ package mimlock_rn_params;
   // Pumps
   real fllcp_a = 270e-6;
   real fllcp_mismatch = 0.0;
+  // Enable latch opening after a rise of a stopped reference, typed from the fllcp_stop bench's latch_open_ns
+  real fllcp_open_s = 7.8e-9;
   real kpd_v_per_rad = 0.7;
   real gm_s = 9.5e-6;
   real sscp_linear_v = 0.3;
@@ -106,6 +108,7 @@ package mimlock_rn_params;
     void'($value$plusargs("near_window_s=%e", near_window_s));
     void'($value$plusargs("fllcp_a=%e", fllcp_a));
     void'($value$plusargs("fllcp_mismatch=%e", fllcp_mismatch));
+    void'($value$plusargs("fllcp_open_s=%e", fllcp_open_s));
     void'($value$plusargs("kpd_v_per_rad=%e", kpd_v_per_rad));
     void'($value$plusargs("gm_s=%e", gm_s));
     void'($value$plusargs("sscp_linear_v=%e", sscp_linear_v));
@@ -167,6 +170,7 @@ package mimlock_rn_params;
     if (!(pfd_reset_s >= 50e-12 && pfd_reset_s <= 1e-9)) begin $display("parameter pfd_reset_s out of range: %g", pfd_reset_s); bad++; end
     if (!(near_window_s >= 0.1e-9 && near_window_s <= 1e-9)) begin $display("parameter near_window_s out of range: %g", near_window_s); bad++; end
     if (!(fllcp_a > 10e-6 && fllcp_a < 2e-3 && fllcp_mismatch > -0.5 && fllcp_mismatch < 0.5)) begin $display("fllcp parameters out of range: %g %g", fllcp_a, fllcp_mismatch); bad++; end
+    if (!(fllcp_open_s > ref_duty / ref_hz && fllcp_open_s < 13.0 / ref_hz)) begin $display("parameter fllcp_open_s out of range: %g", fllcp_open_s); bad++; end
     if (!(kpd_v_per_rad > 0.1 && kpd_v_per_rad < 2.0)) begin $display("parameter kpd_v_per_rad out of range: %g", kpd_v_per_rad); bad++; end
     if (!(gm_s > 0.5e-6 && gm_s < 100e-6)) begin $display("parameter gm_s out of range: %g", gm_s); bad++; end
     if (!(sscp_linear_v > 0.01 && sscp_linear_v < 1.0 && sscp_leak_a > -1e-6 && sscp_leak_a < 1e-6)) begin $display("sscp parameters out of range: %g %g", sscp_linear_v, sscp_leak_a); bad++; end

@@ -249,7 +249,7 @@ trials that chose them.
 | spur | command | codes and K_VCO as in the loop bench; the top level without its divider chain and helper pump, started as the loop bench starts its whole deck; a 20 ns run with the pump off gives the running frequency, and the reference runs at a thirtieth of it; two pumped runs of three reference periods, sampling at the hold nodes' falling crossing and 10 ps later, read over the last two and taken to the phase of zero net pump charge; vctrl's ripple at the reference frequency through K_VCO, and the tank's own phase deviation less the ripple's share as the kickback, the two sidebands added as magnitudes |
 | settle | command | codes chosen as in the loop bench; behavioural oscillator fitted at those codes, with the fitted varactor capacitance behind the fitted tuning pole on its vctrl port, and a behavioural divider with the delay of cmlbuf C, div2cml, c2c and div15; cmlbuf B, sampler, pump, filter, reference buffer, PFD and helper pump on transistors; the sampler's zero timed with the pump off, then four five-cycle runs with vctrl held give the phase where the pump's charge per cycle is zero; from 12 ps off that zero for 60 reference cycles at 12 steps a cycle; a dead or inverted pump refused |
 | model | command | block fits at the picked codes, then the loop model (crossover, margin, closed-loop bandwidth, K_VCO and duty spread), the noise budget by source and the cold start of the logic around the real-number model |
-| logic | command, no corners | the logic in Verilator around the real-number model on parameter files written from the model bench's fits: cold starts, a reference stop in each of the eleven states (the re-check after LOCKED with a two-code and a four-code band step), two disturbances in a row, a dead tail code below the pick, the trim on each corner's amplitude table, silent VCO cases with the divider's free-run, a band tie, a target out of range, a band step, a tail shift, a clk_ctl to clk_wd skew sweep and the register port; then the Icarus reset test |
+| logic | command, no corners | the logic in Verilator around the real-number model on parameter files written from the model bench's fits: cold starts, a reference stop in each of the eleven states (the re-check after LOCKED with a two-code and a four-code band step), stops with the reference held high in FLL_ACQ, HANDOVER, LOCK_WAIT and LOCKED, two disturbances in a row, a dead tail code below the pick, the trim on each corner's amplitude table, silent VCO cases with the divider's free-run, a band tie, a target out of range, a band step, a tail shift, a clk_ctl to clk_wd skew sweep and the register port; then the Icarus reset test |
 | ldo | command | cgm_bias, ldo and vco_core at tail code 7 with the coil; dropout, ldo_ok threshold, PSRR at 1 MHz at the corner's supply and at 1.12 V, output noise over 1-20 MHz, start-up, a load step, the start step of the core from a small kick, and the gain of both loops |
 | pdcp_linear | command | cmlbuf B from a 6 GHz source behind 50 Ω drives the sampler and dummy; the pump, biased by cgm_bias, into vctrl; sampling phase stepped through ±60° of the falling zero in one run at 25 steps a cycle; charge per cycle, Gm, linear range, leakage with the pump disabled |
 | sspd | deck | the same drive at 50 steps a cycle; track bandwidth, held amplitude, K_PD about the lock point and the buffer's tail headroom |
@@ -260,6 +260,8 @@ trials that chose them.
 | div15 | command | div15 from c2c's drive; the highest clock it counts 15 at |
 | c2c | deck | c2c behind div2cml at a 7 GHz oscillator, loaded by div15; high level, low level and duty of ck |
 | pfd_near | deck | the PFD's near flag at UP/DN skews of 0, ±0.2, ±0.6 and ±1 ns, and the reset delay |
+| fllcp_stop | deck | two copies of the helper loop's chain (its own cgm_bias, refbuf with the sampler and the main pump's and-gate on its outputs, the PFD, fllcp and the logic's and-gate on en_fll), the reference from 50 Ω with 100 ps edges stopped high after a rise in one and low after a fall in the other, the divider input still running at 200 MHz, vctrl held at 0.5 V, en_fll cleared 13 periods after the last rise; the current into vctrl while the PFD holds DN and from 50 ns after en_fll falls, and the time to the enable latch's opening |
+| fllcp_handover | deck | one such chain with the reference running and the divider 0.3 ns behind it, en_fll cleared by a logic flip-flop on a clk_ctl edge; the net charge of that period against the one before, and how long UP stays high after en_fll falls |
 
 The clock decks set `rshunt`, because a deck with the divider has no operating point that
 ngspice finds without it (see `doc/failures/div30-bench-operating-point.md`). The loop decks

@@ -153,6 +153,7 @@ that the locked band and tail equal `model/codes.py` `pick` on the same paramete
 | ref_stop_trim, ref_stop_check, ref_stop_fll, ref_stop_handover, ref_stop_lock_wait, ref_stop_locked | typical | a 2 µs stop in AMP_TRIM, BAND_CHECK, FLL_ACQ, HANDOVER (at its first edge), LOCK_WAIT and LOCKED: the same checks |
 | ref_stop_hold | typical | a second 2 µs stop at the first clk_ctl edge in HOLD after a stop in LOCKED: the same checks |
 | ref_stop_recheck_2, ref_stop_recheck_4, ref_stop_recheck_4_late | every band moved up two or four codes in LOCKED | a 2 µs stop 0.3 µs (1.6 µs for the late case) into the re-check: the same checks, and HOLD resumes at BAND_CHECK |
+| ref_stop_fll_high, ref_stop_handover_high, ref_stop_lock_wait_high, ref_stop_locked_high | typical | the reference stopped high after a rising edge, for 2 µs, in FLL_ACQ, HANDOVER, LOCK_WAIT and LOCKED: the same checks |
 | ref_stop_reset, ref_stop_ldo_wait, ref_stop_cal_fail | typical; every band above 6.3 GHz for CAL_FAIL | a 2 µs stop where no clk_wd runs: no code change and no pump on during the stop; lock within 20 µs of the return, or CAL_FAIL kept with every output parked |
 | two_disturbances | oscillator stopped 12 µs in LOCKED, twice | each relocks through the retried band search, and retried is clear 3 µs after each lock |
 | silent_vco | VCO never starts | CAL_FAIL within 3 µs of band search, en_div never high, no loop state entered |
@@ -167,10 +168,16 @@ that the locked band and tail equal `model/codes.py` `pick` on the same paramete
 | skew_sweep | clk_wd delayed through clk_ctl's edge, -0.3 to +0.3 ns | LOCKED holds throughout |
 | registers | typical | reset values, writes and read-back, status, codes and count in lock, forced codes, run cleared |
 
+In every stop case a pump counts as on while its enable is high or its own current in the model
+differs from its leakage, so a pump whose enable does not reach its switches fails
+pump_on_periods. Every other stop case stops the reference low, after a whole period.
+
 Every case also fails if en_div rises before amp_ok has ever risen, or if the handover
-disables the helper pump while a PFD pulse is high. fllcp latches its enable while the
-reference is low, and the model's fllcp does the same; without the latch the cold start cases
-fail this check.
+disables the helper pump while a PFD pulse is high. fllcp passes its enable through a latch
+that is open while the reference is low, or once the reference has stayed high for longer
+than any high phase (7.8 ns at tt in the fllcp_stop bench), and the model's fllcp does the
+same. Without the latch the cold start cases fail the handover check, and without its timer the
+high stops in FLL_ACQ and HANDOVER fail pump_on_periods.
 
 Run it by hand with
 
@@ -181,13 +188,13 @@ parameter set for the model bench. `verilator --lint-only -Wall rtl/*.sv --top-m
 mimlock_logic` is clean, and `yosys -p "read_slang rtl/*.sv --top mimlock_logic; synth"`
 maps it with no latch.
 
-In the `signoff sim` run of the logic bench on the logic branch (21 Dec 2026, 17:37 UTC, on
-the parameter files written at 17:37 from that day's model bench runs) every case passed, with
-13.00 reference periods from the last reference edge to the flag (ref_stop_aligned), no code
-change, no pump enabled after the flag and no unknown output after reset, in 102.1 CPU
-seconds. The trim kept tail 0 on the tt, slow and fast fits, whose threshold lies below every
-code's amplitude. The same bench with the sequencer as it was before these changes failed 32
-cases.
+In a run of the logic bench by hand on 22 Dec 2026 (`build/venv/bin/python benches/logic.py`,
+on the committed parameter files) every case passed, with 13.00 reference periods from the last
+reference edge to the flag (ref_stop_aligned), no code change, no pump on after the flag and no
+unknown output after reset, in 162.6 CPU seconds. The trim kept tail 0 on the tt, slow and fast
+fits, whose threshold lies below every code's amplitude. The same run on the model's fllcp
+without its timer failed ref_stop_fll_high and ref_stop_handover_high, with pump_on_periods at
+392.
 
 To write a parameter file from a model bench run, give the run's saved fits:
 
