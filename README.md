@@ -169,6 +169,10 @@ chip stays schematic with estimated wire loads. The results table's netlist colu
 
 Figures from the clean-clone CI run of commit 1ecf643. A corner's column holds the figure nearest its limit there, over every point the row sweeps. Rows without a figure are on the pending list; their words stand in brackets.
 
+cold_start counts from the start of the logic bench's 1 µs supply ramp, with rst_n released at
+its end, so a longer ramp or a later reset adds its own length. Hold rst_n low until VDD is within
+its operating range (see `rtl/README.md`).
+
 The sampler and the pump are simulated from their drawn layouts' extraction in every bench that
 includes them (loop, settle, model, spur, pdcp_linear, sspd and sscp), and every other block
 from its schematic. signoff's netlist column reads "schematic" for a bench that still has any

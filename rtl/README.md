@@ -21,7 +21,7 @@ level is `mimlock_logic`, one module a file:
 
 | port | direction | meaning |
 |---|---|---|
-| rst_n | in | power-on reset, asynchronous, active low |
+| rst_n | in | power-on reset, asynchronous, active low; hold it low until VDD is within its operating range, because the regulator's start-up assumes a settled supply |
 | clk_ctl | in | reference divided by 2 |
 | clk_wd | in | VCO divided by 60 |
 | cnt | in | VCO divided by 120, sampled on clk_wd's falling edge |
