@@ -85,21 +85,21 @@ chip stays schematic with estimated wire loads. The results table's netlist colu
 | jitter_stretch | model | at most 1.1 | ps | 0.5052 |  |  | 0.5052 (tt) | schematic | met on the schematic (stretch) |
 | (jitter added by 20 mV of 1 MHz supply ripple, peak) |  | at most 0.3 | ps |  |  |  |  |  | not measured (stretch) |
 | cold_start | model | at most 20 | us | 13.5 | 15.22 | 14.81 | 15.22 (slow) | schematic | met on the schematic |
-| ref_spur | spur | at most -40 | dBc | -62.25 | -61.04 | -65.29 | -61.04 (slow) | schematic | met on the schematic |
+| ref_spur | spur | at most -40 | dBc | -62.24 | -61.03 | -65.41 | -61.03 (slow) | schematic | met on the schematic |
 | ref_spur_mismatch | spur | at most -40 | dBc | -60.96 |  |  | -60.96 (tt sample 1) | schematic | met on the schematic |
 | (least output high or low time through handover and a reference stop) |  | at least 65 | ps |  |  |  |  |  | not measured |
 | (least output high or low time, mismatch samples) |  | at least 65 | ps |  |  |  |  |  | not measured |
-| lock_tt | loop | at least 0.2 |  | 0.7685 |  |  | 0.7685 (tt) | schematic | met on the schematic |
+| lock_tt | loop | at least 0.2 |  | 0.768 |  |  | 0.768 (tt) | schematic | met on the schematic |
 | ratio_tt | loop | at least 29.9, at most 30.1 |  | 30.002 |  |  | 30.002 (tt) | schematic | met on the schematic |
 | divide_tt | loop | at least 29.99, at most 30.01 |  | 30.001 |  |  | 30.001 (tt) | schematic | met on the schematic |
-| lock_corners | loop | at least 0.2 |  | 0.7685 | 0.5001 | 0.8408 | 0.5001 (slow) | schematic | met on the schematic |
+| lock_corners | loop | at least 0.2 |  | 0.768 | 0.5006 | 0.8426 | 0.5006 (slow) | schematic | met on the schematic |
 | ratio_corners | loop | at least 29.9, at most 30.1 |  | 30.002 | 29.995 | 30.011 | 30.011 (fast) | schematic | met on the schematic |
 | divide_corners | loop | at least 29.99, at most 30.01 |  | 30.001 | 30.001 | 29.999 | 30.001 (slow) | schematic | met on the schematic |
-| power | loop | at most 35 | mW | 31.576 |  |  | 31.576 (tt) | schematic | met on the schematic |
-| model_agreement | loop | at most 20 | % | 7.24 | 14.02 | 9.5 | 14.02 (slow) | schematic | met on the schematic |
-| settle_start | settle | at least 10 | ps | 11.983 | 11.982 | 11.982 | 11.982 (slow) | schematic | met on the schematic |
-| settle_wander | settle | at most 1 | ps | 0.7627 | 0.934 | 0.6053 | 0.934 (slow) | schematic | met on the schematic |
-| settle_frequency | settle | at most 10 | ppm | 7.9068 | 9.9486 | 6.2606 | 9.9486 (slow) | schematic | met on the schematic |
+| power | loop | at most 35 | mW | 31.604 |  |  | 31.604 (tt) | schematic | met on the schematic |
+| model_agreement | loop | at most 20 | % | 7.23 | 14.06 | 9.42 | 14.06 (slow) | schematic | met on the schematic |
+| settle_start | settle | at least 10 | ps | 11.983 | 11.982 | 11.983 | 11.982 (slow) | schematic | met on the schematic |
+| settle_wander | settle | at most 1 | ps | 0.7627 | 0.9343 | 0.605 | 0.9343 (slow) | schematic | met on the schematic |
+| settle_frequency | settle | at most 10 | ppm | 7.9072 | 9.9527 | 6.258 | 9.9527 (slow) | schematic | met on the schematic |
 | logic_bench | logic | at most 0 |  | 0 |  |  | 0 (tt) | configured | met |
 | reset_x | logic | at most 0 |  | 0 |  |  | 0 (tt) | configured | met |
 | ref_loss_flag | logic | at most 16 |  | 13 |  |  | 13 (tt) | configured | met |
@@ -121,7 +121,7 @@ chip stays schematic with estimated wire loads. The results table's netlist colu
 | vbn_noise | bias | at most 20 | nV/rtHz | 10.774 | 10.351 | 13.387 | 13.387 (fast) | schematic | met on the schematic |
 | pgate_psrr | bias | at least 60 | dB | 67.39 | 63.757 | 74.831 | 63.757 (slow) | schematic | met on the schematic |
 | pgate_noise | bias | at most 20 | nV/rtHz | 9.7593 | 9.1922 | 12.166 | 12.166 (fast) | schematic | met on the schematic |
-| lock_drift | loop | at least -5, at most 5 | ps | 11.122 | -3.833 | 27.183 | 27.183 (fast) | schematic | missed on the schematic |
+| lock_drift | loop | at least -5, at most 5 | ps | 11.14 | -3.473 | 27.19 | 27.19 (fast) | schematic | missed on the schematic |
 | vddvco | loop | at least 0.97, at most 1.03 | V | 1.004 | 0.9945 | 1.0073 | 1.0073 (fast) | schematic | met on the schematic |
 | settle_final | settle | at least -2, at most 2 | ps | -0.566 | -0.352 | -0.312 | -0.566 (tt) | schematic | met on the schematic |
 | loop_bw_kvco_low | model | at least 3, at most 6 | MHz | 3.9514 | 3.0737 | 4.5984 | 3.0737 (slow) | schematic | met on the schematic |
@@ -158,7 +158,7 @@ chip stays schematic with estimated wire loads. The results table's netlist colu
 | c2c_high | c2c | at least 90 | % | 103.63 | 95.99 | 103.51 | 95.99 (slow) | schematic | met on the schematic |
 | c2c_low | c2c | at least -10, at most 10 | % | -2.09 | 0.2 | -2.33 | -2.33 (fast) | schematic | met on the schematic |
 | c2c_duty | c2c | at least 40, at most 60 | % | 47.74 | 45.91 | 48.5 | 45.91 (slow) | schematic | met on the schematic |
-| pfd_reset_delay | pfd_near | at least 150 | ps | 288.25 | 400.23 | 212.91 | 212.91 (fast) | schematic | met on the schematic |
+| pfd_reset_delay | pfd_near | at least 150 | ps | 288.52 | 398.9 | 212.55 | 212.55 (fast) | schematic | met on the schematic |
 | pfd_near_m1000 | pfd_near | at most 0 |  | 0 | 0 | 0 | 0 (tt) | schematic | met on the schematic |
 | pfd_near_m600 | pfd_near | at most 0 |  | 0 | 0 | 0 | 0 (tt) | schematic | met on the schematic |
 | pfd_near_m200 | pfd_near | at least 1 |  | 1 | 1 | 1 | 1 (tt) | schematic | met on the schematic |
@@ -166,8 +166,15 @@ chip stays schematic with estimated wire loads. The results table's netlist colu
 | pfd_near_p200 | pfd_near | at least 1 |  | 1 | 1 | 1 | 1 (tt) | schematic | met on the schematic |
 | pfd_near_p600 | pfd_near | at most 0 |  | 0 | 0 | 0 | 0 (tt) | schematic | met on the schematic |
 | pfd_near_p1000 | pfd_near | at most 0 |  | 0 | 0 | 0 | 0 (tt) | schematic | met on the schematic |
+| fllcp_stop_high | fllcp_stop | at least -5000, at most 5000 | pA | 10.929 | 553.44 | 29.721 | 553.44 (slow) | schematic | met on the schematic |
+| fllcp_stop_low | fllcp_stop | at least -5000, at most 5000 | pA | 10.929 | 553.44 | 29.721 | 553.44 (slow) | schematic | met on the schematic |
+| fllcp_stop_high_sink | fllcp_stop | at least -350, at most -190 | uA | -276.12 | -244.24 | -310.54 | -310.54 (fast) | schematic | met on the schematic |
+| fllcp_stop_low_sink | fllcp_stop | at least -350, at most -190 | uA | -276.12 | -244.24 | -310.54 | -310.54 (fast) | schematic | met on the schematic |
+| fllcp_latch_open | fllcp_stop | at least 2.75 | ns | 7.8102 | 9.8046 | 6.1887 | 6.1887 (fast) | schematic | met on the schematic |
+| fllcp_handover_ratio | fllcp_handover | at least 0.9, at most 1.1 |  | 1.0009 | 0.99945 | 1.0004 | 1.0009 (tt) | schematic | met on the schematic |
+| fllcp_handover_in_flight | fllcp_handover | at least 100 | ps | 703.72 | 865.37 | 594.42 | 594.42 (fast) | schematic | met on the schematic |
 
-Figures from the clean-clone CI run of commit 1ecf643. A corner's column holds the figure nearest its limit there, over every point the row sweeps. Rows without a figure are on the pending list; their words stand in brackets.
+Figures from the clean-clone CI run of commit 907741b. A corner's column holds the figure nearest its limit there, over every point the row sweeps. Rows without a figure are on the pending list; their words stand in brackets.
 
 cold_start counts from the start of the logic bench's 1 µs supply ramp, with rst_n released at
 its end, so a longer ramp or a later reset adds its own length. Hold rst_n low until VDD is within
@@ -178,11 +185,12 @@ includes them (loop, settle, model, spur, pdcp_linear, sspd and sscp), and every
 from its schematic. signoff's netlist column reads "schematic" for a bench that still has any
 schematic block in it.
 
-The whole transistor loop locks at every corner on the drawn sampler and pump. Started in lock,
-it removes 0.769, 0.500 and 0.841 of a 10 ps reference step within ten cycles at tt, slow and
-fast, counts 30.002, 29.995 and 30.011 VCO cycles a reference cycle, and the model's step
-response follows it within 7.2 to 14.0 %. The mean of the two stepped runs still moves by 11.1 ps
-at tt and 27.2 ps at fast against 5 ps (`lock_drift`, pending). Every bench ran at tail code 0,
+The whole transistor loop locks at every corner on the drawn sampler and pump. In the
+clean-clone CI run of commit 907741b, started in lock, it removes 0.768, 0.501 and 0.843 of a
+10 ps reference step within ten cycles at tt, slow and fast, counts 30.002, 29.995 and 30.011 VCO
+cycles a reference cycle, and the model's step response follows it within 7.2 to 14.1 %. The mean
+of the two stepped runs still moves by 11.1 ps at tt and 27.2 ps at fast against 5 ps
+(`lock_drift`, pending). Every bench ran at tail code 0,
 which the trim picks at every corner. The drawing costs the loop gain at slow, because the drawn
 sampler's K_PD there is 0.484 V/rad against 0.584 on the schematic, so the loop bandwidth at slow
 falls below 3 MHz (pending rows `loop_bw`, `loop_bw_kvco_high` and `loop_bw_duty45`). Part of
@@ -201,14 +209,17 @@ reads the reference spur at -62.3, -61.0 and -65.3 dBc at tt, slow and fast, and
 -63.3 dBc in the five mismatch samples. The kickback through cmlbuf B into the tank sets it
 (-65.0 dBc at tt), and vctrl's ripple adds -73.7 dBc.
 
-The run took 43 minutes of wall time on 8 cores. `time` gave 261 CPU minutes of user time and
-1.6 of system time for the whole `.ci/run`, over the 3.3 CPU-hour limit (pending item `ci_cpu`).
-By bench, the command benches' `cpu_s` summed 237 CPU minutes (spur 94, loop 60, settle 24,
-model 20, vco_start 9, vco 8, the filter fault's model run 6, pdcp_linear 6, div15 4, the
-regulator and its timer fault 6, logic and its fault 2), and the deck benches took 19 minutes of
-ngspice time (divider 10, sspd 3 in both configurations). The spur bench repeats the loop
-bench's code choice and start in each of its eight runs. CI runs each bench's simulations one at
-a time, because signoff already runs a bench on every core.
+In the clean-clone CI run of commit 907741b the whole `.ci/run` took 114.6 minutes of wall time
+on 8 cores, and `time` gave 716.7 CPU minutes of user time and 3.5 of system time, far over the
+3.3 CPU-hour limit (pending item `ci_cpu`). By bench, the command benches' `cpu_s` summed 599 CPU
+minutes (spur 219, loop 173, settle 68, model 51, vco_start 27, vco 22, pdcp_linear 17, div15
+11, ldo 9, logic 3), the deck benches took 77 minutes of ngspice time (divider 35, fllcp_stop 14,
+sspd 11, pfd_near 6, divider_still 4, c2c 4, fllcp_handover 3), and the five faults 43. Every
+bench took 2.3 to 3.5 times its CPU time in the clean-clone CI run of commit 1ecf643, which took
+43 minutes and 261 CPU minutes. That includes the divider deck, whose blocks and bench have not
+changed since (160 to 183 s a point against about 50 s), so the machine ran that much slower. The
+spur bench repeats the loop bench's code choice and start in each of its eight runs. CI runs each
+bench's simulations one at a time, because signoff already runs a bench on every core.
 
 ## Getting started
 
@@ -222,10 +233,10 @@ Run the typical-corner loop on transistors and draw its lock transient:
     make loop
 
 The bench's progress lines are printed as the run writes them. In the clean-clone CI run of
-commit 1ecf643 the typical loop took 20 CPU minutes, running its
-simulations one at a time; `make loop` runs its two stepped runs side by side. The plot is
-written to `build/plots/lock_tt.png`; `make loop PLOTS=doc/plots` refreshes the committed one,
-which comes from that CI run.
+commit 907741b the typical loop took 57 CPU minutes, running its simulations one at a time;
+`make loop` runs its two stepped runs side by side. The plot is written to
+`build/plots/lock_tt.png`; `make loop PLOTS=doc/plots` refreshes the committed one, which comes
+from the clean-clone CI run of commit 1ecf643.
 
 Run the tests that CI runs (unit tests of the bench measurements, the layouts, `signoff run` on
 `signoff/mimlock_drawn.toml` and then on `signoff/mimlock.toml` at every corner, then the pending

@@ -28,7 +28,11 @@ At the four crossings (ss, 1.14 V and -20 C; ff, 1.14 V and 105 C; tt with wcs a
 passives) the latch opens after 9.80, 6.55, 9.25 and 6.50 ns, the pump reads 1.8, 698, 10.9 and
 10.9 pA with the reference stopped, and the handover ratio stays within 1.000 +/- 0.001 (hand
 runs with `benches/crossings.toml`). At ss and -20 C the stop bench's operating point converged
-only with nodesets on the enable latch.
+only with nodesets on the enable latch. At slow it still converges only through ngspice's
+transient fallback, which signoff notes. A hand run of that deck with 1 GOhm shunts on every node
+reached its operating point by source stepping and gave the same sink current and latch opening
+(-244.19 uA and 9.805 ns), and an off current 500 pA lower, which is the shunt on the pump's side
+of the ammeter.
 
 The model's fllcp carries the same timer, and the logic bench now stops the reference high in
 FLL_ACQ, HANDOVER, LOCK_WAIT and LOCKED and counts a pump as on while its own current differs
