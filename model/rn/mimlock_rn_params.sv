@@ -51,7 +51,7 @@ package mimlock_rn_params;
   // Pumps
   real fllcp_a = 270e-6;
   real fllcp_mismatch = 0.0;
-  // Enable latch opening after a rise of a stopped reference, typed from the fllcp_stop bench's latch_open_ns
+  // Enable latch opening after a rise of a stopped reference, typed from the fllcp_stop bench's latch_open_ns at tt
   real fllcp_open_s = 7.8e-9;
   real kpd_v_per_rad = 0.7;
   real gm_s = 9.5e-6;
