@@ -221,7 +221,7 @@ module logic_tb;
   endfunction
 
   task automatic stop_reference(input real seconds, output real returned_at);
-    real last_edge, flag_at, grace, pump_on, pump_charge, deadline;
+    real last_edge, flag_at, grace, pump_on, pump_charge, current, deadline;
     bit held_seen, stopped_high;
     logic [3:0] stopped_in;
     flag_at = -1.0;
@@ -240,8 +240,9 @@ module logic_tb;
       if (dut.ref_lost && flag_at < 0.0) flag_at = now_s();
       grace = flag_at >= 0.0 ? flag_at : last_edge + 16.0 * ref_period_s;
       if (now_s() > grace) begin
-        if (en_fll || en_ss || pump_current() > 0.0) pump_on += 100e-12;
-        pump_charge += pump_current() * 100e-12;
+        current = pump_current();
+        if (en_fll || en_ss || current > 0.0) pump_on += 100e-12;
+        pump_charge += current * 100e-12;
       end
     end
     ref_run = 1'b1;
